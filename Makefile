@@ -9,7 +9,7 @@ PY := /opt/eda/bin/python3
 endif
 BUILD := build
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 # a run of ngspice uses one thread
 export OMP_NUM_THREADS := 1
 

@@ -231,6 +231,8 @@ def extract(gds, cell, pins, out, work=None):
     if not gds.is_file():
         raise PexError(f"GDS not found: {gds}")
     out = Path(out).resolve()
+    if out.exists():
+        out.unlink()  # no stale netlist survives a failed run
     work = Path(work).resolve() if work else out.parent / f"{cell}.work"
     text = run_magic(gds, cell, work, kit)
     subs = parse_subckts(text)

@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Damaged copies of the extraction and simulation-check inputs, made at test time.
+
+Each function reads a good input and writes a copy with one planted fault; the good input
+is never changed. Used by tests/test_pex_sim.py; also runnable by hand:
+
+    $PYTHON_EXE tests/cases/simcheck/make_cases.py cut-gate IN.spice CELL OUTPUT_PIN OUT.spice
+    $PYTHON_EXE tests/cases/simcheck/make_cases.py swap-ports IN.spice CELL A B OUT.spice
+"""
+import re
+import sys
+from pathlib import Path
+
+CUT_NODE = "stqa_cut_gate"
+
+
+def _subckt_span(lines, cell):
+    start = None
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            start = i
+        elif start is not None and tok and tok[0].lower() == ".ends":
+            return start, i
+    raise ValueError(f"no .subckt {cell} ... .ends in the netlist")
+
+
+def cut_gate(text, cell, output_pin, nmos_model):
+    """Rename the gate of the first NMOS whose drain or source is `output_pin` to a node
+    connected to nothing else: the inner node driving the output stage is cut from it.
+    Returns (new text, the device name, the gate net that was cut)."""
+    lines = text.splitlines()
+    s, e = _subckt_span(lines, cell)
+    for i in range(s + 1, e):
+        tok = lines[i].split()
+        if not tok or tok[0][0] not in "XxMm":
+            continue
+        pos = [t for t in tok if "=" not in t]
+        if len(pos) == 6 and pos[5] == nmos_model and output_pin in (pos[1], pos[3]):
+            gate = pos[2]
+            if gate == output_pin:
+                continue
+            tok[2] = CUT_NODE
+            lines[i] = " ".join(tok)
+            return "\n".join(lines) + "\n", pos[0], gate
+    raise ValueError(f"no {nmos_model} with drain or source on {output_pin} in {cell}")
+
+
+def swap_ports(text, cell, a, b):
+    """Swap ports a and b on the .subckt line of cell (the body is unchanged)."""
+    lines = text.splitlines()
+    s, _ = _subckt_span(lines, cell)
+    tok = lines[s].split()
+    if lines[s + 1].lstrip().startswith("+"):
+        raise ValueError("continued .subckt line not handled")
+    ia, ib = tok.index(a), tok.index(b)
+    tok[ia], tok[ib] = tok[ib], tok[ia]
+    lines[s] = " ".join(tok)
+    return "\n".join(lines) + "\n"
+
+
+def strip_subckt(text):
+    """The netlist without its .subckt and .ends lines (devices left at the top level)."""
+    keep = [ln for ln in text.splitlines()
+            if not (ln.split() and ln.split()[0].lower() in (".subckt", ".ends"))]
+    return "\n".join(keep) + "\n"
+
+
+def inverted_model(vtext, cell, output_pin):
+    """A Verilog model whose output is the inverse of the original model's: the original
+    module is renamed <cell>__orig and wrapped by a module <cell> with the same ports."""
+    m = re.search(r"\bmodule\s+" + re.escape(cell) + r"\s*\((.*?)\)\s*;", vtext, flags=re.S)
+    if not m:
+        raise ValueError(f"no module {cell}")
+    ports = [p.strip().split()[-1] for p in m.group(1).split(",")]
+    renamed = vtext[:m.start()] + vtext[m.start():].replace(cell, cell + "__orig", 1)
+    conns = ", ".join(f".{p}(q_orig)" if p == output_pin else f".{p}({p})" for p in ports)
+    others = [p for p in ports if p != output_pin]
+    wrap = (f"\nmodule {cell} ({', '.join(ports)});\n  output {output_pin};\n"
+            f"  input {', '.join(others)};\n  wire q_orig;\n"
+            f"  {cell}__orig u_orig ({conns});\n  assign {output_pin} = ~q_orig;\nendmodule\n")
+    return renamed + wrap
+
+
+def gds_variant(src, cell, out, drop_label=None, drop_layer=None):
+    """Copy of a GDS with the text labels named drop_label removed (all layers), or every
+    shape of the (layer, datatype) drop_layer removed from the cell tree."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.cell(cell)
+    if top is None:
+        raise ValueError(f"no cell {cell} in {src}")
+    removed = 0
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for c in [top] + [ly.cell(i) for i in top.called_cells()]:
+            sh = c.shapes(li)
+            doomed = []
+            for s in sh.each():
+                if drop_label is not None and s.is_text() and s.text_string == drop_label:
+                    doomed.append(s)
+                elif drop_layer is not None and (info.layer, info.datatype) == tuple(drop_layer):
+                    doomed.append(s)
+            for s in doomed:
+                sh.erase(s)
+            removed += len(doomed)
+    if removed == 0:
+        raise ValueError("nothing removed: the variant would equal the original")
+    ly.write(str(out))
+    return removed
+
+
+def main(argv):
+    if argv[:1] == ["cut-gate"] and len(argv) == 5:
+        t, dev, gate = cut_gate(Path(argv[1]).read_text(), argv[2], argv[3], "sg13_lv_nmos")
+        Path(argv[4]).write_text(t)
+        print(f"cut gate {gate} of {dev}")
+    elif argv[:1] == ["swap-ports"] and len(argv) == 6:
+        Path(argv[5]).write_text(swap_ports(Path(argv[1]).read_text(), argv[2], argv[3], argv[4]))
+    else:
+        print(__doc__)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

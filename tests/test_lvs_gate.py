@@ -1,0 +1,236 @@
+"""LVS gate (signoff/lvs.py): the clean cell matches; on copies, a MOS W changed just past
+KLayout's relative tolerance (1e-6) fails and one just inside it passes, two ports swapped on
+the .SUBCKT line fail the port-order term (the kit's LVS alone passes them), a node's only
+contact removed fails, two input labels swapped fail; missing, garbled or misbehaving inputs
+fail. Kit runs go in parallel (harness.WORKERS at once)."""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "signoff"))
+import harness  # noqa: E402
+import make_cases  # noqa: E402
+
+from signoff import lvs  # noqa: E402
+
+W_PAST = 1 + 1.2e-6   # KLayout's default relative tolerance on MOS W/L is 1e-6 (TOOLS.md)
+W_INSIDE = 1 + 0.95e-6
+KIT_TERMS = ("kit_exit", "match_line", "no_mismatch", "lvsdb")
+
+
+def subject(work):
+    """The project's cell, built by `make cells`."""
+    return harness.our_subject()
+
+
+@pytest.fixture(scope="module")
+def runs():
+    work = harness.workdir("lvs")
+    shutil.rmtree(work)
+    work.mkdir(parents=True)
+    sub = subject(work)
+    c = sub.cell
+    f = {}
+    make_cases.scale_mos_w(sub.cdl, c, work / "w_past.cdl", W_PAST)
+    make_cases.scale_mos_w(sub.cdl, c, work / "w_inside.cdl", W_INSIDE)
+    ports = lvs.parse_cdl(sub.cdl.read_text())[c]
+    make_cases.swap_subckt_ports(sub.cdl, c, work / "ports.cdl", ports[0], ports[1])
+    make_cases.insert_line(sub.cdl, c, work / "unparsed.cdl", "this line is not a netlist line")
+    make_cases.remove_only_contact(sub.gds, c, work / "nocont.gds")
+    make_cases.swap_labels(sub.gds, c, work / "labels.gds", *sub.inputs)
+    make_cases.wrap_with_decoy(sub.cdl, c, work / "several.cdl", make_cases.kit_stdcell_cdl(),
+                               ["sg13g2_inv_1", "sg13g2_nand2_1"])
+    (work / "decoy_only.cdl").write_text(
+        make_cases.cell_subckt_text(make_cases.kit_stdcell_cdl(), "sg13g2_inv_1"))
+
+    def job(name, gds=None, cdl=None):
+        rd = work / name
+        argv = ["signoff.lvs", "--gds", str(gds or sub.gds), "--cdl", str(cdl or sub.cdl),
+                "--cell", c, "--run-dir", str(rd)]
+        if sub.pins:
+            argv += ["--pins", ",".join(sub.pins)]
+        return lambda: harness.run_gate(argv, rd, lvs.SUMMARY)
+
+    jobs = {
+        "clean": job("clean"),
+        "w_past": job("w_past", cdl=work / "w_past.cdl"),
+        "w_inside": job("w_inside", cdl=work / "w_inside.cdl"),
+        "ports": job("ports", cdl=work / "ports.cdl"),
+        "unparsed": job("unparsed", cdl=work / "unparsed.cdl"),
+        "nocont": job("nocont", gds=work / "nocont.gds"),
+        "labels": job("labels", gds=work / "labels.gds"),
+        "several": job("several", cdl=work / "several.cdl"),
+        "decoy_only": job("decoy_only", cdl=work / "decoy_only.cdl"),
+    }
+    # a kit cell against the kit's whole library CDL (84 subcircuits), its pin order the kit's
+    kit = harness.kit_subject("sg13g2_dfrbp_1", work / "kit")
+    rd = work / "kit_library"
+    jobs["kit_library"] = lambda: harness.run_gate(
+        ["signoff.lvs", "--gds", str(kit.gds), "--cdl", str(make_cases.kit_stdcell_cdl()),
+         "--cell", kit.cell, "--run-dir", str(rd), "--pins", ",".join(kit.pins)], rd, lvs.SUMMARY)
+    res = harness.run_parallel(jobs)
+    res["_subject"], res["_work"] = sub, work
+    return res
+
+
+def failed_terms(s):
+    return {k for k, t in s["terms"].items() if not t["pass"]}
+
+
+def test_clean_matches(runs):
+    rc, s, out = runs["clean"]
+    assert rc == 0 and s["verdict"] == "PASS", out
+    assert not failed_terms(s)
+    assert "LVS PASS" in out.splitlines()[-1]
+
+
+def test_w_just_past_tolerance_fails(runs):
+    rc, s, out = runs["w_past"]
+    assert rc == 1 and s["verdict"] == "FAIL", out
+    assert {"match_line", "no_mismatch"} <= failed_terms(s)
+    assert s["terms"]["kit_exit"]["pass"]  # the kit script exits 0 on a mismatch
+
+
+def test_w_just_inside_tolerance_passes(runs):
+    rc, s, out = runs["w_inside"]
+    assert rc == 0 and s["verdict"] == "PASS", out
+
+
+def test_swapped_ports_fail_port_order_only(runs):
+    rc, s, out = runs["ports"]
+    assert rc == 1 and s["verdict"] == "FAIL", out
+    assert failed_terms(s) == {"port_order"}  # the kit's LVS itself ignores port order
+    assert "declared order" in s["terms"]["port_order"]["detail"]
+
+
+def test_unparsed_netlist_line_fails(runs):
+    rc, s, out = runs["unparsed"]
+    assert rc == 1 and s["verdict"] == "FAIL", out
+    assert "schematic" in failed_terms(s)
+    assert "unparsed line" in s["terms"]["schematic"]["detail"]
+
+
+def test_only_contact_removed_fails(runs):
+    rc, s, out = runs["nocont"]
+    assert rc == 1 and s["verdict"] == "FAIL", out
+    assert {"match_line", "no_mismatch"} <= failed_terms(s)
+
+
+def test_swapped_input_labels_fail(runs):
+    rc, s, out = runs["labels"]
+    assert rc == 1 and s["verdict"] == "FAIL", out
+    assert failed_terms(s) & {"match_line", "no_mismatch", "lvsdb"}
+
+
+def test_schematic_with_several_subckts_uses_the_cells(runs):
+    rc, s, out = runs["several"]
+    assert rc == 0 and s["verdict"] == "PASS", out
+    assert "3 subcircuit(s)" in s["terms"]["schematic"]["detail"]
+
+
+def test_kit_cell_against_kit_library_matches(runs):
+    rc, s, out = runs["kit_library"]
+    assert rc == 0 and s["verdict"] == "PASS", out
+    assert "84 subcircuit(s)" in s["terms"]["schematic"]["detail"]
+
+
+def test_schematic_without_the_cell_fails(runs):
+    rc, s, out = runs["decoy_only"]
+    assert rc != 0 and s["verdict"] == "FAIL"
+    assert "schematic" in failed_terms(s)
+
+
+def _fast(runs, name, gds=None, cdl=None, extra=()):
+    sub = runs["_subject"]
+    rd = runs["_work"] / name
+    argv = ["signoff.lvs", "--gds", str(gds or sub.gds), "--cdl", str(cdl or sub.cdl),
+            "--cell", sub.cell, "--run-dir", str(rd), *extra]
+    if sub.pins:
+        argv += ["--pins", ",".join(sub.pins)]
+    return harness.run_gate(argv, rd, lvs.SUMMARY)
+
+
+def test_missing_netlist_fails(runs):
+    rc, s, out = _fast(runs, "nonetlist", cdl=runs["_work"] / "nothing.cdl")
+    assert rc == 2 and s["verdict"] == "FAIL"
+    assert not s["terms"]["schematic"]["pass"]
+
+
+def test_missing_gds_fails(runs):
+    rc, s, out = _fast(runs, "nogds", gds=runs["_work"] / "nothing.gds")
+    assert rc == 2 and s["verdict"] == "FAIL"
+
+
+def test_truncated_gds_fails(runs):
+    t = make_cases.truncate_file(runs["_subject"].gds, runs["_work"] / "truncated.gds", 0.5)
+    rc, s, out = _fast(runs, "truncated", gds=t)
+    assert rc == 2 and s["verdict"] == "FAIL"
+
+
+def test_wrong_kit_name_fails(runs):
+    rc, s, out = _fast(runs, "nokit", extra=("--kit", "nokit"))
+    assert rc == 2 and s["verdict"] == "FAIL"
+    assert "nokit" in s["terms"]["kit_exit"]["detail"]
+
+
+def test_missing_kit_script_fails(runs):
+    rc, s, out = _fast(runs, "noscript", extra=("--lvs-script", str(runs["_work"] / "no.py")))
+    assert rc == 2 and s["verdict"] == "FAIL"
+
+
+@pytest.mark.parametrize("mode,term", [
+    ("no_log", "match_line"),
+    ("no_lvsdb", "lvsdb"),
+    ("port_mismatch", "lvsdb"),
+    ("exit1_match", "kit_exit"),
+    ("mismatch_in_console", "no_mismatch"),
+    ("crash", "no_mismatch"),
+])
+def test_misbehaving_kit_script_fails(runs, mode, term):
+    fake = harness.fake_script("lvs", mode, runs["_work"])
+    rc, s, out = _fast(runs, f"fake_{mode}", extra=("--lvs-script", str(fake)))
+    assert rc != 0 and s["verdict"] == "FAIL", out
+    assert term in failed_terms(s), s["terms"]
+
+
+def test_time_out_fails(runs):
+    fake = harness.fake_script("lvs", "hang", runs["_work"])
+    rc, s, out = _fast(runs, "fake_hang", extra=("--lvs-script", str(fake), "--timeout", "2"))
+    assert rc == 2 and s["verdict"] == "FAIL"
+    assert "timed out" in s["terms"]["kit_exit"]["detail"]
+
+
+def test_stand_in_script_control_passes(runs):
+    fake = harness.fake_script("lvs", "all_good", runs["_work"])
+    rc, s, out = _fast(runs, "fake_all_good", extra=("--lvs-script", str(fake)))
+    assert rc == 0 and s["verdict"] == "PASS", out
+
+
+def test_port_order_read_from_spec():
+    """Without --pins the declared order is spec.yaml's cells.<name>.pins; a cell the spec does
+    not declare fails the port-order term."""
+    from stqa import spec
+    pins = spec.load()["cells"][harness.OUR_CELL]["pins"]
+    assert lvs.declared_pins(harness.OUR_CELL) == pins
+    with pytest.raises(lvs.GateError):
+        lvs.declared_pins("cell_not_in_spec")
+
+
+@pytest.mark.parametrize("text,msg", [
+    (".SUBCKT a X Y\nMN0 X Y\n.ENDS\n", "too few fields"),
+    (".SUBCKT a X Y\n.ENDS\n.ENDS\n", "outside a subcircuit"),
+    (".SUBCKT a X Y\nMN0 X Y X X nmos w=1u\n", "no .ENDS"),
+    (".SUBCKT a X Y\n.model foo nmos\n.ENDS\n", "unknown command"),
+    (".SUBCKT a X Y\nMN0 X Y X X nmos w=1u l\n.ENDS\n", "positional field after a parameter"),
+    ("+ X Y\n", "continuation"),
+])
+def test_cdl_reader_rejects(text, msg):
+    with pytest.raises(lvs.CdlError, match=msg):
+        lvs.parse_cdl(text)
+
+
+def test_cdl_reader_continuation_and_params():
+    t = "* c\n.SUBCKT a Q\n+ D VDD VSS\n*.PININFO Q:O\nMN0 Q D VSS VSS nmos\n+ w=1u l=0.13u\n.ENDS\n"
+    assert lvs.parse_cdl(t) == {"a": ["Q", "D", "VDD", "VSS"]}
