@@ -1,0 +1,20 @@
+# Cell layout: stqa_tspc_dff_1 drawn by a klayout.db script (no PCells, no kit cell copied).
+#
+#   make cells     build/cells/stqa_tspc_dff_1.gds from cells/layout/stqa_tspc_dff_1.py
+#
+# The hand-written schematic is cells/netlist/stqa_tspc_dff_1.cdl (not generated).
+
+PY ?= $(PYTHON_EXE)
+BUILD ?= build
+
+CELLS_LAYOUT_SCRIPTS := $(wildcard cells/layout/*.py)
+CELLS_GDS := $(BUILD)/cells/stqa_tspc_dff_1.gds
+
+.PHONY: cells
+all: cells
+cells: $(CELLS_GDS)
+
+$(BUILD)/cells/%.gds: cells/layout/%.py
+	@mkdir -p $(dir $@)
+	$(PY) $< $@.tmp
+	mv -f $@.tmp $@
