@@ -1,0 +1,40 @@
+# stqa row-fit checker, the cell LEF, the kit-library report and the kit-cell XOR.
+#   make lef                views/lef/stqa.lef from the cells' layout (build/cells/<cell>.gds)
+#   make stqa-check         stqa rules on every cell of spec/spec.yaml (its GDS + views/lef/stqa.lef)
+#   make stqa-kit-report    reports/stqa_kit.md: the rules over the kit's own sg13g2_stdcell
+#   make stqa-cases         the planted cases under build/stqa_cases/
+#   make kitxor             no kit cell equal to ours (Activ, GatPoly, Metal1 XOR)
+#   make test-stqa          the tests of this area
+PY ?= $(PYTHON_EXE)
+BUILD ?= build
+STQA_CELLS := $(shell $(PY) -c "import sys; sys.path.insert(0, '.'); from stqa import spec; print(' '.join(spec.load()['cells']))")
+STQA_GDS := $(foreach c,$(STQA_CELLS),$(BUILD)/cells/$(c).gds)
+STQA_LEF := views/lef/stqa.lef
+STQA_RUN := PYTHON_EXE=$(PY) bin/stqa
+# no cell list (spec unreadable) is an error, never an empty loop
+STQA_NEED_CELLS = @test -n "$(STQA_CELLS)" || { echo "stqa.mk: no cells read from spec/spec.yaml" >&2; exit 2; }
+
+.PHONY: lef stqa-check stqa-kit-report stqa-cases kitxor test-stqa
+
+lef: cells
+	$(STQA_NEED_CELLS)
+	$(PY) tools/gen_lef.py --gds $(STQA_GDS) --out $(STQA_LEF)
+
+stqa-check: cells
+	$(STQA_NEED_CELLS)
+	@set -e; for c in $(STQA_CELLS); do \
+	  $(STQA_RUN) --gds $(BUILD)/cells/$$c.gds --lef $(STQA_LEF) --cell $$c; done
+
+stqa-kit-report:
+	$(STQA_RUN) --kit-lib --report reports/stqa_kit.md
+
+stqa-cases:
+	$(PY) tests/cases/stqa/make_cases.py --out $(BUILD)/stqa_cases
+
+kitxor: cells
+	$(STQA_NEED_CELLS)
+	@set -e; for c in $(STQA_CELLS); do \
+	  $(PY) -m stqa.kitxor --gds $(BUILD)/cells/$$c.gds --cell $$c --out $(BUILD)/stqa_kitxor/$$c.txt; done
+
+test-stqa:
+	$(PY) -m pytest -p no:cacheprovider tests/test_stqa_rules.py tests/test_lef.py tests/test_kitxor.py $(PYTEST_ARGS)

@@ -1,0 +1,147 @@
+"""stqa command line.
+
+  python -m stqa --gds X.gds --lef X.lef [--cell NAME ...] [--kit KIT]
+      one line a finding (rule id, cell, item, measured, limit), then a summary.
+      exit 0: no finding; 1: findings; 2: an input it cannot read (missing or garbled GDS/LEF,
+      a cell absent from the GDS or LEF, an unknown kit); 3: the checker itself crashed.
+  python -m stqa --kit-lib [--kit KIT] [--report reports/stqa_kit.md]
+      runs every rule over the kit's own standard-cell library (its GDS and LEF read in place
+      under $PDK_ROOT) and writes the report. exit 0 when the report is written (the kit's
+      findings are in it), 1 when the table's row height or site width differ from the kit
+      LEF's SITE statement, 2 on unreadable input.
+"""
+import argparse
+import sys
+import traceback
+from collections import defaultdict
+from pathlib import Path
+
+from . import check
+from . import spec as speclib
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _kit(name):
+    table, _ = check.load_rules()
+    name = name or speclib.load()["kit"]["name"]
+    try:
+        k = speclib.kit_root(name)
+    except speclib.KitError as e:
+        raise check.InputError(f"unknown kit '{name}': {e}") from None
+    if name != table["kit"]:
+        raise check.InputError(f"the stqa rule table is for kit '{table['kit']}', not '{name}'")
+    return k, table
+
+
+def _run_cells(a):
+    _kit(a.kit)
+    names, findings = check.check_files(a.gds, a.lef, a.cell)
+    for f in findings:
+        print(f.line())
+    bad = sorted({f.cell for f in findings})
+    rules = sorted({f.rule for f in findings})
+    print(f"stqa: {len(names)} cell(s) checked, {len(findings)} finding(s) in {len(bad)} cell(s)"
+          + (f"; rules: {' '.join(rules)}" if rules else ""))
+    return 1 if findings else 0
+
+
+def kit_lib_report(kit=None, report=None):
+    k, table = _kit(kit)
+    lib = table["kit_stdcell"]
+    gds = k / "libs.ref" / lib / "gds" / f"{lib}.gds"
+    lef = k / "libs.ref" / lib / "lef" / f"{lib}.lef"
+    ly = check.read_gds(gds)
+    leflib = check.read_lef(lef)
+    ctx = check.Context(ly.dbu)
+    names = sorted(c.name for c in ly.top_cells())
+    missing = [n for n in names if n not in leflib.macros]
+    if missing:
+        raise check.InputError(f"kit cells without a LEF MACRO: {missing}")
+    per_rule = defaultdict(list)
+    classes = {}
+    for n in names:
+        m = leflib.macros[n]
+        classes[n] = " ".join(m.cls or [])
+        for f in check.check_cell(ly, n, m, ctx):
+            per_rule[f.rule].append(f)
+    # cells where LEF_ANTENNA has nothing to judge (no labelled signal pin): named in the report
+    no_signal = []
+    n_signal = 0
+    for n in names:
+        sig = {t for t, _ in check._texts(ly, ly.cell(n), ctx.l_text)} - {ctx.power, ctx.ground}
+        n_signal += len(sig)
+        if not sig:
+            no_signal.append(n)
+    site = leflib.sites.get(ctx.value("LEF_SITE"))
+    site_ok = (site is not None and ctx.to_dbu(site[0]) == ctx.rule_dbu("SITE_WIDTH")
+               and ctx.to_dbu(site[1]) == ctx.rule_dbu("ROW_HEIGHT"))
+    fail_cells = sorted({f.cell for fs in per_rule.values() for f in fs})
+
+    out = []
+    out.append(f"# stqa rules on the kit's own {lib}")
+    out.append("")
+    out.append(f"Written by `bin/stqa --kit-lib` (stqa/__main__.py) from the kit's {lib} GDS and LEF, read "
+               f"in place under $PDK_ROOT/{table['kit']}; rule values from stqa/rules.yaml.")
+    out.append("")
+    out.append(f"- cells checked: {len(names)} (CLASS: " + ", ".join(
+        f"{c or 'none'} {sum(1 for v in classes.values() if v == c)}" for c in sorted(set(classes.values()))) + ")")
+    out.append(f"- cells with no finding: {len(names) - len(fail_cells)}; cells with findings: {len(fail_cells)}")
+    out.append(f"- kit LEF SITE {ctx.value('LEF_SITE')}: " + (f"SIZE {site[0]} BY {site[1]}" if site else "missing")
+               + f"; table SITE_WIDTH {ctx.value('SITE_WIDTH')}, ROW_HEIGHT {ctx.value('ROW_HEIGHT')}: "
+               + ("equal" if site_ok else "DIFFERENT"))
+    out.append("")
+    out.append("| rule | value | kit cells pass | kit cells fail | failing cells: item, measured |")
+    out.append("|---|---|---|---|---|")
+    for rid, row in ctx.rules.items():
+        fs = per_rule.get(rid, [])
+        cells = sorted({f.cell for f in fs})
+        detail = "; ".join(f"{f.cell} [{f.item}] {f.measured}" for f in fs[:8])
+        if len(fs) > 8:
+            detail += f"; ... {len(fs) - 8} more"
+        val = row["value"]
+        if isinstance(val, dict):
+            val = " ".join(str(v) for v in val.values())
+        elif isinstance(val, float):
+            val = f"{val:.6f}".rstrip("0").rstrip(".") if val else "0"
+        out.append(f"| {rid} | {val} {row['unit']} | {len(names) - len(cells)} | {len(cells)} | {detail or '-'} |")
+    out.append("")
+    out.append("Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL classes "
+               "included; none is skipped. LEF_ANTENNA judges signal pins: it compared "
+               f"{n_signal} labelled signal pins; {len(no_signal)} cells have none, so it has nothing to judge "
+               f"there (counted as pass): {', '.join(no_signal) or '-'}.")
+    text = "\n".join(out) + "\n"
+    report = Path(report) if report else ROOT / "reports" / "stqa_kit.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    print(text, end="")
+    return 0 if site_ok else 1
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="stqa", description="stqa row-fit checks against the kit's standard-cell row")
+    ap.add_argument("--gds")
+    ap.add_argument("--lef")
+    ap.add_argument("--cell", nargs="+", action="extend")
+    ap.add_argument("--kit", help="process kit under $PDK_ROOT (default: spec kit.name)")
+    ap.add_argument("--kit-lib", action="store_true", help="run over the kit's own standard cells, write the report")
+    ap.add_argument("--report", help="report path for --kit-lib (default reports/stqa_kit.md)")
+    a = ap.parse_args(argv)
+    try:
+        if a.kit_lib:
+            return kit_lib_report(a.kit, a.report)
+        if not a.gds or not a.lef:
+            print("stqa: error: --gds and --lef are required (or --kit-lib)", file=sys.stderr)
+            return 2
+        return _run_cells(a)
+    except check.InputError as e:
+        print(f"stqa: error: {e}", file=sys.stderr)
+        return 2
+    except Exception:  # a crash is a failure of its own kind, never a pass
+        traceback.print_exc()
+        print("stqa: internal error: the checks did not complete", file=sys.stderr)
+        return 3
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,500 @@
+"""stqa row-fit checks: does a cell drop into a sg13g2_stdcell row beside the kit's cells?
+
+Every figure judged comes from the rule table stqa/rules.yaml (load_rules()); the GDS layers
+too. Net names come from spec/spec.yaml (supply.power_net / supply.ground_net).
+
+check_cell(layout, cell_name, macro, ctx) returns a list of Finding. A rule that cannot be
+measured (no prBoundary, no rail) is reported as a finding with the reason as its measured
+value: it never passes silently.
+"""
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+import klayout.db as db
+
+from . import lef as leflib
+from . import spec as speclib
+
+RULES_FILE = Path(__file__).resolve().parent / "rules.yaml"
+
+
+class InputError(RuntimeError):
+    """An input the checker cannot read (exit 2)."""
+
+
+@dataclass
+class Finding:
+    rule: str
+    cell: str
+    item: str
+    measured: str
+    limit: str
+
+    def line(self):
+        return f"FINDING {self.rule} {self.cell} [{self.item}] measured {self.measured} limit {self.limit}"
+
+
+def load_rules(path=RULES_FILE):
+    with open(path) as f:
+        table = yaml.safe_load(f)
+    rules = {}
+    for row in table["rules"]:
+        for key in ("id", "value", "unit", "checks", "source"):
+            if key not in row:
+                raise InputError(f"{path}: rule {row.get('id', '?')} has no '{key}'")
+        if row["id"] in rules:
+            raise InputError(f"{path}: rule {row['id']} twice")
+        rules[row["id"]] = row
+    return table, rules
+
+
+class Context:
+    """Rule values, layers and net names, converted once for a layout's database unit."""
+
+    def __init__(self, dbu, rules_path=RULES_FILE, spec=None):
+        self.table, self.rules = load_rules(rules_path)
+        spec = spec if spec is not None else speclib.load()
+        try:
+            self.power = spec["supply"]["power_net"]
+            self.ground = spec["supply"]["ground_net"]
+        except (KeyError, TypeError):
+            raise InputError("spec/spec.yaml has no supply.power_net / supply.ground_net") from None
+        self.dbu = dbu
+        lay = self.table["layers"]
+        self.l_boundary = tuple(lay["boundary"]["layer"])
+        self.l_m1 = tuple(lay["metal1"]["layer"])
+        self.l_pin = tuple(lay["metal1_pin"]["layer"])
+        self.l_text = tuple(lay["metal1_text"]["layer"])
+        self.lef_m1 = self.table["lef_metal1"]
+
+    def value(self, rid):
+        return self.rules[rid]["value"]
+
+    def to_dbu(self, um):
+        """Rule or LEF length in um -> integer database units; None if not on the unit."""
+        q = um / self.dbu
+        n = round(q)
+        if abs(q - n) > 1e-6:
+            return None
+        return n
+
+    def rule_dbu(self, rid):
+        n = self.to_dbu(float(self.value(rid)))
+        if n is None:
+            raise InputError(f"rule {rid} value {self.value(rid)} is not on the layout's database unit {self.dbu}")
+        return n
+
+    def um(self, n):
+        return f"{n * self.dbu:.4f}".rstrip("0").rstrip(".") if n is not None else "n/a"
+
+
+def read_gds(path):
+    p = Path(path)
+    if not p.is_file():
+        raise InputError(f"GDS file not found: {path}")
+    ly = db.Layout()
+    try:
+        ly.read(str(p))
+    except Exception as e:  # KLayout raises RuntimeError on a garbled stream
+        raise InputError(f"cannot read GDS {path}: {e}") from None
+    if not list(ly.each_cell()):
+        raise InputError(f"GDS {path} holds no cell")
+    return ly
+
+
+def read_lef(path):
+    if not Path(path).is_file():
+        raise InputError(f"LEF file not found: {path}")
+    try:
+        return leflib.read(path)
+    except leflib.LefError as e:
+        raise InputError(f"cannot read LEF {e}") from None
+
+
+# ---------------------------------------------------------------------------- geometry helpers
+
+def _region(layout, cell, lnum):
+    li = layout.find_layer(*lnum)
+    if li is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(li))
+
+
+def _texts(layout, cell, lnum):
+    """[(string, Point)] of the text objects on a layer, in the cell's coordinates."""
+    li = layout.find_layer(*lnum)
+    out = []
+    if li is None:
+        return out
+    it = cell.begin_shapes_rec(li)
+    while not it.at_end():
+        sh = it.shape()
+        if sh.is_text():
+            t = sh.text.transformed(it.trans())
+            out.append((t.string, t.trans.disp.to_p()))
+        it.next()
+    return out
+
+
+def _polys_raw(layout, cell, lnum):
+    li = layout.find_layer(*lnum)
+    out = []
+    if li is None:
+        return out
+    it = cell.begin_shapes_rec(li)
+    while not it.at_end():
+        sh = it.shape()
+        if sh.is_box() or sh.is_polygon() or sh.is_path() or sh.is_simple_polygon():
+            out.append(sh.polygon.transformed(it.trans()))
+        it.next()
+    return out
+
+
+def _runs(m1, y, xlo, xhi):
+    """x-runs [(xl, xr)] where Metal1 covers the line y (a band of one database unit each side)."""
+    band = db.Box(xlo, y - 1, xhi, y + 1)
+    runs = []
+    for p in (m1 & db.Region(band)).merged().each():
+        b = p.bbox()
+        if p.is_box() and b.bottom == y - 1 and b.top == y + 1:
+            runs.append((b.left, b.right))
+    return sorted(runs)
+
+
+def _full_box_extent(m1, xl, xr, y, ys):
+    """Largest [y_lo, y_hi] containing y with box [xl, xr] x [y_lo, y_hi] inside Metal1."""
+    y_lo = y_hi = None
+    for yc in sorted((v for v in ys if v < y), reverse=True):
+        if (db.Region(db.Box(xl, yc, xr, y)) - m1).is_empty():
+            y_lo = yc
+        else:
+            break
+    for yc in sorted(v for v in ys if v > y):
+        if (db.Region(db.Box(xl, y, xr, yc)) - m1).is_empty():
+            y_hi = yc
+        else:
+            break
+    return y_lo, y_hi
+
+
+def antenna_areas(layout, cell, ctx, labels=None):
+    """{label: (gate area, diffusion area)} in database units squared, for each Metal1 text label:
+    the gate (GatPoly over Activ) and diffusion (Activ minus GatPoly) connected to the Metal1
+    polygon holding the label, through the conductors and cuts of the table's antenna: section."""
+    ant = ctx.table["antenna"]
+    lay = ctx.table["layers"]
+    reg = {k: _region(layout, cell, tuple(lay[k]["layer"])).merged()
+           for k in {"activ", "gatpoly"} | {c[0] for c in ant["cuts"]} | set(ant["conductors"]) - {"diffusion"}}
+    reg["diffusion"] = (reg["activ"] - reg["gatpoly"]).merged()
+    for k in ant["conductors"]:
+        if k not in reg:
+            raise InputError(f"rule table antenna conductor {k} has no layer")
+    labels = labels if labels is not None else _texts(layout, cell, ctx.l_text)
+    points = {}
+    for text, pt in labels:
+        points.setdefault(text, []).append(pt)
+    out = {}
+    for text, pts in points.items():
+        net = {k: db.Region() for k in ant["conductors"]}
+        net["metal1"] = db.Region([p for p in reg["metal1"].each() if any(p.inside(pt) for pt in pts)])
+        size = -1
+        while size != sum(r.count() for r in net.values()):
+            size = sum(r.count() for r in net.values())
+            for cut, a, b in ant["cuts"]:
+                ca, cb = reg[cut].interacting(net[a]), reg[cut].interacting(net[b])
+                net[b] = (net[b] + reg[b].interacting(ca)).merged()
+                net[a] = (net[a] + reg[a].interacting(cb)).merged()
+        out[text] = ((net["gatpoly"] & reg["activ"]).area(), net["diffusion"].area())
+    return out
+
+
+# ---------------------------------------------------------------------------- the checks
+
+def check_cell(layout, name, macro, ctx):
+    """All rules on one cell. macro: the LEF Macro of the same name (None if no LEF is given)."""
+    cell = layout.cell(name)
+    if cell is None:
+        raise InputError(f"cell {name} is not in the GDS")
+    F = []
+
+    def find(rule, item, measured, limit):
+        F.append(Finding(rule, name, item, str(measured), str(limit)))
+
+    um = ctx.um
+    m1 = _region(layout, cell, ctx.l_m1).merged()
+    pins = _region(layout, cell, ctx.l_pin).merged()
+    labels = _texts(layout, cell, ctx.l_text)
+
+    # -- BOUNDARY_LAYER
+    bl = layout.find_layer(*ctx.l_boundary)
+    bshapes = [] if bl is None else list(cell.shapes(bl).each())
+    bnd = None
+    if len(bshapes) == 1 and (bshapes[0].is_box() or
+                              (bshapes[0].is_polygon() and bshapes[0].polygon.is_box())):
+        bnd = bshapes[0].bbox()
+    else:
+        kinds = ",".join(sorted({"box" if s.is_box() else "other" for s in bshapes})) or "none"
+        find("BOUNDARY_LAYER", "prBoundary", f"{len(bshapes)} shape(s) ({kinds}) on {ctx.l_boundary[0]}/{ctx.l_boundary[1]}",
+             f"one rectangle on {ctx.value('BOUNDARY_LAYER')}")
+
+    # -- MFG_GRID
+    g = ctx.rule_dbu("MFG_GRID")
+    for what, lnum in (("prBoundary", ctx.l_boundary), ("Metal1", ctx.l_m1), ("Metal1 pin", ctx.l_pin)):
+        bad = [pt for poly in _polys_raw(layout, cell, lnum) for pt in poly.each_point_hull()
+               if pt.x % g or pt.y % g]
+        if bad:
+            find("MFG_GRID", what, f"{len(bad)} vertices off grid, first ({um(bad[0].x)}, {um(bad[0].y)})",
+                 f"multiples of {ctx.value('MFG_GRID')}")
+
+    geo_rules = ("CELL_ORIGIN", "ROW_HEIGHT", "SITE_WIDTH", "RAIL_NET", "RAIL_SPAN", "RAIL_WIDTH",
+                 "RAIL_VDD_YMIN", "RAIL_VDD_YMAX", "RAIL_VSS_YMIN", "RAIL_VSS_YMAX")
+    if bnd is None:
+        for rid in geo_rules:
+            find(rid, "all", "not measured: no prBoundary", ctx.value(rid))
+    else:
+        _check_boundary(bnd, ctx, find)
+        _check_rails(bnd, m1, labels, ctx, find)
+
+    if macro is not None:
+        _check_lef(layout, cell, bnd, m1, pins, labels, macro, name, ctx, find)
+    return F
+
+
+def _check_boundary(bnd, ctx, find):
+    um = ctx.um
+    o = ctx.rule_dbu("CELL_ORIGIN")
+    for item, v in (("x", bnd.left), ("y", bnd.bottom)):
+        if v != o:
+            find("CELL_ORIGIN", item, um(v), ctx.value("CELL_ORIGIN"))
+    h = ctx.rule_dbu("ROW_HEIGHT")
+    if bnd.height() != h:
+        find("ROW_HEIGHT", "height", um(bnd.height()), ctx.value("ROW_HEIGHT"))
+    s = ctx.rule_dbu("SITE_WIDTH")
+    if bnd.width() <= 0 or bnd.width() % s:
+        find("SITE_WIDTH", "width", f"{um(bnd.width())} ({bnd.width() / s:.4f} sites)",
+             f"n x {ctx.value('SITE_WIDTH')}")
+
+
+def _check_rails(bnd, m1, labels, ctx, find):
+    um = ctx.um
+    big = bnd.width() + bnd.height() + 1
+    ys = {pt.y for p in m1.each() for pt in p.each_point_hull()}
+    m1bb = m1.bbox()
+    rails = (("VDD", bnd.top, "top", ctx.power, "RAIL_VDD_YMIN", "RAIL_VDD_YMAX"),
+             ("VSS", bnd.bottom, "bottom", ctx.ground, "RAIL_VSS_YMIN", "RAIL_VSS_YMAX"))
+    for rail, y, side, net, rmin, rmax in rails:
+        runs = _runs(m1, y, bnd.left - big, bnd.right + big)
+        if not runs:
+            for rid in ("RAIL_SPAN", "RAIL_WIDTH", "RAIL_NET", rmin, rmax):
+                find(rid, rail, f"not measured: no Metal1 across the {side} boundary line", ctx.value(rid))
+            continue
+        # RAIL_SPAN: one run from the left boundary to the right boundary
+        off = ctx.rule_dbu("RAIL_SPAN")
+        left, right = runs[0][0] - bnd.left, runs[-1][1] - bnd.right
+        if left != off:
+            find("RAIL_SPAN", f"{rail} left", f"{um(left)} (rail starts at x={um(runs[0][0])})", ctx.value("RAIL_SPAN"))
+        if right != off:
+            find("RAIL_SPAN", f"{rail} right", f"{um(right)} (rail ends at x={um(runs[-1][1])})", ctx.value("RAIL_SPAN"))
+        covered = sum(max(0, min(r, bnd.right) - max(l, bnd.left)) for l, r in runs)
+        gap = bnd.width() - covered
+        if len(runs) > 1 or gap != off:
+            find("RAIL_SPAN", f"{rail} gap", f"{um(gap)} uncovered in {len(runs)} runs", ctx.value("RAIL_SPAN"))
+        # rail rectangle over each run (clipped to the boundary): every run is judged
+        lo_lim, hi_lim = ctx.rule_dbu(rmin), ctx.rule_dbu(rmax)
+        for xl, xr in runs:
+            where = f" run x={um(xl)}..{um(xr)}" if len(runs) > 1 else ""
+            if min(xr, bnd.right) > max(xl, bnd.left):
+                xl, xr = max(xl, bnd.left), min(xr, bnd.right)
+            y_lo, y_hi = _full_box_extent(m1, xl, xr, y, ys)
+            w = (y_hi - y_lo) if y_lo is not None and y_hi is not None else None
+            if w != ctx.rule_dbu("RAIL_WIDTH"):
+                find("RAIL_WIDTH", rail + where, um(w) if w is not None else "rail does not cross its line",
+                     ctx.value("RAIL_WIDTH"))
+            if y_lo != lo_lim:
+                find(rmin, f"{rail} rail bottom{where}", um(y_lo), ctx.value(rmin))
+            if y_hi != hi_lim:
+                find(rmax, f"{rail} rail top{where}", um(y_hi), ctx.value(rmax))
+        if side == "top" and m1bb.top > hi_lim:
+            find(rmax, "topmost Metal1", um(m1bb.top), ctx.value(rmax))
+        if side == "bottom" and m1bb.bottom < lo_lim:
+            find(rmin, "lowest Metal1", um(m1bb.bottom), ctx.value(rmin))
+        # RAIL_NET: labels inside the Metal1 polygons that form the rail
+        band = db.Region()
+        for xl, xr in runs:
+            band.insert(db.Box(xl, y - 1, xr, y + 1))
+        railpolys = list(m1.interacting(band).each())
+        names = sorted({s for s, pt in labels if any(p.inside(pt) for p in railpolys)})
+        if names != [net]:
+            find("RAIL_NET", side, ",".join(names) or "no label", net)
+
+
+def _lef_region(ctx, rects, polys, layer):
+    r = db.Region()
+    off = []
+    for lay, (x1, y1, x2, y2) in rects:
+        if lay != layer:
+            continue
+        c = [ctx.to_dbu(v) for v in (x1, y1, x2, y2)]
+        if None in c:
+            off.append((x1, y1, x2, y2))
+            c = [round(v / ctx.dbu) for v in (x1, y1, x2, y2)]
+        r.insert(db.Box(*c))
+    for lay, pts in polys:
+        if lay != layer:
+            continue
+        r.insert(db.Polygon([db.Point(round(x / ctx.dbu), round(y / ctx.dbu)) for x, y in pts]))
+    return r.merged(), off
+
+
+def _dbu2_um2(ctx, n):
+    return f"{n * ctx.dbu * ctx.dbu:.6f}".rstrip("0").rstrip(".")
+
+
+def _area_um2(ctx, region):
+    return _dbu2_um2(ctx, region.area())
+
+
+def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
+    um = ctx.um
+    # LEF_CLASS / LEF_SITE / LEF_SYMMETRY
+    if not m.cls or m.cls[0] != ctx.value("LEF_CLASS"):
+        find("LEF_CLASS", "CLASS", " ".join(m.cls or []) or "missing", ctx.value("LEF_CLASS"))
+    if m.site != ctx.value("LEF_SITE"):
+        find("LEF_SITE", "SITE", m.site or "missing", ctx.value("LEF_SITE"))
+    want_sym = sorted(str(ctx.value("LEF_SYMMETRY")).split())
+    if sorted(m.symmetry or []) != want_sym:
+        find("LEF_SYMMETRY", "SYMMETRY", " ".join(m.symmetry or []) or "missing", ctx.value("LEF_SYMMETRY"))
+    # LEF_ORIGIN
+    o = ctx.rule_dbu("LEF_ORIGIN")
+    if m.origin is None:
+        find("LEF_ORIGIN", "ORIGIN", "missing", ctx.value("LEF_ORIGIN"))
+    else:
+        for item, v in zip(("x", "y"), m.origin):
+            if ctx.to_dbu(v) != o:
+                find("LEF_ORIGIN", item, v, ctx.value("LEF_ORIGIN"))
+    # LEF_FOREIGN
+    fo = ctx.rule_dbu("LEF_FOREIGN")
+    if m.foreign is None:
+        find("LEF_FOREIGN", "FOREIGN", "missing", f"{name} {ctx.value('LEF_FOREIGN')}")
+    else:
+        if m.foreign[0] != name:
+            find("LEF_FOREIGN", "name", m.foreign[0], name)
+        for item, v in zip(("x", "y"), m.foreign[1:]):
+            if ctx.to_dbu(v) != fo:
+                find("LEF_FOREIGN", item, v, ctx.value("LEF_FOREIGN"))
+    # LEF_SIZE against the prBoundary
+    d0 = ctx.rule_dbu("LEF_SIZE")
+    if m.size is None:
+        find("LEF_SIZE", "SIZE", "missing", ctx.value("LEF_SIZE"))
+    elif bnd is None:
+        find("LEF_SIZE", "SIZE", "not measured: no prBoundary", ctx.value("LEF_SIZE"))
+    else:
+        for item, v, g in (("width", m.size[0], bnd.width()), ("height", m.size[1], bnd.height())):
+            n = ctx.to_dbu(v)
+            if n is None or n - g != d0:
+                diff = f"{v - g * ctx.dbu:+.4f}"
+                find("LEF_SIZE", item, f"LEF {v} - GDS {um(g)} = {diff}", ctx.value("LEF_SIZE"))
+    # LEF_SUPPLY_PIN
+    sp = ctx.value("LEF_SUPPLY_PIN")
+    for item, net, use in (("power", ctx.power, sp["power_use"]), ("ground", ctx.ground, sp["ground_use"])):
+        want = (sp["direction"], use, sp["shape"])
+        p = m.pins.get(net)
+        got = (p.direction, p.use, p.shape) if p else None
+        if got != want:
+            find("LEF_SUPPLY_PIN", f"{item} {net}", " ".join(str(x) for x in got) if got else "no PIN",
+                 " ".join(want))
+    # LEF_ANTENNA: signal pins' gate and diffusion areas against the layout's
+    tol = round(float(ctx.value("LEF_ANTENNA")) / (ctx.dbu * ctx.dbu))
+    areas = antenna_areas(layout, cell, ctx, labels)
+    for text in sorted(areas):
+        p = m.pins.get(text)
+        if p is None or text in (ctx.power, ctx.ground):
+            continue
+        for item, lay_a, lef_d in (("gate", areas[text][0], p.antenna_gate), ("diff", areas[text][1], p.antenna_diff)):
+            v = lef_d.get(ctx.lef_m1, lef_d.get(None))
+            lef_a = None if v is None else round(v / (ctx.dbu * ctx.dbu))
+            lay_um2 = _dbu2_um2(ctx, lay_a)
+            if lay_a == 0 and lef_a is not None:
+                find("LEF_ANTENNA", f"{text} {item}", f"LEF {v} um2, layout 0", "absent when zero")
+            elif lay_a and lef_a is None:
+                find("LEF_ANTENNA", f"{text} {item}", f"LEF absent, layout {lay_um2} um2", f"+-{ctx.value('LEF_ANTENNA')}")
+            elif lay_a and abs(lef_a - lay_a) > tol:
+                find("LEF_ANTENNA", f"{text} {item}", f"LEF {v} um2, layout {lay_um2} um2",
+                     f"+-{ctx.value('LEF_ANTENNA')}")
+    # LEF_PIN
+    allowed = ctx.rule_dbu("LEF_PIN")
+    lab_names = set()
+    for text, pt in labels:
+        lab_names.add(text)
+        holder = [p for p in pins.each() if p.inside(pt)]
+        if not holder:
+            find("LEF_PIN", text, f"label at ({um(pt.x)}, {um(pt.y)}) on no Metal1 pin shape", "label inside a pin shape")
+            continue
+        p = m.pins.get(text)
+        if p is None:
+            find("LEF_PIN", text, "no LEF PIN of this name", "a PIN per layout label")
+            continue
+        port, off = _lef_region(ctx, p.rects, p.polygons, ctx.lef_m1)
+        if off:
+            find("LEF_PIN", text, f"PORT RECT off the database unit {off[0]}", "on the database unit")
+        if port.is_empty():
+            find("LEF_PIN", text, f"no {ctx.lef_m1} PORT", "a Metal1 PORT")
+            continue
+        if not any(q.inside(pt) for q in port.each()):
+            find("LEF_PIN", text, f"label at ({um(pt.x)}, {um(pt.y)}) outside the LEF PORT", "label inside the PORT")
+        pin_shape = db.Region()
+        for h in holder:
+            pin_shape.insert(h)
+        uncovered = pin_shape - port
+        if uncovered.area() > allowed:
+            find("LEF_PIN", text, f"layout pin shape outside the LEF PORT: {_area_um2(ctx, uncovered)} um2",
+                 ctx.value("LEF_PIN"))
+        net_metal = m1.interacting(pin_shape)
+        outside = port - net_metal
+        if outside.area() > allowed:
+            bb = outside.bbox()
+            find("LEF_PIN", text, f"LEF PORT off the net's Metal1: {_area_um2(ctx, outside)} um2 at "
+                 f"({um(bb.left)},{um(bb.bottom)};{um(bb.right)},{um(bb.top)})", ctx.value("LEF_PIN"))
+    for pname in m.pins:
+        if pname not in lab_names:
+            find("LEF_PIN", pname, "LEF PIN without a layout label", "a layout label per PIN")
+    # LEF_OBS
+    allowed = ctx.rule_dbu("LEF_OBS")
+    cover = db.Region()
+    for p in m.pins.values():
+        cover += _lef_region(ctx, p.rects, p.polygons, ctx.lef_m1)[0]
+    obs, off = _lef_region(ctx, m.obs, m.obs_polygons, ctx.lef_m1)
+    if off:
+        find("LEF_OBS", "OBS", f"RECT off the database unit {off[0]}", "on the database unit")
+    cover = (cover + obs).merged()
+    bare = m1 - cover
+    if bare.area() > allowed:
+        bb = bare.bbox()
+        find("LEF_OBS", "Metal1 not in LEF", f"{_area_um2(ctx, bare)} um2 at ({um(bb.left)},{um(bb.bottom)};"
+             f"{um(bb.right)},{um(bb.top)})", ctx.value("LEF_OBS"))
+    stray = obs - m1
+    if stray.area() > allowed:
+        bb = stray.bbox()
+        find("LEF_OBS", "OBS off Metal1", f"{_area_um2(ctx, stray)} um2 at ({um(bb.left)},{um(bb.bottom)};"
+             f"{um(bb.right)},{um(bb.top)})", ctx.value("LEF_OBS"))
+
+
+def check_files(gds, lef, cells=None, rules_path=RULES_FILE):
+    """Check cells of a GDS (and LEF). cells None: every top cell of the GDS.
+    Returns (checked cell names, findings). Raises InputError on unreadable input."""
+    ly = read_gds(gds)
+    lib = read_lef(lef) if lef is not None else None
+    ctx = Context(ly.dbu, rules_path)
+    names = list(cells) if cells else sorted(c.name for c in ly.top_cells())
+    findings = []
+    for n in names:
+        if ly.cell(n) is None:
+            raise InputError(f"cell {n} is not in the GDS {gds}")
+        macro = None
+        if lib is not None:
+            macro = lib.macros.get(n)
+            if macro is None:
+                raise InputError(f"cell {n} has no MACRO in the LEF {lef}")
+        findings += check_cell(ly, n, macro, ctx)
+    return names, findings
