@@ -75,6 +75,11 @@ def derive():
     m = symbolic_sequence(2 * PERIOD + SPACING * LANES + 2)
     # the sequence is periodic with 127: check symbolically
     assert all(m[n] == m[n + PERIOD] for n in range(PERIOD)), "period is not 127"
+    # the masks evaluated on a start state give the serial generator's bits
+    for seed in ((1,) * ORDER, (1, 0, 0, 0, 0, 0, 0), (0, 1, 1, 0, 1, 0, 1)):
+        bits = serial_sequence(seed, len(m))
+        assert all(bin(mk & sum(b << i for i, b in enumerate(seed))).count("1") % 2 == bits[n]
+                   for n, mk in enumerate(m)), "symbolic and serial sequences differ"
     lane_now = [m[SPACING * k % PERIOD] for k in range(LANES)]
     lane_next = [m[(1 + SPACING * k) % PERIOD] for k in range(LANES)]
     taps, all_solutions = [], {}
@@ -104,6 +109,7 @@ def derive():
     cands = [v for v in itertools.product((0, 1), repeat=LANES) if any(v) and consistent(v)]
     assert len(cands) == PERIOD
     best = max(sum(v) for v in cands)
+    # tie-break: of the states with most ones, the one whose 0s sit on the highest lanes
     load = min((v for v in cands if sum(v) == best), key=lambda v: v[::-1])
     ones = (1,) * LANES
     return {
@@ -131,13 +137,18 @@ def _xor(vals):
     return x
 
 
+def dumps(d):
+    """JSON with one key a line (lists kept on one line), stable for --check."""
+    return "{\n" + ",\n".join(f" {json.dumps(k)}: {json.dumps(v)}" for k, v in d.items()) + "\n}\n"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--check", action="store_true", help="compare with taps.json, write nothing")
     ap.add_argument("--out", type=Path, default=OUT)
     a = ap.parse_args(argv)
     d = derive()
-    text = json.dumps(d, indent=1) + "\n"
+    text = dumps(d)
     if a.check:
         if not a.out.is_file() or a.out.read_text() != text:
             print(f"{a.out} differs from a fresh derivation", file=sys.stderr)

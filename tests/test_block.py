@@ -1,0 +1,485 @@
+"""Tests of the PRBS demonstrator block (block/prbs7, mk/block.mk).
+
+Steps, each through its make target: derivation and generated sources, RTL simulation, the
+OpenROAD flow (hand-instantiated cells kept), OpenSTA at every spec corner, kit DRC, kit LVS,
+simulation of the routed netlist. Each gate also gets inputs that are missing, garbled or just
+past its limit, applied to copies under pytest's tmp_path (never to the product files).
+"""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "block" / "prbs7"
+WORK = ROOT / "build" / "block"
+RES = WORK / "results" / "ihp-sg13g2" / "prbs7" / "base"
+PY = os.environ.get("PYTHON_EXE") or sys.executable
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(BLOCK))
+sys.path.insert(0, str(BLOCK / "scripts"))
+
+from stqa import spec as stqa_spec  # noqa: E402
+import derive_taps  # noqa: E402
+import gen_netlist  # noqa: E402
+import prbs7ref  # noqa: E402
+import gen_sdc  # noqa: E402
+import sta_block  # noqa: E402
+import drc_block  # noqa: E402
+import lvs_block  # noqa: E402
+import check_final  # noqa: E402
+import sim as sim_mod  # noqa: E402
+
+
+def make(*targets, check=True, timeout=1500):
+    env = dict(os.environ, PYTHON_EXE=PY)
+    p = subprocess.run(["make", "--no-print-directory", *targets], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    if check and p.returncode != 0:
+        pytest.fail(f"make {' '.join(targets)} exit {p.returncode}\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}")
+    return p
+
+
+def result(step):
+    f = WORK / step / "result.json"
+    assert f.is_file(), f"no {f}"
+    return json.loads(f.read_text())
+
+
+# ------------------------------------------------------------------ derivation and sources
+def test_sources_match_fresh_derivation():
+    make("block-sources")
+
+
+def test_taps_are_the_only_xor2_solutions_and_all_ones_locks_up():
+    d = derive_taps.derive()
+    assert d["taps"] == [[1, 2], [2, 3], [3, 4], [4, 5], [5, 6], [6, 7], [0, 2], [1, 3]]
+    assert all(len(v) == 1 for v in d["tap_solutions_per_lane"].values())
+    # why the load is not an OR2 on every lane: all ones is no valid state and goes to all zeros
+    assert d["all_ones_consistent"] is False and d["all_ones_next_state"] == [0] * 8
+    assert d["load_state"] == [1, 1, 1, 1, 1, 1, 1, 0]
+
+
+def test_product_netlist_uses_our_flop_only():
+    v = (BLOCK / "rtl" / "prbs7_par.v").read_text()
+    inst = check_final.instances(v)
+    masters = sorted(set(inst.values()))
+    assert masters == ["sg13g2_nor2b_1", "sg13g2_or2_1", "sg13g2_xor2_1", "stqa_tspc_dff_1"]
+    assert sum(m == "stqa_tspc_dff_1" for m in inst.values()) == 8
+    assert sum(m == "sg13g2_xor2_1" for m in inst.values()) == 8
+    assert "dfrbpq" not in v
+
+
+@pytest.mark.parametrize("mod,gen", [
+    ("taps.json", derive_taps), ("rtl/prbs7_par.v", gen_netlist), ("constraint.sdc", gen_sdc)])
+def test_generated_source_edit_is_caught(tmp_path, mod, gen):
+    f = tmp_path / Path(mod).name
+    t = (BLOCK / mod).read_text()
+    assert gen.main(["--check", "--out", str(BLOCK / mod)]) == 0
+    f.write_text(t.replace("1", "2", 1))
+    assert gen.main(["--check", "--out", str(f)]) == 1
+    assert gen.main(["--check", "--out", str(tmp_path / "none")]) == 1
+
+
+def test_comparison_variant_refused_outside_build(tmp_path):
+    assert gen_netlist.main(["--flop", "kit", "--out", str(tmp_path / "x.v")]) == 2
+
+
+# ------------------------------------------------------------------ bench checker
+@pytest.fixture(scope="module")
+def rtl_output():
+    make("block-rtl-sim")
+    return (WORK / "sim_rtl" / "sim.out").read_text()
+
+
+def test_rtl_sim(rtl_output):
+    r = result("sim_rtl")
+    assert r["status"] == "PASS" and r["lane_periods"] == [127] * 8
+    assert r["pre_load_outputs_unknown"] is True       # 4-state: unknown until the load pulse
+    assert r["cycles_checked"] >= 3 * 127
+
+
+def test_structural_netlist_sim():
+    make("block-netlist-sim")
+    r = result("sim_netlist")
+    assert r["status"] == "PASS" and r["lane_periods"] == [127] * 8
+    assert r["pre_load_outputs_unknown"] is True
+    assert any(s.endswith("stqa_cells.v") for s in r["sources"])
+
+
+def _edit_lane(text, cycle, lane, value=None):
+    out = []
+    for ln in text.splitlines():
+        m = re.match(r"^C (\d+) (\S) (\S{8})$", ln)
+        if m and int(m.group(1)) == cycle:
+            q = list(m.group(3))
+            i = 7 - lane
+            q[i] = value if value is not None else ("1" if q[i] == "0" else "0")
+            ln = f"C {m.group(1)} {m.group(2)} {''.join(q)}"
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def test_checker_accepts_real_output(rtl_output):
+    prbs7ref.check(rtl_output)
+
+
+@pytest.mark.parametrize("edit", ["flip", "x", "swap", "truncate", "garbage", "noload", "short"])
+def test_checker_rejects_bad_output(rtl_output, edit):
+    t = rtl_output
+    if edit == "flip":
+        t = _edit_lane(t, 200, 5)
+    elif edit == "x":
+        t = _edit_lane(t, 50, 0, "x")
+    elif edit == "swap":   # lanes 1 and 2 exchanged everywhere
+        t = re.sub(r"^(C \d+ \S )(\S{5})(\S)(\S)(\S)$", r"\1\2\4\3\5", t, flags=re.M)
+    elif edit == "truncate":
+        t = t.split("END")[0]
+    elif edit == "garbage":
+        t = t.replace("C 100 0", "C 100 0 junk", 1)
+    elif edit == "noload":
+        t = re.sub(r"^(C 3) 1 ", r"\1 0 ", t, flags=re.M)
+    elif edit == "short":
+        lines = t.splitlines()
+        t = "\n".join(["BEGIN PRE=3 RUN=300"] + [ln for ln in lines[1:]
+                                                  if not ln.startswith("C ") or int(ln.split()[1]) <= 303]) + "\n"
+    with pytest.raises(prbs7ref.BenchError):
+        prbs7ref.check(t)
+
+
+@pytest.mark.parametrize("period,expect", [(126, 126), (127, 127), (128, 128), (1, 1)])
+def test_smallest_period_each_side(period, expect):
+    base = prbs7ref.serial_sequence(127) + [0]     # 128 bits, not a repeat of a shorter period
+    bits = [base[i % period] for i in range(3 * 128)] if period > 1 else [1] * 400
+    assert prbs7ref.smallest_period(bits, limit=200) == expect
+
+
+def test_all_ones_load_fails_the_bench(tmp_path):
+    """The brief's suggestion (an OR2 on every lane) loads all ones: the bench catches it."""
+    rtl = (BLOCK / "rtl" / "prbs7_par_rtl.v").read_text().replace("8'b0111_1111", "8'b1111_1111")
+    assert "8'b1111_1111" in rtl
+    (tmp_path / "ones.v").write_text(rtl)
+    with pytest.raises(prbs7ref.BenchError, match="state after the load|period"):
+        sim_mod.run(tmp_path / "o", [tmp_path / "ones.v"], kit=False)
+
+
+def test_sim_missing_dut_fails(tmp_path):
+    with pytest.raises(prbs7ref.BenchError, match="missing"):
+        sim_mod.run(tmp_path / "o", [tmp_path / "none.v"], kit=False)
+
+
+# ------------------------------------------------------------------ SDC and spec
+SPEC = stqa_spec.load()
+SDC_TEXT = (BLOCK / "constraint.sdc").read_text()
+
+
+def test_sdc_equals_spec():
+    assert sta_block.compare_sdc(SDC_TEXT, SPEC) == []
+    assert SDC_TEXT == gen_sdc.generate()
+    v = sta_block.sdc_values(SDC_TEXT)
+    b = SPEC["block"]
+    assert v["period_ns"] == b["clock"]["period_ns"]
+    assert (v["derate_early"], v["derate_late"]) == (b["derates"]["early"], b["derates"]["late"])
+    assert v["max_fanout"] == b["limits"]["max_fanout"]
+
+
+@pytest.mark.parametrize("old,new", [
+    ("set clk_period 1", "set clk_period 1.001"),
+    ("set clk_period 1", "set clk_period 0.999"),
+    ("-early 0.95", "-early 0.951"),
+    ("-late 1.05", "-late 1.049"),
+    ("set_max_fanout 8", "set_max_fanout 9"),
+    ("set_max_transition 0.5", "set_max_transition 0.49"),
+    ("set_clock_uncertainty 0.05", "set_clock_uncertainty 0.051"),
+    ("set_input_delay 0.2", "set_input_delay 0.21"),
+])
+def test_changed_sdc_is_caught(old, new):
+    assert old in SDC_TEXT
+    assert sta_block.compare_sdc(SDC_TEXT.replace(old, new, 1), SPEC)
+
+
+@pytest.mark.parametrize("garble", ["drop_derate", "junk", "twice", "nan"])
+def test_garbled_sdc_is_caught(garble):
+    t = SDC_TEXT
+    if garble == "drop_derate":
+        t = "\n".join(l for l in t.splitlines() if "-late" not in l)
+    elif garble == "junk":
+        t += "set_false_path -from [get_ports load]\n"
+    elif garble == "twice":
+        t += "set_max_fanout 8 [current_design]\n"
+    elif garble == "nan":
+        t = t.replace("set clk_period 1", "set clk_period one")
+    with pytest.raises(sta_block.StaError):
+        sta_block.compare_sdc(t, SPEC)
+
+
+def test_corner_rc_pairs_follow_spec(tmp_path):
+    for f in ("6_final.v", "6_final.spef"):
+        (tmp_path / f).write_text("")
+    plan = sta_block.corner_plan(SPEC, tmp_path)
+    assert [p[0] for p in plan] == list(SPEC["corners"])
+    for c, rc, libs, spef in plan:
+        assert rc == SPEC["block"]["corner_rc"][c]
+        assert spef == tmp_path / sta_block.RC_SETS[rc]
+        assert libs[-1] == ROOT / SPEC["corners"][c]["liberty"]
+        assert libs[0].name == SPEC["corners"][c]["kit_liberty"]
+    bad = json.loads(json.dumps(SPEC))
+    bad["block"]["corner_rc"]["slow"] = "nokit_rc"
+    with pytest.raises(sta_block.StaError, match="unknown"):
+        sta_block.corner_plan(bad, tmp_path)
+    del bad["block"]["corner_rc"]["slow"]
+    with pytest.raises(sta_block.StaError, match="no entry"):
+        sta_block.corner_plan(bad, tmp_path)
+
+
+@pytest.mark.parametrize("order", [("typ", "slow"), ("slow", "typ")])
+def test_worst_over_corners_is_the_least(order):
+    vals = {"typ": 0.30, "slow": -0.02}
+    per = {c: {"setup_ws_ns": vals[c]} for c in order}
+    assert sta_block.worst_over_corners(per, "setup_ws_ns") == ("slow", -0.02)
+    vals = {"typ": -0.02, "slow": 0.30}
+    per = {c: {"setup_ws_ns": vals[c]} for c in order}
+    assert sta_block.worst_over_corners(per, "setup_ws_ns") == ("typ", -0.02)
+
+
+def _corner(setup=0.1, hold=0.1, **kw):
+    r = {"setup_ws_ns": setup, "hold_ws_ns": hold, "limit_violations": 0, "unannotated_drivers": 0,
+         "flops": 8, "flops_on_clock_port": 8}
+    r.update(kw)
+    return r
+
+
+@pytest.mark.parametrize("kw,ok", [
+    ({"setup": -0.0001}, False), ({"setup": 0.0}, True), ({"setup": 0.0001}, True),
+    ({"hold": -0.0001}, False), ({"hold": 0.0}, True), ({"hold": 0.0001}, True),
+    ({"limit_violations": 1}, False), ({"unannotated_drivers": 1}, False),
+    ({"flops_on_clock_port": 7}, False), ({"flops": 7, "flops_on_clock_port": 7}, False),
+])
+def test_sta_gate_limits(kw, ok):
+    per = {"typ": _corner(**kw), "slow": _corner()}
+    assert (sta_block.gate(per, 8) == []) is ok
+    per = {"typ": _corner(), "slow": _corner(**kw)}
+    assert (sta_block.gate(per, 8) == []) is ok
+
+
+def test_drc_item_counter(tmp_path):
+    db = ('<?xml version="1.0"?><report-database><categories><category><name>M1.a</name></category>'
+          '</categories><cells/><items>{}</items></report-database>')
+    (tmp_path / "a.lyrdb").write_text(db.format(""))
+    assert drc_block.count_items(tmp_path / "a.lyrdb")[0] == 0
+    (tmp_path / "b.lyrdb").write_text(db.format("<item><category>'M1.a'</category></item>" * 2))
+    n, by, ncat = drc_block.count_items(tmp_path / "b.lyrdb")
+    assert (n, dict(by), ncat) == (2, {"M1.a": 2}, 1)
+    (tmp_path / "c.lyrdb").write_text("<report-database><items>")
+    with pytest.raises(drc_block.DrcError):
+        drc_block.count_items(tmp_path / "c.lyrdb")
+
+
+def test_lvs_judge():
+    ok = "x\nINFO : Congratulations! Netlists match.\n"
+    assert lvs_block.judge(0, ok, "") == []
+    assert lvs_block.judge(1, ok, "")
+    assert lvs_block.judge(0, "INFO : Netlists don't match", "")
+    assert lvs_block.judge(0, ok + "Netlists don't match", "")
+    assert lvs_block.judge(0, ok, "Port mismatch")
+    assert lvs_block.judge(0, ok, None)
+
+
+def test_own_cdl_pin_order_check():
+    good = ".SUBCKT stqa_tspc_dff_1 Q CLK D VDD VSS\n.ENDS\n"
+    assert lvs_block.subckt_pins(good, "stqa_tspc_dff_1") == ["Q", "CLK", "D", "VDD", "VSS"]
+    split = ".SUBCKT stqa_tspc_dff_1 Q CLK\n+ D VDD VSS\n.ENDS\n"
+    assert lvs_block.subckt_pins(split, "stqa_tspc_dff_1") == ["Q", "CLK", "D", "VDD", "VSS"]
+    with pytest.raises(lvs_block.LvsError):
+        lvs_block.subckt_pins(good, "nokit_cell")
+
+
+# ------------------------------------------------------------------ the flow and sign-off
+@pytest.fixture(scope="module")
+def flow():
+    make("block-flow")
+    for f in ("6_final.v", "6_final.spef", "6_final.gds", "6_final.odb", "6_final.def"):
+        assert (RES / f).is_file(), f
+    return RES
+
+
+def test_flow_keeps_hand_cells_and_core_size(flow):
+    r = result("final")
+    assert r["status"] == "PASS" and r["source_instances"] == 24
+    assert r["masters"].get("stqa_tspc_dff_1") == 8
+    assert r["masters"].get("sg13g2_xor2_1") == 8
+    assert min(r["core_um"]) >= 54.0           # the platform's pdn.tcl needs about 54 um
+
+
+def test_check_final_detects_lost_cell(flow):
+    src = (BLOCK / "rtl" / "prbs7_par.v").read_text()
+    fin = (flow / "6_final.v").read_text()
+    assert check_final.check(src, fin)[2:] == ([], [])
+    lost = re.sub(r"^\s*stqa_tspc_dff_1 u_ff_3 .*?;\n", "", fin, flags=re.M | re.S)
+    assert check_final.check(src, lost)[2]
+    swapped = fin.replace("sg13g2_xor2_1 u_xor_2 ", "sg13g2_xnor2_1 u_xor_2 ")
+    assert check_final.check(src, swapped)[3]
+
+
+@pytest.fixture(scope="module")
+def sta(flow):
+    make("block-sta")
+    return result("sta")
+
+
+def test_sta_both_corners(sta):
+    assert sta["status"] == "PASS"
+    assert set(sta["corners"]) == set(SPEC["corners"])
+    for c, r in sta["corners"].items():
+        assert r["setup_ws_ns"] >= 0 and r["hold_ws_ns"] >= 0
+        assert r["flops_on_clock_port"] == r["flops"] == 8
+        assert r["rc_set"] == SPEC["block"]["corner_rc"][c]
+        assert r["derates"] == [SPEC["block"]["derates"]["early"], SPEC["block"]["derates"]["late"]]
+        lim = SPEC["block"]["limits"]
+        assert r["limits_used"] == {"max slew": lim["max_transition_ns"], "max fanout": lim["max_fanout"],
+                                    "max capacitance": lim["max_capacitance_pf"]}
+        assert r["clock_period_ns"] == SPEC["block"]["clock"]["period_ns"]
+
+
+def _copy_results(src, dst, skip=()):
+    dst.mkdir(parents=True, exist_ok=True)
+    for f in ("6_final.v", "6_final.spef", "6_final.odb", "6_final.gds", "6_final.def"):
+        if f not in skip:
+            shutil.copy(src / f, dst / f)
+    return dst
+
+
+def test_sta_missing_spef_fails(flow, tmp_path):
+    r = _copy_results(flow, tmp_path / "r", skip=("6_final.spef",))
+    assert sta_block.main(["--results", str(r), "--out", str(tmp_path / "o")]) == 1
+    assert not (tmp_path / "o" / "result.json").exists()
+
+
+def test_sta_garbled_spef_fails(flow, tmp_path):
+    r = _copy_results(flow, tmp_path / "r")
+    t = (r / "6_final.spef").read_text()
+    (r / "6_final.spef").write_text(t[: len(t) // 2] + "\n*D_NET garbage\n")
+    assert sta_block.main(["--results", str(r), "--out", str(tmp_path / "o")]) == 1
+
+
+def test_sta_garbled_sdc_copy_fails(flow, tmp_path):
+    sdc = tmp_path / "c.sdc"
+    sdc.write_text(SDC_TEXT.replace("set clk_period 1", "set clk_period 1.1"))
+    assert sta_block.main(["--results", str(flow), "--out", str(tmp_path / "o"), "--sdc", str(sdc)]) == 1
+
+
+def test_sta_report_parser_is_strict(sta):
+    text = (WORK / "sta" / "typ.log").read_text()
+    sv = sta_block.sdc_values(SDC_TEXT)
+    r = sta_block.parse_report(text, sv, 8)
+    assert r["setup_ws_ns"] == sta["corners"]["typ"]["setup_ws_ns"]
+    bad = [text.replace("STQA_SECTION worst\n", ""),                       # section missing
+           re.sub(r"worst slack max (\S+)", r"worst slack max", text),     # value missing
+           text.replace("STQA_SECTION end", "Warning: something\nSTQA_SECTION end"),
+           text.replace("STQA_SECTION limits\n", "STQA_SECTION limits\nunexpected line\n"),
+           text.replace("STQA_SECTION end", "There is 1 unconstrained endpoint.\nSTQA_SECTION end"),
+           text.split("STQA_SECTION end")[0]]                              # truncated
+    for b in bad:
+        with pytest.raises(sta_block.StaError):
+            sta_block.parse_report(b, sv, 8)
+
+
+@pytest.fixture(scope="module")
+def drc(flow):
+    make("block-drc")
+    return result("drc")
+
+
+def test_drc_clean(drc):
+    assert drc["status"] == "PASS" and drc["items"] == 0 and drc["categories_checked"] > 100
+
+
+def test_drc_run_checker_on_copies(drc, tmp_path):
+    run = Path(drc["lyrdb"]).parent
+    c = tmp_path / "run"
+    shutil.copytree(run, c)
+    tables = drc_block.expected_tables()
+    assert drc_block.check_run(c, "", "6_final", "prbs7_par", tables)[0] == []
+    db = next(c.glob("*.lyrdb"))
+    t = db.read_text()
+    item = "<item><category>'M1.b'</category><cell>prbs7_par</cell><values/></item>"
+    db.write_text(re.sub(r"<items\s*/>|<items>", "<items>" + item, t, count=1))
+    assert drc_block.check_run(c, "", "6_final", "prbs7_par", tables)[0]
+    db.write_text(t)
+    log = c / "6_final_prbs7_par_metal1.log"
+    log.write_text(log.read_text().replace("completed in", "stopped"))
+    assert drc_block.check_run(c, "", "6_final", "prbs7_par", tables)[0]
+    assert drc_block.check_run(run, "metal1 generated an exception", "6_final", "prbs7_par", tables)[0]
+    db.unlink()
+    assert drc_block.check_run(c, "", "6_final", "prbs7_par", tables)[0]
+
+
+def test_drc_missing_or_garbled_gds_fails(tmp_path):
+    assert drc_block.main(["--gds", str(tmp_path / "none.gds"), "--out", str(tmp_path / "o")]) == 1
+    (tmp_path / "bad.gds").write_bytes(b"\x00\x06\x00\x02garbage" * 10)
+    assert drc_block.main(["--gds", str(tmp_path / "bad.gds"), "--out", str(tmp_path / "o2")]) == 1
+
+
+@pytest.fixture(scope="module")
+def lvs(flow):
+    make("block-lvs")
+    return result("lvs")
+
+
+def test_lvs_match(lvs):
+    assert lvs["status"] == "PASS" and lvs["exit"] == 0
+
+
+def test_lvs_swapped_nets_fail(lvs, flow, tmp_path):
+    """The outputs of two load gates exchanged in a copy of the schematic: no match."""
+    cdl = Path(lvs["schematic"]).read_text()
+    l0 = re.search(r"^Xu_ld_0 d\\\[0\\\] .*$", cdl, re.M)
+    l1 = re.search(r"^Xu_ld_1 d\\\[1\\\] .*$", cdl, re.M)
+    assert l0 and l1
+    bad = cdl.replace(l0.group(0), l0.group(0).replace("d\\[0\\]", "d\\[1\\]"), 1)
+    bad = bad.replace(l1.group(0), l1.group(0).replace("d\\[1\\]", "d\\[0\\]"), 1)
+    assert bad != cdl and bad.count("d\\[0\\]") == cdl.count("d\\[0\\]")
+    (tmp_path / "bad.cdl").write_text(bad)
+    k = stqa_spec.kit_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    p = subprocess.run([PY, str(k), f"--layout={flow / '6_final.gds'}", f"--netlist={tmp_path / 'bad.cdl'}",
+                        f"--run_dir={tmp_path / 'run'}", "--run_mode=deep"],
+                       capture_output=True, text=True, timeout=300)
+    log = tmp_path / "run" / "6_final.log"
+    text = log.read_text() if log.is_file() else ""
+    assert "Netlists don't match" in text          # a real mismatch, not a crash
+    lvsdb = tmp_path / "run" / "6_final.lvsdb"
+    assert lvs_block.judge(p.returncode, text, lvsdb.read_text() if lvsdb.is_file() else None)
+
+
+def test_lvs_missing_input_fails(flow, tmp_path):
+    r = _copy_results(flow, tmp_path / "r", skip=("6_final.odb",))
+    assert lvs_block.main(["--results", str(r), "--out", str(tmp_path / "o")]) == 1
+
+
+@pytest.fixture(scope="module")
+def gl_sim(flow):
+    make("block-gl-sim")
+    return result("sim_final")
+
+
+def test_routed_netlist_sim(gl_sim):
+    assert gl_sim["status"] == "PASS" and gl_sim["lane_periods"] == [127] * 8
+    assert any(s.endswith("6_final.v") for s in gl_sim["sources"])
+    assert any(s.endswith("stqa_cells.v") for s in gl_sim["sources"])
+
+
+def test_routed_netlist_with_a_wrong_tap_fails(gl_sim, flow, tmp_path):
+    v = (flow / "6_final.v").read_text()
+    m = re.search(r"(sg13g2_xor2_1 u_xor_4 \([^;]*?\.A\()([^)]+)\)", v, re.S)
+    assert m
+    b = re.search(r"sg13g2_xor2_1 u_xor_4 \([^;]*?\.B\(([^)]+)\)", v, re.S).group(1)
+    bad = v.replace(m.group(0), m.group(1) + b + ")", 1)      # A tied to B: x = 0
+    (tmp_path / "bad.v").write_text(bad)
+    with pytest.raises(prbs7ref.BenchError):
+        sim_mod.run(tmp_path / "o", [tmp_path / "bad.v", ROOT / "views" / "verilog" / "stqa_cells.v"],
+                    kit=True)
