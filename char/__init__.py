@@ -1,0 +1,1 @@
+"""Characterisation of the stqa cells in ngspice (Liberty and Verilog views)."""

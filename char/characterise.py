@@ -1,0 +1,661 @@
+"""Characterise stqa_tspc_dff_1 in ngspice and write one Liberty file a corner.
+
+Usage (the Makefile target `char` runs this; see mk/char.mk):
+  $PYTHON_EXE -m char.characterise --netlist NETLIST --netlist-made-by "make pex" \
+      [--gds build/cells/stqa_tspc_dff_1.gds | --area UM2] [--corners typ slow] \
+      [--out-dir views/lib] [--jobs 3] [--work build/char/work]
+
+All figures (corners, waveform convention, indices, tran step) come from spec/spec.yaml.
+
+Waveforms: every input is an ideal voltage source with a linear rail-to-rail ramp whose full
+0-100 % time is slew * full_ramp_per_slew (the 20-80 % slew index / 0.6). Delays 50 %-50 %,
+output slews 20 %-80 % (spec `waveform`). The CLK reference time of an edge is the ramp's 50 %
+point, known exactly from the source.
+
+Runs: each task (one delay point, one bisection, one capacitance or leakage state) gets its own
+interactive ngspice session (char/spice.py, Session; one thread), which loads the models once;
+the task's runs change the sources and the load with `alter`. CHAR_JOBS tasks at a time.
+
+Benches:
+  delay     one run a (CLK slew, load): a preconditioning edge captures D=0, then an edge
+            captures D=1 (Q rises: cell_rise, rise_transition), then an edge captures D=0 (Q
+            falls: cell_fall, fall_transition). D moves right after each CLK fall, with the
+            smallest index slew.
+  setup / hold
+            bisection on the D-to-CLK offset (setup: CLK 50 % time minus D 50 % time; hold: D 50 %
+            time minus CLK 50 % time) at the constraint load (the first load index value),
+            fixed iteration count BISECT_ITER after both bracket ends are simulated and found
+            fail (low end) and pass (high end); a bracket that does not is an error. The table
+            value is the smallest passing offset found. Pass criterion (PASS_RULE below):
+            before the tested edge Q holds the old value; its first 50 % crossing after the
+            edge goes to the captured value with a CLK->Q delay of at most
+            (1 + DELAY_PUSHOUT) times the reference delay (same bench, D moved far from the
+            edge); Q does not cross 50 % again before the end, and ends within 10 % of the
+            rail. rise_constraint is for a rising D transition, fall_constraint for a falling.
+  capacitance
+            charge delivered by the pin's source over its ramp plus CAP_SETTLE_NS, divided by
+            the supply voltage, at the first slew index. D: with CLK held low and held high;
+            CLK: with D low and D high. rise/fall_capacitance is the greatest over those
+            states, *_capacitance_range (least, greatest), capacitance the mean of rise and fall.
+  leakage   for each (CLK, D, Q) state: two clock cycles with D = Q, then the state's inputs
+            (Bench.leakage gives the sequence); the power delivered by the supply and the two
+            input sources is averaged over LEAK_WINDOW_NS (gear integration, maximum step
+            LEAK_TMAX_PS) and Q is checked to still hold its value at the end. The TSPC's
+            dynamic nodes keep moving for about a microsecond after a change (subthreshold
+            tails; charge moved through coupling capacitance made the supply current of some
+            states negative for a few hundred ns in runs of this helper), hence the late
+            window; floating nodes also keep a memory of the start of the run (a first edge
+            at 0.1 vs 0.2 ns moved a state's value by 7 % with a single preconditioning edge),
+            hence the two preconditioning cycles. cell_leakage_power is the mean over the
+            eight states.
+
+Constraint runs use a maximum internal time step of CONSTRAINT_TMAX_PS (output step from the
+spec) instead of the spec's 1 ps: 1 ps made a bisection about 4 times slower, and both corners'
+~1100 bisection runs would not fit the time budget. Compared in this helper's runs at 6 points
+(3 a corner, typ and slow): 1 ps and 5 ps gave the same setup/hold values (to the bisection's
+resolution) and reference CLK->Q delays within 0.11 ps. Delay and capacitance runs use the
+spec's step as the maximum step; leakage runs LEAK_TMAX_PS (a 1 us quiet hold).
+"""
+import argparse
+import datetime
+import itertools
+import threading
+import json
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from stqa import spec as stqa_spec  # noqa: E402
+from char import spice  # noqa: E402
+from char import measure as M  # noqa: E402
+from char import liberty  # noqa: E402
+
+CELL = "stqa_tspc_dff_1"
+BISECT_ITER = 12
+DELAY_PUSHOUT = 0.10
+CONSTRAINT_TMAX_PS = 5.0
+REF_EXTRA_NS = 0.5      # the reference run puts D this much beyond the bracket's pass end
+CAP_SETTLE_NS = 0.3
+LEAK_WINDOW_NS = (505.0, 1005.0)
+LEAK_TMAX_PS = 1000.0
+PASS_RULE = ("Q holds the old value before the edge, its first 50 % crossing after the edge "
+             "goes to the captured value with CLK->Q <= 1.10 x the reference delay (D far from "
+             "the edge), no later 50 % crossing, and Q ends within 10 % of the rail")
+
+STOP_NUDGES = (0.0, 0.31, 0.67)
+_RUN_IDS = itertools.count(1)   # next() is atomic: unique run names across threads
+NS = 1e-9
+PF = 1e-12
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def default_jobs():
+    return int(os.environ.get("CHAR_JOBS", "3"))
+
+
+class Pwl:
+    """Rail-to-rail linear-ramp source: start level then transitions (t50_ns, full_ns)."""
+
+    def __init__(self, start_high, vdd):
+        self.level = 1 if start_high else 0
+        self.vdd = vdd
+        self.pts = [(0.0, self.level * vdd)]
+
+    def toggle(self, t50, full):
+        t0 = t50 - full / 2.0
+        t1 = t50 + full / 2.0
+        if t0 <= self.pts[-1][0]:
+            raise CharError(f"PWL transitions overlap at {t0} ns")
+        self.pts.append((t0, self.level * self.vdd))
+        self.level ^= 1
+        self.pts.append((t1, self.level * self.vdd))
+        return t1
+
+    def text(self):
+        return "PWL(" + " ".join(f"{t:.6f}n {v:.6g}" for t, v in self.pts) + ")"
+
+    def vector(self):
+        """The same points as an ngspice `alter` vector (seconds, volts)."""
+        return "[ " + " ".join(f"{t * 1e-9:.9e} {v:.6g}" for t, v in self.pts) + " ]"
+
+
+class Corner:
+    def __init__(self, name, cfg, kit):
+        self.name = name
+        self.section = cfg["section"]
+        self.models = kit / stqa_spec.load()["kit"]["models_dir"] / cfg["models"]
+        self.vdd = float(cfg["vdd_v"])
+        self.temp = float(cfg["temp_c"])
+        self.liberty = cfg["liberty"]
+        if not self.models.is_file():
+            raise CharError(f"model file missing: {self.models}")
+
+
+class Bench:
+    """Decks for one corner and one netlist."""
+
+    def __init__(self, corner, netlist_file, work, spec):
+        self.c = corner
+        self.spec = spec
+        self.work = Path(work)
+        self.run_dir = spice.prepare_run_dir(self.work)
+        self.dut = Path(netlist_file).resolve()
+        w = spec["waveform"]
+        self.kfull = float(w["full_ramp_per_slew"])
+        self.th_delay = float(w["delay_threshold_pct"]) / 100.0
+        self.sl_lo = float(w["slew_lower_pct"])
+        self.sl_hi = float(w["slew_upper_pct"])
+        ch = spec["characterisation"]
+        self.tstep_ps = float(ch["tran_step_ps"])
+        self.slews = [float(x) for x in ch["slew_index_ns"]]
+        self.loads = [float(x) for x in ch["load_index_pf"]]
+        self.cslews = [float(x) for x in ch["constraint_index_ns"]]
+        self.pins = spec["cells"][CELL]["pins"]
+        self._tl = threading.local()
+
+    def full(self, slew):
+        return slew * self.kfull
+
+    def deck(self, clk, d, load_pf, tstop_ns, tmax_ps, name, options=""):
+        c = self.c
+        inst = "XDUT " + " ".join(self.pins) + f" {CELL}"
+        return f"""* stqa characterisation run {name}
+.lib '{c.models}' {c.section}
+.include '{self.dut}'
+.temp {c.temp}
+VVDD VDD 0 {c.vdd}
+VVSS VSS 0 0
+VCLK CLK 0 {clk.text()}
+VD D 0 {d.text()}
+{inst}
+CLOAD Q 0 {load_pf}p
+{options}
+.control
+tran {self.tstep_ps}p {tstop_ns:.6f}n 0 {tmax_ps}p
+write {name}.raw v(clk) v(d) v(q) i(vvdd) i(vd) i(vclk)
+quit
+.endc
+.end
+"""
+
+    def session_deck(self, name):
+        c = self.c
+        inst = "XDUT " + " ".join(self.pins) + f" {CELL}"
+        return f"""* stqa characterisation session {name}
+.lib '{c.models}' {c.section}
+.include '{self.dut}'
+.temp {c.temp}
+VVDD VDD 0 {c.vdd}
+VVSS VSS 0 0
+VCLK CLK 0 PWL(0 0 1n 0)
+VD D 0 PWL(0 0 1n 0)
+{inst}
+CLOAD Q 0 1f
+.end
+"""
+
+    class _Task:
+        def __init__(self, bench, tag):
+            self.b, self.tag = bench, tag
+
+        def __enter__(self):
+            name = f"{self.tag}_{next(_RUN_IDS)}"
+            self.s = spice.Session(self.b.session_deck(name), self.b.run_dir, name)
+            self.b._tl.session = self.s
+            return self.s
+
+        def __exit__(self, *exc):
+            self.b._tl.session = None
+            self.s.close()
+            return False
+
+    def task(self, tag):
+        """Context: the runs of one task share one ngspice session."""
+        return Bench._Task(self, f"{tag}_{self.c.name}")
+
+    def run(self, clk, d, load_pf, tstop_ns, tmax_ps, tag, options=""):
+        sess = getattr(self._tl, "session", None)
+        if sess is not None:
+            return self._run_session(sess, clk, d, load_pf, tstop_ns, tmax_ps, tag, options)
+        return self._run_batch(clk, d, load_pf, tstop_ns, tmax_ps, tag, options)
+
+    def _run_session(self, sess, clk, d, load_pf, tstop_ns, tmax_ps, tag, options):
+        method = "gear" if "method=gear" in options else "trap"
+        alters = [f"alter @vclk[pwl] = {clk.vector()}", f"alter @vd[pwl] = {d.vector()}",
+                  f"alter cload = {load_pf * 1e-12:.6e}", f"option method={method}"]
+        for extra in STOP_NUDGES:
+            name = f"{tag}_{next(_RUN_IDS)}"
+            stop = tstop_ns + extra * tmax_ps * 1e-3
+            try:
+                return sess.tran(alters, f"tran {self.tstep_ps}p {stop:.6f}n 0 {tmax_ps}p",
+                                 ["time", "v(q)", "v(clk)", "v(d)", "i(vvdd)", "i(vd)",
+                                  "i(vclk)"], name)
+            except spice.TimestepTooSmall as e:
+                if abs(e.at - stop * NS) > 2 * tmax_ps * 1e-12:
+                    raise
+                last = e
+        raise last
+
+    def _run_batch(self, clk, d, load_pf, tstop_ns, tmax_ps, tag, options=""):
+        # ngspice 45 can stop with "Timestep too small" exactly at the stop time when the
+        # time grid lands within rounding of it (seen on quiet tails). Only that case is run
+        # again, with the stop time moved by a fraction of the maximum step (fixed sequence).
+        for extra in STOP_NUDGES:
+            name = f"{tag}_{next(_RUN_IDS)}"
+            stop = tstop_ns + extra * tmax_ps * 1e-3
+            try:
+                return spice.run_deck(
+                    self.deck(clk, d, load_pf, stop, tmax_ps, name, options), self.run_dir,
+                    ["time", "v(q)", "v(clk)", "v(d)", "i(vvdd)", "i(vd)", "i(vclk)"], name=name)
+            except spice.TimestepTooSmall as e:
+                if abs(e.at - stop * NS) > 2 * tmax_ps * 1e-12:
+                    raise
+                last = e
+        raise last
+
+    # ---------------------------------------------------------------- level checks
+    def _require_level(self, t, q, time_ns, level, what):
+        v = M.value_at(t, q, time_ns * NS)
+        target = level * self.c.vdd
+        if abs(v - target) > 0.1 * self.c.vdd:
+            raise CharError(f"{self.c.name} {what}: Q = {v:.3f} V at {time_ns:.3f} ns, "
+                            f"expected {target:.2f} V")
+
+    # ---------------------------------------------------------------- delay
+    def delay(self, slew, load):
+        with self.task("dly"):
+            return self._delay(slew, load)
+
+    def _delay(self, slew, load):
+        vdd = self.c.vdd
+        cf = self.full(slew)
+        df = self.full(self.slews[0])
+        settle = 0.5 + 15.0 * load          # ns: generous; Q is checked settled below
+        period = cf + settle
+        clk = Pwl(False, vdd)
+        d = Pwl(False, vdd)
+        e = [0.05 + cf / 2 + k * period for k in range(5)]   # rise, fall, rise, fall, rise
+        for te in e:
+            clk.toggle(te, cf)
+        d.toggle(e[1] + cf / 2 + 0.05 + df / 2, df)           # D rises after 1st fall
+        d.toggle(e[3] + cf / 2 + 0.05 + df / 2, df)           # D falls after 2nd fall
+        tstop = e[4] + period
+        w = self.run(clk, d, load, tstop, self.tstep_ps, f"dly_{self.c.name}")
+        t, q = w["time"], w["v(q)"]
+        self._require_level(t, q, e[2] - cf / 2, 0, "delay bench before the rising-Q edge")
+        self._require_level(t, q, e[3] - cf / 2, 1, "delay bench after the rising-Q edge")
+        self._require_level(t, q, tstop, 0, "delay bench after the falling-Q edge")
+        half = self.th_delay * vdd
+        tr = M.cross_after(t, q, half, +1, (e[2] - cf / 2) * NS, what="Q rise")
+        tf = M.cross_after(t, q, half, -1, (e[4] - cf / 2) * NS, what="Q fall")
+        out = {
+            "cell_rise": tr / NS - e[2],
+            "cell_fall": tf / NS - e[4],
+            "rise_transition": M.transition(t, q, vdd, +1, (e[2] - cf / 2) * NS,
+                                            self.sl_lo, self.sl_hi, "Q rise") / NS,
+            "fall_transition": M.transition(t, q, vdd, -1, (e[4] - cf / 2) * NS,
+                                            self.sl_lo, self.sl_hi, "Q fall") / NS,
+        }
+        for k, v in out.items():
+            if not v > 0:
+                raise CharError(f"{self.c.name} {k} = {v} ns at slew {slew}, load {load}")
+        return out
+
+    # ---------------------------------------------------------------- constraints
+    def _constraint_timeline(self, kind, d_rise, dslew, cslew):
+        cf = self.full(cslew)
+        df = self.full(dslew)
+        pre = self.full(self.slews[0])
+        t_low = 0.45 + pre / 2            # CLK low again after the preconditioning pulse
+        if kind == "setup":
+            lo = -(cf / 2 + df / 2 + 0.1)
+            hi = cf / 2 + df / 2 + 0.4
+            t_c = max(t_low + 0.1 + df / 2 + hi + REF_EXTRA_NS, t_low + 0.3 + cf / 2)
+        else:
+            lo = -(cf / 2 + df / 2 + 0.3)
+            hi = cf / 2 + df / 2 + 0.4
+            t_c = t_low + 0.1 + df / 2 + (0.4 + df - lo)
+        # captured value B; old value A = not B
+        b = (1 if d_rise else 0) if kind == "setup" else (0 if d_rise else 1)
+        return dict(cf=cf, df=df, pre=pre, lo=lo, hi=hi, t_c=t_c, b=b)
+
+    def constraint_run(self, kind, d_rise, dslew, cslew, offset, tl=None):
+        """One constraint run. Returns (delay_ns or None, ok_flag_without_delay_limit)."""
+        tl = tl or self._constraint_timeline(kind, d_rise, dslew, cslew)
+        vdd = self.c.vdd
+        b = tl["b"]
+        a = 1 - b
+        clk = Pwl(False, vdd)
+        clk.toggle(0.05 + tl["pre"] / 2, tl["pre"])
+        clk.toggle(0.45, tl["pre"])
+        clk.toggle(tl["t_c"], tl["cf"])
+        d = Pwl(bool(a), vdd)
+        if kind == "setup":
+            t_d = tl["t_c"] - offset
+            d.toggle(t_d, tl["df"])
+            end = max(tl["t_c"] + tl["cf"] / 2, t_d + tl["df"] / 2)
+        else:
+            t_d1 = tl["t_c"] + tl["lo"] - tl["df"] - 0.4
+            d.toggle(t_d1, tl["df"])
+            t_d2 = tl["t_c"] + offset
+            d.toggle(t_d2, tl["df"])
+            end = max(tl["t_c"] + tl["cf"] / 2, t_d2 + tl["df"] / 2)
+        tstop = end + 0.8
+        w = self.run(clk, d, self.loads[0], tstop, CONSTRAINT_TMAX_PS,
+                     f"{kind}_{self.c.name}")
+        t, q = w["time"], w["v(q)"]
+        self._require_level(t, q, tl["t_c"] - tl["cf"] / 2, a,
+                            f"{kind} bench precondition (offset {offset:.4f} ns)")
+        half = self.th_delay * vdd
+        xs = [(tc, s) for tc, s in M.crossings(t, q, half) if tc >= (tl["t_c"] - tl["cf"] / 2) * NS]
+        if not xs:
+            return None, False
+        tc, s = xs[0]
+        if s != (1 if b else -1):
+            return None, False
+        if len(xs) > 1:
+            return tc / NS - tl["t_c"], False
+        vend = M.value_at(t, q, tstop * NS)
+        if abs(vend - b * vdd) > 0.1 * vdd:
+            return tc / NS - tl["t_c"], False
+        return tc / NS - tl["t_c"], True
+
+    def bisect(self, kind, d_rise, dslew, cslew):
+        with self.task(kind):
+            return self._bisect(kind, d_rise, dslew, cslew)
+
+    def _bisect(self, kind, d_rise, dslew, cslew):
+        tl = self._constraint_timeline(kind, d_rise, dslew, cslew)
+        ref, ok = self.constraint_run(kind, d_rise, dslew, cslew, tl["hi"] + REF_EXTRA_NS, tl)
+        if not ok or ref is None:
+            raise CharError(f"{self.c.name} {kind} {'rise' if d_rise else 'fall'} "
+                            f"({dslew}, {cslew}): reference run does not capture")
+        limit = ref * (1.0 + DELAY_PUSHOUT)
+
+        def passes(off):
+            dl, good = self.constraint_run(kind, d_rise, dslew, cslew, off, tl)
+            return bool(good and dl is not None and dl <= limit)
+
+        lo, hi = tl["lo"], tl["hi"]
+        if passes(lo):
+            raise CharError(f"{self.c.name} {kind} bracket low end {lo:.4f} ns passes "
+                            f"(d_rise={d_rise}, {dslew}, {cslew})")
+        if not passes(hi):
+            raise CharError(f"{self.c.name} {kind} bracket high end {hi:.4f} ns fails "
+                            f"(d_rise={d_rise}, {dslew}, {cslew})")
+        for _ in range(BISECT_ITER):
+            mid = 0.5 * (lo + hi)
+            if passes(mid):
+                hi = mid
+            else:
+                lo = mid
+        return {"value": hi, "ref_delay": ref, "resolution": hi - lo}
+
+    # ---------------------------------------------------------------- capacitance
+    def cap(self, pin, other_high):
+        with self.task(f"cap{pin}"):
+            return self._cap(pin, other_high)
+
+    def _cap(self, pin, other_high):
+        """Charge-based capacitance of pin (D or CLK), other input held at other_high.
+        Returns (rise_pf, fall_pf)."""
+        vdd = self.c.vdd
+        f = self.full(self.slews[0])
+        pre = f
+        clk = Pwl(False, vdd)
+        d = Pwl(False, vdd)
+        if pin == "D":
+            if other_high:
+                clk.toggle(0.1, pre)      # CLK rises and stays high
+            t1 = 0.6
+        else:
+            if other_high:
+                d.toggle(0.1, pre)        # D high before CLK moves
+            t1 = 0.6
+        t2 = t1 + f + 1.0
+        src = d if pin == "D" else clk
+        src.toggle(t1, f)
+        src.toggle(t2, f)
+        tstop = t2 + f / 2 + CAP_SETTLE_NS + 0.05
+        w = self.run(clk, d, self.loads[0], tstop, self.tstep_ps, f"cap{pin}_{self.c.name}")
+        i = w["i(vd)"] if pin == "D" else w["i(vclk)"]
+        t = w["time"]
+        q_r = -M.integral(t, i, (t1 - f / 2) * NS, (t1 + f / 2 + CAP_SETTLE_NS) * NS)
+        q_f = M.integral(t, i, (t2 - f / 2) * NS, (t2 + f / 2 + CAP_SETTLE_NS) * NS)
+        if not (q_r > 0 and q_f > 0):
+            raise CharError(f"{self.c.name} {pin} capacitance charge has the wrong sign "
+                            f"({q_r}, {q_f})")
+        return q_r / vdd / PF, q_f / vdd / PF
+
+    # ---------------------------------------------------------------- leakage
+    def leakage(self, clk_v, d_v, q_v, shift_ns=0.0):
+        with self.task("leak"):
+            return self._leakage(clk_v, d_v, q_v, shift_ns)
+
+    def _leakage(self, clk_v, d_v, q_v, shift_ns=0.0):
+        """Supply power (pW) in state (CLK, D, Q). Sequence (50 % times, ns, + shift_ns):
+        D = Q from the start; CLK rises at 0.5, falls at 1.5, rises at 2.5 (captures Q);
+        CLK = 1 states: D moves to its value at 3.0; CLK = 0 states: CLK falls at 3.5 and D
+        moves at 4.0. All ramps: the first slew index. Window: LEAK_WINDOW_NS."""
+        vdd = self.c.vdd
+        f = self.full(self.slews[0])
+        s = shift_ns
+        clk = Pwl(False, vdd)
+        d = Pwl(bool(q_v), vdd)
+        for te in (0.5, 1.5, 2.5):
+            clk.toggle(te + s, f)
+        if clk_v:
+            if d_v != q_v:
+                d.toggle(3.0 + s, f)
+        else:
+            clk.toggle(3.5 + s, f)
+            if d_v != q_v:
+                d.toggle(4.0 + s, f)
+        t0, t1 = LEAK_WINDOW_NS
+        w = self.run(clk, d, self.loads[0], t1 + 1.0, LEAK_TMAX_PS, f"leak_{self.c.name}",
+                     options=".option method=gear")
+        t = w["time"]
+        self._require_level(t, w["v(q)"], t1, q_v, f"leakage state CLK={clk_v} D={d_v} Q={q_v}")
+        # power delivered by every source: the supply and the two input sources (their gate
+        # leakage is static power of this cell too, and charge that crosses from an input
+        # through the cell into VDD would otherwise count as negative supply power)
+        p_w = -(vdd * M.average(t, w["i(vvdd)"], t0 * NS, t1 * NS)
+                + M.average(t, w["v(d)"] * w["i(vd)"], t0 * NS, t1 * NS)
+                + M.average(t, w["v(clk)"] * w["i(vclk)"], t0 * NS, t1 * NS))
+        p_pw = p_w * 1e12
+        if not p_pw > 0:
+            raise CharError(f"{self.c.name} leakage power {p_pw} pW is not positive "
+                            f"(CLK={clk_v} D={d_v} Q={q_v})")
+        return p_pw
+
+
+def gds_area(gds, cell):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise CharError(f"{gds}: no cell {cell}")
+    # prBoundary of the kit: layer 189, datatype 4 (kit layer map)
+    li = ly.find_layer(189, 4)
+    if li is None:
+        raise CharError(f"{gds}: no prBoundary (189/4) layer")
+    box = c.dbbox_per_layer(li)
+    if box.empty():
+        raise CharError(f"{gds}: cell {cell} has no prBoundary shape")
+    return box.width() * box.height()
+
+
+def git_describe():
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
+                               text=True, check=True).stdout.strip()
+        return h + ("+uncommitted-changes" if dirty else "")
+    except Exception:  # noqa: BLE001  (a tree without git is named so in the header)
+        return "no-git"
+
+
+def characterise_corners(netlist, corners, jobs, work, log=print):
+    """Run every bench of every corner in one pool. Returns {corner: results dict}."""
+    spec = stqa_spec.load()
+    kit = stqa_spec.kit_root()
+    cfgs = spec["corners"]
+    work = Path(work)
+    benches = {}
+    for cn in corners:
+        if cn not in cfgs:
+            raise CharError(f"corner {cn} not in spec (have {list(cfgs)})")
+        corner = Corner(cn, cfgs[cn], kit)
+        cdir = work / cn
+        cdir.mkdir(parents=True, exist_ok=True)
+        dut = cdir / "dut.sp"
+        dut.write_text(spice.load_cell_netlist(netlist, CELL, spec["cells"][CELL]["pins"],
+                                               [spec["kit"]["nmos"], spec["kit"]["pmos"]]))
+        benches[cn] = Bench(corner, dut, cdir, spec)
+
+    tasks = []   # (cost, key, fn)
+    for cn, b in benches.items():
+        for s in b.slews:
+            for ld in b.loads:
+                tasks.append((2, (cn, "delay", s, ld), (lambda b=b, s=s, ld=ld: b.delay(s, ld))))
+        for kind in ("setup", "hold"):
+            for d_rise in (True, False):
+                for ds in b.cslews:
+                    for cs in b.cslews:
+                        tasks.append((10 + ds + cs, (cn, kind, d_rise, ds, cs),
+                                      (lambda b=b, k=kind, r=d_rise, ds=ds, cs=cs:
+                                       b.bisect(k, r, ds, cs))))
+        for pin in ("D", "CLK"):
+            for oh in (False, True):
+                tasks.append((1, (cn, "cap", pin, oh), (lambda b=b, p=pin, o=oh: b.cap(p, o))))
+        for ck in (0, 1):
+            for dv in (0, 1):
+                for qv in (0, 1):
+                    tasks.append((1, (cn, "leak", ck, dv, qv),
+                                  (lambda b=b, ck=ck, dv=dv, qv=qv: b.leakage(ck, dv, qv))))
+    tasks.sort(key=lambda x: -x[0])
+    results = {}
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {ex.submit(fn): key for _, key, fn in tasks}
+        errors = []
+        for fut, key in futs.items():
+            try:
+                results[key] = fut.result()
+            except Exception as e:  # noqa: BLE001  collected and re-raised below
+                errors.append(f"{key}: {e}")
+        if errors:
+            raise CharError("characterisation failed:\n" + "\n".join(errors))
+    log(f"characterisation of {', '.join(corners)}: {len(tasks)} tasks, "
+        f"{time.time() - t0:.1f} s with {jobs} jobs")
+
+    out = {}
+    for cn, b in benches.items():
+        r = {"corner": cn, "vdd": b.c.vdd, "temp": b.c.temp, "section": b.c.section,
+             "slews": b.slews, "loads": b.loads, "cslews": b.cslews}
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            r[k] = [[results[(cn, "delay", s, ld)][k] for ld in b.loads] for s in b.slews]
+        for kind in ("setup", "hold"):
+            for d_rise, tag in ((True, "rise"), (False, "fall")):
+                r[f"{kind}_{tag}"] = [[results[(cn, kind, d_rise, ds, cs)]["value"]
+                                       for cs in b.cslews] for ds in b.cslews]
+                r[f"{kind}_{tag}_ref_delay"] = [[results[(cn, kind, d_rise, ds, cs)]["ref_delay"]
+                                                 for cs in b.cslews] for ds in b.cslews]
+        caps = {}
+        for pin in ("D", "CLK"):
+            rises = [results[(cn, "cap", pin, oh)][0] for oh in (False, True)]
+            falls = [results[(cn, "cap", pin, oh)][1] for oh in (False, True)]
+            caps[pin] = {"rise_states": rises, "fall_states": falls,
+                         "rise": M.greatest(rises), "fall": M.greatest(falls),
+                         "rise_range": [M.least(rises), M.greatest(rises)],
+                         "fall_range": [M.least(falls), M.greatest(falls)]}
+            caps[pin]["capacitance"] = M.mean([caps[pin]["rise"], caps[pin]["fall"]])
+        r["caps"] = caps
+        leak = {}
+        for ck in (0, 1):
+            for dv in (0, 1):
+                for qv in (0, 1):
+                    leak[f"{'' if ck else '!'}CLK&{'' if dv else '!'}D&{'' if qv else '!'}Q"] = \
+                        results[(cn, "leak", ck, dv, qv)]
+        r["leakage_states"] = leak
+        r["cell_leakage_power"] = M.mean(leak.values())
+        r["constraint_load_pf"] = b.loads[0]
+        r["bisect_iter"] = BISECT_ITER
+        out[cn] = r
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--netlist-made-by", required=True,
+                    help="command or file origin that made the netlist (goes in the header)")
+    g = ap.add_mutually_exclusive_group(required=True)
+    g.add_argument("--gds", help="GDS whose prBoundary gives the cell area")
+    g.add_argument("--area", type=float,
+                   help="cell area in um2 given by hand (marked as such in the Liberty)")
+    ap.add_argument("--corners", nargs="+", default=None)
+    ap.add_argument("--out-dir", default=None,
+                    help="directory for the Liberty files (default: the spec's paths)")
+    ap.add_argument("--jobs", type=int, default=default_jobs())
+    ap.add_argument("--work", default=str(ROOT / "build" / "char" / "work"))
+    ap.add_argument("--json", default=None, help="also write the raw results here")
+    args = ap.parse_args(argv)
+
+    spec = stqa_spec.load()
+    corners = args.corners or list(spec["corners"])
+    if args.gds:
+        if not Path(args.gds).is_file():
+            raise CharError(f"GDS {args.gds} does not exist")
+        area = gds_area(args.gds, CELL)
+        area_src = f"prBoundary of {os.path.relpath(args.gds, ROOT)}"
+    else:
+        area = args.area
+        area_src = "PLACEHOLDER given on the command line (--area), not from a GDS"
+    netlist = Path(args.netlist).resolve()
+    try:
+        nl_rel = os.path.relpath(netlist, ROOT)
+    except ValueError:
+        nl_rel = str(netlist)
+    first = next((ln.strip() for ln in netlist.read_text().splitlines() if ln.strip()), "")
+    prov = {
+        "netlist": nl_rel,
+        "netlist_title": first[:150] if first.startswith("*") else "(no comment line)",
+        "netlist_sha256": spice.netlist_digest(netlist),
+        "netlist_made_by": args.netlist_made_by,
+        "git": git_describe(),
+        "command": "char/characterise.py " + " ".join(
+            a if not os.path.isabs(a) else os.path.relpath(a, ROOT) for a in (argv or sys.argv[1:])),
+        "area_source": area_src,
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+    }
+    res = characterise_corners(netlist, corners, args.jobs, args.work)
+    for cn in corners:
+        text = liberty.write_liberty(res[cn], area, prov, spec, CELL)
+        dest = (Path(args.out_dir) / Path(spec["corners"][cn]["liberty"]).name
+                if args.out_dir else ROOT / spec["corners"][cn]["liberty"])
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        dest.write_text(text)
+        liberty.parse(text)   # what was written must parse
+        print(f"wrote {os.path.relpath(dest, ROOT)}")
+    if args.json:
+        Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.json).write_text(json.dumps({"provenance": prov, "area": area, "results": res},
+                                              indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

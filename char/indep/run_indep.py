@@ -1,0 +1,483 @@
+"""Independent check of a stqa_tspc_dff_1 Liberty file against hand-written ngspice decks.
+
+This file and the decks beside it (dff_delay.sp, dff_constraint.sp, dff_cap.sp, dff_leak.sp)
+share no code with the characteriser (char/characterise.py, char/spice.py, char/measure.py,
+char/liberty.py): own netlist conversion, own stimulus (PULSE/PWL with parameters), ngspice
+.meas measurements, own Liberty reading. Only the spec loader (stqa/spec.py) is shared.
+
+Checked at one table point: for the CLK->Q tables the middle index of each table; for each
+constraint table the entry of largest magnitude (a value near 0 could not show a factor of 2);
+indices read from the Liberty being checked:
+  cell_rise, cell_fall, rise_transition, fall_transition   measured, compared within the spec's
+      tolerances.independent_vs_table (the larger of rel and abs_ns)
+  setup_rising / hold_rising rise_constraint and fall_constraint: trials at T + tol must pass
+      and at T - tol must fail (so the bench's boundary is within tol of the table value T);
+      pass = Q reaches the captured value with CLK->Q <= 1.10 x a reference trial with D far
+      from the edge, Q stays on that side of 50 % from tc + 1.10 x reference to the end, and
+      ends within 10 % of the rail
+  pin capacitance (D, CLK): rise/fall capacitance vs the greatest over the other input's two
+      levels, the ranges vs (least, greatest), capacitance vs the mean of rise and fall
+  leakage: every leakage_power state and cell_leakage_power (the mean of the states):
+      power of the supply and both input sources, averaged 505-1005 ns (dff_leak.sp)
+  function: ff next_state / clocked_on and pin Q function against the captured value
+Usage: $PYTHON_EXE char/indep/run_indep.py --netlist NETLIST [--liberty FILE ...] [--corner c]
+Exit status 1 when any check fails or any measurement is missing.
+"""
+import argparse
+import itertools
+import os
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from stqa import spec as stqa_spec  # noqa: E402
+
+CELL = "stqa_tspc_dff_1"
+PUSHOUT = 1.10
+TIMEOUT_S = 300          # safety net; a time-out is a failure
+
+
+class IndepError(RuntimeError):
+    pass
+
+
+def lesser(a, b):
+    return a if a <= b else b
+
+
+def larger(a, b):
+    return a if a >= b else b
+
+
+# --------------------------------------------------------------------------- netlist
+def ngspice_cell_text(path, cell, pins):
+    """The file's text with CDL M lines of kit devices turned into X lines (own code)."""
+    text = Path(path).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    out = []
+    seen = False
+    for line in joined.splitlines():
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
+            if [x for x in w[2:] if "=" not in x] != list(pins):
+                raise IndepError(f"{path}: port order {w[2:]} is not {pins}")
+            seen = True
+        if w and w[0][0] in "Mm" and len(w) > 5 and w[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            line = "X" + line.lstrip()
+        if w and w[0].lower() == ".end":
+            continue
+        out.append(line)
+    if not seen:
+        raise IndepError(f"{path}: no subcircuit {cell}")
+    return "\n".join(out) + "\n"
+
+
+# --------------------------------------------------------------------------- Liberty (own)
+class LG:
+    def __init__(self, kind, args):
+        self.kind, self.args, self.kv, self.cx, self.kids = kind, args, {}, {}, []
+
+
+def read_liberty(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    toks = re.findall(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+', text)
+    pos = 0
+
+    def group_body(g):
+        nonlocal pos
+        while pos < len(toks):
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return g
+            name = t
+            nxt = toks[pos + 1] if pos + 1 < len(toks) else None
+            if nxt == ":":
+                if pos + 3 >= len(toks) or toks[pos + 3] != ";":
+                    raise IndepError(f"Liberty: bad attribute near '{name}'")
+                g.kv[name] = toks[pos + 2].strip('"')
+                pos += 4
+            elif nxt == "(":
+                end = toks.index(")", pos)
+                args = [a.strip('"') for a in toks[pos + 2:end] if a != ","]
+                pos = end + 1
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    g.kids.append(group_body(LG(name, args)))
+                elif pos < len(toks) and toks[pos] == ";":
+                    pos += 1
+                    g.cx.setdefault(name, []).append(args)
+                else:
+                    raise IndepError(f"Liberty: '{name}(...)' is followed by neither {{ nor ;")
+            else:
+                raise IndepError(f"Liberty: unexpected token '{t}' ({nxt!r} follows)")
+        raise IndepError("Liberty: missing '}'")
+
+    if len(toks) < 5 or toks[0] != "library" or toks[1] != "(" or ")" not in toks:
+        raise IndepError("Liberty: the text does not start with a library group")
+    end = toks.index(")")
+    if toks[end + 1] != "{":
+        raise IndepError("Liberty: library group has no body")
+    pos = end + 2
+    lib = group_body(LG("library", toks[2:end]))
+    if pos != len(toks):
+        raise IndepError(f"Liberty: text after the library group ('{toks[pos]}')")
+    return lib
+
+
+def kids(g, kind, arg=None):
+    return [k for k in g.kids if k.kind == kind and (arg is None or k.args[:1] == [arg])]
+
+
+def only(lst, what):
+    if len(lst) != 1:
+        raise IndepError(f"Liberty: {len(lst)} x {what}, expected 1")
+    return lst[0]
+
+
+def nums(s):
+    return [float(x) for x in s.replace(",", " ").split()]
+
+
+def table_rows(g):
+    idx1 = nums(only(g.cx.get("index_1", []), "index_1")[0])
+    idx2 = nums(only(g.cx.get("index_2", []), "index_2")[0])
+    rows = [nums(r) for r in only(g.cx.get("values", []), "values")]
+    if len(rows) != len(idx1) or any(len(r) != len(idx2) for r in rows):
+        raise IndepError(f"Liberty: table {g.kind} shape does not match its indices")
+    return idx1, idx2, rows
+
+
+def table_point(g, i, j):
+    idx1, idx2, rows = table_rows(g)
+    return idx1[i], idx2[j], rows[i][j]
+
+
+def largest_magnitude_point(g):
+    """(i, j) of the entry with the largest |value| (the first one on a tie)."""
+    _, _, rows = table_rows(g)
+    best = (0, 0)
+    for i, r in enumerate(rows):
+        for j, v in enumerate(r):
+            if abs(v) > abs(rows[best[0]][best[1]]):
+                best = (i, j)
+    return best
+
+
+# --------------------------------------------------------------------------- bench
+class Bench:
+    def __init__(self, netlist, corner, work):
+        sp = stqa_spec.load()
+        self.sp = sp
+        cfg = sp["corners"][corner]
+        kit = stqa_spec.kit_root()
+        self.corner = corner
+        self.vdd = float(cfg["vdd_v"])
+        self.lib = kit / sp["kit"]["models_dir"] / cfg["models"]
+        self.section = cfg["section"]
+        self.temp = cfg["temp_c"]
+        self.k = float(sp["waveform"]["full_ramp_per_slew"])
+        self.work = Path(work) / corner
+        self.work.mkdir(parents=True, exist_ok=True)
+        (self.work / "dut.sp").write_text(
+            ngspice_cell_text(netlist, CELL, sp["cells"][CELL]["pins"]))
+        init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+        self.spiceinit = init + "\nset num_threads=1\n"
+        self.env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
+        self.cache = {}
+        self.ids = itertools.count(1)      # run directories; next() is atomic across threads
+        self.lock = threading.Lock()
+        self.runs = 0
+
+    def run(self, deck, params, want, optional=()):
+        """Run a deck; every name in `want` must be measured, `optional` ones may fail."""
+        key = (deck, tuple(sorted(params.items())), tuple(want), tuple(optional))
+        with self.lock:
+            if key in self.cache:
+                return self.cache[key]
+        d = self.work / f"r{next(self.ids):04d}"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / ".spiceinit").write_text(self.spiceinit)
+        (d / "dut.sp").write_text((self.work / "dut.sp").read_text())
+        inc = [f".lib '{self.lib}' {self.section}", f".temp {self.temp}"]
+        inc += [f".param {k}={v!r}" for k, v in params.items()]
+        (d / "params.inc").write_text("\n".join(inc) + "\n")
+        (d / deck).write_text((HERE / deck).read_text())
+        try:
+            p = subprocess.run(["ngspice", "-b", deck], cwd=d, env=self.env, capture_output=True,
+                               text=True, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired as e:
+            raise IndepError(f"ngspice timed out in {d}") from e
+        with self.lock:
+            self.runs += 1
+        (d / "ngspice.out").write_text(p.stdout + p.stderr)
+        if p.returncode != 0:
+            raise IndepError(f"ngspice exit {p.returncode} in {d}")
+        got = {}
+        for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", p.stdout, re.M):
+            got[m.group(1).lower()] = float(m.group(2))
+        missing = [w for w in want if w not in got]
+        if missing:
+            raise IndepError(f"measurement(s) {missing} missing (failed) in {d}/{deck}")
+        res = {w: got[w] for w in want}
+        res.update({w: got[w] for w in optional if w in got})
+        with self.lock:
+            self.cache[key] = res
+        return res
+
+    # -- CLK->Q
+    def delay(self, slew, load_pf, edge):
+        tck = slew * self.k * 1e-9
+        tper = 2 * tck + 1.2e-9 + 30e-9 * load_pf
+        want = (["dly_rise", "dly_fall", "tr_rise", "tr_fall"] if edge == "rise"
+                else ["dly_rise_fe", "dly_fall_fe"])
+        r = self.run("dff_delay.sp", dict(vdd=self.vdd, tck=tck, tper=tper,
+                                           tdd=0.0186 * self.k * 1e-9, cl=load_pf * 1e-12),
+                     want + ["q_hi", "q_lo"])
+        if edge == "rise":
+            return {"cell_rise": r["dly_rise"] * 1e9, "cell_fall": r["dly_fall"] * 1e9,
+                    "rise_transition": r["tr_rise"] * 1e9, "fall_transition": r["tr_fall"] * 1e9,
+                    "q_after_d1": r["q_hi"], "q_after_d0": r["q_lo"]}
+        return {"cell_rise": r["dly_rise_fe"] * 1e9, "cell_fall": r["dly_fall_fe"] * 1e9}
+
+    # -- setup / hold trial
+    def trial(self, kind, d_rise, dslew, cslew, offset_ns, load_pf, ref_ns=None):
+        tck = cslew * self.k * 1e-9
+        tdd = dslew * self.k * 1e-9
+        far = tck / 2 + tdd / 2 + 0.9e-9
+        off = offset_ns * 1e-9 if offset_ns is not None else far
+        if kind == "setup":
+            va, vb = (0.0, self.vdd) if d_rise else (self.vdd, 0.0)
+            tc = 0.8e-9 + tdd / 2 + far
+            td1 = tc - off
+            if td1 - tdd / 2 < 0.7e-9:
+                raise IndepError(f"setup offset {offset_ns} ns outside the bench's range")
+            tend = max(tc + tck / 2, td1 + tdd / 2) + 1.0e-9
+            td2 = tend + 1e-9
+        else:
+            va, vb = (self.vdd, 0.0) if d_rise else (0.0, self.vdd)
+            td1 = 0.8e-9 + tdd / 2
+            tc = td1 + tdd + 0.6e-9 + tck / 2 + 0.6e-9
+            td2 = tc + off
+            if td2 - tdd / 2 < td1 + tdd / 2 + 0.05e-9:
+                raise IndepError(f"hold offset {offset_ns} ns outside the bench's range")
+            tend = max(tc + tck / 2, td2 + tdd / 2) + 1.0e-9
+        tgl = tc + PUSHOUT * ref_ns * 1e-9 if ref_ns is not None else tend - 0.1e-9
+        up = vb > 0
+        dname = "dly_to_hi" if up else "dly_to_lo"
+        r = self.run("dff_constraint.sp",
+                     dict(vdd=self.vdd, tck=tck, tdd=tdd, cl=load_pf * 1e-12, va=va, vb=vb,
+                          tc=tc, td1=td1, td2=td2, tend=tend, tglitch=tgl),
+                     ["q_before", "q_min_after", "q_max_after", "q_end"], optional=[dname])
+        if abs(r["q_before"] - va) > 0.1 * self.vdd:
+            raise IndepError(f"{kind} trial: Q={r['q_before']:.3f} V before the edge, not {va}")
+        # no crossing of 50 % towards the captured value = the edge did not capture it
+        delay = r[dname] * 1e9 if dname in r else None
+        stays = r["q_min_after"] > self.vdd / 2 if up else r["q_max_after"] < self.vdd / 2
+        ends = abs(r["q_end"] - vb) < 0.1 * self.vdd
+        if ref_ns is None:
+            if delay is None or not ends:
+                raise IndepError(f"{kind} reference trial does not capture")
+            return delay
+        return delay is not None and delay <= PUSHOUT * ref_ns and stays and ends
+
+    # -- capacitance (pF)
+    def cap(self, pin, other_high, slew):
+        which = 1 if pin == "D" else 0
+        r = self.run("dff_cap.sp", dict(vdd=self.vdd, tr=slew * self.k * 1e-9, cl=1e-15,
+                                         dclk=1 if (which and other_high) else 0,
+                                         dd=1 if (not which and other_high) else 0, which=which),
+                     ["qd_rise", "qd_fall", "qc_rise", "qc_fall"])
+        qr, qf = (r["qd_rise"], r["qd_fall"]) if which else (r["qc_rise"], r["qc_fall"])
+        return -qr / self.vdd * 1e12, qf / self.vdd * 1e12
+
+    # -- leakage (pW)
+    def leak(self, sclk, sd, sq, slew):
+        """Power (pW) delivered by the supply and both input sources, inputs held at rails."""
+        r = self.run("dff_leak.sp", dict(vdd=self.vdd, cl=1e-15, tr=slew * self.k * 1e-9,
+                                          sclk=sclk, sd=sd, sq=sq),
+                     ["i_vdd", "i_d", "i_clk", "q_end"])
+        if abs(r["q_end"] - sq * self.vdd) > 0.1 * self.vdd:
+            raise IndepError(f"leakage state CLK={sclk} D={sd} Q={sq}: Q lost its value")
+        return -(self.vdd * r["i_vdd"] + sd * self.vdd * r["i_d"]
+                 + sclk * self.vdd * r["i_clk"]) * 1e12
+
+
+# --------------------------------------------------------------------------- comparison
+def within(x, ref, rel, abs_tol):
+    return abs(x - ref) <= larger(rel * abs(ref), abs_tol)
+
+
+def check(lib_text, bench, point=1, notes=None):
+    """Problems found comparing a Liberty text with the bench (empty list = all checks pass).
+    `notes`, when a list, receives one line a comparison made (Liberty value, bench value)."""
+    notes = notes if notes is not None else []
+    lib = read_liberty(lib_text)
+    sp = stqa_spec.load()
+    tol = sp["tolerances"]["independent_vs_table"]
+    rel, abs_ns = float(tol["rel"]), float(tol["abs_ns"])
+    probs = []
+    cell = only(kids(lib, "cell", CELL), f"cell {CELL}")
+
+    # function and clocking
+    ff = only(kids(cell, "ff"), "ff group")
+    qpin = only(kids(cell, "pin", "Q"), "pin Q")
+    ns, con, fn = ff.kv.get("next_state"), ff.kv.get("clocked_on"), qpin.kv.get("function")
+    if fn not in (ff.args[0], ff.args[1] if len(ff.args) > 1 else None):
+        probs.append(f"pin Q function '{fn}' is neither of the ff state variables {ff.args}")
+    if con != "CLK":
+        probs.append(f"ff clocked_on '{con}': the bench clocks on CLK rising edges")
+    inv_ns = {"D": False, "!D": True, "D'": True}.get(ns)
+    if inv_ns is None:
+        probs.append(f"ff next_state '{ns}' not understood")
+    timings = [t for t in kids(qpin, "timing") if t.kv.get("related_pin") == "CLK"]
+    tq = only(timings, "CLK->Q timing group")
+    ttype = tq.kv.get("timing_type")
+    edge = {"rising_edge": "rise", "falling_edge": "fall"}.get(ttype)
+    if edge is None:
+        probs.append(f"CLK->Q timing_type '{ttype}' is not an edge arc")
+        edge = "rise"
+    try:
+        s, ld, _ = table_point(only(kids(tq, "cell_rise"), "cell_rise"), point, point)
+        meas = bench.delay(s, ld, edge)
+        if edge == "rise" and inv_ns is not None and fn in ff.args:
+            q_is_iq = fn == ff.args[0]
+            pred_hi = (not inv_ns) == q_is_iq          # Q after capturing D=1
+            got_hi = meas["q_after_d1"] > bench.vdd / 2
+            if pred_hi != got_hi:
+                probs.append(f"Liberty predicts Q={int(pred_hi)} after capturing D=1, bench "
+                             f"has Q={int(got_hi)}")
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            s, ld, v = table_point(only(kids(tq, k), k), point, point)
+            notes.append(f"{k} @({s}, {ld}): Liberty {v:.5g} ns, bench {meas[k]:.5g} ns")
+            if not within(v, meas[k], rel, abs_ns):
+                probs.append(f"{k} at ({s}, {ld}): Liberty {v:.5g} ns, bench {meas[k]:.5g} ns")
+    except IndepError as e:
+        probs.append(f"CLK->Q ({ttype}): {e}")
+
+    # constraints
+    dpin = only(kids(cell, "pin", "D"), "pin D")
+    seen = set()
+    for t in kids(dpin, "timing"):
+        tt = t.kv.get("timing_type")
+        if t.kv.get("related_pin") != "CLK" or tt not in ("setup_rising", "hold_rising"):
+            probs.append(f"pin D timing group {t.kv.get('related_pin')}/{tt}: the bench checks "
+                         f"only setup_rising and hold_rising to CLK")
+            continue
+        kind = tt.split("_")[0]
+        seen.add(kind)
+        for cname, d_rise in (("rise_constraint", True), ("fall_constraint", False)):
+            try:
+                tg = only(kids(t, cname), cname)
+                ds, cs, T = table_point(tg, *largest_magnitude_point(tg))
+                load = sp["characterisation"]["load_index_pf"][0]   # the constraint load
+                ref = bench.trial(kind, d_rise, ds, cs, None, load)
+                tl = larger(rel * abs(T), abs_ns)
+                notes.append(f"{tt} {cname} @({ds}, {cs}): Liberty {T:.5g} ns; bench trials at "
+                             f"{T + tl:.5g} (must pass) and {T - tl:.5g} (must fail), "
+                             f"reference CLK->Q {ref:.5g} ns")
+                if not bench.trial(kind, d_rise, ds, cs, T + tl, load, ref):
+                    probs.append(f"{tt} {cname} at ({ds}, {cs}): Liberty {T:.5g} ns, the bench "
+                                 f"fails at {T + tl:.5g} ns (boundary above T + tol)")
+                if bench.trial(kind, d_rise, ds, cs, T - tl, load, ref):
+                    probs.append(f"{tt} {cname} at ({ds}, {cs}): Liberty {T:.5g} ns, the bench "
+                                 f"passes at {T - tl:.5g} ns (boundary below T - tol)")
+            except IndepError as e:
+                probs.append(f"{tt} {cname}: {e}")
+    for kind in ("setup", "hold"):
+        if kind not in seen:
+            probs.append(f"pin D has no {kind}_rising group")
+
+    # capacitance
+    slew0 = sp["characterisation"]["slew_index_ns"][0]
+    for pin in ("D", "CLK"):
+        pg = only(kids(cell, "pin", pin), f"pin {pin}")
+        try:
+            lo_o = bench.cap(pin, False, slew0)
+            hi_o = bench.cap(pin, True, slew0)
+            bench_vals = {}
+            for n, (a, b) in (("rise", (lo_o[0], hi_o[0])), ("fall", (lo_o[1], hi_o[1]))):
+                bench_vals[n] = larger(a, b)
+                v = float(pg.kv.get(f"{n}_capacitance", "nan"))
+                notes.append(f"pin {pin} {n}_capacitance: Liberty {v:.5g} pF, bench "
+                             f"{a:.5g} / {b:.5g} pF (other input low / high)")
+                if not within(v, larger(a, b), rel, 0.0):
+                    probs.append(f"pin {pin} {n}_capacitance: Liberty {v:.5g} pF, bench worst "
+                                 f"{larger(a, b):.5g} pF")
+                rng = pg.cx.get(f"{n}_capacitance_range")
+                if not rng:
+                    probs.append(f"pin {pin}: no {n}_capacitance_range")
+                else:
+                    r0, r1 = nums(",".join(rng[0]))
+                    if not (within(r0, lesser(a, b), rel, 0.0) and within(r1, larger(a, b), rel, 0.0)):
+                        probs.append(f"pin {pin} {n}_capacitance_range ({r0:.5g}, {r1:.5g}) vs "
+                                     f"bench ({lesser(a, b):.5g}, {larger(a, b):.5g})")
+            c = float(pg.kv.get("capacitance", "nan"))
+            m = (bench_vals["rise"] + bench_vals["fall"]) / 2
+            if not within(c, m, rel, 0.0):
+                probs.append(f"pin {pin} capacitance: Liberty {c:.5g} pF, bench mean {m:.5g} pF")
+        except IndepError as e:
+            probs.append(f"pin {pin} capacitance: {e}")
+
+    # leakage
+    try:
+        vals = []
+        lps = kids(cell, "leakage_power")
+        if len(lps) != 8:
+            probs.append(f"{len(lps)} leakage_power states, expected 8")
+        for lp in lps:
+            when = lp.kv.get("when", "")
+            lits = dict((x.lstrip("!"), 0 if x.startswith("!") else 1) for x in when.split("&"))
+            if set(lits) != {"CLK", "D", "Q"}:
+                probs.append(f"leakage_power when '{when}' does not name CLK, D and Q")
+                continue
+            b = bench.leak(lits["CLK"], lits["D"], lits["Q"], slew0)
+            vals.append(b)
+            v = float(lp.kv.get("value", "nan"))
+            notes.append(f"leakage_power {when}: Liberty {v:.5g} pW, bench {b:.5g} pW")
+            if not within(v, b, rel, 0.0):
+                probs.append(f"leakage_power {when}: Liberty {v:.5g} pW, bench {b:.5g} pW")
+        if vals:
+            cl = float(cell.kv.get("cell_leakage_power", "nan"))
+            m = sum(vals) / len(vals)
+            if not within(cl, m, rel, 0.0):
+                probs.append(f"cell_leakage_power: Liberty {cl:.5g} pW, bench mean {m:.5g} pW")
+    except IndepError as e:
+        probs.append(f"leakage: {e}")
+    return probs
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="independent Liberty check")
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--liberty", nargs="*", default=None)
+    ap.add_argument("--corner", nargs="*", default=None)
+    ap.add_argument("--work", default=str(ROOT / "build" / "char" / "indep"))
+    ap.add_argument("--report", action="store_true")
+    a = ap.parse_args(argv)
+    sp = stqa_spec.load()
+    corners = a.corner or list(sp["corners"])
+    libs = a.liberty or [str(ROOT / sp["corners"][c]["liberty"]) for c in corners]
+    bad = 0
+    for c, lf in zip(corners, libs):
+        b = Bench(a.netlist, c, a.work)
+        notes = []
+        probs = check(Path(lf).read_text(), b, notes=notes)
+        print(f"{c}: {lf}: {'PASS' if not probs else 'FAIL'} ({b.runs} ngspice runs)")
+        if a.report:
+            for n in notes:
+                print("  " + n)
+        for p in probs:
+            print("  " + p)
+        bad += len(probs)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

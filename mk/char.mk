@@ -1,0 +1,84 @@
+# Characterisation of stqa_tspc_dff_1 (ngspice) -> views/lib/*.lib, views/verilog/stqa_cells.v
+#
+#   make char          fresh characterisation of every spec corner into views/lib/
+#   make char-fresh    same into build/char/fresh/ (what tests/test_liberty.py compares with)
+#   make verilog       views/verilog/stqa_cells.v from the typ Liberty
+#   make char-indep    independent ngspice benches vs the committed Liberty (report only)
+#   make char-report   build/char/kit_compare.md (CLK->Q, setup, hold next to the kit's
+#                      sg13g2_dfrbp_1 / sg13g2_dfrbpq_1) and build/char/retention.md (how long
+#                      each state holds with the clock stopped; lowest clock frequency)
+#
+# Netlist choice (CHAR_NETLIST_SOURCE): pex when mk/pex.mk exists (the extracted netlist made
+# by `make pex`), else the hand schematic when it exists, else the scratch netlist written by
+# char/scratch_netlist.py. Override with `make char CHAR_NETLIST_SOURCE=schematic`.
+# Area: from the GDS prBoundary when the GDS exists, else CHAR_AREA (a placeholder, marked so
+# in the Liberty header).
+
+PY ?= $(PYTHON_EXE)
+BUILD ?= build
+CHAR_JOBS ?= 3
+CHAR_CELL := stqa_tspc_dff_1
+CHAR_SCH := cells/netlist/$(CHAR_CELL).cdl
+CHAR_PEX := $(BUILD)/pex/$(CHAR_CELL).spice
+CHAR_SCRATCH := $(BUILD)/char/scratch/$(CHAR_CELL).cdl
+CHAR_GDS ?= $(BUILD)/cells/$(CHAR_CELL).gds
+CHAR_AREA ?= 0
+
+ifneq ($(wildcard mk/pex.mk),)
+CHAR_NETLIST_SOURCE ?= pex
+else ifneq ($(wildcard $(CHAR_SCH)),)
+CHAR_NETLIST_SOURCE ?= schematic
+else
+CHAR_NETLIST_SOURCE ?= scratch
+endif
+
+ifeq ($(CHAR_NETLIST_SOURCE),pex)
+CHAR_NETLIST := $(CHAR_PEX)
+CHAR_NETLIST_DEP := pex
+CHAR_MADE_BY := make pex ($(CHAR_PEX))
+else ifeq ($(CHAR_NETLIST_SOURCE),schematic)
+CHAR_NETLIST := $(CHAR_SCH)
+CHAR_NETLIST_DEP := $(CHAR_SCH)
+CHAR_MADE_BY := hand schematic $(CHAR_SCH) (git)
+else ifeq ($(CHAR_NETLIST_SOURCE),scratch)
+CHAR_NETLIST := $(CHAR_SCRATCH)
+CHAR_NETLIST_DEP := $(CHAR_SCRATCH)
+CHAR_MADE_BY := SCRATCH netlist from char/scratch_netlist.py (not the cell's schematic)
+else
+$(error CHAR_NETLIST_SOURCE must be pex, schematic or scratch, not '$(CHAR_NETLIST_SOURCE)')
+endif
+
+# decided when the recipe runs (the GDS may be made by this same make run, e.g. for `pex`)
+CHAR_AREA_ARG = $$(if [ -f $(CHAR_GDS) ]; then echo --gds $(CHAR_GDS); \
+	else echo --area $(CHAR_AREA); fi)
+
+CHAR_ARGS = --netlist $(CHAR_NETLIST) --netlist-made-by "$(CHAR_MADE_BY)" $(CHAR_AREA_ARG) \
+	--jobs $(CHAR_JOBS)
+
+.PHONY: char char-fresh verilog char-indep char-netlist char-report
+
+$(CHAR_SCRATCH): char/scratch_netlist.py
+	$(PY) char/scratch_netlist.py $@
+
+char-netlist: $(CHAR_NETLIST_DEP)
+	@echo "$(CHAR_NETLIST)"
+
+char: $(CHAR_NETLIST_DEP)
+	$(PY) -m char.characterise $(CHAR_ARGS) --work $(BUILD)/char/work \
+		--json $(BUILD)/char/results.json
+
+char-fresh: $(CHAR_NETLIST_DEP)
+	$(PY) -m char.characterise $(CHAR_ARGS) --work $(BUILD)/char/fresh/work \
+		--out-dir $(BUILD)/char/fresh --json $(BUILD)/char/fresh/results.json
+
+verilog:
+	$(PY) char/gen_verilog.py --liberty views/lib/stqa_typ_1p20V_27C.lib \
+		--out views/verilog/stqa_cells.v
+
+char-indep: $(CHAR_NETLIST_DEP)
+	$(PY) char/indep/run_indep.py --netlist $(CHAR_NETLIST) --report
+
+char-report: $(CHAR_NETLIST_DEP)
+	$(PY) char/compare_kit.py --out $(BUILD)/char/kit_compare.md
+	$(PY) char/retention.py --netlist $(CHAR_NETLIST) --jobs $(CHAR_JOBS) \
+		--out $(BUILD)/char/retention.md

@@ -1,0 +1,186 @@
+"""Planted faults for the Liberty checks, applied to a COPY of a Liberty text (never to the
+product files). Each damage raises DamageNotApplied when the text it edits is not there, so a
+damage can never be a silent no-op.
+
+Usage (writes every damaged copy for inspection):
+  $PYTHON_EXE tests/cases/char/damage.py views/lib/stqa_typ_1p20V_27C.lib build/char/cases/
+"""
+import re
+import sys
+from pathlib import Path
+
+
+class DamageNotApplied(RuntimeError):
+    pass
+
+
+def _group_span(text, header_re, start=0, end=None):
+    """(start, end) of the first group whose header matches header_re (braces matched)."""
+    end = len(text) if end is None else end
+    m = re.compile(header_re).search(text, start, end)
+    if not m:
+        raise DamageNotApplied(f"no group matching {header_re!r}")
+    i = text.index("{", m.start())
+    depth = 0
+    for k in range(i, end):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return m.start(), k + 1
+    raise DamageNotApplied(f"unbalanced group {header_re!r}")
+
+
+def _timing_span(text, pin, timing_type):
+    ps, pe = _group_span(text, rf"\bpin \({pin}\) \{{")
+    pos = ps
+    while True:
+        ts, te = _group_span(text, r"\btiming \(\) \{", pos, pe)
+        if re.search(rf"timing_type : {timing_type};", text[ts:te]):
+            return ts, te
+        pos = te
+
+
+def _scale_numbers(block, factor):
+    return re.sub(r"-?\d+\.?\d*(?:e[-+]?\d+)?", lambda m: f"{float(m.group(0)) * factor:.6g}",
+                  block)
+
+
+def scale_table(text, pin, timing_type, table, factor):
+    ts, te = _timing_span(text, pin, timing_type)
+    gs, ge = _group_span(text, rf"\b{table} \(\w+\) \{{", ts, te)
+    g = text[gs:ge]
+    v = g.index("values (")
+    g2 = g[:v] + _scale_numbers(g[v:], factor)
+    if g2 == g:
+        raise DamageNotApplied(f"{table}: nothing scaled")
+    return text[:gs] + g2 + text[ge:]
+
+
+def swap_tables(text, pin, timing_type, a, b):
+    ts, te = _timing_span(text, pin, timing_type)
+    blk = text[ts:te]
+    if f"{a} (" not in blk or f"{b} (" not in blk:
+        raise DamageNotApplied(f"{a}/{b} not both in {pin}/{timing_type}")
+    blk = blk.replace(f"{a} (", "@@A@@ (").replace(f"{b} (", f"{a} (").replace("@@A@@ (", f"{b} (")
+    return text[:ts] + blk + text[te:]
+
+
+def set_point(text, pin, timing_type, table, i, j, value):
+    ts, te = _timing_span(text, pin, timing_type)
+    gs, ge = _group_span(text, rf"\b{table} \(\w+\) \{{", ts, te)
+    g = text[gs:ge]
+    rows = re.findall(r'"([^"]*)"', g[g.index("values ("):])
+    r = [x.strip() for x in rows[i].split(",")]
+    r[j] = f"{value:.6g}"
+    new_row = ", ".join(r)
+    v = g.index("values (")
+    g2 = g[:v] + g[v:].replace(f'"{rows[i]}"', f'"{new_row}"', 1)
+    return text[:gs] + g2 + text[ge:]
+
+
+def table_values(text, pin, timing_type, table):
+    ts, te = _timing_span(text, pin, timing_type)
+    gs, ge = _group_span(text, rf"\b{table} \(\w+\) \{{", ts, te)
+    g = text[gs:ge]
+    rows = re.findall(r'"([^"]*)"', g[g.index("values ("):])
+    return [[float(x) for x in r.split(",")] for r in rows]
+
+
+def pin_attr(text, pin, attr, fn):
+    ps, pe = _group_span(text, rf"\bpin \({pin}\) \{{")
+    blk = text[ps:pe]
+    m = re.search(rf"(\n\s*{attr} : )([^;]+);", blk)
+    if not m:
+        raise DamageNotApplied(f"pin {pin} has no {attr}")
+    blk = blk[:m.start(2)] + fn(m.group(2), blk) + blk[m.end(2):]
+    return text[:ps] + blk + text[pe:]
+
+
+def _range(blk, name):
+    m = re.search(rf"{name}_range \(([^,]+), ([^)]+)\);", blk)
+    if not m:
+        raise DamageNotApplied(f"no {name}_range")
+    return float(m.group(1)), float(m.group(2))
+
+
+def replace_once(text, old, new):
+    if old not in text:
+        raise DamageNotApplied(f"'{old}' not in the text")
+    return text.replace(old, new, 1)
+
+
+def swap_strings(text, a, b):
+    if a not in text or b not in text:
+        raise DamageNotApplied(f"'{a}' / '{b}' not both in the text")
+    return text.replace(a, "@@S@@").replace(b, a).replace("@@S@@", b)
+
+
+def scale_leakage(text, factor):
+    out, n = re.subn(r"(\n\s*value : )([-0-9.e+]+);",
+                     lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g};", text)
+    out, n2 = re.subn(r"(\n\s+cell_leakage_power : )([-0-9.e+]+);",
+                      lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g};", out)
+    if n != 8 or n2 != 1:
+        raise DamageNotApplied(f"leakage entries found: {n} states, {n2} cell values")
+    return out
+
+
+Q, EDGE = "Q", "rising_edge"
+
+# Damages the independent bench must catch (the middle table point is the one it checks).
+INDEP_DAMAGES = {
+    # factor of 2
+    "cell_rise_x2": lambda t: scale_table(t, Q, EDGE, "cell_rise", 2.0),
+    "cell_fall_x0.5": lambda t: scale_table(t, Q, EDGE, "cell_fall", 0.5),
+    "rise_transition_x2": lambda t: scale_table(t, Q, EDGE, "rise_transition", 2.0),
+    "fall_transition_x2": lambda t: scale_table(t, Q, EDGE, "fall_transition", 2.0),
+    "setup_rise_x2": lambda t: scale_table(t, "D", "setup_rising", "rise_constraint", 2.0),
+    "setup_fall_x2": lambda t: scale_table(t, "D", "setup_rising", "fall_constraint", 2.0),
+    "hold_rise_x2": lambda t: scale_table(t, "D", "hold_rising", "rise_constraint", 2.0),
+    "hold_fall_x2": lambda t: scale_table(t, "D", "hold_rising", "fall_constraint", 2.0),
+    "D_rise_cap_x2": lambda t: pin_attr(t, "D", "rise_capacitance",
+                                        lambda v, b: f"{float(v) * 2:.6g}"),
+    "CLK_fall_cap_x2": lambda t: pin_attr(t, "CLK", "fall_capacitance",
+                                          lambda v, b: f"{float(v) * 2:.6g}"),
+    "leakage_x2": lambda t: scale_leakage(t, 2.0),
+    # swapped rise/fall
+    "swap_cell_rise_fall": lambda t: swap_tables(t, Q, EDGE, "cell_rise", "cell_fall"),
+    "swap_transition_rise_fall": lambda t: swap_tables(t, Q, EDGE, "rise_transition",
+                                                       "fall_transition"),
+    "swap_setup_rise_fall": lambda t: swap_tables(t, "D", "setup_rising", "rise_constraint",
+                                                  "fall_constraint"),
+    "swap_hold_rise_fall": lambda t: swap_tables(t, "D", "hold_rising", "rise_constraint",
+                                                 "fall_constraint"),
+    # swapped sense
+    "sense_falling_edge": lambda t: replace_once(t, "timing_type : rising_edge;",
+                                                 "timing_type : falling_edge;"),
+    "sense_setup_hold_swapped": lambda t: swap_strings(t, "timing_type : setup_rising;",
+                                                       "timing_type : hold_rising;"),
+    "sense_function_inverted": lambda t: replace_once(t, 'function : "IQ";',
+                                                      'function : "IQN";'),
+    # min for max
+    "min_for_max_D_rise_cap": lambda t: pin_attr(
+        t, "D", "rise_capacitance", lambda v, b: f"{_range(b, 'rise_capacitance')[0]:.6g}"),
+    "min_for_max_CLK_fall_cap": lambda t: pin_attr(
+        t, "CLK", "fall_capacitance", lambda v, b: f"{_range(b, 'fall_capacitance')[0]:.6g}"),
+    "min_for_max_cell_rise": lambda t: set_point(
+        t, Q, EDGE, "cell_rise", 1, 1, min(min(r) for r in table_values(t, Q, EDGE, "cell_rise"))),
+}
+
+
+def halve_delay(text):
+    """The delay damage of test (3): every cell_rise value halved."""
+    return scale_table(text, Q, EDGE, "cell_rise", 0.5)
+
+
+if __name__ == "__main__":
+    src = Path(sys.argv[1])
+    out = Path(sys.argv[2])
+    out.mkdir(parents=True, exist_ok=True)
+    t = src.read_text()
+    for name, fn in INDEP_DAMAGES.items():
+        (out / f"{src.stem}.{name}.lib").write_text(fn(t))
+    (out / f"{src.stem}.halve_delay.lib").write_text(halve_delay(t))
+    print(f"wrote {len(INDEP_DAMAGES) + 1} damaged copies to {out}")

@@ -1,0 +1,391 @@
+"""Liberty views of stqa_tspc_dff_1 (views/lib/*.lib, written by `make char`).
+
+(1) every committed figure within tolerances.liberty_vs_fresh of a fresh characterisation run
+    (`make char-fresh`, run here), and the committed header names the Makefile's netlist;
+(2) the independent bench (char/indep/) within tolerances.independent_vs_table at one point of
+    each entry type, and each planted damage (tests/cases/char/damage.py) on a COPY fails it;
+(3) a copy with a delay halved fails (1); values just past the tolerance on each side fail;
+(4) garbled or missing Liberty text, a failing ngspice measurement and a bad netlist fail loudly;
+(5) the greatest/least/mean/within helpers on unequal inputs in both orders.
+"""
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from stqa import spec as stqa_spec  # noqa: E402
+from char import liberty, measure, spice  # noqa: E402
+from char import characterise  # noqa: E402
+from char import compare_kit  # noqa: E402
+
+SPEC = stqa_spec.load()
+CORNERS = list(SPEC["corners"])
+TOL = SPEC["tolerances"]["liberty_vs_fresh"]
+BUILD = ROOT / "build" / "char" / "test"
+PY = os.environ.get("PYTHON_EXE", sys.executable)
+
+
+def _load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+indep = _load("stqa_char_indep", ROOT / "char" / "indep" / "run_indep.py")
+damage = _load("stqa_char_damage", ROOT / "tests" / "cases" / "char" / "damage.py")
+
+
+def committed_path(corner):
+    return ROOT / SPEC["corners"][corner]["liberty"]
+
+
+def committed_text(corner):
+    p = committed_path(corner)
+    assert p.is_file(), f"committed Liberty {p} is missing (make char)"
+    return p.read_text()
+
+
+def make(*targets):
+    env = dict(os.environ, PYTHON_EXE=PY)
+    p = subprocess.run(["make", "--no-print-directory", "-s", *targets], cwd=ROOT, env=env,
+                       capture_output=True, text=True, timeout=1800)
+    assert p.returncode == 0, f"make {' '.join(targets)} failed:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
+    return p.stdout
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    out = make("char-netlist").strip().splitlines()
+    path = ROOT / out[-1].strip()
+    assert path.is_file(), f"the Makefile's netlist {path} does not exist"
+    return path
+
+
+@pytest.fixture(scope="module")
+def fresh(netlist):
+    make("char-fresh")
+    d = ROOT / "build" / "char" / "fresh"
+    return {c: (d / Path(SPEC["corners"][c]["liberty"]).name).read_text() for c in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def benches(netlist):
+    return {c: indep.Bench(netlist, c, BUILD / "indep") for c in CORNERS}
+
+
+# ------------------------------------------------------------------ (1) committed vs fresh
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_matches_fresh(corner, fresh):
+    probs = liberty.compare(liberty.parse(committed_text(corner)), liberty.parse(fresh[corner]),
+                            TOL["rel"], TOL["abs_ns"])
+    assert not probs, "committed Liberty differs from a fresh run:\n" + "\n".join(probs[:40])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_header_names_the_makefile_netlist(corner, netlist):
+    text = committed_text(corner)
+    rel = os.path.relpath(netlist, ROOT)
+    m = re.search(r"Netlist: (\S+) \(content sha256 ([0-9a-f]{16})\.\.\.", text)
+    assert m, "the Liberty header does not name its netlist"
+    assert m.group(1) == rel, f"Liberty made from {m.group(1)}, the Makefile gives {rel}"
+    assert spice.netlist_digest(netlist).startswith(m.group(2)), \
+        f"{rel} changed since the Liberty was made"
+    assert re.search(r"made by: \S", text) and re.search(r"Source tree: git \S+; command: ", text)
+
+
+# ------------------------------------------------------------------ (3) fresh-compare damage
+def test_halved_delay_fails_fresh_compare(fresh):
+    bad = damage.halve_delay(committed_text("typ"))
+    probs = liberty.compare(liberty.parse(bad), liberty.parse(fresh["typ"]), TOL["rel"],
+                            TOL["abs_ns"])
+    assert probs and all("cell_rise" in p for p in probs), probs
+
+
+def _nudge_point(text, factor=None, delta=None):
+    vals = damage.table_values(text, "Q", "rising_edge", "cell_fall")
+    v = vals[1][1]
+    new = v * factor if factor is not None else v + delta
+    return damage.set_point(text, "Q", "rising_edge", "cell_fall", 1, 1, new), v
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_fresh_tolerance_edges(sign):
+    """A value just past the larger of rel and abs_ns on either side fails; just inside passes."""
+    text = committed_text("typ")
+    ref = liberty.parse(text)
+    v = damage.table_values(text, "Q", "rising_edge", "cell_fall")[1][1]
+    tol = max(TOL["rel"] * abs(v), TOL["abs_ns"])
+    outside, _ = _nudge_point(text, delta=sign * tol * 1.05)
+    inside, _ = _nudge_point(text, delta=sign * tol * 0.9)
+    assert liberty.compare(liberty.parse(outside), ref, TOL["rel"], TOL["abs_ns"])
+    assert not liberty.compare(liberty.parse(inside), ref, TOL["rel"], TOL["abs_ns"])
+
+
+def test_fresh_compare_catches_missing_and_changed_entries():
+    text = committed_text("typ")
+    ref = liberty.parse(text)
+    no_leak = re.sub(r"    leakage_power \(\) \{\n[^}]*\}\n", "", text, count=1)
+    assert no_leak != text
+    assert any("missing from the committed" in p for p in
+               liberty.compare(liberty.parse(no_leak), ref, TOL["rel"], TOL["abs_ns"]))
+    flipped = text.replace('function : "IQ";', 'function : "IQN";')
+    assert liberty.compare(liberty.parse(flipped), ref, TOL["rel"], TOL["abs_ns"])
+
+
+# ------------------------------------------------------------------ (2) independent bench
+@pytest.fixture(scope="module")
+def indep_results(benches):
+    def one(c):
+        return c, indep.check(committed_text(c), benches[c])
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as ex:
+        return dict(ex.map(one, CORNERS))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_independent_bench_agrees(corner, indep_results):
+    probs = indep_results[corner]
+    assert not probs, "independent bench disagrees:\n" + "\n".join(probs)
+
+
+@pytest.fixture(scope="module")
+def damage_results(benches, indep_results):
+    """Each planted damage applied to a copy of the typ Liberty, checked by the independent
+    bench (runs shared through the bench's cache; CHAR_JOBS checks at a time)."""
+    text = committed_text("typ")
+
+    def one(name):
+        bad = damage.INDEP_DAMAGES[name](text)
+        assert bad != text, f"damage {name} changed nothing"
+        return name, indep.check(bad, benches["typ"])
+    with ThreadPoolExecutor(max_workers=characterise.default_jobs()) as ex:
+        return dict(ex.map(one, sorted(damage.INDEP_DAMAGES)))
+
+
+@pytest.mark.parametrize("name", sorted(damage.INDEP_DAMAGES))
+def test_independent_bench_catches_damage(name, damage_results):
+    assert damage_results[name], f"damage {name} was not caught by the independent bench"
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_independent_tolerance_edges(sign, benches, indep_results):
+    """cell_fall set just past the tolerance from the bench's own value, on either side,
+    fails; just inside passes."""
+    text = committed_text("typ")
+    tol = SPEC["tolerances"]["independent_vs_table"]
+    lib = liberty.parse(text)
+    arc = liberty.timing(liberty.cell(lib, "stqa_tspc_dff_1").one("pin", "Q"), "CLK",
+                         "rising_edge")
+    i1, i2, _ = liberty.table(arc.one("cell_fall"))
+    m = benches["typ"].delay(i1[1], i2[1], "rise")["cell_fall"]
+    t = max(tol["rel"] * abs(m), tol["abs_ns"])
+    out = damage.set_point(text, "Q", "rising_edge", "cell_fall", 1, 1, m + sign * 1.05 * t)
+    inside = damage.set_point(text, "Q", "rising_edge", "cell_fall", 1, 1, m + sign * 0.9 * t)
+    assert any("cell_fall" in p for p in indep.check(out, benches["typ"]))
+    assert not any("cell_fall" in p for p in indep.check(inside, benches["typ"]))
+
+
+def test_independent_reader_rejects_garbled():
+    text = committed_text("typ")
+    no_semi = text.replace("delay_model : table_lookup;", "delay_model : table_lookup")
+    assert no_semi != text
+    for bad in (text[: len(text) // 2], no_semi, text + "}\n", "cell (x) {}", ""):
+        with pytest.raises(indep.IndepError):
+            indep.check(bad, None)
+
+
+# ------------------------------------------------------------------ (4) loud failures
+@pytest.mark.parametrize("garble", ["truncated", "no_semicolon", "stray_brace", "empty",
+                                    "bad_token", "two_libraries"])
+def test_garbled_liberty_fails(garble):
+    text = committed_text("typ")
+    bad = {
+        "truncated": text[: len(text) // 2],
+        "no_semicolon": text.replace("area : ", "area  ", 1).replace(";\n    cell_footprint",
+                                                                     "\n    cell_footprint", 1),
+        "stray_brace": text + "}\n",
+        "empty": "",
+        "bad_token": text.replace("cell_leakage_power :", "cell_leakage_power @", 1),
+        "two_libraries": text + text,
+    }[garble]
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(bad)
+
+
+def test_missing_liberty_file_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse_file(tmp_path / "nothing.lib")
+
+
+def test_bad_table_shape_fails():
+    text = committed_text("typ")
+    lib = liberty.parse(re.sub(r'(cell_rise \(\w+\) \{[^}]*?values \( \\\n\s*")([^,]*), ',
+                               r"\1", text, count=1))
+    arc = liberty.timing(liberty.cell(lib, "stqa_tspc_dff_1").one("pin", "Q"), "CLK",
+                         "rising_edge")
+    with pytest.raises(liberty.LibertyError):
+        liberty.table(arc.one("cell_rise"))
+
+
+def _run_dir(tmp_path):
+    return spice.prepare_run_dir(tmp_path / "run")
+
+
+def test_failed_meas_in_independent_bench_is_loud(benches, tmp_path):
+    b = benches["typ"]
+    with pytest.raises(indep.IndepError, match="missing"):
+        # a falling-edge CLK->Q measurement finds no Q edge on this flip-flop
+        b.run("dff_delay.sp", dict(vdd=b.vdd, tck=0.3e-9, tper=3e-9, tdd=0.03e-9, cl=1e-15),
+              ["dly_rise_fe"])
+
+
+def test_missing_vector_is_loud(tmp_path):
+    deck = """* one resistor
+V1 a 0 1
+R1 a 0 1k
+.control
+tran 1p 10p
+write t.raw v(a)
+quit
+.endc
+.end
+"""
+    with pytest.raises(spice.SimError, match="missing"):
+        spice.run_deck(deck, _run_dir(tmp_path), ["time", "v(a)", "v(b)"], name="t")
+
+
+def test_ngspice_error_is_loud(tmp_path):
+    deck = "* broken\nV1 a 0 1\nXU a 0 no_such_subckt\n.control\ntran 1p 10p\nwrite t.raw v(a)\nquit\n.endc\n.end\n"
+    with pytest.raises(spice.SimError):
+        spice.run_deck(deck, _run_dir(tmp_path), ["time", "v(a)"], name="t")
+
+
+def test_session_error_is_loud(tmp_path):
+    deck = "* broken\nV1 a 0 1\nXU a 0 no_such_subckt\n.end\n"
+    with pytest.raises(spice.SimError):
+        with spice.Session(deck, _run_dir(tmp_path), "broken") as s:
+            s.tran([], "tran 1p 10p", ["time", "v(a)"], "t")
+
+
+def test_characteriser_fails_loudly_when_q_never_rises(tmp_path, netlist):
+    """A netlist whose output pull-up is missing: the delay bench must raise, not report."""
+    pins = SPEC["cells"]["stqa_tspc_dff_1"]["pins"]
+    text = spice.load_cell_netlist(netlist, "stqa_tspc_dff_1", pins,
+                                   [SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]])
+    lines = text.splitlines()
+    pull_ups = [k for k, ln in enumerate(lines) if ln.split()[:1] and ln.split()[0][0] in "Xx"
+                and "sg13_lv_pmos" in ln and ln.split()[1:4].count("Q") == 1
+                and ln.split()[1] in ("Q", "VDD") and ln.split()[3] in ("Q", "VDD")]
+    assert len(pull_ups) == 1, "expected one PMOS between Q and VDD"
+    del lines[pull_ups[0]]
+    bad = tmp_path / "dut.sp"
+    bad.write_text("\n".join(lines) + "\n")
+    corner = characterise.Corner("typ", SPEC["corners"]["typ"], stqa_spec.kit_root())
+    b = characterise.Bench(corner, bad, tmp_path, SPEC)
+    with pytest.raises((characterise.CharError, measure.MeasureError)):
+        b.delay(SPEC["characterisation"]["slew_index_ns"][0],
+                SPEC["characterisation"]["load_index_pf"][0])
+
+
+def test_missing_crossing_is_loud():
+    with pytest.raises(measure.MeasureError):
+        measure.cross_after([0, 1, 2], [0, 0.1, 0.2], 0.6, +1, 0)
+
+
+def test_netlist_port_order_and_presence(tmp_path, netlist):
+    pins = SPEC["cells"]["stqa_tspc_dff_1"]["pins"]
+    models = [SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]]
+    text = netlist.read_text()
+    swapped = re.sub(r"(\.subckt stqa_tspc_dff_1) Q CLK D", r"\1 Q D CLK", text, flags=re.I)
+    assert swapped != text
+    p = tmp_path / "swapped.spice"
+    p.write_text(swapped)
+    with pytest.raises(spice.NetlistError):
+        spice.load_cell_netlist(p, "stqa_tspc_dff_1", pins, models)
+    with pytest.raises(indep.IndepError):
+        indep.ngspice_cell_text(p, "stqa_tspc_dff_1", pins)
+    with pytest.raises(spice.NetlistError):
+        spice.load_cell_netlist(tmp_path / "none.spice", "stqa_tspc_dff_1", pins, models)
+    other = tmp_path / "other.spice"
+    other.write_text(text.replace("stqa_tspc_dff_1", "nokit_cell"))
+    with pytest.raises(spice.NetlistError):
+        spice.load_cell_netlist(other, "stqa_tspc_dff_1", pins, models)
+
+
+def test_netlist_digest_ignores_order_and_names_only(tmp_path):
+    base = ".subckt c A B\nX1 A B VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nC0 A B 0.1f\nC1 A 0 0.2f\n.ends\n"
+    same = "* other tool comment\n.subckt c A B\nX1 A B VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n" \
+           "C7 A 0 0.2f\nC3 B A 0.1f\n.ends\n"
+    other = base.replace("0.2f", "0.21f")
+    moved = base.replace("C1 A 0", "C1 B 0")
+    digs = []
+    for k, t in enumerate((base, same, other, moved)):
+        p = tmp_path / f"n{k}.spice"
+        p.write_text(t)
+        digs.append(spice.netlist_digest(p))
+    assert digs[0] == digs[1] and digs[0] != digs[2] and digs[0] != digs[3]
+
+
+def test_characteriser_refuses_missing_netlist(tmp_path):
+    with pytest.raises(spice.NetlistError):
+        characterise.characterise_corners(tmp_path / "none.cdl", ["typ"], 1, tmp_path)
+
+
+def test_characteriser_refuses_unknown_corner(tmp_path, netlist):
+    with pytest.raises(characterise.CharError):
+        characterise.characterise_corners(netlist, ["nokit_corner"], 1, tmp_path)
+
+
+# ------------------------------------------------------------------ (5) helpers
+@pytest.mark.parametrize("vals", [[1.0, 3.0, 2.0], [3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
+def test_greatest_least_mean(vals):
+    assert measure.greatest(vals) == 3.0
+    assert measure.least(vals) == 1.0
+    assert measure.greatest(list(reversed(vals))) == 3.0
+    assert measure.least(list(reversed(vals))) == 1.0
+    assert measure.mean(vals) == 2.0
+
+
+@pytest.mark.parametrize("a,b", [(1.0, 2.0), (2.0, 1.0), (-1.0, -2.0), (-2.0, -1.0)])
+def test_indep_lesser_larger(a, b):
+    assert indep.larger(a, b) == max(a, b) and indep.larger(b, a) == max(a, b)
+    assert indep.lesser(a, b) == min(a, b) and indep.lesser(b, a) == min(a, b)
+
+
+def test_helpers_refuse_empty():
+    for f in (measure.greatest, measure.least, measure.mean):
+        with pytest.raises(ValueError):
+            f([])
+
+
+@pytest.mark.parametrize("ref", [0.1, -0.1, 0.01])
+def test_within_edges(ref):
+    rel, ab = 0.05, 0.002
+    tol = max(rel * abs(ref), ab)
+    for w in (measure.within, indep.within):
+        assert w(ref + 0.99 * tol, ref, rel, ab) and w(ref - 0.99 * tol, ref, rel, ab)
+        assert not w(ref + 1.01 * tol, ref, rel, ab) and not w(ref - 1.01 * tol, ref, rel, ab)
+
+
+# ------------------------------------------------------------------ kit comparison (report)
+def test_kit_comparison_reads_both_libraries():
+    t = compare_kit.table()
+    for name in ("stqa_tspc_dff_1",) + compare_kit.KIT_CELLS:
+        assert name in t
+    assert t.count("| CLK->Q rise @(0.0186 ns, 0.001 pF) |") == len(CORNERS)
+
+
+def test_kit_comparison_refuses_a_point_off_the_index():
+    lib = liberty.parse(committed_text("typ"))
+    arc = liberty.timing(liberty.cell(lib, "stqa_tspc_dff_1").one("pin", "Q"), "CLK",
+                         "rising_edge")
+    with pytest.raises(liberty.LibertyError):
+        compare_kit.lookup(arc.one("cell_rise"), 0.0966, 0.001)

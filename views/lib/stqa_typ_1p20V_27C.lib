@@ -1,0 +1,215 @@
+/*
+ Library stqa_typ_1p20V_27C: cell stqa_tspc_dff_1, characterised in ngspice by char/characterise.py.
+ Corner typ: models cornerMOSlv.lib section mos_tt, 1.2 V, 27.0 C.
+ Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 d591dd31b3d4c3d9..., char/spice.py netlist_digest),
+   made by: make pex (build/pex/stqa_tspc_dff_1.spice)
+   its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
+ Source tree: git 63fade35d2cf+uncommitted-changes; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 3 --work build/char/work --json build/char/results.json
+ Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
+ Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
+ Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
+   pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,
+   no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.
+ TSPC is dynamic: the data are for a running clock; see char/README.md, 'Dynamic operation'.
+ Generated 2026-12-17 19:15 UTC. Do not edit by hand: `make char` rewrites it.
+*/
+library (stqa_typ_1p20V_27C) {
+  comment : "stqa characterisation (ngspice)";
+  date : "2026-12-17 19:15 UTC";
+  revision : "1";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_output_pin_cap : 0;
+  default_max_transition : 0.6408;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 27;
+  nom_voltage : 1.2;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (stqa_typ_1p20V_27C) {
+    process : 1;
+    temperature : 27;
+    voltage : 1.2;
+  }
+  default_operating_conditions : stqa_typ_1p20V_27C;
+  lu_table_template (stqa_constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.174, 0.6408");
+    index_2 ("0.0186, 0.174, 0.6408");
+  }
+  lu_table_template (stqa_delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.174, 0.6408");
+    index_2 ("0.001, 0.039, 0.108");
+  }
+  cell (stqa_tspc_dff_1) {
+    area : 18.144;
+    cell_footprint : "tspc_dff";
+    cell_leakage_power : 97.2781;
+    leakage_power () {
+      value : 70.7629;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 76.1886;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 65.4733;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 98.2595;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 264.46;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 2.96102;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 174.982;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 25.1375;
+      when : "CLK&D&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.108;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (stqa_delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.039, 0.108");
+          values ( \
+            "0.0637373, 0.17549, 0.36614", \
+            "0.118355, 0.231351, 0.422281", \
+            "0.173696, 0.296215, 0.487448" \
+          );
+        }
+        rise_transition (stqa_delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.039, 0.108");
+          values ( \
+            "0.019419, 0.168072, 0.444039", \
+            "0.0234567, 0.168361, 0.44415", \
+            "0.0420557, 0.172032, 0.445998" \
+          );
+        }
+        cell_fall (stqa_delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.039, 0.108");
+          values ( \
+            "0.113071, 0.205494, 0.35795", \
+            "0.166969, 0.259417, 0.41186", \
+            "0.241577, 0.334313, 0.486546" \
+          );
+        }
+        fall_transition (stqa_delay_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.001, 0.039, 0.108");
+          values ( \
+            "0.0179196, 0.12702, 0.331636", \
+            "0.018289, 0.127072, 0.331643", \
+            "0.0192406, 0.127243, 0.331786" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.6408;
+      capacitance : 0.00666508;
+      rise_capacitance : 0.00663979;
+      rise_capacitance_range (0.00623962, 0.00663979);
+      fall_capacitance : 0.00669037;
+      fall_capacitance_range (0.00556857, 0.00669037);
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 0.6408;
+      capacitance : 0.00409805;
+      rise_capacitance : 0.00408874;
+      rise_capacitance_range (0.00359482, 0.00408874);
+      fall_capacitance : 0.00410736;
+      fall_capacitance_range (0.00307094, 0.00410736);
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (stqa_constraint_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.174, 0.6408");
+          values ( \
+            "0.0323267, 0.0881379, 0.15014", \
+            "0.0203372, 0.078125, 0.132903", \
+            "0.0297964, 0.116322, 0.162858" \
+          );
+        }
+        fall_constraint (stqa_constraint_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.174, 0.6408");
+          values ( \
+            "-0.0396689, -0.0771265, -0.0800059", \
+            "-0.0726396, -0.105, -0.108269", \
+            "-0.103284, -0.129372, -0.140405" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (stqa_constraint_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.174, 0.6408");
+          values ( \
+            "0.00346289, -0.0257854, -0.05495", \
+            "0.0425645, -0.00029297, -0.0328062", \
+            "0.0863679, 0.0193594, -0.032126" \
+          );
+        }
+        fall_constraint (stqa_constraint_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.174, 0.6408");
+          values ( \
+            "0.0610898, 0.108709, 0.162492", \
+            "0.107106, 0.144727, 0.196269", \
+            "0.166006, 0.187196, 0.238811" \
+          );
+        }
+      }
+    }
+  }
+}
