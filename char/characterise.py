@@ -40,7 +40,7 @@ Benches:
   leakage   for each (CLK, D, Q) state: two clock cycles with D = Q, then the state's inputs
             (Bench.leakage gives the sequence); the power delivered by the supply and the two
             input sources is averaged over LEAK_WINDOW_NS (gear integration, maximum step
-            LEAK_TMAX_PS) and Q is checked to still hold its value at the end. The TSPC's
+            leakage_max_step_ps) and Q is checked to still hold its value at the end. The TSPC's
             dynamic nodes keep moving for about a microsecond after a change (subthreshold
             tails; charge moved through coupling capacitance made the supply current of some
             states negative for a few hundred ns in runs of this helper), hence the late
@@ -49,12 +49,12 @@ Benches:
             hence the two preconditioning cycles. cell_leakage_power is the mean over the
             eight states.
 
-Constraint runs use a maximum internal time step of CONSTRAINT_TMAX_PS (output step from the
-spec) instead of the spec's 1 ps: 1 ps made a bisection about 4 times slower, and both corners'
+Constraint runs use a maximum internal time step of characterisation.constraint_max_step_ps
+(5 ps) instead of tran_step_ps (1 ps): 1 ps made a bisection about 4 times slower, and both corners'
 ~1100 bisection runs would not fit the time budget. Compared in this helper's runs at 6 points
 (3 a corner, typ and slow): 1 ps and 5 ps gave the same setup/hold values (to the bisection's
 resolution) and reference CLK->Q delays within 0.11 ps. Delay and capacitance runs use the
-spec's step as the maximum step; leakage runs LEAK_TMAX_PS (a 1 us quiet hold).
+spec's tran_step_ps as the maximum step; leakage runs leakage_max_step_ps (a 1 us quiet hold).
 """
 import argparse
 import datetime
@@ -80,11 +80,9 @@ from char import liberty  # noqa: E402
 CELL = "stqa_tspc_dff_1"
 BISECT_ITER = 12
 DELAY_PUSHOUT = 0.10
-CONSTRAINT_TMAX_PS = 5.0
 REF_EXTRA_NS = 0.5      # the reference run puts D this much beyond the bracket's pass end
 CAP_SETTLE_NS = 0.3
 LEAK_WINDOW_NS = (505.0, 1005.0)
-LEAK_TMAX_PS = 1000.0
 PASS_RULE = ("Q holds the old value before the edge, its first 50 % crossing after the edge "
              "goes to the captured value with CLK->Q <= 1.10 x the reference delay (D far from "
              "the edge), no later 50 % crossing, and Q ends within 10 % of the rail")
@@ -157,6 +155,8 @@ class Bench:
         self.sl_hi = float(w["slew_upper_pct"])
         ch = spec["characterisation"]
         self.tstep_ps = float(ch["tran_step_ps"])
+        self.constraint_tmax_ps = float(ch["constraint_max_step_ps"])
+        self.leak_tmax_ps = float(ch["leakage_max_step_ps"])
         self.slews = [float(x) for x in ch["slew_index_ns"]]
         self.loads = [float(x) for x in ch["load_index_pf"]]
         self.cslews = [float(x) for x in ch["constraint_index_ns"]]
@@ -351,7 +351,7 @@ CLOAD Q 0 1f
             d.toggle(t_d2, tl["df"])
             end = max(tl["t_c"] + tl["cf"] / 2, t_d2 + tl["df"] / 2)
         tstop = end + 0.8
-        w = self.run(clk, d, self.loads[0], tstop, CONSTRAINT_TMAX_PS,
+        w = self.run(clk, d, self.loads[0], tstop, self.constraint_tmax_ps,
                      f"{kind}_{self.c.name}")
         t, q = w["time"], w["v(q)"]
         self._require_level(t, q, tl["t_c"] - tl["cf"] / 2, a,
@@ -462,7 +462,7 @@ CLOAD Q 0 1f
             if d_v != q_v:
                 d.toggle(4.0 + s, f)
         t0, t1 = LEAK_WINDOW_NS
-        w = self.run(clk, d, self.loads[0], t1 + 1.0, LEAK_TMAX_PS, f"leak_{self.c.name}",
+        w = self.run(clk, d, self.loads[0], t1 + 1.0, self.leak_tmax_ps, f"leak_{self.c.name}",
                      options=".option method=gear")
         t = w["time"]
         self._require_level(t, w["v(q)"], t1, q_v, f"leakage state CLK={clk_v} D={d_v} Q={q_v}")

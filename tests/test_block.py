@@ -197,6 +197,8 @@ def test_sdc_equals_spec():
     ("set_max_transition 0.5", "set_max_transition 0.49"),
     ("set_clock_uncertainty 0.05", "set_clock_uncertainty 0.051"),
     ("set_input_delay 0.2", "set_input_delay 0.21"),
+    ("-lib_cell sg13g2_buf_4", "-lib_cell sg13g2_buf_2"),
+    ("set_load 0.005", "set_load 0.0051"),
 ])
 def test_changed_sdc_is_caught(old, new):
     assert old in SDC_TEXT

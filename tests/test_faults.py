@@ -28,6 +28,7 @@ def make(*targets):
 @pytest.fixture(scope="module")
 def views():
     make("cells")
+    make("lef")
     return True
 
 
@@ -68,8 +69,32 @@ def gate_lvs(cell, gds, cdl, run_dir):
     return s["verdict"] == "PASS", s, failed
 
 
-def run_gate(fault, cell, dst, run_dir):
+def gate_lef(cell, gds, lef):
+    """stqa on the layout with the LEF: findings are the gate's failures."""
+    from stqa import check
+    _, findings = check.check_files(str(gds), str(lef), [cell])
+    for f in findings:
+        print("  " + f.line())
+    return not findings, {}, sorted({f.rule for f in findings})
+
+
+def gate_liberty(damaged, fresh_text):
+    """The committed-against-fresh comparison of the Liberty tests, on the damaged copy."""
+    from char import liberty
+    tol = spec.load()["tolerances"]["liberty_vs_fresh"]
+    probs = liberty.compare(liberty.parse(Path(damaged).read_text()), liberty.parse(fresh_text),
+                            tol["rel"], tol["abs_ns"])
+    for p in probs[:5]:
+        print("  " + p)
+    return not probs, {}, probs
+
+
+def run_gate(fault, cell, dst, run_dir, fresh=None):
     g = fault["gate"]
+    if g == "liberty":
+        return gate_liberty(dst, fresh["typ"])
+    if g == "lef":
+        return gate_lef(cell, source("layout", cell), dst)
     if g == "drc":
         return gate_drc(cell, dst, run_dir)
     if g == "lvs":
@@ -83,11 +108,12 @@ CASES = [pytest.param(f, c, id=f"{f['id']}-{f['gate']}-{c}") for f in FAULTS for
 
 
 @pytest.mark.parametrize("fault,cell", CASES)
-def test_fault_caught(views, fault, cell):
+def test_fault_caught(views, fault, cell, request):
     out = WORK / fault["id"] / cell
     out.mkdir(parents=True, exist_ok=True)
     dst, info = damage(fault, cell, out)
-    ok, summary, detail = run_gate(fault, cell, dst, out / "gate")
+    fresh = request.getfixturevalue("fresh_liberty") if fault["gate"] == "liberty" else None
+    ok, summary, detail = run_gate(fault, cell, dst, out / "gate", fresh)
     print(f"FAULT {fault['id']} on {cell} ({fault['what']}): {info}")
     print(f"  gate {fault['gate']}: {'PASSED (fault missed)' if ok else 'FAIL (caught)'}: {detail}")
     assert not ok, f"fault {fault['id']} was not caught by {fault['gate']}"
@@ -108,3 +134,10 @@ def test_baseline_passes(views, cell):
     ok, s, d = gate_lvs(cell, source("layout", cell), source("schematic", cell),
                         WORK / "baseline" / cell / "lvs")
     assert ok, s
+    ok, s, d = gate_lef(cell, source("layout", cell), source("lef", cell))
+    assert ok, d
+
+
+def test_baseline_liberty_passes(fresh_liberty):
+    ok, _, probs = gate_liberty(source("liberty", None), fresh_liberty["typ"])
+    assert ok, probs[:10]

@@ -71,10 +71,8 @@ def netlist():
 
 
 @pytest.fixture(scope="module")
-def fresh(netlist):
-    make("char-fresh")
-    d = ROOT / "build" / "char" / "fresh"
-    return {c: (d / Path(SPEC["corners"][c]["liberty"]).name).read_text() for c in CORNERS}
+def fresh(netlist, fresh_liberty):
+    return fresh_liberty
 
 
 @pytest.fixture(scope="module")

@@ -8,5 +8,7 @@ set_output_delay 0.2 -clock clk [get_ports {q[*]}]
 set_max_transition 0.5 [current_design]
 set_max_fanout 8 [current_design]
 set_max_capacitance 0.1 [current_design]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.005 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

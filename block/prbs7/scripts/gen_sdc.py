@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Generate block/prbs7/constraint.sdc from spec/spec.yaml (block.clock, block.io_delay_fraction,
-block.limits, block.derates). --check compares the committed file with a fresh generation.
+block.limits, block.ports, block.derates). --check compares the committed file with a fresh generation.
 The same SDC is read by the OpenROAD flow and by the block's STA script (sta_block.py)."""
 import argparse
 import sys
@@ -38,6 +38,8 @@ def generate(spec=None):
         f"set_max_transition {_num(lim['max_transition_ns'])} [current_design]",
         f"set_max_fanout {_num(lim['max_fanout'])} [current_design]",
         f"set_max_capacitance {_num(lim['max_capacitance_pf'])} [current_design]",
+        f"set_driving_cell -lib_cell {b['ports']['driving_cell']} -pin {b['ports']['driving_pin']} [all_inputs]",
+        f"set_load {_num(b['ports']['load_pf'])} [all_outputs]",
         f"set_timing_derate -early {_num(der['early'])}",
         f"set_timing_derate -late {_num(der['late'])}",
     ]) + "\n"

@@ -31,7 +31,7 @@ SDC = BLOCK / "constraint.sdc"
 # RC set names of spec block.corner_rc -> parasitics file in the flow's results folder.
 # The platform has one extraction rule set (OpenRCX, the platform's rcx_patterns.rules) and
 # one estimation set (setRC.tcl): the routed block's only parasitics are 6_final.spef.
-RC_SETS = {"platform_setRC": "6_final.spef"}
+RC_SETS = {"platform_rcx": "6_final.spef"}
 FLOP_CELL = "stqa_tspc_dff_1"
 
 
@@ -50,6 +50,8 @@ _SDC_LINES = [
     ("max_transition", re.compile(r"^set_max_transition (\S+) \[current_design\]$")),
     ("max_fanout", re.compile(r"^set_max_fanout (\S+) \[current_design\]$")),
     ("max_capacitance", re.compile(r"^set_max_capacitance (\S+) \[current_design\]$")),
+    ("driving_cell", re.compile(r"^set_driving_cell -lib_cell (\S+) -pin (\S+) \[all_inputs\]$")),
+    ("port_load", re.compile(r"^set_load (\S+) \[all_outputs\]$")),
     ("derate_early", re.compile(r"^set_timing_derate -early (\S+)$")),
     ("derate_late", re.compile(r"^set_timing_derate -late (\S+)$")),
 ]
@@ -104,6 +106,9 @@ def sdc_values(text):
         "max_transition_ns": _f(g["max_transition"][0], "max transition"),
         "max_fanout": _f(g["max_fanout"][0], "max fanout"),
         "max_capacitance_pf": _f(g["max_capacitance"][0], "max capacitance"),
+        "driving_cell": g["driving_cell"][0],
+        "driving_pin": g["driving_cell"][1],
+        "port_load_pf": _f(g["port_load"][0], "output port load"),
         "derate_early": _f(g["derate_early"][0], "early derate"),
         "derate_late": _f(g["derate_late"][0], "late derate"),
     }
@@ -122,6 +127,9 @@ def expected_values(spec):
         "max_transition_ns": float(b["limits"]["max_transition_ns"]),
         "max_fanout": float(b["limits"]["max_fanout"]),
         "max_capacitance_pf": float(b["limits"]["max_capacitance_pf"]),
+        "driving_cell": b["ports"]["driving_cell"],
+        "driving_pin": b["ports"]["driving_pin"],
+        "port_load_pf": float(b["ports"]["load_pf"]),
         "derate_early": float(b["derates"]["early"]),
         "derate_late": float(b["derates"]["late"]),
     }
