@@ -1,39 +1,52 @@
 # Unmet list
 
-Every figure not met and every cell, rule family, corner, view and fault of the mission not
-built yet, each with its reason. CI prints this file. No release while it holds a row.
+Every figure not met and every cell, rule family, corner, view, figure and fault of the mission
+not built yet, each with its reason. CI prints this file. No release while it holds a row.
 
 ## Cells not built
 | item | reason |
 |---|---|
-| TSPC /2 divider cell | not built yet: the spine (one flip-flop through every gate) comes first |
+| TSPC /2 divider cell | not built yet: the spine (one flip-flop through every gate) came first |
 | static /2 divider cell | not built yet |
 | /2-3 divider cell | not built yet |
-| drive variants (e.g. stqa_tspc_dff_2, _4) | not built yet |
-| library of 8 to 12 cells | 1 cell built (stqa_tspc_dff_1) |
+| drive variants (e.g. a _2 or _4 output of the flip-flop) | not built yet |
+| a library of 8 to 12 cells | 1 cell built (stqa_tspc_dff_1) |
+| flip-flop 9 sites wide (4.32 um) | the drawn cell is 10 sites (4.80 um); no arrangement found that is 9 sites wide with one metal layer |
 
 ## stqa rule families not built
 | item | reason |
 |---|---|
-| NWell and pSD edges at the cell boundary | not written yet; DRC of the abutment array covers abutment only for the cells placed there |
+| NWell and pSD edges at the cell boundary | not written yet; the abutment-array DRC covers only the neighbours placed there |
 | pins on Metal1 routing tracks | not written yet |
-| tap policy (own ties or tap-cell spacing) | not written yet |
+| tap policy (own ties, or tap-cell distance) | not written yet; the cell has its own ties and the lone-cell DRC runs the latch-up rules |
 
-## Corners and views not built
+## Corners, views and entries not built
 | item | reason |
 |---|---|
-| characterisation at -40 C (fast corner) | only typ (27 C) and slow (125 C) are characterised |
-| power tables (internal_power) in Liberty | not characterised yet |
-| full 7x7 tables of the kit's index | 3x3 subset of the kit's index (spec characterisation.*_index) |
-| min/max RC pair per corner for the block | the flow platform ships one RC set (setRC.tcl); both corners use it |
+| characterisation at -40 C (a fast corner) | only typ (27 C) and slow (125 C) are in the specification so far |
+| internal_power tables in Liberty | not characterised yet |
+| CLK min_pulse_width and a maximum CLK slew for the dynamic cell | not characterised yet |
+| full 7 x 7 tables of the kit's index | 3 x 3 subset of the kit's index (spec characterisation.*_index) |
+| setup/hold bisection at the 1 ps step | runs at a 5 ps maximum step (spec characterisation.constraint_max_step_ps) to fit the time budget; 1 ps and 5 ps gave equal values at 6 points in the run that chose it |
+| leakage of a dynamic cell | defined as the power from the supply and both input sources averaged 505 to 1005 ns after the state is set (char/characterise.py); not a plain supply current, because the floating nodes move for about a microsecond |
+| wire resistance in the extracted netlist | Magic extraction is capacitance (with coupling) only |
+| extraction of a hierarchical cell | signoff/pex.py handles flat cells only and fails on others |
+| antenna check of the cell and of the block | the kit DRC runs without its antenna deck here |
 
-## Figures not reported yet
+## Figures not met or not reported yet
 | item | reason |
 |---|---|
-| highest and lowest toggle rate of each cell | not measured yet |
-| area, delay and power against the kit's own cells | not tabulated yet |
+| highest toggle rate of each cell | not measured yet |
+| lowest toggle rate of each cell | only a retention figure exists (char/retention.py: Q moves by 10 % of VDD after 3.35 us at slow, CLK high, D=0); CLK->Q after a long clock phase is not checked |
+| power against the kit's own cells | not tabulated yet (area, CLK->Q, setup and hold are, by `make char-report`) |
+| hold time of stqa_tspc_dff_1 | positive (0.032 ns typ, 0.051 ns slow at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
 
 ## Demonstrator
 | item | reason |
 |---|---|
-| PRBS clocked through our divider | no divider cell yet: the block is clocked directly |
+| PRBS clocked through our divider | no divider cell yet: the block is clocked directly by its clock port |
+| clock tree | the flow's CTS buffers are removed (block/prbs7/scripts/post_cts.tcl) so the eight flip-flops sit on the clock net directly |
+| min/max RC pair per corner | the platform ships one extraction rule set; both corners read the same 6_final.spef |
+| fast corner in the flow and STA | not in the specification yet |
+| timing in the gate-level simulation | Icarus runs the routed netlist without SDF or specify delays: functional only |
+| kit Liberty versions | the flow reads the platform's copies of the kit Liberty, STA reads the kit's own (newer revision) |
