@@ -115,7 +115,8 @@ def test_fault_caught(views, fault, cell, request):
     fresh = request.getfixturevalue("fresh_liberty") if fault["gate"] == "liberty" else None
     ok, summary, detail = run_gate(fault, cell, dst, out / "gate", fresh)
     print(f"FAULT {fault['id']} on {cell} ({fault['what']}): {info}")
-    print(f"  gate {fault['gate']}: {'PASSED (fault missed)' if ok else 'FAIL (caught)'}: {detail}")
+    shown = detail if len(detail) <= 4 else detail[:3] + [f"... {len(detail) - 3} more"]
+    print(f"  gate {fault['gate']}: {'PASSED (fault missed)' if ok else 'FAIL (caught)'}: {shown}")
     assert not ok, f"fault {fault['id']} was not caught by {fault['gate']}"
     assert not summary.get("norun"), f"gate could not run: {summary}"
     if "expect" in fault:
