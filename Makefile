@@ -13,10 +13,14 @@ export PDK := ihp-sg13g2
 # a run of ngspice uses one thread
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup test unmet clean
+.PHONY: all setup test unmet clean report
 all:
 
 include $(sort $(wildcard mk/*.mk))
+
+# the main job: every area's `all:` prerequisites (cells, sign-off, extraction check), then
+# stqa on the library, the kit-cell XOR, the demonstrator block and the figures report
+all: stqa-check kitxor block-ci report
 
 setup:
 	bash tools/setup.sh
@@ -30,6 +34,10 @@ unmet:
 	@echo "==================== UNMET.md ===================="
 	@cat UNMET.md
 	@echo "=================================================="
+
+# reports/figures.md from the build folder (cell size, timing against the kit, block)
+report: cells char-report block-ci
+	$(PY) tools/report.py --command "make report"
 
 clean:
 	rm -rf $(BUILD)

@@ -17,11 +17,51 @@ What is not built or not met yet is listed in `UNMET.md`, which CI prints.
 ## Two commands on a fresh machine
 
 ```
-make setup all     # install what is used, build the library and run stqa and the sign-off gates on it
+make setup all     # install what is used; build the library, run stqa and every gate on it,
+                   # place and route the demonstrator, and write reports/figures.md
 make test          # run the tests (this is what CI runs)
 ```
 
-`.ci/run` runs `tools/setup.sh` (the same as `make setup`) and then `make test`.
+`.ci/run` runs `tools/setup.sh` (the same as `make setup`) and then `make test`, which prints
+`UNMET.md` and runs pytest over `tests/`. The tests build what they need through the Makefile,
+so they also run on a fresh clone without `make all`.
+
+## The steps (one make target each)
+
+| target | what it does |
+|---|---|
+| `make cells` | draws `build/cells/stqa_tspc_dff_1.gds` from `cells/layout/stqa_tspc_dff_1.py` |
+| `make signoff` | kit DRC of the lone cell (extra rules on, no density), kit LVS against the hand-written schematic with a port-order term, kit DRC of a three-row abutment array beside kit cells |
+| `make pex simcheck` | Magic extraction with coupling capacitance; the extracted netlist in ngspice at typ and slow against the Verilog model in Icarus under one fixed stimulus |
+| `make lef` | `views/lef/stqa.lef` from the layout |
+| `make char verilog` | ngspice characterisation at every corner of the specification into `views/lib/`, and the Verilog model's delays from the typ Liberty |
+| `make stqa-check` | stqa on our cells; `make stqa-kit-report` runs it over the kit's `sg13g2_stdcell` into `reports/stqa_kit.md` |
+| `make kitxor` | Activ, GatPoly and Metal1 of our cell XORed against every kit cell: no kit cell may be equal |
+| `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow, kit DRC and LVS of the routed GDS, simulation of the routed netlist |
+| `make report` | `reports/figures.md`: cell size, timing against the kit's flip-flops, retention, block figures, stamped with command and commit |
+
+## Planted faults
+
+`faults/list.yaml` is the fixed list of damages that every CI run applies to copies of the
+views of every cell, each expected to be caught by a named gate (`tests/test_faults.py`; each
+damage script says in its first line that it is a deliberate test bug): a Metal1 gap one grid
+step below M1.b (DRC), a gate node's only contact removed (LVS), the D and CLK labels swapped
+(LVS), the LEF rectangles of pin D moved off the pin (stqa), the CLK->Q cell_rise table halved
+(Liberty against a fresh characterisation), one W scaled by 1 + 1.5e-6 (LVS alone) and CLK and
+D swapped on the `.SUBCKT` line (LVS port-order term alone). Each gate's own tests add cases
+just past its limits and garbled or missing inputs.
+
+## Conventions
+
+- All figures that tests compare with come from `spec/spec.yaml`: corners (typ: mos_tt,
+  1.20 V, 27 C; slow: mos_ss, 1.08 V, 125 C), the input-waveform convention (ideal source,
+  linear ramp whose 20-80 % time is the table slew; delays at 50 %, slews 20-80 %), tolerances,
+  the declared pin order, and the block's clock, port drive and load, derates, limits and
+  corner-RC pairs. Row geometry lives in the stqa rule table, `stqa/rules.yaml`.
+- Figures quoted about the library are in `reports/figures.md`, which names the command and
+  commit that made them.
+- Extraction uses Magic (capacitance with coupling), not klayout-pex: Magic is on the machine
+  and needs no separate Python 3.12 environment.
 
 ## Layout of the repository
 
