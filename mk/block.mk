@@ -4,8 +4,8 @@
 #   make block-netlist-sim  Icarus, structural netlist rtl/prbs7_par.v with the cells' models
 #   make block-flow     OpenROAD flow (ORFS) -> build/block/results/ihp-sg13g2/prbs7/base/6_final.*
 #   make block-sta      OpenSTA on 6_final.v + 6_final.spef, every spec corner (setup/hold >= 0)
-#   make block-drc      kit DRC (KLayout) of 6_final.gds, zero items
-#   make block-lvs      kit LVS (KLayout) of 6_final.gds against write_cdl + cell CDLs
+#   make block-drc      kit DRC (KLayout, --mp=3) of 6_final.gds, zero items, judged by signoff.drc
+#   make block-lvs      kit LVS (KLayout) of 6_final.gds against write_cdl + cell CDLs, by signoff.lvs
 #   make block-gl-sim   Icarus on the routed netlist 6_final.v with the cells' Verilog models
 #   make block-ci       all of the above (what CI calls), then block-report
 #   make block-report   build/block/report.md from the steps' result files

@@ -79,6 +79,7 @@ char-indep: $(CHAR_NETLIST_DEP)
 	$(PY) char/indep/run_indep.py --netlist $(CHAR_NETLIST) --report
 
 char-report: $(CHAR_NETLIST_DEP)
+	@mkdir -p $(BUILD)/char
 	$(PY) char/compare_kit.py --out $(BUILD)/char/kit_compare.md
 	$(PY) char/retention.py --netlist $(CHAR_NETLIST) --jobs $(CHAR_JOBS) \
 		--out $(BUILD)/char/retention.md

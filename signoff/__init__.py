@@ -6,6 +6,7 @@ check that cannot run (missing kit, file, report or report line, a crash, a time
 Exit codes of every gate: 0 PASS, 1 FAIL (violations / mismatch), 2 FAIL (the check could not run).
 """
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -44,9 +45,27 @@ def python_exe():
     return os.environ.get("PYTHON_EXE") or sys.executable
 
 
-def read_layout(gds, cell):
-    """Read `gds` with klayout.db and return (layout, cell). GateError on any problem:
-    missing or unreadable file, no such cell, or a cell without any shape."""
+def run_kit(cmd, run_dir, timeout, console_name, what):
+    """Run a kit script in `run_dir`, its console output (stdout and stderr) saved as
+    run_dir/console_name. Returns (exit code, console text); GateError on a time-out."""
+    try:
+        p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, timeout=timeout, cwd=run_dir)
+    except subprocess.TimeoutExpired:
+        raise GateError(f"{what} timed out after {timeout} s") from None
+    out = p.stdout or ""
+    (Path(run_dir) / console_name).write_text(out)
+    return p.returncode, out
+
+
+def exit_code(summary):
+    """A gate's exit code from its summary: 0 PASS, 2 could not run, 1 any other FAIL."""
+    if summary["verdict"] == "PASS":
+        return EXIT_PASS
+    return EXIT_NORUN if summary.get("norun") else EXIT_FAIL
+
+
+def _read(gds):
     import klayout.db as kdb
 
     gds = Path(gds)
@@ -57,6 +76,23 @@ def read_layout(gds, cell):
         ly.read(str(gds))
     except Exception as e:  # klayout raises RuntimeError on truncated/garbled streams
         raise GateError(f"cannot read layout {gds}: {e}") from None
+    return ly
+
+
+def top_cell(gds):
+    """Name of the only top cell of `gds`. GateError if the file is missing or unreadable, or
+    it has no top cell or several."""
+    ly = _read(gds)  # keep the layout alive while its cells are read
+    tops = [c.name for c in ly.top_cells()]
+    if len(tops) != 1:
+        raise GateError(f"{gds}: {len(tops)} top cells {tops[:10]}, want exactly one")
+    return tops[0]
+
+
+def read_layout(gds, cell):
+    """Read `gds` with klayout.db and return (layout, cell). GateError on any problem:
+    missing or unreadable file, no such cell, or a cell without any shape."""
+    ly = _read(gds)
     c = ly.cell(cell)
     if c is None:
         raise GateError(f"cell '{cell}' not in {gds} (cells: "

@@ -1,13 +1,21 @@
 """DRC gate: the kit's KLayout DRC (run_drc.py) on one cell, judged by counting result items.
 
-    $PYTHON_EXE -m signoff.drc --gds X.gds --cell NAME --run-dir DIR [--kit NAME]
+    $PYTHON_EXE -m signoff.drc --gds X.gds --cell NAME --run-dir DIR [--kit NAME] [--mp N]
+                               [--run-mode deep|flat]
 
-Runs the kit's run_drc.py with --no_density, the extra (maximal) rule set on, --mp=1 and
---density_thr=1, then reads `<stem>_<cell>_full.lyrdb` (the kit script merges the main and the
-maximal decks' databases into it) and counts the <item> elements under <items>, grouped by
-<category>. The verdict is PASS only if all of these hold:
-  - the lyrdb exists, parses, and names NAME as its top cell;
-  - both decks logged their completion ("tables 'main' completed", "maximum ruleSet completed");
+Runs the kit's run_drc.py with --no_density, the extra (maximal) rule set on, --mp=N (default 1)
+and --density_thr=1, then reads `<stem>_<cell>_full.lyrdb` (the kit script merges the decks'
+databases into it and deletes the partial ones) and counts the <item> elements under <items>,
+grouped by <category>. Without --cell (run() with cell=None) the GDS's only top cell is checked.
+The verdict is PASS only if all of these hold:
+  - the lyrdb exists, parses, names NAME as its top cell and lists checked rules, every item's
+    category is one of them, and it is the run dir's only result database (a partial one left
+    means the merge did not happen);
+  - every deck logged its completion in the console output: with --mp=1 the 'main' tables and
+    the maximal rule set; with --mp>1 each table the kit script derives from its rule_decks
+    folders (expected_tables) and the maximal rule set, and then also in that table's own
+    `<stem>_<cell>_<table>.log` (with --mp>1 a table that throws is only logged);
+  - no traceback and no "generated an exception" in the console output;
   - the item count is zero;
   - the kit script's own verdict agrees: exit 0 and its "DRC Check Passed" line.
 Any violation, or any disagreement between the item count and the kit script's verdict (its exit
@@ -19,7 +27,6 @@ import argparse
 import ast
 import json
 import re
-import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -29,23 +36,51 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from signoff import (EXIT_FAIL, EXIT_NORUN, EXIT_PASS, GateError, kit_script,  # noqa: E402
-                     python_exe, read_layout)
+from signoff import (GateError, exit_code, kit_root, kit_script, python_exe,  # noqa: E402
+                     read_layout, run_kit, top_cell)
 
 DRC_SCRIPT_REL = "libs.tech/klayout/tech/drc/run_drc.py"
 SUMMARY = "drc_summary.json"
-DECK_DONE = {
-    "main": "KLayout DRC run for tables 'main' completed",
-    "maximal": "KLayout DRC run for maximum ruleSet completed",
-}
+KIT_OUT = "kit_drc.out"
+MAXIMAL = "sg13g2_maximal"
+TABLE_DONE = "KLayout DRC run for tables '{}' completed"
+MAXIMAL_DONE = "KLayout DRC run for maximum ruleSet completed"
 PASS_LINE = "KLayout DRC Check Passed"
 VIOLATED_RE = re.compile(r"Violated rules are : (\{.*\}|set\(\))")
+EXCEPTION_RE = re.compile(r"Traceback \(most recent call last\)|generated an exception")
 
 
-def kit_command(script, gds, cell, run_dir):
+def expected_tables(kit=None, drc_dir=None):
+    """Table names as the kit's run_drc.py derives them for --mp>1 (no density, extra rules on,
+    no table switch): the rule decks under feol, beol, forbidden, geometry and pin."""
+    d = Path(drc_dir) if drc_dir else kit_root(kit) / Path(DRC_SCRIPT_REL).parent
+    names = []
+    for sub in ("feol", "beol", "forbidden", "geometry", "pin"):
+        for f in sorted((d / "rule_decks" / sub).glob("*.drc")):
+            parts = f.stem.split("_")
+            names.append("_".join(parts[2:]) if len(parts) >= 3 else f.stem)
+    if len(names) < 10:
+        raise GateError(f"only {len(names)} DRC tables found under {d / 'rule_decks'}")
+    return names
+
+
+def expected_decks(mp=1, kit=None, drc_dir=None):
+    """{deck: (log suffix or None, completion line)} of a run with --mp=mp. A log suffix names
+    the per-deck log `<stem>_<cell>_<suffix>.log` that must also hold the line (mp>1 only)."""
+    if mp < 1:
+        raise GateError(f"--mp={mp}: want 1 or more")
+    if mp == 1:
+        return {"main": (None, TABLE_DONE.format("main")), "maximal": (None, MAXIMAL_DONE)}
+    decks = {t: (t, TABLE_DONE.format(t)) for t in expected_tables(kit, drc_dir)}
+    decks["maximal"] = (MAXIMAL, MAXIMAL_DONE)
+    return decks
+
+
+def kit_command(script, gds, cell, run_dir, mp=1, run_mode=None):
     return [python_exe(), str(script), f"--path={Path(gds).resolve()}",
             f"--run_dir={Path(run_dir).resolve()}", f"--topcell={cell}",
-            "--no_density", "--density_thr=1", "--mp=1"]
+            "--no_density", "--density_thr=1", f"--mp={mp}"] + (
+                [f"--run_mode={run_mode}"] if run_mode else [])
 
 
 def parse_lyrdb(path):
@@ -99,68 +134,98 @@ def kit_verdict(text):
     return passed, violated
 
 
-def run(gds, cell, run_dir, kit=None, script=None, timeout=900):
-    """Run the gate; returns the summary dict (never raises for a failed check)."""
+def judge(run_dir, console, stem, cell, kit_exit, decks):
+    """The verdict terms read from a finished run: the console output, the run dir's result
+    database(s) and, for decks with a log suffix, their logs. Returns {"reasons": [...], "norun":
+    bool, "total", "counts", "rules_checked", "descriptions", "lyrdb"}; no reason means PASS."""
+    run_dir = Path(run_dir)
+    j = {"reasons": [], "norun": False, "total": None, "counts": {}, "lyrdb": None}
+    why = j["reasons"]
+    if EXCEPTION_RE.search(console):
+        why.append(f"the kit DRC script raised an exception (see {KIT_OUT})")
+    for deck, (suffix, line) in decks.items():
+        if line not in console:
+            why.append(f"no completion line of the {deck} deck in the log")
+        if suffix is not None:
+            log = run_dir / f"{stem}_{cell}_{suffix}.log"
+            if not log.is_file():
+                why.append(f"table {deck}: no log {log.name}")
+            elif line not in log.read_text(errors="replace"):
+                why.append(f"table {deck}: run did not complete ({log.name})")
+    full = run_dir / f"{stem}_{cell}_full.lyrdb"
+    others = sorted(f.name for f in run_dir.glob("*.lyrdb") if f != full)
+    if others:
+        why.append(f"result databases other than {full.name} in the run dir: {others[:5]}")
+    try:
+        top, counts, checked, desc = parse_lyrdb(full)
+    except GateError as e:
+        why.append(str(e))
+        j["norun"] = True
+        return j
+    j["lyrdb"] = str(full)
+    j["rules_checked"] = len(checked)
+    j["counts"] = dict(sorted(counts.items()))
+    j["descriptions"] = {r: desc.get(r, "") for r in counts}
+    j["total"] = sum(counts.values())
+    if top != cell:
+        why.append(f"result database top cell is '{top}', not '{cell}'")
+    if not checked:
+        why.append("result database lists no checked rule")
+    unknown = set(counts) - checked
+    if unknown:
+        why.append(f"items in categories not listed as checked: {sorted(unknown)}")
+    passed_line, violated = kit_verdict(console)
+    if j["total"]:
+        why.append(f"{j['total']} DRC violation(s)")
+        if violated is None:
+            why.append("kit log lacks its 'Violated rules are' line")
+        elif violated != set(counts):
+            why.append(f"kit's violated rules {sorted(violated)} differ from the database's "
+                       f"{sorted(counts)}")
+        if kit_exit == 0:
+            why.append("kit script exited 0 despite violations")
+    else:
+        if kit_exit != 0:
+            why.append(f"kit script exited {kit_exit} with zero items")
+        if violated:
+            why.append(f"kit log names violated rules {sorted(violated)}")
+        if not passed_line:
+            why.append("kit log lacks its 'DRC Check Passed' line")
+    return j
+
+
+def run(gds, cell, run_dir, kit=None, script=None, timeout=900, mp=1, run_mode=None):
+    """Run the gate; returns the summary dict (never raises for a failed check). cell=None: the
+    GDS's only top cell. mp: the kit script's --mp (decks judged as expected_decks(mp) says);
+    run_mode: its --run_mode (deep or flat; None leaves the kit's default)."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     summary = {"gate": "drc", "cell": cell, "gds": str(gds), "run_dir": str(run_dir),
                "verdict": "FAIL", "total": None, "counts": {}, "reasons": [],
-               "kit_exit": None, "seconds": None}
+               "kit_exit": None, "seconds": None, "mp": mp, "run_mode": run_mode}
     t0 = time.time()
     stem = Path(gds).name.split(".")[0] if gds else ""
     # Remove what an earlier run left, so that a stale database can never be read as this run's.
-    for pat in (f"{stem}_{cell}_*.lyrdb", f"{stem}_{cell}_*.log", "drc_run_*.log",
-                SUMMARY, "kit_drc.out"):
+    for pat in ("*.lyrdb", f"{stem}_*.log", "drc_run_*.log", SUMMARY, KIT_OUT):
         for f in run_dir.glob(pat):
             f.unlink()
     try:
         script = Path(script) if script else kit_script(kit, DRC_SCRIPT_REL)
         if not script.is_file():
             raise GateError(f"DRC script not found: {script}")
+        if cell is None:
+            cell = summary["cell"] = top_cell(gds)
         read_layout(gds, cell)
-        cmd = kit_command(script, gds, cell, run_dir)
+        decks = expected_decks(mp, kit, script.parent)
+        cmd = kit_command(script, gds, cell, run_dir, mp, run_mode)
         summary["command"] = " ".join(cmd)
-        try:
-            p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True, timeout=timeout, cwd=run_dir)
-        except subprocess.TimeoutExpired:
-            raise GateError(f"kit DRC timed out after {timeout} s") from None
-        out = p.stdout or ""
-        (run_dir / "kit_drc.out").write_text(out)
-        summary["kit_exit"] = p.returncode
-        if "Traceback (most recent call last)" in out:
-            summary["reasons"].append("the kit DRC script raised an exception (see kit_drc.out)")
-        for deck, line in DECK_DONE.items():
-            if line not in out:
-                summary["reasons"].append(f"no completion line of the {deck} deck in the log")
-        top, counts, checked, desc = parse_lyrdb(run_dir / f"{stem}_{cell}_full.lyrdb")
-        summary["rules_checked"] = len(checked)
-        summary["counts"] = dict(sorted(counts.items()))
-        summary["descriptions"] = {r: desc.get(r, "") for r in counts}
-        summary["total"] = sum(counts.values())
-        if top != cell:
-            summary["reasons"].append(f"result database top cell is '{top}', not '{cell}'")
-        unknown = set(counts) - checked
-        if unknown:
-            summary["reasons"].append(f"items in categories not listed as checked: {sorted(unknown)}")
-        passed_line, violated = kit_verdict(out)
-        if summary["total"]:
-            summary["reasons"].append(f"{summary['total']} DRC violation(s)")
-            if violated is None:
-                summary["reasons"].append("kit log lacks its 'Violated rules are' line")
-            elif violated != set(counts):
-                summary["reasons"].append(
-                    f"kit's violated rules {sorted(violated)} differ from the database's "
-                    f"{sorted(counts)}")
-            if p.returncode == 0:
-                summary["reasons"].append("kit script exited 0 despite violations")
-        else:
-            if p.returncode != 0:
-                summary["reasons"].append(f"kit script exited {p.returncode} with zero items")
-            if violated:
-                summary["reasons"].append(f"kit log names violated rules {sorted(violated)}")
-            if not passed_line:
-                summary["reasons"].append("kit log lacks its 'DRC Check Passed' line")
+        rc, out = run_kit(cmd, run_dir, timeout, KIT_OUT, "kit DRC")
+        summary["kit_exit"] = rc
+        j = judge(run_dir, out, stem, cell, rc, decks)
+        summary["reasons"] += j.pop("reasons")
+        if j.pop("norun"):
+            summary["norun"] = True
+        summary.update(j)
         if not summary["reasons"]:
             summary["verdict"] = "PASS"
     except GateError as e:
@@ -185,24 +250,22 @@ def report(s, out=sys.stdout):
           + (f" -- {why}" if why else "") + f" [{s['seconds']} s]", file=out)
 
 
-def exit_code(s):
-    if s["verdict"] == "PASS":
-        return EXIT_PASS
-    return EXIT_NORUN if s.get("norun") else EXIT_FAIL
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--gds", required=True)
-    ap.add_argument("--cell", required=True)
+    ap.add_argument("--cell", default=None, help="cell to check (default: the only top cell)")
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--kit", default=None, help="kit directory name under $PDK_ROOT "
                     "(default: spec.yaml kit.name)")
     ap.add_argument("--drc-script", default=None,
                     help="path of the DRC runner (default: the kit's run_drc.py)")
+    ap.add_argument("--mp", type=int, default=1, help="the kit script's --mp (default 1)")
+    ap.add_argument("--run-mode", choices=("deep", "flat"), default=None,
+                    help="the kit script's --run_mode (default: the kit's)")
     ap.add_argument("--timeout", type=float, default=900, help="safety net, seconds")
     a = ap.parse_args(argv)
-    s = run(a.gds, a.cell, a.run_dir, kit=a.kit, script=a.drc_script, timeout=a.timeout)
+    s = run(a.gds, a.cell, a.run_dir, kit=a.kit, script=a.drc_script, timeout=a.timeout,
+            mp=a.mp, run_mode=a.run_mode)
     report(s)
     return exit_code(s)
 

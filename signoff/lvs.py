@@ -1,7 +1,7 @@
 """LVS gate: the kit's KLayout LVS (run_lvs.py --run_mode=deep) on one cell, plus a port-order check.
 
     $PYTHON_EXE -m signoff.lvs --gds X.gds --cdl X.cdl --cell NAME --run-dir DIR [--kit NAME]
-                               [--pins P1,P2,...]
+                               [--pins P1,P2,...] [--run-mode deep|flat]
 
 Terms, each reported on its own line; the gate passes only if every term passes:
   schematic   the CDL parses line by line (comments, '+' continuations, .SUBCKT/.ENDS/.END/
@@ -10,18 +10,21 @@ Terms, each reported on its own line; the gate passes only if every term passes:
               subcircuits may be present; KLayout is run with --topcell=NAME)
   port_order  the ports on that .SUBCKT line equal the cell's declared pin order, from
               spec/spec.yaml cells.NAME.pins (or --pins). The kit's LVS ignores port order, and
-              positional instantiation (CDL X lines, write_cdl) depends on it.
+              positional instantiation (CDL X lines, write_cdl) depends on it. run() also takes
+              pins={subcircuit: order}: then each named subcircuit of the CDL (e.g. a block's own
+              cells, instantiated by position) must be there with that order.
   kit_exit    the kit script exited 0 (it also exits 0 on a mismatch: not enough on its own)
   match_line  "Congratulations! Netlists match." is in the cell's LVS log
-  no_mismatch "Netlists don't match" is in neither the log nor the console output
+  no_mismatch "Netlists don't match" is in neither the log nor the console output, and the
+              console output holds no traceback
   lvsdb       the .lvsdb exists, cross-references the cell, and has no "Port mismatch"
-Missing kit, file or report, a crash or a time-out is a FAIL. Writes lvs_summary.json in the run
-dir. Exit 0 PASS, 1 FAIL, 2 the check could not run at all.
+Without --cell (run() with cell=None) the GDS's only top cell is checked. Missing kit, file or
+report, a crash or a time-out is a FAIL. Writes lvs_summary.json in the run dir. Exit 0 PASS,
+1 FAIL, 2 the check could not run at all.
 """
 import argparse
 import json
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -29,8 +32,8 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from signoff import (EXIT_FAIL, EXIT_NORUN, EXIT_PASS, GateError, kit_script,  # noqa: E402
-                     python_exe, read_layout)
+from signoff import (GateError, exit_code, kit_script, python_exe,  # noqa: E402
+                     read_layout, run_kit, top_cell)
 from stqa import spec as _spec  # noqa: E402
 
 LVS_SCRIPT_REL = "libs.tech/klayout/tech/lvs/run_lvs.py"
@@ -38,7 +41,9 @@ SUMMARY = "lvs_summary.json"
 MATCH_LINE = "Congratulations! Netlists match."
 MISMATCH_LINE = "Netlists don't match"
 PORT_MISMATCH = "Port mismatch"
+KIT_OUT = "kit_lvs.out"
 TERMS = ("schematic", "port_order", "kit_exit", "match_line", "no_mismatch", "lvsdb")
+KIT_TERMS = ("kit_exit", "match_line", "no_mismatch", "lvsdb")
 
 # minimum token count of an element line (name + nodes + model/value), by first letter
 _ELEMENT_MIN = {"M": 6, "X": 2, "R": 3, "C": 3, "L": 3, "D": 4, "Q": 5}
@@ -158,6 +163,21 @@ def check_schematic(cdl, cell, pins=None):
         return sch, po
     sch["pass"] = True
     sch["detail"] = f"{len(subs)} subcircuit(s), using .SUBCKT {cell}"
+    if isinstance(pins, dict):
+        if not pins:
+            po["detail"] = "no subcircuit with a declared pin order given"
+            return sch, po
+        bad = []
+        for name, want in pins.items():
+            if name not in subs:
+                bad.append(f"no .SUBCKT {name}")
+            elif subs[name] != list(want):
+                bad.append(f".SUBCKT {name} {' '.join(subs[name])} != declared order "
+                           f"{' '.join(want)}")
+        po["pass"] = not bad
+        po["detail"] = "; ".join(bad) if bad else ", ".join(
+            f".SUBCKT {n} {' '.join(w)}" for n, w in pins.items())
+        return sch, po
     ports = subs[cell]
     try:
         want = declared_pins(cell, pins)
@@ -170,74 +190,91 @@ def check_schematic(cdl, cell, pins=None):
     return sch, po
 
 
-def kit_command(script, gds, cdl, cell, run_dir):
+def kit_command(script, gds, cdl, cell, run_dir, run_mode="deep"):
     return [python_exe(), str(script), f"--layout={Path(gds).resolve()}",
             f"--netlist={Path(cdl).resolve()}", f"--run_dir={Path(run_dir).resolve()}",
-            f"--topcell={cell}", "--run_mode=deep"]
+            f"--topcell={cell}", f"--run_mode={run_mode}"]
 
 
-def run(gds, cdl, cell, run_dir, kit=None, script=None, pins=None, timeout=600):
+def judge(kit_exit, log_text, lvsdb_text, cell, console="", log_name="log",
+          lvsdb_name="lvsdb"):
+    """The kit terms (KIT_TERMS) of a finished run: its exit code, the cell's LVS log text and
+    .lvsdb text (None: not written) and its console output. {term: {"pass", "detail"}}."""
+    terms = {"kit_exit": {"pass": kit_exit == 0, "detail": f"exit {kit_exit}"}}
+    if log_text is None:
+        terms["match_line"] = {"pass": False, "detail": f"no LVS log {log_name}"}
+    else:
+        ok = MATCH_LINE in log_text
+        terms["match_line"] = {"pass": ok, "detail": ("" if ok else "no ") + repr(MATCH_LINE)
+                               + f" in {log_name}"}
+    bad = [n for n, t in (("log", log_text or ""), ("console", console)) if MISMATCH_LINE in t]
+    crashed = "Traceback (most recent call last)" in console
+    terms["no_mismatch"] = {
+        "pass": not bad and not crashed and log_text is not None,
+        "detail": (f"{MISMATCH_LINE!r} in {' and '.join(bad)}" if bad else
+                   "the kit script raised an exception" if crashed else
+                   "no log to read" if log_text is None else
+                   f"no {MISMATCH_LINE!r}")}
+    if lvsdb_text is None:
+        terms["lvsdb"] = {"pass": False, "detail": f"no {lvsdb_name}"}
+    else:
+        head = lvsdb_text.startswith("#%lvsdb-klayout")
+        nport = lvsdb_text.count(PORT_MISMATCH)
+        xref = re.search(r"^\s*X\(" + re.escape(cell) + r"\s", lvsdb_text, re.M | re.I)
+        terms["lvsdb"] = {"pass": head and xref is not None and nport == 0, "detail": (
+            "not a KLayout lvsdb" if not head else
+            f"no cross-reference of {cell}" if xref is None else
+            f"{nport} x {PORT_MISMATCH!r}" if nport else f"no {PORT_MISMATCH!r}")}
+    return terms
+
+
+def failures(terms):
+    """'term: detail' of every failed term, in TERMS order."""
+    return [f"{n}: {terms[n]['detail']}" for n in TERMS if n in terms and not terms[n]["pass"]]
+
+
+def _read(path):
+    return Path(path).read_text(errors="replace") if Path(path).is_file() else None
+
+
+def run(gds, cdl, cell, run_dir, kit=None, script=None, pins=None, timeout=600,
+        run_mode="deep"):
+    """Run the gate; returns the summary dict (never raises for a failed check). cell=None: the
+    GDS's only top cell. pins: the cell's declared port order (list; None: spec.yaml's) or
+    {subcircuit: declared order} (see the port_order term)."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     stem = Path(gds).name.split(".")[0] if gds else ""
     for pat in (f"{stem}.log", f"{stem}.lvsdb", f"{stem}_extracted.cir", "lvs_run_*.log",
-                SUMMARY, "kit_lvs.out"):
+                SUMMARY, KIT_OUT):
         for f in run_dir.glob(pat):
             f.unlink()
     t0 = time.time()
     terms = {t: {"pass": False, "detail": "not run"} for t in TERMS}
     s = {"gate": "lvs", "cell": cell, "gds": str(gds), "cdl": str(cdl),
-         "run_dir": str(run_dir), "verdict": "FAIL", "terms": terms, "kit_exit": None}
-    terms["schematic"], terms["port_order"] = check_schematic(cdl, cell, pins)
+         "run_dir": str(run_dir), "verdict": "FAIL", "terms": terms, "kit_exit": None,
+         "run_mode": run_mode}
     try:
+        if cell is None:
+            cell = s["cell"] = top_cell(gds)
+        terms["schematic"], terms["port_order"] = check_schematic(cdl, cell, pins)
         script = Path(script) if script else kit_script(kit, LVS_SCRIPT_REL)
         if not script.is_file():
             raise GateError(f"LVS script not found: {script}")
         read_layout(gds, cell)
         if not Path(cdl).is_file():
             raise GateError(f"schematic not found: {cdl}")
-        cmd = kit_command(script, gds, cdl, cell, run_dir)
+        cmd = kit_command(script, gds, cdl, cell, run_dir, run_mode)
         s["command"] = " ".join(cmd)
-        try:
-            p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True, timeout=timeout, cwd=run_dir)
-        except subprocess.TimeoutExpired:
-            raise GateError(f"kit LVS timed out after {timeout} s") from None
-        out = p.stdout or ""
-        (run_dir / "kit_lvs.out").write_text(out)
-        s["kit_exit"] = p.returncode
-        terms["kit_exit"] = {"pass": p.returncode == 0, "detail": f"exit {p.returncode}"}
-        log = run_dir / f"{stem}.log"
-        logtext = log.read_text(errors="replace") if log.is_file() else None
-        if logtext is None:
-            terms["match_line"] = {"pass": False, "detail": f"no LVS log {log.name}"}
-        else:
-            ok = MATCH_LINE in logtext
-            terms["match_line"] = {"pass": ok, "detail": ("" if ok else "no ") + repr(MATCH_LINE)
-                                   + f" in {log.name}"}
-        bad = [n for n, t in (("log", logtext or ""), ("console", out)) if MISMATCH_LINE in t]
-        crashed = "Traceback (most recent call last)" in out
-        terms["no_mismatch"] = {
-            "pass": not bad and not crashed and logtext is not None,
-            "detail": (f"{MISMATCH_LINE!r} in {' and '.join(bad)}" if bad else
-                       "the kit script raised an exception" if crashed else
-                       "no log to read" if logtext is None else
-                       f"no {MISMATCH_LINE!r}")}
-        db = run_dir / f"{stem}.lvsdb"
-        if not db.is_file():
-            terms["lvsdb"] = {"pass": False, "detail": f"no {db.name}"}
-        else:
-            dbt = db.read_text(errors="replace")
-            nport = dbt.count(PORT_MISMATCH)
-            xref = re.search(r"^\s*X\(" + re.escape(cell) + r"\s", dbt, re.M | re.I)
-            ok = dbt.startswith("#%lvsdb-klayout") and xref is not None and nport == 0
-            terms["lvsdb"] = {"pass": ok, "detail": (
-                "not a KLayout lvsdb" if not dbt.startswith("#%lvsdb-klayout") else
-                f"no cross-reference of {cell}" if xref is None else
-                f"{nport} x {PORT_MISMATCH!r}" if nport else f"no {PORT_MISMATCH!r}")}
+        rc, out = run_kit(cmd, run_dir, timeout, KIT_OUT, "kit LVS")
+        s["kit_exit"] = rc
+        s["log"] = str(run_dir / f"{stem}.log")
+        terms.update(judge(rc, _read(run_dir / f"{stem}.log"),
+                           _read(run_dir / f"{stem}.lvsdb"), cell, console=out,
+                           log_name=f"{stem}.log", lvsdb_name=f"{stem}.lvsdb"))
     except GateError as e:
         s["norun"] = True
-        for t in ("kit_exit", "match_line", "no_mismatch", "lvsdb"):
+        for t in TERMS:
             if terms[t]["detail"] == "not run":
                 terms[t]["detail"] = f"not run: {e}"
     if all(t["pass"] for t in terms.values()):
@@ -257,17 +294,11 @@ def report(s, out=sys.stdout):
           file=out)
 
 
-def exit_code(s):
-    if s["verdict"] == "PASS":
-        return EXIT_PASS
-    return EXIT_NORUN if s.get("norun") else EXIT_FAIL
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cdl", required=True, help="schematic netlist (CDL)")
-    ap.add_argument("--cell", required=True)
+    ap.add_argument("--cell", default=None, help="cell to check (default: the only top cell)")
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--kit", default=None, help="kit directory name under $PDK_ROOT "
                     "(default: spec.yaml kit.name)")
@@ -275,11 +306,13 @@ def main(argv=None):
                     "(default: spec.yaml cells.NAME.pins)")
     ap.add_argument("--lvs-script", default=None,
                     help="path of the LVS runner (default: the kit's run_lvs.py)")
+    ap.add_argument("--run-mode", choices=("deep", "flat"), default="deep",
+                    help="the kit script's --run_mode (default deep)")
     ap.add_argument("--timeout", type=float, default=600, help="safety net, seconds")
     a = ap.parse_args(argv)
     pins = [p for p in a.pins.split(",") if p] if a.pins else None
     s = run(a.gds, a.cdl, a.cell, a.run_dir, kit=a.kit, script=a.lvs_script, pins=pins,
-            timeout=a.timeout)
+            timeout=a.timeout, run_mode=a.run_mode)
     report(s)
     return exit_code(s)
 

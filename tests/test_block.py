@@ -25,6 +25,9 @@ sys.path.insert(0, str(BLOCK))
 sys.path.insert(0, str(BLOCK / "scripts"))
 
 from stqa import spec as stqa_spec  # noqa: E402
+from signoff import GateError  # noqa: E402
+from signoff import drc as signoff_drc  # noqa: E402
+from signoff import lvs as signoff_lvs  # noqa: E402
 import derive_taps  # noqa: E402
 import gen_netlist  # noqa: E402
 import prbs7ref  # noqa: E402
@@ -269,27 +272,42 @@ def test_sta_gate_limits(kw, ok):
     assert (sta_block.gate(per, 8) == []) is ok
 
 
+def _count_items(lyrdb):
+    """(item count, counts by category, number of categories checked), by signoff.drc."""
+    _, by, checked, _ = signoff_drc.parse_lyrdb(lyrdb)
+    return sum(by.values()), by, len(checked)
+
+
 def test_drc_item_counter(tmp_path):
     db = ('<?xml version="1.0"?><report-database><categories><category><name>M1.a</name></category>'
           '</categories><cells/><items>{}</items></report-database>')
     (tmp_path / "a.lyrdb").write_text(db.format(""))
-    assert drc_block.count_items(tmp_path / "a.lyrdb")[0] == 0
+    assert _count_items(tmp_path / "a.lyrdb")[0] == 0
     (tmp_path / "b.lyrdb").write_text(db.format("<item><category>'M1.a'</category></item>" * 2))
-    n, by, ncat = drc_block.count_items(tmp_path / "b.lyrdb")
+    n, by, ncat = _count_items(tmp_path / "b.lyrdb")
     assert (n, dict(by), ncat) == (2, {"M1.a": 2}, 1)
     (tmp_path / "c.lyrdb").write_text("<report-database><items>")
-    with pytest.raises(drc_block.DrcError):
-        drc_block.count_items(tmp_path / "c.lyrdb")
+    with pytest.raises(GateError):
+        _count_items(tmp_path / "c.lyrdb")
+
+
+def _lvs_judge(exit_code, log_text, lvsdb_text, cell="prbs7_par"):
+    """Failed kit terms of signoff.lvs.judge, as 'term: detail' lines."""
+    return signoff_lvs.failures(signoff_lvs.judge(exit_code, log_text, lvsdb_text, cell))
 
 
 def test_lvs_judge():
     ok = "x\nINFO : Congratulations! Netlists match.\n"
-    assert lvs_block.judge(0, ok, "") == []
-    assert lvs_block.judge(1, ok, "")
-    assert lvs_block.judge(0, "INFO : Netlists don't match", "")
-    assert lvs_block.judge(0, ok + "Netlists don't match", "")
-    assert lvs_block.judge(0, ok, "Port mismatch")
-    assert lvs_block.judge(0, ok, None)
+    db = "#%lvsdb-klayout\nZ(\n X(prbs7_par PRBS7_PAR 1\n )\n)\n"  # a matching lvsdb's shape
+    assert _lvs_judge(0, ok, db) == []
+    assert _lvs_judge(1, ok, db)
+    assert _lvs_judge(0, "INFO : Netlists don't match", db)
+    assert _lvs_judge(0, ok + "Netlists don't match", db)
+    assert _lvs_judge(0, ok, db.replace(" 1\n", " 1 'Port mismatch'\n"))
+    assert _lvs_judge(0, ok, "Port mismatch")
+    assert _lvs_judge(0, ok, None)
+    assert _lvs_judge(0, ok, "")                     # not a KLayout lvsdb
+    assert _lvs_judge(0, ok, db, cell="nokit_cell")  # the top cell not cross-referenced
 
 
 def test_own_cdl_pin_order_check():
@@ -405,20 +423,25 @@ def test_drc_run_checker_on_copies(drc, tmp_path):
     run = Path(drc["lyrdb"]).parent
     c = tmp_path / "run"
     shutil.copytree(run, c)
-    tables = drc_block.expected_tables()
-    assert drc_block.check_run(c, "", "6_final", "prbs7_par", tables)[0] == []
+    decks = signoff_drc.expected_decks(drc_block.MP)
+    assert len(decks) == len(signoff_drc.expected_tables()) + 1  # every table and the maximal set
+    console = (run / signoff_drc.KIT_OUT).read_text()
+
+    def check_run(d, out=console):
+        return signoff_drc.judge(d, out, "6_final", "prbs7_par", drc["exit"], decks)["reasons"]
+    assert check_run(c) == []
     db = next(c.glob("*.lyrdb"))
     t = db.read_text()
     item = "<item><category>'M1.b'</category><cell>prbs7_par</cell><values/></item>"
     db.write_text(re.sub(r"<items\s*/>|<items>", "<items>" + item, t, count=1))
-    assert drc_block.check_run(c, "", "6_final", "prbs7_par", tables)[0]
+    assert check_run(c)
     db.write_text(t)
     log = c / "6_final_prbs7_par_metal1.log"
     log.write_text(log.read_text().replace("completed in", "stopped"))
-    assert drc_block.check_run(c, "", "6_final", "prbs7_par", tables)[0]
-    assert drc_block.check_run(run, "metal1 generated an exception", "6_final", "prbs7_par", tables)[0]
+    assert check_run(c)
+    assert check_run(run, console + "\nmetal1 generated an exception")
     db.unlink()
-    assert drc_block.check_run(c, "", "6_final", "prbs7_par", tables)[0]
+    assert check_run(c)
 
 
 def test_drc_missing_or_garbled_gds_fails(tmp_path):
@@ -455,7 +478,7 @@ def test_lvs_swapped_nets_fail(lvs, flow, tmp_path):
     text = log.read_text() if log.is_file() else ""
     assert "Netlists don't match" in text          # a real mismatch, not a crash
     lvsdb = tmp_path / "run" / "6_final.lvsdb"
-    assert lvs_block.judge(p.returncode, text, lvsdb.read_text() if lvsdb.is_file() else None)
+    assert _lvs_judge(p.returncode, text, lvsdb.read_text() if lvsdb.is_file() else None)
 
 
 def test_lvs_missing_input_fails(flow, tmp_path):

@@ -173,3 +173,77 @@ def test_counts_grouped_by_rule_in_either_order(tmp_path, order):
                 "cell": "X", "gds": "x", "seconds": 0}, out=buf)
     rows = [ln.split()[0] for ln in buf.getvalue().splitlines()[1:3]]
     assert rows == ["A.a", "B.b"]  # most frequent first, whatever the file order
+
+
+def test_expected_decks_by_mp():
+    """--mp=1: the 'main' tables and the maximal set, judged from the console; --mp>1: every table
+    the kit script derives from its rule_decks folders and the maximal set, each with its log."""
+    one = drc.expected_decks(1)
+    assert set(one) == {"main", "maximal"} and all(s is None for s, _ in one.values())
+    three = drc.expected_decks(3)
+    tables = drc.expected_tables()
+    assert len(tables) >= 10 and "metal1" in tables and "main" not in tables
+    assert list(three) == tables + ["maximal"]
+    assert three["metal1"] == ("metal1", "KLayout DRC run for tables 'metal1' completed")
+    assert three["maximal"][0] == drc.MAXIMAL
+    with pytest.raises(drc.GateError):
+        drc.expected_decks(0)
+    with pytest.raises(drc.GateError):
+        drc.expected_tables(drc_dir="/nonexistent_nokit_dir")
+
+
+def _mp_run(d, tables=("activ", "metal1"), skip_log=(), skip_console=(), stop_log=()):
+    """A finished --mp>1 run's files in `d` (clean database), as the kit script writes them."""
+    d.mkdir(parents=True, exist_ok=True)
+    _lyrdb(d / "s_X_full.lyrdb", [])
+    decks = {t: (t, drc.TABLE_DONE.format(t)) for t in tables}
+    decks["maximal"] = (drc.MAXIMAL, drc.MAXIMAL_DONE)
+    console = []
+    for name, (suffix, line) in decks.items():
+        if name not in skip_log:
+            (d / f"s_X_{suffix}.log").write_text(
+                f"start\n{'stopped' if name in stop_log else line + ' in 1 seconds'}\n")
+        if name not in skip_console:
+            console.append(line + " in 1 seconds")
+    console.append(drc.PASS_LINE + ": No DRC violations detected in the layout.")
+    return decks, "\n".join(console)
+
+
+@pytest.mark.parametrize("fault,why", [
+    (None, None),
+    ({"skip_log": ("metal1",)}, "table metal1: no log"),
+    ({"stop_log": ("activ",)}, "table activ: run did not complete"),
+    ({"skip_console": ("metal1",)}, "no completion line of the metal1 deck"),
+    ({"skip_log": ("maximal",)}, "table maximal: no log"),
+    ({"skip_console": ("maximal",)}, "no completion line of the maximal deck"),
+])
+def test_judge_mp_tables(tmp_path, fault, why):
+    """With --mp>1 a table that throws is only logged: a table without its completion line, in
+    its own log or in the console, fails; the run with every line passes."""
+    decks, console = _mp_run(tmp_path / "r", **(fault or {}))
+    j = drc.judge(tmp_path / "r", console, "s", "X", 0, decks)
+    if why is None:
+        assert j["reasons"] == [] and j["total"] == 0, j
+    else:
+        assert why in " ".join(j["reasons"]), j["reasons"]
+
+
+@pytest.mark.parametrize("edit,why", [
+    ("partial", "result databases other than s_X_full.lyrdb"),
+    ("exception", "raised an exception"),
+    ("no_db", "result database not written"),
+    ("exit1", "exited 1 with zero items"),
+])
+def test_judge_mp_run_faults(tmp_path, edit, why):
+    decks, console = _mp_run(tmp_path / "r")
+    kit_exit = 0
+    if edit == "partial":   # a partial database left: the merge did not happen
+        _lyrdb(tmp_path / "r" / "s_X_metal1.lyrdb", [])
+    elif edit == "exception":
+        console += "\nmetal1 generated an exception: boom"
+    elif edit == "no_db":
+        (tmp_path / "r" / "s_X_full.lyrdb").unlink()
+    elif edit == "exit1":
+        kit_exit = 1
+    j = drc.judge(tmp_path / "r", console, "s", "X", kit_exit, decks)
+    assert why in " ".join(j["reasons"]), j["reasons"]

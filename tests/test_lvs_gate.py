@@ -234,3 +234,38 @@ def test_cdl_reader_rejects(text, msg):
 def test_cdl_reader_continuation_and_params():
     t = "* c\n.SUBCKT a Q\n+ D VDD VSS\n*.PININFO Q:O\nMN0 Q D VSS VSS nmos\n+ w=1u l=0.13u\n.ENDS\n"
     assert lvs.parse_cdl(t) == {"a": ["Q", "D", "VDD", "VSS"]}
+
+
+@pytest.mark.parametrize("pins,ok,msg", [
+    ({"a": ["Q", "D"]}, True, ".SUBCKT a Q D"),
+    ({"a": ["D", "Q"]}, False, "declared order"),
+    ({"a": ["Q", "D"], "b": ["X", "Y"]}, False, "no .SUBCKT b"),
+    ({}, False, "no subcircuit with a declared pin order"),
+])
+def test_port_order_of_named_subcircuits(tmp_path, pins, ok, msg):
+    """pins={subcircuit: order} (a block's own cells in its schematic): each must be there with
+    its declared order; an empty mapping checks nothing and fails."""
+    cdl = tmp_path / "t.cdl"
+    cdl.write_text(".SUBCKT top A B VDD VSS\nX1 A B VDD VSS a\n.ENDS\n"
+                   ".SUBCKT a Q\n+ D\nMN0 Q D VSS VSS nmos w=1u l=0.13u\n.ENDS\n")
+    sch, po = lvs.check_schematic(cdl, "top", pins)
+    assert sch["pass"] and po["pass"] is ok, po
+    assert msg in po["detail"]
+
+
+@pytest.mark.parametrize("args,term", [
+    ((0, "INFO : Congratulations! Netlists match.", None), "lvsdb"),
+    ((0, None, "#%lvsdb-klayout\n X(c C 1\n"), "match_line"),
+    ((0, "INFO : Congratulations! Netlists match.", "#%lvsdb-klayout\n X(other O 1\n"), "lvsdb"),
+    ((2, "INFO : Congratulations! Netlists match.", "#%lvsdb-klayout\n X(c C 1\n"), "kit_exit"),
+])
+def test_judge_terms(args, term):
+    terms = lvs.judge(*args, cell="c")
+    assert term in {k for k, t in terms.items() if not t["pass"]}
+    assert lvs.failures(terms)
+    good = lvs.judge(0, "INFO : Congratulations! Netlists match.", "#%lvsdb-klayout\n X(c C 1\n",
+                     cell="c")
+    assert lvs.failures(good) == []
+    assert lvs.failures(lvs.judge(0, "INFO : Congratulations! Netlists match.",
+                                  "#%lvsdb-klayout\n X(c C 1\n", cell="c",
+                                  console="Traceback (most recent call last):"))

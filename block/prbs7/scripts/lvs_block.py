@@ -5,10 +5,13 @@
 
 Schematic: OpenROAD `write_cdl -include_fillers -masters {kit CDL, our CDL}` of 6_final.odb,
 then the subcircuits of the kit CDL and of our cell's CDL appended. Layout: 6_final.gds.
-The kit script exits 0 on a mismatch, so a match needs exit 0 AND "Congratulations! Netlists
-match." in the run's log, and neither "Netlists don't match" nor "Port mismatch" anywhere.
-Our cell's .SUBCKT pin order is checked against spec cells.<cell>.pins (write_cdl instantiates
-by position). --kit-flop: comparison run without our cell. Exit 0 only on a match.
+The kit run and its verdict are signoff.lvs's (signoff/lvs.py) on the GDS's only top cell: the
+schematic parses strictly and holds the top cell; the kit script exits 0 (it also does on a
+mismatch), "Congratulations! Netlists match." is in the run's log, "Netlists don't match" is in
+neither log nor console, and the lvsdb cross-references the top cell without "Port mismatch".
+Port order: our cell's .SUBCKT in the assembled schematic must have spec cells.<cell>.pins'
+order (write_cdl instantiates by position). --kit-flop: comparison run without our cell (the kit
+flip-flop's declared order is the kit CDL's). Exit 0 only on a match.
 """
 import argparse
 import json
@@ -20,10 +23,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
+from signoff import lvs as signoff_lvs  # noqa: E402
 from stqa import spec as stqa_spec  # noqa: E402
 
 CELL = "stqa_tspc_dff_1"
 OWN_CDL = ROOT / "cells" / "netlist" / f"{CELL}.cdl"
+KIT_FLOP = "sg13g2_dfrbpq_1"  # the --flop kit variant's flip-flop (gen_netlist.py)
 
 
 class LvsError(Exception):
@@ -36,33 +41,22 @@ def kit_cdl():
 
 
 def subckt_pins(cdl_text, cell):
-    """Pins of `.SUBCKT cell ...` (with + continuation lines)."""
-    lines = cdl_text.splitlines()
-    for i, ln in enumerate(lines):
-        t = ln.split()
-        if len(t) >= 2 and t[0].upper() == ".SUBCKT" and t[1] == cell:
-            pins = t[2:]
-            j = i + 1
-            while j < len(lines) and lines[j].startswith("+"):
-                pins += lines[j][1:].split()
-                j += 1
-            return [p for p in pins if "=" not in p]
-    raise LvsError(f"no .SUBCKT {cell} in the CDL")
+    """Ports of `.SUBCKT cell ...` (with + continuation lines), read by signoff.lvs.parse_cdl
+    (the whole text must parse)."""
+    try:
+        subs = signoff_lvs.parse_cdl(cdl_text)
+    except signoff_lvs.CdlError as e:
+        raise LvsError(f"CDL does not parse: {e}") from None
+    if cell not in subs:
+        raise LvsError(f"no .SUBCKT {cell} in the CDL")
+    return subs[cell]
 
 
-def judge(exit_code, log_text, lvsdb_text):
-    fails = []
-    if exit_code != 0:
-        fails.append(f"run_lvs.py exit {exit_code}")
-    if "Congratulations! Netlists match." not in log_text:
-        fails.append("no 'Congratulations! Netlists match.' in the LVS log")
-    if "Netlists don't match" in log_text:
-        fails.append("'Netlists don't match' in the LVS log")
-    if lvsdb_text is None:
-        fails.append("no lvsdb written")
-    elif "Port mismatch" in lvsdb_text:
-        fails.append("'Port mismatch' in the lvsdb")
-    return fails
+def declared_pins(own_cell):
+    """{subcircuit: declared port order} checked in the assembled schematic."""
+    if own_cell:
+        return {CELL: list(stqa_spec.load()["cells"][CELL]["pins"])}
+    return {KIT_FLOP: subckt_pins(kit_cdl().read_text(), KIT_FLOP)}
 
 
 def run(results, out, own_cell=True, timeout=300):
@@ -72,18 +66,11 @@ def run(results, out, own_cell=True, timeout=300):
     for f in [odb, gds] + masters:
         if not f.is_file():
             raise LvsError(f"missing input {f}")
-    if own_cell:
-        want = stqa_spec.load()["cells"][CELL]["pins"]
-        got = subckt_pins(OWN_CDL.read_text(), CELL)
-        if got != want:
-            raise LvsError(f"{OWN_CDL.name}: .SUBCKT pins {got} != spec pin order {want}")
+    pins = declared_pins(own_cell)
     out.mkdir(parents=True, exist_ok=True)
-    top_cdl, block_cdl, run_dir = out / "top.cdl", out / "block.cdl", out / "run"
+    top_cdl, block_cdl = out / "top.cdl", out / "block.cdl"
     for f in (top_cdl, block_cdl):
         if f.exists():
-            f.unlink()
-    if run_dir.exists():
-        for f in run_dir.iterdir():
             f.unlink()
     tcl = out / "write_cdl.tcl"
     tcl.write_text(f"read_db {{{odb}}}\n"
@@ -95,18 +82,13 @@ def run(results, out, own_cell=True, timeout=300):
     if p.returncode != 0 or not top_cdl.is_file() or re.search(r"\[ERROR", p.stdout + p.stderr):
         raise LvsError(f"write_cdl failed (exit {p.returncode}), see {out / 'write_cdl.log'}")
     block_cdl.write_text(top_cdl.read_text() + "\n" + "\n".join(m.read_text() for m in masters) + "\n")
-    lvs = stqa_spec.kit_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
-    cmd = [sys.executable, str(lvs), f"--layout={gds}", f"--netlist={block_cdl}",
-           f"--run_dir={run_dir}", "--run_mode=deep"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-    (out / "lvs.out").write_text(" ".join(cmd) + "\n" + p.stdout + p.stderr)
-    log = run_dir / f"{gds.stem}.log"
-    lvsdb = run_dir / f"{gds.stem}.lvsdb"
-    log_text = log.read_text(errors="replace") if log.is_file() else ""
-    fails = judge(p.returncode, log_text, lvsdb.read_text(errors="replace") if lvsdb.is_file() else None)
+    s = signoff_lvs.run(gds, block_cdl, None, out / "run", pins=pins, timeout=timeout)
+    if s.get("norun"):
+        raise LvsError("; ".join(signoff_lvs.failures(s["terms"])))
     insts = [ln.split()[-1] for ln in top_cdl.read_text().splitlines() if ln.startswith("X")]
-    return {"status": "FAIL" if fails else "PASS", "failures": fails, "exit": p.returncode,
-            "instances": len(insts), "log": str(log), "schematic": str(block_cdl)}
+    return {"status": s["verdict"], "failures": signoff_lvs.failures(s["terms"]),
+            "exit": s["kit_exit"], "top": s["cell"], "instances": len(insts), "log": s["log"],
+            "schematic": str(block_cdl), "terms": s["terms"]}
 
 
 def main(argv=None):
