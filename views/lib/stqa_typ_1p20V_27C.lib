@@ -4,18 +4,18 @@
  Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 d591dd31b3d4c3d9..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git 63fade35d2cf+uncommitted-changes; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 3 --work build/char/work --json build/char/results.json
+ Source tree: git 383c1f715994; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 3 --work build/char/work --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
    pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,
    no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.
  TSPC is dynamic: the data are for a running clock; see char/README.md, 'Dynamic operation'.
- Generated 2026-12-17 19:15 UTC. Do not edit by hand: `make char` rewrites it.
+ Generated 2026-12-17 20:02 UTC. Do not edit by hand: `make char` rewrites it.
 */
 library (stqa_typ_1p20V_27C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-17 19:15 UTC";
+  date : "2026-12-17 20:02 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
