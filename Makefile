@@ -35,8 +35,9 @@ unmet:
 	@cat UNMET.md
 	@echo "=================================================="
 
-# reports/figures.md from the build folder (cell size, timing against the kit, block)
-report: cells char-report block-ci
+# reports/figures.md from the build folder (cell size, timing against the kit, the block
+# with our flip-flop and, for comparison, with the kit's sg13g2_dfrbpq_1)
+report: cells char-report block-ci block-kitff
 	$(PY) tools/report.py --command "make report"
 
 clean:
