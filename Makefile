@@ -38,6 +38,7 @@ unmet:
 # reports/figures.md from the build folder (cell size, timing against the kit, the block
 # with our flip-flop and, for comparison, with the kit's sg13g2_dfrbpq_1)
 report: cells char-report block-ci block-kitff
+	$(MAKE) --no-print-directory -s block-report >/dev/null
 	$(PY) tools/report.py --command "make report"
 
 clean:
