@@ -1,0 +1,75 @@
+# stqa figures
+
+Made by `make report` (tools/report.py) at commit ebc813201058. Every figure below comes
+from that run's build folder; none is typed in by hand.
+
+## Cells
+
+| cell | width um | height um | area um2 |
+|---|---|---|---|
+| stqa_tspc_dff_1 | 4.80 | 3.78 | 18.144 |
+
+## Timing against the kit's flip-flops (from the Liberty files)
+
+### typ: views/lib/stqa_typ_1p20V_27C.lib vs kit sg13g2_stdcell_typ_1p20V_25C.lib (ns)
+
+| figure | stqa_tspc_dff_1 | sg13g2_dfrbp_1 | sg13g2_dfrbpq_1 |
+|---|---|---|---|
+| CLK->Q rise @(0.0186 ns, 0.001 pF) | 0.0637 | 0.1899 | 0.1563 |
+| CLK->Q fall @(0.0186 ns, 0.001 pF) | 0.1131 | 0.1723 | 0.1543 |
+| CLK->Q rise @(0.174 ns, 0.039 pF) | 0.2314 | 0.3555 | 0.3286 |
+| CLK->Q fall @(0.174 ns, 0.039 pF) | 0.2594 | 0.3216 | 0.3068 |
+| setup D rise @(0.0186, 0.0186 ns) | 0.0035 | 0.1125 | 0.1125 |
+| setup D fall @(0.0186, 0.0186 ns) | 0.0611 | 0.1149 | 0.1125 |
+| setup worst @(0.0186, 0.0186 ns) | 0.0611 | 0.1149 | 0.1125 |
+| hold D rise @(0.0186, 0.0186 ns) | 0.0323 | -0.0562 | -0.0587 |
+| hold D fall @(0.0186, 0.0186 ns) | -0.0397 | -0.0318 | -0.0342 |
+| hold worst @(0.0186, 0.0186 ns) | 0.0323 | -0.0318 | -0.0342 |
+
+### slow: views/lib/stqa_slow_1p08V_125C.lib vs kit sg13g2_stdcell_slow_1p08V_125C.lib (ns)
+
+| figure | stqa_tspc_dff_1 | sg13g2_dfrbp_1 | sg13g2_dfrbpq_1 |
+|---|---|---|---|
+| CLK->Q rise @(0.0186 ns, 0.001 pF) | 0.0986 | 0.2934 | 0.2417 |
+| CLK->Q fall @(0.0186 ns, 0.001 pF) | 0.1744 | 0.2699 | 0.2408 |
+| CLK->Q rise @(0.174 ns, 0.039 pF) | 0.3386 | 0.5309 | 0.4901 |
+| CLK->Q fall @(0.174 ns, 0.039 pF) | 0.3950 | 0.4899 | 0.4668 |
+| setup D rise @(0.0186, 0.0186 ns) | 0.0100 | 0.1883 | 0.1907 |
+| setup D fall @(0.0186, 0.0186 ns) | 0.0920 | 0.1834 | 0.1785 |
+| setup worst @(0.0186, 0.0186 ns) | 0.0920 | 0.1883 | 0.1907 |
+| hold D rise @(0.0186, 0.0186 ns) | 0.0513 | -0.0929 | -0.0978 |
+| hold D fall @(0.0186, 0.0186 ns) | -0.0592 | -0.0465 | -0.0489 |
+| hold worst @(0.0186, 0.0186 ns) | 0.0513 | -0.0465 | -0.0489 |
+
+
+## Hold with the clock stopped (lowest clock frequency)
+
+typ: CLK low phase holds for at least 100 us over its four states
+typ: CLK high phase holds for at least 25.9 us over its four states
+typ: lowest clock frequency (50 % duty) about 19.3 kHz (1 / (2 x 25.9 us))
+slow: CLK low phase holds for at least 14.7 us over its four states
+slow: CLK high phase holds for at least 3.35 us over its four states
+slow: lowest clock frequency (50 % duty) about 149 kHz (1 / (2 x 3.35 us))
+
+## Demonstrator block
+
+
+| step | status | wall s |
+|---|---|---|
+| rtl_sim | PASS | 0.2 |
+| netlist_sim | PASS | 0.2 |
+| flow/final netlist | PASS | 91.8 |
+| sta | PASS | 0.7 |
+| drc | PASS | 80.6 |
+| lvs | PASS | 11.5 |
+| gl_sim | PASS | 0.3 |
+
+Die 100 x 100 um, core 59.52 x 56.7 um; 33 standard cells, 399.2 um2 without fill; masters {'sg13g2_buf_1': 9, 'sg13g2_nor2b_1': 1, 'sg13g2_or2_1': 7, 'sg13g2_xor2_1': 8, 'stqa_tspc_dff_1': 8}
+
+| corner | setup WS ns | hold WS ns | setup path | hold path |
+|---|---|---|---|---|
+| typ | 0.3867 | 0.1289 | u_ff_2 -> q[2] | u_ff_7 -> u_ff_5 |
+| slow | 0.0791 | 0.2342 | u_ff_2 -> u_ff_1 | u_ff_7 -> u_ff_5 |
+
+Scratch comparison, kit flip-flop sg13g2_dfrbpq_1 in place of ours (same flow):
+41 cells, 704.0 um2 without fill; typ setup WS 0.3366 ns, slow setup WS -0.0331 ns
