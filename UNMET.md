@@ -32,6 +32,8 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | wire resistance in the extracted netlist | Magic extraction is capacitance (with coupling) only |
 | extraction of a hierarchical cell | signoff/pex.py handles flat cells only and fails on others |
 | antenna check of the cell and of the block | the kit DRC runs without its antenna deck here |
+| density check of the cell and of the block | the kit DRC runs with `--no_density`: a lone cell or a small block without fill cannot meet the density rules, which belong to a full chip |
+| LEF antenna ratio statements and the kit's CatenaDesignType property | views/lef/stqa.lef carries ANTENNAGATEAREA / ANTENNADIFFAREA but no ratio statements and not the kit-internal property |
 
 ## Figures not met or not reported yet
 | item | reason |
