@@ -194,6 +194,12 @@ def run_deck(deck_text, run_dir, vectors, name="run"):
     bad = re.search(r"^(Error|.*fatal|.*singular matrix).*$", p.stdout + p.stderr, re.M | re.I)
     if bad:
         raise SimError(f"ngspice reported '{bad.group(0).strip()}' on {deck}")
+    return take_raw(raw, vectors)
+
+
+def take_raw(raw, vectors):
+    """Read the vectors of an ngspice raw file, failing if the file or a vector is missing;
+    the file is deleted afterwards unless STQA_CHAR_KEEP is set."""
     if not raw.is_file():
         raise SimError(f"ngspice wrote no {raw}")
     vec = read_raw(raw)
@@ -280,15 +286,7 @@ class Session:
             raise SimError(f"ngspice session {self.name}/{name}: '{bad.group(0).strip()}'")
         self.cmd(f"write {raw.name} " + " ".join(v for v in vectors if v != "time"))
         self.cmd("destroy all")
-        if not raw.is_file():
-            raise SimError(f"ngspice wrote no {raw}")
-        vec = read_raw(raw)
-        missing = [v for v in vectors if v.lower() not in vec]
-        if missing:
-            raise SimError(f"{raw}: vectors {missing} missing")
-        if not os.environ.get("STQA_CHAR_KEEP"):
-            raw.unlink()
-        return vec
+        return take_raw(raw, vectors)
 
     def close(self):
         if self.p.poll() is None:
