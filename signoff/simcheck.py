@@ -3,21 +3,27 @@
 
     $PYTHON_EXE signoff/simcheck.py --cell stqa_tspc_dff_1 \
         --netlist build/pex/stqa_tspc_dff_1.spice --verilog views/verilog/stqa_cells.v \
-        [--corner typ --corner slow] [--work build/pex/simcheck/stqa_tspc_dff_1]
+        [--corner typ --corner slow] [--work build/pex/simcheck/stqa_tspc_dff_1] [--spec FILE]
 
 One fixed stimulus (a fixed-seed pseudo-random D sequence, one value a rising clock edge) is
-run in ngspice on the netlist at each corner of spec/spec.yaml (model section, VDD, .temp;
-one thread a run) and in Icarus Verilog (iverilog -g2005) on the Verilog model. D changes
-d_phase of a period after each rising clock edge; Q is sampled once a cycle, sample_phase of a
-period after each rising edge (before the next edge's ramp starts); schedule() refuses figures
-that put two ramps together or a sample inside a ramp. A SPICE sample is read as 1 above VDD/2 and 0 below, and is a failure inside the
-ambiguous band (AMBIGUOUS_LOW..AMBIGUOUS_HIGH of VDD, ends included). The Verilog samples
-must be 0 or 1. The two Q sequences are compared bit by bit from the first rising edge on,
-and both with the D value at each edge (the function of a positive-edge D flip-flop).
+run in ngspice on the netlist at each corner of the specification (model section, VDD, .temp;
+characterisation.ngspice_threads threads a run) and in Icarus Verilog (iverilog -g2005) on the
+Verilog model. Every figure of the stimulus and of the judging comes from the specification's
+`simcheck:` section (spec/spec.yaml unless --spec names another file); a missing section, a
+missing or unknown key, or a value of the wrong type or range is an error. The first rising
+clock edge is one period after t=0. D changes d_phase of a period after each rising clock edge;
+Q is sampled once a cycle, sample_phase of a period after each rising edge (before the next
+edge's ramp starts); schedule() refuses figures that put two ramps together or a sample inside
+a ramp. With undecided_band [lo, hi], a SPICE sample is read as 0 below lo*VDD, as 1 above
+hi*VDD, and is a failure from lo*VDD to hi*VDD, ends included. The Verilog samples must be 0 or
+1. The two Q sequences are compared bit by bit from the first rising edge on, and both with
+the D value at each edge (the function of a positive-edge D flip-flop).
 
-Exit 0 only when every corner's sequence equals the Verilog one and the expected one, with
-the expected length. Exit 1 on any difference, a missing or failing simulator, a missing or
-malformed input, an ambiguous sample, or a sequence of another length.
+The verdict is given a corner at a time ("simcheck: FAIL slow: ..." or "simcheck: typ: 48
+samples equal ..."), then "simcheck: corners passed: ...; failed: ...". Exit 0 only when every
+corner's sequence equals the Verilog one and the expected one, with the expected length. Exit 1
+on any difference, a missing or failing simulator, a missing or malformed input, an undecided
+sample, a sequence of another length, or a time-out (SIM_TIMEOUT_S, a safety net only).
 """
 import argparse
 import bisect
@@ -31,26 +37,29 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import yaml
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
 
 TEMPLATES = ROOT / "signoff" / "simcheck"
 SIM_TIMEOUT_S = 600   # safety net only; a time-out is a failure
-MAX_PARALLEL = 3      # at most three simulator processes at once
+MAX_PARALLEL = 3      # simulator processes at once (Icarus and the corners' ngspice runs)
 
-# Stimulus figures of this check. spec/spec.yaml has no `simcheck:` section yet; when it has
-# one, its values are used instead (every key below required). Slew and load are taken from
-# the specification's characterisation index (middle points).
-AMBIGUOUS_LOW = 0.30
-AMBIGUOUS_HIGH = 0.70
-STIMULUS_DEFAULTS = {
-    "cycles": 48,            # rising clock edges sampled
-    "seed": 20261217,        # random.Random seed of the D sequence
-    "period_ns": 2.0,        # clock period
-    "d_phase": 0.25,         # D's 50 % point, as a fraction of a period after a rising edge
-    "sample_phase": 0.875,   # Q sample point, as a fraction of a period after a rising edge
-    "tran_step_ps": 10,      # ngspice .tran step
+# Keys of the specification's `simcheck:` section, every one required, none other allowed.
+# kind: int (a whole number), num (a number), band (a list [lo, hi] of two numbers).
+SIMCHECK_KEYS = {
+    "cycles": "int",          # rising clock edges sampled
+    "min_cycles": "int",      # fewest cycles the check accepts
+    "seed": "int",            # random.Random seed of the D sequence
+    "period_ns": "num",       # clock period
+    "d_phase": "num",         # D's 50 % point, as a fraction of a period after a rising edge
+    "sample_phase": "num",    # Q sample point, as a fraction of a period after a rising edge
+    "tran_step_ps": "num",    # ngspice .tran step
+    "slew_ns": "num",         # clock and D slew (20 %-80 %)
+    "load_pf": "num",         # capacitance on Q
+    "undecided_band": "band",  # a Q sample within [lo, hi] of VDD is a failure
 }
 
 
@@ -59,27 +68,82 @@ class SimCheckError(RuntimeError):
 
 
 # ---------------------------------------------------------------- stimulus
-def stimulus(spec):
-    """Stimulus figures: spec `simcheck:` if present, else STIMULUS_DEFAULTS; plus the
-    waveform convention, slew and load from the specification."""
-    try:
-        wf = spec["waveform"]
-        ch = spec["characterisation"]
-        if wf["shape"] != "linear_ramp" or wf["driver"] != "ideal_source":
-            raise SimCheckError(f"waveform convention {wf['shape']}/{wf['driver']} "
-                                "is not the linear ramp from an ideal source this bench draws")
-        st = dict(spec["simcheck"]) if "simcheck" in spec else dict(STIMULUS_DEFAULTS)
-        src = "spec/spec.yaml simcheck" if "simcheck" in spec else "signoff/simcheck.py"
-        slew = float(st.get("slew_ns", ch["slew_index_ns"][1]))
-        load = float(st.get("load_pf", ch["load_index_pf"][1]))
-        full_ramp_per_slew = float(wf["full_ramp_per_slew"])
-        thr = float(wf["delay_threshold_pct"]) / 100.0
-        s = {k: st[k] for k in STIMULUS_DEFAULTS}
-    except KeyError as e:
-        raise SimCheckError(f"spec/spec.yaml lacks {e} needed by the simcheck stimulus")
-    s.update(slew_ns=slew, load_pf=load, ramp_ns=slew * full_ramp_per_slew,
-             threshold=thr, source=src)
-    s["cycles"] = int(s["cycles"])
+def _is_num(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool)
+
+
+def _typed(where, v, kind):
+    """v checked against kind (see SIMCHECK_KEYS); SimCheckError naming `where` otherwise."""
+    if kind == "int":
+        if not (isinstance(v, int) and not isinstance(v, bool)):
+            raise SimCheckError(f"{where} is {v!r}: a whole number is required")
+        return v
+    if kind == "num":
+        if not _is_num(v):
+            raise SimCheckError(f"{where} is {v!r}: a number is required")
+        return float(v)
+    if kind == "band":
+        if not (isinstance(v, (list, tuple)) and len(v) == 2 and all(_is_num(x) for x in v)):
+            raise SimCheckError(f"{where} is {v!r}: a list [lo, hi] of two numbers is required")
+        lo, hi = float(v[0]), float(v[1])
+        if not 0.0 < lo < hi < 1.0:
+            raise SimCheckError(f"{where} is {v!r}: 0 < lo < hi < 1 is required")
+        return (lo, hi)
+    raise SimCheckError(f"{where}: unknown kind {kind}")
+
+
+def _need(section, key, where=None):
+    """section[key]; SimCheckError naming where.key when the key is missing."""
+    name = f"{where}.{key}" if where else key
+    if not isinstance(section, dict):
+        raise SimCheckError(f"the specification's {where or 'top level'} is {section!r}, "
+                            "not a mapping")
+    if key not in section:
+        raise SimCheckError(f"the specification lacks {name}, needed by the simcheck check")
+    return section[key]
+
+
+def stimulus(spec, source="spec/spec.yaml"):
+    """Stimulus and judging figures, every one from the specification: its `simcheck:`
+    section (SIMCHECK_KEYS), the waveform convention and characterisation.ngspice_threads.
+    SimCheckError names the first missing, unknown or garbled key."""
+    if not isinstance(spec, dict) or "simcheck" not in spec:
+        raise SimCheckError("the specification has no simcheck section: every figure of this "
+                            f"check comes from it (keys {', '.join(SIMCHECK_KEYS)})")
+    sc = spec["simcheck"]
+    if not isinstance(sc, dict):
+        raise SimCheckError(f"the specification's simcheck section is {sc!r}, not a mapping")
+    unknown = sorted(set(sc) - set(SIMCHECK_KEYS))
+    if unknown:
+        raise SimCheckError(f"the specification's simcheck section has unknown keys {unknown}")
+    s = {k: _typed(f"simcheck.{k}", _need(sc, k, "simcheck"), kind)
+         for k, kind in SIMCHECK_KEYS.items()}
+    wf = _need(spec, "waveform")
+    shape, driver = _need(wf, "shape", "waveform"), _need(wf, "driver", "waveform")
+    if shape != "linear_ramp" or driver != "ideal_source":
+        raise SimCheckError(f"waveform convention {shape}/{driver} "
+                            "is not the linear ramp from an ideal source this bench draws")
+    full_ramp_per_slew = _typed("waveform.full_ramp_per_slew",
+                                _need(wf, "full_ramp_per_slew", "waveform"), "num")
+    thr = _typed("waveform.delay_threshold_pct",
+                 _need(wf, "delay_threshold_pct", "waveform"), "num") / 100.0
+    ch = _need(spec, "characterisation")
+    threads = _typed("characterisation.ngspice_threads",
+                     _need(ch, "ngspice_threads", "characterisation"), "int")
+    for k in ("period_ns", "tran_step_ps", "slew_ns", "load_pf"):
+        if not s[k] > 0:
+            raise SimCheckError(f"simcheck.{k} is {s[k]!r}: a positive number is required")
+    for k in ("d_phase", "sample_phase"):
+        if not 0.0 < s[k] < 1.0:
+            raise SimCheckError(f"simcheck.{k} is {s[k]!r}: a fraction of a period, "
+                                "0 < value < 1, is required")
+    if s["min_cycles"] < 2:
+        raise SimCheckError(f"simcheck.min_cycles is {s['min_cycles']}: at least 2 is required")
+    if not full_ramp_per_slew >= 1.0 or threads < 1:
+        raise SimCheckError(f"waveform.full_ramp_per_slew {full_ramp_per_slew} (>= 1) or "
+                            f"characterisation.ngspice_threads {threads} (>= 1) out of range")
+    s.update(ramp_ns=s["slew_ns"] * full_ramp_per_slew, threshold=thr, threads=threads,
+             source=source)
     return s
 
 
@@ -95,8 +159,9 @@ def transitions(seq):
 def schedule(st):
     """Event times (ns, 50 % points) of the stimulus and the sample times."""
     n, T, ramp = st["cycles"], float(st["period_ns"]), st["ramp_ns"]
-    if n < 40:
-        raise SimCheckError(f"{n} cycles: at least 40 are required")
+    if n < st["min_cycles"]:
+        raise SimCheckError(f"{n} cycles: at least simcheck.min_cycles = {st['min_cycles']} "
+                            "are required")
     d = d_sequence(n, st["seed"])
     missing = {(0, 1), (1, 0), (1, 1), (0, 0)} - transitions(d)
     if missing:
@@ -152,20 +217,27 @@ def d_pwl(sch, ramp, vdd):
 
 
 # ---------------------------------------------------------------- judging
-def classify(v, vdd):
-    """Logic value of a sampled voltage; None inside the ambiguous band (ends included)."""
-    if AMBIGUOUS_LOW * vdd <= v <= AMBIGUOUS_HIGH * vdd:
-        return None
-    return 1 if v > 0.5 * vdd else 0
+def classify(v, vdd, band):
+    """Logic value of a sampled voltage: 0 below band[0]*vdd, 1 above band[1]*vdd, None (a
+    failure) within the undecided band, ends included."""
+    lo, hi = band
+    if v < lo * vdd:
+        return 0
+    if v > hi * vdd:
+        return 1
+    return None
 
 
-def worst_margin(volts, vdd):
-    """(index, distance from VDD/2 as a fraction of VDD) of the sample nearest VDD/2."""
+def worst_margin(volts, vdd, band):
+    """(index, margin) of the sample nearest the undecided band: margin is its distance
+    outside the band as a fraction of VDD (below band[0] or above band[1]; <= 0 within)."""
     if not volts:
         raise SimCheckError("no samples")
+    lo, hi = band
     best = None
     for i, v in enumerate(volts):
-        m = abs(v - 0.5 * vdd) / vdd
+        x = v / vdd
+        m = max(lo - x, x - hi)
         if best is None or m < best[1]:
             best = (i, m)
     return best
@@ -342,7 +414,7 @@ def run_ngspice(netlist_text, cell, corner, roles, st, sch, work, kit, spec, env
     init = kit / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise SimCheckError(f"kit .spiceinit missing: {init}")
-    (d / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    (d / ".spiceinit").write_text(init.read_text() + f"\nset num_threads={st['threads']}\n")
     wave = d / "wave.txt"
     if wave.exists():
         wave.unlink()
@@ -357,7 +429,8 @@ def run_ngspice(netlist_text, cell, corner, roles, st, sch, work, kit, spec, env
         tstop_ns=f"{sch['tstop']:.6g}", wave=wave)
     (d / "bench.spice").write_text(deck)
     ngspice = tool("ngspice", env)
-    run_env = dict(env, OMP_NUM_THREADS="1", PDK=spec["kit"]["name"], PDK_ROOT=str(kit.parent))
+    run_env = dict(env, OMP_NUM_THREADS=str(st["threads"]), PDK=spec["kit"]["name"],
+                   PDK_ROOT=str(kit.parent))
     try:
         p = subprocess.run([ngspice, "-b", "bench.spice"], cwd=d, env=run_env,
                            stdin=subprocess.DEVNULL, capture_output=True, text=True,
@@ -409,15 +482,17 @@ def spice_sequence(wave, vdd, sch, st, corner):
         return None, [], problems
     for k, (te, dk) in enumerate(zip(sch["edges"], sch["d"])):
         vd = interp(ts, wave["v(d)"], te * 1e-9)
-        if classify(vd, vdd) != dk:
+        if classify(vd, vdd, st["undecided_band"]) != dk:
             problems.append(f"{corner}: applied D at edge {k} is {vd:.3f} V, not {dk}")
     volts = [interp(ts, wave["v(q)"], t * 1e-9) for t in sch["samples"]]
     bits = []
     for k, v in enumerate(volts):
-        b = classify(v, vdd)
+        b = classify(v, vdd, st["undecided_band"])
         if b is None:
+            lo, hi = st["undecided_band"]
             problems.append(f"{corner}: Q sample at cycle {k} is {v:.3f} V "
-                            f"({v / vdd:.0%} of VDD, inside {AMBIGUOUS_LOW:.0%}..{AMBIGUOUS_HIGH:.0%})")
+                            f"({v / vdd:.1%} of VDD, within the undecided band "
+                            f"{lo:.1%}..{hi:.1%})")
             b = "x"
         bits.append(b)
     return bits, volts, problems
@@ -500,15 +575,64 @@ def run_iverilog(cell, vfiles, roles, sch, work, env):
 
 
 # ---------------------------------------------------------------- main
+def judge(corners, sres, vbits, sch, st, measure=False, report=print):
+    """Verdict of the check from the simulated results: sres {corner: (wave, vdd, dir)}, vbits
+    the Verilog Q samples. One line a corner, FAIL naming the corner, then a line naming the
+    corners that passed and those that failed. Returns (ok, results)."""
+    expected = list(sch["d"])
+    n = len(expected)
+    ok = True
+    results = {"verilog": vbits, "expected": expected, "passed": [], "failed": []}
+    probs = compare_sequences(vbits, expected, n, "verilog", "expected")
+    if probs:
+        ok = False
+        report(f"simcheck: FAIL verilog vs expected D: {'; '.join(probs[:6])}")
+    band = st["undecided_band"]
+    for c in corners:
+        wave, vdd, _ = sres[c]
+        bits, volts, probs = spice_sequence(wave, vdd, sch, st, c)
+        if bits is not None:
+            probs += compare_sequences(bits, vbits, n, f"spice[{c}]", "verilog")
+        results[c] = {"bits": bits, "volts": volts}
+        if volts:
+            results[c]["worst"] = worst_margin(volts, vdd, band)
+        if measure and bits is not None:
+            results[c]["clkq"] = clk_to_q(wave, vdd, sch, st)
+        if probs:
+            ok = False
+            results["failed"].append(c)
+            report(f"simcheck: FAIL {c}: {'; '.join(probs[:6])}"
+                   + (f" (+{len(probs) - 6} more)" if len(probs) > 6 else ""))
+        else:
+            results["passed"].append(c)
+            i, m = results[c]["worst"]
+            report(f"simcheck: {c}: {n} samples equal the Verilog model; sample nearest the "
+                   f"undecided band {band[0]:.1%}..{band[1]:.1%}: cycle {i}, {volts[i]:.3f} V, "
+                   f"{m:.1%} of VDD outside it")
+        if measure and "clkq" in results[c]:
+            q = results[c]["clkq"]
+            for e in ("rise", "fall"):
+                if q[e]:
+                    mean, lo, hi = delay_summary(q[e])
+                    report(f"simcheck: {c}: CLK->Q {e}: mean {mean:.1f} ps, "
+                           f"min {lo:.1f} ps, max {hi:.1f} ps over {len(q[e])} edges")
+                else:
+                    report(f"simcheck: {c}: CLK->Q {e}: no edge measured")
+    report(f"simcheck: corners passed: {', '.join(results['passed']) or 'none'}; "
+           f"failed: {', '.join(results['failed']) or 'none'}")
+    return ok, results
+
+
 def check(cell, netlist, vfiles, corners, work, roles=None, netlist_kind="spice", env=None,
-          measure=False, report=print):
-    """Run the whole check; return (ok, results). Raises SimCheckError on unusable input."""
+          measure=False, report=print, spec=None, spec_source="spec/spec.yaml"):
+    """Run the whole check; return (ok, results). Raises SimCheckError on unusable input.
+    spec: the specification (a dict); spec/spec.yaml when None."""
     env = dict(os.environ if env is None else env)
-    spec = stqa_spec.load()
-    kit = stqa_spec.kit_root()
-    roles = roles or Roles(spec, cell)
-    st = stimulus(spec)
+    spec = stqa_spec.load() if spec is None else spec
+    st = stimulus(spec, spec_source)
     sch = schedule(st)
+    kit = stqa_spec.kit_root(spec["kit"]["name"])
+    roles = roles or Roles(spec, cell)
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise SimCheckError(f"netlist missing: {netlist}")
@@ -520,9 +644,11 @@ def check(cell, netlist, vfiles, corners, work, roles=None, netlist_kind="spice"
         raise SimCheckError(f".subckt {cell} ports {ports} are not the pins {roles.pins}")
     for c in corners:
         if c not in spec["corners"]:
-            raise SimCheckError(f"corner {c} not in spec/spec.yaml corners")
+            raise SimCheckError(f"corner {c} not in {spec_source} corners")
     if not corners:
         raise SimCheckError("no corner to run")
+    if len(set(corners)) != len(corners):
+        raise SimCheckError(f"a corner given twice: {list(corners)}")
     for name in ("ngspice", "iverilog", "vvp"):
         tool(name, env)
     for f in vfiles:
@@ -533,50 +659,15 @@ def check(cell, netlist, vfiles, corners, work, roles=None, netlist_kind="spice"
     report(f"simcheck: {cell}: {st['cycles']} cycles, period {st['period_ns']:g} ns, slew "
            f"{st['slew_ns']:g} ns (ramp {st['ramp_ns']:.4g} ns), D at +{st['d_phase']:g} T, "
            f"Q sampled at +{st['sample_phase']:g} T, load {st['load_pf']:g} pF, seed "
-           f"{st['seed']} (figures from {st['source']})")
-    expected = list(sch["d"])
-    n = len(expected)
+           f"{st['seed']}, undecided band {st['undecided_band'][0]:g}..{st['undecided_band'][1]:g}"
+           f" of VDD (figures from {st['source']} simcheck)")
     with ThreadPoolExecutor(max_workers=min(MAX_PARALLEL, len(corners) + 1)) as pool:
         vfut = pool.submit(run_iverilog, cell, vfiles, roles, sch, work, env)
         sfut = {c: pool.submit(run_ngspice, text, cell, c, roles, st, sch, work, kit, spec, env)
                 for c in corners}
         vbits = vfut.result()
         sres = {c: f.result() for c, f in sfut.items()}
-    ok = True
-    results = {"verilog": vbits, "expected": expected}
-    probs = compare_sequences(vbits, expected, n, "verilog", "expected")
-    if probs:
-        ok = False
-        report(f"simcheck: FAIL verilog vs expected D: {'; '.join(probs[:6])}")
-    for c in corners:
-        wave, vdd, d = sres[c]
-        bits, volts, probs = spice_sequence(wave, vdd, sch, st, c)
-        if bits is not None:
-            probs += compare_sequences(bits, vbits, n, f"spice[{c}]", "verilog")
-        results[c] = {"bits": bits, "volts": volts}
-        if volts:
-            i, m = worst_margin(volts, vdd)
-            results[c]["worst"] = (i, m)
-        if measure and bits is not None:
-            results[c]["clkq"] = clk_to_q(wave, vdd, sch, st)
-        if probs:
-            ok = False
-            report(f"simcheck: FAIL {c}: {'; '.join(probs[:6])}"
-                   + (f" (+{len(probs) - 6} more)" if len(probs) > 6 else ""))
-        else:
-            i, m = results[c]["worst"]
-            report(f"simcheck: {c}: {n} samples equal the Verilog model; sample nearest "
-                   f"VDD/2: cycle {i}, {m:.1%} of VDD away")
-        if measure and "clkq" in results[c]:
-            q = results[c]["clkq"]
-            for e in ("rise", "fall"):
-                if q[e]:
-                    mean, lo, hi = delay_summary(q[e])
-                    report(f"simcheck: {c}: CLK->Q {e}: mean {mean:.1f} ps, "
-                           f"min {lo:.1f} ps, max {hi:.1f} ps over {len(q[e])} edges")
-                else:
-                    report(f"simcheck: {c}: CLK->Q {e}: no edge measured")
-    return ok, results
+    return judge(corners, sres, vbits, sch, st, measure, report)
 
 
 def main(argv=None):
@@ -593,9 +684,13 @@ def main(argv=None):
     ap.add_argument("--tie", action="append", default=[], help="PIN=0|1 (repeatable)")
     ap.add_argument("--clock"), ap.add_argument("--data"), ap.add_argument("--output")
     ap.add_argument("--measure", action="store_true", help="also report CLK->Q delays")
+    ap.add_argument("--spec", help="specification file (default spec/spec.yaml)")
     a = ap.parse_args(argv)
     try:
-        spec = stqa_spec.load()
+        spec_source = a.spec or "spec/spec.yaml"
+        spec = stqa_spec.load(a.spec) if a.spec else stqa_spec.load()
+        if not isinstance(spec, dict):
+            raise SimCheckError(f"{spec_source} is not a mapping")
         ties = {}
         for t in a.tie:
             p, _, v = t.partition("=")
@@ -607,8 +702,9 @@ def main(argv=None):
         corners = a.corner or list(spec["corners"])
         work = a.work or str(ROOT / "build" / "pex" / "simcheck" / a.cell)
         ok, _ = check(a.cell, a.netlist, a.verilog, corners, work, roles, a.netlist_kind,
-                      measure=a.measure)
-    except (SimCheckError, stqa_spec.KitError, OSError, subprocess.SubprocessError) as e:
+                      measure=a.measure, spec=spec, spec_source=spec_source)
+    except (SimCheckError, stqa_spec.KitError, OSError, subprocess.SubprocessError,
+            yaml.YAMLError) as e:
         print(f"simcheck: FAIL: {e}", file=sys.stderr)
         return 1
     print("simcheck: PASS" if ok else "simcheck: FAIL")

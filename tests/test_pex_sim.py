@@ -3,10 +3,15 @@
 
 Builds the extracted netlist with `make pex` (which needs the cell GDS of `make cells`), runs
 `make simcheck` (typ and slow) on it, and runs the check on damaged copies made by
-tests/cases/simcheck/make_cases.py: every damaged or garbled input must fail.
+tests/cases/simcheck/make_cases.py: every damaged or garbled input must fail. Copies of the
+specification without its simcheck section, without one key of it, or with one value garbled
+must fail before any simulation. Cases where one corner fails while the other passes, on each
+side of the undecided band, run on the extracted netlist (damaged copies and stimulus copies)
+and on the judging function with synthetic waveforms. At most two ngspice processes at once.
 """
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,6 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "stqa_tspc_dff_1"
@@ -79,7 +85,7 @@ def netlist(out):
 @pytest.fixture(scope="module")
 def sims(netlist, out):
     """The real cell at both corners (make simcheck), then three damaged copies at typ,
-    at most three simulators at once."""
+    two at once (two ngspice processes)."""
     res = {}
     res["real"] = run(["make", "--no-print-directory", "simcheck"])
     text = netlist.read_text()
@@ -92,7 +98,7 @@ def sims(netlist, out):
         "swap": simcheck_cmd(out / "swap.spice", out / "sim_swap"),
         "inverted": simcheck_cmd(netlist, out / "sim_inv", verilog=(out / "inverted.v",)),
     }
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         fut = {k: pool.submit(run, c) for k, c in jobs.items()}
         res.update({k: f.result() for k, f in fut.items()})
     res["cut_info"] = (dev, gate)
@@ -179,8 +185,9 @@ def test_real_cell_passes_typ_and_slow(sims):
     assert rc == 0, log
     assert "simcheck: PASS" in log
     for c in ("typ", "slow"):
-        assert f"simcheck: {c}: {simcheck.stimulus(SPEC)['cycles']} samples equal the Verilog" \
+        assert f"simcheck: {c}: {SPEC['simcheck']['cycles']} samples equal the Verilog" \
             in log, log
+    assert "simcheck: corners passed: typ, slow; failed: none" in log, log
 
 
 def test_cut_inner_node_fails(sims):
@@ -272,40 +279,60 @@ def test_compare_sequences_length_both_sides():
     assert simcheck.compare_sequences(a, [0, "z", 1, 0], 4)
 
 
-def test_classify_band_edges():
-    vdd = 1.2
+BAND = tuple(SPEC["simcheck"]["undecided_band"])
+
+
+@pytest.mark.parametrize("band", [BAND, (0.2, 0.9)], ids=["spec", "other"])
+@pytest.mark.parametrize("vdd", [1.2, 1.08])
+def test_classify_band_edges(band, vdd):
+    """A sample just inside either edge of the undecided band fails (None), just outside
+    passes, ends included; a band other than the specification's is honoured too."""
+    lo, hi = band
     eps = 1e-6
-    assert simcheck.classify(0.30 * vdd - eps, vdd) == 0
-    assert simcheck.classify(0.30 * vdd, vdd) is None
-    assert simcheck.classify(0.30 * vdd + eps, vdd) is None
-    assert simcheck.classify(0.50 * vdd, vdd) is None
-    assert simcheck.classify(0.70 * vdd - eps, vdd) is None
-    assert simcheck.classify(0.70 * vdd, vdd) is None
-    assert simcheck.classify(0.70 * vdd + eps, vdd) == 1
-    assert simcheck.classify(0.0, vdd) == 0 and simcheck.classify(vdd, vdd) == 1
+    assert simcheck.classify(lo * vdd - eps, vdd, band) == 0      # just below the low edge
+    assert simcheck.classify(lo * vdd, vdd, band) is None
+    assert simcheck.classify(lo * vdd + eps, vdd, band) is None   # just inside the low edge
+    assert simcheck.classify(0.5 * (lo + hi) * vdd, vdd, band) is None
+    assert simcheck.classify(hi * vdd - eps, vdd, band) is None   # just inside the high edge
+    assert simcheck.classify(hi * vdd, vdd, band) is None
+    assert simcheck.classify(hi * vdd + eps, vdd, band) == 1      # just above the high edge
+    assert simcheck.classify(0.0, vdd, band) == 0 and simcheck.classify(vdd, vdd, band) == 1
+
+
+def test_classify_takes_the_band_it_is_given():
+    """The same voltage is read by the band given: 0.25 VDD is 0 with [0.3, 0.7] and
+    undecided with [0.2, 0.8]; 0.75 VDD is 1 with [0.3, 0.7] and undecided with [0.2, 0.8]."""
+    assert simcheck.classify(0.25, 1.0, (0.3, 0.7)) == 0
+    assert simcheck.classify(0.25, 1.0, (0.2, 0.8)) is None
+    assert simcheck.classify(0.75, 1.0, (0.3, 0.7)) == 1
+    assert simcheck.classify(0.75, 1.0, (0.2, 0.8)) is None
 
 
 def test_worst_margin_both_orders():
-    vdd = 1.0
-    assert simcheck.worst_margin([0.0, 0.8, 1.0], vdd) == (1, pytest.approx(0.3))
-    assert simcheck.worst_margin([1.0, 0.8, 0.0], vdd) == (1, pytest.approx(0.3))
-    assert simcheck.worst_margin([0.9, 0.05], vdd) == (0, pytest.approx(0.4))
-    assert simcheck.worst_margin([0.05, 0.9], vdd) == (1, pytest.approx(0.4))
+    """The sample nearest the band is found whatever its place, and on either side."""
+    vdd, band = 1.0, (0.3, 0.7)
+    assert simcheck.worst_margin([0.0, 0.8, 1.0], vdd, band) == (1, pytest.approx(0.1))
+    assert simcheck.worst_margin([1.0, 0.8, 0.0], vdd, band) == (1, pytest.approx(0.1))
+    assert simcheck.worst_margin([0.95, 0.25], vdd, band) == (1, pytest.approx(0.05))
+    assert simcheck.worst_margin([0.25, 0.95], vdd, band) == (0, pytest.approx(0.05))
+    assert simcheck.worst_margin([0.9, 0.5], vdd, band) == (1, pytest.approx(-0.2))
+    assert simcheck.worst_margin([0.5, 0.9], vdd, band) == (0, pytest.approx(-0.2))
 
 
 def test_stimulus_covers_all_transitions_and_length():
     st = simcheck.stimulus(SPEC)
     sch = simcheck.schedule(st)
-    assert len(sch["d"]) == st["cycles"] >= 40
+    assert len(sch["d"]) == st["cycles"] >= st["min_cycles"]
     assert simcheck.transitions(sch["d"]) == {(0, 0), (0, 1), (1, 0), (1, 1)}
     assert len(sch["samples"]) == len(sch["edges"]) == st["cycles"]
 
 
 def test_schedule_limits():
     st = simcheck.stimulus(SPEC)
-    simcheck.schedule(dict(st, cycles=40))
-    with pytest.raises(simcheck.SimCheckError, match="at least 40"):
-        simcheck.schedule(dict(st, cycles=39))
+    n = st["min_cycles"]
+    simcheck.schedule(dict(st, cycles=n))
+    with pytest.raises(simcheck.SimCheckError, match=f"at least simcheck.min_cycles = {n}"):
+        simcheck.schedule(dict(st, cycles=n - 1))
     with pytest.raises(simcheck.SimCheckError, match="overlaps"):
         simcheck.schedule(dict(st, d_phase=0.5))          # D ramp on the falling clock ramp
     with pytest.raises(simcheck.SimCheckError, match="overlaps"):
@@ -348,11 +375,23 @@ def test_spice_sequence_judging():
     short = {k: v[:-1] for k, v in w.items()}
     bits, _, probs = simcheck.spice_sequence(short, vdd, sch, st, "t")
     assert bits is None and any("before" in p for p in probs)
-    # one sample at VDD/2, and one just inside each end of the ambiguous band
-    for volts in (0.6, 0.3 * vdd + 1e-3, 0.7 * vdd - 1e-3):
+    # one sample at VDD/2, and one just inside each end of the undecided band: failures
+    lo, hi = st["undecided_band"]
+    for volts in (0.6, lo * vdd + 1e-3, hi * vdd - 1e-3):
         w2 = _ideal_wave(sch, vdd, level={7: volts})
         bits, _, probs = simcheck.spice_sequence(w2, vdd, sch, st, "t")
         assert bits[7] == "x" and any(f"cycle 7 is {volts:.3f} V" in p for p in probs)
+    # just outside each end: read as 0 and 1, no problem
+    for volts, bit in ((lo * vdd - 1e-3, 0), (hi * vdd + 1e-3, 1)):
+        w2 = _ideal_wave(sch, vdd, level={7: volts})
+        bits, _, probs = simcheck.spice_sequence(w2, vdd, sch, st, "t")
+        assert probs == [] and bits[7] == bit
+    # the band of the stimulus is the one applied: 0.25 VDD passes with the specification's
+    # band and fails with a wider one
+    w2 = _ideal_wave(sch, vdd, level={7: 0.25 * vdd})
+    assert simcheck.spice_sequence(w2, vdd, sch, dict(st, undecided_band=(0.3, 0.7)), "t")[2] == []
+    bits, _, probs = simcheck.spice_sequence(w2, vdd, sch, dict(st, undecided_band=(0.2, 0.8)), "t")
+    assert bits[7] == "x" and probs
     # one wrong bit at a rail is not ambiguous but differs from the expected sequence
     flip = {9: (1 - sch["d"][9]) * vdd}
     bits, _, probs = simcheck.spice_sequence(_ideal_wave(sch, vdd, level=flip), vdd, sch, st, "t")
@@ -390,3 +429,271 @@ def test_iverilog_failure_fails(netlist, out):
     (out / "syntax.v").write_text(f"module {CELL} (Q, CLK, D);\n  output Q\nendmodule\n")
     rc, log = run(simcheck_cmd(netlist, out / "sim_syntax", verilog=(out / "syntax.v",)))
     assert rc != 0 and "iverilog failed" in log, log
+
+
+# ------------------------------------------------------------------ the specification's figures
+SC_KEYS = list(SPEC["simcheck"])
+
+
+def _check_spec(spec, work, netlist=NETLIST):
+    """signoff/simcheck.py check() with a specification copy, both corners."""
+    return simcheck.check(CELL, netlist, [VERILOG], ["typ", "slow"], work, spec=spec,
+                          report=lambda line: None)
+
+
+def _without(path):
+    sp = yaml.safe_load(cases.spec_variant(SPEC, "test", drop=[path]))
+    return sp
+
+
+def test_simcheck_keys_are_the_specifications():
+    """The check requires exactly the keys the specification's simcheck section holds, and the
+    slew and load there are the characterisation index points their comments name."""
+    assert set(SC_KEYS) == set(simcheck.SIMCHECK_KEYS)
+    st = simcheck.stimulus(SPEC)
+    for k in SC_KEYS:
+        want = SPEC["simcheck"][k]
+        assert st[k] == (tuple(want) if k == "undecided_band" else want), k
+    assert SPEC["simcheck"]["slew_ns"] == SPEC["characterisation"]["slew_index_ns"][1]
+    assert SPEC["simcheck"]["load_pf"] == SPEC["characterisation"]["load_index_pf"][1]
+
+
+def test_spec_without_simcheck_section_fails(netlist, out):
+    with pytest.raises(simcheck.SimCheckError, match="no simcheck section"):
+        _check_spec(_without(("simcheck",)), out / "spec_nosection")
+
+
+def test_spec_without_simcheck_section_fails_cli(netlist, out):
+    f = out / "spec_nosection.yaml"
+    f.write_text(cases.spec_variant(SPEC, "simcheck section removed", drop=[("simcheck",)]))
+    rc, log = run(simcheck_cmd(netlist, out / "sim_spec_nosection") + ["--spec", f])
+    assert rc != 0 and "simcheck: FAIL: the specification has no simcheck section" in log, log
+    assert not (out / "sim_spec_nosection").exists(), "no simulation may start"
+
+
+@pytest.mark.parametrize("key", SC_KEYS)
+def test_spec_without_key_fails(netlist, out, key):
+    with pytest.raises(simcheck.SimCheckError, match=f"lacks simcheck\\.{key},"):
+        _check_spec(_without(("simcheck", key)), out / f"spec_no_{key}")
+
+
+def test_spec_without_key_fails_cli(netlist, out):
+    f = out / "spec_no_band.yaml"
+    f.write_text(cases.spec_variant(SPEC, "simcheck.undecided_band removed",
+                                    drop=[("simcheck", "undecided_band")]))
+    rc, log = run(simcheck_cmd(netlist, out / "sim_spec_noband") + ["--spec", f])
+    assert rc != 0 and "lacks simcheck.undecided_band" in log, log
+
+
+@pytest.mark.parametrize("path", [("waveform", "full_ramp_per_slew"),
+                                  ("waveform", "delay_threshold_pct"),
+                                  ("characterisation", "ngspice_threads")])
+def test_spec_without_other_needed_key_fails(netlist, out, path):
+    with pytest.raises(simcheck.SimCheckError, match=f"lacks {path[0]}\\.{path[1]},"):
+        _check_spec(_without(path), out / f"spec_no_{path[1]}")
+
+
+GARBLED = [
+    ("cycles", "48"), ("cycles", 48.0), ("cycles", True), ("min_cycles", "40"),
+    ("seed", 2.5), ("seed", None), ("period_ns", "2.0"), ("period_ns", [2.0]),
+    ("d_phase", "0.25"), ("sample_phase", None), ("tran_step_ps", "10p"),
+    ("slew_ns", True), ("load_pf", "39f"),
+    ("undecided_band", 0.3), ("undecided_band", [0.3]), ("undecided_band", [0.3, 0.7, 0.9]),
+    ("undecided_band", ["0.3", "0.7"]), ("undecided_band", {"lo": 0.3, "hi": 0.7}),
+]
+
+
+@pytest.mark.parametrize("key,value", GARBLED, ids=[f"{k}={v!r}" for k, v in GARBLED])
+def test_spec_garbled_type_fails(netlist, out, key, value):
+    sp = yaml.safe_load(cases.spec_variant(SPEC, "garbled", changes={("simcheck", key): value}))
+    with pytest.raises(simcheck.SimCheckError, match=f"simcheck\\.{key} is "):
+        _check_spec(sp, out / "spec_garbled")
+
+
+OUT_OF_RANGE = [
+    ("undecided_band", [0.7, 0.3]), ("undecided_band", [0.5, 0.5]), ("undecided_band", [0.0, 0.7]),
+    ("undecided_band", [0.3, 1.0]), ("period_ns", 0.0), ("tran_step_ps", -10),
+    ("slew_ns", 0), ("load_pf", -0.039), ("d_phase", 1.0), ("sample_phase", 0.0),
+    ("min_cycles", 1),
+]
+
+
+@pytest.mark.parametrize("key,value", OUT_OF_RANGE, ids=[f"{k}={v!r}" for k, v in OUT_OF_RANGE])
+def test_spec_value_out_of_range_fails(netlist, out, key, value):
+    sp = yaml.safe_load(cases.spec_variant(SPEC, "out of range",
+                                           changes={("simcheck", key): value}))
+    with pytest.raises(simcheck.SimCheckError, match=f"simcheck\\.{key} is "):
+        _check_spec(sp, out / "spec_range")
+
+
+def test_spec_unknown_key_and_non_mapping_fail(netlist, out):
+    sp = yaml.safe_load(cases.spec_variant(SPEC, "misspelt key",
+                                           changes={("simcheck", "cyles"): 48}))
+    with pytest.raises(simcheck.SimCheckError, match="unknown keys \\['cyles'\\]"):
+        _check_spec(sp, out / "spec_unknown")
+    sp = yaml.safe_load(cases.spec_variant(SPEC, "section garbled", changes={("simcheck",): [48]}))
+    with pytest.raises(simcheck.SimCheckError, match="simcheck section is \\[48\\], not a mapping"):
+        _check_spec(sp, out / "spec_list")
+
+
+def test_cycles_below_min_cycles_fails(netlist, out):
+    sp = yaml.safe_load(cases.spec_variant(SPEC, "cycles below min_cycles", changes={
+        ("simcheck", "cycles"): SPEC["simcheck"]["min_cycles"] - 1}))
+    with pytest.raises(simcheck.SimCheckError, match="at least simcheck.min_cycles"):
+        _check_spec(sp, out / "spec_fewcycles")
+
+
+# ------------------------------------------------------------------ one corner fails
+VDD = {c: float(SPEC["corners"][c]["vdd_v"]) for c in ("typ", "slow")}
+
+
+def _judge(levels):
+    """judge() over typ and slow on ideal waveforms; levels {corner: {cycle: volts}}."""
+    st = simcheck.stimulus(SPEC)
+    sch = simcheck.schedule(st)
+    sres = {c: (_ideal_wave(sch, VDD[c], level=levels.get(c)), VDD[c], None)
+            for c in ("typ", "slow")}
+    lines = []
+    ok, res = simcheck.judge(["typ", "slow"], sres, list(sch["d"]), sch, st, report=lines.append)
+    return ok, res, "\n".join(lines), sch
+
+
+@pytest.mark.parametrize("bad", ["typ", "slow"])
+@pytest.mark.parametrize("edge", ["low", "high"])
+@pytest.mark.parametrize("side", ["inside", "outside"])
+def test_judge_one_corner_at_the_band(bad, edge, side):
+    """One corner's sample sits 0.1 % of VDD inside (fails) or outside (passes) the low or the
+    high edge of the undecided band while the other corner is at the rails; the verdict names
+    the failing corner and shows the other passing, in either order of the corners."""
+    st = simcheck.stimulus(SPEC)
+    sch = simcheck.schedule(st)
+    lo, hi = st["undecided_band"]
+    want = 0 if edge == "low" else 1
+    k = next(i for i in range(3, len(sch["d"])) if sch["d"][i] == want)
+    frac = {("low", "inside"): lo + 1e-3, ("low", "outside"): lo - 1e-3,
+            ("high", "inside"): hi - 1e-3, ("high", "outside"): hi + 1e-3}[(edge, side)]
+    good = "slow" if bad == "typ" else "typ"
+    ok, res, log, _ = _judge({bad: {k: frac * VDD[bad]}})
+    n = len(sch["d"])
+    assert f"simcheck: {good}: {n} samples equal the Verilog model" in log, log
+    if side == "inside":
+        assert not ok and res["failed"] == [bad] and res["passed"] == [good]
+        assert f"simcheck: FAIL {bad}: {bad}: Q sample at cycle {k} is {frac * VDD[bad]:.3f} V" \
+            in log, log
+        assert f"simcheck: corners passed: {good}; failed: {bad}" in log, log
+    else:
+        assert ok and res["failed"] == [] and res["passed"] == ["typ", "slow"], log
+        assert res[bad]["worst"][0] == k
+        assert res[bad]["worst"][1] == pytest.approx(1e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("bad", ["typ", "slow"])
+def test_judge_one_corner_wrong_bit(bad):
+    """One corner's sample at the wrong rail (a decided but wrong value) fails that corner
+    only."""
+    ok, res, log, sch = _judge({bad: {9: (1 - simcheck.schedule(simcheck.stimulus(SPEC))["d"][9])
+                                       * VDD[bad]}})
+    good = "slow" if bad == "typ" else "typ"
+    assert not ok and res["failed"] == [bad] and res["passed"] == [good]
+    assert f"simcheck: FAIL {bad}: cycle 9: spice[{bad}] Q=" in log, log
+
+
+# Damaged copies of the extracted netlist and stimulus copies of the specification where one
+# corner fails while the other passes, each just past the undecided band, with a neighbour just
+# short of it that passes. Figures measured on this extracted netlist (make pex of this
+# commit's layout; ngspice with the kit's models; typ VDD 1.2 V, slow VDD 1.08 V), in V and as
+# a fraction of VDD. The damages weaken one device (a longer channel); the cell is unchanged.
+CORNER_CASES = {
+    # l of the sg13_lv_pmos driving Q (0.13 um) x6.4 = 0.832 um: Q rises late. slow: the
+    # samples that follow a rise of Q (cycles 1, 4, 8, ...) read 0.740 V (68.5 %), just past
+    # the high edge; typ's sample nearest the band: 1.080 V (90.0 %, cycle 8).
+    "slow_high_fail": dict(kind="lengthen", model="pmos", factor=6.4, fails="slow", edge="high"),
+    # x6.0 = 0.78 um: slow's sample nearest the band 0.780 V (72.2 %, cycle 8), passes; typ
+    # 1.105 V (92.1 %).
+    "slow_high_pass": dict(kind="lengthen", model="pmos", factor=6.0, fails=None, edge="high"),
+    # l of the sg13_lv_nmos driving Q x15 = 1.95 um: Q falls late. slow: the samples that follow
+    # a fall of Q (cycles 3, 6, 9, ...) read 0.339 to 0.340 V (31.4 to 31.5 %), just past the
+    # low edge; typ's sample nearest the band: 0.057 V (4.7 %, cycle 15).
+    "slow_low_fail": dict(kind="lengthen", model="nmos", factor=15.0, fails="slow", edge="low"),
+    # x14 = 1.82 um: slow's sample nearest the band 0.298 V (27.6 %, cycle 15), passes; typ
+    # 0.041 V (3.4 %).
+    "slow_low_pass": dict(kind="lengthen", model="nmos", factor=14.0, fails=None, edge="low"),
+    # The real netlist under slow clock and D ramps: period 24 ns, slew 2.9 ns (full ramp
+    # 4.83 ns), step 50 ps. typ: samples where Q holds 0 (cycles 0, 3, 7, ...) read 0.366 to
+    # 0.372 V (30.5 to 31.0 %), just past the low edge; in cycle 44, whose waveform was read,
+    # Q leaves 0 V while the clock falls and settles at 0.372 V. slow reads 0.000 V there and
+    # passes: the faster typ devices fail, the slow ones do not.
+    "typ_low_fail": dict(kind="stimulus", slew_ns=2.9, fails="typ", edge="low"),
+    # slew 2.88 ns: typ's sample nearest the band 0.335 V (27.9 %, cycle 3), passes; slow
+    # 0.000 V.
+    "typ_low_pass": dict(kind="stimulus", slew_ns=2.88, fails=None, edge="low"),
+}
+# No damage or stimulus was found where typ alone fails at the high edge (a 1 read too low):
+# each device's channel lengthened x4, x10 and x25 in turn, and clock and D slews up to 5.8 ns,
+# gave none (several failed at slow alone or at both). That case is planted on the judging
+# function instead (test_judge_one_corner_at_the_band, bad=typ, edge=high).
+
+
+@pytest.fixture(scope="module")
+def corner_runs(netlist, out):
+    """Every CORNER_CASES run through the command line at typ and slow, one run at a time
+    (two ngspice processes)."""
+    text = netlist.read_text()
+    res = {}
+    for name, c in CORNER_CASES.items():
+        net, extra = netlist, []
+        if c["kind"] == "lengthen":
+            model = NMOS if c["model"] == "nmos" else PMOS
+            t, dev, old, new = cases.lengthen_output_device(text, CELL, "Q", model, c["factor"])
+            net = out / f"{name}.spice"
+            net.write_text(t)
+        else:
+            f = out / f"{name}.yaml"
+            f.write_text(cases.spec_variant(
+                SPEC, f"slow clock and D ramps, slew {c['slew_ns']} ns", changes={
+                    ("simcheck", "period_ns"): 24.0, ("simcheck", "slew_ns"): c["slew_ns"],
+                    ("simcheck", "tran_step_ps"): 50}))
+            extra = ["--spec", f]
+        res[name] = run(simcheck_cmd(net, out / f"sim_{name}", corners=("typ", "slow")) + extra)
+    return res
+
+
+def _worst_line(log, corner):
+    for ln in log.splitlines():
+        if ln.startswith(f"simcheck: {corner}: ") and "undecided band" in ln:
+            return ln
+    return None
+
+
+@pytest.mark.parametrize("name", list(CORNER_CASES))
+def test_one_corner_fails_the_other_passes(corner_runs, name):
+    """See CORNER_CASES for the damage or stimulus and the voltages measured."""
+    c = CORNER_CASES[name]
+    rc, log = corner_runs[name]
+    lo, hi = SPEC["simcheck"]["undecided_band"]
+    if c["fails"] is None:
+        assert rc == 0 and "simcheck: PASS" in log, log
+        assert "simcheck: corners passed: typ, slow; failed: none" in log, log
+        # just short of the band: the nearest sample of the corner that fails in the
+        # neighbouring case is within 5 % of VDD of the band edge of this case
+        near = "slow" if name.startswith("slow") else "typ"
+        ln = _worst_line(log, near)
+        m = re.search(r": cycle \d+, ([0-9.]+) V, ([0-9.]+)% of VDD outside it$", ln or "")
+        assert m, log
+        x = float(m.group(1)) / VDD[near]
+        out_by = (x - hi) if c["edge"] == "high" else (lo - x)
+        assert 0 < out_by < 0.05 and out_by == pytest.approx(float(m.group(2)) / 100, abs=1e-3), ln
+        return
+    bad = c["fails"]
+    good = "slow" if bad == "typ" else "typ"
+    assert rc != 0 and "simcheck: FAIL" in log, log
+    assert f"simcheck: FAIL {bad}: {bad}: Q sample at cycle" in log, log
+    assert _worst_line(log, good) is not None, log
+    assert f"simcheck: corners passed: {good}; failed: {bad}" in log, log
+    # just past the band: the failing sample lies within 5 % of VDD inside the named edge
+    vdd = VDD[bad]
+    fails = [ln for ln in log.splitlines() if ln.startswith(f"simcheck: FAIL {bad}:")]
+    vals = [float(v) for v in re.findall(r"Q sample at cycle \d+ is ([0-9.]+) V", fails[0])]
+    assert vals, fails
+    edge = lo if c["edge"] == "low" else hi
+    assert any(abs(v / vdd - edge) < 0.05 for v in vals), (vals, vdd)

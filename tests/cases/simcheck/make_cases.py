@@ -6,12 +6,21 @@ is never changed. Used by tests/test_pex_sim.py; also runnable by hand:
 
     $PYTHON_EXE tests/cases/simcheck/make_cases.py cut-gate IN.spice CELL OUTPUT_PIN OUT.spice
     $PYTHON_EXE tests/cases/simcheck/make_cases.py swap-ports IN.spice CELL A B OUT.spice
+    $PYTHON_EXE tests/cases/simcheck/make_cases.py lengthen IN.spice CELL OUTPUT_PIN MODEL \
+        FACTOR OUT.spice
+
+Every damaged netlist starts with a comment line saying it is a deliberate test damage.
 """
 import re
 import sys
 from pathlib import Path
 
 CUT_NODE = "stqa_cut_gate"
+
+
+def _mark(text, what):
+    """text with a first comment line saying it is a deliberately damaged test copy."""
+    return f"* DELIBERATE TEST DAMAGE (tests/cases/simcheck/make_cases.py): {what}\n" + text
 
 
 def _subckt_span(lines, cell):
@@ -42,7 +51,8 @@ def cut_gate(text, cell, output_pin, nmos_model):
                 continue
             tok[2] = CUT_NODE
             lines[i] = " ".join(tok)
-            return "\n".join(lines) + "\n", pos[0], gate
+            return (_mark("\n".join(lines) + "\n", f"gate of {pos[0]} cut from {gate}"),
+                    pos[0], gate)
     raise ValueError(f"no {nmos_model} with drain or source on {output_pin} in {cell}")
 
 
@@ -56,7 +66,40 @@ def swap_ports(text, cell, a, b):
     ia, ib = tok.index(a), tok.index(b)
     tok[ia], tok[ib] = tok[ib], tok[ia]
     lines[s] = " ".join(tok)
-    return "\n".join(lines) + "\n"
+    return _mark("\n".join(lines) + "\n", f"ports {a} and {b} of {cell} swapped")
+
+
+def lengthen_output_device(text, cell, output_pin, model, factor):
+    """Multiply the channel length l= of the one `model` device whose drain or source is
+    `output_pin` by factor (> 1: a weaker device; everything else unchanged). Returns
+    (new text, device name, old l, new l)."""
+    lines = text.splitlines()
+    s, e = _subckt_span(lines, cell)
+    found = []
+    for i in range(s + 1, e):
+        tok = lines[i].split()
+        if not tok or tok[0][0] not in "XxMm":
+            continue
+        pos = [t for t in tok if "=" not in t]
+        if len(pos) == 6 and pos[5] == model and output_pin in (pos[1], pos[3]):
+            found.append(i)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} {model} devices with drain or source on {output_pin} "
+                         f"in {cell}, one expected")
+    i = found[0]
+    tok = lines[i].split()
+    ls = [j for j, t in enumerate(tok) if t.lower().startswith("l=")]
+    if len(ls) != 1:
+        raise ValueError(f"device {tok[0]} has {len(ls)} l= parameters, one expected")
+    m = re.fullmatch(r"l=([0-9.eE+-]+)u", tok[ls[0]], flags=re.I)
+    if not m:
+        raise ValueError(f"cannot read {tok[ls[0]]} of {tok[0]}")
+    old = float(m.group(1))
+    new = old * factor
+    tok[ls[0]] = f"l={new:.6g}u"
+    lines[i] = " ".join(tok)
+    what = f"l of {tok[0]} ({model} on {output_pin}) {old:g}u -> {new:.6g}u (x{factor:g})"
+    return _mark("\n".join(lines) + "\n", what), tok[0], old, new
 
 
 def strip_subckt(text):
@@ -79,7 +122,30 @@ def inverted_model(vtext, cell, output_pin):
     wrap = (f"\nmodule {cell} ({', '.join(ports)});\n  output {output_pin};\n"
             f"  input {', '.join(others)};\n  wire q_orig;\n"
             f"  {cell}__orig u_orig ({conns});\n  assign {output_pin} = ~q_orig;\nendmodule\n")
-    return renamed + wrap
+    return (f"// DELIBERATE TEST DAMAGE (tests/cases/simcheck/make_cases.py): {output_pin} of "
+            f"{cell} inverted\n" + renamed + wrap)
+
+
+def spec_variant(spec, what, drop=None, changes=None):
+    """YAML text of a copy of the specification (a dict, not changed) with key paths removed
+    (drop: list of tuples) and values set (changes: {tuple path: value}); its first line says
+    it is a deliberately changed test copy and what was changed."""
+    import copy
+    import yaml
+    sp = copy.deepcopy(spec)
+    for path in drop or []:
+        node = sp
+        for k in path[:-1]:
+            node = node[k]
+        del node[path[-1]]
+    for path, v in (changes or {}).items():
+        node = sp
+        for k in path[:-1]:
+            node = node[k]
+        node[path[-1]] = v
+    head = ("# DELIBERATE TEST COPY of spec/spec.yaml (tests/cases/simcheck/make_cases.py): "
+            f"{what}\n")
+    return head + yaml.safe_dump(sp, sort_keys=False)
 
 
 def gds_variant(src, cell, out, drop_label=None, drop_layer=None):
@@ -118,6 +184,11 @@ def main(argv):
         print(f"cut gate {gate} of {dev}")
     elif argv[:1] == ["swap-ports"] and len(argv) == 6:
         Path(argv[5]).write_text(swap_ports(Path(argv[1]).read_text(), argv[2], argv[3], argv[4]))
+    elif argv[:1] == ["lengthen"] and len(argv) == 7:
+        t, dev, old, new = lengthen_output_device(Path(argv[1]).read_text(), argv[2], argv[3],
+                                                  argv[4], float(argv[5]))
+        Path(argv[6]).write_text(t)
+        print(f"l of {dev}: {old:g}u -> {new:.6g}u")
     else:
         print(__doc__)
         return 2
