@@ -1,5 +1,7 @@
-"""Planted faults: each module here is a deliberate test bug that damages a COPY of a view.
+"""Planted faults: deliberate test bugs that damage a COPY of a view.
 
-The product never imports these modules; tests apply them to copies and expect a gate to
-catch each one. The fixed list is faults/list.yaml.
+The fault scripts (one a fault of the fixed list, faults/list.yaml) and the damage functions
+they and the gate tests use (damage_layout, damage_netlist, damage_liberty) live here. The
+product never imports these modules, and they import nothing from tests/; tests apply them to
+copies and expect a gate to catch each one.
 """

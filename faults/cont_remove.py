@@ -3,7 +3,7 @@
 # that island float. LVS must report the mismatch on the copy.
 import sys
 
-from tests.cases.signoff.make_cases import remove_only_contact
+from faults.damage_layout import remove_only_contact
 
 
 def damage(src, dst, cell):

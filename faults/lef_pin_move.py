@@ -1,7 +1,7 @@
 # DELIBERATE TEST BUG: this script damages a copy of a LEF view on purpose.
 # It moves every RECT of one signal pin (by default D) 0.96 um (two sites) to the right, off the
-# pin shape drawn in the layout. The LEF gates (stqa's LEF-against-layout rule and the
-# generated-LEF comparison) must catch it.
+# pin shape drawn in the layout. stqa's check of the LEF against the layout (the gate lef of
+# faults/list.yaml) must catch it.
 import re
 import sys
 

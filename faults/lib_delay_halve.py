@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-from tests.cases.char.damage import halve_delay
+from faults.damage_liberty import halve_delay
 
 
 def damage(src, dst):

@@ -4,7 +4,7 @@
 # Min. Metal1 space or notch 0.18 um). The kit DRC gate must report M1.b on the copy.
 import sys
 
-from tests.cases.signoff.make_cases import cut_metal1_gap
+from faults.damage_layout import cut_metal1_gap
 
 GAP_UM = 0.175
 

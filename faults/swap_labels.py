@@ -3,7 +3,7 @@
 # same as wiring each input of the flip-flop to the other's pin. LVS must catch it.
 import sys
 
-from tests.cases.signoff.make_cases import swap_labels
+from faults.damage_layout import swap_labels
 
 
 def damage(src, dst, cell, a="D", b="CLK"):

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "signoff"))
 import harness  # noqa: E402
 import make_cases  # noqa: E402
 
+from faults.damage_layout import add_edge_metal2  # noqa: E402
 from signoff import abut, drc  # noqa: E402
 
 M2_B = 0.21  # SG13G2 Layout Rules, Rev. 0.4, section 5.17, M2.b (Metal2 space): 0.21 um
@@ -33,8 +34,8 @@ def runs():
     # the bar's distance d from the right boundary: beside the MY copy the bars are 2*d apart.
     # d moves on the drawing grid, so the nearest space below M2.b is M2.b - 2 grid steps.
     past, at = work / "m2_past.gds", work / "m2_at.gds"
-    make_cases.add_edge_metal2(sub.gds, sub.cell, past, M2_B / 2 - GRID)
-    make_cases.add_edge_metal2(sub.gds, sub.cell, at, M2_B / 2)
+    add_edge_metal2(sub.gds, sub.cell, past, M2_B / 2 - GRID)
+    add_edge_metal2(sub.gds, sub.cell, at, M2_B / 2)
 
     def job(name, gds, gate="signoff.abut"):
         rd = work / name

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "signoff"))
 import harness  # noqa: E402
 import make_cases  # noqa: E402
 
+from faults.damage_layout import cut_metal1_gap  # noqa: E402
 from signoff import drc  # noqa: E402
 
 M1_B = 0.18  # SG13G2 Layout Rules, Rev. 0.4, section 5.16, M1.b (Metal1 space): 0.18 um
@@ -29,8 +30,8 @@ def runs():
     work.mkdir(parents=True)
     sub = subject(work)
     below, at = work / "gap_below.gds", work / "gap_at.gds"
-    make_cases.cut_metal1_gap(sub.gds, sub.cell, below, M1_B - GRID)
-    make_cases.cut_metal1_gap(sub.gds, sub.cell, at, M1_B)
+    cut_metal1_gap(sub.gds, sub.cell, below, M1_B - GRID)
+    cut_metal1_gap(sub.gds, sub.cell, at, M1_B)
 
     def job(name, gds, cell=sub.cell, extra=()):
         rd = work / name

@@ -2,10 +2,22 @@
 
 Each fault damages a COPY of one view under build/faults/ and must be caught by the gate the
 list names. The undamaged views pass the same gates (baseline tests below), so a catch is the
-fault's doing. Test ids read `<fault>-<gate>-<cell>`.
+fault's doing.
+
+A damaged schematic is also run through every other gate of the project that reads the cell's
+schematic (SCHEMATIC_GATES), and each must give the outcome the list's other_gates names: so
+"caught by LVS alone" is shown, not assumed, and a gate that also catches a fault is listed.
+The block's LVS (block/prbs7/scripts/lvs_block.py) reads the same schematic; it is an LVS gate
+and needs the routed block, and is not run on these copies.
+
+Test ids read `<fault>-<gate>-<cell>`.
 """
 import importlib
+import importlib.util
+import os
+import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -27,8 +39,8 @@ def make(*targets):
 
 @pytest.fixture(scope="module")
 def views():
+    """The layout is built (make cells); the LEF, Liberty and schematic are the committed ones."""
     make("cells")
-    make("lef")
     return True
 
 
@@ -48,10 +60,11 @@ def damage(fault, cell, out_dir):
     dst = out_dir / f"damaged{src.suffix}"
     head = (ROOT / fault["script"]).read_text().splitlines()[0]
     assert "DELIBERATE TEST BUG" in head, f"{fault['script']} must say first that it is a test bug"
+    args = fault.get("args") or {}
     if fault["damages"] in ("layout", "schematic"):
-        info = mod.damage(str(src), str(dst), cell)
+        info = mod.damage(str(src), str(dst), cell, **args)
     else:
-        info = mod.damage(str(src), str(dst))
+        info = mod.damage(str(src), str(dst), **args)
     assert dst.is_file()
     return dst, info
 
@@ -121,10 +134,8 @@ def test_fault_caught(views, fault, cell, request):
     assert not summary.get("norun"), f"gate could not run: {summary}"
     if "expect" in fault:
         assert fault["expect"] in detail, f"expected {fault['expect']} among {detail}"
-    if fault["id"] == "cdl_port_swap":
-        assert detail == ["port_order"], detail
-    if fault["id"] == "cdl_w_nudge":
-        assert "match_line" in detail, detail
+    if "expect_only" in fault:
+        assert detail == fault["expect_only"], f"expected exactly {fault['expect_only']}"
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -139,6 +150,186 @@ def test_baseline_passes(views, cell):
     assert ok, d
 
 
+# ------------------------------------------------ other gates that read the cell's schematic
+
+def _load(name, path):
+    s = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(s)
+    s.loader.exec_module(mod)
+    return mod
+
+
+def sch_header(cell, cdl, run_dir):
+    """The schematic header check of tests/test_cell_layout.py (port order, *.PININFO)."""
+    layout_tests = _load("stqa_test_cell_layout", ROOT / "tests" / "test_cell_layout.py")
+    c = spec.load()["cells"][cell]
+    probs = layout_tests.subckt_problems(Path(cdl).read_text(), cell, list(c["pins"]),
+                                         c["directions"])
+    return not probs, probs
+
+
+def sch_netlist_reader(cell, cdl, run_dir):
+    """The characterisation's netlist reader (char/spice.py load_cell_netlist)."""
+    from char import spice
+    s = spec.load()
+    try:
+        spice.load_cell_netlist(cdl, cell, s["cells"][cell]["pins"],
+                                [s["kit"]["nmos"], s["kit"]["pmos"]])
+    except spice.NetlistError as e:
+        return False, [str(e)]
+    return True, []
+
+
+def sch_indep_reader(cell, cdl, run_dir):
+    """The independent bench's netlist reader (char/indep/run_indep.py ngspice_cell_text)."""
+    indep = _load("stqa_char_indep", ROOT / "char" / "indep" / "run_indep.py")
+    try:
+        indep.ngspice_cell_text(cdl, cell, spec.load()["cells"][cell]["pins"])
+    except indep.IndepError as e:
+        return False, [str(e)]
+    return True, []
+
+
+def sch_simcheck(cell, cdl, run_dir):
+    """signoff/simcheck.py on the schematic (--netlist-kind cdl) at every corner of the
+    specification against the committed Verilog model, as `make pex-clkq` runs it."""
+    py = os.environ.get("PYTHON_EXE") or sys.executable
+    r = subprocess.run([py, "signoff/simcheck.py", "--cell", cell, "--netlist", str(cdl),
+                        "--netlist-kind", "cdl", "--verilog", str(VERILOG),
+                        "--work", str(run_dir)], cwd=ROOT, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True, timeout=1200)
+    lines = r.stdout.strip().splitlines()
+    ok = r.returncode == 0 and lines[-1:] == ["simcheck: PASS"]
+    return ok, [ln[:200] for ln in lines if "FAIL" in ln][:4]
+
+
+VERILOG = ROOT / "views" / "verilog" / "stqa_cells.v"
+SCHEMATIC_GATES = {"schematic_header": sch_header, "netlist_reader": sch_netlist_reader,
+                   "indep_reader": sch_indep_reader, "simcheck": sch_simcheck}
+SCH_FAULTS = [f for f in FAULTS if f["damages"] == "schematic"]
+SCH_CASES = [pytest.param(f, g, c, id=f"{f['id']}-{g}-{c}")
+             for f in SCH_FAULTS for g in SCHEMATIC_GATES for c in CELLS]
+
+
+def test_schematic_faults_name_every_other_gate():
+    """Each schematic fault gives the outcome of every other gate that reads the schematic."""
+    assert SCH_FAULTS
+    for f in SCH_FAULTS:
+        assert f["gate"] == "lvs", f["id"]
+        assert set(f.get("other_gates") or {}) == set(SCHEMATIC_GATES), f["id"]
+        assert set(f["other_gates"].values()) <= {"pass", "fail"}, f["id"]
+
+
+@pytest.mark.parametrize("fault,gate,cell", SCH_CASES)
+def test_schematic_fault_other_gate(fault, gate, cell):
+    out = WORK / fault["id"] / cell / "other"
+    out.mkdir(parents=True, exist_ok=True)
+    dst, info = damage(fault, cell, out)
+    ok, detail = SCHEMATIC_GATES[gate](cell, dst, out / gate)
+    want = fault["other_gates"][gate]
+    print(f"FAULT {fault['id']} on {cell}: {info}")
+    print(f"  {gate}: {'pass' if ok else 'FAIL'} (the list says {want}): {detail}")
+    assert ok == (want == "pass"), f"{gate} gave {'pass' if ok else 'fail'}, list says {want}"
+
+
+@pytest.mark.parametrize("gate,cell", [pytest.param(g, c, id=f"{g}-{c}")
+                                       for g in SCHEMATIC_GATES for c in CELLS])
+def test_baseline_schematic_other_gate(gate, cell):
+    """The undamaged schematic passes every other gate that reads it."""
+    ok, detail = SCHEMATIC_GATES[gate](cell, source("schematic", cell),
+                                       WORK / "baseline" / cell / gate)
+    assert ok, detail
+
+
 def test_baseline_liberty_passes(fresh_liberty):
     ok, _, probs = gate_liberty(source("liberty", None), fresh_liberty["typ"])
     assert ok, probs[:10]
+
+
+# ------------------------------------------------ the fault modules themselves
+
+def test_fault_modules_say_so_and_import_nothing_from_tests():
+    """Every module of faults/ says in its first line that it is a deliberate test bug (the
+    package's __init__ in its docstring), and none imports from tests/."""
+    mods = sorted((ROOT / "faults").glob("*.py"))
+    assert len(mods) > 5
+    for m in mods:
+        text = m.read_text()
+        first = text.splitlines()[0]
+        if m.name == "__init__.py":
+            assert "deliberate test bugs" in text.split('"""')[1], m.name
+        else:
+            assert first.startswith("# DELIBERATE TEST BUG"), m.name
+        assert not re.search(r"^\s*(from|import)\s+tests\b", text, re.M), m.name
+    for f in FAULTS:
+        assert (ROOT / f["script"]).is_file(), f["script"]
+
+
+CDL_TWO = """.SUBCKT a Q D VDD VSS
+MP1 Q D VDD VDD sg13_lv_pmos w=1u l=130n
+MN1 Q D VSS VSS sg13_lv_nmos w=1u l=130n
+MN2 VSS D Q VSS sg13_lv_nmos w=1u l=130n
+.ENDS
+"""
+
+
+def test_netlist_damages_refuse_what_is_not_there(tmp_path):
+    from faults import damage_netlist as dn
+    src, dst = tmp_path / "a.cdl", tmp_path / "b.cdl"
+    src.write_text(CDL_TWO)
+    with pytest.raises(ValueError):
+        dn.scale_mos_param(src, "a", dst, "nf", 1.5)
+    with pytest.raises(ValueError):
+        dn.scale_mos_param(src, "a", dst, "w", 1.5, index=3)
+    with pytest.raises(ValueError):
+        dn.scale_mos_param(src, "no_such_cell", dst, "w", 1.5)
+    with pytest.raises(ValueError):
+        dn.swap_subckt_ports(src, "a", dst, "Q", "CLK")
+    with pytest.raises(ValueError):
+        dn.swap_subckt_ports(src, "a", dst, "a", "Q")  # the name is not a port
+    assert not dst.exists()
+
+
+def test_lone_device_skips_parallel_twins(tmp_path):
+    """MN1 and MN2 are in parallel (drain and source exchanged): the lone device is MP1; with
+    MP1 removed there is none; with MN2's bulk moved, MN1 is alone."""
+    from faults import damage_netlist as dn
+    src = tmp_path / "a.cdl"
+    src.write_text(CDL_TWO)
+    assert dn.lone_mos_index(src, "a") == 0
+    src.write_text(CDL_TWO.replace("MP1 Q D VDD VDD sg13_lv_pmos w=1u l=130n\n", ""))
+    with pytest.raises(ValueError):
+        dn.lone_mos_index(src, "a")
+    src.write_text(CDL_TWO.replace("MP1 Q D VDD VDD sg13_lv_pmos w=1u l=130n\n", "")
+                   .replace("MN2 VSS D Q VSS", "MN2 VSS D Q VDD"))  # bulk differs: no twin
+    assert dn.lone_mos_index(src, "a") == 0
+
+
+def test_nudge_scales_w_and_l_each_way(tmp_path):
+    from faults import cdl_mos_nudge, damage_netlist as dn
+    src, dst = tmp_path / "a.cdl", tmp_path / "b.cdl"
+    src.write_text(CDL_TWO)
+    for param in ("w", "l"):
+        for direction, sign in (("up", 1), ("down", -1)):
+            for where in ("past", "inside"):
+                info = cdl_mos_nudge.damage(src, dst, "a", param, direction, where)
+                old, new = (float(v.split("=")[1].rstrip("fpnum"))
+                            for v in (info["from"], info["to"]))
+                assert info["from"].startswith(param + "=")
+                assert abs(new / old - 1 - sign * cdl_mos_nudge.REL[where]) < 1e-9, info
+                line = dst.read_text().splitlines()[1]
+                assert info["to"] in line and line.startswith("MP1")
+    assert cdl_mos_nudge.REL["past"] > cdl_mos_nudge.KIT_LVS_REL_TOL > cdl_mos_nudge.REL["inside"]
+    with pytest.raises(ValueError):
+        cdl_mos_nudge.damage(src, dst, "a", "w", "sideways")
+    assert dn.subckt_span(dst.read_text(), "a") == (0, 4)
+
+
+def test_liberty_damage_refuses_a_missing_table():
+    from faults.damage_liberty import DamageNotApplied, halve_delay, scale_table
+    with pytest.raises(DamageNotApplied):
+        halve_delay("library (x) { cell (c) { pin (D) { direction : input; } } }")
+    text = source("liberty", None).read_text()
+    with pytest.raises(DamageNotApplied):
+        scale_table(text, "Q", "rising_edge", "no_such_table", 0.5)
+    assert halve_delay(text) != text

@@ -1,8 +1,9 @@
-"""LVS gate (signoff/lvs.py): the clean cell matches; on copies, a MOS W changed just past
-KLayout's relative tolerance (1e-6) fails and one just inside it passes, two ports swapped on
-the .SUBCKT line fail the port-order term (the kit's LVS alone passes them), a node's only
-contact removed fails, two input labels swapped fail; missing, garbled or misbehaving inputs
-fail. Kit runs go in parallel (harness.WORKERS at once)."""
+"""LVS gate (signoff/lvs.py): the clean cell matches; on copies, the W or the L of one MOS
+device scaled up or down just past KLayout's relative tolerance of 1e-6 fails and just inside
+it passes (on every cell of the specification), two ports swapped on the .SUBCKT line fail the
+port-order term (the kit's LVS alone passes them), a node's only contact removed fails, two
+input labels swapped fail; missing, garbled or misbehaving inputs fail. Kit runs go in
+parallel (harness.WORKERS at once)."""
 import shutil
 import sys
 from pathlib import Path
@@ -13,11 +14,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "signoff"))
 import harness  # noqa: E402
 import make_cases  # noqa: E402
 
+from faults import cdl_mos_nudge  # noqa: E402
+from faults.damage_layout import remove_only_contact, swap_labels  # noqa: E402
+from faults.damage_netlist import (cell_subckt_text, insert_line,  # noqa: E402
+                                    swap_subckt_ports)
 from signoff import lvs  # noqa: E402
 
-W_PAST = 1 + 1.2e-6   # KLayout's default relative tolerance on MOS W/L is 1e-6 (TOOLS.md)
-W_INSIDE = 1 + 0.95e-6
 KIT_TERMS = ("kit_exit", "match_line", "no_mismatch", "lvsdb")
+# W or L, up or down, just past or just inside the tolerance (faults/cdl_mos_nudge.py REL)
+NUDGES = [(p, d, w) for p in ("w", "l") for d in ("up", "down") for w in ("past", "inside")]
+CELLS = harness.spec_cells()
+
+
+def nudge_name(cell, param, direction, where):
+    return f"nudge_{param}_{direction}_{where}_{cell}"
 
 
 def subject(work):
@@ -32,31 +42,26 @@ def runs():
     work.mkdir(parents=True)
     sub = subject(work)
     c = sub.cell
-    f = {}
-    make_cases.scale_mos_w(sub.cdl, c, work / "w_past.cdl", W_PAST)
-    make_cases.scale_mos_w(sub.cdl, c, work / "w_inside.cdl", W_INSIDE)
     ports = lvs.parse_cdl(sub.cdl.read_text())[c]
-    make_cases.swap_subckt_ports(sub.cdl, c, work / "ports.cdl", ports[0], ports[1])
-    make_cases.insert_line(sub.cdl, c, work / "unparsed.cdl", "this line is not a netlist line")
-    make_cases.remove_only_contact(sub.gds, c, work / "nocont.gds")
-    make_cases.swap_labels(sub.gds, c, work / "labels.gds", *sub.inputs)
+    swap_subckt_ports(sub.cdl, c, work / "ports.cdl", ports[0], ports[1])
+    insert_line(sub.cdl, c, work / "unparsed.cdl", "this line is not a netlist line")
+    remove_only_contact(sub.gds, c, work / "nocont.gds")
+    swap_labels(sub.gds, c, work / "labels.gds", *sub.inputs)
     make_cases.wrap_with_decoy(sub.cdl, c, work / "several.cdl", make_cases.kit_stdcell_cdl(),
                                ["sg13g2_inv_1", "sg13g2_nand2_1"])
     (work / "decoy_only.cdl").write_text(
-        make_cases.cell_subckt_text(make_cases.kit_stdcell_cdl(), "sg13g2_inv_1"))
+        cell_subckt_text(make_cases.kit_stdcell_cdl(), "sg13g2_inv_1"))
 
-    def job(name, gds=None, cdl=None):
+    def job(name, gds=None, cdl=None, s=sub):
         rd = work / name
-        argv = ["signoff.lvs", "--gds", str(gds or sub.gds), "--cdl", str(cdl or sub.cdl),
-                "--cell", c, "--run-dir", str(rd)]
-        if sub.pins:
-            argv += ["--pins", ",".join(sub.pins)]
+        argv = ["signoff.lvs", "--gds", str(gds or s.gds), "--cdl", str(cdl or s.cdl),
+                "--cell", s.cell, "--run-dir", str(rd)]
+        if s.pins:
+            argv += ["--pins", ",".join(s.pins)]
         return lambda: harness.run_gate(argv, rd, lvs.SUMMARY)
 
     jobs = {
         "clean": job("clean"),
-        "w_past": job("w_past", cdl=work / "w_past.cdl"),
-        "w_inside": job("w_inside", cdl=work / "w_inside.cdl"),
         "ports": job("ports", cdl=work / "ports.cdl"),
         "unparsed": job("unparsed", cdl=work / "unparsed.cdl"),
         "nocont": job("nocont", gds=work / "nocont.gds"),
@@ -64,6 +69,14 @@ def runs():
         "several": job("several", cdl=work / "several.cdl"),
         "decoy_only": job("decoy_only", cdl=work / "decoy_only.cdl"),
     }
+    infos = {}
+    for cell in CELLS:
+        cs = harness.cell_subject(cell)
+        for n in NUDGES:
+            name = nudge_name(cell, *n)
+            info = cdl_mos_nudge.damage(cs.cdl, work / f"{name}.cdl", cell, *n)
+            jobs[name] = job(name, cdl=work / f"{name}.cdl", s=cs)
+            infos[name] = info
     # a kit cell against the kit's whole library CDL (84 subcircuits), its pin order the kit's
     kit = harness.kit_subject("sg13g2_dfrbp_1", work / "kit")
     rd = work / "kit_library"
@@ -71,7 +84,7 @@ def runs():
         ["signoff.lvs", "--gds", str(kit.gds), "--cdl", str(make_cases.kit_stdcell_cdl()),
          "--cell", kit.cell, "--run-dir", str(rd), "--pins", ",".join(kit.pins)], rd, lvs.SUMMARY)
     res = harness.run_parallel(jobs)
-    res["_subject"], res["_work"] = sub, work
+    res["_subject"], res["_work"], res["_info"] = sub, work, infos
     return res
 
 
@@ -86,16 +99,25 @@ def test_clean_matches(runs):
     assert "LVS PASS" in out.splitlines()[-1]
 
 
-def test_w_just_past_tolerance_fails(runs):
-    rc, s, out = runs["w_past"]
-    assert rc == 1 and s["verdict"] == "FAIL", out
-    assert {"match_line", "no_mismatch"} <= failed_terms(s)
-    assert s["terms"]["kit_exit"]["pass"]  # the kit script exits 0 on a mismatch
-
-
-def test_w_just_inside_tolerance_passes(runs):
-    rc, s, out = runs["w_inside"]
-    assert rc == 0 and s["verdict"] == "PASS", out
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("param,direction,where", NUDGES)
+def test_mos_nudge_at_tolerance(runs, cell, param, direction, where):
+    """W or L of one device scaled by 1 +/- 1.2e-6 fails (only the kit's match terms; the kit
+    script itself exits 0), by 1 +/- 0.95e-6 passes."""
+    name = nudge_name(cell, param, direction, where)
+    rc, s, out = runs[name]
+    info = runs["_info"][name]
+    print(info)
+    old, new = (float(v.split("=")[1].rstrip("fpnum")) for v in (info["from"], info["to"]))
+    want = cdl_mos_nudge.REL[where] * (1 if direction == "up" else -1)
+    assert info["from"].lower().startswith(param + "=")
+    assert abs(new / old - 1 - want) < 1e-9, (info, want)
+    if where == "past":
+        assert rc == 1 and s["verdict"] == "FAIL", out
+        assert failed_terms(s) == {"match_line", "no_mismatch"}, s["terms"]
+        assert s["terms"]["kit_exit"]["pass"]  # the kit script exits 0 on a mismatch
+    else:
+        assert rc == 0 and s["verdict"] == "PASS", out
 
 
 def test_swapped_ports_fail_port_order_only(runs):

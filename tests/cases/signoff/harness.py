@@ -1,5 +1,6 @@
-"""Shared helpers of the sign-off gate tests: the cell under test, a parallel runner of gate
-commands, and stand-in kit scripts that misbehave in one chosen way each."""
+"""What the sign-off gate tests share: the cells under test (every cell of spec/spec.yaml, built
+by `make cells`), a runner of gate commands with at most WORKERS at once, and stand-in kit
+scripts that misbehave in one chosen way each."""
 import json
 import os
 import subprocess
@@ -15,9 +16,11 @@ sys.path.insert(0, str(HERE))
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 import make_cases  # noqa: E402
+from faults.damage_netlist import cell_subckt_text  # noqa: E402
+from stqa import spec  # noqa: E402
 
 PY = os.environ.get("PYTHON_EXE") or sys.executable
-WORKERS = 3  # heavy kit runs at once (the brief's limit for one helper's jobs)
+WORKERS = 2  # kit runs (KLayout) at once in these tests
 
 
 @dataclass
@@ -32,15 +35,29 @@ class Subject:
 OUR_CELL = "stqa_tspc_dff_1"
 
 
-def our_subject():
-    """The project's cell, built through the project's Makefile (a fresh clone works)."""
+def spec_cells():
+    """The cells of spec/spec.yaml, in its order."""
+    return list(spec.load()["cells"])
+
+
+def cell_subject(cell):
+    """A cell of the specification, built through the project's Makefile (a fresh clone
+    works): build/cells/<cell>.gds and the committed cells/netlist/<cell>.cdl. Its two label-swap
+    inputs are the specification's first two input pins."""
     r = subprocess.run(["make", "--no-print-directory", "cells"], cwd=ROOT,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert r.returncode == 0, f"make cells failed:\n{r.stdout[-3000:]}"
-    gds = ROOT / "build" / "cells" / f"{OUR_CELL}.gds"
-    cdl = ROOT / "cells" / "netlist" / f"{OUR_CELL}.cdl"
+    gds = ROOT / "build" / "cells" / f"{cell}.gds"
+    cdl = ROOT / "cells" / "netlist" / f"{cell}.cdl"
     assert gds.is_file() and cdl.is_file(), (gds, cdl)
-    return Subject(OUR_CELL, gds, cdl, None, ("D", "CLK"))
+    c = spec.load()["cells"][cell]
+    inputs = tuple(p for p in c["pins"] if c["directions"][p] == "input")[:2]
+    return Subject(cell, gds, cdl, None, inputs)
+
+
+def our_subject():
+    """The flip-flop stqa_tspc_dff_1 (cell_subject)."""
+    return cell_subject(OUR_CELL)
 
 
 def kit_subject(cell, workdir, inputs=("D", "CLK")):
@@ -50,7 +67,7 @@ def kit_subject(cell, workdir, inputs=("D", "CLK")):
     workdir.mkdir(parents=True, exist_ok=True)
     gds = make_cases.extract_kit_cell(cell, workdir / f"{cell}.gds")
     cdl = workdir / f"{cell}.cdl"
-    text = make_cases.cell_subckt_text(make_cases.kit_stdcell_cdl(), cell)
+    text = cell_subckt_text(make_cases.kit_stdcell_cdl(), cell)
     cdl.write_text(text)
     pins = text.split("\n")[0].split()[2:]
     return Subject(cell, gds, cdl, pins, inputs)
