@@ -1,9 +1,10 @@
 """Tests of the PRBS demonstrator block (block/prbs7, mk/block.mk).
 
 Steps, each through its make target: derivation and generated sources, RTL simulation, the
-OpenROAD flow (hand-instantiated cells kept), OpenSTA at every spec corner, kit DRC, kit LVS,
-simulation of the routed netlist. Each gate also gets inputs that are missing, garbled or just
-past its limit, applied to copies under pytest's tmp_path (never to the product files).
+OpenROAD flow (hand-instantiated cells kept), OpenSTA at every spec corner, the independent
+check of the flip-flop CLK->Q figures STA reads, kit DRC, kit LVS, simulation of the routed
+netlist, the block report. Each gate also gets inputs that are missing, garbled or just past its
+limit, applied to copies under pytest's tmp_path (never to the product files).
 """
 import json
 import os
@@ -14,6 +15,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "block" / "prbs7"
@@ -36,6 +38,8 @@ import sta_block  # noqa: E402
 import drc_block  # noqa: E402
 import lvs_block  # noqa: E402
 import check_final  # noqa: E402
+import indep_block  # noqa: E402
+import block_report  # noqa: E402
 import sim as sim_mod  # noqa: E402
 
 
@@ -163,7 +167,7 @@ def test_smallest_period_each_side(period, expect):
 
 
 def test_all_ones_load_fails_the_bench(tmp_path):
-    """The brief's suggestion (an OR2 on every lane) loads all ones: the bench catches it."""
+    """An OR2 on every lane would load all ones, which is no valid state: the bench catches it."""
     rtl = (BLOCK / "rtl" / "prbs7_par_rtl.v").read_text().replace("8'b0111_1111", "8'b1111_1111")
     assert "8'b1111_1111" in rtl
     (tmp_path / "ones.v").write_text(rtl)
@@ -403,6 +407,7 @@ def test_sta_report_parser_is_strict(sta):
            text.replace("STQA_SECTION end", "Warning: something\nSTQA_SECTION end"),
            text.replace("STQA_SECTION limits\n", "STQA_SECTION limits\nunexpected line\n"),
            text.replace("STQA_SECTION end", "There is 1 unconstrained endpoint.\nSTQA_SECTION end"),
+           re.sub(r"^CLOCK_PERIOD .*\n", "", text, flags=re.M),            # exact period missing
            text.split("STQA_SECTION end")[0]]                              # truncated
     for b in bad:
         with pytest.raises(sta_block.StaError):
@@ -508,3 +513,371 @@ def test_routed_netlist_with_a_wrong_tap_fails(gl_sim, flow, tmp_path):
     with pytest.raises(prbs7ref.BenchError):
         sim_mod.run(tmp_path / "o", [tmp_path / "bad.v", ROOT / "views" / "verilog" / "stqa_cells.v"],
                     kit=True)
+
+
+# ------------------------------------------------------------------ STA: one corner fails, the others pass
+# How far past (or inside) a limit a planted case sits: 10 x the 0.1 ps resolution of the reports.
+JUST_NS = 0.001
+ALL_PASS = {c: {"setup": "PASS", "hold": "PASS"} for c in SPEC["corners"]}
+
+
+def _spec_copy(tmp_path, period_ns=None, uncertainty_ns=None, liberty=None):
+    """A copy of the specification with the block's clock or a corner's Liberty changed, written
+    to tmp_path, and the SDC generated from it (the product's spec and SDC stay as they are)."""
+    s = json.loads(json.dumps(SPEC))
+    if period_ns is not None:
+        s["block"]["clock"]["period_ns"] = round(period_ns, 6)
+    if uncertainty_ns is not None:
+        s["block"]["clock"]["uncertainty_ns"] = round(uncertainty_ns, 6)
+    for c, f in (liberty or {}).items():
+        s["corners"][c]["liberty"] = str(f)
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "spec.yaml").write_text(yaml.safe_dump(s, sort_keys=False))
+    (tmp_path / "constraint.sdc").write_text(gen_sdc.generate(s))
+    return s, tmp_path / "spec.yaml", tmp_path / "constraint.sdc"
+
+
+def _sta_on_copy(flow, tmp_path, capsys, **changes):
+    _, spec_file, sdc = _spec_copy(tmp_path / "in", **changes)
+    capsys.readouterr()
+    rc = sta_block.main(["--results", str(flow), "--out", str(tmp_path / "o"), "--sdc", str(sdc),
+                         "--spec", str(spec_file)])
+    cap = capsys.readouterr()
+    assert (tmp_path / "o" / "result.json").is_file(), cap.err
+    return rc, json.loads((tmp_path / "o" / "result.json").read_text()), cap.out
+
+
+def test_sta_corner_order(sta):
+    """On the routed design slow has the lower setup slack and typ the lower hold slack. One SDC
+    serves both corners, and its period and uncertainty move a path's slack alike at both, so
+    only 'slow setup fails, typ passes' and 'typ hold fails, slow passes' can be planted on the
+    real design; the other two are planted in the judging functions (test_sta_verdict_...)."""
+    c = sta["corners"]
+    assert c["slow"]["setup_ws_ns"] < c["typ"]["setup_ws_ns"]
+    assert c["typ"]["hold_ws_ns"] < c["slow"]["hold_ws_ns"]
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_sta_only_slow_setup_fails(flow, sta, tmp_path, capsys, side):
+    """The real STA on the routed design with a period shortened by slow's setup slack and
+    JUST_NS more (past: slow setup fails, every other verdict passes) or JUST_NS less (inside:
+    all pass). A flip-flop to flip-flop path's setup slack moves by exactly the period change."""
+    p0, ws = SPEC["block"]["clock"]["period_ns"], sta["corners"]["slow"]["setup_ws_ns"]
+    assert sta["corners"]["slow"]["setup_path_from"].split()[0].startswith("u_ff_")
+    assert sta["corners"]["slow"]["setup_path_to"].split()[0].startswith("u_ff_")
+    period = p0 - ws - JUST_NS if side == "past" else p0 - ws + JUST_NS
+    rc, res, out = _sta_on_copy(flow, tmp_path, capsys, period_ns=period)
+    slow = res["corners"]["slow"]["setup_ws_ns"]
+    if side == "past":
+        want = json.loads(json.dumps(ALL_PASS))
+        want["slow"]["setup"] = "FAIL"
+        assert rc == 1 and res["status"] == "FAIL" and res["verdicts"] == want
+        assert abs(slow + JUST_NS) <= 2e-4
+        assert len(res["failures"]) == 1 and res["failures"][0].startswith("slow: setup worst slack")
+        assert re.search(r"^\s*slow: setup FAIL .*hold PASS", out, re.M)
+        assert re.search(r"^\s*typ: setup PASS .*hold PASS", out, re.M)
+    else:
+        assert rc == 0 and res["status"] == "PASS" and res["verdicts"] == ALL_PASS
+        assert abs(slow - JUST_NS) <= 2e-4
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_sta_only_typ_hold_fails(flow, sta, tmp_path, capsys, side):
+    """The real STA with the clock uncertainty raised by typ's hold slack and JUST_NS more
+    (past: typ hold fails, every other verdict passes) or JUST_NS less (inside: all pass). The
+    period grows by the uncertainty's rise over the I/O delay fraction, so the I/O delays
+    (a fraction of the period) grow as much as the uncertainty and setup keeps its margin."""
+    b = SPEC["block"]
+    u0, p0, frac = b["clock"]["uncertainty_ns"], b["clock"]["period_ns"], b["io_delay_fraction"]
+    ws = sta["corners"]["typ"]["hold_ws_ns"]
+    du = ws + JUST_NS if side == "past" else ws - JUST_NS
+    rc, res, out = _sta_on_copy(flow, tmp_path, capsys, uncertainty_ns=u0 + du, period_ns=p0 + du / frac)
+    typ = res["corners"]["typ"]["hold_ws_ns"]
+    if side == "past":
+        want = json.loads(json.dumps(ALL_PASS))
+        want["typ"]["hold"] = "FAIL"
+        assert rc == 1 and res["status"] == "FAIL" and res["verdicts"] == want
+        assert abs(typ + JUST_NS) <= 2e-4
+        assert len(res["failures"]) == 1 and res["failures"][0].startswith("typ: hold worst slack")
+        assert re.search(r"^\s*typ: setup PASS .*hold FAIL", out, re.M)
+        assert re.search(r"^\s*slow: setup PASS .*hold PASS", out, re.M)
+    else:
+        assert rc == 0 and res["status"] == "PASS" and res["verdicts"] == ALL_PASS
+        assert abs(typ - JUST_NS) <= 2e-4
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("ws,ok", [(-0.0001, False), (0.0, True)])
+def test_sta_verdict_names_the_one_failing_corner_and_kind(corner, kind, ws, ok):
+    """Judging functions fed crafted per-corner results: one corner's one kind just past (or at)
+    the limit, everything else passing. This covers typ setup failing while slow passes and slow
+    hold failing while typ passes, which one SDC cannot reach on the routed design
+    (test_sta_corner_order)."""
+    per = {c: _corner() for c in SPEC["corners"]}
+    per[corner] = _corner(**{kind: ws})
+    v = sta_block.verdicts(per)
+    want = json.loads(json.dumps(ALL_PASS))
+    want[corner][kind] = "PASS" if ok else "FAIL"
+    assert v == want
+    fails = sta_block.gate(per, 8)
+    if ok:
+        assert fails == []
+    else:
+        assert len(fails) == 1 and fails[0].startswith(f"{corner}: {kind} worst slack")
+    lines = sta_block.verdict_lines(per)
+    assert len(lines) == len(SPEC["corners"])
+    for ln, c in zip(lines, per):
+        for k in ("setup", "hold"):
+            assert f"{k} {want[c][k]} " in ln and ln.startswith(f"{c}: ")
+
+
+# ------------------------------------------------------------------ CLK->Q figures STA reads, against the bench
+def test_sta_records_the_clkq_arcs_of_the_worst_paths(sta):
+    der = SPEC["block"]["derates"]
+    for c, r in sta["corners"].items():
+        arcs = {a["path"]: a for a in r["clkq_arcs"]}
+        assert set(arcs) == {"setup", "hold"}
+        for kind, a in arcs.items():
+            assert a["cell"] == "stqa_tspc_dff_1"
+            assert a["library"] == Path(SPEC["corners"][c]["liberty"]).stem
+            assert a["instance"] == r[f"{kind}_path_from"].split()[0]
+            assert a["clk_edge"] == "rise" and a["q_edge"] in ("rise", "fall")
+            assert a["derate"] == (der["late"] if kind == "setup" else der["early"])
+            assert abs(a["path_delay_ns"] - a["derate"] * a["delay_ns"]) <= 2e-4
+            assert 0 < a["slew_ns"] and 0 < a["load_pf"] and 0 < a["delay_ns"]
+
+
+def test_sta_dcalc_parser_is_strict(sta):
+    text = (WORK / "sta" / "slow.log").read_text()
+    sv = sta_block.sdc_values(SDC_TEXT)
+    assert sta_block.parse_report(text, sv, 8)["clkq_arcs"] == sta["corners"]["slow"]["clkq_arcs"]
+    first_delay = re.search(r"^Delay = \S+$", text, re.M).group(0)
+    bad = [text.replace("STQA_SECTION dcalc\n", ""),                         # section missing
+           text.replace(first_delay + "\n", "", 1),                          # a delay missing
+           text.replace("STQA_SECTION check_setup", "odd line\nSTQA_SECTION check_setup"),
+           re.sub(r"^(CLK \^ -> Q) v$", r"\1 ^", text, count=1, flags=re.M),  # an arc twice
+           text.replace("Arc type: Reg Clk to Q", "Arc type: combinational", 1)]
+    for b in bad:
+        with pytest.raises(sta_block.StaError):
+            sta_block.parse_report(b, sv, 8)
+    # early and late derates exchanged: the path's CLK->Q no longer equals derate x dcalc delay
+    swapped = dict(sv, derate_early=sv["derate_late"], derate_late=sv["derate_early"])
+    with pytest.raises(sta_block.StaError, match="derate"):
+        sta_block.parse_report(text, swapped, 8)
+
+
+@pytest.fixture(scope="module")
+def pex_netlist():
+    make("pex")
+    f = ROOT / "build" / "pex" / "stqa_tspc_dff_1.spice"
+    assert f.is_file()
+    return f
+
+
+@pytest.fixture(scope="module")
+def bench(pex_netlist, tmp_path_factory):
+    """The independent bench (one Bench a corner), shared by this module's tests."""
+    return indep_block.bench_measure(pex_netlist, tmp_path_factory.mktemp("bench"))
+
+
+@pytest.fixture(scope="module")
+def indep(sta, pex_netlist):
+    p = subprocess.run([PY, str(BLOCK / "scripts" / "indep_block.py"), "--sta", str(WORK / "sta" / "result.json"),
+                        "--netlist", str(pex_netlist), "--out", str(WORK / "indep")],
+                       capture_output=True, text=True, timeout=900)
+    res = result("indep")
+    res["exit"], res["output"] = p.returncode, p.stdout + p.stderr
+    return res
+
+
+def test_sta_clkq_figures_match_the_independent_bench(indep, sta):
+    """Every CLK->Q figure STA read for the worst paths, at every corner, against the bench
+    within the specification's tolerances.independent_vs_table."""
+    n = sum(len(r["clkq_arcs"]) for r in sta["corners"].values())
+    assert len(indep["arcs"]) == n and {a["corner"] for a in indep["arcs"]} == set(SPEC["corners"])
+    assert indep["status"] == "PASS" and indep["exit"] == 0, "\n".join(indep["failures"])
+
+
+def _scale_clkq_table(lib_text, figure, factor):
+    """Deliberate test bug: the stqa_tspc_dff_1 CLK->Q `figure` table (cell_rise or cell_fall) of
+    a Liberty text with every value multiplied by `factor`; the other tables are left alone."""
+    rx = re.compile(rf"({figure} \(\w+\) \{{\s*index_1 \(\"[^\"]*\"\);\s*index_2 \(\"[^\"]*\"\);\s*values \()"
+                    r"(.*?)(\);)", re.S)
+    assert len(rx.findall(lib_text)) == 1
+    return rx.sub(lambda m: m.group(1) + re.sub(r"\d+\.\d+(?:e-?\d+)?", lambda n: f"{float(n.group(0)) * factor:.6g}",
+                                                  m.group(2)) + m.group(3), lib_text)
+
+
+def test_halved_liberty_arc_fails_the_independent_check(flow, sta, bench, tmp_path):
+    """A Liberty copy with the CLK->Q arc's delay tables (cell_rise and cell_fall) halved at
+    slow: STA, run on the routed design with a spec copy that names it, reads the halved figure
+    on slow's worst setup path and the comparison with the bench fails by more than the
+    tolerance; the arc STA read from the committed Liberty passes, and typ, whose Liberty is
+    untouched, reads the same figures as before."""
+    base = next(a for a in sta["corners"]["slow"]["clkq_arcs"] if a["path"] == "setup")
+    lib = ROOT / SPEC["corners"]["slow"]["liberty"]
+    half = tmp_path / "half.lib"
+    half.write_text(_scale_clkq_table(_scale_clkq_table(lib.read_text(), "cell_rise", 0.5), "cell_fall", 0.5))
+    s, _, sdc = _spec_copy(tmp_path / "in", liberty={"slow": half})
+    res = sta_block.run(flow, tmp_path / "o", sdc=sdc, spec=s)
+    arc = next(a for a in res["corners"]["slow"]["clkq_arcs"] if a["path"] == "setup")
+    assert res["corners"]["typ"]["clkq_arcs"] == sta["corners"]["typ"]["clkq_arcs"]
+    rel, abs_ns = indep_block.tolerance(SPEC)
+    rows, fails = indep_block.judge({"slow": [arc]}, bench, rel, abs_ns)
+    assert rows[0]["verdict"] == "FAIL" and len(fails) == 1 and fails[0].startswith("slow setup path")
+    assert rows[0]["sta_ns"] < 0.6 * rows[0]["bench_ns"]           # STA read the halved table
+    rows, fails = indep_block.judge({"slow": [base]}, bench, rel, abs_ns)
+    assert rows[0]["verdict"] == "PASS" and fails == []
+
+
+def _arc(path="setup", q_edge="fall", delay=0.2, slew=0.08, load=0.02, clk_edge="rise"):
+    return {"path": path, "instance": "u_ff_0", "cell": "stqa_tspc_dff_1", "clk_edge": clk_edge,
+            "q_edge": q_edge, "slew_ns": slew, "load_pf": load, "delay_ns": delay}
+
+
+def _fixed_bench(rise, fall, seen=None):
+    def measure(corner, slew, load, clk_edge):
+        if seen is not None:
+            seen.append((corner, slew, load, clk_edge))
+        return {"cell_rise": rise, "cell_fall": fall}
+    return measure
+
+
+REL, ABS_NS = indep_block.tolerance(SPEC)
+
+
+@pytest.mark.parametrize("bench_ns", [0.2, 0.02])          # the relative and the absolute regime
+@pytest.mark.parametrize("sign", [1, -1])                   # STA above and below the bench
+@pytest.mark.parametrize("extra,ok", [(1e-6, False), (-1e-6, True)])
+def test_indep_judge_limit_each_side(bench_ns, sign, extra, ok):
+    lim = max(REL * bench_ns, ABS_NS)
+    arc = _arc(delay=bench_ns + sign * (lim + extra))
+    rows, fails = indep_block.judge({"typ": [arc]}, _fixed_bench(9.0, bench_ns), REL, ABS_NS)
+    assert (rows[0]["verdict"] == "PASS") is ok and (fails == []) is ok
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_indep_judge_catches_a_factor_of_two(factor):
+    for b in (0.02, 0.2, 0.4):
+        rows, _ = indep_block.judge({"slow": [_arc(q_edge="rise", delay=b * factor)]},
+                                    _fixed_bench(b, 9.0), REL, ABS_NS)
+        assert rows[0]["verdict"] == "FAIL"
+
+
+def test_indep_judge_takes_the_q_edge_and_passes_the_clk_edge():
+    seen = []
+    m = _fixed_bench(0.15, 0.20, seen)
+    rows, _ = indep_block.judge({"typ": [_arc(q_edge="fall", delay=0.20), _arc(q_edge="rise", delay=0.15),
+                                         _arc(q_edge="fall", delay=0.15), _arc(q_edge="rise", delay=0.20)]},
+                                m, REL, ABS_NS)
+    assert [r["verdict"] for r in rows] == ["PASS", "PASS", "FAIL", "FAIL"]   # swapped edges fail
+    assert [r["figure"] for r in rows] == ["cell_fall", "cell_rise", "cell_fall", "cell_rise"]
+    indep_block.judge({"typ": [_arc(clk_edge="fall", slew=0.1, load=0.03)]}, m, REL, ABS_NS)
+    assert seen[-1] == ("typ", 0.1, 0.03, "fall")
+
+
+@pytest.mark.parametrize("bad", ["typ", "slow"])
+@pytest.mark.parametrize("side", [1, -1])
+def test_indep_judge_one_corner_fails_the_other_passes(bad, side):
+    b = 0.2
+    lim = max(REL * b, ABS_NS)
+    arcs = {c: [_arc(delay=b + (side * (lim + 1e-6) if c == bad else 0.0))] for c in SPEC["corners"]}
+    rows, fails = indep_block.judge(arcs, _fixed_bench(9.0, b), REL, ABS_NS)
+    assert {r["corner"]: r["verdict"] for r in rows} == {c: ("FAIL" if c == bad else "PASS") for c in arcs}
+    assert len(fails) == 1 and fails[0].startswith(f"{bad} setup path")
+
+
+def test_indep_bench_failure_fails_that_arc_only():
+    def measure(corner, slew, load, clk_edge):
+        if corner == "slow":
+            raise RuntimeError("ngspice exit 1")
+        return {"cell_rise": 0.1, "cell_fall": 0.2}
+    rows, fails = indep_block.judge({"typ": [_arc()], "slow": [_arc()]}, measure, REL, ABS_NS)
+    assert [r["verdict"] for r in rows] == ["PASS", "FAIL"] and rows[1]["bench_ns"] is None
+    assert len(fails) == 1 and "ngspice exit 1" in fails[0]
+
+
+def test_indep_missing_or_garbled_input_fails(sta, tmp_path):
+    good = json.loads((WORK / "sta" / "result.json").read_text())
+    arcs = indep_block.arcs_by_corner(good, SPEC)
+    assert set(arcs) == set(SPEC["corners"])
+    for damage in ("no_corner", "no_arcs", "kit_cell", "edge"):
+        bad = json.loads(json.dumps(good))
+        if damage == "no_corner":
+            del bad["corners"]["slow"]
+        elif damage == "no_arcs":
+            bad["corners"]["typ"]["clkq_arcs"] = []
+        elif damage == "kit_cell":
+            bad["corners"]["typ"]["clkq_arcs"][0]["cell"] = "sg13g2_dfrbpq_1"
+        else:
+            bad["corners"]["slow"]["clkq_arcs"][0]["q_edge"] = "x"
+        with pytest.raises(indep_block.IndepBlockError):
+            indep_block.arcs_by_corner(bad, SPEC)
+    (tmp_path / "bad.json").write_text('{"corners": ')
+    nl = tmp_path / "n.spice"
+    nl.write_text("")
+    for sta_json in (tmp_path / "none.json", tmp_path / "bad.json"):
+        assert indep_block.main(["--sta", str(sta_json), "--netlist", str(nl), "--out", str(tmp_path / "o")]) == 1
+        assert not (tmp_path / "o" / "result.json").exists()
+    assert indep_block.main(["--sta", str(WORK / "sta" / "result.json"), "--netlist", str(tmp_path / "none"),
+                             "--out", str(tmp_path / "o")]) == 1
+
+
+# ------------------------------------------------------------------ the block report
+def _fake_work(w, kitff_setup_slow=-0.0331):
+    """A build folder with crafted step results (report wording and layout only)."""
+    for _, d, _ in block_report.STEPS:
+        (w / d).mkdir(parents=True, exist_ok=True)
+        (w / d / "result.json").write_text(json.dumps({"status": "PASS"}))
+    fin = {"status": "PASS", "die_um": [100, 100], "core_um": [60, 57], "stdcell_count": 33,
+           "stdcell_area_um2": 399.2, "masters": {"stqa_tspc_dff_1": 8}}
+    (w / "final" / "result.json").write_text(json.dumps(fin))
+    cor = {"setup_ws_ns": 0.1, "hold_ws_ns": 0.1, "setup_path_from": "u_ff_2 (x)", "setup_path_to": "u_ff_1 (x)",
+           "hold_path_from": "u_ff_7 (x)", "hold_path_to": "u_ff_5 (x)"}
+    (w / "sta" / "result.json").write_text(json.dumps({"status": "PASS", "corners": {"typ": cor, "slow": cor}}))
+    (w / "indep" / "result.json").write_text(json.dumps({"status": "PASS", "arcs": []}))
+    (w / "kitff" / "final").mkdir(parents=True)
+    (w / "kitff" / "sta").mkdir(parents=True)
+    (w / "kitff" / "final" / "result.json").write_text(json.dumps(dict(fin, stdcell_count=41)))
+    kc = dict(cor)
+    (w / "kitff" / "sta" / "result.json").write_text(json.dumps(
+        {"status": "FAIL", "corners": {"typ": kc, "slow": dict(kc, setup_ws_ns=kitff_setup_slow)}}))
+
+
+def test_block_report_holds_no_wall_times(tmp_path):
+    """report.md (copied into the tracked reports/figures.md) repeats when only the wall times
+    change; the wall times go to times.md."""
+    w = tmp_path / "w"
+    _fake_work(w)
+    texts = []
+    for secs in (12.3, 98.7):
+        (w / "times.json").write_text(json.dumps({"flow": {"seconds": secs, "exit": 0}}))
+        assert block_report.main(["--work", str(w)]) == 0
+        texts.append((w / "report.md").read_bytes())
+        assert str(secs) in (w / "times.md").read_text()
+        assert str(secs) not in (w / "report.md").read_text()
+    assert texts[0] == texts[1]
+    assert not re.search(r"wall|second", texts[0].decode(), re.I)
+
+
+def test_block_report_says_the_kit_flop_slack_is_a_comparison(tmp_path):
+    w = tmp_path / "w"
+    _fake_work(w)
+    assert block_report.main(["--work", str(w)]) == 0
+    t = (w / "report.md").read_text()
+    para = t[t.index("Comparison run"):]
+    assert "sg13g2_dfrbpq_1" in para and "not to our block" in para and "-0.0331" in para
+    (w / "indep" / "result.json").unlink()
+    assert block_report.main(["--work", str(w)]) == 1             # a step not run fails
+    assert "| independent CLK->Q | NOT RUN |" in (w / "report.md").read_text()
+
+
+def test_comparison_sta_says_it_is_not_our_block(tmp_path, capsys):
+    """`make block-kitff`'s STA states first that its slack is the kit flip-flop's (even when
+    the run cannot start: here its inputs are missing, and the run fails)."""
+    rc = sta_block.main(["--kit-flop", "--results", str(tmp_path / "none"), "--out", str(tmp_path / "o")])
+    out = capsys.readouterr().out
+    assert rc == 1
+    assert out.startswith("COMPARISON RUN, not our block") and "sg13g2_dfrbpq_1" in out
+    assert "not our block's" in out

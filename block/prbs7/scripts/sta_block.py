@@ -9,10 +9,20 @@ for c (block.corner_rc.c). Reports worst setup and hold slack and the spec's lim
 Gate: at every corner worst setup slack >= 0, worst hold slack >= 0, no max slew / fanout /
 capacitance violation, every driver annotated from the SPEF. Every report section must parse;
 a missing input, an unknown line in the SDC, a constraint that differs from the spec, an
-OpenSTA error or warning, a missing section or a time-out fails.
+OpenSTA error or warning, a missing section or a time-out fails. The verdict is given per
+corner and per kind (setup, hold): result.json `verdicts`, one printed line a corner.
+
+The flip-flop CLK->Q arc that starts each reported worst path (setup and hold, every corner) is
+recorded with the input slew, the load (effective capacitance) and the underated delay that
+OpenSTA's delay calculation read from the Liberty (report_dcalc), cross-checked against the
+path report; scripts/indep_block.py compares them with an independent bench.
 
   sta_block.py --results build/block/results/ihp-sg13g2/prbs7/base --out build/block/sta
-Writes OUT/<corner>.tcl, OUT/<corner>.log and OUT/result.json; exit 0 only on a pass.
+               [--sdc FILE] [--spec FILE]     (the SDC and the specification to use)
+               [--kit-flop]                   (comparison run with the kit's sg13g2_dfrbpq_1)
+Writes OUT/<corner>.tcl, OUT/<corner>.log and OUT/result.json; exit 0 only on a pass. A
+comparison run (--kit-flop) is not the block's sign-off: it exits 0 once its report parsed,
+whatever its slack, and says so.
 """
 import argparse
 import json
@@ -33,6 +43,8 @@ SDC = BLOCK / "constraint.sdc"
 # one estimation set (setRC.tcl): the routed block's only parasitics are 6_final.spef.
 RC_SETS = {"platform_rcx": "6_final.spef"}
 FLOP_CELL = "stqa_tspc_dff_1"
+KIT_FLOP_CELL = "sg13g2_dfrbpq_1"
+KINDS = (("setup", "setup_ws_ns"), ("hold", "hold_ws_ns"))
 
 
 class StaError(Exception):
@@ -184,6 +196,8 @@ def tcl_script(name, libs, netlist, sdc, spef, flop_cell):
         f"read_spef {{{spef}}}",
         'puts "STQA_SECTION annotation"', "report_parasitic_annotation",
         'puts "STQA_SECTION clock"', "report_clock_properties",
+        # the table rounds the period to 2 decimals: the exact one from the clock's property
+        'foreach c [all_clocks] { puts "CLOCK_PERIOD [get_full_name $c] [get_property $c period]" }',
         'puts "STQA_SECTION clocknet"',
         f"foreach i [get_cells -quiet -filter \"ref_name == {flop_cell}\" *] {{",
         "  puts \"FLOP [get_full_name $i] [get_full_name [get_nets -of_objects [get_pins [get_full_name $i]/CLK]]]\" }",
@@ -198,6 +212,12 @@ def tcl_script(name, libs, netlist, sdc, spef, flop_cell):
         "report_check_types -max_slew -max_capacitance -max_fanout",
         'puts "STQA_SECTION violators"',
         "report_check_types -max_slew -max_capacitance -max_fanout -violators",
+        'puts "STQA_SECTION dcalc"',
+        f"foreach i [get_cells -quiet -filter \"ref_name == {flop_cell}\" *] {{",
+        "  set n [get_full_name $i]",
+        "  foreach mm {max min} {",
+        "    puts \"DCALC $n $mm\"",
+        "    report_dcalc -from $n/CLK -to $n/Q -$mm -digits 5 } }",
         'puts "STQA_SECTION check_setup"',
         "check_setup -verbose",
         'puts "STQA_SECTION end"',
@@ -223,14 +243,14 @@ def split_sections(text):
         elif ln.strip():
             secs.setdefault("_pre", []).append(ln)
     need = ["annotation", "clock", "clocknet", "setup_path", "hold_path", "worst", "limits",
-            "violators", "check_setup", "end"]
+            "violators", "dcalc", "check_setup", "end"]
     missing = [n for n in need if n not in secs]
     if missing:
         raise StaError(f"report sections missing: {missing}")
     return secs
 
 
-def parse_report(text, spec_vals, n_flops):
+def parse_report(text, spec_vals, n_flops, flop_cell=FLOP_CELL):
     bad = [ln for ln in text.splitlines() if re.search(r"\b(error|warning)\b", ln, re.I)]
     if bad:
         raise StaError(f"OpenSTA errors/warnings: {bad[:5]}")
@@ -254,9 +274,12 @@ def parse_report(text, spec_vals, n_flops):
     r["unannotated_drivers"] = int(m1.group(1)) + int(m2.group(1))
     # clock
     clk = [ln.split() for ln in secs["clock"] if re.match(rf"^\S+\s+{_NUM}\s+{_NUM}\s+{_NUM}$", ln.strip())]
-    if len(clk) != 1 or clk[0][0] != spec_vals["clock_port"]:
+    per = [m.groups() for ln in secs["clock"] for m in [re.match(rf"^CLOCK_PERIOD (\S+) {_NUM}$", ln)] if m]
+    if len(clk) != 1 or clk[0][0] != spec_vals["clock_port"] or len(per) != 1 or per[0][0] != clk[0][0]:
         raise StaError(f"clock section not parsed: {secs['clock']}")
-    r["clock_period_ns"] = float(clk[0][1])
+    r["clock_period_ns"] = float(per[0][1])
+    if abs(r["clock_period_ns"] - float(clk[0][1])) > 0.0051:
+        raise StaError(f"clock period {per[0][1]} differs from the clock table's {clk[0][1]}")
     # clock net of every flop
     flops = {}
     for ln in secs["clocknet"]:
@@ -307,7 +330,141 @@ def parse_report(text, spec_vals, n_flops):
     r["limit_violations"] = len([ln for ln in vio if "VIOLATED" in ln])
     if vio and not r["limit_violations"]:
         raise StaError(f"violators section: unparsed lines {vio[:3]}")
+    # the CLK->Q arc of the flip-flop that starts each worst path, as the delay calculation read it
+    dc = parse_dcalc(secs["dcalc"])
+    if set(inst for inst, _ in dc) != set(flops):
+        raise StaError(f"dcalc section: instances {sorted(set(i for i, _ in dc))}, flops {sorted(flops)}")
+    r["clkq_arcs"] = []
+    for key, path, mm, derate in (("setup_path", "setup", "max", spec_vals["derate_late"]),
+                                  ("hold_path", "hold", "min", spec_vals["derate_early"])):
+        a = path_clkq(secs[key], flop_cell)
+        if a is None:
+            continue
+        got = dc.get((a["instance"], mm))
+        if got is None:
+            raise StaError(f"{path} path starts at {a['instance']}, which has no dcalc report")
+        arc = got["arcs"].get((a["clk_edge"], a["q_edge"]))
+        if arc is None:
+            raise StaError(f"{path} path: dcalc of {a['instance']} has no arc CLK {a['clk_edge']} "
+                           f"-> Q {a['q_edge']}")
+        # the path report rounds to 4 digits, the dcalc report to 5
+        if abs(a["delay_ns"] - derate * arc["delay_ns"]) > 2e-4:
+            raise StaError(f"{path} path: CLK->Q of {a['instance']} {a['delay_ns']} ns differs from "
+                           f"derate {derate} x dcalc {arc['delay_ns']} ns")
+        if abs(a["clk_slew_ns"] - arc["slew_ns"]) > 2e-4:
+            raise StaError(f"{path} path: CLK slew of {a['instance']} {a['clk_slew_ns']} ns differs "
+                           f"from dcalc {arc['slew_ns']} ns")
+        r["clkq_arcs"].append({
+            "path": path, "instance": a["instance"], "cell": got["cell"], "library": got["library"],
+            "clk_edge": a["clk_edge"], "q_edge": a["q_edge"], "slew_ns": arc["slew_ns"],
+            "load_pf": arc["load_pf"], "delay_ns": arc["delay_ns"], "derate": derate,
+            "path_delay_ns": a["delay_ns"]})
     return r
+
+
+_EDGE = {"^": "rise", "v": "fall"}
+
+
+def path_clkq(lines, flop_cell):
+    """The start flip-flop's CLK and Q lines of a path report (-fields {slew cap fanout}):
+    {instance, clk_edge, q_edge, clk_slew_ns, delay_ns}, or None when the path does not start
+    at a flip-flop of `flop_cell`."""
+    sp = [ln.split(":", 1)[1].strip() for ln in lines if ln.startswith("Startpoint:")]
+    if len(sp) != 1:
+        raise StaError("path: start point not parsed")
+    inst = sp[0].split()[0]
+    clk = [m for ln in lines for m in [re.match(
+        rf"^\s*{_NUM}\s+{_NUM}\s+{_NUM} ([v^]) {re.escape(inst)}/CLK \((\S+)\)$", ln)] if m]
+    q = [m for ln in lines for m in [re.match(
+        rf"^\s*(\d+)\s+{_NUM}\s+{_NUM}\s+{_NUM}\s+{_NUM} ([v^]) {re.escape(inst)}/Q \((\S+)\)$", ln)] if m]
+    if not clk and not q:
+        if "flip-flop" in sp[0]:
+            cells = set(re.findall(rf"{re.escape(inst)}/\w+ \((\S+)\)", "\n".join(lines)))
+            if flop_cell in cells:
+                raise StaError(f"path: start flip-flop {inst} lines not parsed")
+        return None
+    if len(clk) != 1 or len(q) != 1:
+        raise StaError(f"path: start flip-flop {inst}: {len(clk)} CLK and {len(q)} Q lines")
+    if clk[0].group(5) != flop_cell or q[0].group(7) != flop_cell:
+        return None
+    return {"instance": inst, "clk_edge": _EDGE[clk[0].group(4)], "q_edge": _EDGE[q[0].group(6)],
+            "clk_slew_ns": float(clk[0].group(1)), "delay_ns": float(q[0].group(4))}
+
+
+_DC_LINES = [re.compile(p) for p in (
+    r"^$", r"^\.+$", r"^Arc sense: \S+$", rf"^P = {_NUM} V = {_NUM} T = {_NUM}$",
+    rf"^Pi model C2={_NUM} Rpi={_NUM} C1={_NUM}, Ceff={_NUM}$", r"^v\s+-+$",
+    rf"^\|(\s+{_NUM})+$", rf"^{_NUM} \|(\s+{_NUM})+$", rf"^PVT scale factor = {_NUM}$",
+    rf"^Driver waveform slew = {_NUM}$")]
+
+
+def parse_dcalc(lines):
+    """{(instance, max|min): {library, cell, arcs: {(clk_edge, q_edge): {slew_ns, load_pf,
+    delay_ns}}}} from the dcalc section; every line must be one of report_dcalc's known lines and
+    every arc must give one delay and one slew table at one input slew and one load."""
+    out, cur, arc = {}, None, None
+    for ln in lines:
+        s = ln.rstrip()
+        m = re.match(r"^DCALC (\S+) (max|min)$", s)
+        if m:
+            if (m.group(1), m.group(2)) in out:
+                raise StaError(f"dcalc: {m.group(1)} {m.group(2)} twice")
+            cur = out[(m.group(1), m.group(2))] = {"library": None, "cell": None, "arcs": {}}
+            arc = None
+            continue
+        if cur is None:
+            if s.strip():
+                raise StaError(f"dcalc: line before the first report {s!r}")
+            continue
+        m = re.match(r"^(Library|Cell): (\S+)$", s)
+        if m:
+            k = m.group(1).lower()
+            if cur[k] is not None:
+                raise StaError(f"dcalc: {m.group(1)} twice")
+            cur[k] = m.group(2)
+            continue
+        m = re.match(r"^Arc type: (.+)$", s)
+        if m:
+            if m.group(1) != "Reg Clk to Q":
+                raise StaError(f"dcalc: arc type {m.group(1)!r}, not a register's CLK->Q")
+            continue
+        m = re.match(r"^CLK ([v^]) -> Q ([v^])$", s)
+        if m:
+            key = (_EDGE[m.group(1)], _EDGE[m.group(2)])
+            if key in cur["arcs"]:
+                raise StaError(f"dcalc: arc {key} twice")
+            arc = cur["arcs"][key] = {"slew": [], "load": [], "delay": [], "table_slew": []}
+            continue
+        m = (re.match(rf"^------- input_net_transition = {_NUM}$", s)
+             or re.match(rf"^\|\s+total_output_net_capacitance = {_NUM}$", s)
+             or re.match(rf"^(Delay|Slew|Table value) = {_NUM}$", s))
+        if m:
+            if arc is None:
+                raise StaError(f"dcalc: {s!r} outside an arc")
+            if s.startswith("-------"):
+                arc["slew"].append(float(m.group(1)))
+            elif s.startswith("|"):
+                arc["load"].append(float(m.group(1)))
+            elif m.group(1) == "Delay":
+                arc["delay"].append(float(m.group(2)))
+            elif m.group(1) == "Slew":
+                arc["table_slew"].append(float(m.group(2)))
+            continue
+        if any(rx.match(s) for rx in _DC_LINES):
+            continue
+        raise StaError(f"dcalc: unparsed line {s!r}")
+    for (inst, mm), d in out.items():
+        if d["library"] is None or d["cell"] is None:
+            raise StaError(f"dcalc {inst} {mm}: library or cell not given")
+        if not d["arcs"]:
+            raise StaError(f"dcalc {inst} {mm}: no CLK->Q arc")
+        for key, a in d["arcs"].items():
+            if (len(a["delay"]), len(a["table_slew"]), len(a["slew"]), len(a["load"])) != (1, 1, 2, 2) \
+                    or len(set(a["slew"])) != 1 or len(set(a["load"])) != 1:
+                raise StaError(f"dcalc {inst} {mm} {key}: not one delay and one slew table at one point")
+            d["arcs"][key] = {"slew_ns": a["slew"][0], "load_pf": a["load"][0],
+                              "delay_ns": a["delay"][0]}
+    return out
 
 
 def parse_limits(lines):
@@ -341,6 +498,19 @@ def worst_over_corners(per_corner, key):
     return c, per_corner[c][key]
 
 
+def verdicts(per_corner):
+    """{corner: {setup: PASS|FAIL, hold: PASS|FAIL}}: worst slack >= 0 passes."""
+    return {c: {kind: ("PASS" if r[key] >= 0 else "FAIL") for kind, key in KINDS}
+            for c, r in per_corner.items()}
+
+
+def verdict_lines(per_corner):
+    """One line a corner naming each kind's verdict and worst slack."""
+    v = verdicts(per_corner)
+    return [f"{c}: " + ", ".join(f"{kind} {v[c][kind]} (WS {r[key]:.4f} ns)" for kind, key in KINDS)
+            for c, r in per_corner.items()]
+
+
 def gate(per_corner, n_flops_expected):
     fails = []
     for c, r in per_corner.items():
@@ -360,8 +530,10 @@ def gate(per_corner, n_flops_expected):
     return fails
 
 
-def run(results, out, sdc=SDC, own_lib=True, flop_cell=FLOP_CELL, n_flops=8, timeout=120):
-    spec = stqa_spec.load()
+def run(results, out, sdc=SDC, own_lib=True, flop_cell=FLOP_CELL, n_flops=8, timeout=120,
+        spec=None):
+    """STA at every corner of `spec` (default spec/spec.yaml); the result dict (also OUT/result.json)."""
+    spec = spec if spec is not None else stqa_spec.load()
     out.mkdir(parents=True, exist_ok=True)
     if not Path(sdc).is_file():
         raise StaError(f"missing SDC {sdc}")
@@ -381,7 +553,7 @@ def run(results, out, sdc=SDC, own_lib=True, flop_cell=FLOP_CELL, n_flops=8, tim
         log.write_text(p.stdout + p.stderr)
         if p.returncode != 0:
             raise StaError(f"corner {c}: sta exit {p.returncode}, see {log}")
-        r = parse_report(p.stdout + p.stderr, sv, n_flops)
+        r = parse_report(p.stdout + p.stderr, sv, n_flops, flop_cell)
         if abs(r["clock_period_ns"] - sv["period_ns"]) > 1e-6:
             raise StaError(f"corner {c}: clock period used {r['clock_period_ns']} != {sv['period_ns']}")
         r.update({"rc_set": rcname, "spef": str(spef), "liberty": [str(l) for l in libs],
@@ -391,9 +563,16 @@ def run(results, out, sdc=SDC, own_lib=True, flop_cell=FLOP_CELL, n_flops=8, tim
     res = {"corners": per,
            "worst_setup": worst_over_corners(per, "setup_ws_ns"),
            "worst_hold": worst_over_corners(per, "hold_ws_ns"),
+           "verdicts": verdicts(per),
            "status": "FAIL" if fails else "PASS", "failures": fails}
     (out / "result.json").write_text(json.dumps(res, indent=1) + "\n")
     return res
+
+
+COMPARISON_NOTE = (f"COMPARISON RUN, not our block: the same block with the kit's flip-flop "
+                   f"{KIT_FLOP_CELL} in place of {FLOP_CELL}. Any negative slack here is the kit "
+                   f"flip-flop's in this comparison run, not our block's; our block's sign-off STA "
+                   f"is `make block-sta`.")
 
 
 def main(argv=None):
@@ -401,22 +580,35 @@ def main(argv=None):
     ap.add_argument("--results", type=Path, required=True)
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("--sdc", type=Path, default=SDC)
+    ap.add_argument("--spec", type=Path, default=stqa_spec.SPEC_FILE)
     ap.add_argument("--kit-flop", action="store_true",
-                    help="comparison run without our cell (kit flip-flop sg13g2_dfrbpq_1)")
+                    help=f"comparison run without our cell (kit flip-flop {KIT_FLOP_CELL})")
     a = ap.parse_args(argv)
     rf = a.out / "result.json"
     if rf.exists():
         rf.unlink()
+    if a.kit_flop:
+        print(COMPARISON_NOTE)
     try:
         res = run(a.results, a.out, a.sdc, own_lib=not a.kit_flop,
-                  flop_cell="sg13g2_dfrbpq_1" if a.kit_flop else FLOP_CELL)
-    except (StaError, subprocess.TimeoutExpired) as e:
+                  flop_cell=KIT_FLOP_CELL if a.kit_flop else FLOP_CELL, spec=stqa_spec.load(a.spec))
+    except (StaError, subprocess.TimeoutExpired, OSError) as e:
         print(f"FAIL: {e}", file=sys.stderr)
         return 1
     for c, r in res["corners"].items():
         print(f"{c}: setup WS {r['setup_ws_ns']:.4f} ns ({r['setup_path_from']} -> {r['setup_path_to']}), "
               f"hold WS {r['hold_ws_ns']:.4f} ns ({r['hold_path_from']} -> {r['hold_path_to']}), "
               f"limit violations {r['limit_violations']}, flops on {r['flops_on_clock_port']}/{r['flops']} clk")
+    if a.kit_flop:
+        print(f"comparison run with {KIT_FLOP_CELL}, not judged:")
+        for c, r in res["corners"].items():
+            print(f"  {c}: {KIT_FLOP_CELL} setup WS {r['setup_ws_ns']:.4f} ns, hold WS "
+                  f"{r['hold_ws_ns']:.4f} ns")
+        print(COMPARISON_NOTE)
+        return 0
+    print("verdict by corner and kind:")
+    for ln in verdict_lines(res["corners"]):
+        print("  " + ln)
     print(res["status"], *res["failures"])
     return 0 if res["status"] == "PASS" else 1
 

@@ -15,6 +15,8 @@ LFSR); 8 flip-flops, 8 XOR2; lane k holds bit t + 16 k at clock cycle t (the pap
 | `scripts/gen_sdc.py` -> `constraint.sdc` | SDC generated from spec/spec.yaml `block` |
 | `config.mk`, `scripts/post_cts.tcl` | ORFS design configuration |
 | `scripts/sta_block.py`, `drc_block.py`, `lvs_block.py`, `sim.py`, `check_final.py` | the gates |
+| `scripts/indep_block.py` | the CLK->Q figures STA read for the worst paths against the independent bench |
+| `scripts/block_report.py` | `build/block/report.md` (statuses, size, slacks) and `build/block/times.md` (wall times) |
 
 Taps found (each the only XOR2 of two lanes that works): lane k <- q[k+1] ^ q[k+2] for k = 0..5,
 lane 6 <- q[0] ^ q[2], lane 7 <- q[1] ^ q[3]. The 8 lanes span only 7 dimensions: a state is
@@ -30,6 +32,20 @@ the power-up state is arbitrary and may be the all-zero state.
 Clock: the flip-flops are clocked directly by the port `clk`: CTS runs, and the buffers it
 inserts are removed again by `scripts/post_cts.tcl`; STA checks that every flip-flop's CLK is on
 net `clk`.
+
+STA (`scripts/sta_block.py`) gives its verdict per corner and per kind (setup, hold), one line
+a corner. For the flip-flop whose CLK->Q arc starts each worst setup and hold path it records
+what OpenSTA's delay calculation read from our Liberty: the input slew at CLK, the load (the
+effective capacitance) and the delay before derating. `scripts/indep_block.py` simulates each of
+those arcs with the independent bench (char/indep/run_indep.py) on the extracted netlist at the
+same slew and load, and compares within the specification's `tolerances.independent_vs_table`.
+
+The block report (`build/block/report.md`, copied into `reports/figures.md`) holds only what
+repeats from run to run; the wall times of the steps go to `build/block/times.md`.
+
+The comparison run (`make block-kitff`) places the same block with the kit's flip-flop
+sg13g2_dfrbpq_1 in place of ours. It is not the block's sign-off: its slacks, negative ones
+included, belong to the kit flip-flop in that comparison, not to our block, and its STA says so.
 
 Make targets (mk/block.mk): `block-sources block-rtl-sim block-netlist-sim block-flow block-sta block-drc
 block-lvs block-gl-sim`, all together `block-ci`; `block-report`; `block-kitff` (scratch
