@@ -1,7 +1,10 @@
 # stqa: one target a step. Each area's targets live in mk/<area>.mk.
 #   make setup   install what the project uses (apt and PyPI packages)
-#   make all     build the library (layout, extraction, views) and run stqa and the sign-off gates
+#   make all     every step of ALL_STEPS below, one progress line a step (tools/steps.py)
 #   make test    run the tests (the CI job)
+#   make views   copy the fresh views and reports from build/ over the committed ones (the one
+#                target that writes tracked files; then review `git diff` and commit)
+# Every other step writes under build/ only: build/views/{lef,lib,verilog}, build/reports.
 SHELL := /bin/bash
 PY ?= $(PYTHON_EXE)
 ifeq ($(PY),)
@@ -13,14 +16,24 @@ export PDK := ihp-sg13g2
 # a run of ngspice uses one thread
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup test unmet clean report
+.PHONY: all setup test unmet clean report figures views views-lef views-lib views-verilog \
+        views-report check-views
 all:
+
+# G's mk/pictures.mk provides `pictures` (PNGs of the cells and the routed block into
+# build/reports/); make report and make all run it when that file exists.
+PICTURES_STEP := $(if $(wildcard mk/pictures.mk),pictures)
 
 include $(sort $(wildcard mk/*.mk))
 
-# the main job: every area's `all:` prerequisites (cells, sign-off, extraction check), then
-# stqa on the library, the kit-cell XOR, the demonstrator block and the figures report
-all: stqa-check kitxor block-ci report
+# The steps of `make all`, in order, each one make target (run by tools/steps.py, which prints
+# a line as each starts and ends and while it runs). `report` is split into its inputs
+# (block-ci, char-report, block-kitff, pictures) and `figures`, so no step runs twice.
+# check-views compares the fresh LEF, Verilog model and figures report with the committed ones.
+ALL_STEPS := cells signoff simcheck lef verilog stqa-check kitxor block-ci char-report \
+             block-kitff $(PICTURES_STEP) figures check-views
+all:
+	@$(PY) tools/steps.py $(ALL_STEPS)
 
 setup:
 	bash tools/setup.sh
@@ -35,11 +48,39 @@ unmet:
 	@cat UNMET.md
 	@echo "=================================================="
 
-# reports/figures.md from the build folder (cell size, timing against the kit, the block
-# with our flip-flop and, for comparison, with the kit's sg13g2_dfrbpq_1)
-report: cells char-report block-ci block-kitff
+# build/reports/figures.md from the build folder (cell size, timing against the kit, the block
+# with our flip-flop and, for comparison, with the kit's sg13g2_dfrbpq_1), and the pictures of
+# mk/pictures.mk when that file exists (PICTURES_STEP above).
+report: cells char-report block-ci block-kitff $(PICTURES_STEP)
+	@$(MAKE) --no-print-directory figures
+
+# the figures report alone, from what the build folder holds
+figures:
 	$(MAKE) --no-print-directory -s block-report >/dev/null
-	$(PY) tools/report.py --command "make report"
+	$(PY) tools/report.py --command "make report" --out $(BUILD)/reports/figures.md
+
+# the committed views and reports against the fresh ones in build/ (tools/views.py)
+VIEWS_CHECK ?= lef verilog report
+check-views:
+	$(PY) tools/views.py check $(VIEWS_CHECK)
+
+# Refresh the committed views from fresh runs, in order: the LEF, the Liberty files, the
+# Verilog model from the new typ Liberty, the block's derived sources, then the reports (which
+# read the committed views). Review `git diff` and commit. No test calls these targets.
+views:
+	$(MAKE) --no-print-directory views-lef
+	$(MAKE) --no-print-directory views-lib
+	$(MAKE) --no-print-directory views-verilog
+	$(MAKE) --no-print-directory views-block-sources
+	$(MAKE) --no-print-directory views-report
+views-lef: lef
+	$(PY) tools/views.py update lef
+views-lib: char
+	$(PY) tools/views.py update lib
+views-verilog: verilog
+	$(PY) tools/views.py update verilog
+views-report: report stqa-kit-report
+	$(PY) tools/views.py update report stqa-kit pictures
 
 clean:
 	rm -rf $(BUILD)

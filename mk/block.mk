@@ -1,5 +1,7 @@
 # The demonstrator block: parallel 2^7-1 PRBS generator (block/prbs7), 8 stqa_tspc_dff_1.
 #   make block-sources  taps.json, rtl/prbs7_par.v and constraint.sdc equal a fresh derivation
+#   make views-block-sources  rewrite those three from the derivation (part of `make views`,
+#                       which alone writes tracked files; then review and commit)
 #   make block-rtl-sim  Icarus, behavioural RTL: period 127 per lane, 8 phases, reference model
 #   make block-netlist-sim  Icarus, structural netlist rtl/prbs7_par.v with the cells' models
 #   make block-flow     OpenROAD flow (ORFS) -> build/block/results/ihp-sg13g2/prbs7/base/6_final.*
@@ -9,7 +11,8 @@
 #   make block-gl-sim   Icarus on the routed netlist 6_final.v with the cells' Verilog models
 #   make block-ci       all of the above (what CI calls), then block-report
 #   make block-report   build/block/report.md from the steps' result files
-#   make block-kitff    scratch comparison: same block with the kit's sg13g2_dfrbpq_1 (build/ only)
+#   make block-kitff    scratch comparison: same block with the kit's sg13g2_dfrbpq_1 (build/ only);
+#                       its slacks belong to that comparison run, not to the stqa block
 #   make test-block     the tests of this area (tests/test_block.py)
 PY ?= $(PYTHON_EXE)
 BUILD ?= build
@@ -31,11 +34,11 @@ BLOCK_ORFS = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefi
 BLOCK_FLOW_DEPS = $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/rtl/prbs7_par.v $(BLOCK_DIR)/constraint.sdc \
                   $(BLOCK_DIR)/scripts/post_cts.tcl views/lef/stqa.lef $(BLOCK_LIBS) $(BLOCK_CELL_GDS)
 
-.PHONY: block-sources block-gen block-rtl-sim block-netlist-sim block-flow block-sta block-drc block-lvs \
+.PHONY: block-sources views-block-sources block-rtl-sim block-netlist-sim block-flow block-sta block-drc block-lvs \
         block-gl-sim block-ci block-report block-kitff block-clean test-block
 
-# regenerate the derived sources (then commit them)
-block-gen:
+# regenerate the derived sources (then review and commit them); run by `make views`
+views-block-sources:
 	$(PY) $(BLOCK_DIR)/derive_taps.py
 	$(PY) $(BLOCK_DIR)/gen_netlist.py
 	$(PY) $(BLOCK_DIR)/scripts/gen_sdc.py
@@ -94,6 +97,8 @@ block-report:
 BLOCK_KITFF := $(BLOCK_WORK)/kitff
 block-kitff:
 	@test -n "$(FLOW_HOME)" || { echo "block.mk: FLOW_HOME is not set" >&2; exit 2; }
+	@echo "block-kitff: a comparison run with the kit's sg13g2_dfrbpq_1 in place of stqa_tspc_dff_1;"
+	@echo "block-kitff: any slack it prints (negative included) belongs to this comparison run, not to the stqa block"
 	$(PY) $(BLOCK_DIR)/gen_netlist.py --flop kit --out $(BLOCK_KITFF)/prbs7_par.v
 	rm -rf $(BLOCK_WORK)/results/ihp-sg13g2/prbs7/kitff $(BLOCK_WORK)/logs/ihp-sg13g2/prbs7/kitff \
 	       $(BLOCK_WORK)/reports/ihp-sg13g2/prbs7/kitff $(BLOCK_WORK)/objects/ihp-sg13g2/prbs7/kitff
@@ -104,6 +109,7 @@ block-kitff:
 	  --logs $(BLOCK_WORK)/logs/ihp-sg13g2/prbs7/kitff --out $(BLOCK_KITFF)/final --src $(BLOCK_KITFF)/prbs7_par.v
 	-$(PY) $(BLOCK_DIR)/scripts/sta_block.py --results $(BLOCK_WORK)/results/ihp-sg13g2/prbs7/kitff \
 	  --out $(BLOCK_KITFF)/sta --kit-flop
+	@echo "block-kitff: done (the slacks above are the kit flip-flop comparison's, not the stqa block's)"
 
 block-clean:
 	rm -rf $(BLOCK_WORK)

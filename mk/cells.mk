@@ -11,7 +11,6 @@ CELLS_LAYOUT_SCRIPTS := $(wildcard cells/layout/*.py)
 CELLS_GDS := $(BUILD)/cells/stqa_tspc_dff_1.gds
 
 .PHONY: cells
-all: cells
 cells: $(CELLS_GDS)
 
 $(BUILD)/cells/%.gds: cells/layout/%.py

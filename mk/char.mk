@@ -1,8 +1,10 @@
-# Characterisation of stqa_tspc_dff_1 (ngspice) -> views/lib/*.lib, views/verilog/stqa_cells.v
+# Characterisation of stqa_tspc_dff_1 (ngspice) -> build/views/lib/*.lib,
+# build/views/verilog/stqa_cells.v (`make views` copies them over the committed views/)
 #
-#   make char          fresh characterisation of every spec corner into views/lib/
-#   make char-fresh    same into build/char/fresh/ (what tests/test_liberty.py compares with)
-#   make verilog       views/verilog/stqa_cells.v from the typ Liberty
+#   make char          fresh characterisation of every spec corner into build/views/lib/
+#                      (file names: the spec's corners.*.liberty base names)
+#   make char-fresh    the same as make char (what tests/test_liberty.py compares with)
+#   make verilog       build/views/verilog/stqa_cells.v from the committed typ Liberty
 #   make char-indep    independent ngspice benches vs the committed Liberty (report only)
 #   make char-report   build/char/kit_compare.md (CLK->Q, setup, hold next to the kit's
 #                      sg13g2_dfrbp_1 / sg13g2_dfrbpq_1) and build/char/retention.md (how long
@@ -57,6 +59,11 @@ CHAR_ARGS = --netlist $(CHAR_NETLIST) --netlist-made-by "$(CHAR_MADE_BY)" $(CHAR
 
 .PHONY: char char-fresh verilog char-indep char-netlist char-report
 
+CHAR_LIB_DIR := $(BUILD)/views/lib
+CHAR_VERILOG := $(BUILD)/views/verilog/stqa_cells.v
+# the committed typ Liberty (spec corners.typ.liberty); empty if the spec cannot be read
+CHAR_TYP_LIB := $(shell $(PY) -c "from stqa import spec; print(spec.load()['corners']['typ']['liberty'])")
+
 $(CHAR_SCRATCH): char/scratch_netlist.py
 	$(PY) char/scratch_netlist.py $@
 
@@ -65,15 +72,13 @@ char-netlist: $(CHAR_NETLIST_DEP)
 
 char: $(CHAR_NETLIST_DEP)
 	$(PY) -m char.characterise $(CHAR_ARGS) --work $(BUILD)/char/work \
-		--json $(BUILD)/char/results.json
+		--out-dir $(CHAR_LIB_DIR) --json $(BUILD)/char/results.json
 
-char-fresh: $(CHAR_NETLIST_DEP)
-	$(PY) -m char.characterise $(CHAR_ARGS) --work $(BUILD)/char/fresh/work \
-		--out-dir $(BUILD)/char/fresh --json $(BUILD)/char/fresh/results.json
+char-fresh: char
 
 verilog:
-	$(PY) char/gen_verilog.py --liberty views/lib/stqa_typ_1p20V_27C.lib \
-		--out views/verilog/stqa_cells.v
+	@test -n "$(CHAR_TYP_LIB)" || { echo "char.mk: corners.typ.liberty not read from spec/spec.yaml" >&2; exit 2; }
+	$(PY) char/gen_verilog.py --liberty $(CHAR_TYP_LIB) --out $(CHAR_VERILOG)
 
 char-indep: $(CHAR_NETLIST_DEP)
 	$(PY) char/indep/run_indep.py --netlist $(CHAR_NETLIST) --report

@@ -14,7 +14,6 @@ PEX_SCHEMATIC ?= cells/netlist/$(PEX_CELL).cdl
 SIMCHECK_VERILOG ?= views/verilog/stqa_cells.v
 
 .PHONY: pex simcheck pex-clkq test-pex
-all: simcheck
 
 pex: $(PEX_NETLIST)
 

@@ -14,7 +14,6 @@ SIGNOFF_DIR := $(BUILD)/signoff
 
 .PHONY: signoff signoff-drc signoff-lvs signoff-abut test-signoff
 
-all: signoff
 
 signoff:
 	@rc=0; \

@@ -1,7 +1,10 @@
 # stqa row-fit checker, the cell LEF, the kit-library report and the kit-cell XOR.
-#   make lef                views/lef/stqa.lef from the cells' layout (build/cells/<cell>.gds)
-#   make stqa-check         stqa rules on every cell of spec/spec.yaml (its GDS + views/lef/stqa.lef)
-#   make stqa-kit-report    reports/stqa_kit.md: the rules over the kit's own sg13g2_stdcell
+#   make lef                build/views/lef/stqa.lef from the cells' layout (build/cells/<cell>.gds);
+#                           `make views` copies it over the committed views/lef/stqa.lef
+#   make stqa-check         stqa rules on every cell of spec/spec.yaml (its GDS + the committed
+#                           views/lef/stqa.lef)
+#   make stqa-kit-report    build/reports/stqa_kit.md: the rules over the kit's own sg13g2_stdcell
+#                           (`make views` copies it to reports/stqa_kit.md)
 #   make stqa-cases         the planted cases under build/stqa_cases/
 #   make kitxor             no kit cell equal to ours (Activ, GatPoly, Metal1 XOR)
 #   make test-stqa          the tests of this area
@@ -10,6 +13,7 @@ BUILD ?= build
 STQA_CELLS := $(shell $(PY) -c "import sys; sys.path.insert(0, '.'); from stqa import spec; print(' '.join(spec.load()['cells']))")
 STQA_GDS := $(foreach c,$(STQA_CELLS),$(BUILD)/cells/$(c).gds)
 STQA_LEF := views/lef/stqa.lef
+STQA_FRESH_LEF := $(BUILD)/views/lef/stqa.lef
 STQA_RUN := PYTHON_EXE=$(PY) bin/stqa
 # no cell list (spec unreadable) is an error, never an empty loop
 STQA_NEED_CELLS = @test -n "$(STQA_CELLS)" || { echo "stqa.mk: no cells read from spec/spec.yaml" >&2; exit 2; }
@@ -18,7 +22,7 @@ STQA_NEED_CELLS = @test -n "$(STQA_CELLS)" || { echo "stqa.mk: no cells read fro
 
 lef: cells
 	$(STQA_NEED_CELLS)
-	$(PY) tools/gen_lef.py --gds $(STQA_GDS) --out $(STQA_LEF)
+	$(PY) tools/gen_lef.py --gds $(STQA_GDS) --out $(STQA_FRESH_LEF)
 
 stqa-check: cells
 	$(STQA_NEED_CELLS)
@@ -26,7 +30,8 @@ stqa-check: cells
 	  $(STQA_RUN) --gds $(BUILD)/cells/$$c.gds --lef $(STQA_LEF) --cell $$c; done
 
 stqa-kit-report:
-	$(STQA_RUN) --kit-lib --report reports/stqa_kit.md
+	@mkdir -p $(BUILD)/reports
+	$(STQA_RUN) --kit-lib --report $(BUILD)/reports/stqa_kit.md
 
 stqa-cases:
 	$(PY) tests/cases/stqa/make_cases.py --out $(BUILD)/stqa_cases

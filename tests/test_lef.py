@@ -1,5 +1,6 @@
-"""The cell LEF: views/lef/stqa.lef is what tools/gen_lef.py makes from the layout, it passes stqa,
-and a planted LEF fault (a pin rectangle moved off its shape, a garbled file) is caught."""
+"""The cell LEF: the committed views/lef/stqa.lef is, to the character, what `make lef` makes from the
+layout (build/views/lef/stqa.lef; `make lef` never writes the committed file), it passes stqa, and
+a planted LEF fault (a pin rectangle moved off its shape, a garbled file) is caught."""
 import os
 import re
 import subprocess
@@ -13,9 +14,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import gen_lef  # noqa: E402
+import views  # noqa: E402
 from stqa import check, lef as leflib, spec as speclib  # noqa: E402
 
 COMMITTED = ROOT / "views" / "lef" / "stqa.lef"
+FRESH = ROOT / "build" / "views" / "lef" / "stqa.lef"
 WORK = ROOT / "build" / "stqa_lef"
 CASES = ROOT / "build" / "stqa_cases"
 SPEC = speclib.load()
@@ -41,11 +44,16 @@ def layout():
 
 @pytest.fixture(scope="module")
 def fresh(layout):
-    WORK.mkdir(parents=True, exist_ok=True)
-    out = WORK / "stqa.lef"
-    r = run([sys.executable, ROOT / "tools" / "gen_lef.py", "--gds", *layout, "--out", out])
-    assert r.returncode == 0, r.stderr
-    return out
+    """The LEF of the current layout, made by `make lef` into build/views/lef/stqa.lef; the
+    committed file must be left as it was."""
+    before = COMMITTED.read_bytes() if COMMITTED.is_file() else None
+    FRESH.unlink(missing_ok=True)
+    r = run(["make", "--no-print-directory", "lef"])
+    assert r.returncode == 0, f"make lef failed:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}"
+    assert FRESH.is_file(), f"{FRESH} not made by `make lef`"
+    after = COMMITTED.read_bytes() if COMMITTED.is_file() else None
+    assert after == before, "`make lef` wrote the committed views/lef/stqa.lef"
+    return FRESH
 
 
 @pytest.fixture(scope="module")
@@ -55,14 +63,13 @@ def cases():
     return CASES
 
 
-def norm(text):
-    return [" ".join(ln.split()) for ln in text.splitlines() if ln.strip()]
-
-
 def test_committed_lef_is_generated_from_layout(fresh):
-    assert COMMITTED.is_file(), "views/lef/stqa.lef missing: run `make lef`"
-    assert norm(fresh.read_text()) == norm(COMMITTED.read_text()), \
-        "views/lef/stqa.lef differs from tools/gen_lef.py's output for the current layout: run `make lef`"
+    assert COMMITTED.is_file(), "views/lef/stqa.lef missing"
+    probs = views.compare_text(COMMITTED.read_text(), fresh.read_text(), "views/lef/stqa.lef",
+                               "build/views/lef/stqa.lef")
+    assert not probs, ("the committed views/lef/stqa.lef differs from `make lef`'s output for the "
+                       "current layout (if that is right: `make views`, review, commit):\n"
+                       + "\n".join(probs))
 
 
 def test_committed_lef_passes_stqa(layout):

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Generate the stqa cell LEF (views/lef/stqa.lef) from the cells' layout.
+"""Generate the stqa cell LEF from the cells' layout (`make lef`: build/views/lef/stqa.lef, which
+`make views` copies over the committed views/lef/stqa.lef).
 
-    $PYTHON_EXE tools/gen_lef.py [--gds build/cells/*.gds] [--cell NAME ...] [--out views/lef/stqa.lef]
+    $PYTHON_EXE tools/gen_lef.py [--gds build/cells/*.gds] [--cell NAME ...] [--out build/views/lef/stqa.lef]
 
 Per cell, in the style of the kit's sg13g2_stdcell.lef:
   MACRO <cell>: CLASS CORE; ORIGIN 0 0; FOREIGN <cell> 0 0; SIZE from the prBoundary;
@@ -213,7 +214,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--gds", nargs="+", help="layout files (default build/cells/*.gds)")
     ap.add_argument("--cell", nargs="+", help="cells to write (default: every cell of spec/spec.yaml)")
-    ap.add_argument("--out", default=str(ROOT / "views" / "lef" / "stqa.lef"))
+    ap.add_argument("--out", default=str(ROOT / "build" / "views" / "lef" / "stqa.lef"))
     a = ap.parse_args(argv)
     gds = a.gds or sorted(glob.glob(str(ROOT / "build" / "cells" / "*.gds")))
     try:
