@@ -1,7 +1,7 @@
 # stqa figures
 
-Made by `make report` (tools/report.py) at commit ebc813201058. Every figure below comes
-from that run's build folder; none is typed in by hand.
+Made by `make report` (tools/report.py) at commit a09ddccd6f3f.
+Every figure below comes from that run's build folder; none is typed in by hand.
 
 ## Cells
 
@@ -54,15 +54,15 @@ slow: lowest clock frequency (50 % duty) about 149 kHz (1 / (2 x 3.35 us))
 ## Demonstrator block
 
 
-| step | status | wall s |
-|---|---|---|
-| rtl_sim | PASS | 0.2 |
-| netlist_sim | PASS | 0.2 |
-| flow/final netlist | PASS | 91.8 |
-| sta | PASS | 0.7 |
-| drc | PASS | 80.6 |
-| lvs | PASS | 11.5 |
-| gl_sim | PASS | 0.3 |
+| step | status |
+|---|---|
+| rtl_sim | PASS |
+| netlist_sim | PASS |
+| flow/final netlist | PASS |
+| sta | PASS |
+| drc | PASS |
+| lvs | PASS |
+| gl_sim | PASS |
 
 Die 100 x 100 um, core 59.52 x 56.7 um; 33 standard cells, 399.2 um2 without fill; masters {'sg13g2_buf_1': 9, 'sg13g2_nor2b_1': 1, 'sg13g2_or2_1': 7, 'sg13g2_xor2_1': 8, 'stqa_tspc_dff_1': 8}
 
