@@ -131,7 +131,7 @@ def stale_lef(text):
 
 def _first_cell_rise(text):
     i = text.index("cell_rise")
-    m = re.compile(r'values\s*\(\s*"\s*([-+0-9.eE]+)').search(text, i)
+    m = re.compile(r'values\s*\([\s\\]*"\s*([-+0-9.eE]+)').search(text, i)
     return m, float(m.group(1))
 
 
