@@ -384,3 +384,34 @@ def test_report_stamp_form():
     for bad in ["0123456789a", "0123456789abc", "XYZ3456789ab"]:
         with pytest.raises(report.ReportError):
             report.stamp_line("make report", bad)
+
+
+# ----------------------------------------------------------------- make views' copy
+def test_update_copies_changed_files_only(tmp_path):
+    """`tools/views.py update` (make views) copies a changed fresh file over the committed one,
+    leaves an equal one untouched (its time stamp too), and copies nothing when a fresh file of
+    a named kind is missing."""
+    r = tmp_path / "r"
+    (r / "spec").mkdir(parents=True)
+    shutil.copy2(ROOT / "spec" / "spec.yaml", r / "spec" / "spec.yaml")
+    files = {"build/views/lef/stqa.lef": "same\n", "views/lef/stqa.lef": "same\n",
+             "build/views/verilog/stqa_cells.v": "new\n", "views/verilog/stqa_cells.v": "old\n",
+             "reports/figures.md": "committed\n"}
+    for rel, text in files.items():
+        (r / rel).parent.mkdir(parents=True, exist_ok=True)
+        (r / rel).write_text(text)
+    old = (r / "views/lef/stqa.lef").stat().st_mtime_ns - 10**10
+    os.utime(r / "views/lef/stqa.lef", ns=(old, old))
+    tool = [sys.executable, str(ROOT / "tools" / "views.py")]
+    p = subprocess.run(tool + ["update", "lef", "verilog", "--root", str(r)], capture_output=True,
+                       text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert (r / "views/verilog/stqa_cells.v").read_text() == "new\n"
+    assert (r / "views/lef/stqa.lef").stat().st_mtime_ns == old
+    assert "updated views/verilog/stqa_cells.v" in p.stdout and "unchanged views/lef/stqa.lef" in p.stdout
+    (r / "build/views/verilog/stqa_cells.v").write_text("newer\n")
+    p = subprocess.run(tool + ["update", "verilog", "report", "--root", str(r)], capture_output=True,
+                       text=True, timeout=120)
+    assert p.returncode == 2 and "is missing" in p.stdout, p.stdout + p.stderr
+    assert (r / "views/verilog/stqa_cells.v").read_text() == "new\n"
+    assert (r / "reports/figures.md").read_text() == "committed\n"

@@ -177,7 +177,8 @@ def update(root, kinds, out=print):
     for fresh, committed in todo:
         committed.parent.mkdir(parents=True, exist_ok=True)
         same = committed.is_file() and committed.read_bytes() == fresh.read_bytes()
-        shutil.copyfile(fresh, committed)
+        if not same:  # an equal file is left alone, its time stamp too (make's dependencies)
+            shutil.copyfile(fresh, committed)
         out(f"views: {'unchanged' if same else 'updated'} {committed.relative_to(root)} "
             f"from {fresh.relative_to(root)}")
     return 0

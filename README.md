@@ -17,14 +17,93 @@ What is not built or not met yet is listed in `UNMET.md`, which CI prints.
 ## Two commands on a fresh machine
 
 ```
-make setup all     # install what is used; build the library, run stqa and every gate on it,
-                   # place and route the demonstrator, and write reports/figures.md
+make setup all     # install what is used; build the cell, run stqa and every gate on it, place
+                   # and route the demonstrator, write build/reports/figures.md, and compare the
+                   # fresh LEF, Verilog model and figures report with the committed ones
 make test          # run the tests (this is what CI runs)
 ```
 
+`make all` runs its steps one after another (`ALL_STEPS` in the Makefile, driven by
+`tools/steps.py`) and prints a line as each starts and ends, and while one runs at least every
+`ci.progress_every_s` seconds of `spec/spec.yaml`, so it never sits silent without naming the step:
+
+```
+[8/12] block-ci: starts, 28 s elapsed
+[8/12] block-ci: running, 58 s elapsed
+[8/12] block-ci: running, 88 s elapsed
+[8/12] block-ci: done, 105 s elapsed
+```
+
+The steps: `cells`, `signoff`, `simcheck` (extraction first), `lef`, `verilog`, `stqa-check`,
+`kitxor`, `block-ci`, `char-report`, `block-kitff`, `figures` (with `pictures` before it when
+`mk/pictures.mk` is there) and `check-views`. `make all` does not characterise the cell: the
+block and the reports read the committed Liberty files, and `make char` (run by the tests)
+makes a fresh pair. `block-kitff` places and routes the same block with the kit's
+`sg13g2_dfrbpq_1` in place of our flip-flop for comparison; any negative slack it prints belongs
+to that comparison run, not to our block.
+
 `.ci/run` runs `tools/setup.sh` (the same as `make setup`) and then `make test`, which prints
 `UNMET.md` and runs pytest over `tests/`. The tests build what they need through the Makefile,
-so they also run on a fresh clone without `make all`.
+so they also run on a fresh clone without `make all`. After the tests `.ci/run` fails when any
+tracked file has changed (`git status --porcelain --untracked-files=no`, the changed files
+printed), and it prints its own wall time against the specification's limit
+(`ci.wall_limit_min`, 60 minutes) and fails when over it (`tools/ci_check.py`).
+
+### How long it takes, and how many cores
+
+`make clean; make all BLOCK_CORES=2 CHAR_JOBS=2` took 2 min 38 s (158 s) from an empty `build/` at
+commit bbd1710, on an 8-core machine shared with other jobs. `make all` runs the
+PRBS flow twice (ours and the kit flip-flop comparison).
+
+The cores a run uses are set by make variables (on the command line or in the environment;
+`make test` passes them on to the steps the tests run):
+
+| variable | default | what |
+|---|---|---|
+| `BLOCK_CORES` | 4 | threads of the OpenROAD flow (`NUM_CORES`) for the block and the comparison run |
+| `CHAR_JOBS` | 3 | ngspice runs at once in `make char` and `make char-report` (one thread each) |
+
+The kit DRC of the routed block always runs 3 KLayout processes
+(`block/prbs7/scripts/drc_block.py`); the cell's DRC, LVS and extraction run one process each,
+and pytest runs one test at a time. On a 2-core machine: `make all BLOCK_CORES=2 CHAR_JOBS=2`.
+
+### Where the results land
+
+| what | where |
+|---|---|
+| the cell's layout | `build/cells/stqa_tspc_dff_1.gds` |
+| the routed block | `build/block/results/ihp-sg13g2/prbs7/base/6_final.gds` (and `6_final.v`, `6_final.spef`) |
+| the block summary (step results, size, slacks at typ and slow, the comparison run) | `build/block/report.md`; wall times of the block's steps in `build/block/times.json`, the flow's log in `build/block/flow.log` |
+| the comparison run with the kit's flip-flop | `build/block/kitff/` and `build/block/results/ihp-sg13g2/prbs7/kitff/` |
+| the figures report | `build/reports/figures.md` |
+| pictures of the cells and the routed block | `build/reports/*.png`, drawn by `make pictures` when `mk/pictures.mk` is there (run by `make report` and `make all`) |
+| fresh views | `build/views/lef/stqa.lef`, `build/views/lib/*.lib`, `build/views/verilog/stqa_cells.v` |
+| sign-off results | `build/signoff/<gate>/<cell>/`, extraction in `build/pex/` |
+
+To open a layout with the kit's layer colours and names (KLayout, the kit's layer properties):
+
+```
+klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/cells/stqa_tspc_dff_1.gds
+klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/block/results/ihp-sg13g2/prbs7/base/6_final.gds
+```
+
+### Committed views are judged, never rewritten
+
+Every step writes what it makes under `build/`. The committed views (`views/lef/stqa.lef`,
+`views/lib/*.lib`, `views/verilog/stqa_cells.v`) and reports (`reports/figures.md`,
+`reports/stqa_kit.md`) change only by
+
+```
+make views         # fresh LEF, Liberty, Verilog model, block sources and reports, copied over the
+                   # committed ones in that order; then review `git diff` and commit
+```
+
+which no test calls (`make views-lef`, `views-lib`, `views-verilog`, `views-report` do one
+kind). The tests compare each committed file with a fresh one (`tools/views.py`, `make
+check-views`): the LEF and the Verilog model (made from the committed typ Liberty) to the
+character, each Liberty within `tolerances.liberty_vs_fresh` of a fresh characterisation, and
+`reports/figures.md` to the character except its one stamp line, which names the command and
+commit that made it. The report holds no wall times or dates, so it repeats from run to run.
 
 ## The steps (one make target each)
 
@@ -32,13 +111,16 @@ so they also run on a fresh clone without `make all`.
 |---|---|
 | `make cells` | draws `build/cells/stqa_tspc_dff_1.gds` from `cells/layout/stqa_tspc_dff_1.py` |
 | `make signoff` | kit DRC of the lone cell (extra rules on, no density), kit LVS against the hand-written schematic with a port-order term, kit DRC of a three-row abutment array beside kit cells |
-| `make pex simcheck` | Magic extraction with coupling capacitance; the extracted netlist in ngspice at typ and slow against the Verilog model in Icarus under one fixed stimulus |
-| `make lef` | `views/lef/stqa.lef` from the layout |
-| `make char verilog` | ngspice characterisation at every corner of the specification into `views/lib/`, and the Verilog model's delays from the typ Liberty |
-| `make stqa-check` | stqa on our cells; `make stqa-kit-report` runs it over the kit's `sg13g2_stdcell` into `reports/stqa_kit.md` |
+| `make pex simcheck` | Magic extraction with coupling capacitance; the extracted netlist in ngspice at typ and slow against the committed Verilog model in Icarus under one fixed stimulus |
+| `make lef` | `build/views/lef/stqa.lef` from the layout |
+| `make char` | ngspice characterisation at every corner of the specification into `build/views/lib/` |
+| `make verilog` | `build/views/verilog/stqa_cells.v`, the Verilog model with its delays from the committed typ Liberty |
+| `make stqa-check` | stqa on our cells with the committed LEF; `make stqa-kit-report` runs it over the kit's `sg13g2_stdcell` into `build/reports/stqa_kit.md` |
 | `make kitxor` | Activ, GatPoly and Metal1 of our cell XORed against every kit cell: no kit cell may be equal |
-| `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow, kit DRC and LVS of the routed GDS, simulation of the routed netlist |
-| `make report` | `reports/figures.md`: cell size, timing against the kit's flip-flops, retention, block figures, stamped with command and commit |
+| `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow, kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
+| `make report` | `build/reports/figures.md`: cell size, timing against the kit's flip-flops, retention, block figures (with the kit flip-flop comparison run, `make block-kitff`), stamped with command and commit |
+| `make check-views` | the committed LEF, Verilog model and figures report against the fresh ones in `build/` |
+| `make views` | the one target that writes tracked files (see above) |
 
 ## Planted faults
 
@@ -59,7 +141,7 @@ just past its limits and garbled or missing inputs.
   the declared pin order, and the block's clock, port drive and load, derates, limits and
   corner-RC pairs. Row geometry lives in the stqa rule table, `stqa/rules.yaml`.
 - Figures quoted about the library are in `reports/figures.md`, which names the command and
-  commit that made them.
+  commit that made them in its stamp line.
 - Extraction uses Magic (capacitance with coupling), not klayout-pex: Magic is on the machine
   and needs no separate Python 3.12 environment.
 
@@ -70,14 +152,17 @@ just past its limits and garbled or missing inputs.
 | `spec/spec.yaml` | the specification: corners, input-waveform convention, tolerances, pin order, block clock, derates, limits, corner-RC pairs |
 | `stqa/` | the row checks and their rule table |
 | `cells/` | layout scripts (klayout.db, no PCells) and hand-written schematics |
-| `views/` | committed LEF, Liberty and Verilog views |
+| `views/` | committed LEF, Liberty and Verilog views (written only by `make views`) |
+| `reports/` | committed reports: `figures.md`, `stqa_kit.md` (written only by `make views`) |
 | `signoff/` | gates: kit DRC, kit LVS with port-order check, abutment array, extraction and simulation check |
 | `char/` | ngspice characterisation and the independent check bench |
 | `block/prbs7/` | the demonstrator block |
 | `faults/` | planted faults (deliberate test bugs applied to copies) and their fixed list |
 | `tests/` | pytest; self-made inputs in `tests/cases/`, inputs taken from elsewhere in `tests/fixtures/` |
+| `tools/` | setup, the LEF generator, the figures report, the views comparison (`views.py`), `make all`'s step driver (`steps.py`), CI's own checks (`ci_check.py`) |
 
-Generated output (GDS, extraction, run folders) goes to `build/`, which is not committed.
+Generated output (GDS, extraction, run folders, fresh views and reports) goes to `build/`, which
+is not committed.
 
 ## Environment
 
