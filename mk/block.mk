@@ -9,6 +9,7 @@
 #   make block-drc      kit DRC (KLayout, --mp=3) of 6_final.gds, zero items, judged by signoff.drc
 #   make block-lvs      kit LVS (KLayout) of 6_final.gds against write_cdl + cell CDLs, by signoff.lvs
 #   make block-gl-sim   Icarus on the routed netlist 6_final.v with the cells' Verilog models
+#   make block-indep    STA's CLK->Q figures of the worst paths' flip-flops against the independent bench
 #   make block-ci       all of the above (what CI calls), then block-report
 #   make block-report   build/block/report.md from the steps' result files
 #   make block-kitff    scratch comparison: same block with the kit's sg13g2_dfrbpq_1 (build/ only);
@@ -35,7 +36,7 @@ BLOCK_FLOW_DEPS = $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/rtl/prbs7_par.v $(BLOCK_DI
                   $(BLOCK_DIR)/scripts/post_cts.tcl views/lef/stqa.lef $(BLOCK_LIBS) $(BLOCK_CELL_GDS)
 
 .PHONY: block-sources views-block-sources block-rtl-sim block-netlist-sim block-flow block-sta block-drc block-lvs \
-        block-gl-sim block-ci block-report block-kitff block-clean test-block
+        block-gl-sim block-indep block-ci block-report block-kitff block-clean test-block
 
 # regenerate the derived sources (then review and commit them); run by `make views`
 views-block-sources:
@@ -86,7 +87,12 @@ block-gl-sim: $(BLOCK_STAMP) $(BLOCK_CELL_V)
 	$(BLOCK_TIMED) --step gl_sim -- $(PY) $(BLOCK_DIR)/scripts/sim.py --out $(BLOCK_WORK)/sim_final \
 	  --dut $(BLOCK_RES)/6_final.v --dut $(BLOCK_CELL_V) --kit
 
-block-ci: block-sources block-rtl-sim block-netlist-sim block-flow block-sta block-drc block-lvs block-gl-sim
+# the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench
+block-indep: block-sta pex
+	$(BLOCK_TIMED) --step indep -- $(PY) $(BLOCK_DIR)/scripts/indep_block.py --sta $(BLOCK_WORK)/sta/result.json \
+	  --netlist $(PEX_NETLIST) --out $(BLOCK_WORK)/indep
+
+block-ci: block-sources block-rtl-sim block-netlist-sim block-flow block-sta block-indep block-drc block-lvs block-gl-sim
 	$(PY) $(BLOCK_DIR)/scripts/block_report.py --work $(BLOCK_WORK)
 
 block-report:
@@ -107,7 +113,7 @@ block-kitff:
 	  VERILOG_FILES=$(BLOCK_KITFF)/prbs7_par.v
 	$(PY) $(BLOCK_DIR)/scripts/check_final.py --results $(BLOCK_WORK)/results/ihp-sg13g2/prbs7/kitff \
 	  --logs $(BLOCK_WORK)/logs/ihp-sg13g2/prbs7/kitff --out $(BLOCK_KITFF)/final --src $(BLOCK_KITFF)/prbs7_par.v
-	-$(PY) $(BLOCK_DIR)/scripts/sta_block.py --results $(BLOCK_WORK)/results/ihp-sg13g2/prbs7/kitff \
+	$(PY) $(BLOCK_DIR)/scripts/sta_block.py --results $(BLOCK_WORK)/results/ihp-sg13g2/prbs7/kitff \
 	  --out $(BLOCK_KITFF)/sta --kit-flop
 	@echo "block-kitff: done (the slacks above are the kit flip-flop comparison's, not the stqa block's)"
 

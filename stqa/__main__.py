@@ -4,7 +4,7 @@
       one line a finding (rule id, cell, item, measured, limit), then a summary.
       exit 0: no finding; 1: findings; 2: an input it cannot read (missing or garbled GDS/LEF,
       a cell absent from the GDS or LEF, an unknown kit); 3: the checker itself crashed.
-  python -m stqa --kit-lib [--kit KIT] [--report reports/stqa_kit.md]
+  python -m stqa --kit-lib [--kit KIT] [--report build/reports/stqa_kit.md]
       runs every rule over the kit's own standard-cell library (its GDS and LEF read in place
       under $PDK_ROOT) and writes the report. exit 0 when the report is written (the kit's
       findings are in it), 1 when the table's row height or site width differ from the kit
@@ -111,7 +111,7 @@ def kit_lib_report(kit=None, report=None):
                f"{n_signal} labelled signal pins; {len(no_signal)} cells have none, so it has nothing to judge "
                f"there (counted as pass): {', '.join(no_signal) or '-'}.")
     text = "\n".join(out) + "\n"
-    report = Path(report) if report else ROOT / "reports" / "stqa_kit.md"
+    report = Path(report) if report else ROOT / "build" / "reports" / "stqa_kit.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text)
     print(text, end="")
@@ -125,7 +125,7 @@ def main(argv=None):
     ap.add_argument("--cell", nargs="+", action="extend")
     ap.add_argument("--kit", help="process kit under $PDK_ROOT (default: spec kit.name)")
     ap.add_argument("--kit-lib", action="store_true", help="run over the kit's own standard cells, write the report")
-    ap.add_argument("--report", help="report path for --kit-lib (default reports/stqa_kit.md)")
+    ap.add_argument("--report", help="report path for --kit-lib (default build/reports/stqa_kit.md; `make views` copies it to reports/)")
     a = ap.parse_args(argv)
     try:
         if a.kit_lib:

@@ -187,4 +187,4 @@ def test_kit_lib_report(tmp_path):
     assert "cells checked: 84" in text
     assert "table SITE_WIDTH 0.48, ROW_HEIGHT 3.78: equal" in text
     committed = (ROOT / "reports" / "stqa_kit.md").read_text()
-    assert committed == text, "reports/stqa_kit.md is not the current --kit-lib output: run `make stqa-kit-report`"
+    assert committed == text, "reports/stqa_kit.md is not the current --kit-lib output: run `make stqa-kit-report`, then `make views`"

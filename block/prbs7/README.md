@@ -47,6 +47,6 @@ The comparison run (`make block-kitff`) places the same block with the kit's fli
 sg13g2_dfrbpq_1 in place of ours. It is not the block's sign-off: its slacks, negative ones
 included, belong to the kit flip-flop in that comparison, not to our block, and its STA says so.
 
-Make targets (mk/block.mk): `block-sources block-rtl-sim block-netlist-sim block-flow block-sta block-drc
-block-lvs block-gl-sim`, all together `block-ci`; `block-report`; `block-kitff` (scratch
+Make targets (mk/block.mk): `block-sources block-rtl-sim block-netlist-sim block-flow block-sta block-indep
+block-drc block-lvs block-gl-sim`, all together `block-ci`; `block-report`; `block-kitff` (scratch
 comparison with the kit's flip-flop, build/ only); tests: `make test-block`.
