@@ -299,25 +299,103 @@ class Bench:
 
     # -- leakage (pW)
     def leak(self, sclk, sd, sq, slew):
-        """Power (pW) delivered by the supply and both input sources, inputs held at rails."""
+        """Settled static power (pW) delivered by the supply and both input sources with the
+        inputs held at rails: {'power', 'power_prev', 'q_lost_us' (None when Q holds),
+        'q_end'}. A window that has not settled is an IndepError."""
+        ch = self.sp["characterisation"]
+        tset = float(ch["leakage_settle_us"]) * 1e-6
+        twin = float(ch["leakage_window_us"]) * 1e-6
+        tmax = float(ch["leakage_max_step_ps"]) * 1e-12
+        rel = float(ch["leakage_settle_rel"])
         r = self.run("dff_leak.sp", dict(vdd=self.vdd, cl=1e-15, tr=slew * self.k * 1e-9,
-                                          sclk=sclk, sd=sd, sq=sq),
-                     ["i_vdd", "i_d", "i_clk", "q_end"])
-        if abs(r["q_end"] - sq * self.vdd) > 0.1 * self.vdd:
-            raise IndepError(f"leakage state CLK={sclk} D={sd} Q={sq}: Q lost its value")
-        return -(self.vdd * r["i_vdd"] + sd * self.vdd * r["i_d"]
-                 + sclk * self.vdd * r["i_clk"]) * 1e12
+                                          sclk=sclk, sd=sd, sq=sq, tset=tset, twin=twin,
+                                          tmax=tmax),
+                     ["i_vdd", "i_d", "i_clk", "i_vdd_prev", "i_d_prev", "i_clk_prev", "q_set",
+                      "q_end"], optional=["t_qloss"])
+        if abs(r["q_set"] - sq * self.vdd) > 0.1 * self.vdd:
+            raise IndepError(f"leakage state CLK={sclk} D={sd} Q={sq}: Q={r['q_set']:.3f} V "
+                             f"when the state is set")
+
+        def power(suffix):
+            return -(self.vdd * r["i_vdd" + suffix] + sd * self.vdd * r["i_d" + suffix]
+                     + sclk * self.vdd * r["i_clk" + suffix]) * 1e12
+        p, pp = power(""), power("_prev")
+        if abs(p - pp) > rel * abs(p):
+            raise IndepError(f"leakage state CLK={sclk} D={sd} Q={sq}: not settled ({pp:.5g} pW "
+                             f"then {p:.5g} pW in the last two windows)")
+        lost = r.get("t_qloss")
+        if lost is None and abs(r["q_end"] - sq * self.vdd) > 0.1 * self.vdd:
+            raise IndepError(f"leakage state CLK={sclk} D={sd} Q={sq}: Q moved without a "
+                             f"measured crossing")
+        return {"power": p, "power_prev": pp, "q_end": r["q_end"],
+                "q_lost_us": None if lost is None else lost * 1e6}
 
 
 # --------------------------------------------------------------------------- comparison
+PARTS = ("function", "delay", "constraint", "capacitance", "limits", "leakage")
+
+
 def within(x, ref, rel, abs_tol):
     return abs(x - ref) <= larger(rel * abs(ref), abs_tol)
 
 
-def check(lib_text, bench, point=1, notes=None):
+def check_points(g):
+    """(i, j) of the four corners and the centre of a table (each once)."""
+    idx1, idx2, _ = table_rows(g)
+    n1, n2 = len(idx1), len(idx2)
+    pts = []
+    for p in ((0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1), (n1 // 2, n2 // 2)):
+        if p not in pts:
+            pts.append(p)
+    return pts
+
+
+def lookup(g, x, y):
+    """Bilinear interpolation of table g at (index_1 = x, index_2 = y); a point outside the
+    table's indices is an IndepError (the Liberty holds no data there)."""
+    idx1, idx2, rows = table_rows(g)
+
+    def seg(idx, v, what):
+        if not idx[0] - 1e-12 <= v <= idx[-1] + 1e-12:
+            raise IndepError(f"{g.kind}: {what} {v:g} outside the table's index "
+                             f"{idx[0]:g}..{idx[-1]:g}")
+        for k in range(len(idx) - 1):
+            if v <= idx[k + 1] + 1e-12:
+                return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+        return len(idx) - 2, 1.0
+    i, fx = seg(idx1, x, "index_1 value")
+    j, fy = seg(idx2, y, "index_2 value")
+    a = rows[i][j] * (1 - fy) + rows[i][j + 1] * fy
+    b = rows[i + 1][j] * (1 - fy) + rows[i + 1][j + 1] * fy
+    return a * (1 - fx) + b * fx
+
+
+def leak_loss_claims(lib_text):
+    """{when: microseconds} of the header line 'Q lost with the clock stopped ...: ...'
+    (None when the Liberty has no such line)."""
+    m = re.search(r"Q lost with the clock stopped[^:]*: ([^\n]*)", lib_text)
+    if not m:
+        return None
+    body = m.group(1).strip().rstrip(".")
+    if body == "none":
+        return {}
+    out = {}
+    for part in body.split(";"):
+        mm = re.fullmatch(r"\s*([!&A-Za-z]+) at ([0-9.eE+-]+) us\s*", part)
+        if not mm:
+            raise IndepError(f"Liberty header: cannot read Q-loss entry '{part}'")
+        out[mm.group(1)] = float(mm.group(2))
+    return out
+
+
+def check(lib_text, bench, notes=None, parts=PARTS):
     """Problems found comparing a Liberty text with the bench (empty list = all checks pass).
-    `notes`, when a list, receives one line a comparison made (Liberty value, bench value)."""
+    `notes`, when a list, receives one line a comparison made (Liberty value, bench value).
+    `parts` selects the groups of checks (all by default)."""
     notes = notes if notes is not None else []
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise IndepError(f"unknown check parts {sorted(unknown)}")
     lib = read_liberty(lib_text)
     sp = stqa_spec.load()
     tol = sp["tolerances"]["independent_vs_table"]
@@ -343,26 +421,42 @@ def check(lib_text, bench, point=1, notes=None):
     if edge is None:
         probs.append(f"CLK->Q timing_type '{ttype}' is not an edge arc")
         edge = "rise"
-    try:
-        s, ld, _ = table_point(only(kids(tq, "cell_rise"), "cell_rise"), point, point)
-        meas = bench.delay(s, ld, edge)
-        if edge == "rise" and inv_ns is not None and fn in ff.args:
-            q_is_iq = fn == ff.args[0]
-            pred_hi = (not inv_ns) == q_is_iq          # Q after capturing D=1
-            got_hi = meas["q_after_d1"] > bench.vdd / 2
-            if pred_hi != got_hi:
-                probs.append(f"Liberty predicts Q={int(pred_hi)} after capturing D=1, bench "
-                             f"has Q={int(got_hi)}")
-        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            s, ld, v = table_point(only(kids(tq, k), k), point, point)
-            notes.append(f"{k} @({s}, {ld}): Liberty {v:.5g} ns, bench {meas[k]:.5g} ns")
-            if not within(v, meas[k], rel, abs_ns):
-                probs.append(f"{k} at ({s}, {ld}): Liberty {v:.5g} ns, bench {meas[k]:.5g} ns")
-    except IndepError as e:
-        probs.append(f"CLK->Q ({ttype}): {e}")
+    dtabs = {}
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        try:
+            dtabs[k] = only(kids(tq, k), k)
+        except IndepError as e:
+            probs.append(f"CLK->Q: {e}")
+    if "function" in parts and "cell_rise" in dtabs:
+        try:
+            s, ld, _ = table_point(dtabs["cell_rise"], 0, 0)
+            meas = bench.delay(s, ld, edge)
+            if edge == "rise" and inv_ns is not None and fn in ff.args:
+                q_is_iq = fn == ff.args[0]
+                pred_hi = (not inv_ns) == q_is_iq          # Q after capturing D=1
+                got_hi = meas["q_after_d1"] > bench.vdd / 2
+                if pred_hi != got_hi:
+                    probs.append(f"Liberty predicts Q={int(pred_hi)} after capturing D=1, "
+                                 f"bench has Q={int(got_hi)}")
+        except IndepError as e:
+            probs.append(f"CLK->Q ({ttype}): {e}")
 
-    # constraints
+    # CLK->Q tables: the four corners and the centre of each
+    if "delay" in parts:
+        for k, g in dtabs.items():
+            try:
+                for i, j in check_points(g):
+                    s, ld, v = table_point(g, i, j)
+                    m = bench.delay(s, ld, edge)[k]
+                    notes.append(f"{k} @({s}, {ld}): Liberty {v:.5g} ns, bench {m:.5g} ns")
+                    if not within(v, m, rel, abs_ns):
+                        probs.append(f"{k} at ({s}, {ld}): Liberty {v:.5g} ns, bench {m:.5g} ns")
+            except IndepError as e:
+                probs.append(f"{k}: {e}")
+
+    # constraints: the four corners and the centre of each table
     dpin = only(kids(cell, "pin", "D"), "pin D")
+    ctabs = {}
     seen = set()
     for t in kids(dpin, "timing"):
         tt = t.kv.get("timing_type")
@@ -374,83 +468,232 @@ def check(lib_text, bench, point=1, notes=None):
         seen.add(kind)
         for cname, d_rise in (("rise_constraint", True), ("fall_constraint", False)):
             try:
-                tg = only(kids(t, cname), cname)
-                ds, cs, T = table_point(tg, *largest_magnitude_point(tg))
-                load = sp["characterisation"]["load_index_pf"][0]   # the constraint load
-                ref = bench.trial(kind, d_rise, ds, cs, None, load)
-                tl = larger(rel * abs(T), abs_ns)
-                notes.append(f"{tt} {cname} @({ds}, {cs}): Liberty {T:.5g} ns; bench trials at "
-                             f"{T + tl:.5g} (must pass) and {T - tl:.5g} (must fail), "
-                             f"reference CLK->Q {ref:.5g} ns")
-                if not bench.trial(kind, d_rise, ds, cs, T + tl, load, ref):
-                    probs.append(f"{tt} {cname} at ({ds}, {cs}): Liberty {T:.5g} ns, the bench "
-                                 f"fails at {T + tl:.5g} ns (boundary above T + tol)")
-                if bench.trial(kind, d_rise, ds, cs, T - tl, load, ref):
-                    probs.append(f"{tt} {cname} at ({ds}, {cs}): Liberty {T:.5g} ns, the bench "
-                                 f"passes at {T - tl:.5g} ns (boundary below T - tol)")
+                ctabs[(kind, d_rise)] = (tt, cname, only(kids(t, cname), cname))
             except IndepError as e:
                 probs.append(f"{tt} {cname}: {e}")
     for kind in ("setup", "hold"):
         if kind not in seen:
             probs.append(f"pin D has no {kind}_rising group")
+    cload = float(sp["characterisation"]["load_index_pf"][0])   # the constraint load
+
+    def constraint_point(kind, d_rise, ds, cs, T, tt, cname):
+        ref = bench.trial(kind, d_rise, ds, cs, None, cload)
+        tl = larger(rel * abs(T), abs_ns)
+        notes.append(f"{tt} {cname} @({ds:g}, {cs:g}): Liberty {T:.5g} ns; bench trials at "
+                     f"{T + tl:.5g} (must pass) and {T - tl:.5g} (must fail), "
+                     f"reference CLK->Q {ref:.5g} ns")
+        out = []
+        if not bench.trial(kind, d_rise, ds, cs, T + tl, cload, ref):
+            out.append(f"{tt} {cname} at ({ds:g}, {cs:g}): Liberty {T:.5g} ns, the bench fails "
+                       f"at {T + tl:.5g} ns (boundary above T + tol)")
+        if bench.trial(kind, d_rise, ds, cs, T - tl, cload, ref):
+            out.append(f"{tt} {cname} at ({ds:g}, {cs:g}): Liberty {T:.5g} ns, the bench passes "
+                       f"at {T - tl:.5g} ns (boundary below T - tol)")
+        return out
+
+    if "constraint" in parts:
+        for (kind, d_rise), (tt, cname, g) in ctabs.items():
+            try:
+                for i, j in check_points(g):
+                    ds, cs, T = table_point(g, i, j)
+                    probs += constraint_point(kind, d_rise, ds, cs, T, tt, cname)
+            except IndepError as e:
+                probs.append(f"{tt} {cname}: {e}")
 
     # capacitance
-    slew0 = sp["characterisation"]["slew_index_ns"][0]
-    for pin in ("D", "CLK"):
-        pg = only(kids(cell, "pin", pin), f"pin {pin}")
-        try:
-            lo_o = bench.cap(pin, False, slew0)
-            hi_o = bench.cap(pin, True, slew0)
-            bench_vals = {}
-            for n, (a, b) in (("rise", (lo_o[0], hi_o[0])), ("fall", (lo_o[1], hi_o[1]))):
-                bench_vals[n] = larger(a, b)
-                v = float(pg.kv.get(f"{n}_capacitance", "nan"))
-                notes.append(f"pin {pin} {n}_capacitance: Liberty {v:.5g} pF, bench "
-                             f"{a:.5g} / {b:.5g} pF (other input low / high)")
-                if not within(v, larger(a, b), rel, 0.0):
-                    probs.append(f"pin {pin} {n}_capacitance: Liberty {v:.5g} pF, bench worst "
-                                 f"{larger(a, b):.5g} pF")
-                rng = pg.cx.get(f"{n}_capacitance_range")
-                if not rng:
-                    probs.append(f"pin {pin}: no {n}_capacitance_range")
-                else:
-                    r0, r1 = nums(",".join(rng[0]))
-                    if not (within(r0, lesser(a, b), rel, 0.0) and within(r1, larger(a, b), rel, 0.0)):
-                        probs.append(f"pin {pin} {n}_capacitance_range ({r0:.5g}, {r1:.5g}) vs "
-                                     f"bench ({lesser(a, b):.5g}, {larger(a, b):.5g})")
-            c = float(pg.kv.get("capacitance", "nan"))
-            m = (bench_vals["rise"] + bench_vals["fall"]) / 2
-            if not within(c, m, rel, 0.0):
-                probs.append(f"pin {pin} capacitance: Liberty {c:.5g} pF, bench mean {m:.5g} pF")
-        except IndepError as e:
-            probs.append(f"pin {pin} capacitance: {e}")
+    slew0 = float(sp["characterisation"]["slew_index_ns"][0])
+    if "capacitance" in parts:
+        for pin in ("D", "CLK"):
+            pg = only(kids(cell, "pin", pin), f"pin {pin}")
+            try:
+                lo_o = bench.cap(pin, False, slew0)
+                hi_o = bench.cap(pin, True, slew0)
+                bench_vals = {}
+                for n, (a, b) in (("rise", (lo_o[0], hi_o[0])), ("fall", (lo_o[1], hi_o[1]))):
+                    bench_vals[n] = larger(a, b)
+                    v = float(pg.kv.get(f"{n}_capacitance", "nan"))
+                    notes.append(f"pin {pin} {n}_capacitance: Liberty {v:.5g} pF, bench "
+                                 f"{a:.5g} / {b:.5g} pF (other input low / high)")
+                    if not within(v, larger(a, b), rel, 0.0):
+                        probs.append(f"pin {pin} {n}_capacitance: Liberty {v:.5g} pF, bench worst "
+                                     f"{larger(a, b):.5g} pF")
+                    rng = pg.cx.get(f"{n}_capacitance_range")
+                    if not rng:
+                        probs.append(f"pin {pin}: no {n}_capacitance_range")
+                    else:
+                        r0, r1 = nums(",".join(rng[0]))
+                        if not (within(r0, lesser(a, b), rel, 0.0)
+                                and within(r1, larger(a, b), rel, 0.0)):
+                            probs.append(f"pin {pin} {n}_capacitance_range ({r0:.5g}, {r1:.5g}) "
+                                         f"vs bench ({lesser(a, b):.5g}, {larger(a, b):.5g})")
+                c = float(pg.kv.get("capacitance", "nan"))
+                m = (bench_vals["rise"] + bench_vals["fall"]) / 2
+                if not within(c, m, rel, 0.0):
+                    probs.append(f"pin {pin} capacitance: Liberty {c:.5g} pF, bench mean {m:.5g} pF")
+            except IndepError as e:
+                probs.append(f"pin {pin} capacitance: {e}")
 
-    # leakage
-    try:
-        vals = []
-        lps = kids(cell, "leakage_power")
-        if len(lps) != 8:
-            probs.append(f"{len(lps)} leakage_power states, expected 8")
-        for lp in lps:
-            when = lp.kv.get("when", "")
-            lits = dict((x.lstrip("!"), 0 if x.startswith("!") else 1) for x in when.split("&"))
-            if set(lits) != {"CLK", "D", "Q"}:
-                probs.append(f"leakage_power when '{when}' does not name CLK, D and Q")
-                continue
-            b = bench.leak(lits["CLK"], lits["D"], lits["Q"], slew0)
-            vals.append(b)
-            v = float(lp.kv.get("value", "nan"))
-            notes.append(f"leakage_power {when}: Liberty {v:.5g} pW, bench {b:.5g} pW")
-            if not within(v, b, rel, 0.0):
-                probs.append(f"leakage_power {when}: Liberty {v:.5g} pW, bench {b:.5g} pW")
-        if vals:
-            cl = float(cell.kv.get("cell_leakage_power", "nan"))
-            m = sum(vals) / len(vals)
-            if not within(cl, m, rel, 0.0):
-                probs.append(f"cell_leakage_power: Liberty {cl:.5g} pW, bench mean {m:.5g} pW")
-    except IndepError as e:
-        probs.append(f"leakage: {e}")
+    # limits: max_transition of CLK and D, min_capacitance and max_capacitance of Q
+    if "limits" in parts:
+        probs += check_limits(cell, qpin, dpin, dtabs, ctabs, bench, edge, rel, abs_ns, notes,
+                              constraint_point)
+
+    # leakage: the settled power of the stopped cell in each state
+    if "leakage" in parts:
+        probs += check_leakage(lib_text, cell, bench, slew0, rel, notes)
     return probs
+
+
+def _limit(pg, name):
+    v = pg.kv.get(name)
+    if v is None:
+        raise IndepError(f"pin {pg.args[0]} has no {name}")
+    return float(v)
+
+
+def check_limits(cell, qpin, dpin, dtabs, ctabs, bench, edge, rel, abs_ns, notes,
+                 constraint_point):
+    """max_transition of an input pin: the largest slew of that pin the tables cover (so it
+    equals the last index of every table indexed by that pin's slew), and the cell works at
+    it: CLK->Q and Q's transitions at (CLK max_transition, each load end) and setup/hold at
+    (D max_transition, each CLK slew end) agree with the tables looked up there.
+    min_capacitance / max_capacitance of Q: the smallest / largest load the CLK->Q tables
+    cover (their first / last index_2). At max_capacitance, driven from the slowest CLK
+    (its max_transition), Q swings to within 10 % of both rails, its 20-80 % transitions agree
+    with the tables there and are at most the smallest max_transition of the cell's inputs (Q
+    may drive this library's inputs); at min_capacitance from the fastest CLK (the first slew
+    index) the same agreement and full swing hold."""
+    probs = []
+    if not dtabs or "cell_rise" not in dtabs:
+        return ["limits: no CLK->Q tables to check against"]
+    try:
+        mt = {p: _limit(only(kids(cell, "pin", p), f"pin {p}"), "max_transition")
+              for p in ("CLK", "D")}
+        cmin, cmax = _limit(qpin, "min_capacitance"), _limit(qpin, "max_capacitance")
+    except IndepError as e:
+        return [f"limits: {e}"]
+    # the indices each limit must close
+    ends = {("CLK", "max_transition"): [(k, table_rows(g)[0][-1]) for k, g in dtabs.items()]
+            + [(f"{tt} {cn}", table_rows(g)[1][-1]) for tt, cn, g in ctabs.values()],
+            ("D", "max_transition"): [(f"{tt} {cn}", table_rows(g)[0][-1])
+                                      for tt, cn, g in ctabs.values()],
+            ("Q", "max_capacitance"): [(k, table_rows(g)[1][-1]) for k, g in dtabs.items()],
+            ("Q", "min_capacitance"): [(k, table_rows(g)[1][0]) for k, g in dtabs.items()]}
+    val = {("CLK", "max_transition"): mt["CLK"], ("D", "max_transition"): mt["D"],
+           ("Q", "max_capacitance"): cmax, ("Q", "min_capacitance"): cmin}
+    for (pin, name), lst in ends.items():
+        for tab, e in lst:
+            if abs(val[(pin, name)] - e) > 1e-9 * larger(abs(e), 1.0):
+                probs.append(f"pin {pin} {name} {val[(pin, name)]:g}: {tab} ends at {e:g}")
+    # simulation at the limits (runs shared with the table points when the limits are ends)
+    s_fast = table_rows(dtabs["cell_rise"])[0][0]
+    loads = table_rows(dtabs["cell_rise"])[1]
+    for s, ld, what in ((mt["CLK"], loads[0], "CLK at max_transition, smallest load"),
+                        (mt["CLK"], cmax, "CLK at max_transition, Q at max_capacitance"),
+                        (s_fast, cmin, "fastest CLK, Q at min_capacitance")):
+        try:
+            m = bench.delay(s, ld, edge)
+            for k, g in dtabs.items():
+                v = lookup(g, s, ld)
+                notes.append(f"limits ({what}) {k} @({s:g}, {ld:g}): Liberty {v:.5g} ns, "
+                             f"bench {m[k]:.5g} ns")
+                if not within(v, m[k], rel, abs_ns):
+                    probs.append(f"{what}: {k} at ({s:g}, {ld:g}): Liberty {v:.5g} ns, bench "
+                                 f"{m[k]:.5g} ns")
+            if edge == "rise":
+                if not (m["q_after_d1"] >= 0.9 * bench.vdd and m["q_after_d0"] <= 0.1 * bench.vdd):
+                    probs.append(f"{what}: Q does not swing to within 10 % of the rails "
+                                 f"({m['q_after_d1']:.3f} V / {m['q_after_d0']:.3f} V)")
+                if ld == cmax:
+                    lim = lesser(mt["CLK"], mt["D"])
+                    for k in ("rise_transition", "fall_transition"):
+                        if m[k] > lim:
+                            probs.append(f"{what}: Q {k} {m[k]:.5g} ns exceeds the inputs' "
+                                         f"max_transition {lim:g} ns")
+        except IndepError as e:
+            probs.append(f"{what}: {e}")
+    for (kind, d_rise), (tt, cname, g) in ctabs.items():
+        try:
+            cs_idx = table_rows(g)[1]
+            for cs in (cs_idx[0], cs_idx[-1]):
+                T = lookup(g, mt["D"], cs)
+                probs += [f"D at max_transition: {p}" for p in
+                          constraint_point(kind, d_rise, mt["D"], cs, T, tt, cname)]
+        except IndepError as e:
+            probs.append(f"D at max_transition: {tt} {cname}: {e}")
+    return probs
+
+
+def check_leakage(lib_text, cell, bench, slew0, rel, notes):
+    """Every leakage_power state and cell_leakage_power (the mean of the states) against the
+    settled power of the stopped cell (dff_leak.sp), and the header's list of states that lose
+    Q against the bench's (same states, times within rel)."""
+    probs = []
+    vals = []
+    lost = {}
+    lps = kids(cell, "leakage_power")
+    if len(lps) != 8:
+        probs.append(f"{len(lps)} leakage_power states, expected 8")
+    for lp in lps:
+        when = lp.kv.get("when", "")
+        lits = dict((x.lstrip("!"), 0 if x.startswith("!") else 1) for x in when.split("&"))
+        if set(lits) != {"CLK", "D", "Q"} or len(when.split("&")) != 3:
+            probs.append(f"leakage_power when '{when}' does not name CLK, D and Q")
+            continue
+        try:
+            r = bench.leak(lits["CLK"], lits["D"], lits["Q"], slew0)
+        except IndepError as e:
+            probs.append(f"leakage_power {when}: {e}")
+            continue
+        b = r["power"]
+        vals.append(b)
+        if r["q_lost_us"] is not None:
+            lost[when] = r["q_lost_us"]
+        v = float(lp.kv.get("value", "nan"))
+        notes.append(f"leakage_power {when}: Liberty {v:.5g} pW, bench {b:.5g} pW (settled; "
+                     f"previous window {r['power_prev']:.5g} pW"
+                     + (f"; Q lost at {r['q_lost_us']:.4g} us)" if r["q_lost_us"] else ")"))
+        if not within(v, b, rel, 0.0):
+            probs.append(f"leakage_power {when}: Liberty {v:.5g} pW, bench {b:.5g} pW")
+    if vals and len(vals) == len(lps):
+        cl = float(cell.kv.get("cell_leakage_power", "nan"))
+        m = sum(vals) / len(vals)
+        if not within(cl, m, rel, 0.0):
+            probs.append(f"cell_leakage_power: Liberty {cl:.5g} pW, bench mean {m:.5g} pW")
+        try:
+            claims = leak_loss_claims(lib_text)
+        except IndepError as e:
+            return probs + [str(e)]
+        if claims is None:
+            probs.append("the Liberty header does not list the states that lose Q with the "
+                         "clock stopped")
+        else:
+            for w in sorted(set(claims) | set(lost)):
+                if w not in lost:
+                    probs.append(f"header says {w} loses Q at {claims[w]:g} us; the bench's Q "
+                                 f"holds")
+                elif w not in claims:
+                    probs.append(f"the bench's {w} loses Q at {lost[w]:.4g} us; the header does "
+                                 f"not list it")
+                elif not within(claims[w], lost[w], rel, 0.0):
+                    probs.append(f"{w} loses Q at {claims[w]:g} us (header), bench "
+                                 f"{lost[w]:.4g} us")
+    return probs
+
+
+def check_corners(texts, benches, jobs=1, notes=None, parts=PARTS):
+    """{corner: problems} for {corner: Liberty text} against {corner: Bench}; every problem is
+    prefixed with its corner's name. `jobs` corners are checked at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+    notes = notes if notes is not None else {}
+
+    def one(c):
+        n = notes.setdefault(c, [])
+        return c, [f"{c}: {p}" for p in check(texts[c], benches[c], notes=n, parts=parts)]
+    if set(texts) != set(benches):
+        raise IndepError(f"corners {sorted(texts)} vs benches {sorted(benches)}")
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        return dict(ex.map(one, sorted(texts)))
 
 
 def main(argv=None):
@@ -459,19 +702,27 @@ def main(argv=None):
     ap.add_argument("--liberty", nargs="*", default=None)
     ap.add_argument("--corner", nargs="*", default=None)
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "indep"))
+    ap.add_argument("--only", nargs="*", default=list(PARTS), choices=PARTS,
+                    help="groups of checks to run (all by default)")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("CHAR_JOBS", "1")),
+                    help="corners checked at a time")
     ap.add_argument("--report", action="store_true")
     a = ap.parse_args(argv)
     sp = stqa_spec.load()
     corners = a.corner or list(sp["corners"])
     libs = a.liberty or [str(ROOT / sp["corners"][c]["liberty"]) for c in corners]
+    if len(libs) != len(corners):
+        raise IndepError("give one --liberty a --corner")
+    benches = {c: Bench(a.netlist, c, a.work) for c in corners}
+    texts = {c: Path(lf).read_text() for c, lf in zip(corners, libs)}
+    notes = {}
+    res = check_corners(texts, benches, a.jobs, notes, tuple(a.only))
     bad = 0
     for c, lf in zip(corners, libs):
-        b = Bench(a.netlist, c, a.work)
-        notes = []
-        probs = check(Path(lf).read_text(), b, notes=notes)
-        print(f"{c}: {lf}: {'PASS' if not probs else 'FAIL'} ({b.runs} ngspice runs)")
+        probs = res[c]
+        print(f"{c}: {lf}: {'PASS' if not probs else 'FAIL'} ({benches[c].runs} ngspice runs)")
         if a.report:
-            for n in notes:
+            for n in notes[c]:
                 print("  " + n)
         for p in probs:
             print("  " + p)
