@@ -38,23 +38,28 @@ Benches:
             CLK: with D low and D high. rise/fall_capacitance is the greatest over those
             states, *_capacitance_range (least, greatest), capacitance the mean of rise and fall.
   leakage   for each (CLK, D, Q) state: two clock cycles with D = Q, then the state's inputs
-            (Bench.leakage gives the sequence); the power delivered by the supply and the two
-            input sources is averaged over LEAK_WINDOW_NS (gear integration, maximum step
-            leakage_max_step_ps) and Q is checked to still hold its value at the end. The TSPC's
-            dynamic nodes keep moving for about a microsecond after a change (subthreshold
-            tails; charge moved through coupling capacitance made the supply current of some
-            states negative for a few hundred ns in runs of this helper), hence the late
-            window; floating nodes also keep a memory of the start of the run (a first edge
-            at 0.1 vs 0.2 ns moved a state's value by 7 % with a single preconditioning edge),
-            hence the two preconditioning cycles. cell_leakage_power is the mean over the
-            eight states.
+            (Bench.leakage gives the sequence), held for leakage_settle_us; the power delivered
+            by the supply and the two input sources is averaged over the last
+            leakage_window_us and over the window before it (gear integration, maximum step
+            leakage_max_step_ps); the two must agree within leakage_settle_rel, else the run
+            is an error. With the clock stopped the TSPC's floating nodes drift for up to
+            about 1.5 ms at typ (about 0.1 ms at slow; char/README.md, 'Leakage'), and in some
+            states Q is lost on the way: the value written is still the settled power with
+            the state's inputs held, and the first time Q is 10 % of the supply away from its
+            value goes into the Liberty header. The two preconditioning cycles keep the
+            start of the run from setting the floating nodes' charge. cell_leakage_power is
+            the mean over the eight states.
 
 Constraint runs use a maximum internal time step of characterisation.constraint_max_step_ps
-(5 ps) instead of tran_step_ps (1 ps): 1 ps made a bisection about 4 times slower, and both corners'
-~1100 bisection runs would not fit the time budget. Compared in this helper's runs at 6 points
-(3 a corner, typ and slow): 1 ps and 5 ps gave the same setup/hold values (to the bisection's
-resolution) and reference CLK->Q delays within 0.11 ps. Delay and capacitance runs use the
-spec's tran_step_ps as the maximum step; leakage runs leakage_max_step_ps (a 1 us quiet hold).
+(5 ps) instead of tran_step_ps (1 ps). char/step_compare.py bisects six points (three a
+corner) at both steps; its report, reports/step_compare.md, gives both values and their
+difference. Delay and capacitance runs use the spec's tran_step_ps as the maximum step;
+leakage runs leakage_max_step_ps.
+
+Limits written to the Liberty: max_transition of CLK and D is the largest slew of their
+tables; Q's min_capacitance the smallest table load; Q's max_capacitance the largest load, at
+most the tables' last, at which Q's worst transition stays within the inputs' smallest
+max_transition (max_capacitance() below).
 """
 import argparse
 import datetime
@@ -67,6 +72,8 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -82,7 +89,7 @@ BISECT_ITER = 12
 DELAY_PUSHOUT = 0.10
 REF_EXTRA_NS = 0.5      # the reference run puts D this much beyond the bracket's pass end
 CAP_SETTLE_NS = 0.3
-LEAK_WINDOW_NS = (505.0, 1005.0)
+LEAK_STATE_SET_NS = 5.0  # leakage bench: every input is at its state value by then (ns)
 PASS_RULE = ("Q holds the old value before the edge, its first 50 % crossing after the edge "
              "goes to the captured value with CLK->Q <= 1.10 x the reference delay (D far from "
              "the edge), no later 50 % crossing, and Q ends within 10 % of the rail")
@@ -157,6 +164,11 @@ class Bench:
         self.tstep_ps = float(ch["tran_step_ps"])
         self.constraint_tmax_ps = float(ch["constraint_max_step_ps"])
         self.leak_tmax_ps = float(ch["leakage_max_step_ps"])
+        self.leak_settle_us = float(ch["leakage_settle_us"])
+        self.leak_window_us = float(ch["leakage_window_us"])
+        self.leak_settle_rel = float(ch["leakage_settle_rel"])
+        if not 0 < 2 * self.leak_window_us < self.leak_settle_us:
+            raise CharError("spec: 2 x leakage_window_us must fit in leakage_settle_us")
         self.slews = [float(x) for x in ch["slew_index_ns"]]
         self.loads = [float(x) for x in ch["load_index_pf"]]
         self.cslews = [float(x) for x in ch["constraint_index_ns"]]
@@ -443,10 +455,15 @@ CLOAD Q 0 1f
             return self._leakage(clk_v, d_v, q_v, shift_ns)
 
     def _leakage(self, clk_v, d_v, q_v, shift_ns=0.0):
-        """Supply power (pW) in state (CLK, D, Q). Sequence (50 % times, ns, + shift_ns):
-        D = Q from the start; CLK rises at 0.5, falls at 1.5, rises at 2.5 (captures Q);
-        CLK = 1 states: D moves to its value at 3.0; CLK = 0 states: CLK falls at 3.5 and D
-        moves at 4.0. All ramps: the first slew index. Window: LEAK_WINDOW_NS."""
+        """Settled static power of the stopped cell in state (CLK, D, Q).
+        Sequence (50 % times, ns, + shift_ns): D = Q from the start; CLK rises at 0.5, falls at
+        1.5, rises at 2.5 (captures Q); CLK = 1 states: D moves to its value at 3.0; CLK = 0
+        states: CLK falls at 3.5 and D moves at 4.0. All ramps: the first slew index. Then the
+        inputs are held until leakage_settle_us; the power is averaged over the last
+        leakage_window_us and the window before it, which must agree within
+        leakage_settle_rel (else CharError). Returns {'power_pw', 'q_lost_us'}: q_lost_us is
+        the first time after the state is set at which Q is more than 10 % of the supply away
+        from q_v (None when it never is); the power is the settled one either way."""
         vdd = self.c.vdd
         f = self.full(self.slews[0])
         s = shift_ns
@@ -461,22 +478,53 @@ CLOAD Q 0 1f
             clk.toggle(3.5 + s, f)
             if d_v != q_v:
                 d.toggle(4.0 + s, f)
-        t0, t1 = LEAK_WINDOW_NS
-        w = self.run(clk, d, self.loads[0], t1 + 1.0, self.leak_tmax_ps, f"leak_{self.c.name}",
+        t_set = LEAK_STATE_SET_NS + s
+        t_end = self.leak_settle_us * 1e3
+        win = self.leak_window_us * 1e3
+        w = self.run(clk, d, self.loads[0], t_end + 1.0, self.leak_tmax_ps, f"leak_{self.c.name}",
                      options=".option method=gear")
-        t = w["time"]
-        self._require_level(t, w["v(q)"], t1, q_v, f"leakage state CLK={clk_v} D={d_v} Q={q_v}")
-        # power delivered by every source: the supply and the two input sources (their gate
-        # leakage is static power of this cell too, and charge that crosses from an input
-        # through the cell into VDD would otherwise count as negative supply power)
-        p_w = -(vdd * M.average(t, w["i(vvdd)"], t0 * NS, t1 * NS)
-                + M.average(t, w["v(d)"] * w["i(vd)"], t0 * NS, t1 * NS)
-                + M.average(t, w["v(clk)"] * w["i(vclk)"], t0 * NS, t1 * NS))
-        p_pw = p_w * 1e12
+        t, q = w["time"], w["v(q)"]
+        what = f"leakage state CLK={clk_v} D={d_v} Q={q_v}"
+        self._require_level(t, q, t_set, q_v, what + " (when set)")
+        away = np.abs(q - q_v * vdd) > 0.1 * vdd
+        after = t >= t_set * NS
+        lost = np.nonzero(away & after)[0]
+        q_lost_us = float(t[lost[0]]) * 1e6 if lost.size else None
+
+        def power(t0, t1):
+            # power delivered by every source: the supply and the two input sources (their
+            # gate leakage is static power of this cell too, and charge that crosses from an
+            # input through the cell into VDD would otherwise count as negative supply power)
+            return -(vdd * M.average(t, w["i(vvdd)"], t0 * NS, t1 * NS)
+                     + M.average(t, w["v(d)"] * w["i(vd)"], t0 * NS, t1 * NS)
+                     + M.average(t, w["v(clk)"] * w["i(vclk)"], t0 * NS, t1 * NS)) * 1e12
+        p_pw = power(t_end - win, t_end)
+        p_prev = power(t_end - 2 * win, t_end - win)
+        if not abs(p_pw - p_prev) <= self.leak_settle_rel * abs(p_pw):
+            raise CharError(f"{self.c.name} {what}: not settled by {self.leak_settle_us} us "
+                            f"({p_prev:.5g} pW then {p_pw:.5g} pW)")
         if not p_pw > 0:
-            raise CharError(f"{self.c.name} leakage power {p_pw} pW is not positive "
-                            f"(CLK={clk_v} D={d_v} Q={q_v})")
-        return p_pw
+            raise CharError(f"{self.c.name} leakage power {p_pw} pW is not positive ({what})")
+        return {"power_pw": p_pw, "q_lost_us": q_lost_us}
+
+
+def max_capacitance(loads, rise_tr, fall_tr, limit_ns):
+    """Q's max_capacitance: the largest load, at most the last load index, at which Q's worst
+    20-80 % transition (the greater of rise and fall, over every input slew of the table) is
+    at most limit_ns (the smallest max_transition of the cell's inputs), so that Q may drive
+    this library's inputs within their characterised range. Between two load indices the
+    worst transition is interpolated linearly. A worst transition above the limit already at
+    the first load is an error."""
+    worst = [M.greatest([M.greatest([rise_tr[i][j], fall_tr[i][j]]) for i in range(len(rise_tr))])
+             for j in range(len(loads))]
+    if worst[0] > limit_ns:
+        raise CharError(f"Q's transition {worst[0]:.4g} ns at the smallest load exceeds the "
+                        f"inputs' max_transition {limit_ns:.4g} ns")
+    for j in range(1, len(loads)):
+        if worst[j] > limit_ns:
+            f = (limit_ns - worst[j - 1]) / (worst[j] - worst[j - 1])
+            return loads[j - 1] + f * (loads[j] - loads[j - 1])
+    return loads[-1]
 
 
 def gds_area(gds, cell):
@@ -543,7 +591,7 @@ def characterise_corners(netlist, corners, jobs, work, log=print):
         for ck in (0, 1):
             for dv in (0, 1):
                 for qv in (0, 1):
-                    tasks.append((1, (cn, "leak", ck, dv, qv),
+                    tasks.append((5, (cn, "leak", ck, dv, qv),
                                   (lambda b=b, ck=ck, dv=dv, qv=qv: b.leakage(ck, dv, qv))))
     tasks.sort(key=lambda x: -x[0])
     results = {}
@@ -584,13 +632,25 @@ def characterise_corners(netlist, corners, jobs, work, log=print):
             caps[pin]["capacitance"] = M.mean([caps[pin]["rise"], caps[pin]["fall"]])
         r["caps"] = caps
         leak = {}
+        lost = {}
         for ck in (0, 1):
             for dv in (0, 1):
                 for qv in (0, 1):
-                    leak[f"{'' if ck else '!'}CLK&{'' if dv else '!'}D&{'' if qv else '!'}Q"] = \
-                        results[(cn, "leak", ck, dv, qv)]
+                    when = f"{'' if ck else '!'}CLK&{'' if dv else '!'}D&{'' if qv else '!'}Q"
+                    lr = results[(cn, "leak", ck, dv, qv)]
+                    leak[when] = lr["power_pw"]
+                    if lr["q_lost_us"] is not None:
+                        lost[when] = lr["q_lost_us"]
         r["leakage_states"] = leak
+        r["leakage_q_lost_us"] = lost
+        r["leakage_settle_us"] = b.leak_settle_us
+        r["leakage_window_us"] = b.leak_window_us
         r["cell_leakage_power"] = M.mean(leak.values())
+        r["max_transition"] = {"CLK": b.slews[-1], "D": b.cslews[-1]}
+        r["max_capacitance"] = max_capacitance(b.loads, r["rise_transition"],
+                                               r["fall_transition"],
+                                               M.least(r["max_transition"].values()))
+        r["min_capacitance"] = b.loads[0]
         r["constraint_load_pf"] = b.loads[0]
         r["bisect_iter"] = BISECT_ITER
         out[cn] = r

@@ -276,6 +276,15 @@ def compare(committed, fresh, rel, abs_ns):
     return probs
 
 
+def compare_corners(committed, fresh, rel, abs_ns):
+    """compare() for every corner: {corner: differences}, each difference prefixed with its
+    corner's name. committed and fresh are {corner: Liberty text} with the same corners."""
+    if set(committed) != set(fresh):
+        raise LibertyError(f"corners {sorted(committed)} vs fresh {sorted(fresh)}")
+    return {c: [f"{c}: {p}" for p in compare(parse(committed[c]), parse(fresh[c]), rel, abs_ns)]
+            for c in sorted(committed)}
+
+
 # ------------------------------------------------------------------------------------ writer
 def _f(x):
     return f"{x:.6g}"
@@ -329,7 +338,19 @@ def write_liberty(r, area, prov, spec, cellname):
         f"bracket ends, load {r['constraint_load_pf']} pF;",
         "   pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,",
         "   no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.",
-        " TSPC is dynamic: the data are for a running clock; see char/README.md, 'Dynamic operation'.",
+        " TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dynamic operation'.",
+        " Limits: max_transition of CLK and of D = the largest slew their tables cover; Q's min_capacitance =",
+        "   the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at",
+        "   which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).",
+        " Leakage (leakage_power, cell_leakage_power = mean of the 8 states): static power of the",
+        "   stopped cell once its floating nodes have settled: the state's inputs held for "
+        f"{_f(r['leakage_settle_us'])} us after it is set,",
+        "   power of the supply and both input sources averaged over the last "
+        f"{_f(r['leakage_window_us'])} us (char/README.md, 'Leakage').",
+        "   Q lost with the clock stopped (Q 10 % of VDD away from its value): "
+        + ("; ".join(f"{w} at {v:.4g} us" for w, v in r["leakage_q_lost_us"].items()) or "none")
+        + ".",
+        "   A state that loses Q keeps its name; its value is the settled power with its inputs held.",
         f" Generated {prov['date']}. Do not edit by hand: `make char` rewrites it.",
         "*/",
     ]
@@ -392,8 +413,8 @@ def write_liberty(r, area, prov, spec, cellname):
     L += ["    ff (IQ,IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
     # output pin
     L += ["    pin (Q) {", '      direction : "output";', '      function : "IQ";',
-          f"      min_capacitance : {_f(r['loads'][0])};",
-          f"      max_capacitance : {_f(r['loads'][-1])};",
+          f"      min_capacitance : {_f(r['min_capacitance'])};",
+          f"      max_capacitance : {_f(r['max_capacitance'])};",
           "      timing () {", '        related_pin : "CLK";', "        timing_sense : non_unate;",
           "        timing_type : rising_edge;"]
     for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -402,7 +423,7 @@ def write_liberty(r, area, prov, spec, cellname):
     # clock pin
     c = r["caps"]["CLK"]
     L += ["    pin (CLK) {", "      clock : true;", '      direction : "input";',
-          f"      max_transition : {_f(r['slews'][-1])};",
+          f"      max_transition : {_f(r['max_transition']['CLK'])};",
           f"      capacitance : {_f(c['capacitance'])};",
           f"      rise_capacitance : {_f(c['rise'])};",
           f"      rise_capacitance_range ({_f(c['rise_range'][0])}, {_f(c['rise_range'][1])});",
@@ -411,7 +432,7 @@ def write_liberty(r, area, prov, spec, cellname):
           "    }"]
     c = r["caps"]["D"]
     L += ["    pin (D) {", '      direction : "input";', '      nextstate_type : "data";',
-          f"      max_transition : {_f(r['cslews'][-1])};",
+          f"      max_transition : {_f(r['max_transition']['D'])};",
           f"      capacitance : {_f(c['capacitance'])};",
           f"      rise_capacitance : {_f(c['rise'])};",
           f"      rise_capacitance_range ({_f(c['rise_range'][0])}, {_f(c['rise_range'][1])});",

@@ -1,5 +1,5 @@
 """Waveform measurements (threshold crossings, slews, charge, averages) and the aggregation
-helpers (greatest, least, mean, within) used by the characteriser, its tests and reports.
+functions (greatest, least, mean, within) used by the characteriser, its tests and reports.
 
 Every measurement that cannot be made raises MeasureError: a missing crossing is never 0.
 """

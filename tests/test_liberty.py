@@ -2,11 +2,17 @@
 
 (1) every committed figure within tolerances.liberty_vs_fresh of a fresh characterisation run
     (`make char-fresh`, run here), and the committed header names the Makefile's netlist;
-(2) the independent bench (char/indep/) within tolerances.independent_vs_table at one point of
-    each entry type, and each planted damage (tests/cases/char/damage.py) on a COPY fails it;
+(2) the independent bench (char/indep/) within tolerances.independent_vs_table at the four
+    corners and the centre of every table, the limits (max_transition, min_capacitance,
+    max_capacitance), the pin capacitances and the settled leakage; each planted damage
+    (tests/cases/char/damage.py) on a COPY fails it;
 (3) a copy with a delay halved fails (1); values just past the tolerance on each side fail;
-(4) garbled or missing Liberty text, a failing ngspice measurement and a bad netlist fail loudly;
-(5) the greatest/least/mean/within helpers on unequal inputs in both orders.
+    over both corners, a copy of one corner damaged just past the tolerance (either side) fails
+    naming that corner alone while the other corner passes, for (1) and for (2);
+(4) garbled or missing Liberty text, a failing ngspice measurement, an unsettled leakage run
+    and a bad netlist fail loudly;
+(5) the greatest/least/mean/within functions and the max_capacitance rule on unequal inputs in
+    both orders.
 """
 import importlib.util
 import os
@@ -128,6 +134,35 @@ def test_fresh_tolerance_edges(sign):
     assert not liberty.compare(liberty.parse(inside), ref, TOL["rel"], TOL["abs_ns"])
 
 
+def _corner_point_case(texts, corner, ref_value, tol, k):
+    """Copies of texts where only `corner`'s cell_fall at (1, 1) is ref_value + k * tol."""
+    out = dict(texts)
+    out[corner] = damage.set_point(texts[corner], "Q", "rising_edge", "cell_fall", 1, 1,
+                                   ref_value + k * tol)
+    return out
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_fresh_compare_one_corner_fails(corner, sign, fresh):
+    """Only `corner`'s committed copy has cell_fall(1, 1) just past the tolerance from the fresh
+    value (up or down): the check over both corners fails naming that corner alone; just inside
+    the tolerance both corners pass."""
+    committed = {c: committed_text(c) for c in CORNERS}
+    v = damage.table_values(fresh[corner], "Q", "rising_edge", "cell_fall")[1][1]
+    tol = max(TOL["rel"] * abs(v), TOL["abs_ns"])
+    bad = _corner_point_case(committed, corner, v, tol, sign * 1.05)
+    res = liberty.compare_corners(bad, fresh, TOL["rel"], TOL["abs_ns"])
+    assert res[corner] and all(p.startswith(f"{corner}: ") and "cell_fall" in p
+                               for p in res[corner]), res[corner]
+    for c in CORNERS:
+        if c != corner:
+            assert res[c] == [], res[c]
+    ok = _corner_point_case(committed, corner, v, tol, sign * 0.9)
+    assert all(p == [] for p in liberty.compare_corners(ok, fresh, TOL["rel"],
+                                                        TOL["abs_ns"]).values())
+
+
 def test_fresh_compare_catches_missing_and_changed_entries():
     text = committed_text("typ")
     ref = liberty.parse(text)
@@ -142,10 +177,8 @@ def test_fresh_compare_catches_missing_and_changed_entries():
 # ------------------------------------------------------------------ (2) independent bench
 @pytest.fixture(scope="module")
 def indep_results(benches):
-    def one(c):
-        return c, indep.check(committed_text(c), benches[c])
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as ex:
-        return dict(ex.map(one, CORNERS))
+    return indep.check_corners({c: committed_text(c) for c in CORNERS}, benches,
+                               jobs=characterise.default_jobs())
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -189,6 +222,66 @@ def test_independent_tolerance_edges(sign, benches, indep_results):
     inside = damage.set_point(text, "Q", "rising_edge", "cell_fall", 1, 1, m + sign * 0.9 * t)
     assert any("cell_fall" in p for p in indep.check(out, benches["typ"]))
     assert not any("cell_fall" in p for p in indep.check(inside, benches["typ"]))
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_independent_one_corner_fails(corner, sign, benches, indep_results):
+    """Only `corner`'s copy has cell_fall(1, 1) just past the tolerance from the bench's own
+    value (up or down): the bench over both corners fails naming that corner alone (its
+    problems are the cell_fall point only); just inside the tolerance both corners pass."""
+    tol = SPEC["tolerances"]["independent_vs_table"]
+    texts = {c: committed_text(c) for c in CORNERS}
+    lib = liberty.parse(texts[corner])
+    arc = liberty.timing(liberty.cell(lib, "stqa_tspc_dff_1").one("pin", "Q"), "CLK",
+                         "rising_edge")
+    i1, i2, _ = liberty.table(arc.one("cell_fall"))
+    m = benches[corner].delay(i1[1], i2[1], "rise")["cell_fall"]
+    t = max(tol["rel"] * abs(m), tol["abs_ns"])
+    res = indep.check_corners(_corner_point_case(texts, corner, m, t, sign * 1.05), benches,
+                              jobs=characterise.default_jobs())
+    assert res[corner] and all(p.startswith(f"{corner}: cell_fall at ") for p in res[corner]), \
+        res[corner]
+    for c in CORNERS:
+        if c != corner:
+            assert res[c] == [], res[c]
+    res = indep.check_corners(_corner_point_case(texts, corner, m, t, sign * 0.9), benches,
+                              jobs=characterise.default_jobs())
+    assert all(p == [] for p in res.values()), res
+
+
+def test_unsettled_leakage_fails_loudly(netlist, tmp_path):
+    """A hold too short for the floating nodes to settle is an error in the independent bench
+    and in the characteriser, never a value (the spec copy here has a 40 us hold)."""
+    import copy
+    b = indep.Bench(netlist, "typ", tmp_path / "indep")
+    b.sp = copy.deepcopy(b.sp)
+    b.sp["characterisation"].update(leakage_settle_us=40, leakage_window_us=10)
+    with pytest.raises(indep.IndepError, match="not settled"):
+        b.leak(0, 0, 0, SPEC["characterisation"]["slew_index_ns"][0])
+    spec = copy.deepcopy(SPEC)
+    spec["characterisation"].update(leakage_settle_us=40, leakage_window_us=10)
+    pins = spec["cells"]["stqa_tspc_dff_1"]["pins"]
+    dut = tmp_path / "dut.sp"
+    dut.write_text(spice.load_cell_netlist(netlist, "stqa_tspc_dff_1", pins,
+                                           [spec["kit"]["nmos"], spec["kit"]["pmos"]]))
+    corner = characterise.Corner("typ", spec["corners"]["typ"], stqa_spec.kit_root())
+    cb = characterise.Bench(corner, dut, tmp_path / "char", spec)
+    with pytest.raises(characterise.CharError, match="not settled"):
+        cb.leakage(0, 0, 0)
+
+
+def test_leakage_loss_list_reader():
+    text = committed_text("typ")
+    claims = indep.leak_loss_claims(text)
+    assert claims is not None, "the committed Liberty has no Q-loss line"
+    assert indep.leak_loss_claims(text.replace("Q lost with the clock stopped", "Q held")) is None
+    garbled = re.sub(r"(Q lost with the clock stopped[^:\n]*: )[^\n]*", r"\1CLK&D&Q after a while.",
+                     text, count=1)
+    with pytest.raises(indep.IndepError):
+        indep.leak_loss_claims(garbled)
+    none = re.sub(r"(Q lost with the clock stopped[^:\n]*: )[^\n]*", r"\1none.", text, count=1)
+    assert indep.leak_loss_claims(none) == {}
 
 
 def test_independent_reader_rejects_garbled():
@@ -356,6 +449,24 @@ def test_greatest_least_mean(vals):
 def test_indep_lesser_larger(a, b):
     assert indep.larger(a, b) == max(a, b) and indep.larger(b, a) == max(a, b)
     assert indep.lesser(a, b) == min(a, b) and indep.lesser(b, a) == min(a, b)
+
+
+@pytest.mark.parametrize("order", ["rise_worse", "fall_worse"])
+@pytest.mark.parametrize("worst_row", [0, -1])
+def test_max_capacitance_rule(order, worst_row):
+    """The greater of rise and fall over every slew row decides where the limit falls, in
+    either order of rise/fall and of the rows; a limit past the last load gives the last."""
+    loads = [0.001, 0.04, 0.1]
+    slow = [0.02, 0.30, 0.70]      # worst transition per load
+    fast = [0.01, 0.10, 0.20]
+    rows_a = [slow, fast] if worst_row == 0 else [fast, slow]
+    rows_b = [[x * 0.5 for x in r] for r in rows_a]
+    rise, fall = (rows_a, rows_b) if order == "rise_worse" else (rows_b, rows_a)
+    got = characterise.max_capacitance(loads, rise, fall, 0.5)
+    assert abs(got - (0.04 + (0.5 - 0.30) / (0.70 - 0.30) * 0.06)) < 1e-12
+    assert characterise.max_capacitance(loads, rise, fall, 0.8) == 0.1
+    with pytest.raises(characterise.CharError):
+        characterise.max_capacitance(loads, rise, fall, 0.015)
 
 
 def test_helpers_refuse_empty():

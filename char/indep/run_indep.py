@@ -5,22 +5,26 @@ share no code with the characteriser (char/characterise.py, char/spice.py, char/
 char/liberty.py): own netlist conversion, own stimulus (PULSE/PWL with parameters), ngspice
 .meas measurements, own Liberty reading. Only the spec loader (stqa/spec.py) is shared.
 
-Checked at one table point: for the CLK->Q tables the middle index of each table; for each
-constraint table the entry of largest magnitude (a value near 0 could not show a factor of 2);
-indices read from the Liberty being checked:
-  cell_rise, cell_fall, rise_transition, fall_transition   measured, compared within the spec's
-      tolerances.independent_vs_table (the larger of rel and abs_ns)
-  setup_rising / hold_rising rise_constraint and fall_constraint: trials at T + tol must pass
-      and at T - tol must fail (so the bench's boundary is within tol of the table value T);
-      pass = Q reaches the captured value with CLK->Q <= 1.10 x a reference trial with D far
-      from the edge, Q stays on that side of 50 % from tc + 1.10 x reference to the end, and
-      ends within 10 % of the rail
+Checked, with indices read from the Liberty being checked (tolerance: the spec's
+tolerances.independent_vs_table, the larger of rel and abs_ns for times, rel otherwise):
+  cell_rise, cell_fall, rise_transition, fall_transition at the four corners and the centre of
+      each table (so a transposed table or one corner point off fails)
+  setup_rising / hold_rising rise_constraint and fall_constraint at the same five points:
+      trials at T + tol must pass and at T - tol must fail (so the bench's boundary is within
+      tol of the table value T); pass = Q reaches the captured value with CLK->Q <= 1.10 x a
+      reference trial with D far from the edge, Q stays on that side of 50 % from
+      tc + 1.10 x reference to the end, and ends within 10 % of the rail
   pin capacitance (D, CLK): rise/fall capacitance vs the greatest over the other input's two
       levels, the ranges vs (least, greatest), capacitance vs the mean of rise and fall
-  leakage: every leakage_power state and cell_leakage_power (the mean of the states):
-      power of the supply and both input sources, averaged 505-1005 ns (dff_leak.sp)
+  limits (check_limits): max_transition of CLK and D, min_capacitance and max_capacitance of Q
+  leakage (check_leakage): every leakage_power state and cell_leakage_power (the mean of the
+      states) against the settled power of the stopped cell (dff_leak.sp; hold, window and
+      settle rule from the spec), and the header's list of states that lose Q
   function: ff next_state / clocked_on and pin Q function against the captured value
-Usage: $PYTHON_EXE char/indep/run_indep.py --netlist NETLIST [--liberty FILE ...] [--corner c]
+Bench(netlist, corner, work).delay(slew_ns, load_pf, edge) gives CLK->Q and Q's transitions at
+one point; check_corners() checks every corner and names the corner in each problem.
+Usage: $PYTHON_EXE char/indep/run_indep.py --netlist NETLIST [--liberty FILE ...] [--corner c ...]
+       [--only PART ...] [--jobs N] [--report]
 Exit status 1 when any check fails or any measurement is missing.
 """
 import argparse
@@ -557,12 +561,15 @@ def check_limits(cell, qpin, dpin, dtabs, ctabs, bench, edge, rel, abs_ns, notes
     equals the last index of every table indexed by that pin's slew), and the cell works at
     it: CLK->Q and Q's transitions at (CLK max_transition, each load end) and setup/hold at
     (D max_transition, each CLK slew end) agree with the tables looked up there.
-    min_capacitance / max_capacitance of Q: the smallest / largest load the CLK->Q tables
-    cover (their first / last index_2). At max_capacitance, driven from the slowest CLK
-    (its max_transition), Q swings to within 10 % of both rails, its 20-80 % transitions agree
-    with the tables there and are at most the smallest max_transition of the cell's inputs (Q
-    may drive this library's inputs); at min_capacitance from the fastest CLK (the first slew
-    index) the same agreement and full swing hold."""
+    min_capacitance of Q: the smallest load the CLK->Q tables cover (their first index_2); from
+    the fastest CLK (first slew index) at that load the bench agrees with the tables and Q
+    swings to within 10 % of both rails.
+    max_capacitance of Q: the largest load, within the tables, at which Q's worst 20-80 %
+    transition stays within the smallest max_transition X of the cell's inputs (so Q may drive
+    this library's inputs). Driven from the slowest CLK (its max_transition) at that load, the
+    bench's Q swings to within 10 % of both rails, agrees with the tables there, its greater
+    transition is at most X (1 + rel), and unless the load is the tables' last index that
+    transition is at least X (1 - rel) (the limit is where the transition reaches X, not below)."""
     probs = []
     if not dtabs or "cell_rise" not in dtabs:
         return ["limits: no CLK->Q tables to check against"]
@@ -577,14 +584,15 @@ def check_limits(cell, qpin, dpin, dtabs, ctabs, bench, edge, rel, abs_ns, notes
             + [(f"{tt} {cn}", table_rows(g)[1][-1]) for tt, cn, g in ctabs.values()],
             ("D", "max_transition"): [(f"{tt} {cn}", table_rows(g)[0][-1])
                                       for tt, cn, g in ctabs.values()],
-            ("Q", "max_capacitance"): [(k, table_rows(g)[1][-1]) for k, g in dtabs.items()],
             ("Q", "min_capacitance"): [(k, table_rows(g)[1][0]) for k, g in dtabs.items()]}
     val = {("CLK", "max_transition"): mt["CLK"], ("D", "max_transition"): mt["D"],
-           ("Q", "max_capacitance"): cmax, ("Q", "min_capacitance"): cmin}
+           ("Q", "min_capacitance"): cmin}
     for (pin, name), lst in ends.items():
         for tab, e in lst:
             if abs(val[(pin, name)] - e) > 1e-9 * larger(abs(e), 1.0):
                 probs.append(f"pin {pin} {name} {val[(pin, name)]:g}: {tab} ends at {e:g}")
+    x_lim = lesser(mt["CLK"], mt["D"])
+    last_load = table_rows(dtabs["cell_rise"])[1][-1]
     # simulation at the limits (runs shared with the table points when the limits are ends)
     s_fast = table_rows(dtabs["cell_rise"])[0][0]
     loads = table_rows(dtabs["cell_rise"])[1]
@@ -600,16 +608,23 @@ def check_limits(cell, qpin, dpin, dtabs, ctabs, bench, edge, rel, abs_ns, notes
                 if not within(v, m[k], rel, abs_ns):
                     probs.append(f"{what}: {k} at ({s:g}, {ld:g}): Liberty {v:.5g} ns, bench "
                                  f"{m[k]:.5g} ns")
-            if edge == "rise":
-                if not (m["q_after_d1"] >= 0.9 * bench.vdd and m["q_after_d0"] <= 0.1 * bench.vdd):
-                    probs.append(f"{what}: Q does not swing to within 10 % of the rails "
-                                 f"({m['q_after_d1']:.3f} V / {m['q_after_d0']:.3f} V)")
-                if ld == cmax:
-                    lim = lesser(mt["CLK"], mt["D"])
-                    for k in ("rise_transition", "fall_transition"):
-                        if m[k] > lim:
-                            probs.append(f"{what}: Q {k} {m[k]:.5g} ns exceeds the inputs' "
-                                         f"max_transition {lim:g} ns")
+            if edge != "rise":
+                continue
+            if not (m["q_after_d1"] >= 0.9 * bench.vdd and m["q_after_d0"] <= 0.1 * bench.vdd):
+                probs.append(f"{what}: Q does not swing to within 10 % of the rails "
+                             f"({m['q_after_d1']:.3f} V / {m['q_after_d0']:.3f} V)")
+            if ld == cmax:
+                worst = larger(m["rise_transition"], m["fall_transition"])
+                notes.append(f"max_capacitance {cmax:g} pF: Q's greater transition {worst:.5g} ns "
+                             f"from the slowest CLK; inputs' max_transition {x_lim:g} ns")
+                if worst > x_lim * (1 + rel):
+                    probs.append(f"{what}: Q's transition {worst:.5g} ns exceeds the inputs' "
+                                 f"max_transition {x_lim:g} ns")
+                at_end = abs(cmax - last_load) <= 1e-9 * larger(last_load, 1.0)
+                if not at_end and worst < x_lim * (1 - rel):
+                    probs.append(f"{what}: max_capacitance {cmax:g} pF is below the tables' "
+                                 f"last load {last_load:g} pF, yet Q's transition there is "
+                                 f"{worst:.5g} ns, under the inputs' max_transition {x_lim:g} ns")
         except IndepError as e:
             probs.append(f"{what}: {e}")
     for (kind, d_rise), (tt, cname, g) in ctabs.items():

@@ -80,6 +80,49 @@ def set_point(text, pin, timing_type, table, i, j, value):
     return text[:gs] + g2 + text[ge:]
 
 
+def transpose_table(text, pin, timing_type, table):
+    """values[i][j] becomes values[j][i] (a square table; the indices are left as they are)."""
+    rows = table_values(text, pin, timing_type, table)
+    if len(rows) != len(rows[0]):
+        raise DamageNotApplied(f"{table} is not square")
+    ts, te = _timing_span(text, pin, timing_type)
+    gs, ge = _group_span(text, rf"\b{table} \(\w+\) \{{", ts, te)
+    g = text[gs:ge]
+    v = g.index("values (")
+    old = re.findall(r'"([^"]*)"', g[v:])
+    body = g[v:]
+    for k, r in enumerate(old):
+        new_row = ", ".join(f"{rows[j][k]:.6g}" for j in range(len(rows)))
+        body = body.replace(f'"{r}"', f'"@@{k}@@"', 1)
+        body = body.replace(f'"@@{k}@@"', f'"{new_row}"', 1)
+    g2 = g[:v] + body
+    if g2 == g:
+        raise DamageNotApplied(f"{table}: transposing changed nothing")
+    return text[:gs] + g2 + text[ge:]
+
+
+def scale_point(text, pin, timing_type, table, i, j, factor):
+    v = table_values(text, pin, timing_type, table)[i][j]
+    return set_point(text, pin, timing_type, table, i, j, v * factor)
+
+
+def scale_attr(pin, attr, factor):
+    return lambda t: pin_attr(t, pin, attr, lambda v, b: f"{float(v) * factor:.6g}")
+
+
+def swap_min_max_capacitance(text):
+    ps, pe = _group_span(text, r"\bpin \(Q\) \{")
+    blk = text[ps:pe]
+    lo = re.search(r"\n\s*min_capacitance : ([^;]+);", blk)
+    hi = re.search(r"\n\s*max_capacitance : ([^;]+);", blk)
+    if not lo or not hi or lo.group(1) == hi.group(1):
+        raise DamageNotApplied("pin Q: no distinct min_capacitance and max_capacitance")
+    blk = (blk.replace(f"min_capacitance : {lo.group(1)};", "@@MIN@@")
+           .replace(f"max_capacitance : {hi.group(1)};", f"max_capacitance : {lo.group(1)};")
+           .replace("@@MIN@@", f"min_capacitance : {hi.group(1)};"))
+    return text[:ps] + blk + text[pe:]
+
+
 def table_values(text, pin, timing_type, table):
     ts, te = _timing_span(text, pin, timing_type)
     gs, ge = _group_span(text, rf"\b{table} \(\w+\) \{{", ts, te)
@@ -103,6 +146,13 @@ def _range(blk, name):
     if not m:
         raise DamageNotApplied(f"no {name}_range")
     return float(m.group(1)), float(m.group(2))
+
+
+def _sub_once(text, pattern, repl):
+    out, n = re.subn(pattern, repl, text, count=1)
+    if n != 1 or out == text:
+        raise DamageNotApplied(f"pattern {pattern!r} not in the text (or nothing changed)")
+    return out
 
 
 def replace_once(text, old, new):
@@ -129,7 +179,8 @@ def scale_leakage(text, factor):
 
 Q, EDGE = "Q", "rising_edge"
 
-# Damages the independent bench must catch (the middle table point is the one it checks).
+# Damages the independent bench must catch (it checks the four corners and the centre of
+# every table, the limits, and the settled leakage).
 INDEP_DAMAGES = {
     # factor of 2
     "cell_rise_x2": lambda t: scale_table(t, Q, EDGE, "cell_rise", 2.0),
@@ -167,6 +218,35 @@ INDEP_DAMAGES = {
         t, "CLK", "fall_capacitance", lambda v, b: f"{_range(b, 'fall_capacitance')[0]:.6g}"),
     "min_for_max_cell_rise": lambda t: set_point(
         t, Q, EDGE, "cell_rise", 1, 1, min(min(r) for r in table_values(t, Q, EDGE, "cell_rise"))),
+    # a transposed table (values[i][j] <-> values[j][i])
+    "transposed_cell_rise": lambda t: transpose_table(t, Q, EDGE, "cell_rise"),
+    "transposed_fall_transition": lambda t: transpose_table(t, Q, EDGE, "fall_transition"),
+    "transposed_setup_rise": lambda t: transpose_table(t, "D", "setup_rising", "rise_constraint"),
+    "transposed_hold_fall": lambda t: transpose_table(t, "D", "hold_rising", "fall_constraint"),
+    # one corner point changed by a factor of 2 (the rest of the table untouched)
+    "cell_rise_point_00_x2": lambda t: scale_point(t, Q, EDGE, "cell_rise", 0, 0, 2.0),
+    "cell_fall_point_22_x0.5": lambda t: scale_point(t, Q, EDGE, "cell_fall", 2, 2, 0.5),
+    "rise_transition_point_20_x2": lambda t: scale_point(t, Q, EDGE, "rise_transition", 2, 0,
+                                                         2.0),
+    "setup_fall_point_02_x2": lambda t: scale_point(t, "D", "setup_rising", "fall_constraint",
+                                                    0, 2, 2.0),
+    "hold_rise_point_20_x0.5": lambda t: scale_point(t, "D", "hold_rising", "rise_constraint",
+                                                     2, 0, 0.5),
+    # limits
+    "min_max_capacitance_swapped": swap_min_max_capacitance,
+    "max_capacitance_x2": scale_attr("Q", "max_capacitance", 2.0),
+    "max_capacitance_x0.5": scale_attr("Q", "max_capacitance", 0.5),
+    "min_capacitance_x2": scale_attr("Q", "min_capacitance", 2.0),
+    "CLK_max_transition_x0.5": scale_attr("CLK", "max_transition", 0.5),
+    "CLK_max_transition_x2": scale_attr("CLK", "max_transition", 2.0),
+    "D_max_transition_x0.5": scale_attr("D", "max_transition", 0.5),
+    "D_max_transition_x2": scale_attr("D", "max_transition", 2.0),
+    # leakage: one state x 2; the header's list of states that lose Q emptied
+    "leakage_one_state_x2": lambda t: re.sub(r"(\n\s*value : )([-0-9.e+]+);",
+                                             lambda m: f"{m.group(1)}{float(m.group(2)) * 2:.6g};",
+                                             t, count=1),
+    "leakage_q_loss_list_none": lambda t: _sub_once(
+        t, r"(Q lost with the clock stopped[^:\n]*: )[^\n]*", r"\1none."),
 }
 
 

@@ -6,7 +6,7 @@ corners, waveform convention, indices, step and tolerances all from `spec/spec.y
 
 | command | what |
 |---|---|
-| `make char` | both corners into `views/lib/` (about 2 min with `CHAR_JOBS=3` on 8 cores) |
+| `make char` | both corners into `views/lib/` (114 tasks; about 2 min with `CHAR_JOBS=2`) |
 | `make char-fresh` | the same into `build/char/fresh/` (tests/test_liberty.py compares) |
 | `make verilog` | `views/verilog/stqa_cells.v` from the typ Liberty |
 | `make char-indep` | the independent bench (`char/indep/`) against the committed Liberty |
@@ -34,26 +34,76 @@ Area: the prBoundary (189/4) of `build/cells/stqa_tspc_dff_1.gds`; without the G
   Pass: Q holds the old value before the edge, its first 50 % crossing after the edge goes to
   the captured value with CLK->Q at most 1.10 x a reference run (D 0.5 ns beyond the bracket),
   no later 50 % crossing, final Q within 10 % of the rail. Table value: the smallest passing
-  offset. rise_constraint is for a rising D. Maximum internal step 5 ps here (the spec's 1 ps
-  for the delay and capacitance runs): 1 ps made a bisection about 4 times slower; at 6 points
-  (3 a corner) 1 ps and 5 ps gave the same setup/hold values and reference CLK->Q within
-  0.11 ps.
+  offset. rise_constraint is for a rising D. Maximum internal step: the spec's
+  `constraint_max_step_ps` (5 ps; the delay and capacitance runs use `tran_step_ps`, 1 ps).
+  `char/step_compare.py` bisects six points (three a corner) at 5 ps and at 1 ps;
+  `reports/step_compare.md` holds its result (table values within 0.14 ps, one bisection
+  step, and reference CLK->Q within 0.11 ps).
 * Pin capacitance: charge of the pin's source over its ramp + 0.3 ns / VDD at the first slew
   index; D with CLK low and high, CLK with D low and high; rise/fall = greatest, ranges
   (least, greatest), `capacitance` = mean of rise and fall.
-* Leakage: per (CLK, D, Q) state after two clock cycles; power of the supply and both input
-  sources averaged 505-1005 ns after the start (gear integration, 1 ns maximum step) (the dynamic nodes move for about a microsecond;
-  measured with a single preconditioning edge, a state's value depended on when that edge came
-  by 7 %); Q is checked to still hold. `cell_leakage_power` = mean of the eight states.
+* Limits: `max_transition` of CLK and of D = the largest slew of the tables indexed by that
+  pin's slew; Q's `min_capacitance` = the smallest table load (the cell has no lower limit of
+  its own; below it the tables would be extrapolated); Q's `max_capacitance` = the largest
+  load, at most the tables' last, at which Q's worst 20-80 % transition (the greater of rise
+  and fall over every CLK slew, interpolated linearly between loads) stays within the smallest
+  `max_transition` of the cell's inputs, so that Q may drive this library's inputs
+  (`max_capacitance()` in `char/characterise.py`).
+* Leakage: see 'Leakage' below. `cell_leakage_power` = mean of the eight states.
+
+## Leakage
+
+`leakage_power` is the static power of the stopped cell once its nodes have settled: per
+(CLK, D, Q) state, two clock cycles with D = Q, then the state's inputs, held for the
+specification's `characterisation.leakage_settle_us` (3000 us); the power delivered by the
+supply and both input sources is averaged over the last `leakage_window_us` (500 us) and over
+the window before it, and the two must agree within `leakage_settle_rel` (1 %), else the run is
+an error (gear integration, maximum step `leakage_max_step_ps`, 50 ns).
+
+Why settled: with the clock stopped the TSPC's floating nodes drift on leakage for a long
+time (about 1.5 ms at typ, 0.1 ms at slow); on the way a node can pass part-way between the
+rails, and the cell then draws microwatts for tens of microseconds. Averaged 0.5-1 us after
+the state is set (this library's earlier definition) the states drew 3 to 264 pW at typ and
+0.4 to 1.1 nW at slow; settled they draw about 179 nW (CLK low), 125 nW (CLK and D high) and
+0.24 nW (CLK high, D low) at typ, and 1.1 to 3.4 nW at slow. These settled values are what the
+Liberty holds: the power of a cell whose clock has stopped. A running cell draws its dynamic
+power instead, which this Liberty does not give (it has no internal_power groups).
+
+States that lose Q: in four of the eight states Q moves by more than 10 % of VDD before the
+power settles: !CLK&!D&Q, !CLK&D&Q, CLK&!D&Q and CLK&D&!Q (at typ after about 119, 119, 26
+and 158 us; at slow after about 15, 15, 3.4 and 17 us). Such a state keeps its `when` name;
+its value is the settled power with the state's inputs held, by then equal to that of the
+state with the other Q. The Liberty header lists these states with each corner's times, and
+the independent bench checks that list. How long each state holds Q and the lowest clock
+frequency are the subject of 'Dynamic operation' below.
 
 ## Independent bench (char/indep/)
 
 Hand-written decks (`dff_delay.sp`, `dff_constraint.sp`, `dff_cap.sp`, `dff_leak.sp`, PULSE/PWL
 sources with parameters, `.meas`) and `run_indep.py` (own netlist conversion and Liberty reader;
-shares only the spec loader). One point an entry type: CLK->Q tables at the middle index;
-each constraint table at its largest-magnitude entry (trials at T + tol must pass and at T - tol
-must fail); both pins' capacitances and ranges; all eight leakage states and their mean; the
-ff function and the arc's edge. Tolerance: `tolerances.independent_vs_table`.
+shares only the spec loader). Tolerance: `tolerances.independent_vs_table` (the larger of 5 %
+and 2 ps for times, 5 % otherwise). It checks:
+
+* every CLK->Q table (cell_rise, cell_fall, rise_transition, fall_transition) at its four
+  corners and its centre, so a transposed table or a corner point off by a factor of 2 fails;
+* every setup/hold rise/fall constraint table at the same five points: trials at T + tol must
+  pass and at T - tol must fail;
+* both pins' capacitances and ranges; the ff function and the arc's edge;
+* the limits as defined under 'Method': `max_transition` of CLK and of D equals the last slew
+  index of their tables, and at that slew CLK->Q and Q's transitions (both load ends) and
+  setup/hold (both CLK slew ends) agree with the tables; `min_capacitance` equals the first
+  load index and the bench there (fastest CLK) agrees with the tables; at `max_capacitance`,
+  from the slowest CLK, Q swings to within 10 % of both rails, agrees with the tables
+  interpolated there (a limit outside the tables fails), its greater transition is at most
+  the inputs' `max_transition` x (1 + tol) and, unless `max_capacitance` is the last load
+  index, at least x (1 - tol) of it;
+* the settled leakage of all eight states and their mean (`dff_leak.sp`, same hold, window and
+  settle rule from the specification), and the header's list of states that lose Q (the same
+  states, times within tol).
+
+`run_indep.py --only PART ...` runs some parts (function, delay, constraint, capacitance,
+limits, leakage); `check_corners()` checks every corner and names the corner in each problem.
+Both corners: about 155 ngspice runs.
 
 ## Dynamic operation
 
