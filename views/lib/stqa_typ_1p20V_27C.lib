@@ -4,18 +4,26 @@
  Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 d591dd31b3d4c3d9..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git 383c1f715994; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 3 --work build/char/work --json build/char/results.json
+ Source tree: git 7afafa6f1cca; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 2 --work build/char/work --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
    pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,
    no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.
- TSPC is dynamic: the data are for a running clock; see char/README.md, 'Dynamic operation'.
- Generated 2026-12-17 20:02 UTC. Do not edit by hand: `make char` rewrites it.
+ TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dynamic operation'.
+ Limits: max_transition of CLK and of D = the largest slew their tables cover; Q's min_capacitance =
+   the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
+   which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
+ Leakage (leakage_power, cell_leakage_power = mean of the 8 states): static power of the
+   stopped cell once its floating nodes have settled: the state's inputs held for 3000 us after it is set,
+   power of the supply and both input sources averaged over the last 500 us (char/README.md, 'Leakage').
+   Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 119.4 us; !CLK&D&Q at 119.4 us; CLK&!D&Q at 25.89 us; CLK&D&!Q at 158.1 us.
+   A state that loses Q keeps its name; its value is the settled power with its inputs held.
+ Generated 2026-12-17 23:13 UTC. Do not edit by hand: `make char` rewrites it.
 */
 library (stqa_typ_1p20V_27C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-17 20:02 UTC";
+  date : "2026-12-17 23:13 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -63,37 +71,37 @@ library (stqa_typ_1p20V_27C) {
   cell (stqa_tspc_dff_1) {
     area : 18.144;
     cell_footprint : "tspc_dff";
-    cell_leakage_power : 97.2781;
+    cell_leakage_power : 121062;
     leakage_power () {
-      value : 70.7629;
+      value : 179426;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 76.1886;
+      value : 179433;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 65.4733;
+      value : 179425;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 98.2595;
+      value : 179431;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 264.46;
+      value : 238.313;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 2.96102;
+      value : 238.313;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 174.982;
+      value : 125155;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 25.1375;
+      value : 125150;
       when : "CLK&D&Q";
     }
     ff (IQ,IQN) {
