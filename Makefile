@@ -20,10 +20,6 @@ export OMP_NUM_THREADS := 1
         views-report check-views
 all:
 
-# G's mk/pictures.mk provides `pictures` (PNGs of the cells and the routed block into
-# build/reports/); make report and make all run it when that file exists.
-PICTURES_STEP := $(if $(wildcard mk/pictures.mk),pictures)
-
 include $(sort $(wildcard mk/*.mk))
 
 # The steps of `make all`, in order, each one make target (run by tools/steps.py, which prints
@@ -31,7 +27,7 @@ include $(sort $(wildcard mk/*.mk))
 # (block-ci, char-report, block-kitff, pictures) and `figures`, so no step runs twice.
 # check-views compares the fresh LEF, Verilog model and figures report with the committed ones.
 ALL_STEPS := cells signoff simcheck lef verilog stqa-check kitxor block-ci char-report \
-             block-kitff $(PICTURES_STEP) figures check-views
+             block-kitff pictures figures check-views
 all:
 	@$(PY) tools/steps.py $(ALL_STEPS)
 
@@ -50,8 +46,8 @@ unmet:
 
 # build/reports/figures.md from the build folder (cell size, timing against the kit, the block
 # with our flip-flop and, for comparison, with the kit's sg13g2_dfrbpq_1), and the pictures of
-# mk/pictures.mk when that file exists (PICTURES_STEP above).
-report: cells char-report block-ci block-kitff $(PICTURES_STEP)
+# mk/pictures.mk (PNGs of the cells and the routed block).
+report: cells char-report block-ci block-kitff pictures
 	@$(MAKE) --no-print-directory figures
 
 # the figures report alone, from what the build folder holds

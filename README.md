@@ -35,10 +35,9 @@ make test          # run the tests (this is what CI runs)
 ```
 
 The steps: `cells`, `signoff`, `simcheck` (extraction first), `lef`, `verilog`, `stqa-check`,
-`kitxor`, `block-ci`, `char-report`, `block-kitff`, `figures` (with `pictures` before it when
-`mk/pictures.mk` is there) and `check-views`. `make all` does not characterise the cell: the
-block and the reports read the committed Liberty files, and `make char` (run by the tests)
-makes a fresh pair. `block-kitff` places and routes the same block with the kit's
+`kitxor`, `block-ci`, `char-report`, `block-kitff`, `pictures`, `figures` and `check-views`.
+`make all` does not characterise the cell: the block and the reports read the committed
+Liberty files, and `make char` (run by the tests) makes a fresh pair. `block-kitff` places and routes the same block with the kit's
 `sg13g2_dfrbpq_1` in place of our flip-flop for comparison; any negative slack it prints belongs
 to that comparison run, not to our block.
 
@@ -73,10 +72,10 @@ and pytest runs one test at a time. On a 2-core machine: `make all BLOCK_CORES=2
 |---|---|
 | the cell's layout | `build/cells/stqa_tspc_dff_1.gds` |
 | the routed block | `build/block/results/ihp-sg13g2/prbs7/base/6_final.gds` (and `6_final.v`, `6_final.spef`) |
-| the block summary (step results, size, slacks at typ and slow, the comparison run) | `build/block/report.md`; wall times of the block's steps in `build/block/times.json`, the flow's log in `build/block/flow.log` |
+| the block summary (step results, size, slacks at typ and slow, the comparison run) | `build/block/report.md`; wall times of the block's steps in `build/block/times.md`, the flow's log in `build/block/flow.log` |
 | the comparison run with the kit's flip-flop | `build/block/kitff/` and `build/block/results/ihp-sg13g2/prbs7/kitff/` |
 | the figures report | `build/reports/figures.md` |
-| pictures of the cells and the routed block | `build/reports/*.png`, drawn by `make pictures` when `mk/pictures.mk` is there (run by `make report` and `make all`) |
+| pictures of the cells and the routed block | `build/reports/*.png`, drawn by `make pictures` (run by `make report` and `make all`) |
 | fresh views | `build/views/lef/stqa.lef`, `build/views/lib/*.lib`, `build/views/verilog/stqa_cells.v` |
 | sign-off results | `build/signoff/<gate>/<cell>/`, extraction in `build/pex/` |
 
@@ -86,6 +85,17 @@ To open a layout with the kit's layer colours and names (KLayout, the kit's laye
 klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/cells/stqa_tspc_dff_1.gds
 klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/block/results/ihp-sg13g2/prbs7/base/6_final.gds
 ```
+
+### Pictures
+
+`make pictures` (part of `make report` and `make all`) draws each cell and the routed block with
+KLayout's LayoutView in batch, in the kit's layer colours (`tools/snapshot.py`), into
+`build/reports/`; `make views` copies them into `reports/`, and a test compares the committed
+pictures with fresh ones pixel for pixel.
+
+![stqa_tspc_dff_1](reports/stqa_tspc_dff_1.png)
+
+![prbs7_par, placed and routed](reports/prbs7_par.png)
 
 ### Committed views are judged, never rewritten
 
@@ -116,22 +126,36 @@ commit that made it. The report holds no wall times or dates, so it repeats from
 | `make char` | ngspice characterisation at every corner of the specification into `build/views/lib/` |
 | `make verilog` | `build/views/verilog/stqa_cells.v`, the Verilog model with its delays from the committed typ Liberty |
 | `make stqa-check` | stqa on our cells with the committed LEF; `make stqa-kit-report` runs it over the kit's `sg13g2_stdcell` into `build/reports/stqa_kit.md` |
+| `make pictures` | a PNG of each cell and of the routed block in `build/reports/` |
 | `make kitxor` | Activ, GatPoly and Metal1 of our cell XORed against every kit cell: no kit cell may be equal |
-| `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow, kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
+| `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow (a verdict per corner and kind), the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench (`block-indep`), kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
 | `make report` | `build/reports/figures.md`: cell size, timing against the kit's flip-flops, retention, block figures (with the kit flip-flop comparison run, `make block-kitff`), stamped with command and commit |
 | `make check-views` | the committed LEF, Verilog model and figures report against the fresh ones in `build/` |
 | `make views` | the one target that writes tracked files (see above) |
 
 ## Planted faults
 
-`faults/list.yaml` is the fixed list of damages that every CI run applies to copies of the
-views of every cell, each expected to be caught by a named gate (`tests/test_faults.py`; each
-damage script says in its first line that it is a deliberate test bug): a Metal1 gap one grid
-step below M1.b (DRC), a gate node's only contact removed (LVS), the D and CLK labels swapped
-(LVS), the LEF rectangles of pin D moved off the pin (stqa), the CLK->Q cell_rise table halved
-(Liberty against a fresh characterisation), one W scaled by 1 + 1.5e-6 (LVS alone) and CLK and
-D swapped on the `.SUBCKT` line (LVS port-order term alone). Each gate's own tests add cases
-just past its limits and garbled or missing inputs.
+`faults/list.yaml` is the fixed list of damages that every CI run applies to copies of the views
+of every cell, each expected to be caught by a named gate (`tests/test_faults.py`). Every module
+in `faults/` says in its first line that it is a deliberate test bug, and `faults/` imports
+nothing from `tests/`. The faults are:
+
+- a Metal1 gap one grid step below M1.b (DRC);
+- a gate node's only contact removed (LVS);
+- the D and CLK labels swapped (LVS);
+- the LEF rectangles of pin D moved off the pin (stqa);
+- the CLK->Q cell_rise table halved (Liberty against a fresh characterisation);
+- the W and the L of one MOS device each scaled by 1 + 1.2e-6 and by 1 - 1.2e-6, just past the
+  kit LVS's relative tolerance of 1e-6. These are caught by LVS alone: the other gates that read
+  the schematic (the schematic header check, the characterisation's and the independent bench's
+  netlist readers, and simcheck on the schematic) all pass these copies;
+- two ports swapped on the `.SUBCKT` line: the two inputs, the output with an input, and VDD with
+  VSS. The LVS gate's port-order term catches them; the kit's LVS itself passes them, and the
+  schematic header check, both netlist readers and simcheck refuse them too.
+
+The block's LVS reads the same schematic and is not run on these copies. The LVS gate's tests
+run the same W and L nudges just inside the tolerance (1 +- 0.95e-6), where LVS passes. Each
+gate's own tests add cases just past its limits and garbled or missing inputs.
 
 ## Conventions
 
