@@ -1,0 +1,462 @@
+"""Independent check of the reported retention times and lowest clock frequency of
+stqa_tspc_dff_1 (build/char/retention.md, or the same lines in reports/figures.md).
+
+This file and its decks (dff_lowfreq.sp, dff_lowfreq_div.sp, dff_hold.sp) share no code with
+the characteriser (char/characterise.py, char/retention.py, char/spice.py, char/measure.py):
+own netlist conversion, own stimulus (PULSE/PWL with parameters), ngspice measurements, own
+report reading. Only the spec loader and kit-path accessor (stqa/spec.py) are shared. Every
+figure (cases, cycle count, step, sample phase, swing, margin, load, slew, hold, tolerance)
+comes from the specification's `lowfreq` section.
+
+Clocked cases (50 % duty clock of period T = 1/f, maximum step T / steps_per_period, `cycles`
+rising edges; at each edge Q must reach the expected value: sampled sample_phase x T after the
+edge's 50 % point, within swing_fraction x VDD of the rail):
+  divide_by_2     Q -> the kit inverter -> D: Q toggles at every edge (D moves right after it)
+  d_eq_q_0/1      D = Q through the high and the low phase, Q = 0 / 1
+  d_ne_q_high_0/1 D != Q through the high phase (D moves d_delay_ns after the rising edge and
+                  back d_delay_ns after the falling edge), Q held at 0 / 1
+  d_ne_q_low      D = Q through the high phase, D != Q through the low phase (D moves
+                  d_delay_ns after the falling edge), Q toggles
+With f the reported lowest clock frequency of a corner: at f x (1 + check_margin) every case
+must pass, at f x (1 - check_margin) the case the report names as limiting must fail.
+
+Clock stopped (dff_hold.sp): for each (CLK, D, Q) state the time from the last input change
+until Q first moves swing_fraction x VDD from its rail, within retention.hold_us; compared with
+the report's table (and its per-phase least lines) within retention.tolerance_rel, and a state
+held through the whole hold must be reported as held.
+
+Usage: $PYTHON_EXE char/indep/run_lowfreq.py --netlist NETLIST --report FILE [--corners c ..]
+       [--no-table] [--jobs N] [--work DIR]
+Exit status 1 when any check fails, any figure is missing or unreadable, or a run fails.
+"""
+import argparse
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from stqa import spec as stqa_spec  # noqa: E402
+
+CELL = "stqa_tspc_dff_1"
+TIMEOUT_S = 600          # safety net; a time-out is a failure
+CASES = ("divide_by_2", "d_eq_q_0", "d_eq_q_1", "d_ne_q_high_0", "d_ne_q_high_1", "d_ne_q_low")
+
+
+class LowFreqError(RuntimeError):
+    pass
+
+
+def smaller(a, b):
+    return a if a <= b else b
+
+
+def bigger(a, b):
+    return a if a >= b else b
+
+
+def smallest(values):
+    vals = list(values)
+    if not vals:
+        raise LowFreqError("smallest() of nothing")
+    out = vals[0]
+    for v in vals[1:]:
+        out = smaller(out, v)
+    return out
+
+
+def section():
+    sp = stqa_spec.load()
+    if "lowfreq" not in sp:
+        raise LowFreqError("spec/spec.yaml has no lowfreq section")
+    lf = sp["lowfreq"]
+    need = ("cases", "cycles", "steps_per_period", "method", "swing_fraction", "sample_phase",
+            "d_delay_ns", "first_edge_ns", "load_pf", "slew_ns", "check_margin",
+            "divider_inverter", "retention")
+    missing = [k for k in need if k not in lf]
+    if missing:
+        raise LowFreqError(f"spec lowfreq section lacks {missing}")
+    rmiss = [k for k in ("hold_us", "steps", "tolerance_rel") if k not in lf["retention"]]
+    if rmiss:
+        raise LowFreqError(f"spec lowfreq.retention lacks {rmiss}")
+    if list(lf["cases"]) != list(CASES):
+        raise LowFreqError(f"spec lowfreq.cases {lf['cases']} are not this bench's {list(CASES)}")
+    return sp, lf
+
+
+# --------------------------------------------------------------------------- netlists
+def cell_text(path, cell, pins):
+    """The file's text with CDL M lines of kit devices turned into X lines (own code)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LowFreqError(f"netlist {path} does not exist")
+    joined = re.sub(r"\n\+", " ", path.read_text())
+    out, seen = [], False
+    for line in joined.splitlines():
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
+            if [x for x in w[2:] if "=" not in x] != list(pins):
+                raise LowFreqError(f"{path}: port order {w[2:]} is not {pins}")
+            seen = True
+        if w and w[0][0] in "Mm" and len(w) > 5 and w[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            line = "X" + line.lstrip()
+        if w and w[0].lower() == ".end":
+            continue
+        out.append(line)
+    if not seen:
+        raise LowFreqError(f"{path}: no subcircuit {cell}")
+    return "\n".join(out) + "\n"
+
+
+def kit_inverter(kit, lib, cell):
+    """Path of the kit's standard-cell SPICE netlist and a check of the inverter's ports."""
+    p = kit / "libs.ref" / lib / "spice" / f"{lib}.spice"
+    if not p.is_file():
+        raise LowFreqError(f"kit standard-cell netlist {p} is missing")
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", p.read_text(), re.M | re.I)
+    if not m:
+        raise LowFreqError(f"{p}: no subcircuit {cell}")
+    if m.group(1).split() != ["Y", "A", "VDD", "VSS"]:
+        raise LowFreqError(f"{p}: {cell} ports {m.group(1).split()} are not Y A VDD VSS")
+    return p
+
+
+# --------------------------------------------------------------------------- bench
+class Bench:
+    def __init__(self, netlist, corner, work):
+        sp, lf = section()
+        self.lf = lf
+        if corner not in sp["corners"]:
+            raise LowFreqError(f"corner {corner} is not in the specification")
+        cfg = sp["corners"][corner]
+        kit = stqa_spec.kit_root()
+        self.corner = corner
+        self.vdd = float(cfg["vdd_v"])
+        self.lib = kit / sp["kit"]["models_dir"] / cfg["models"]
+        self.section = cfg["section"]
+        self.temp = cfg["temp_c"]
+        self.tr = float(lf["slew_ns"]) * float(sp["waveform"]["full_ramp_per_slew"]) * 1e-9
+        self.cl = float(lf["load_pf"]) * 1e-12
+        self.inv_lib = kit_inverter(kit, sp["kit"]["stdcell_lib"], lf["divider_inverter"])
+        self.inv = lf["divider_inverter"]
+        self.work = Path(work) / corner
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.dut = cell_text(netlist, CELL, sp["cells"][CELL]["pins"])
+        self.spiceinit = ((kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+                          + "\nset num_threads=1\n")
+        self.env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
+        self.ids = itertools.count(1)      # next() is atomic across threads
+        self.lock = threading.Lock()
+        self.cache = {}
+        self.runs = 0
+
+    def _run(self, deck, params, extra="", allow=()):
+        """ngspice output of one run. Any error line fails the run unless it matches one of
+        the regular expressions in `allow` (the caller then judges what is missing)."""
+        key = (deck, tuple(sorted(params.items())), extra, tuple(allow))
+        with self.lock:
+            if key in self.cache:
+                return self.cache[key]
+        d = self.work / f"r{next(self.ids):04d}"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / ".spiceinit").write_text(self.spiceinit)
+        (d / "dut.sp").write_text(self.dut)
+        inc = [f".lib '{self.lib}' {self.section}", f".temp {self.temp}",
+               f".options method={self.lf['method']}", extra]
+        inc += [f".param {k}={v!r}" for k, v in params.items()]
+        (d / "params.inc").write_text("\n".join(inc) + "\n")
+        (d / deck).write_text((HERE / deck).read_text())
+        try:
+            p = subprocess.run(["ngspice", "-b", deck], cwd=d, env=self.env, capture_output=True,
+                               text=True, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired as e:
+            raise LowFreqError(f"ngspice timed out in {d}") from e
+        except FileNotFoundError as e:
+            raise LowFreqError("ngspice not found on PATH") from e
+        with self.lock:
+            self.runs += 1
+        out = p.stdout + p.stderr
+        (d / "ngspice.out").write_text(out)
+        if p.returncode != 0:
+            raise LowFreqError(f"ngspice exit {p.returncode} in {d}")
+        for m in re.finditer(r"^.*(timestep too small|singular matrix|fatal|error|aborted).*$",
+                             out, re.M | re.I):
+            if not any(re.search(a, m.group(0), re.I) for a in allow):
+                raise LowFreqError(f"ngspice: '{m.group(0).strip()}' in {d}")
+        with self.lock:
+            self.cache[key] = (out, d)
+        return out, d
+
+    # -- clocked
+    def stimulus(self, case, per):
+        """(deck, D PULSE params or None, extra include, expected Q after each edge)."""
+        n = int(self.lf["cycles"])
+        t1 = float(self.lf["first_edge_ns"]) * 1e-9
+        dd = float(self.lf["d_delay_ns"]) * 1e-9
+        v = self.vdd
+        if case == "divide_by_2":
+            extra = (f".include '{self.inv_lib}'\n.subckt divinv Y A VDD VSS\n"
+                     f"XI Y A VDD VSS {self.inv}\n.ends divinv")
+            return "dff_lowfreq_div.sp", {}, extra, [(k + 1) % 2 for k in range(n)]
+        if case in ("d_eq_q_0", "d_eq_q_1"):
+            q = int(case[-1])
+            d = dict(dv1=q * v, dv2=q * v, dtd=t1 + dd, dpw=per / 2, dper=per)
+            return "dff_lowfreq.sp", d, "", [q] * n
+        if case in ("d_ne_q_high_0", "d_ne_q_high_1"):
+            q = int(case[-1])
+            d = dict(dv1=q * v, dv2=(1 - q) * v, dtd=t1 + dd, dpw=per / 2, dper=per)
+            return "dff_lowfreq.sp", d, "", [q] * n
+        if case == "d_ne_q_low":
+            d = dict(dv1=0.0, dv2=v, dtd=t1 + per / 2 + dd, dpw=per, dper=2 * per)
+            return "dff_lowfreq.sp", d, "", [k % 2 for k in range(n)]
+        raise LowFreqError(f"unknown case {case}")
+
+    def clocked(self, case, f_hz):
+        """(passes, [Q samples]) for one case at clock frequency f_hz."""
+        per = 1.0 / f_hz
+        deck, dparams, extra, expect = self.stimulus(case, per)
+        params = dict(vdd=self.vdd, per=per, tr=self.tr, cl=self.cl,
+                      ncyc=int(self.lf["cycles"]), nstep=int(self.lf["steps_per_period"]),
+                      ph=float(self.lf["sample_phase"]),
+                      t1=float(self.lf["first_edge_ns"]) * 1e-9)
+        params.update(dparams)
+        # ngspice may stop a run early ("Timestep too small", seen only once Q had left its
+        # rail in a long phase); the samples taken before the stop still count: one that
+        # fails decides the run, otherwise the run is undecided and that is an error
+        out, d = self._run(deck, params, extra,
+                           allow=(r"timestep too small", r"simulation\(s\) aborted",
+                                  r"^Error: measure\s+qs\s", r"^Error: &qs: no such variable"))
+        stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", out)
+        got = {int(k): float(x) for k, x in re.findall(r"^qsample (\d+) (\S+)\s*$", out, re.M)}
+        tol = float(self.lf["swing_fraction"]) * self.vdd
+        samples = [got.get(k) for k in range(len(expect))]
+        good = [s is not None and abs(s - e * self.vdd) <= tol for s, e in zip(samples, expect)]
+        taken = [s for s in samples if s is not None]
+        if taken != samples[:len(taken)]:
+            raise LowFreqError(f"{self.corner} {case} at {f_hz:.6g} Hz: samples {samples} have "
+                               f"a gap ({d})")
+        if not stop and len(taken) != len(expect):
+            raise LowFreqError(f"{self.corner} {case} at {f_hz:.6g} Hz: {len(taken)} samples, "
+                               f"expected {len(expect)} ({d})")
+        if stop and all(good[:len(taken)]):
+            raise LowFreqError(f"{self.corner} {case} at {f_hz:.6g} Hz: ngspice stopped at "
+                               f"{float(stop.group(1)):.4g} s before any sample failed "
+                               f"(undecided; {d})")
+        return all(good), taken
+
+    # -- clock stopped
+    def hold(self, sclk, sd, sq):
+        """Microseconds from the last input change until Q is lost, or None when Q is held
+        through the whole hold."""
+        r = self.lf["retention"]
+        frac = float(self.lf["swing_fraction"])
+        lvl = (1 - frac) * self.vdd if sq else frac * self.vdd
+        thold = float(r["hold_us"]) * 1e-6
+        params = dict(vdd=self.vdd, cl=self.cl, tr=self.tr, sclk=sclk, sd=sd, sq=sq,
+                      thold=thold, nstep=int(r["steps"]), lvl=lvl)
+        out, d = self._run("dff_hold.sp", params, allow=(r"^Error: measure\s+t_lost\s",))
+        vals = {m.group(1).lower(): float(m.group(2)) for m in
+                re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", out, re.M)}
+        for k in ("q_start", "q_end", "t_last"):
+            if k not in vals:
+                raise LowFreqError(f"{self.corner} hold CLK={sclk} D={sd} Q={sq}: no {k} ({d})")
+        if abs(vals["q_start"] - sq * self.vdd) > frac * self.vdd:
+            raise LowFreqError(f"{self.corner} hold CLK={sclk} D={sd} Q={sq}: Q = "
+                               f"{vals['q_start']:.3f} V after the last input change")
+        if "t_lost" in vals:
+            return (vals["t_lost"] - vals["t_last"]) * 1e6
+        if abs(vals["q_end"] - sq * self.vdd) > frac * self.vdd:
+            raise LowFreqError(f"{self.corner} hold CLK={sclk} D={sd} Q={sq}: Q lost but no "
+                               f"crossing measured")
+        return None
+
+
+# --------------------------------------------------------------------------- report (own)
+NUM = r"([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)"
+
+
+def read_report(text, corners, table=True):
+    """{corner: {"f_khz", "limit", "phase": {0: (us, held), 1: ...}, "states": {...}}}.
+    Every corner needs its lowest-frequency line and both phase lines, and (table=True) its
+    eight table rows; anything else missing or unreadable is an error."""
+    out = {}
+    for cn in corners:
+        c = {"phase": {}, "states": {}, "limit": None}
+        fl = re.findall(rf"^{cn}: lowest clock frequency \(50 % duty\) (?:about )?{NUM} kHz(.*)$",
+                        text, re.M)
+        if len(fl) != 1:
+            raise LowFreqError(f"report: {len(fl)} lowest-clock-frequency lines for {cn}, "
+                               f"expected 1")
+        c["f_khz"] = float(fl[0][0])
+        m = re.search(r"limited by ([a-z0-9_]+)", fl[0][1])
+        if m:
+            c["limit"] = m.group(1)
+        for ph, word in ((0, "low"), (1, "high")):
+            pl = re.findall(rf"^{cn}: CLK {word} phase holds (?:Q )?for at least {NUM} us(.*)$",
+                            text, re.M)
+            if len(pl) != 1:
+                raise LowFreqError(f"report: {len(pl)} CLK {word} phase lines for {cn}")
+            c["phase"][ph] = (float(pl[0][0]), "held to the end" in pl[0][1])
+        if table:
+            rows = re.findall(rf"^\| {cn} \| ([01]) \| ([01]) \| ([01]) \| (.*?) *\|\s*$",
+                              text, re.M)
+            for ck, dv, qv, cell in rows:
+                m = re.match(rf"^(?:>= )?{NUM}( \(held to the end of the run\))?$", cell.strip())
+                if not m:
+                    raise LowFreqError(f"report: table cell '{cell}' ({cn} {ck}{dv}{qv}) "
+                                       f"unreadable")
+                key = (int(ck), int(dv), int(qv))
+                if key in c["states"]:
+                    raise LowFreqError(f"report: state {key} of {cn} twice in the table")
+                c["states"][key] = (float(m.group(1)), bool(m.group(2)))
+            if len(c["states"]) != 8:
+                raise LowFreqError(f"report: {len(c['states'])} table rows for {cn}, expected 8")
+        out[cn] = c
+    return out
+
+
+# --------------------------------------------------------------------------- check
+def _hold_agrees(rep, bench_us, hold_us, tol):
+    """rep = (us, held flag) from the report; bench_us None = held through the hold."""
+    us, held = rep
+    if bench_us is None:
+        return held or abs(us - hold_us) <= tol * hold_us, f"held through {hold_us:g} us"
+    if held:
+        return False, f"lost after {bench_us:.4g} us"
+    return abs(us - bench_us) <= tol * bench_us, f"lost after {bench_us:.4g} us"
+
+
+def check_corner(rep, bench, jobs=1, fail_fast=False, notes=None):
+    """Problems (empty = pass) of one corner's reported figures against the bench."""
+    notes = notes if notes is not None else []
+    lf = bench.lf
+    m = float(lf["check_margin"])
+    cn = bench.corner
+    probs = []
+    f = rep["f_khz"] * 1e3
+    if not f > 0:
+        return [f"{cn}: reported lowest clock frequency {rep['f_khz']} kHz is not positive"]
+    order = list(CASES)
+    limit = rep["limit"]
+    if limit not in CASES:
+        probs.append(f"{cn}: the report names no known limiting case ({limit!r})")
+        if fail_fast:
+            return probs
+    else:
+        order.remove(limit)
+        order.insert(0, limit)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        # just below the figure: the named case fails (others are tried only to say more)
+        lo = f * (1 - m)
+        if limit in CASES:
+            ok, s = bench.clocked(limit, lo)
+            notes.append(f"{cn}: {limit} at {lo / 1e3:.5g} kHz (figure x (1 - {m:g})): "
+                         f"{'passes' if ok else 'fails'}, Q samples "
+                         + " ".join(f"{x:.3f}" for x in s))
+            if ok:
+                others = [c for c in order if c != limit]
+                failing = []
+                if not fail_fast:
+                    res = list(ex.map(lambda c: (c, bench.clocked(c, lo)[0]), others))
+                    failing = [c for c, good in res if not good]
+                probs.append(f"{cn}: {limit} passes at {lo / 1e3:.5g} kHz = reported "
+                             f"{rep['f_khz']:.5g} kHz x (1 - {m:g})"
+                             + (f"; failing there: {', '.join(failing)}" if failing else
+                                "" if fail_fast else "; every case passes there"))
+                if fail_fast:
+                    return probs
+        # just above the figure: every case passes
+        hi = f * (1 + m)
+        res = list(ex.map(lambda c: (c, bench.clocked(c, hi)), order))
+        for c, (ok, s) in res:
+            notes.append(f"{cn}: {c} at {hi / 1e3:.5g} kHz (figure x (1 + {m:g})): "
+                         f"{'passes' if ok else 'fails'}, Q samples "
+                         + " ".join(f"{x:.3f}" for x in s))
+            if not ok:
+                probs.append(f"{cn}: {c} fails at {hi / 1e3:.5g} kHz = reported "
+                             f"{rep['f_khz']:.5g} kHz x (1 + {m:g})")
+        if probs and fail_fast:
+            return probs
+        # clock stopped
+        r = lf["retention"]
+        hold_us, tol = float(r["hold_us"]), float(r["tolerance_rel"])
+        states = [(ck, dv, qv) for ck in (0, 1) for dv in (0, 1) for qv in (0, 1)]
+        got = dict(zip(states, ex.map(lambda s: bench.hold(*s), states)))
+    for s in states:
+        if s in rep["states"]:
+            ok, what = _hold_agrees(rep["states"][s], got[s], hold_us, tol)
+            notes.append(f"{cn}: clock stopped CLK={s[0]} D={s[1]} Q={s[2]}: report "
+                         f"{rep['states'][s][0]:.4g} us"
+                         f"{' (held)' if rep['states'][s][1] else ''}, bench {what}")
+            if not ok:
+                probs.append(f"{cn}: clock stopped CLK={s[0]} D={s[1]} Q={s[2]}: report "
+                             f"{rep['states'][s][0]:.4g} us"
+                             f"{' (held to the end)' if rep['states'][s][1] else ''}, bench "
+                             f"{what} (tolerance {tol:g})")
+    for ph in (0, 1):
+        vals = [got[s] for s in states if s[0] == ph]
+        lost = [v for v in vals if v is not None]
+        least = smallest(lost) if lost else None
+        ok, what = _hold_agrees(rep["phase"][ph], least, hold_us, tol)
+        notes.append(f"{cn}: CLK {'high' if ph else 'low'} phase least: report "
+                     f"{rep['phase'][ph][0]:.4g} us, bench {what}")
+        if not ok:
+            probs.append(f"{cn}: CLK {'high' if ph else 'low'} phase holds for at least "
+                         f"{rep['phase'][ph][0]:.4g} us in the report, bench {what}")
+    return probs
+
+
+def check(text, benches, table=True, jobs=1, fail_fast=False, notes=None):
+    """Problems of a report text against {corner: Bench}."""
+    rep = read_report(text, list(benches), table=table)
+    probs = []
+    for cn, b in benches.items():
+        probs += check_corner(rep[cn], b, jobs=jobs, fail_fast=fail_fast, notes=notes)
+    return probs
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="independent check of the lowest clock frequency "
+                                 "and retention report")
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--report", required=True)
+    ap.add_argument("--corners", nargs="+", default=None)
+    ap.add_argument("--no-table", action="store_true",
+                    help="the report carries only the corner lines (reports/figures.md)")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("CHAR_JOBS", "2")))
+    ap.add_argument("--work", default=str(ROOT / "build" / "char" / "indep_lowfreq"))
+    a = ap.parse_args(argv)
+    sp, _ = section()
+    corners = a.corners or list(sp["corners"])
+    rp = Path(a.report)
+    if not rp.is_file():
+        print(f"report {rp} does not exist")
+        return 1
+    text = rp.read_text()
+    bad = 0
+    for cn in corners:
+        b = Bench(a.netlist, cn, a.work)
+        notes = []
+        try:
+            probs = check(text, {cn: b}, table=not a.no_table, jobs=a.jobs, notes=notes)
+        except LowFreqError as e:
+            probs = [str(e)]
+        print(f"{cn}: {rp}: {'PASS' if not probs else 'FAIL'} ({b.runs} ngspice runs)")
+        for n in notes:
+            print("  " + n)
+        for p in probs:
+            print("  PROBLEM " + p)
+        bad += len(probs)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
