@@ -1,18 +1,40 @@
-"""How long stqa_tspc_dff_1 holds each state with the clock stopped (TSPC is dynamic), and the
-lowest clock frequency that follows from it.
+"""Retention and lowest clock frequency of stqa_tspc_dff_1, a dynamic flip-flop (internal nodes
+float for part of each clock phase), on the characteriser's bench (char/characterise.py,
+Bench: ideal linear-ramp sources, one ngspice session a task). Every figure comes from the
+specification's `lowfreq` section.
 
-For each (CLK, D, Q) state the sequence of the leakage bench (char/characterise.py,
-Bench.leakage: two clock cycles, then the state's inputs) is followed by a hold of up to
-HOLD_NS with the inputs still; the retention time is the first time after the last input
-change at which Q is more than 10 % of the supply away from its value (or HOLD_NS when it
-never is). A clock phase cannot be longer than the shortest retention of the states that
-phase holds: f_min = 1 / (2 * min retention) for a 50 % duty clock.
-Usage: $PYTHON_EXE char/retention.py --netlist NETLIST [--corners typ slow] [--out FILE.md]
+Clock stopped: for each (CLK, D, Q) state, the leakage bench's sequence (two clock cycles,
+then the state's inputs) is followed by a hold of retention.hold_us with the inputs still; the
+retention time is the time from the last input change until Q first moves swing_fraction x
+VDD from its rail (or the whole hold when it never does).
+
+Clocked: a 50 % duty clock of period T = 1/f (maximum step T / steps_per_period), `cycles`
+rising edges; a run passes when after every edge (50 % point) Q stays within swing_fraction x
+VDD of the expected rail over the whole window from settle_ns to sample_phase x T after it.
+The cases (spec lowfreq.cases) hold every combination of Q, D through the high phase and D
+through the low phase (D moves d_delay_ns after a clock edge):
+  divide_by_2     Q -> the kit inverter (lowfreq.divider_inverter) -> D; Q starts at 0
+  d_eq_q_0/1      D = Q through both phases, Q = 0 / 1
+  d_ne_q_high_0/1 D != Q through the high phase, D = Q through the low phase, Q = 0 / 1
+  d_ne_q_low      D = Q through the high phase, D != Q through the low phase (Q toggles)
+For each case the lowest passing frequency is searched by bisection in log(f) between the
+spec's floor and ceiling (the ceiling must pass; search_steps bisections). The lowest clock
+frequency of a corner is the greatest of the cases' lowest passing frequencies (the limiting
+case is named); every case is then run at that frequency and must pass.
+
+Usage: $PYTHON_EXE char/retention.py --netlist NETLIST [--corners typ slow] [--jobs N]
+       [--out FILE.md] [--work DIR]
 """
 import argparse
+import math
+import os
+import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -22,13 +44,234 @@ from char import characterise as C  # noqa: E402
 from char import measure as M  # noqa: E402
 from char import spice  # noqa: E402
 
-HOLD_NS = 100000.0          # 100 us
-TMAX_PS = 20000.0           # 20 ns maximum step in the quiet hold (gear integration)
+# (D before the first edge, D through the high phase, D through the low phase) as functions
+# of the Q captured at that cycle's rising edge; None: D comes from the kit inverter.
+CASES = {
+    "divide_by_2": None,
+    "d_eq_q_0": (0, lambda q: q, lambda q: q),
+    "d_eq_q_1": (1, lambda q: q, lambda q: q),
+    "d_ne_q_high_0": (0, lambda q: 1 - q, lambda q: q),
+    "d_ne_q_high_1": (1, lambda q: 1 - q, lambda q: q),
+    "d_ne_q_low": (0, lambda q: q, lambda q: 1 - q),
+}
+DESCRIBE = {
+    "divide_by_2": "Q -> {inv} -> D, Q toggles at every edge",
+    "d_eq_q_0": "D = Q = 0 through both phases",
+    "d_eq_q_1": "D = Q = 1 through both phases",
+    "d_ne_q_high_0": "Q = 0, D = 1 through the high phase",
+    "d_ne_q_high_1": "Q = 1, D = 0 through the high phase",
+    "d_ne_q_low": "D != Q through the low phase, Q toggles",
+}
+KEYS = ("cases", "divider_inverter", "cycles", "steps_per_period", "method", "swing_fraction",
+        "sample_phase", "settle_ns", "first_edge_ns", "d_delay_ns", "load_pf", "slew_ns",
+        "floor_hz", "ceiling_hz", "search_steps", "check_margin", "retention")
 
 
-def retention(bench, clk_v, d_v, q_v):
+class RetentionError(RuntimeError):
+    pass
+
+
+def settings(sp):
+    """The specification's lowfreq section, every key present."""
+    if "lowfreq" not in sp:
+        raise RetentionError("spec/spec.yaml has no lowfreq section")
+    lf = sp["lowfreq"]
+    missing = [k for k in KEYS if k not in lf]
+    missing += [f"retention.{k}" for k in ("hold_us", "steps", "tolerance_rel")
+                if k not in lf.get("retention", {})]
+    if missing:
+        raise RetentionError(f"spec lowfreq section lacks {missing}")
+    if sorted(lf["cases"]) != sorted(CASES):
+        raise RetentionError(f"spec lowfreq.cases {lf['cases']} are not {sorted(CASES)}")
+    if lf["method"] not in ("trap", "gear"):
+        raise RetentionError(f"spec lowfreq.method {lf['method']} is neither trap nor gear")
+    return lf
+
+
+def options(lf):
+    # the session bench runs trap unless the options name gear
+    return ".option method=gear" if lf["method"] == "gear" else ""
+
+
+# ------------------------------------------------------------------------ the /2 bench
+def kit_cell_file(kit, sp, cell):
+    lib = sp["kit"]["stdcell_lib"]
+    path = kit / "libs.ref" / lib / "spice" / f"{lib}.spice"
+    if not path.is_file():
+        raise RetentionError(f"kit standard-cell netlist {path} is missing")
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text(), re.M | re.I)
+    if not m or m.group(1).split() != ["Y", "A", "VDD", "VSS"]:
+        raise RetentionError(f"{path}: no subcircuit {cell} with ports Y A VDD VSS")
+    return path
+
+
+class DividerBench(C.Bench):
+    """The characteriser's bench with D driven from Q through the kit inverter (sessions
+    only). The source VD stays in the deck on a node nothing else uses; Q starts at 0."""
+
+    def __init__(self, corner, netlist_file, work, spec, inv_file, inv_cell):
+        super().__init__(corner, netlist_file, work, spec)
+        self.inv_file = Path(inv_file)
+        self.inv_cell = inv_cell
+
+    def session_deck(self, name):
+        c = self.c
+        pins = ["DN" if p == "D" else p for p in self.pins]
+        return f"""* stqa divide-by-two session {name}: Q -> {self.inv_cell} -> D
+.lib '{c.models}' {c.section}
+.include '{self.dut}'
+.include '{self.inv_file}'
+.temp {c.temp}
+VVDD VDD 0 {c.vdd}
+VVSS VSS 0 0
+VCLK CLK 0 PWL(0 0 1n 0)
+VD D 0 PWL(0 0 1n 0)
+XDUT {' '.join(pins)} {C.CELL}
+XINV DN Q VDD VSS {self.inv_cell}
+CLOAD Q 0 1f
+.ic v(q)=0
+.end
+"""
+
+    def deck(self, *args, **kwargs):
+        raise RetentionError("the divide-by-two bench runs in sessions only")
+
+
+# ------------------------------------------------------------------------ clocked runs
+def expected(case, cycles):
+    """Q expected after each rising edge."""
+    rule = CASES[case]
+    if rule is None:
+        return [(k + 1) % 2 for k in range(cycles)]
+    d0, _, low = rule
+    out, q = [], d0
+    for _ in range(cycles):
+        out.append(q)
+        q = low(q)
+    return out
+
+
+def waves(bench, case, per_ns, lf):
+    """(CLK, D, rising-edge 50 % times, sample times, stop) for one clocked run (ns)."""
     vdd = bench.c.vdd
-    f = bench.full(bench.slews[0])
+    f = bench.full(float(lf["slew_ns"]))
+    n = int(lf["cycles"])
+    t1 = float(lf["first_edge_ns"])
+    dd = float(lf["d_delay_ns"])
+    edges = [t1 + k * per_ns for k in range(n)]
+    clk = C.Pwl(False, vdd)
+    for te in edges:
+        clk.toggle(te, f)
+        clk.toggle(te + per_ns / 2, f)
+    rule = CASES[case]
+    d = C.Pwl(bool(rule[0]) if rule else False, vdd)
+    if rule:
+        level = rule[0]
+        for te, q in zip(edges, expected(case, n)):
+            for t, want in ((te + dd, rule[1](q)), (te + per_ns / 2 + dd, rule[2](q))):
+                if want != level:
+                    d.toggle(t, f)
+                    level = want
+    samples = [te + float(lf["sample_phase"]) * per_ns for te in edges]
+    return clk, d, edges, samples, samples[-1] + 1.0
+
+
+def windows(bench, case, per_ns, lf):
+    """(from, to) in ns of each rising edge's window in which Q must stay in its band."""
+    _, _, edges, _, _ = waves(bench, case, per_ns, lf)
+    ph = float(lf["sample_phase"])
+    return [(te + float(lf["settle_ns"]), te + ph * per_ns) for te in edges]
+
+
+def band_extremes(t, q, t0, t1):
+    """(least, greatest) of q over [t0, t1] (s), end points interpolated."""
+    t = np.asarray(t)
+    q = np.asarray(q)
+    inside = q[(t > t0) & (t < t1)]
+    ends = [M.value_at(t, q, t0), M.value_at(t, q, t1)]
+    vals = np.concatenate((inside, ends))
+    return float(vals.min()), float(vals.max())
+
+
+def clocked(bench, case, f_hz, lf):
+    """(passes, worst Q of each window) of one case at f_hz; call inside bench.task()."""
+    per_ns = 1e9 / f_hz
+    clk, d, _, _, stop = waves(bench, case, per_ns, lf)
+    wins = windows(bench, case, per_ns, lf)
+    tmax_ps = per_ns * 1e3 / float(lf["steps_per_period"])
+    want = expected(case, int(lf["cycles"]))
+    vdd = bench.c.vdd
+    tol = float(lf["swing_fraction"]) * vdd
+
+    def judge(w, upto_ns):
+        worst, good = [], []
+        for (a, b), e in zip(wins, want):
+            if a >= upto_ns:
+                break
+            lo, hi = band_extremes(w["time"], w["v(q)"], a * C.NS, min(b, upto_ns) * C.NS)
+            worst.append(lo if e else hi)
+            good.append(lo >= vdd - tol if e else hi <= tol)
+        return good, worst
+
+    try:
+        w = bench.run(clk, d, float(lf["load_pf"]), stop, tmax_ps, f"lowf_{case}",
+                      options=options(lf))
+    except spice.TimestepTooSmall as e:
+        # ngspice stopped early (seen once Q had left its rail in a long phase). The same run
+        # up to just before that stop is judged: a window where Q left its band decides;
+        # otherwise the run is undecided, an error.
+        upto = e.at / C.NS - 2 * tmax_ps * 1e-3
+        if upto > wins[0][0]:
+            w = bench.run(clk, d, float(lf["load_pf"]), upto, tmax_ps, f"lowf_{case}",
+                          options=options(lf))
+            good, worst = judge(w, upto)
+            if not all(good):
+                return False, worst
+        raise RetentionError(f"{bench.c.name} {case} at {f_hz:.6g} Hz: ngspice stopped at "
+                             f"{e.at:.4g} s with Q in its band so far (undecided)") from e
+    good, worst = judge(w, stop)
+    if len(good) != len(want):
+        raise RetentionError(f"{bench.c.name} {case} at {f_hz:.6g} Hz: {len(good)} windows")
+    return all(good), worst
+
+
+def search(bench, case, lf):
+    """{"pass_hz": lowest passing frequency found, "fail_hz": greatest failing one found
+    (None when every tried frequency passed), "runs": n}."""
+    lo, hi = float(lf["floor_hz"]), float(lf["ceiling_hz"])
+    runs = 0
+    with bench.task(f"lowf_{case}"):
+        ok, vals = clocked(bench, case, hi, lf)
+        runs += 1
+        if not ok:
+            raise RetentionError(f"{bench.c.name} {case} fails at the search ceiling "
+                                 f"{hi:.6g} Hz (worst Q a window {vals})")
+        fail = None
+        for _ in range(int(lf["search_steps"])):
+            mid = math.sqrt(lo * hi)
+            ok, _ = clocked(bench, case, mid, lf)
+            runs += 1
+            if ok:
+                hi = mid
+            else:
+                lo = fail = mid
+    return {"pass_hz": hi, "fail_hz": fail, "runs": runs}
+
+
+def limiting_case(per_case, order):
+    """The case whose lowest passing frequency is the greatest (the first in `order` on a
+    tie) and that frequency."""
+    top = M.greatest(per_case[c]["pass_hz"] for c in order)
+    return next(c for c in order if per_case[c]["pass_hz"] == top), top
+
+
+# ------------------------------------------------------------------------ clock stopped
+def hold(bench, clk_v, d_v, q_v, lf):
+    """(microseconds Q holds, lost flag) with the clock stopped in state (CLK, D, Q)."""
+    vdd = bench.c.vdd
+    f = bench.full(float(lf["slew_ns"]))
+    frac = float(lf["swing_fraction"])
+    hold_ns = float(lf["retention"]["hold_us"]) * 1e3
     clk = C.Pwl(False, vdd)
     d = C.Pwl(bool(q_v), vdd)
     for te in (0.5, 1.5, 2.5):
@@ -44,24 +287,86 @@ def retention(bench, clk_v, d_v, q_v):
         if d_v != q_v:
             d.toggle(4.0, f)
             last = 4.0
-    with bench.task("ret"):
-        w = bench.run(clk, d, bench.loads[0], last + HOLD_NS, TMAX_PS, "ret",
-                      options=".option method=gear")
+    with bench.task("hold"):
+        w = bench.run(clk, d, float(lf["load_pf"]), last + hold_ns,
+                      hold_ns * 1e3 / float(lf["retention"]["steps"]), "hold",
+                      options=options(lf))
     t, q = w["time"], w["v(q)"]
     start = (last + 1.0) * C.NS
     target = q_v * vdd
-    if abs(M.value_at(t, q, start) - target) > 0.1 * vdd:
-        raise C.CharError(f"state CLK={clk_v} D={d_v} Q={q_v} not reached")
-    level = target - 0.1 * vdd if q_v else target + 0.1 * vdd
+    if abs(M.value_at(t, q, start) - target) > frac * vdd:
+        raise RetentionError(f"{bench.c.name} state CLK={clk_v} D={d_v} Q={q_v} not reached")
+    level = target - frac * vdd if q_v else target + frac * vdd
     try:
         tc = M.cross_after(t, q, level, -1 if q_v else +1, start)
-        return (tc - last * C.NS) / C.NS, True
+        return (tc / C.NS - last) / 1e3, True
     except M.MeasureError:
-        return HOLD_NS, False
+        return hold_ns / 1e3, False
+
+
+def phase_least(rows):
+    """(least retention over the rows, whether that least is a loss) for [(us, lost)]: a
+    state never lost counts as its whole hold."""
+    least = M.least(us for us, _ in rows)
+    return least, any(lost and us == least for us, lost in rows)
+
+
+# ------------------------------------------------------------------------ report
+def report(corners, holds, clocked_res, lf, netlist_rel, inv):
+    n = int(lf["cycles"])
+    r = lf["retention"]
+    hold_us = float(r["hold_us"])
+    out = [
+        "# Retention and lowest clock frequency of stqa_tspc_dff_1 (char/retention.py)",
+        "",
+        f"Netlist {netlist_rel}; every setting from spec/spec.yaml, section lowfreq. Load "
+        f"{lf['load_pf']} pF on Q, input slew {lf['slew_ns']} ns, Q counts as lost or not "
+        f"reached {float(lf['swing_fraction']) * 100:g} % of VDD from its rail, "
+        f"{lf['method']} integration.",
+        "",
+        f"## Clock stopped: how long each state holds Q (hold {hold_us:g} us after the last "
+        f"input change, maximum step {hold_us * 1e3 / float(r['steps']):g} ns)",
+        "",
+        "| corner | CLK | D | Q | Q held for (us) |",
+        "|---|---|---|---|---|",
+    ]
+    for cn in corners:
+        for (ck, dv, qv), (us, lost) in sorted(holds[cn].items()):
+            out.append(f"| {cn} | {ck} | {dv} | {qv} | "
+                       f"{us:.4g}{'' if lost else ' (held to the end of the run)'} |")
+    out += [
+        "",
+        f"## Clocked, 50 % duty: lowest passing frequency of each case ({n} rising edges, Q "
+        f"in its band from {lf['settle_ns']} ns to {lf['sample_phase']} x T after each, "
+        f"maximum step T / "
+        f"{lf['steps_per_period']}; bisection in log f between {float(lf['floor_hz']):g} and "
+        f"{float(lf['ceiling_hz']):g} Hz, {lf['search_steps']} steps)",
+        "",
+        "| corner | case | D | lowest passing (kHz) | highest failing (kHz) |",
+        "|---|---|---|---|---|",
+    ]
+    for cn in corners:
+        for c in lf["cases"]:
+            x = clocked_res[cn]["cases"][c]
+            fail = (f"{x['fail_hz'] / 1e3:.4g}" if x["fail_hz"] is not None
+                    else "none tried (passes down to the search floor)")
+            out.append(f"| {cn} | {c} | {DESCRIBE[c].format(inv=inv)} | "
+                       f"{x['pass_hz'] / 1e3:.4g} | {fail} |")
+    out.append("")
+    for cn in corners:
+        for ph, word in ((0, "low"), (1, "high")):
+            rows = [v for (ck, _, _), v in holds[cn].items() if ck == ph]
+            least, lost = phase_least(rows)
+            out.append(f"{cn}: CLK {word} phase holds Q for at least {least:.4g} us over its "
+                       f"four states{'' if lost else ' (held to the end of the run)'}")
+        lc, f = clocked_res[cn]["limit"]
+        out.append(f"{cn}: lowest clock frequency (50 % duty) {f / 1e3:.4g} kHz, limited by "
+                   f"{lc} ({DESCRIBE[lc].format(inv=inv)}); every case passes there")
+    return "\n".join(out) + "\n"
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--corners", nargs="+", default=None)
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "retention"))
@@ -69,40 +374,76 @@ def main(argv=None):
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
     sp = stqa_spec.load()
+    lf = settings(sp)
     kit = stqa_spec.kit_root()
+    inv = lf["divider_inverter"]
+    inv_file = kit_cell_file(kit, sp, inv)
     corners = a.corners or list(sp["corners"])
-    jobs = []
+    netlist = Path(a.netlist).resolve()
+    benches, dividers = {}, {}
     for cn in corners:
+        if cn not in sp["corners"]:
+            raise RetentionError(f"corner {cn} is not in the specification")
         cdir = Path(a.work) / cn
         spice.prepare_run_dir(cdir)
         dut = cdir / "dut.sp"
-        dut.write_text(spice.load_cell_netlist(a.netlist, C.CELL, sp["cells"][C.CELL]["pins"],
+        dut.write_text(spice.load_cell_netlist(netlist, C.CELL, sp["cells"][C.CELL]["pins"],
                                                [sp["kit"]["nmos"], sp["kit"]["pmos"]]))
-        b = C.Bench(C.Corner(cn, sp["corners"][cn], kit), dut, cdir, sp)
-        for ck in (0, 1):
-            for dv in (0, 1):
-                for qv in (0, 1):
-                    jobs.append((cn, b, ck, dv, qv))
-    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-        res = list(ex.map(lambda j: (j[0], j[2], j[3], j[4], retention(j[1], *j[2:])), jobs))
-    lines = ["| corner | CLK | D | Q | Q held for (us) |", "|---|---|---|---|---|"]
-    summary = []
-    for cn in corners:
-        rows = [r for r in res if r[0] == cn]
-        for _, ck, dv, qv, (tr, lost) in rows:
-            lines.append(f"| {cn} | {ck} | {dv} | {qv} | "
-                         f"{tr / 1000:.3g}{'' if lost else ' (held to the end of the run)'} |")
-        for ck in (0, 1):
-            ph = [r[4][0] for r in rows if r[1] == ck]
-            tmin = M.least(ph)
-            summary.append(f"{cn}: CLK {'high' if ck else 'low'} phase holds for at least "
-                           f"{tmin / 1000:.3g} us over its four states")
-        tall = M.least([r[4][0] for r in rows])
-        summary.append(f"{cn}: lowest clock frequency (50 % duty) about "
-                       f"{1e6 / (2 * tall):.3g} kHz (1 / (2 x {tall / 1000:.3g} us))")
-    text = "\n".join(lines + [""] + summary) + "\n"
+        corner = C.Corner(cn, sp["corners"][cn], kit)
+        benches[cn] = C.Bench(corner, dut, cdir, sp)
+        dividers[cn] = DividerBench(corner, dut, cdir, sp, inv_file, inv)
+
+    def bench_for(cn, case):
+        return dividers[cn] if CASES[case] is None else benches[cn]
+
+    t0 = time.time()
+    tasks = [("search", cn, c) for cn in corners for c in lf["cases"]]
+    tasks += [("hold", cn, s) for cn in corners
+              for s in [(ck, dv, qv) for ck in (0, 1) for dv in (0, 1) for qv in (0, 1)]]
+
+    def run(task):
+        kind, cn, x = task
+        if kind == "search":
+            return search(bench_for(cn, x), x, lf)
+        return hold(benches[cn], *x, lf)
+
+    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        done = dict(zip(tasks, ex.map(run, tasks)))
+        res, holds = {}, {}
+        for cn in corners:
+            per_case = {c: done[("search", cn, c)] for c in lf["cases"]}
+            lc, f = limiting_case(per_case, list(lf["cases"]))
+            if per_case[lc]["fail_hz"] is None:
+                raise RetentionError(f"{cn}: every case passes down to the search floor "
+                                     f"{float(lf['floor_hz']):g} Hz")
+            res[cn] = {"cases": per_case, "limit": (lc, f)}
+            holds[cn] = {k[2]: v for k, v in done.items() if k[0] == "hold" and k[1] == cn}
+
+        # every case at the reported frequency (the limiting case passed there already)
+        def confirm(job):
+            cn, c = job
+            b = bench_for(cn, c)
+            with b.task(f"lowf_{c}"):
+                return job, clocked(b, c, res[cn]["limit"][1], lf)
+        jobs = [(cn, c) for cn in corners for c in lf["cases"] if c != res[cn]["limit"][0]]
+        for (cn, c), (ok, vals) in ex.map(confirm, jobs):
+            if not ok:
+                raise RetentionError(f"{cn}: {c} fails at the reported lowest clock frequency "
+                                     f"{res[cn]['limit'][1]:.6g} Hz (worst Q a window {vals}), "
+                                     f"though its own search passed at "
+                                     f"{res[cn]['cases'][c]['pass_hz']:.6g} Hz")
+    runs = sum(v["runs"] for cn in corners for v in res[cn]["cases"].values())
+    runs += len(jobs) + 8 * len(corners)
+    try:
+        nl_rel = os.path.relpath(netlist, ROOT)
+    except ValueError:
+        nl_rel = str(netlist)
+    text = report(corners, holds, res, lf, nl_rel, inv)
     print(text)
+    print(f"retention: {runs} ngspice runs (and any re-runs of stopped ones), "
+          f"{time.time() - t0:.0f} s with {a.jobs} jobs", file=sys.stderr)
     if a.out:
+        Path(a.out).parent.mkdir(parents=True, exist_ok=True)
         Path(a.out).write_text(text)
     return 0
 

@@ -9,8 +9,8 @@ figure (cases, cycle count, step, sample phase, swing, margin, load, slew, hold,
 comes from the specification's `lowfreq` section.
 
 Clocked cases (50 % duty clock of period T = 1/f, maximum step T / steps_per_period, `cycles`
-rising edges; at each edge Q must reach the expected value: sampled sample_phase x T after the
-edge's 50 % point, within swing_fraction x VDD of the rail):
+rising edges; after each edge Q must be within swing_fraction x VDD of the expected rail over
+the whole window from settle_ns to sample_phase x T after the edge's 50 % point):
   divide_by_2     Q -> the kit inverter -> D: Q toggles at every edge (D moves right after it)
   d_eq_q_0/1      D = Q through the high and the low phase, Q = 0 / 1
   d_ne_q_high_0/1 D != Q through the high phase (D moves d_delay_ns after the rising edge and
@@ -31,7 +31,6 @@ Exit status 1 when any check fails, any figure is missing or unreadable, or a ru
 """
 import argparse
 import itertools
-import math
 import os
 import re
 import subprocess
@@ -79,7 +78,7 @@ def section():
         raise LowFreqError("spec/spec.yaml has no lowfreq section")
     lf = sp["lowfreq"]
     need = ("cases", "cycles", "steps_per_period", "method", "swing_fraction", "sample_phase",
-            "d_delay_ns", "first_edge_ns", "load_pf", "slew_ns", "check_margin",
+            "settle_ns", "d_delay_ns", "first_edge_ns", "load_pf", "slew_ns", "check_margin",
             "divider_inverter", "retention")
     missing = [k for k in need if k not in lf]
     if missing:
@@ -220,37 +219,41 @@ class Bench:
         raise LowFreqError(f"unknown case {case}")
 
     def clocked(self, case, f_hz):
-        """(passes, [Q samples]) for one case at clock frequency f_hz."""
+        """(passes, [worst Q of each window]) for one case at clock frequency f_hz."""
         per = 1.0 / f_hz
         deck, dparams, extra, expect = self.stimulus(case, per)
         params = dict(vdd=self.vdd, per=per, tr=self.tr, cl=self.cl,
                       ncyc=int(self.lf["cycles"]), nstep=int(self.lf["steps_per_period"]),
                       ph=float(self.lf["sample_phase"]),
+                      settle=float(self.lf["settle_ns"]) * 1e-9,
                       t1=float(self.lf["first_edge_ns"]) * 1e-9)
         params.update(dparams)
-        # ngspice may stop a run early ("Timestep too small", seen only once Q had left its
-        # rail in a long phase); the samples taken before the stop still count: one that
-        # fails decides the run, otherwise the run is undecided and that is an error
+        # ngspice may stop a run early ("Timestep too small", seen once Q had left its rail
+        # in a long phase); the windows up to the stop still count: one where Q left its band
+        # decides the run, otherwise the run is undecided and that is an error
         out, d = self._run(deck, params, extra,
-                           allow=(r"timestep too small", r"simulation\(s\) aborted",
-                                  r"^Error: measure\s+qs\s", r"^Error: &qs: no such variable"))
+                           allow=(r"timestep too small", r"simulation\(s\) aborted"))
         stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", out)
-        got = {int(k): float(x) for k, x in re.findall(r"^qsample (\d+) (\S+)\s*$", out, re.M)}
+        wins = {}
+        for k, lo, hi, cut in re.findall(r"^qwin (\d+) (\S+) (\S+) (\S+)\s*$", out, re.M):
+            wins[int(k)] = (float(lo), float(hi), float(cut) > 0.5)
         tol = float(self.lf["swing_fraction"]) * self.vdd
-        samples = [got.get(k) for k in range(len(expect))]
-        good = [s is not None and abs(s - e * self.vdd) <= tol for s, e in zip(samples, expect)]
-        taken = [s for s in samples if s is not None]
-        if taken != samples[:len(taken)]:
-            raise LowFreqError(f"{self.corner} {case} at {f_hz:.6g} Hz: samples {samples} have "
-                               f"a gap ({d})")
-        if not stop and len(taken) != len(expect):
-            raise LowFreqError(f"{self.corner} {case} at {f_hz:.6g} Hz: {len(taken)} samples, "
-                               f"expected {len(expect)} ({d})")
-        if stop and all(good[:len(taken)]):
-            raise LowFreqError(f"{self.corner} {case} at {f_hz:.6g} Hz: ngspice stopped at "
-                               f"{float(stop.group(1)):.4g} s before any sample failed "
-                               f"(undecided; {d})")
-        return all(good), taken
+        worst, good = [], []
+        for k, e in enumerate(expect):
+            if k not in wins:
+                continue
+            lo, hi, _ = wins[k]
+            worst.append(lo if e else hi)
+            good.append(lo >= self.vdd - tol if e else hi <= tol)
+        complete = (not stop and sorted(wins) == list(range(len(expect)))
+                    and not any(w[2] for w in wins.values()))
+        if not all(good):
+            return False, worst
+        if not complete:
+            raise LowFreqError(f"{self.corner} {case} at {f_hz:.6g} Hz: run "
+                               f"{'stopped by ngspice' if stop else 'incomplete'} with Q "
+                               f"in its band so far (undecided; {d})")
+        return True, worst
 
     # -- clock stopped
     def hold(self, sclk, sd, sq):
@@ -359,7 +362,7 @@ def check_corner(rep, bench, jobs=1, fail_fast=False, notes=None):
         if limit in CASES:
             ok, s = bench.clocked(limit, lo)
             notes.append(f"{cn}: {limit} at {lo / 1e3:.5g} kHz (figure x (1 - {m:g})): "
-                         f"{'passes' if ok else 'fails'}, Q samples "
+                         f"{'passes' if ok else 'fails'}, worst Q a window "
                          + " ".join(f"{x:.3f}" for x in s))
             if ok:
                 others = [c for c in order if c != limit]
@@ -373,12 +376,19 @@ def check_corner(rep, bench, jobs=1, fail_fast=False, notes=None):
                                 "" if fail_fast else "; every case passes there"))
                 if fail_fast:
                     return probs
-        # just above the figure: every case passes
+        # just above the figure: every case passes (fail_fast: in order, to the first failure)
         hi = f * (1 + m)
-        res = list(ex.map(lambda c: (c, bench.clocked(c, hi)), order))
+        if fail_fast:
+            res = []
+            for c in order:
+                res.append((c, bench.clocked(c, hi)))
+                if not res[-1][1][0]:
+                    break
+        else:
+            res = list(ex.map(lambda c: (c, bench.clocked(c, hi)), order))
         for c, (ok, s) in res:
             notes.append(f"{cn}: {c} at {hi / 1e3:.5g} kHz (figure x (1 + {m:g})): "
-                         f"{'passes' if ok else 'fails'}, Q samples "
+                         f"{'passes' if ok else 'fails'}, worst Q a window "
                          + " ".join(f"{x:.3f}" for x in s))
             if not ok:
                 probs.append(f"{cn}: {c} fails at {hi / 1e3:.5g} kHz = reported "
