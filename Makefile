@@ -17,7 +17,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 .PHONY: all setup test unmet clean report figures views views-lef views-lib views-verilog \
-        views-report check-views
+        views-report views-lowfreq check-views
 all:
 
 include $(sort $(wildcard mk/*.mk))
@@ -27,7 +27,7 @@ include $(sort $(wildcard mk/*.mk))
 # (block-ci, char-report, block-kitff, pictures) and `figures`, so no step runs twice.
 # check-views compares the fresh LEF, Verilog model and figures report with the committed ones.
 ALL_STEPS := cells signoff simcheck lef verilog stqa-check kitxor block-ci char-report \
-             block-kitff pictures figures check-views
+             lowfreq-check block-kitff pictures figures check-views
 all:
 	@$(PY) tools/steps.py $(ALL_STEPS)
 
@@ -68,6 +68,7 @@ views:
 	$(MAKE) --no-print-directory views-lib
 	$(MAKE) --no-print-directory views-verilog
 	$(MAKE) --no-print-directory views-block-sources
+	$(MAKE) --no-print-directory views-lowfreq
 	$(MAKE) --no-print-directory views-report
 views-lef: lef
 	$(PY) tools/views.py update lef
@@ -75,6 +76,8 @@ views-lib: char
 	$(PY) tools/views.py update lib
 views-verilog: verilog
 	$(PY) tools/views.py update verilog
+views-lowfreq: lowfreq
+	$(PY) tools/views.py update lowfreq
 views-report: report stqa-kit-report
 	$(PY) tools/views.py update report stqa-kit pictures
 

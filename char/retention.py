@@ -23,13 +23,17 @@ frequency of a corner is the greatest of the cases' lowest passing frequencies (
 case is named); every case is then run at that frequency and must pass.
 
 Usage: $PYTHON_EXE char/retention.py --netlist NETLIST [--corners typ slow] [--jobs N]
-       [--out FILE.md] [--work DIR]
+       [--out FILE.md] [--work DIR] [--command "make lowfreq"]
+(`make lowfreq` writes build/reports/lowfreq.md with a stamp line naming the command and the
+commit; `make views` copies it to reports/lowfreq.md, which CI re-checks with the independent
+bench char/indep/run_lowfreq.py at the figure x (1 +- lowfreq.check_margin).)
 """
 import argparse
 import math
 import os
 import re
 import sys
+import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -312,13 +316,33 @@ def phase_least(rows):
 
 
 # ------------------------------------------------------------------------ report
-def report(corners, holds, clocked_res, lf, netlist_rel, inv):
+# the stamp line of a report written with --command: the only line that names a commit
+STAMP_RE = re.compile(r"^Made by `[^`]+` \(char/retention\.py\) at commit "
+                      r"(?:[0-9a-f]{12}|unknown)(?: with uncommitted changes)?\.$")
+
+
+def commit():
+    def git(*a):
+        return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    h = git("rev-parse", "--short=12", "HEAD") or "unknown"
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    return h + (" with uncommitted changes" if dirty else "")
+
+
+def report(corners, holds, clocked_res, lf, netlist_rel, inv, command=None):
     n = int(lf["cycles"])
     r = lf["retention"]
     hold_us = float(r["hold_us"])
     out = [
         "# Retention and lowest clock frequency of stqa_tspc_dff_1 (char/retention.py)",
         "",
+    ]
+    if command:
+        stamp = f"Made by `{command}` (char/retention.py) at commit {commit()}."
+        if not STAMP_RE.match(stamp):
+            raise RetentionError(f"stamp line not of the stamp form: {stamp!r}")
+        out += [stamp, ""]
+    out += [
         f"Netlist {netlist_rel}; every setting from spec/spec.yaml, section lowfreq. Load "
         f"{lf['load_pf']} pF on Q, input slew {lf['slew_ns']} ns, Q counts as lost or not "
         f"reached {float(lf['swing_fraction']) * 100:g} % of VDD from its rail, "
@@ -372,6 +396,8 @@ def main(argv=None):
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "retention"))
     ap.add_argument("--jobs", type=int, default=C.default_jobs())
     ap.add_argument("--out", default=None)
+    ap.add_argument("--command", default=None,
+                    help="the make command to name in the report's stamp line (with the commit)")
     a = ap.parse_args(argv)
     sp = stqa_spec.load()
     lf = settings(sp)
@@ -438,7 +464,7 @@ def main(argv=None):
         nl_rel = os.path.relpath(netlist, ROOT)
     except ValueError:
         nl_rel = str(netlist)
-    text = report(corners, holds, res, lf, nl_rel, inv)
+    text = report(corners, holds, res, lf, nl_rel, inv, a.command)
     print(text)
     print(f"retention: {runs} ngspice runs (and any re-runs of stopped ones), "
           f"{time.time() - t0:.0f} s with {a.jobs} jobs", file=sys.stderr)

@@ -7,8 +7,14 @@
 #   make verilog       build/views/verilog/stqa_cells.v from the committed typ Liberty
 #   make char-indep    independent ngspice benches vs the committed Liberty (report only)
 #   make char-report   build/char/kit_compare.md (CLK->Q, setup, hold next to the kit's
-#                      sg13g2_dfrbp_1 / sg13g2_dfrbpq_1) and build/char/retention.md (how long
-#                      each state holds with the clock stopped; lowest clock frequency)
+#                      sg13g2_dfrbp_1 / sg13g2_dfrbpq_1)
+#   make lowfreq       build/reports/lowfreq.md: how long each state holds with the clock
+#                      stopped, and the lowest clock frequency searched over every state and
+#                      transition (char/retention.py; about 8 min with CHAR_JOBS=2); `make
+#                      views` copies it to reports/lowfreq.md
+#   make lowfreq-check the committed reports/lowfreq.md against the independent bench
+#                      (char/indep/run_lowfreq.py: every case passes at the figure x (1 + m),
+#                      the limiting case fails at x (1 - m), each retention time within tolerance)
 #
 # Netlist choice (CHAR_NETLIST_SOURCE): pex when mk/pex.mk exists (the extracted netlist made
 # by `make pex`), else the hand schematic when it exists, else the scratch netlist written by
@@ -57,7 +63,7 @@ CHAR_AREA_ARG = $$(if [ -f $(CHAR_GDS) ]; then echo --gds $(CHAR_GDS); \
 CHAR_ARGS = --netlist $(CHAR_NETLIST) --netlist-made-by "$(CHAR_MADE_BY)" $(CHAR_AREA_ARG) \
 	--jobs $(CHAR_JOBS)
 
-.PHONY: char char-fresh verilog char-indep char-netlist char-report
+.PHONY: char char-fresh verilog char-indep char-netlist char-report lowfreq lowfreq-check
 
 CHAR_LIB_DIR := $(BUILD)/views/lib
 CHAR_VERILOG := $(BUILD)/views/verilog/stqa_cells.v
@@ -86,5 +92,11 @@ char-indep: $(CHAR_NETLIST_DEP)
 char-report: $(CHAR_NETLIST_DEP)
 	@mkdir -p $(BUILD)/char
 	$(PY) char/compare_kit.py --out $(BUILD)/char/kit_compare.md
+
+lowfreq: $(CHAR_NETLIST_DEP)
 	$(PY) char/retention.py --netlist $(CHAR_NETLIST) --jobs $(CHAR_JOBS) \
-		--out $(BUILD)/char/retention.md
+		--work $(BUILD)/char/retention --out $(BUILD)/reports/lowfreq.md --command "make lowfreq"
+
+lowfreq-check: $(CHAR_NETLIST_DEP)
+	$(PY) char/indep/run_lowfreq.py --netlist $(CHAR_NETLIST) --report reports/lowfreq.md \
+		--jobs $(CHAR_JOBS)

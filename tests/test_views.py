@@ -300,16 +300,17 @@ def test_fresh_clone_with_moved_rect_fails_lef_test(tmp_path):
 def report_inputs(dest):
     """A build folder for tools/report.py: the inputs of this run's build/ copied."""
     b = ROOT / "build"
-    for rel in ["char/kit_compare.md", "char/retention.md", "block/report.md",
+    for rel in ["char/kit_compare.md", "block/report.md",
                 *[f"cells/{c}.gds" for c in SPEC["cells"]]]:
         (dest / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(b / rel, dest / rel)
+    shutil.copy2(ROOT / "reports" / "lowfreq.md", dest / "lowfreq.md")   # the committed one
     return dest
 
 
 def run_report(build, out):
     return subprocess.run([sys.executable, str(ROOT / "tools" / "report.py"), "--build", str(build),
-                           "--out", str(out)], cwd=ROOT, env=env(), capture_output=True, text=True,
+                           "--lowfreq", str(build / "lowfreq.md"), "--out", str(out)], cwd=ROOT, env=env(), capture_output=True, text=True,
                           timeout=600)
 
 
@@ -358,10 +359,10 @@ def test_report_leaves_out_wall_time_column(fresh, tmp_path):
 @pytest.mark.parametrize("noise", ["made 2026-12-17", "at 20:02", "flow took 91.8 s wall time",
                                    "42 s elapsed", "Generated 2026-12-17 20:02 UTC"])
 def test_report_refuses_noise(fresh, tmp_path, noise):
-    """DELIBERATE TEST BUG per case: a line of run-to-run noise planted in the retention summary
-    stops the report (exit 2), nothing written."""
+    """DELIBERATE TEST BUG per case: a line of run-to-run noise planted in the lowest clock
+    frequency summary stops the report (exit 2), nothing written."""
     b = report_inputs(tmp_path / "b")
-    ret = b / "char" / "retention.md"
+    ret = b / "lowfreq.md"
     ret.write_text(ret.read_text() + f"typ: {noise}\n")
     out = tmp_path / "r.md"
     r = run_report(b, out)
@@ -369,7 +370,7 @@ def test_report_refuses_noise(fresh, tmp_path, noise):
     assert "run-to-run noise" in r.stderr and not out.exists()
 
 
-@pytest.mark.parametrize("part", ["char/kit_compare.md", "char/retention.md", "block/report.md"])
+@pytest.mark.parametrize("part", ["char/kit_compare.md", "lowfreq.md", "block/report.md"])
 def test_report_missing_input_fails(fresh, tmp_path, part):
     b = report_inputs(tmp_path / "b")
     (b / part).unlink()

@@ -4,7 +4,9 @@ command and the commit that made them (`make views` copies it to reports/figures
 committed copy that CI compares with a fresh one). Inputs (each must exist, or nothing is written):
   build/cells/<cell>.gds        cell size (prBoundary)
   build/char/kit_compare.md     `make char-report`: CLK->Q, setup, hold next to the kit's
-  build/char/retention.md       `make char-report`: hold time with the clock stopped
+  reports/lowfreq.md            the committed retention and lowest-clock-frequency report
+                                (`make lowfreq`, copied by `make views`; it names its own run;
+                                CI re-checks it with the independent bench, `make lowfreq-check`)
   build/block/report.md         `make block-ci`: the PRBS block's steps, size and slacks
 The report repeats from run to run: the one stamp line (STAMP_RE) is the only line that names a
 commit, and no line holds a wall time or a date (a table column headed "wall s" is left out,
@@ -98,10 +100,10 @@ def check_noise(lines):
             raise ReportError(f"line {n} holds run-to-run noise ({m.group(0)!r}): {ln}")
 
 
-def build_lines(build, command, commit_text):
+def build_lines(build, command, commit_text, lowfreq=None):
     parts = {
         "kit": build / "char" / "kit_compare.md",
-        "ret": build / "char" / "retention.md",
+        "ret": Path(lowfreq) if lowfreq else ROOT / "reports" / "lowfreq.md",
         "block": build / "block" / "report.md",
     }
     missing = [str(p) for p in parts.values() if not p.is_file()]
@@ -111,7 +113,9 @@ def build_lines(build, command, commit_text):
         "# stqa figures",
         "",
         stamp_line(command, commit_text),
-        "Every figure below comes from that run's build folder; none is typed in by hand.",
+        "Every figure below comes from that run's build folder, but for the lowest clock frequency,",
+        "which is quoted from reports/lowfreq.md (whose stamp names its own run); none is typed in",
+        "by hand.",
         "",
         "## Cells",
         "",
@@ -123,9 +127,13 @@ def build_lines(build, command, commit_text):
         out.append(f"| {cell} | {w:.2f} | {h:.2f} | {w * h:.3f} |")
     out += ["", "## Timing against the kit's flip-flops (from the Liberty files)", ""]
     out += [ln for ln in parts["kit"].read_text().splitlines() if not ln.startswith("# ")]
-    ret = [ln for ln in parts["ret"].read_text().splitlines() if ln.startswith(("typ:", "slow:"))]
-    if not ret:
-        raise ReportError(f"{parts['ret']}: no 'typ:' or 'slow:' summary line")
+    corners = list(spec.load()["corners"])
+    ret = [ln for ln in parts["ret"].read_text().splitlines()
+           if ln.split(":")[0] in corners and ":" in ln]
+    lacking = [c for c in corners if not any(ln.startswith(f"{c}: lowest clock frequency")
+                                             for ln in ret)]
+    if lacking:
+        raise ReportError(f"{parts['ret']}: no lowest clock frequency line for {', '.join(lacking)}")
     out += ["", "## Hold with the clock stopped (lowest clock frequency)", ""] + ret
     out += ["", "## Demonstrator block", ""]
     out += drop_columns([ln for ln in parts["block"].read_text().splitlines()
@@ -139,9 +147,11 @@ def main(argv=None):
     ap.add_argument("--build", default=str(ROOT / "build"))
     ap.add_argument("--out", default=str(ROOT / "build" / "reports" / "figures.md"))
     ap.add_argument("--command", default="make report")
+    ap.add_argument("--lowfreq", default=str(ROOT / "reports" / "lowfreq.md"),
+                    help="the retention and lowest-clock-frequency report to quote")
     a = ap.parse_args(argv)
     try:
-        out = build_lines(Path(a.build), a.command, commit())
+        out = build_lines(Path(a.build), a.command, commit(), a.lowfreq)
     except ReportError as e:
         print(f"report: error: {e}", file=sys.stderr)
         return 2

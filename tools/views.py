@@ -16,6 +16,10 @@ committed by hand. `check` judges each committed file against the fresh one of t
   report    build/reports/figures.md (`make report`) against reports/figures.md: exact text but
             for the one stamp line (tools/report.py STAMP_RE), which both must have in the same place
   stqa-kit  build/reports/stqa_kit.md (`make stqa-kit-report`) against reports/stqa_kit.md: exact
+  lowfreq   build/reports/lowfreq.md (`make lowfreq`, the long lowest-clock-frequency search)
+            against reports/lowfreq.md: exact text but for its one stamp line
+            (char/retention.py STAMP_RE). `make all` and CI do not run the search; CI re-checks
+            the committed report with the independent bench instead (tests/test_lowfreq.py)
   pictures  build/reports/*.png (`make pictures`): copied by `update`, not compared
 
 A missing or unreadable file on either side is exit 2; a difference is exit 1; --root names the
@@ -34,8 +38,8 @@ TOOLS = Path(__file__).resolve().parent
 if str(TOOLS) not in sys.path:
     sys.path.insert(0, str(TOOLS))
 
-KINDS = ("lef", "lib", "verilog", "report", "stqa-kit", "pictures")
-CHECKED = ("lef", "lib", "verilog", "report", "stqa-kit")
+KINDS = ("lef", "lib", "verilog", "report", "stqa-kit", "lowfreq", "pictures")
+CHECKED = ("lef", "lib", "verilog", "report", "stqa-kit", "lowfreq")
 
 
 class ViewError(RuntimeError):
@@ -63,6 +67,8 @@ def pairs(root, kind, spec=None):
         return [(b / "reports/figures.md", root / "reports/figures.md")]
     if kind == "stqa-kit":
         return [(b / "reports/stqa_kit.md", root / "reports/stqa_kit.md")]
+    if kind == "lowfreq":
+        return [(b / "reports/lowfreq.md", root / "reports/lowfreq.md")]
     if kind == "pictures":
         return [(p, root / "reports" / p.name) for p in sorted((b / "reports").glob("*.png"))]
     raise ViewError(f"unknown kind '{kind}' (one of {', '.join(KINDS)})")
@@ -91,17 +97,20 @@ def compare_text(committed, fresh, name_c="committed", name_f="fresh"):
         ["the files differ only in line endings or a final newline"]
 
 
-def compare_report(committed, fresh, name_c="committed", name_f="fresh"):
-    """Exact text but for the one stamp line, which each must hold once, at the same line."""
-    from report import STAMP_RE
+def compare_report(committed, fresh, name_c="committed", name_f="fresh", stamp_re=None):
+    """Exact text but for the one stamp line, which each must hold once, at the same line
+    (stamp_re: the stamp's form; default that of tools/report.py)."""
+    if stamp_re is None:
+        from report import STAMP_RE as stamp_re
+    STAMP_RE = stamp_re
     a, b = committed.splitlines(), fresh.splitlines()
     probs = []
     sa = [i for i, ln in enumerate(a) if STAMP_RE.match(ln)]
     sb = [i for i, ln in enumerate(b) if STAMP_RE.match(ln)]
     if len(sa) != 1:
-        probs.append(f"{name_c}: {len(sa)} stamp lines, not 1 (garbled or not made by tools/report.py)")
+        probs.append(f"{name_c}: {len(sa)} stamp lines, not 1 (garbled, or not made by the report's own tool)")
     if len(sb) != 1:
-        probs.append(f"{name_f}: {len(sb)} stamp lines, not 1 (garbled or not made by tools/report.py)")
+        probs.append(f"{name_f}: {len(sb)} stamp lines, not 1 (garbled, or not made by the report's own tool)")
     if probs:
         return probs
     if sa != sb:
@@ -141,6 +150,9 @@ def check(root, kinds, out=print):
                     probs = compare_liberty(c, f, spec)
                 elif kind == "report":
                     probs = compare_report(c, f, str(rel_c), str(rel_f))
+                elif kind == "lowfreq":
+                    from char.retention import STAMP_RE as lowfreq_stamp
+                    probs = compare_report(c, f, str(rel_c), str(rel_f), lowfreq_stamp)
                 else:
                     probs = compare_text(c, f, str(rel_c), str(rel_f))
             except ViewError as e:
