@@ -416,3 +416,35 @@ def test_update_copies_changed_files_only(tmp_path):
     assert p.returncode == 2 and "is missing" in p.stdout, p.stdout + p.stderr
     assert (r / "views/verilog/stqa_cells.v").read_text() == "new\n"
     assert (r / "reports/figures.md").read_text() == "committed\n"
+
+
+# ----------------------------------------------------------------- the lowest-frequency report
+def test_lowfreq_report_compare(tmp_path):
+    """reports/lowfreq.md (`make lowfreq`, copied by `make views`) against a fresh one: equal but
+    for the stamp line passes; one figure changed, a stamp missing or two stamps fail; a missing
+    fresh file is exit 2."""
+    from char.retention import STAMP_RE
+    text = (ROOT / "reports" / "lowfreq.md").read_text()
+    assert sum(1 for ln in text.splitlines() if STAMP_RE.match(ln)) == 1
+    other = re.sub(r"at commit [0-9a-f]{12}", "at commit 0123456789ab", text)
+    assert views.compare_report(text, other, stamp_re=STAMP_RE) == []
+    line = next(ln for ln in text.splitlines() if ln.startswith("typ: lowest clock frequency"))
+    num = re.search(r"([0-9.]+) kHz", line).group(1)
+    stale = text.replace(line, line.replace(f"{num} kHz", f"{float(num) * 1.01:.4g} kHz"))
+    assert stale != text and views.compare_report(stale, text, stamp_re=STAMP_RE)
+    no_stamp = "\n".join(ln for ln in text.splitlines() if not STAMP_RE.match(ln)) + "\n"
+    assert views.compare_report(no_stamp, text, stamp_re=STAMP_RE)
+    stamp = next(ln for ln in text.splitlines() if STAMP_RE.match(ln))
+    assert views.compare_report(text + stamp + "\n", text, stamp_re=STAMP_RE)
+    r = tmp_path / "r"
+    (r / "spec").mkdir(parents=True)
+    shutil.copy2(ROOT / "spec" / "spec.yaml", r / "spec" / "spec.yaml")
+    (r / "reports").mkdir()
+    (r / "reports" / "lowfreq.md").write_text(text)
+    rc, _ = views.check(r, ["lowfreq"], out=lambda s: None)
+    assert rc == 2
+    (r / "build" / "reports").mkdir(parents=True)
+    (r / "build" / "reports" / "lowfreq.md").write_text(other)
+    assert views.check(r, ["lowfreq"], out=lambda s: None)[0] == 0
+    (r / "build" / "reports" / "lowfreq.md").write_text(stale)
+    assert views.check(r, ["lowfreq"], out=lambda s: None)[0] == 1

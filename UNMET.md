@@ -24,11 +24,11 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | item | reason |
 |---|---|
 | characterisation at -40 C (a fast corner) | only typ (27 C) and slow (125 C) are in the specification so far |
-| internal_power tables in Liberty | not characterised yet |
+| internal_power tables in Liberty | not characterised yet: the power of the cell with a running clock is not in the Liberty (its leakage_power is the stopped cell's, see below) |
 | CLK min_pulse_width and a maximum CLK slew for the dynamic cell | not characterised yet |
 | full 7 x 7 tables of the kit's index | 3 x 3 subset of the kit's index (spec characterisation.*_index) |
-| setup/hold bisection at the 1 ps step | runs at a 5 ps maximum step (spec characterisation.constraint_max_step_ps) to fit the time budget; 1 ps and 5 ps gave equal values at 6 points in the run that chose it |
-| leakage of a dynamic cell | defined as the power from the supply and both input sources averaged 505 to 1005 ns after the state is set (char/characterise.py); not a plain supply current, because the floating nodes move for about a microsecond |
+| setup/hold bisection at the 1 ps step | runs at a 5 ps maximum step (spec characterisation.constraint_max_step_ps); char/step_compare.py bisects 6 points (3 a corner) at 5 ps and at 1 ps, and reports/step_compare.md gives both: table values within 0.14 ps (one bisection step), reference CLK->Q within 0.11 ps |
+| leakage of a dynamic cell | leakage_power is the settled power of the stopped cell (inputs held 3000 us, the last 500 us averaged, settle rule in spec characterisation.leakage_*), checked by char/indep/dff_leak.sp; four states lose Q before they settle (the Liberty header and char/README.md name them, with their times); the power with a running clock is not characterised |
 | wire resistance in the extracted netlist | Magic extraction is capacitance (with coupling) only |
 | extraction of a hierarchical cell | signoff/pex.py handles flat cells only and fails on others |
 | antenna check of the cell and of the block | the kit DRC runs without its antenna deck here |
@@ -39,7 +39,7 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | item | reason |
 |---|---|
 | highest toggle rate of each cell | not measured yet |
-| lowest toggle rate of each cell | only a retention figure exists (char/retention.py: Q moves by 10 % of VDD after 3.35 us at slow, CLK high, D=0); CLK->Q after a long clock phase is not checked |
+| lowest toggle rate of each cell | stqa_tspc_dff_1 only (reports/lowfreq.md by `make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)): six clocked cases, the divide-by-two wiring with the kit's inverter among them, at 50 % duty, one load (0.001 pF) and one slew (0.174 ns), typ and slow; other loads, slews, duty cycles and any other cell are not searched; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run the search itself (about 8 minutes on two jobs) |
 | power against the kit's own cells | not tabulated yet (area, CLK->Q, setup and hold are, by `make char-report`) |
 | hold time of stqa_tspc_dff_1 | positive (0.032 ns typ, 0.051 ns slow at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
 
@@ -52,3 +52,11 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | fast corner in the flow and STA | not in the specification yet |
 | timing in the gate-level simulation | Icarus runs the routed netlist without SDF or specify delays: functional only |
 | kit Liberty versions | the flow reads the platform's copies of the kit Liberty, STA reads the kit's own (newer revision) |
+
+## Checks not run, or planted at the judging function only
+| item | reason |
+|---|---|
+| CI wall time on a 2-core machine | not measured: CI's runs so far were on an 8-core machine; `.ci/run` prints its wall time against spec ci.wall_limit_min (60 min) and fails when over |
+| simcheck: typ failing at the high edge (a 1 read too low) while slow passes | no damage of the extracted netlist was found that does it (channel lengths x4 to x25 on each device, slews up to 5.8 ns); planted at the judging function (tests/test_pex_sim.py) |
+| block STA: typ setup failing while slow passes, and slow hold failing while typ passes | not reachable on this design with one SDC (slow is the setup-critical corner, typ the hold-critical one); planted at the judging function (tests/test_block.py) |
+| block LVS on the schematic faults | the W/L nudges and port swaps of faults/list.yaml are run against every cell-level gate that reads the schematic, not against the block's LVS, which needs a routed block a damage |
