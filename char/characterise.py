@@ -3,7 +3,11 @@
 Usage (the Makefile target `char` runs this; see mk/char.mk):
   $PYTHON_EXE -m char.characterise --netlist NETLIST --netlist-made-by "make pex" \
       [--gds build/cells/stqa_tspc_dff_1.gds | --area UM2] [--corners typ slow] \
-      [--out-dir views/lib] [--jobs 3] [--work build/char/work]
+      [--out-dir build/views/lib] [--jobs 3] [--work build/char/work]
+
+Liberty files go to --out-dir (default build/views/lib), named by the base names of the spec's
+corners.<c>.liberty; without --out-dir it writes build/views/lib, never the committed views/lib
+(`make views` copies the fresh files there).
 
 All figures (corners, waveform convention, indices, tran step) come from spec/spec.yaml.
 
@@ -95,6 +99,9 @@ PASS_RULE = ("Q holds the old value before the edge, its first 50 % crossing aft
              "the edge), no later 50 % crossing, and Q ends within 10 % of the rail")
 
 STOP_NUDGES = (0.0, 0.31, 0.67)
+# fractions of the maximum step by which the delay bench lengthens its quiet stretches when
+# ngspice aborts at a corner of the sources (Bench._delay)
+QUIET_NUDGES = (0.0, 0.31, 0.67)
 _RUN_IDS = itertools.count(1)   # next() is atomic: unique run names across threads
 NS = 1e-9
 PF = 1e-12
@@ -102,6 +109,10 @@ PF = 1e-12
 
 class CharError(RuntimeError):
     pass
+
+
+class CornerAbort(CharError):
+    """ngspice stopped with 'Timestep too small' at a corner of the sources (Bench._delay)."""
 
 
 def default_jobs():
@@ -289,10 +300,26 @@ CLOAD Q 0 1f
             return self._delay(slew, load)
 
     def _delay(self, slew, load):
+        # A quiet stretch between two source corners can end in ngspice 45 aborting with
+        # "Timestep too small" at the second corner: the 1 ps steps over the stretch add up,
+        # with rounding, to a few 1e-22 s short of it, and a step that short does not
+        # converge (seen at CLK slew 1.263 ns, load 0.0073 pF). Only that abort, at a corner of
+        # the sources, is run again with the stretches longer by a fraction of the step
+        # (QUIET_NUDGES, a fixed sequence); Q is settled there, so the figures do not change.
+        aborts = []
+        for extra in QUIET_NUDGES:
+            try:
+                return self._delay_run(slew, load, extra * self.tstep_ps * 1e-3)
+            except CornerAbort as e:
+                aborts.append(str(e))
+        raise CharError(f"{self.c.name} delay at slew {slew}, load {load}: ngspice aborted at "
+                        f"a source corner with every quiet-stretch nudge: " + "; ".join(aborts))
+
+    def _delay_run(self, slew, load, nudge_ns):
         vdd = self.c.vdd
         cf = self.full(slew)
         df = self.full(self.slews[0])
-        settle = 0.5 + 15.0 * load          # ns: generous; Q is checked settled below
+        settle = 0.5 + 15.0 * load + nudge_ns   # ns: generous; Q is checked settled below
         period = cf + settle
         clk = Pwl(False, vdd)
         d = Pwl(False, vdd)
@@ -302,7 +329,13 @@ CLOAD Q 0 1f
         d.toggle(e[1] + cf / 2 + 0.05 + df / 2, df)           # D rises after 1st fall
         d.toggle(e[3] + cf / 2 + 0.05 + df / 2, df)           # D falls after 2nd fall
         tstop = e[4] + period
-        w = self.run(clk, d, load, tstop, self.tstep_ps, f"dly_{self.c.name}")
+        try:
+            w = self.run(clk, d, load, tstop, self.tstep_ps, f"dly_{self.c.name}")
+        except spice.TimestepTooSmall as err:
+            if any(abs(err.at - p[0] * NS) <= 2 * self.tstep_ps * 1e-12
+                   for p in clk.pts + d.pts):
+                raise CornerAbort(str(err)) from err
+            raise
         t, q = w["time"], w["v(q)"]
         self._require_level(t, q, e[2] - cf / 2, 0, "delay bench before the rising-Q edge")
         self._require_level(t, q, e[3] - cf / 2, 1, "delay bench after the rising-Q edge")
@@ -667,8 +700,9 @@ def main(argv=None):
     g.add_argument("--area", type=float,
                    help="cell area in um2 given by hand (marked as such in the Liberty)")
     ap.add_argument("--corners", nargs="+", default=None)
-    ap.add_argument("--out-dir", default=None,
-                    help="directory for the Liberty files (default: the spec's paths)")
+    ap.add_argument("--out-dir", default=str(ROOT / "build" / "views" / "lib"),
+                    help="directory for the Liberty files (default build/views/lib; file "
+                         "names: the base names of the spec's corners.<c>.liberty)")
     ap.add_argument("--jobs", type=int, default=default_jobs())
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "work"))
     ap.add_argument("--json", default=None, help="also write the raw results here")
@@ -704,8 +738,7 @@ def main(argv=None):
     res = characterise_corners(netlist, corners, args.jobs, args.work)
     for cn in corners:
         text = liberty.write_liberty(res[cn], area, prov, spec, CELL)
-        dest = (Path(args.out_dir) / Path(spec["corners"][cn]["liberty"]).name
-                if args.out_dir else ROOT / spec["corners"][cn]["liberty"])
+        dest = Path(args.out_dir) / Path(spec["corners"][cn]["liberty"]).name
         dest.parent.mkdir(parents=True, exist_ok=True)
         dest.write_text(text)
         liberty.parse(text)   # what was written must parse

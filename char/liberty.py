@@ -351,7 +351,7 @@ def write_liberty(r, area, prov, spec, cellname):
         + ("; ".join(f"{w} at {v:.4g} us" for w, v in r["leakage_q_lost_us"].items()) or "none")
         + ".",
         "   A state that loses Q keeps its name; its value is the settled power with its inputs held.",
-        f" Generated {prov['date']}. Do not edit by hand: `make char` rewrites it.",
+        f" Generated {prov['date']}. Do not edit by hand: `make views` rewrites it.",
         "*/",
     ]
     L = hdr + [

@@ -44,11 +44,20 @@ from stqa import spec as stqa_spec  # noqa: E402
 
 CELL = "stqa_tspc_dff_1"
 PUSHOUT = 1.10
+QUIET_NUDGES_PS = (0.0, 0.31, 0.67)   # added to the delay deck's clock period on a step abort
 TIMEOUT_S = 300          # safety net; a time-out is a failure
 
 
 class IndepError(RuntimeError):
     pass
+
+
+class StepAbort(IndepError):
+    """ngspice stopped with 'Timestep too small' at simulated time `at` (s)."""
+
+    def __init__(self, msg, at):
+        super().__init__(msg)
+        self.at = at
 
 
 def lesser(a, b):
@@ -222,6 +231,10 @@ class Bench:
             self.runs += 1
         (d / "ngspice.out").write_text(p.stdout + p.stderr)
         if p.returncode != 0:
+            m = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", p.stdout + p.stderr)
+            if m:
+                raise StepAbort(f"ngspice: timestep too small at {m.group(1)} s in {d}",
+                                float(m.group(1)))
             raise IndepError(f"ngspice exit {p.returncode} in {d}")
         got = {}
         for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", p.stdout, re.M):
@@ -237,13 +250,36 @@ class Bench:
 
     # -- CLK->Q
     def delay(self, slew, load_pf, edge):
+        """CLK->Q and Q's transitions at (CLK slew, load). The quiet part of each half period
+        is tper/2 - tck = 0.6 ns + 15 ns/pF x load. ngspice 45 can abort with "Timestep too
+        small" at the CLK edge that ends such a stretch: its 1 ps steps add up, with rounding,
+        to a few 1e-22 s short of the edge, and a step that short does not converge (seen at
+        slow, slew 0.11332 ns, load 0.0073 pF, where the stretch is 709.5 ps). Only that abort
+        (at a CLK edge's start or the stop time) is run again with the period longer by QUIET_NUDGES_PS (a fixed sequence); every
+        measurement is taken relative to the period and Q has settled before each edge, so
+        the figures do not change. An abort at every nudge is an IndepError."""
         tck = slew * self.k * 1e-9
-        tper = 2 * tck + 1.2e-9 + 30e-9 * load_pf
         want = (["dly_rise", "dly_fall", "tr_rise", "tr_fall"] if edge == "rise"
                 else ["dly_rise_fe", "dly_fall_fe"])
-        r = self.run("dff_delay.sp", dict(vdd=self.vdd, tck=tck, tper=tper,
-                                           tdd=0.0186 * self.k * 1e-9, cl=load_pf * 1e-12),
-                     want + ["q_hi", "q_lo"])
+        aborts = []
+        for extra in QUIET_NUDGES_PS:
+            tper = 2 * tck + 1.2e-9 + 30e-9 * load_pf + extra * 1e-12
+            try:
+                r = self.run("dff_delay.sp", dict(vdd=self.vdd, tck=tck, tper=tper,
+                                                   tdd=0.0186 * self.k * 1e-9,
+                                                   cl=load_pf * 1e-12),
+                             want + ["q_hi", "q_lo"])
+                break
+            except StepAbort as e:
+                # a CLK corner that ends a quiet stretch: a multiple of tper/2, or the stop
+                k = round(e.at / (tper / 2))
+                if not (abs(e.at - k * tper / 2) <= 2e-12
+                        or abs(e.at - (4.5 * tper + 50e-12)) <= 2e-12):
+                    raise
+                aborts.append(str(e))
+        else:
+            raise IndepError(f"delay at slew {slew} ns, load {load_pf} pF: every run aborted: "
+                             + "; ".join(aborts))
         if edge == "rise":
             return {"cell_rise": r["dly_rise"] * 1e9, "cell_fall": r["dly_fall"] * 1e9,
                     "rise_transition": r["tr_rise"] * 1e9, "fall_transition": r["tr_fall"] * 1e9,
