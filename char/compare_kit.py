@@ -2,9 +2,10 @@
 sg13g2_dfrbpq_1 at the same table points, read from the Liberty files (ours: the spec's
 corners.<c>.liberty; the kit's: corners.<c>.kit_liberty in the kit's sg13g2_stdcell/lib).
 
-Points: CLK->Q at (CLK slew, load) = (0.0186 ns, 0.001 pF) and (0.174 ns, 0.039 pF), values
-that are in both libraries' indices; setup/hold at D slew = CLK slew = 0.0186 ns (the only
-constraint index value both share). A point missing from either index is an error.
+Points: CLK->Q at the spec's characterisation.report_delay_points (CLK slew ns, load pF; today
+(0.0186, 0.001) and (0.174, 0.039)), values that are in both libraries' indices; setup/hold at
+D slew = CLK slew = 0.0186 ns (the only constraint index value both share). A point missing
+from either index is an error.
 Usage: $PYTHON_EXE char/compare_kit.py [--out FILE.md]
 """
 import argparse
@@ -20,7 +21,6 @@ from char import measure as M  # noqa: E402
 
 CELL = "stqa_tspc_dff_1"
 KIT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_1")
-DELAY_POINTS = ((0.0186, 0.001), (0.174, 0.039))
 CONSTRAINT_POINT = (0.0186, 0.0186)
 
 
@@ -34,6 +34,16 @@ def lookup(group, x1, x2):
     return rows[i][j]
 
 
+def delay_points(sp=None):
+    """The spec's characterisation.report_delay_points as ((slew_ns, load_pf), ...)."""
+    sp = sp if sp is not None else stqa_spec.load()
+    pts = sp["characterisation"]["report_delay_points"]
+    if not pts or any(len(p) != 2 for p in pts):
+        raise liberty.LibertyError(f"spec characterisation.report_delay_points {pts!r}: "
+                                   f"expected a list of (slew, load) pairs")
+    return tuple((float(s), float(ld)) for s, ld in pts)
+
+
 def figures(lib, cell):
     c = liberty.cell(lib, cell)
     arc = liberty.timing(c.one("pin", "Q"), "CLK", "rising_edge")
@@ -41,7 +51,7 @@ def figures(lib, cell):
     su = liberty.timing(d, "CLK", "setup_rising")
     ho = liberty.timing(d, "CLK", "hold_rising")
     out = {}
-    for s, ld in DELAY_POINTS:
+    for s, ld in delay_points():
         out[f"CLK->Q rise @({s} ns, {ld} pF)"] = lookup(arc.one("cell_rise"), s, ld)
         out[f"CLK->Q fall @({s} ns, {ld} pF)"] = lookup(arc.one("cell_fall"), s, ld)
     ds, cs = CONSTRAINT_POINT

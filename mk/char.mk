@@ -5,7 +5,11 @@
 #                      (file names: the spec's corners.*.liberty base names)
 #   make char-fresh    the same as make char (what tests/test_liberty.py compares with)
 #   make verilog       build/views/verilog/stqa_cells.v from the committed typ Liberty
-#   make char-indep    independent ngspice benches vs the committed Liberty (report only)
+#   make char-indep    independent ngspice benches (char/indep/) against the committed Liberty
+#                      of every corner: every table's corners and centre and the figures
+#                      report's CLK->Q points, the limits (max_transition, min/max_capacitance),
+#                      the pin capacitances and the settled leakage; CHAR_JOBS corners at a
+#                      time; exit 1 on any disagreement
 #   make char-report   build/char/kit_compare.md (CLK->Q, setup, hold next to the kit's
 #                      sg13g2_dfrbp_1 / sg13g2_dfrbpq_1) and build/char/retention.md (how long
 #                      each state holds with the clock stopped; lowest clock frequency)
@@ -81,7 +85,7 @@ verilog:
 	$(PY) char/gen_verilog.py --liberty $(CHAR_TYP_LIB) --out $(CHAR_VERILOG)
 
 char-indep: $(CHAR_NETLIST_DEP)
-	$(PY) char/indep/run_indep.py --netlist $(CHAR_NETLIST) --report
+	$(PY) char/indep/run_indep.py --netlist $(CHAR_NETLIST) --jobs $(CHAR_JOBS) --report
 
 char-report: $(CHAR_NETLIST_DEP)
 	@mkdir -p $(BUILD)/char

@@ -1,10 +1,12 @@
-"""Liberty views of stqa_tspc_dff_1 (views/lib/*.lib, written by `make char`).
+"""Liberty views of stqa_tspc_dff_1 (views/lib/*.lib: `make char` writes fresh ones into
+build/views/lib, and `make views` copies them over the committed ones).
 
 (1) every committed figure within tolerances.liberty_vs_fresh of a fresh characterisation run
     (`make char-fresh`, run here), and the committed header names the Makefile's netlist;
 (2) the independent bench (char/indep/) within tolerances.independent_vs_table at the four
-    corners and the centre of every table, the limits (max_transition, min_capacitance,
-    max_capacitance), the pin capacitances and the settled leakage; each planted damage
+    corners and the centre of every table and the figures report's CLK->Q points, the limits
+    (max_transition, min_capacitance, max_capacitance), the pin capacitances and the settled
+    leakage; each planted damage
     (tests/cases/char/damage.py) on a COPY fails it;
 (3) a copy with a delay halved fails (1); values just past the tolerance on each side fail;
     over both corners, a copy of one corner damaged just past the tolerance (either side) fails
@@ -56,7 +58,8 @@ def committed_path(corner):
 
 def committed_text(corner):
     p = committed_path(corner)
-    assert p.is_file(), f"committed Liberty {p} is missing (make char)"
+    assert p.is_file(), (f"committed Liberty {p} is missing: the fresh file comes from `make char` "
+                         f"(build/views/lib), and `make views` updates the committed one")
     return p.read_text()
 
 
@@ -114,11 +117,16 @@ def test_halved_delay_fails_fresh_compare(fresh):
     assert probs and all("cell_rise" in p for p in probs), probs
 
 
+def _centre(text):
+    """(i, j) of the cell_fall table's centre (the point the independent bench checks)."""
+    return damage.centre(text, "Q", "rising_edge", "cell_fall")
+
+
 def _nudge_point(text, factor=None, delta=None):
-    vals = damage.table_values(text, "Q", "rising_edge", "cell_fall")
-    v = vals[1][1]
+    i, j = _centre(text)
+    v = damage.table_values(text, "Q", "rising_edge", "cell_fall")[i][j]
     new = v * factor if factor is not None else v + delta
-    return damage.set_point(text, "Q", "rising_edge", "cell_fall", 1, 1, new), v
+    return damage.set_point(text, "Q", "rising_edge", "cell_fall", i, j, new), v
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
@@ -126,7 +134,8 @@ def test_fresh_tolerance_edges(sign):
     """A value just past the larger of rel and abs_ns on either side fails; just inside passes."""
     text = committed_text("typ")
     ref = liberty.parse(text)
-    v = damage.table_values(text, "Q", "rising_edge", "cell_fall")[1][1]
+    i, j = _centre(text)
+    v = damage.table_values(text, "Q", "rising_edge", "cell_fall")[i][j]
     tol = max(TOL["rel"] * abs(v), TOL["abs_ns"])
     outside, _ = _nudge_point(text, delta=sign * tol * 1.05)
     inside, _ = _nudge_point(text, delta=sign * tol * 0.9)
@@ -135,21 +144,22 @@ def test_fresh_tolerance_edges(sign):
 
 
 def _corner_point_case(texts, corner, ref_value, tol, k):
-    """Copies of texts where only `corner`'s cell_fall at (1, 1) is ref_value + k * tol."""
+    """Copies of texts where only `corner`'s cell_fall at its centre is ref_value + k * tol."""
     out = dict(texts)
-    out[corner] = damage.set_point(texts[corner], "Q", "rising_edge", "cell_fall", 1, 1,
-                                   ref_value + k * tol)
+    out[corner] = damage.set_point(texts[corner], "Q", "rising_edge", "cell_fall",
+                                   *_centre(texts[corner]), ref_value + k * tol)
     return out
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_fresh_compare_one_corner_fails(corner, sign, fresh):
-    """Only `corner`'s committed copy has cell_fall(1, 1) just past the tolerance from the fresh
+    """Only `corner`'s committed copy has cell_fall's centre just past the tolerance from the fresh
     value (up or down): the check over both corners fails naming that corner alone; just inside
     the tolerance both corners pass."""
     committed = {c: committed_text(c) for c in CORNERS}
-    v = damage.table_values(fresh[corner], "Q", "rising_edge", "cell_fall")[1][1]
+    i, j = _centre(fresh[corner])
+    v = damage.table_values(fresh[corner], "Q", "rising_edge", "cell_fall")[i][j]
     tol = max(TOL["rel"] * abs(v), TOL["abs_ns"])
     bad = _corner_point_case(committed, corner, v, tol, sign * 1.05)
     res = liberty.compare_corners(bad, fresh, TOL["rel"], TOL["abs_ns"])
@@ -216,10 +226,11 @@ def test_independent_tolerance_edges(sign, benches, indep_results):
     arc = liberty.timing(liberty.cell(lib, "stqa_tspc_dff_1").one("pin", "Q"), "CLK",
                          "rising_edge")
     i1, i2, _ = liberty.table(arc.one("cell_fall"))
-    m = benches["typ"].delay(i1[1], i2[1], "rise")["cell_fall"]
+    i, j = _centre(text)
+    m = benches["typ"].delay(i1[i], i2[j], "rise")["cell_fall"]
     t = max(tol["rel"] * abs(m), tol["abs_ns"])
-    out = damage.set_point(text, "Q", "rising_edge", "cell_fall", 1, 1, m + sign * 1.05 * t)
-    inside = damage.set_point(text, "Q", "rising_edge", "cell_fall", 1, 1, m + sign * 0.9 * t)
+    out = damage.set_point(text, "Q", "rising_edge", "cell_fall", i, j, m + sign * 1.05 * t)
+    inside = damage.set_point(text, "Q", "rising_edge", "cell_fall", i, j, m + sign * 0.9 * t)
     assert any("cell_fall" in p for p in indep.check(out, benches["typ"]))
     assert not any("cell_fall" in p for p in indep.check(inside, benches["typ"]))
 
@@ -227,7 +238,7 @@ def test_independent_tolerance_edges(sign, benches, indep_results):
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_independent_one_corner_fails(corner, sign, benches, indep_results):
-    """Only `corner`'s copy has cell_fall(1, 1) just past the tolerance from the bench's own
+    """Only `corner`'s copy has cell_fall's centre just past the tolerance from the bench's own
     value (up or down): the bench over both corners fails naming that corner alone (its
     problems are the cell_fall point only); just inside the tolerance both corners pass."""
     tol = SPEC["tolerances"]["independent_vs_table"]
@@ -236,7 +247,8 @@ def test_independent_one_corner_fails(corner, sign, benches, indep_results):
     arc = liberty.timing(liberty.cell(lib, "stqa_tspc_dff_1").one("pin", "Q"), "CLK",
                          "rising_edge")
     i1, i2, _ = liberty.table(arc.one("cell_fall"))
-    m = benches[corner].delay(i1[1], i2[1], "rise")["cell_fall"]
+    i, j = _centre(texts[corner])
+    m = benches[corner].delay(i1[i], i2[j], "rise")["cell_fall"]
     t = max(tol["rel"] * abs(m), tol["abs_ns"])
     res = indep.check_corners(_corner_point_case(texts, corner, m, t, sign * 1.05), benches,
                               jobs=characterise.default_jobs())
@@ -336,6 +348,111 @@ def test_failed_meas_in_independent_bench_is_loud(benches, tmp_path):
         # a falling-edge CLK->Q measurement finds no Q edge on this flip-flop
         b.run("dff_delay.sp", dict(vdd=b.vdd, tck=0.3e-9, tper=3e-9, tdd=0.03e-9, cl=1e-15),
               ["dly_rise_fe"])
+
+
+# the point where ngspice 45 aborted the bench ("Timestep too small" at the fifth CLK edge)
+STEP_ABORT_POINT = ("slow", 0.11332, 0.0073)
+
+
+def test_independent_bench_runs_where_ngspice_aborted(netlist, tmp_path):
+    """At slow, CLK slew 0.11332 ns, load 0.0073 pF (a point of the block's STA), where the
+    delay deck's first run aborted with "Timestep too small" at the fifth CLK edge (ngspice
+    45, this netlist), the bench measures every figure, in line with 0.0072 and 0.0074 pF on
+    either side (each figure between its neighbours' within 1 %); an abort is a failure."""
+    corner, slew, load = STEP_ABORT_POINT
+    b = indep.Bench(netlist, corner, tmp_path / "indep")
+    m = b.delay(slew, load, "rise")
+    lo = b.delay(slew, load - 0.0001, "rise")
+    hi = b.delay(slew, load + 0.0001, "rise")
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        a, c = sorted((lo[k], hi[k]))
+        assert 0.99 * a <= m[k] <= 1.01 * c, (k, lo[k], m[k], hi[k])
+    assert m["q_after_d1"] >= 0.9 * b.vdd and m["q_after_d0"] <= 0.1 * b.vdd
+
+
+def _abort_at(at):
+    def run(*a, **k):
+        raise indep.StepAbort(f"ngspice: timestep too small at {at} s", at)
+    return run
+
+
+def test_independent_bench_step_abort_is_bounded(netlist, tmp_path):
+    """An abort at a CLK edge is run again at most len(QUIET_NUDGES_PS) times and then fails;
+    an abort anywhere else fails at once (never a value, never a skip)."""
+    b = indep.Bench(netlist, "slow", tmp_path / "indep")
+    slew, load = 0.11332, 0.0073
+    tper = 2 * slew * b.k * 1e-9 + 1.2e-9 + 30e-9 * load
+    calls = []
+
+    def counted(*a, **k):
+        calls.append(1)
+        return _abort_at(4.5 * tper)()
+    b.run = counted
+    with pytest.raises(indep.IndepError, match="every run aborted"):
+        b.delay(slew, load, "rise")
+    assert len(calls) == len(indep.QUIET_NUDGES_PS)
+    b.run = _abort_at(1.3 * tper)               # inside a half period: not a quiet stretch's end
+    with pytest.raises(indep.StepAbort):
+        b.delay(slew, load, "rise")
+
+
+def test_characteriser_runs_where_ngspice_aborted(netlist, tmp_path):
+    """The characteriser's delay bench at CLK slew 1.263 ns, load 0.0073 pF, where ngspice 45
+    aborted at a CLK corner, measures every figure, in line with 0.0072 and 0.0074 pF."""
+    pins = SPEC["cells"]["stqa_tspc_dff_1"]["pins"]
+    dut = tmp_path / "dut.sp"
+    dut.write_text(spice.load_cell_netlist(netlist, "stqa_tspc_dff_1", pins,
+                                           [SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]]))
+    corner = characterise.Corner("typ", SPEC["corners"]["typ"], stqa_spec.kit_root())
+    b = characterise.Bench(corner, dut, tmp_path / "char", SPEC)
+    m, lo, hi = (b.delay(1.263, ld) for ld in (0.0073, 0.0072, 0.0074))
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        a, c = sorted((lo[k], hi[k]))
+        assert 0.99 * a <= m[k] <= 1.01 * c, (k, lo[k], m[k], hi[k])
+
+
+def test_characteriser_step_abort_is_bounded(netlist, tmp_path, monkeypatch):
+    """A delay run that aborts at a source corner every time fails after len(QUIET_NUDGES)
+    runs; an abort away from every corner fails at once."""
+    pins = SPEC["cells"]["stqa_tspc_dff_1"]["pins"]
+    dut = tmp_path / "dut.sp"
+    dut.write_text(spice.load_cell_netlist(netlist, "stqa_tspc_dff_1", pins,
+                                           [SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]]))
+    corner = characterise.Corner("typ", SPEC["corners"]["typ"], stqa_spec.kit_root())
+    b = characterise.Bench(corner, dut, tmp_path / "char", SPEC)
+    calls = []
+
+    def at_corner(clk, d, *a, **k):
+        calls.append(1)
+        raise spice.TimestepTooSmall("timestep too small", clk.pts[3][0] * 1e-9)
+    b.run = at_corner
+    with pytest.raises(characterise.CharError, match="every quiet-stretch nudge"):
+        b._delay(0.0186, 0.001)
+    assert len(calls) == len(characterise.QUIET_NUDGES)
+
+    def mid_ramp(clk, d, *a, **k):
+        raise spice.TimestepTooSmall("timestep too small",
+                                     (clk.pts[1][0] + clk.pts[2][0]) / 2 * 1e-9)
+    b.run = mid_ramp
+    with pytest.raises(spice.TimestepTooSmall):
+        b._delay(0.0186, 0.001)
+
+
+def test_independent_report_points_must_be_on_the_index():
+    """The figures report's points are looked up on each CLK->Q table's index; a point off the
+    index is an error, never an interpolated value."""
+    lib = indep.read_liberty(committed_text("typ"))
+    cell = indep.only(indep.kids(lib, "cell", "stqa_tspc_dff_1"), "cell")
+    q = indep.only(indep.kids(cell, "pin", "Q"), "pin Q")
+    g = indep.only(indep.kids(indep.only(indep.kids(q, "timing"), "timing"), "cell_rise"), "t")
+    pts = indep.index_points(g, indep.report_points(SPEC))
+    i1, i2, _ = indep.table_rows(g)
+    assert [(i1[i], i2[j]) for i, j in pts] == [tuple(p) for p in
+                                                SPEC["characterisation"]["report_delay_points"]]
+    with pytest.raises(indep.IndepError, match="not on the table's index"):
+        indep.index_points(g, [(0.0747, 0.039)])
+    with pytest.raises(indep.IndepError, match="not on the table's index"):
+        indep.index_points(g, [(0.174, 0.0076)])
 
 
 def test_missing_vector_is_loud(tmp_path):
@@ -497,4 +614,4 @@ def test_kit_comparison_refuses_a_point_off_the_index():
     arc = liberty.timing(liberty.cell(lib, "stqa_tspc_dff_1").one("pin", "Q"), "CLK",
                          "rising_edge")
     with pytest.raises(liberty.LibertyError):
-        compare_kit.lookup(arc.one("cell_rise"), 0.0966, 0.001)
+        compare_kit.lookup(arc.one("cell_rise"), 0.0747, 0.001)

@@ -1,5 +1,5 @@
-"""Behavioural Verilog model views/verilog/stqa_cells.v (written by `make verilog` from the
-typ Liberty): specify delays equal the Liberty values at the smallest-slew, smallest-load
+"""Behavioural Verilog model views/verilog/stqa_cells.v (`make verilog` writes a fresh one from
+the committed typ Liberty into build/views/verilog, and `make views` updates the committed one): specify delays equal the Liberty values at the smallest-slew, smallest-load
 point (the first index of each table), read here by the test's own Liberty reader (regular
 expressions and brace matching, neither char/liberty.py nor char/gen_verilog.py); the committed
 file is what the generator writes; copies of the generator with a wrong point or table planted
@@ -110,8 +110,11 @@ def delays_match(vtext, libtext):
 
 
 def test_model_delays_equal_liberty():
-    assert VFILE.is_file(), "views/verilog/stqa_cells.v missing (make verilog)"
-    assert LIB.is_file(), f"{LIB} missing (make char)"
+    assert VFILE.is_file(), ("views/verilog/stqa_cells.v missing: the fresh file comes from "
+                             "`make verilog` (build/views/verilog), and `make views` updates "
+                             "the committed one")
+    assert LIB.is_file(), (f"{LIB} missing: the fresh file comes from `make char` "
+                           f"(build/views/lib), and `make views` updates the committed one")
     probs = delays_match(VFILE.read_text(), LIB.read_text())
     assert not probs, probs
 
@@ -119,7 +122,9 @@ def test_model_delays_equal_liberty():
 def test_model_is_the_generator_output(tmp_path):
     out = tmp_path / "stqa_cells.v"
     gen_verilog.main(["--liberty", str(LIB), "--out", str(out)])
-    assert out.read_text() == VFILE.read_text(), "committed model differs from `make verilog`"
+    assert out.read_text() == VFILE.read_text(), (
+        "committed model differs from the generator's output: the fresh file comes from "
+        "`make verilog` (build/views/verilog), and `make views` updates the committed one")
 
 
 @pytest.mark.parametrize("name", NAMES)

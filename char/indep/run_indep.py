@@ -8,7 +8,8 @@ char/liberty.py): own netlist conversion, own stimulus (PULSE/PWL with parameter
 Checked, with indices read from the Liberty being checked (tolerance: the spec's
 tolerances.independent_vs_table, the larger of rel and abs_ns for times, rel otherwise):
   cell_rise, cell_fall, rise_transition, fall_transition at the four corners and the centre of
-      each table (so a transposed table or one corner point off fails)
+      each table (so a transposed table or one corner point off fails) and at the points the
+      figures report reads (spec characterisation.report_delay_points, each on the index)
   setup_rising / hold_rising rise_constraint and fall_constraint at the same five points:
       trials at T + tol must pass and at T - tol must fail (so the bench's boundary is within
       tol of the table value T); pass = Q reaches the captured value with CLK->Q <= 1.10 x a
@@ -390,6 +391,29 @@ def check_points(g):
     return pts
 
 
+def report_points(sp):
+    """The spec's characterisation.report_delay_points as [(slew_ns, load_pf)]."""
+    pts = sp["characterisation"]["report_delay_points"]
+    if not pts or any(len(p) != 2 for p in pts):
+        raise IndepError(f"spec characterisation.report_delay_points {pts!r}: expected "
+                         f"(slew, load) pairs")
+    return [(float(a), float(b)) for a, b in pts]
+
+
+def index_points(g, points):
+    """(i, j) of each (index_1 value, index_2 value) of `points` in table g; a value that is not
+    on the table's index is an IndepError."""
+    idx1, idx2, _ = table_rows(g)
+    out = []
+    for x, y in points:
+        i = [k for k, v in enumerate(idx1) if abs(v - x) <= 1e-9 * larger(abs(x), 1.0)]
+        j = [k for k, v in enumerate(idx2) if abs(v - y) <= 1e-9 * larger(abs(y), 1.0)]
+        if len(i) != 1 or len(j) != 1:
+            raise IndepError(f"{g.kind}: point ({x:g}, {y:g}) is not on the table's index")
+        out.append((i[0], j[0]))
+    return out
+
+
 def lookup(g, x, y):
     """Bilinear interpolation of table g at (index_1 = x, index_2 = y); a point outside the
     table's indices is an IndepError (the Liberty holds no data there)."""
@@ -481,11 +505,14 @@ def check(lib_text, bench, notes=None, parts=PARTS):
         except IndepError as e:
             probs.append(f"CLK->Q ({ttype}): {e}")
 
-    # CLK->Q tables: the four corners and the centre of each
+    # CLK->Q tables: the four corners and the centre of each, and the points the figures
+    # report reads (the spec's characterisation.report_delay_points; one off the index fails)
     if "delay" in parts:
         for k, g in dtabs.items():
             try:
-                for i, j in check_points(g):
+                pts = check_points(g)
+                pts += [p for p in index_points(g, report_points(sp)) if p not in pts]
+                for i, j in pts:
                     s, ld, v = table_point(g, i, j)
                     m = bench.delay(s, ld, edge)[k]
                     notes.append(f"{k} @({s}, {ld}): Liberty {v:.5g} ns, bench {m:.5g} ns")

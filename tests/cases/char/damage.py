@@ -9,53 +9,12 @@ import re
 import sys
 from pathlib import Path
 
-
-class DamageNotApplied(RuntimeError):
-    pass
-
-
-def _group_span(text, header_re, start=0, end=None):
-    """(start, end) of the first group whose header matches header_re (braces matched)."""
-    end = len(text) if end is None else end
-    m = re.compile(header_re).search(text, start, end)
-    if not m:
-        raise DamageNotApplied(f"no group matching {header_re!r}")
-    i = text.index("{", m.start())
-    depth = 0
-    for k in range(i, end):
-        if text[k] == "{":
-            depth += 1
-        elif text[k] == "}":
-            depth -= 1
-            if depth == 0:
-                return m.start(), k + 1
-    raise DamageNotApplied(f"unbalanced group {header_re!r}")
-
-
-def _timing_span(text, pin, timing_type):
-    ps, pe = _group_span(text, rf"\bpin \({pin}\) \{{")
-    pos = ps
-    while True:
-        ts, te = _group_span(text, r"\btiming \(\) \{", pos, pe)
-        if re.search(rf"timing_type : {timing_type};", text[ts:te]):
-            return ts, te
-        pos = te
-
-
-def _scale_numbers(block, factor):
-    return re.sub(r"-?\d+\.?\d*(?:e[-+]?\d+)?", lambda m: f"{float(m.group(0)) * factor:.6g}",
-                  block)
-
-
-def scale_table(text, pin, timing_type, table, factor):
-    ts, te = _timing_span(text, pin, timing_type)
-    gs, ge = _group_span(text, rf"\b{table} \(\w+\) \{{", ts, te)
-    g = text[gs:ge]
-    v = g.index("values (")
-    g2 = g[:v] + _scale_numbers(g[v:], factor)
-    if g2 == g:
-        raise DamageNotApplied(f"{table}: nothing scaled")
-    return text[:gs] + g2 + text[ge:]
+ROOT = Path(__file__).resolve().parents[3]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+# the damages the planted-fault list shares live in faults/ (faults/ never imports from tests/)
+from faults.damage_liberty import (DamageNotApplied, group_span as _group_span,  # noqa: E402,F401
+                                   halve_delay, scale_table, timing_span as _timing_span)
 
 
 def swap_tables(text, pin, timing_type, a, b):
@@ -81,10 +40,12 @@ def set_point(text, pin, timing_type, table, i, j, value):
 
 
 def transpose_table(text, pin, timing_type, table):
-    """values[i][j] becomes values[j][i] (a square table; the indices are left as they are)."""
+    """values[i][j] becomes values[j][i] for i, j below min(n1, n2) (the whole table when it is
+    square, its leading square part otherwise); the shape and the indices are left as they are."""
     rows = table_values(text, pin, timing_type, table)
-    if len(rows) != len(rows[0]):
-        raise DamageNotApplied(f"{table} is not square")
+    n = min(len(rows), len(rows[0]))
+    new = [[rows[j][i] if i < n and j < n else rows[i][j] for j in range(len(rows[0]))]
+           for i in range(len(rows))]
     ts, te = _timing_span(text, pin, timing_type)
     gs, ge = _group_span(text, rf"\b{table} \(\w+\) \{{", ts, te)
     g = text[gs:ge]
@@ -92,13 +53,43 @@ def transpose_table(text, pin, timing_type, table):
     old = re.findall(r'"([^"]*)"', g[v:])
     body = g[v:]
     for k, r in enumerate(old):
-        new_row = ", ".join(f"{rows[j][k]:.6g}" for j in range(len(rows)))
         body = body.replace(f'"{r}"', f'"@@{k}@@"', 1)
-        body = body.replace(f'"@@{k}@@"', f'"{new_row}"', 1)
+    for k in range(len(old)):
+        body = body.replace(f'"@@{k}@@"', '"' + ", ".join(f"{x:.6g}" for x in new[k]) + '"', 1)
     g2 = g[:v] + body
     if g2 == g:
         raise DamageNotApplied(f"{table}: transposing changed nothing")
     return text[:gs] + g2 + text[ge:]
+
+
+def table_index(text, pin, timing_type, table):
+    """(index_1, index_2) of a table, as floats."""
+    ts, te = _timing_span(text, pin, timing_type)
+    gs, ge = _group_span(text, rf"\b{table} \(\w+\) \{{", ts, te)
+    g = text[gs:ge]
+    out = []
+    for k in ("index_1", "index_2"):
+        m = re.search(rf'{k} \("([^"]*)"\);', g)
+        if not m:
+            raise DamageNotApplied(f"{table}: no {k}")
+        out.append([float(x) for x in m.group(1).split(",")])
+    return out[0], out[1]
+
+
+def point_at(text, pin, timing_type, table, x, y):
+    """(i, j) of the index values (x, y) of a table."""
+    i1, i2 = table_index(text, pin, timing_type, table)
+    try:
+        return ([round(v, 9) for v in i1].index(round(x, 9)),
+                [round(v, 9) for v in i2].index(round(y, 9)))
+    except ValueError as e:
+        raise DamageNotApplied(f"{table}: ({x}, {y}) is not on the index") from e
+
+
+def centre(text, pin, timing_type, table):
+    """(i, j) of a table's centre as the independent bench takes it (n1 // 2, n2 // 2)."""
+    rows = table_values(text, pin, timing_type, table)
+    return len(rows) // 2, len(rows[0]) // 2
 
 
 def scale_point(text, pin, timing_type, table, i, j, factor):
@@ -217,21 +208,30 @@ INDEP_DAMAGES = {
     "min_for_max_CLK_fall_cap": lambda t: pin_attr(
         t, "CLK", "fall_capacitance", lambda v, b: f"{_range(b, 'fall_capacitance')[0]:.6g}"),
     "min_for_max_cell_rise": lambda t: set_point(
-        t, Q, EDGE, "cell_rise", 1, 1, min(min(r) for r in table_values(t, Q, EDGE, "cell_rise"))),
+        t, Q, EDGE, "cell_rise", *centre(t, Q, EDGE, "cell_rise"),
+        min(min(r) for r in table_values(t, Q, EDGE, "cell_rise"))),
     # a transposed table (values[i][j] <-> values[j][i])
     "transposed_cell_rise": lambda t: transpose_table(t, Q, EDGE, "cell_rise"),
     "transposed_fall_transition": lambda t: transpose_table(t, Q, EDGE, "fall_transition"),
     "transposed_setup_rise": lambda t: transpose_table(t, "D", "setup_rising", "rise_constraint"),
     "transposed_hold_fall": lambda t: transpose_table(t, "D", "hold_rising", "fall_constraint"),
-    # one corner point changed by a factor of 2 (the rest of the table untouched)
+    # one corner point changed by a factor of 2 (the rest of the table untouched; -1 = the
+    # last index)
     "cell_rise_point_00_x2": lambda t: scale_point(t, Q, EDGE, "cell_rise", 0, 0, 2.0),
-    "cell_fall_point_22_x0.5": lambda t: scale_point(t, Q, EDGE, "cell_fall", 2, 2, 0.5),
-    "rise_transition_point_20_x2": lambda t: scale_point(t, Q, EDGE, "rise_transition", 2, 0,
-                                                         2.0),
-    "setup_fall_point_02_x2": lambda t: scale_point(t, "D", "setup_rising", "fall_constraint",
-                                                    0, 2, 2.0),
-    "hold_rise_point_20_x0.5": lambda t: scale_point(t, "D", "hold_rising", "rise_constraint",
-                                                     2, 0, 0.5),
+    "cell_fall_point_last_last_x0.5": lambda t: scale_point(t, Q, EDGE, "cell_fall", -1, -1, 0.5),
+    "rise_transition_point_last_0_x2": lambda t: scale_point(t, Q, EDGE, "rise_transition", -1,
+                                                             0, 2.0),
+    "setup_fall_point_0_last_x2": lambda t: scale_point(t, "D", "setup_rising",
+                                                        "fall_constraint", 0, -1, 2.0),
+    "hold_rise_point_last_0_x0.5": lambda t: scale_point(t, "D", "hold_rising",
+                                                         "rise_constraint", -1, 0, 0.5),
+    # the centre point, and the figures report's (0.174 ns, 0.039 pF), changed alone
+    "fall_transition_centre_x2": lambda t: scale_point(
+        t, Q, EDGE, "fall_transition", *centre(t, Q, EDGE, "fall_transition"), 2.0),
+    "cell_rise_report_point_x2": lambda t: scale_point(
+        t, Q, EDGE, "cell_rise", *point_at(t, Q, EDGE, "cell_rise", 0.174, 0.039), 2.0),
+    "cell_fall_report_point_x0.5": lambda t: scale_point(
+        t, Q, EDGE, "cell_fall", *point_at(t, Q, EDGE, "cell_fall", 0.174, 0.039), 0.5),
     # limits
     "min_max_capacitance_swapped": swap_min_max_capacitance,
     "max_capacitance_x2": scale_attr("Q", "max_capacitance", 2.0),
@@ -248,11 +248,6 @@ INDEP_DAMAGES = {
     "leakage_q_loss_list_none": lambda t: _sub_once(
         t, r"(Q lost with the clock stopped[^:\n]*: )[^\n]*", r"\1none."),
 }
-
-
-def halve_delay(text):
-    """The delay damage of test (3): every cell_rise value halved."""
-    return scale_table(text, Q, EDGE, "cell_rise", 0.5)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,18 @@
 # Characterisation of stqa_tspc_dff_1 (ngspice)
 
-Outputs: `views/lib/stqa_typ_1p20V_27C.lib`, `views/lib/stqa_slow_1p08V_125C.lib` (file names,
-corners, waveform convention, indices, step and tolerances all from `spec/spec.yaml`) and
-`views/verilog/stqa_cells.v`.
+Outputs: `build/views/lib/stqa_typ_1p20V_27C.lib`, `build/views/lib/stqa_slow_1p08V_125C.lib`
+(file names, corners, waveform convention, indices, step and tolerances all from
+`spec/spec.yaml`) and `build/views/verilog/stqa_cells.v`. `make views` copies them over the
+committed `views/lib/` and `views/verilog/` (then review `git diff` and commit); no other target
+writes the committed views.
 
 | command | what |
 |---|---|
-| `make char` | both corners into `views/lib/` (114 tasks; about 2 min with `CHAR_JOBS=2`) |
-| `make char-fresh` | the same into `build/char/fresh/` (tests/test_liberty.py compares) |
-| `make verilog` | `views/verilog/stqa_cells.v` from the typ Liberty |
-| `make char-indep` | the independent bench (`char/indep/`) against the committed Liberty |
+| `make char` | both corners into `build/views/lib/` (180 tasks; about 2 min with `CHAR_JOBS=2`) |
+| `make char-fresh` | the same as `make char` (what tests/test_liberty.py compares with the committed files) |
+| `make verilog` | `build/views/verilog/stqa_cells.v` from the committed typ Liberty |
+| `make views-lib`, `make views-verilog` | `make char` / `make verilog`, then copy the fresh files over the committed ones (part of `make views`) |
+| `make char-indep` | the independent bench (`char/indep/`) against the committed Liberty: every table's corners and centre, the figures report's points, the limits, the pin capacitances and the settled leakage |
 | `make char-report` | `build/char/kit_compare.md`, `build/char/retention.md` |
 | `make char-netlist` | prints the netlist the Makefile characterises |
 
@@ -28,7 +31,14 @@ Area: the prBoundary (189/4) of `build/cells/stqa_tspc_dff_1.gds`; without the G
 * ngspice: one thread a process; one interactive ngspice session (`ngspice -p`) a task (one
   delay point, one bisection, one capacitance or leakage state), the sources changed with
   `alter` between the runs of a task; a pool of `CHAR_JOBS` (default 3) tasks.
-* Delay tables (slew x load): one run a point: edges capturing 0, 1, 0.
+* Delay tables (slew x load, 6 x 7: the kit's index values up to 0.6408 ns and 0.108 pF and
+  three of this library's own at the low end, where the block's flip-flops work; the spec's
+  comment gives the interpolation errors that chose them): one run a point: edges capturing
+  0, 1, 0. Should ngspice abort with "Timestep too small" at a corner of the sources (its
+  1 ps steps over a quiet stretch can add up, with rounding, to a few 1e-22 s short of the
+  corner, and a step that short does not converge), the point is run again with the quiet
+  stretches longer by 0.31, then 0.67 of a step; an abort elsewhere, or at every nudge, is
+  an error.
 * Setup/hold (D slew x CLK slew, at the first load index): bisection on the D-to-CLK offset,
   12 iterations after both bracket ends are simulated (low end must fail, high end pass).
   Pass: Q holds the old value before the edge, its first 50 % crossing after the edge goes to
@@ -85,7 +95,9 @@ shares only the spec loader). Tolerance: `tolerances.independent_vs_table` (the 
 and 2 ps for times, 5 % otherwise). It checks:
 
 * every CLK->Q table (cell_rise, cell_fall, rise_transition, fall_transition) at its four
-  corners and its centre, so a transposed table or a corner point off by a factor of 2 fails;
+  corners and its centre, so a transposed table or a corner point off by a factor of 2 fails,
+  and at the points the figures report reads (`characterisation.report_delay_points`, each of
+  which must be on the table's index);
 * every setup/hold rise/fall constraint table at the same five points: trials at T + tol must
   pass and at T - tol must fail;
 * both pins' capacitances and ranges; the ff function and the arc's edge;
@@ -102,7 +114,12 @@ and 2 ps for times, 5 % otherwise). It checks:
   states, times within tol).
 
 `run_indep.py --only PART ...` runs some parts (function, delay, constraint, capacitance,
-limits, leakage); `check_corners()` checks every corner and names the corner in each problem.
+limits, leakage); `--jobs N` checks N corners at a time; `check_corners()` checks every corner
+and names the corner in each problem. `Bench.delay` runs at any (CLK slew, load) of the tables'
+range: when ngspice aborts with "Timestep too small" at a CLK edge or the stop time (seen at
+slow, 0.11332 ns, 0.0073 pF, a point of the block's STA: the quiet 709.5 ps before the fifth
+CLK edge ended 3.1e-22 s short of it), the run is repeated with the clock period longer by
+0.31, then 0.67 ps; an abort elsewhere, or at every nudge, is a failure.
 Both corners: about 155 ngspice runs.
 
 ## Dynamic operation
