@@ -4,7 +4,7 @@
  Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 d591dd31b3d4c3d9..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git 7afafa6f1cca; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 2 --work build/char/work --json build/char/results.json
+ Source tree: git dbb327324aa0; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 2 --work build/char/work --out-dir build/views/lib --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
@@ -19,11 +19,11 @@
    power of the supply and both input sources averaged over the last 500 us (char/README.md, 'Leakage').
    Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 14.66 us; !CLK&D&Q at 14.68 us; CLK&!D&Q at 3.353 us; CLK&D&!Q at 17.42 us.
    A state that loses Q keeps its name; its value is the settled power with its inputs held.
- Generated 2026-12-17 23:13 UTC. Do not edit by hand: `make char` rewrites it.
+ Generated 2026-12-17 23:37 UTC. Do not edit by hand: `make views` rewrites it.
 */
 library (stqa_slow_1p08V_125C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-17 23:13 UTC";
+  date : "2026-12-17 23:37 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -62,11 +62,11 @@ library (stqa_slow_1p08V_125C) {
     index_1 ("0.0186, 0.174, 0.6408");
     index_2 ("0.0186, 0.174, 0.6408");
   }
-  lu_table_template (stqa_delay_3x3) {
+  lu_table_template (stqa_delay_6x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.174, 0.6408");
-    index_2 ("0.001, 0.039, 0.108");
+    index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+    index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
   }
   cell (stqa_tspc_dff_1) {
     area : 18.144;
@@ -112,45 +112,57 @@ library (stqa_slow_1p08V_125C) {
       direction : "output";
       function : "IQ";
       min_capacitance : 0.001;
-      max_capacitance : 0.100402;
+      max_capacitance : 0.100422;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (stqa_delay_3x3) {
-          index_1 ("0.0186, 0.174, 0.6408");
-          index_2 ("0.001, 0.039, 0.108");
+        cell_rise (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0986127, 0.27307, 0.571355", \
-            "0.163833, 0.338563, 0.637257", \
-            "0.267819, 0.45168, 0.750772" \
+            "0.0986127, 0.121148, 0.167912, 0.205069, 0.27307, 0.384788, 0.571355", \
+            "0.112768, 0.135366, 0.182173, 0.219371, 0.287424, 0.399184, 0.58578", \
+            "0.132652, 0.155183, 0.20195, 0.239179, 0.307305, 0.419149, 0.605815", \
+            "0.163833, 0.186392, 0.233137, 0.270378, 0.338563, 0.450498, 0.637257", \
+            "0.210553, 0.234764, 0.282663, 0.320006, 0.388098, 0.500011, 0.686812", \
+            "0.267819, 0.296163, 0.345649, 0.383201, 0.45168, 0.564218, 0.750772" \
           );
         }
-        rise_transition (stqa_delay_3x3) {
-          index_1 ("0.0186, 0.174, 0.6408");
-          index_2 ("0.001, 0.039, 0.108");
+        rise_transition (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0305338, 0.260058, 0.686001", \
-            "0.0323578, 0.260383, 0.686265", \
-            "0.0527322, 0.264294, 0.68739" \
+            "0.0305338, 0.0536378, 0.113075, 0.164202, 0.260058, 0.419232, 0.686001", \
+            "0.0308428, 0.0539658, 0.113312, 0.164387, 0.260202, 0.41936, 0.686125", \
+            "0.0311193, 0.0542643, 0.113507, 0.16453, 0.260306, 0.419449, 0.686212", \
+            "0.0323578, 0.0549389, 0.113768, 0.164678, 0.260383, 0.419505, 0.686265", \
+            "0.0389899, 0.0598242, 0.116432, 0.166306, 0.260993, 0.419572, 0.686277", \
+            "0.0527322, 0.070754, 0.122194, 0.170548, 0.264294, 0.421801, 0.68739" \
           );
         }
-        cell_fall (stqa_delay_3x3) {
-          index_1 ("0.0186, 0.174, 0.6408");
-          index_2 ("0.001, 0.039, 0.108");
+        cell_fall (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.174429, 0.326661, 0.581232", \
-            "0.242779, 0.394973, 0.649609", \
-            "0.356629, 0.509061, 0.763795" \
+            "0.174429, 0.195157, 0.23628, 0.268343, 0.326661, 0.422138, 0.581232", \
+            "0.19126, 0.211999, 0.253136, 0.285198, 0.34352, 0.439016, 0.598147", \
+            "0.212366, 0.233099, 0.274227, 0.306283, 0.364597, 0.460098, 0.619249", \
+            "0.242779, 0.263493, 0.304621, 0.336674, 0.394973, 0.49046, 0.649609", \
+            "0.290467, 0.311349, 0.352593, 0.384668, 0.442964, 0.538432, 0.697568", \
+            "0.356629, 0.377528, 0.418764, 0.450822, 0.509061, 0.604603, 0.763795" \
           );
         }
-        fall_transition (stqa_delay_3x3) {
-          index_1 ("0.0186, 0.174, 0.6408");
-          index_2 ("0.001, 0.039, 0.108");
+        fall_transition (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0285128, 0.209796, 0.548903", \
-            "0.0288032, 0.209852, 0.548912", \
-            "0.0298673, 0.210153, 0.54929" \
+            "0.0285128, 0.0468997, 0.093555, 0.133848, 0.209796, 0.336395, 0.548903", \
+            "0.028623, 0.0469993, 0.0936196, 0.133893, 0.20982, 0.336404, 0.548907", \
+            "0.0287161, 0.047077, 0.0936708, 0.133928, 0.209839, 0.336412, 0.548909", \
+            "0.0288032, 0.0471527, 0.0937102, 0.133954, 0.209852, 0.336417, 0.548912", \
+            "0.029324, 0.0476011, 0.0939404, 0.134096, 0.20992, 0.336445, 0.548923", \
+            "0.0298673, 0.0479696, 0.0941475, 0.134221, 0.210153, 0.336762, 0.54929" \
           );
         }
       }
