@@ -381,17 +381,19 @@ def test_independent_bench_step_abort_is_bounded(netlist, tmp_path):
     an abort anywhere else fails at once (never a value, never a skip)."""
     b = indep.Bench(netlist, "slow", tmp_path / "indep")
     slew, load = 0.11332, 0.0073
-    tper = 2 * slew * b.k * 1e-9 + 1.2e-9 + 30e-9 * load
     calls = []
 
-    def counted(*a, **k):
-        calls.append(1)
-        return _abort_at(4.5 * tper)()
-    b.run = counted
+    def fifth_edge(deck, params, *a, **k):        # the start of the fifth CLK rise
+        calls.append(params["tper"])
+        return _abort_at(4.5 * params["tper"])()
+    b.run = fifth_edge
     with pytest.raises(indep.IndepError, match="every run aborted"):
         b.delay(slew, load, "rise")
-    assert len(calls) == len(indep.QUIET_NUDGES_PS)
-    b.run = _abort_at(1.3 * tper)               # inside a half period: not a quiet stretch's end
+    assert len(calls) == len(indep.QUIET_NUDGES_PS) and len(set(calls)) == len(calls)
+
+    def mid_half_period(deck, params, *a, **k):   # not the end of a quiet stretch
+        return _abort_at(1.3 * params["tper"])()
+    b.run = mid_half_period
     with pytest.raises(indep.StepAbort):
         b.delay(slew, load, "rise")
 

@@ -118,6 +118,8 @@ def read_liberty(text):
                 g.kv[name] = toks[pos + 2].strip('"')
                 pos += 4
             elif nxt == "(":
+                if ")" not in toks[pos:]:
+                    raise IndepError(f"Liberty: '{name}(' is never closed")
                 end = toks.index(")", pos)
                 args = [a.strip('"') for a in toks[pos + 2:end] if a != ","]
                 pos = end + 1
