@@ -8,7 +8,7 @@ writes the committed views.
 
 | command | what |
 |---|---|
-| `make char` | both corners into `build/views/lib/` (180 tasks; about 2 min with `CHAR_JOBS=2`) |
+| `make char` | both corners into `build/views/lib/` (180 tasks; about 2.5 min with `CHAR_JOBS=2`) |
 | `make char-fresh` | the same as `make char` (what tests/test_liberty.py compares with the committed files) |
 | `make verilog` | `build/views/verilog/stqa_cells.v` from the committed typ Liberty |
 | `make views-lib`, `make views-verilog` | `make char` / `make verilog`, then copy the fresh files over the committed ones (part of `make views`) |
@@ -120,7 +120,7 @@ range: when ngspice aborts with "Timestep too small" at a CLK edge or the stop t
 slow, 0.11332 ns, 0.0073 pF, a point of the block's STA: the quiet 709.5 ps before the fifth
 CLK edge ended 3.1e-22 s short of it), the run is repeated with the clock period longer by
 0.31, then 0.67 ps; an abort elsewhere, or at every nudge, is a failure.
-Both corners: about 155 ngspice runs.
+Both corners: about 160 ngspice runs (`make char-indep CHAR_JOBS=2`: about 1.5 min).
 
 ## Dynamic operation
 
