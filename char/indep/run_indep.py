@@ -8,7 +8,8 @@ char/liberty.py): own netlist conversion, own stimulus (PULSE/PWL with parameter
 Checked, with indices read from the Liberty being checked (tolerance: the spec's
 tolerances.independent_vs_table, the larger of rel and abs_ns for times, rel otherwise):
   cell_rise, cell_fall, rise_transition, fall_transition at the four corners and the centre of
-      each table (so a transposed table or one corner point off fails)
+      each table (so a transposed table or one corner point off fails) and at the points the
+      figures report reads (spec characterisation.report_delay_points, each on the index)
   setup_rising / hold_rising rise_constraint and fall_constraint at the same five points:
       trials at T + tol must pass and at T - tol must fail (so the bench's boundary is within
       tol of the table value T); pass = Q reaches the captured value with CLK->Q <= 1.10 x a
@@ -44,11 +45,20 @@ from stqa import spec as stqa_spec  # noqa: E402
 
 CELL = "stqa_tspc_dff_1"
 PUSHOUT = 1.10
+QUIET_NUDGES_PS = (0.0, 0.31, 0.67)   # added to the delay deck's clock period on a step abort
 TIMEOUT_S = 300          # safety net; a time-out is a failure
 
 
 class IndepError(RuntimeError):
     pass
+
+
+class StepAbort(IndepError):
+    """ngspice stopped with 'Timestep too small' at simulated time `at` (s)."""
+
+    def __init__(self, msg, at):
+        super().__init__(msg)
+        self.at = at
 
 
 def lesser(a, b):
@@ -108,6 +118,8 @@ def read_liberty(text):
                 g.kv[name] = toks[pos + 2].strip('"')
                 pos += 4
             elif nxt == "(":
+                if ")" not in toks[pos:]:
+                    raise IndepError(f"Liberty: '{name}(' is never closed")
                 end = toks.index(")", pos)
                 args = [a.strip('"') for a in toks[pos + 2:end] if a != ","]
                 pos = end + 1
@@ -222,6 +234,10 @@ class Bench:
             self.runs += 1
         (d / "ngspice.out").write_text(p.stdout + p.stderr)
         if p.returncode != 0:
+            m = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", p.stdout + p.stderr)
+            if m:
+                raise StepAbort(f"ngspice: timestep too small at {m.group(1)} s in {d}",
+                                float(m.group(1)))
             raise IndepError(f"ngspice exit {p.returncode} in {d}")
         got = {}
         for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", p.stdout, re.M):
@@ -237,13 +253,36 @@ class Bench:
 
     # -- CLK->Q
     def delay(self, slew, load_pf, edge):
+        """CLK->Q and Q's transitions at (CLK slew, load). The quiet part of each half period
+        is tper/2 - tck = 0.6 ns + 15 ns/pF x load. ngspice 45 can abort with "Timestep too
+        small" at the CLK edge that ends such a stretch: its 1 ps steps add up, with rounding,
+        to a few 1e-22 s short of the edge, and a step that short does not converge (seen at
+        slow, slew 0.11332 ns, load 0.0073 pF, where the stretch is 709.5 ps). Only that abort
+        (at a CLK edge's start or the stop time) is run again with the period longer by QUIET_NUDGES_PS (a fixed sequence); every
+        measurement is taken relative to the period and Q has settled before each edge, so
+        the figures do not change. An abort at every nudge is an IndepError."""
         tck = slew * self.k * 1e-9
-        tper = 2 * tck + 1.2e-9 + 30e-9 * load_pf
         want = (["dly_rise", "dly_fall", "tr_rise", "tr_fall"] if edge == "rise"
                 else ["dly_rise_fe", "dly_fall_fe"])
-        r = self.run("dff_delay.sp", dict(vdd=self.vdd, tck=tck, tper=tper,
-                                           tdd=0.0186 * self.k * 1e-9, cl=load_pf * 1e-12),
-                     want + ["q_hi", "q_lo"])
+        aborts = []
+        for extra in QUIET_NUDGES_PS:
+            tper = 2 * tck + 1.2e-9 + 30e-9 * load_pf + extra * 1e-12
+            try:
+                r = self.run("dff_delay.sp", dict(vdd=self.vdd, tck=tck, tper=tper,
+                                                   tdd=0.0186 * self.k * 1e-9,
+                                                   cl=load_pf * 1e-12),
+                             want + ["q_hi", "q_lo"])
+                break
+            except StepAbort as e:
+                # a CLK corner that ends a quiet stretch: a multiple of tper/2, or the stop
+                k = round(e.at / (tper / 2))
+                if not (abs(e.at - k * tper / 2) <= 2e-12
+                        or abs(e.at - (4.5 * tper + 50e-12)) <= 2e-12):
+                    raise
+                aborts.append(str(e))
+        else:
+            raise IndepError(f"delay at slew {slew} ns, load {load_pf} pF: every run aborted: "
+                             + "; ".join(aborts))
         if edge == "rise":
             return {"cell_rise": r["dly_rise"] * 1e9, "cell_fall": r["dly_fall"] * 1e9,
                     "rise_transition": r["tr_rise"] * 1e9, "fall_transition": r["tr_fall"] * 1e9,
@@ -354,6 +393,29 @@ def check_points(g):
     return pts
 
 
+def report_points(sp):
+    """The spec's characterisation.report_delay_points as [(slew_ns, load_pf)]."""
+    pts = sp["characterisation"]["report_delay_points"]
+    if not pts or any(len(p) != 2 for p in pts):
+        raise IndepError(f"spec characterisation.report_delay_points {pts!r}: expected "
+                         f"(slew, load) pairs")
+    return [(float(a), float(b)) for a, b in pts]
+
+
+def index_points(g, points):
+    """(i, j) of each (index_1 value, index_2 value) of `points` in table g; a value that is not
+    on the table's index is an IndepError."""
+    idx1, idx2, _ = table_rows(g)
+    out = []
+    for x, y in points:
+        i = [k for k, v in enumerate(idx1) if abs(v - x) <= 1e-9 * larger(abs(x), 1.0)]
+        j = [k for k, v in enumerate(idx2) if abs(v - y) <= 1e-9 * larger(abs(y), 1.0)]
+        if len(i) != 1 or len(j) != 1:
+            raise IndepError(f"{g.kind}: point ({x:g}, {y:g}) is not on the table's index")
+        out.append((i[0], j[0]))
+    return out
+
+
 def lookup(g, x, y):
     """Bilinear interpolation of table g at (index_1 = x, index_2 = y); a point outside the
     table's indices is an IndepError (the Liberty holds no data there)."""
@@ -445,11 +507,14 @@ def check(lib_text, bench, notes=None, parts=PARTS):
         except IndepError as e:
             probs.append(f"CLK->Q ({ttype}): {e}")
 
-    # CLK->Q tables: the four corners and the centre of each
+    # CLK->Q tables: the four corners and the centre of each, and the points the figures
+    # report reads (the spec's characterisation.report_delay_points; one off the index fails)
     if "delay" in parts:
         for k, g in dtabs.items():
             try:
-                for i, j in check_points(g):
+                pts = check_points(g)
+                pts += [p for p in index_points(g, report_points(sp)) if p not in pts]
+                for i, j in pts:
                     s, ld, v = table_point(g, i, j)
                     m = bench.delay(s, ld, edge)[k]
                     notes.append(f"{k} @({s}, {ld}): Liberty {v:.5g} ns, bench {m:.5g} ns")
