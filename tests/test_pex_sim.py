@@ -454,8 +454,8 @@ def test_simcheck_keys_are_the_specifications():
     for k in SC_KEYS:
         want = SPEC["simcheck"][k]
         assert st[k] == (tuple(want) if k == "undecided_band" else want), k
-    assert SPEC["simcheck"]["slew_ns"] == SPEC["characterisation"]["slew_index_ns"][1]
-    assert SPEC["simcheck"]["load_pf"] == SPEC["characterisation"]["load_index_pf"][1]
+    assert SPEC["simcheck"]["slew_ns"] == SPEC["characterisation"]["slew_index_ns"][3]
+    assert SPEC["simcheck"]["load_pf"] == SPEC["characterisation"]["load_index_pf"][4]
 
 
 def test_spec_without_simcheck_section_fails(netlist, out):

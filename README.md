@@ -35,9 +35,12 @@ make test          # run the tests (this is what CI runs)
 ```
 
 The steps: `cells`, `signoff`, `simcheck` (extraction first), `lef`, `verilog`, `stqa-check`,
-`kitxor`, `block-ci`, `char-report`, `block-kitff`, `pictures`, `figures` and `check-views`.
+`kitxor`, `block-ci`, `char-report`, `lowfreq-check`, `block-kitff`, `pictures`, `figures` and
+`check-views`.
 `make all` does not characterise the cell: the block and the reports read the committed
-Liberty files, and `make char` (run by the tests) makes a fresh pair. `block-kitff` places and routes the same block with the kit's
+Liberty files, and `make char` (run by the tests) makes a fresh pair. Nor does it search the
+lowest clock frequency (`make lowfreq`): it re-checks the committed `reports/lowfreq.md` with
+the independent bench, as CI does. `block-kitff` places and routes the same block with the kit's
 `sg13g2_dfrbpq_1` in place of our flip-flop for comparison; any negative slack it prints belongs
 to that comparison run, not to our block.
 
@@ -101,19 +104,21 @@ pictures with fresh ones pixel for pixel.
 
 Every step writes what it makes under `build/`. The committed views (`views/lef/stqa.lef`,
 `views/lib/*.lib`, `views/verilog/stqa_cells.v`) and reports (`reports/figures.md`,
-`reports/stqa_kit.md`) change only by
+`reports/lowfreq.md`, `reports/stqa_kit.md`, the pictures) change only by
 
 ```
-make views         # fresh LEF, Liberty, Verilog model, block sources and reports, copied over the
-                   # committed ones in that order; then review `git diff` and commit
+make views         # fresh LEF, Liberty, Verilog model, block sources, lowest-frequency report and
+                   # reports, copied over the committed ones in that order; review `git diff`, commit
 ```
 
-which no test calls (`make views-lef`, `views-lib`, `views-verilog`, `views-report` do one
-kind). The tests compare each committed file with a fresh one (`tools/views.py`, `make
+which no test calls (`make views-lef`, `views-lib`, `views-verilog`, `views-lowfreq`,
+`views-report` do one kind). The tests compare each committed file with a fresh one (`tools/views.py`, `make
 check-views`): the LEF and the Verilog model (made from the committed typ Liberty) to the
 character, each Liberty within `tolerances.liberty_vs_fresh` of a fresh characterisation, and
 `reports/figures.md` to the character except its one stamp line, which names the command and
 commit that made it. The report holds no wall times or dates, so it repeats from run to run.
+`reports/lowfreq.md` is the one report CI does not remake (its search takes minutes): CI
+re-checks its figures with the independent bench instead (`tests/test_lowfreq.py`).
 
 ## The steps (one make target each)
 
@@ -129,7 +134,9 @@ commit that made it. The report holds no wall times or dates, so it repeats from
 | `make pictures` | a PNG of each cell and of the routed block in `build/reports/` |
 | `make kitxor` | Activ, GatPoly and Metal1 of our cell XORed against every kit cell: no kit cell may be equal |
 | `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow (a verdict per corner and kind), the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench (`block-indep`), kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
-| `make report` | `build/reports/figures.md`: cell size, timing against the kit's flip-flops, retention, block figures (with the kit flip-flop comparison run, `make block-kitff`), stamped with command and commit |
+| `make lowfreq` | `build/reports/lowfreq.md`: how long each state holds with the clock stopped, and the lowest clock frequency searched over every state and transition, the flip-flop wired as a divide-by-two with the kit's inverter among them (char/retention.py; about 5 minutes with 3 jobs, not run by `make all` or CI) |
+| `make lowfreq-check` | the committed `reports/lowfreq.md` against the independent bench (char/indep/run_lowfreq.py): every case passes at the figure x 1.03, the limiting case fails at x 0.97, each retention time within 5 % |
+| `make report` | `build/reports/figures.md`: cell size, timing against the kit's flip-flops, the lowest clock frequency (quoted from `reports/lowfreq.md`), block figures (with the kit flip-flop comparison run, `make block-kitff`), stamped with command and commit |
 | `make check-views` | the committed LEF, Verilog model and figures report against the fresh ones in `build/` |
 | `make views` | the one target that writes tracked files (see above) |
 
