@@ -1,10 +1,11 @@
 """Independent check of the reported retention times and lowest clock frequency of
-stqa_tspc_dff_1 (build/char/retention.md, or the same lines in reports/figures.md).
+stqa_tspc_dff_1 (reports/lowfreq.md, made by `make lowfreq`).
 
 This file and its decks (dff_lowfreq.sp, dff_lowfreq_div.sp, dff_hold.sp) share no code with
 the characteriser (char/characterise.py, char/retention.py, char/spice.py, char/measure.py):
-own netlist conversion, own stimulus (PULSE/PWL with parameters), ngspice measurements, own
-report reading. Only the spec loader and kit-path accessor (stqa/spec.py) are shared. Every
+the independent benches' own netlist conversion (run_indep.py, ngspice_cell_text), own
+stimulus (PULSE/PWL with parameters), ngspice measurements, own report reading. Besides that
+reader only the spec loader and kit-path accessor (stqa/spec.py) are shared. Every
 figure (cases, cycle count, step, sample phase, swing, margin, load, slew, hold, tolerance)
 comes from the specification's `lowfreq` section.
 
@@ -43,7 +44,10 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+if str(HERE) not in sys.path:
+    sys.path.insert(0, str(HERE))
 from stqa import spec as stqa_spec  # noqa: E402
+import run_indep as _indep_reader  # noqa: E402  (the independent benches' netlist reader)
 
 CELL = "stqa_tspc_dff_1"
 TIMEOUT_S = 600          # safety net; a time-out is a failure
@@ -93,26 +97,15 @@ def section():
 
 # --------------------------------------------------------------------------- netlists
 def cell_text(path, cell, pins):
-    """The file's text with CDL M lines of kit devices turned into X lines (own code)."""
+    """The file's text with CDL M lines of kit devices turned into X lines: the independent
+    benches' one netlist reader (char/indep/run_indep.py, ngspice_cell_text)."""
     path = Path(path)
     if not path.is_file():
         raise LowFreqError(f"netlist {path} does not exist")
-    joined = re.sub(r"\n\+", " ", path.read_text())
-    out, seen = [], False
-    for line in joined.splitlines():
-        w = line.split()
-        if w and w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
-            if [x for x in w[2:] if "=" not in x] != list(pins):
-                raise LowFreqError(f"{path}: port order {w[2:]} is not {pins}")
-            seen = True
-        if w and w[0][0] in "Mm" and len(w) > 5 and w[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            line = "X" + line.lstrip()
-        if w and w[0].lower() == ".end":
-            continue
-        out.append(line)
-    if not seen:
-        raise LowFreqError(f"{path}: no subcircuit {cell}")
-    return "\n".join(out) + "\n"
+    try:
+        return _indep_reader.ngspice_cell_text(path, cell, pins)
+    except _indep_reader.IndepError as e:
+        raise LowFreqError(str(e)) from e
 
 
 def kit_inverter(kit, lib, cell):
