@@ -1,7 +1,9 @@
 # stqa figures
 
-Made by `make report` (tools/report.py) at commit a09ddccd6f3f.
-Every figure below comes from that run's build folder; none is typed in by hand.
+Made by `make report` (tools/report.py) at commit 0c6b570a9f56.
+Every figure below comes from that run's build folder, but for the lowest clock frequency,
+which is quoted from reports/lowfreq.md (whose stamp names its own run); none is typed in
+by hand.
 
 ## Cells
 
@@ -44,12 +46,12 @@ Every figure below comes from that run's build folder; none is typed in by hand.
 
 ## Hold with the clock stopped (lowest clock frequency)
 
-typ: CLK low phase holds for at least 100 us over its four states
-typ: CLK high phase holds for at least 25.9 us over its four states
-typ: lowest clock frequency (50 % duty) about 19.3 kHz (1 / (2 x 25.9 us))
-slow: CLK low phase holds for at least 14.7 us over its four states
-slow: CLK high phase holds for at least 3.35 us over its four states
-slow: lowest clock frequency (50 % duty) about 149 kHz (1 / (2 x 3.35 us))
+typ: CLK low phase holds Q for at least 100 us over its four states (held to the end of the run)
+typ: CLK high phase holds Q for at least 24.88 us over its four states
+typ: lowest clock frequency (50 % duty) 21.82 kHz, limited by divide_by_2 (Q -> sg13g2_inv_1 -> D, Q toggles at every edge); every case passes there
+slow: CLK low phase holds Q for at least 14.27 us over its four states
+slow: CLK high phase holds Q for at least 3.15 us over its four states
+slow: lowest clock frequency (50 % duty) 177.8 kHz, limited by divide_by_2 (Q -> sg13g2_inv_1 -> D, Q toggles at every edge); every case passes there
 
 ## Demonstrator block
 
@@ -60,6 +62,7 @@ slow: lowest clock frequency (50 % duty) about 149 kHz (1 / (2 x 3.35 us))
 | netlist_sim | PASS |
 | flow/final netlist | PASS |
 | sta | PASS |
+| independent CLK->Q | PASS |
 | drc | PASS |
 | lvs | PASS |
 | gl_sim | PASS |
@@ -68,8 +71,17 @@ Die 100 x 100 um, core 59.52 x 56.7 um; 33 standard cells, 399.2 um2 without fil
 
 | corner | setup WS ns | hold WS ns | setup path | hold path |
 |---|---|---|---|---|
-| typ | 0.3867 | 0.1289 | u_ff_2 -> q[2] | u_ff_7 -> u_ff_5 |
-| slow | 0.0791 | 0.2342 | u_ff_2 -> u_ff_1 | u_ff_7 -> u_ff_5 |
+| typ | 0.3806 | 0.1340 | u_ff_2 -> q[2] | u_ff_7 -> u_ff_5 |
+| slow | 0.0734 | 0.2387 | u_ff_2 -> u_ff_1 | u_ff_7 -> u_ff_5 |
 
-Scratch comparison, kit flip-flop sg13g2_dfrbpq_1 in place of ours (same flow):
-41 cells, 704.0 um2 without fill; typ setup WS 0.3366 ns, slow setup WS -0.0331 ns
+CLK->Q of the flip-flop starting each worst path, as STA read it from the Liberty, against the independent bench (ns):
+
+| corner | path | arc | slew ns | load pF | STA | bench | verdict |
+|---|---|---|---|---|---|---|---|
+| typ | setup | u_ff_2 CLK rise -> Q fall | 0.0782 | 0.0248 | 0.1982 | 0.1988 | PASS |
+| typ | hold | u_ff_7 CLK rise -> Q rise | 0.0747 | 0.0076 | 0.1090 | 0.1095 | PASS |
+| slow | setup | u_ff_2 CLK rise -> Q fall | 0.1177 | 0.0236 | 0.3154 | 0.3162 | PASS |
+| slow | hold | u_ff_7 CLK rise -> Q rise | 0.1133 | 0.0073 | 0.1727 | 0.1734 | PASS |
+
+Comparison run with the kit's flip-flop sg13g2_dfrbpq_1 in place of ours (same flow), not this block's sign-off: its slacks, negative ones included, belong to the kit flip-flop in that comparison run, not to our block.
+41 cells, 704.0 um2 without fill; sg13g2_dfrbpq_1 typ setup WS 0.3366 ns, slow setup WS -0.0331 ns
