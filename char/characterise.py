@@ -71,7 +71,6 @@ import itertools
 import threading
 import json
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -84,6 +83,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from stqa import spec as stqa_spec  # noqa: E402
+from stqa import provenance  # noqa: E402
 from char import spice  # noqa: E402
 from char import measure as M  # noqa: E402
 from char import liberty  # noqa: E402
@@ -578,14 +578,8 @@ def gds_area(gds, cell):
 
 
 def git_describe():
-    try:
-        h = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
-                           capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                               text=True, check=True).stdout.strip()
-        return h + ("+uncommitted-changes" if dirty else "")
-    except Exception:  # noqa: BLE001  (a tree without git is named so in the header)
-        return "no-git"
+    """The source tree's commit for the Liberty header (one word: '+uncommitted-changes')."""
+    return provenance.commit().replace(provenance.DIRTY, "+uncommitted-changes")
 
 
 def characterise_corners(netlist, corners, jobs, work, log=print):

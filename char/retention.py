@@ -33,7 +33,6 @@ import math
 import os
 import re
 import sys
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -44,6 +43,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
+from stqa.provenance import commit  # noqa: E402
 from char import characterise as C  # noqa: E402
 from char import measure as M  # noqa: E402
 from char import spice  # noqa: E402
@@ -319,14 +319,6 @@ def phase_least(rows):
 # the stamp line of a report written with --command: the only line that names a commit
 STAMP_RE = re.compile(r"^Made by `[^`]+` \(char/retention\.py\) at commit "
                       r"(?:[0-9a-f]{12}|unknown)(?: with uncommitted changes)?\.$")
-
-
-def commit():
-    def git(*a):
-        return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    h = git("rev-parse", "--short=12", "HEAD") or "unknown"
-    dirty = git("status", "--porcelain", "--untracked-files=no")
-    return h + (" with uncommitted changes" if dirty else "")
 
 
 def report(corners, holds, clocked_res, lf, netlist_rel, inv, command=None):

@@ -14,13 +14,13 @@ wall times stay in the build logs; any other such line stops the report with exi
 """
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from stqa import spec  # noqa: E402
+from stqa.provenance import commit  # noqa: E402
 
 # the stamp line: the only line of the report that may differ between two runs
 STAMP_RE = re.compile(r"^Made by `[^`]+` \(tools/report\.py\) at commit "
@@ -36,20 +36,11 @@ class ReportError(RuntimeError):
     pass
 
 
-def commit():
-    def git(*a):
-        return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    h = git("rev-parse", "--short=12", "HEAD") or "unknown"
-    dirty = git("status", "--porcelain", "--untracked-files=no")
-    return h + (" with uncommitted changes" if dirty else "")
-
-
 def stamp_line(command, commit_text):
     line = f"Made by `{command}` (tools/report.py) at commit {commit_text}."
     if not STAMP_RE.match(line):
         raise ReportError(f"stamp line not of the stamp form: {line!r}")
     return line
-
 
 def cell_size(gds, cell):
     import klayout.db as db
@@ -62,10 +53,8 @@ def cell_size(gds, cell):
     b = db.Region(c.begin_shapes_rec(li)).bbox().to_dtype(ly.dbu)
     return b.width(), b.height()
 
-
 def _cells(row):
     return [c.strip() for c in row.strip().strip("|").split("|")]
-
 
 def drop_columns(lines, names=NOISE_COLUMNS):
     """Markdown tables without the columns headed by one of names (other lines as they are)."""
@@ -89,7 +78,6 @@ def drop_columns(lines, names=NOISE_COLUMNS):
         header = False
     return out
 
-
 def check_noise(lines):
     """Raise ReportError on a line (the stamp line apart) that looks like run-to-run noise."""
     for n, ln in enumerate(lines, 1):
@@ -98,7 +86,6 @@ def check_noise(lines):
         m = NOISE_RE.search(ln)
         if m:
             raise ReportError(f"line {n} holds run-to-run noise ({m.group(0)!r}): {ln}")
-
 
 def build_lines(build, command, commit_text, lowfreq=None):
     parts = {
@@ -141,7 +128,6 @@ def build_lines(build, command, commit_text, lowfreq=None):
     check_noise(out)
     return out
 
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--build", default=str(ROOT / "build"))
@@ -159,7 +145,6 @@ def main(argv=None):
     Path(a.out).write_text("\n".join(out).rstrip() + "\n")
     print(f"wrote {a.out}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())
