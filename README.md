@@ -63,7 +63,7 @@ The cores a run uses are set by make variables (on the command line or in the en
 | variable | default | what |
 |---|---|---|
 | `BLOCK_CORES` | 4 | threads of the OpenROAD flow (`NUM_CORES`) for the block and the comparison run |
-| `CHAR_JOBS` | 3 | ngspice runs at once in `make char` and `make char-report` (one thread each) |
+| `CHAR_JOBS` | 3 | ngspice runs at once in `make char`, `make char-indep`, `make lowfreq` and `make lowfreq-check` (one thread each) |
 
 The kit DRC of the routed block always runs 3 KLayout processes
 (`block/prbs7/scripts/drc_block.py`); the cell's DRC, LVS and extraction run one process each,

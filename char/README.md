@@ -13,7 +13,9 @@ writes the committed views.
 | `make verilog` | `build/views/verilog/stqa_cells.v` from the committed typ Liberty |
 | `make views-lib`, `make views-verilog` | `make char` / `make verilog`, then copy the fresh files over the committed ones (part of `make views`) |
 | `make char-indep` | the independent bench (`char/indep/`) against the committed Liberty: every table's corners and centre, the figures report's points, the limits, the pin capacitances and the settled leakage |
-| `make char-report` | `build/char/kit_compare.md`, `build/char/retention.md` |
+| `make char-report` | `build/char/kit_compare.md` (CLK->Q, setup, hold next to the kit's flip-flops) |
+| `make lowfreq` | `build/reports/lowfreq.md` (char/retention.py, see 'Dynamic operation'); `make views` copies it to `reports/lowfreq.md` |
+| `make lowfreq-check` | the committed `reports/lowfreq.md` against the independent bench `char/indep/run_lowfreq.py` |
 | `make char-netlist` | prints the netlist the Makefile characterises |
 
 Netlist: the extracted netlist of `make pex` when `mk/pex.mk` exists, else the hand schematic
@@ -124,6 +126,15 @@ Both corners: about 160 ngspice runs (`make char-indep CHAR_JOBS=2`: about 1.5 m
 
 ## Dynamic operation
 
-TSPC nodes float while the clock stands still. `char/retention.py` holds each state for up to
-100 us and records when Q first moves by 10 % of the supply; the lowest clock frequency
-reported is 1 / (2 x the shortest such time) for a 50 % duty clock (`make char-report`).
+TSPC nodes float while the clock stands still. `char/retention.py` (`make lowfreq`, every setting
+from the specification's `lowfreq` section) holds each (CLK, D, Q) state with the clock stopped
+for up to 100 us and records when Q first moves by 10 % of the supply; and it searches, for six
+clocked cases at 50 % duty that hold every combination of Q, D through the high phase and D
+through the low phase, the flip-flop wired as a divide-by-two with the kit's sg13g2_inv_1 among
+them, the lowest clock frequency at which Q stays within 10 % of its rail after every edge
+(bisection in log f, maximum step T / 20000, trap integration). The lowest clock frequency of a
+corner is the greatest of the cases' lowest passing frequencies; every case is run again there
+and must pass. The report, `reports/lowfreq.md`, names the limiting case. CI does not repeat the
+search: the independent bench (`char/indep/run_lowfreq.py`, hand-written decks, its own report
+reader) runs every case at the figure x 1.03 (each must pass) and the limiting case at x 0.97
+(it must fail), and each clock-stopped retention time within 5 % (`tests/test_lowfreq.py`).
