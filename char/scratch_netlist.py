@@ -1,5 +1,6 @@
 """Write the SCRATCH schematic of stqa_tspc_dff_1 used until cells/netlist/stqa_tspc_dff_1.cdl
-exists. Topology from the characterisation brief; widths (0.42-1.12 um, L 0.13 um) chosen here.
+exists. Topology: an 11-transistor positive-edge TSPC flip-flop; widths (0.42-1.12 um, L 0.13 um)
+chosen here.
 Usage: $PYTHON_EXE char/scratch_netlist.py OUT.cdl
 """
 import sys

@@ -112,7 +112,7 @@ def read_lef(path):
         raise InputError(f"cannot read LEF {e}") from None
 
 
-# ---------------------------------------------------------------------------- geometry helpers
+# ---------------------------------------------------------------------------- geometry functions
 
 def _region(layout, cell, lnum):
     li = layout.find_layer(*lnum)

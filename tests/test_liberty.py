@@ -554,7 +554,7 @@ def test_characteriser_refuses_unknown_corner(tmp_path, netlist):
         characterise.characterise_corners(netlist, ["nokit_corner"], 1, tmp_path)
 
 
-# ------------------------------------------------------------------ (5) helpers
+# ------------------------------------------------------------------ (5) least, greatest and mean functions
 @pytest.mark.parametrize("vals", [[1.0, 3.0, 2.0], [3.0, 1.0, 2.0], [2.0, 1.0, 3.0]])
 def test_greatest_least_mean(vals):
     assert measure.greatest(vals) == 3.0

@@ -12,7 +12,7 @@ independent bench (char/indep/run_lowfreq.py); every setting from spec/spec.yaml
     on each side, a held state reported as lost and a phase figure doubled fail;
 (3) a missing, garbled or incomplete report, a failed ngspice run, an undecided run and a
     missing spec section fail loudly;
-(4) the least/greatest helpers on unequal inputs in both orders.
+(4) the least/greatest functions on unequal inputs in both orders.
 """
 import importlib.util
 import os

@@ -5,7 +5,7 @@
     $PYTHON_EXE tools/views.py update KIND [KIND ...]   copy the fresh files over the committed ones
 
 Every make step writes what it makes under build/ and never touches a tracked file; `make views`
-(through `update`) is the one way a fresh file becomes the committed one, to be reviewed and
+(through `update`) is the one way a fresh file becomes the committed one, to be read over and
 committed by hand. `check` judges each committed file against the fresh one of the same kind:
 
   lef       build/views/lef/stqa.lef (`make lef`) against views/lef/stqa.lef: exact text
