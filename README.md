@@ -28,10 +28,10 @@ make test          # run the tests (this is what CI runs)
 `ci.progress_every_s` seconds of `spec/spec.yaml`, so it never sits silent without naming the step:
 
 ```
-[8/12] block-ci: starts, 28 s elapsed
-[8/12] block-ci: running, 58 s elapsed
-[8/12] block-ci: running, 88 s elapsed
-[8/12] block-ci: done, 105 s elapsed
+[8/14] block-ci: starts, 34 s elapsed
+[8/14] block-ci: running, 64 s elapsed
+[8/14] block-ci: running, 94 s elapsed
+[8/14] block-ci: done, 115 s elapsed
 ```
 
 The steps: `cells`, `signoff`, `simcheck` (extraction first), `lef`, `verilog`, `stqa-check`,
@@ -53,8 +53,9 @@ printed), and it prints its own wall time against the specification's limit
 
 ### How long it takes, and how many cores
 
-`make clean; make all BLOCK_CORES=2 CHAR_JOBS=2` took 2 min 38 s (158 s) from an empty `build/` at
-commit bbd1710, on an 8-core machine shared with other jobs. `make all` runs the
+`make clean; taskset -c 2-7 make all` (default cores: `BLOCK_CORES=4`, `CHAR_JOBS=3`) took
+3 min 33 s (213 s) from an empty `build/` at commit 930224c, on six cores of an 8-core machine
+while another job ran on the other two; the lines above are from that run. `make all` runs the
 PRBS flow twice (ours and the kit flip-flop comparison).
 
 The cores a run uses are set by make variables (on the command line or in the environment;
