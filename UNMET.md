@@ -56,7 +56,7 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Checks not run, or planted at the judging function only
 | item | reason |
 |---|---|
-| CI wall time on a 2-core machine | not measured: CI's runs so far were on an 8-core machine; `.ci/run` prints its wall time against spec ci.wall_limit_min (60 min) and fails when over |
+| CI wall time on a real 2-core machine | not measured on one. A stand-in: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone at commit 930224c, on an 8-core machine whose other six cores ran `make all` at the same time, took 17 min 28 s (740 tests); the same job on all eight cores at commit 563818d took 15 min 26 s. `.ci/run` prints its wall time against spec ci.wall_limit_min (60 min) and fails when over |
 | simcheck: typ failing at the high edge (a 1 read too low) while slow passes | no damage of the extracted netlist was found that does it (channel lengths x4 to x25 on each device, slews up to 5.8 ns); planted at the judging function (tests/test_pex_sim.py) |
 | block STA: typ setup failing while slow passes, and slow hold failing while typ passes | not reachable on this design with one SDC (slow is the setup-critical corner, typ the hold-critical one); planted at the judging function (tests/test_block.py) |
 | block LVS on the schematic faults | the W/L nudges and port swaps of faults/list.yaml are run against every cell-level gate that reads the schematic, not against the block's LVS, which needs a routed block a damage |
