@@ -211,20 +211,25 @@ quit
 .end
 """
 
-    def session_deck(self, name):
+    def session_deck(self, name, title="characterisation session", includes=(), d_node="D",
+                     extra=()):
+        """The session's deck. A subclass may add include files, put the cell's D pin on
+        another node (d_node) and add lines after the load (extra)."""
         c = self.c
-        inst = "XDUT " + " ".join(self.pins) + f" {CELL}"
-        return f"""* stqa characterisation session {name}
+        pins = [d_node if p == "D" else p for p in self.pins]
+        inc = "".join(f".include '{f}'\n" for f in includes)
+        more = "".join(f"{ln}\n" for ln in extra)
+        return f"""* stqa {title} {name}
 .lib '{c.models}' {c.section}
 .include '{self.dut}'
-.temp {c.temp}
+{inc}.temp {c.temp}
 VVDD VDD 0 {c.vdd}
 VVSS VSS 0 0
 VCLK CLK 0 PWL(0 0 1n 0)
 VD D 0 PWL(0 0 1n 0)
-{inst}
+XDUT {' '.join(pins)} {CELL}
 CLOAD Q 0 1f
-.end
+{more}.end
 """
 
     class _Task:

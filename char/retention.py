@@ -119,23 +119,10 @@ class DividerBench(C.Bench):
         self.inv_cell = inv_cell
 
     def session_deck(self, name):
-        c = self.c
-        pins = ["DN" if p == "D" else p for p in self.pins]
-        return f"""* stqa divide-by-two session {name}: Q -> {self.inv_cell} -> D
-.lib '{c.models}' {c.section}
-.include '{self.dut}'
-.include '{self.inv_file}'
-.temp {c.temp}
-VVDD VDD 0 {c.vdd}
-VVSS VSS 0 0
-VCLK CLK 0 PWL(0 0 1n 0)
-VD D 0 PWL(0 0 1n 0)
-XDUT {' '.join(pins)} {C.CELL}
-XINV DN Q VDD VSS {self.inv_cell}
-CLOAD Q 0 1f
-.ic v(q)=0
-.end
-"""
+        return super().session_deck(
+            name, title=f"divide-by-two session (Q -> {self.inv_cell} -> D)",
+            includes=[self.inv_file], d_node="DN",
+            extra=[f"XINV DN Q VDD VSS {self.inv_cell}", ".ic v(q)=0"])
 
     def deck(self, *args, **kwargs):
         raise RetentionError("the divide-by-two bench runs in sessions only")

@@ -52,6 +52,17 @@ indep = _load("stqa_char_indep", ROOT / "char" / "indep" / "run_indep.py")
 damage = _load("stqa_char_damage", ROOT / "tests" / "cases" / "char" / "damage.py")
 
 
+def char_bench(netlist, work, spec=SPEC, corner="typ"):
+    """The characteriser's bench (char/characterise.py) on the cell of `netlist` at one corner."""
+    pins = spec["cells"]["stqa_tspc_dff_1"]["pins"]
+    dut = Path(work) / "dut.sp"
+    dut.parent.mkdir(parents=True, exist_ok=True)
+    dut.write_text(spice.load_cell_netlist(netlist, "stqa_tspc_dff_1", pins,
+                                           [spec["kit"]["nmos"], spec["kit"]["pmos"]]))
+    c = characterise.Corner(corner, spec["corners"][corner], stqa_spec.kit_root())
+    return characterise.Bench(c, dut, Path(work) / "char", spec)
+
+
 def committed_path(corner):
     return ROOT / SPEC["corners"][corner]["liberty"]
 
@@ -273,12 +284,7 @@ def test_unsettled_leakage_fails_loudly(netlist, tmp_path):
         b.leak(0, 0, 0, SPEC["characterisation"]["slew_index_ns"][0])
     spec = copy.deepcopy(SPEC)
     spec["characterisation"].update(leakage_settle_us=40, leakage_window_us=10)
-    pins = spec["cells"]["stqa_tspc_dff_1"]["pins"]
-    dut = tmp_path / "dut.sp"
-    dut.write_text(spice.load_cell_netlist(netlist, "stqa_tspc_dff_1", pins,
-                                           [spec["kit"]["nmos"], spec["kit"]["pmos"]]))
-    corner = characterise.Corner("typ", spec["corners"]["typ"], stqa_spec.kit_root())
-    cb = characterise.Bench(corner, dut, tmp_path / "char", spec)
+    cb = char_bench(netlist, tmp_path, spec)
     with pytest.raises(characterise.CharError, match="not settled"):
         cb.leakage(0, 0, 0)
 
@@ -401,12 +407,7 @@ def test_independent_bench_step_abort_is_bounded(netlist, tmp_path):
 def test_characteriser_runs_where_ngspice_aborted(netlist, tmp_path):
     """The characteriser's delay bench at CLK slew 1.263 ns, load 0.0073 pF, where ngspice 45
     aborted at a CLK corner, measures every figure, in line with 0.0072 and 0.0074 pF."""
-    pins = SPEC["cells"]["stqa_tspc_dff_1"]["pins"]
-    dut = tmp_path / "dut.sp"
-    dut.write_text(spice.load_cell_netlist(netlist, "stqa_tspc_dff_1", pins,
-                                           [SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]]))
-    corner = characterise.Corner("typ", SPEC["corners"]["typ"], stqa_spec.kit_root())
-    b = characterise.Bench(corner, dut, tmp_path / "char", SPEC)
+    b = char_bench(netlist, tmp_path)
     m, lo, hi = (b.delay(1.263, ld) for ld in (0.0073, 0.0072, 0.0074))
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         a, c = sorted((lo[k], hi[k]))
@@ -416,12 +417,7 @@ def test_characteriser_runs_where_ngspice_aborted(netlist, tmp_path):
 def test_characteriser_step_abort_is_bounded(netlist, tmp_path, monkeypatch):
     """A delay run that aborts at a source corner every time fails after len(QUIET_NUDGES)
     runs; an abort away from every corner fails at once."""
-    pins = SPEC["cells"]["stqa_tspc_dff_1"]["pins"]
-    dut = tmp_path / "dut.sp"
-    dut.write_text(spice.load_cell_netlist(netlist, "stqa_tspc_dff_1", pins,
-                                           [SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]]))
-    corner = characterise.Corner("typ", SPEC["corners"]["typ"], stqa_spec.kit_root())
-    b = characterise.Bench(corner, dut, tmp_path / "char", SPEC)
+    b = char_bench(netlist, tmp_path)
     calls = []
 
     def at_corner(clk, d, *a, **k):
