@@ -1,6 +1,6 @@
 """stqa command line.
 
-  python -m stqa --gds X.gds --lef X.lef [--cell NAME ...] [--kit KIT]
+  python -m stqa --gds X.gds --lef X.lef [--cell NAME ...] [--kit KIT] [--spec SPEC.yaml]
       one line a finding (rule id, cell, item, measured, limit), then a summary.
       exit 0: no finding; 1: findings; 2: an input it cannot read (missing or garbled GDS/LEF,
       a cell absent from the GDS or LEF, an unknown kit); 3: the checker itself crashed.
@@ -36,7 +36,7 @@ def _kit(name):
 
 def _run_cells(a):
     _kit(a.kit)
-    names, findings = check.check_files(a.gds, a.lef, a.cell)
+    names, findings = check.check_files(a.gds, a.lef, a.cell, spec_path=a.spec)
     for f in findings:
         print(f.line())
     bad = sorted({f.cell for f in findings})
@@ -60,10 +60,13 @@ def kit_lib_report(kit=None, report=None):
         raise check.InputError(f"kit cells without a LEF MACRO: {missing}")
     per_rule = defaultdict(list)
     classes = {}
+    # the kit's cells have no entry in our specification: the rule table's kit_cell_entry
+    # stands for it (their tap policy)
+    kit_entry = table.get("kit_cell_entry", {})
     for n in names:
         m = leflib.macros[n]
         classes[n] = " ".join(m.cls or [])
-        for f in check.check_cell(ly, n, m, ctx):
+        for f in check.check_cell(ly, n, m, ctx, kit_entry):
             per_rule[f.rule].append(f)
     # cells where LEF_ANTENNA has nothing to judge (no labelled signal pin): named in the report
     no_signal = []
@@ -124,6 +127,7 @@ def main(argv=None):
     ap.add_argument("--lef")
     ap.add_argument("--cell", nargs="+", action="extend")
     ap.add_argument("--kit", help="process kit under $PDK_ROOT (default: spec kit.name)")
+    ap.add_argument("--spec", help="specification giving net names and each cell's entry (default spec/spec.yaml)")
     ap.add_argument("--kit-lib", action="store_true", help="run over the kit's own standard cells, write the report")
     ap.add_argument("--report", help="report path for --kit-lib (default build/reports/stqa_kit.md; `make views` copies it to reports/)")
     a = ap.parse_args(argv)

@@ -3,11 +3,12 @@
 Every figure judged comes from the rule table stqa/rules.yaml (load_rules()); the GDS layers
 too. Net names come from spec/spec.yaml (supply.power_net / supply.ground_net).
 
-check_cell(layout, cell_name, macro, ctx) returns a list of Finding. A rule that cannot be
-measured (no prBoundary, no rail) is reported as a finding with the reason as its measured
-value: it never passes silently.
+check_cell(layout, cell_name, macro, ctx, entry) returns a list of Finding. A rule that cannot
+be measured (no prBoundary, no rail) is reported as a finding with the reason as its measured
+value: it never passes silently. The row, rail and LEF rules are here; each further rule family
+is a module of stqa/families/ (FAMILIES below) with a function check(cv, ctx, find).
 """
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
@@ -30,6 +31,9 @@ class Finding:
     item: str
     measured: str
     limit: str
+    # where the finding is, in um in the cell's coordinates: [(x1, y1, x2, y2), ...]; empty when
+    # the finding has no place (a LEF keyword); the marker database then marks the prBoundary
+    boxes: list = field(default_factory=list)
 
     def line(self):
         return f"FINDING {self.rule} {self.cell} [{self.item}] measured {self.measured} limit {self.limit}"
@@ -67,6 +71,13 @@ class Context:
         self.l_pin = tuple(lay["metal1_pin"]["layer"])
         self.l_text = tuple(lay["metal1_text"]["layer"])
         self.lef_m1 = self.table["lef_metal1"]
+
+    def layer(self, key):
+        """(layer, datatype) of a layers: entry of the rule table; an unknown key is an error."""
+        try:
+            return tuple(self.table["layers"][key]["layer"])
+        except KeyError:
+            raise InputError(f"rule table has no layer '{key}'") from None
 
     def value(self, rid):
         return self.rules[rid]["value"]
@@ -211,15 +222,46 @@ def antenna_areas(layout, cell, ctx, labels=None):
 
 # ---------------------------------------------------------------------------- the checks
 
-def check_cell(layout, name, macro, ctx):
-    """All rules on one cell. macro: the LEF Macro of the same name (None if no LEF is given)."""
+@dataclass
+class CellView:
+    """What the family checks share about one cell (database units, the cell's coordinates)."""
+    layout: object
+    cell: object
+    name: str
+    bnd: object          # prBoundary db.Box, or None when BOUNDARY_LAYER failed
+    macro: object        # the LEF Macro, or None when no LEF is given
+    m1: object           # merged Metal1 drawing Region
+    pins: object         # merged Metal1 pin Region
+    labels: list         # [(text, db.Point)] of the Metal1 text layer
+    entry: dict          # the cell's entry of the specification's cells: section ({} if none)
+    _regions: dict = field(default_factory=dict)
+
+    def region(self, lnum):
+        """Merged Region of a (layer, datatype), read once."""
+        if lnum not in self._regions:
+            self._regions[lnum] = _region(self.layout, self.cell, lnum).merged()
+        return self._regions[lnum]
+
+    def texts(self, lnum):
+        return _texts(self.layout, self.cell, lnum)
+
+
+def _families():
+    from .families import FAMILIES
+    return FAMILIES
+
+
+def check_cell(layout, name, macro, ctx, entry=None):
+    """All rules on one cell. macro: the LEF Macro of the same name (None if no LEF is given);
+    entry: the cell's entry of the specification's cells: section (tap policy), None if none."""
     cell = layout.cell(name)
     if cell is None:
         raise InputError(f"cell {name} is not in the GDS")
     F = []
 
-    def find(rule, item, measured, limit):
-        F.append(Finding(rule, name, item, str(measured), str(limit)))
+    def find(rule, item, measured, limit, boxes=()):
+        """boxes: db.Box / db.Polygon / db.Region in database units, where the finding is."""
+        F.append(Finding(rule, name, item, str(measured), str(limit), _um_boxes(boxes, ctx.dbu)))
 
     um = ctx.um
     m1 = _region(layout, cell, ctx.l_m1).merged()
@@ -258,7 +300,25 @@ def check_cell(layout, name, macro, ctx):
 
     if macro is not None:
         _check_lef(layout, cell, bnd, m1, pins, labels, macro, name, ctx, find)
+    cv = CellView(layout, cell, name, bnd, macro, m1, pins, labels, dict(entry or {}))
+    for fam in _families():
+        fam.check(cv, ctx, find)
     return F
+
+
+def _um_boxes(boxes, dbu):
+    """[(x1, y1, x2, y2)] in um from db.Box, db.Polygon or db.Region objects (or a list of them)."""
+    if isinstance(boxes, (db.Box, db.Polygon, db.Region)):
+        boxes = [boxes]
+    out = []
+    for b in boxes:
+        if isinstance(b, db.Region):
+            out += [(q.bbox().left * dbu, q.bbox().bottom * dbu, q.bbox().right * dbu, q.bbox().top * dbu)
+                    for q in b.each()]
+        else:
+            bb = b.bbox() if isinstance(b, db.Polygon) else b
+            out.append((bb.left * dbu, bb.bottom * dbu, bb.right * dbu, bb.top * dbu))
+    return out
 
 
 def _check_boundary(bnd, ctx, find):
@@ -480,12 +540,26 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
              f"{um(bb.right)},{um(bb.top)})", ctx.value("LEF_OBS"))
 
 
-def check_files(gds, lef, cells=None, rules_path=RULES_FILE):
-    """Check cells of a GDS (and LEF). cells None: every top cell of the GDS.
+def spec_entries(spec):
+    """{cell: entry} of a specification's cells: section."""
+    cells = spec.get("cells") if isinstance(spec, dict) else None
+    if not isinstance(cells, dict):
+        raise InputError("the specification has no cells: section")
+    return cells
+
+
+def check_files(gds, lef, cells=None, rules_path=RULES_FILE, spec_path=None):
+    """Check cells of a GDS (and LEF). cells None: every top cell of the GDS. spec_path: the
+    specification giving net names and each cell's entry (default spec/spec.yaml).
     Returns (checked cell names, findings). Raises InputError on unreadable input."""
     ly = read_gds(gds)
     lib = read_lef(lef) if lef is not None else None
-    ctx = Context(ly.dbu, rules_path)
+    try:
+        spec = speclib.load(spec_path) if spec_path else speclib.load()
+    except (OSError, yaml.YAMLError) as e:
+        raise InputError(f"cannot read the specification {spec_path}: {e}") from None
+    entries = spec_entries(spec)
+    ctx = Context(ly.dbu, rules_path, spec=spec)
     names = list(cells) if cells else sorted(c.name for c in ly.top_cells())
     findings = []
     for n in names:
@@ -496,5 +570,5 @@ def check_files(gds, lef, cells=None, rules_path=RULES_FILE):
             macro = lib.macros.get(n)
             if macro is None:
                 raise InputError(f"cell {n} has no MACRO in the LEF {lef}")
-        findings += check_cell(ly, n, macro, ctx)
+        findings += check_cell(ly, n, macro, ctx, entries.get(n))
     return names, findings

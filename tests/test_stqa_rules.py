@@ -38,7 +38,7 @@ def cases():
 
 @pytest.fixture(scope="module")
 def result(cases):
-    r = run_stqa("--gds", CASES / "cases.gds", "--lef", CASES / "cases.lef")
+    r = run_stqa("--gds", CASES / "cases.gds", "--lef", CASES / "cases.lef", "--spec", CASES / "cases_spec.yaml")
     found = defaultdict(set)
     other = []
     for ln in r.stdout.splitlines():
@@ -86,13 +86,13 @@ def test_planted_cases(result, cases):
 
 def test_passing_cases_exit_0(cases):
     passing = [n for n, c in cases.items() if not c["must"]]
-    r = run_stqa("--gds", CASES / "cases.gds", "--lef", CASES / "cases.lef", "--cell", *passing)
+    r = run_stqa("--gds", CASES / "cases.gds", "--lef", CASES / "cases.lef", "--spec", CASES / "cases_spec.yaml", "--cell", *passing)
     assert r.returncode == 0, r.stdout + r.stderr
     assert f"stqa: {len(passing)} cell(s) checked, 0 finding(s)" in r.stdout
 
 
 def test_one_failing_case_exit_1(cases):
-    r = run_stqa("--gds", CASES / "cases.gds", "--lef", CASES / "cases.lef", "--cell", "height_plus")
+    r = run_stqa("--gds", CASES / "cases.gds", "--lef", CASES / "cases.lef", "--spec", CASES / "cases_spec.yaml", "--cell", "height_plus")
     assert r.returncode == 1
     assert "FINDING ROW_HEIGHT height_plus [height] measured 3.785 limit 3.78" in r.stdout
 
@@ -109,7 +109,7 @@ def test_one_failing_case_exit_1(cases):
     ("cases.gds", "cases.lef", "no_such_cell", "not in the GDS"),
 ])
 def test_unreadable_inputs_exit_2(cases, gds, lef, cell, text):
-    args = ["--gds", CASES / gds, "--lef", CASES / lef]
+    args = ["--gds", CASES / gds, "--lef", CASES / lef, "--spec", CASES / "cases_spec.yaml"]
     if cell:
         args += ["--cell", cell]
     r = run_stqa(*args)
@@ -124,13 +124,13 @@ def test_cell_absent_from_lef_exit_2(cases, tmp_path):
     j = text.index("END pass_wide") + len("END pass_wide")
     lef = CASES / "no_pass_wide.lef"
     lef.write_text(text[:i] + text[j:])
-    r = run_stqa("--gds", CASES / "cases.gds", "--lef", lef, "--cell", "pass_wide")
+    r = run_stqa("--gds", CASES / "cases.gds", "--lef", lef, "--spec", CASES / "cases_spec.yaml", "--cell", "pass_wide")
     assert r.returncode == 2
     assert "no MACRO" in r.stderr
 
 
 def test_unknown_kit_exit_2(cases):
-    r = run_stqa("--gds", CASES / "cases.gds", "--lef", CASES / "cases.lef", "--kit", "nokit")
+    r = run_stqa("--gds", CASES / "cases.gds", "--lef", CASES / "cases.lef", "--spec", CASES / "cases_spec.yaml", "--kit", "nokit")
     assert r.returncode == 2
     assert "unknown kit 'nokit'" in r.stderr
     r = run_stqa("--kit-lib", "--kit", "nokit", "--report", CASES / "nokit.md")
@@ -154,17 +154,22 @@ def test_values_come_from_the_rule_table(cases, tmp_path):
             row["value"] = round(row["value"] - 0.005, 3)
     p = tmp_path / "rules.yaml"
     p.write_text(yaml.safe_dump(table))
-    _, f = check.check_files(CASES / "cases.gds", CASES / "cases.lef", ["pass_base"], rules_path=p)
+    _, f = check.check_files(CASES / "cases.gds", CASES / "cases.lef", ["pass_base"], rules_path=p,
+                             spec_path=CASES / "cases_spec.yaml")
     assert {x.rule for x in f} == {"ROW_HEIGHT", "RAIL_WIDTH"}, [x.line() for x in f]
 
 
-def test_checker_has_no_rule_figures():
-    """No number literal in check.py other than 0, 1 (database-unit steps) and the float
-    comparison tolerance: rule figures live in stqa/rules.yaml."""
-    tree = ast.parse((ROOT / "stqa" / "check.py").read_text())
+CHECKER_FILES = [ROOT / "stqa" / "check.py"] + sorted((ROOT / "stqa" / "families").glob("*.py"))
+
+
+@pytest.mark.parametrize("path", CHECKER_FILES, ids=lambda p: p.name)
+def test_checker_has_no_rule_figures(path):
+    """No number literal in the checker other than 0, 1, 2 (database-unit steps, halves) and the
+    float comparison tolerance: rule figures live in stqa/rules.yaml."""
+    tree = ast.parse(path.read_text())
     nums = {n.value for n in ast.walk(tree) if isinstance(n, ast.Constant)
             and isinstance(n.value, (int, float)) and not isinstance(n.value, bool)}
-    assert nums <= {0, 1, 1e-6}, nums
+    assert nums <= {0, 1, 2, 1e-6}, nums
 
 
 def test_rule_table_rows():

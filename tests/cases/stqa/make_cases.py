@@ -9,23 +9,35 @@ Writes
                          side (one grid step, 0.005 um), and cases where only one item of a
                          multi-item rule fails
   cases.json           : per cell, the (rule, item) findings it must give, the ones it must not
-                         give, and whether the set of rule ids must be exactly the expected one
+                         give, whether the set of rule ids must be exactly the expected one, and
+                         its specification entry (tap policy)
+  cases_spec.yaml      : a copy of the specification whose cells: section holds the cases'
+                         entries (bin/stqa --spec)
   garbled.gds, truncated.gds, garbled_*.lef : unreadable inputs (exit 2 expected)
 Every value is derived from the rule table (stqa/rules.yaml) and the spec (net names).
 """
 import argparse
+import copy
 import json
 import sys
 from pathlib import Path
 
+import yaml
+
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import klayout.db as db  # noqa: E402
 
 import gen_lef  # noqa: E402
 from stqa import check  # noqa: E402
+from stqa import spec as speclib  # noqa: E402
+
+# the planted cases of each further rule family: a module a family, each with
+# add(case, b, ctx) (tests/cases/stqa/cases_<family>.py)
+FAMILY_CASES = ("cases_template", "cases_access", "cases_labels", "cases_taps", "cases_views")
 
 DBU = 0.001
 
@@ -44,8 +56,9 @@ class Base:
         self.vss = (d("RAIL_VSS_YMIN"), d("RAIL_VSS_YMAX"))
         g = self.step
         # a signal pin A (pin shape = its metal) and a piece of internal metal (OBS);
-        # coordinates are grid multiples that are not 10 nm multiples (0.505 um)
-        self.sig = db.Box(101 * g, 300 * g, 160 * g, 440 * g)
+        # coordinates are grid multiples that are not 10 nm multiples (0.365 um, 0.505 um).
+        # Pin A holds one Via1 access point (PIN_ACCESS): at x 0.48, y 1.68, endcaps up and down
+        self.sig = db.Box(73 * g, 300 * g, 160 * g, 440 * g)
         self.internal = db.Box(220 * g, 200 * g, 280 * g, 500 * g)
         self.directions = {"A": "input", ctx.power: "inout", ctx.ground: "inout"}
         # pin A's net reaches a gate (GatPoly over Activ, 26 x 120 steps) through a Cont on the
@@ -59,11 +72,40 @@ class Base:
         self.cont_diff = db.Box(120 * g, 390 * g, 140 * g, 410 * g)
         self.gate_area = (146 - 120) * (240 - 120) * g * g
         self.diff_area = (158 - 102) * (430 - 380) * g * g
+        self.l_nwell, self.l_psd = ctx.layer("nwell"), ctx.layer("psd")
+        # the row template as the kit's cells draw it (stqa/rules.yaml kit_measured), in steps:
+        # NWell 0.24 past each side from y 1.75 to 4.17; pSD 0.07 past each side over the
+        # substrate tie (y -0.18 .. 0.18) and over the PMOS row (y 1.76 .. 3.60); tie Activ
+        # strips under the rails (y -0.15 .. 0.15 and 3.63 .. 3.93) with 0.16 um Cont on them
+        # every 0.48 um from x 0.16
+        self.template = self.template_shapes(self.W)
+
+    def template_shapes(self, W):
+        """{key: [(layer, Box)]} of the row template for a cell W database units wide."""
+        g = self.step
+        H = self.H
+        conts_vss, conts_vdd = [], []
+        x = 32 * g
+        while x + 32 * g <= W:
+            conts_vss.append((self.l_cont, db.Box(x, -16 * g, x + 32 * g, 16 * g)))
+            conts_vdd.append((self.l_cont, db.Box(x, H - 16 * g, x + 32 * g, H + 16 * g)))
+            x += self.site
+        return {
+            "nwell": [(self.l_nwell, db.Box(-48 * g, 350 * g, W + 48 * g, 834 * g))],
+            "psd_pmos": [(self.l_psd, db.Box(-14 * g, 352 * g, W + 14 * g, 720 * g))],
+            "psd_ptap": [(self.l_psd, db.Box(-14 * g, -36 * g, W + 14 * g, 36 * g))],
+            "ntap": [(self.l_activ, db.Box(0, H - 30 * g, W, H + 30 * g))],
+            "ptap": [(self.l_activ, db.Box(0, -30 * g, W, 30 * g))],
+            "cont_ntap": conts_vdd,
+            "cont_ptap": conts_vss,
+        }
 
 
 def draw(ly, name, b, ctx, **kw):
     """Draw a case cell. kw overrides: bnd (Box or None), bnd_layer, extra_bnd, vdd (x0,x1,y0,y1),
-    vss (...), vdd_gap, labels [(text, x, y)], sig, sig_pin, extra_m1 [Box], no_cont_poly."""
+    vss (...), vdd_gap, labels [(text, x, y)], sig, sig_pin, extra_m1 [Box], no_cont_poly;
+    template {key: [(layer, shape)]} replaces entries of the row template (b.template_shapes(W));
+    extra [(layer, shape)] adds shapes; extra_text [(layer, text, x, y)] adds texts."""
     c = ly.create_cell(name)
     L = lambda t: ly.layer(*t)  # noqa: E731
     W, H = kw.get("W", b.W), kw.get("H", b.H)
@@ -93,6 +135,15 @@ def draw(ly, name, b, ctx, **kw):
         c.shapes(L(lnum)).insert(bx)
     for e in kw.get("extra_m1", []):
         c.shapes(L(ctx.l_m1)).insert(e)
+    tmpl = b.template_shapes(W)
+    tmpl.update(kw.get("template", {}))
+    for key in sorted(tmpl):
+        for lnum, shape in tmpl[key]:
+            c.shapes(L(lnum)).insert(shape)
+    for lnum, shape in kw.get("extra", []):
+        c.shapes(L(lnum)).insert(shape)
+    for lnum, text, x, y in kw.get("extra_text", []):
+        c.shapes(L(lnum)).insert(db.Text(text, db.Trans(db.Point(x, y))))
     xm = W // 2 - (W // 2) % b.step
     labels = kw.get("labels", [(ctx.power, xm, H), (ctx.ground, xm, 0),
                                ("A", sig.center().x - sig.center().x % b.step, sig.center().y - sig.center().y % b.step)])
@@ -117,9 +168,13 @@ def main(argv=None):
     cases = {}      # name -> dict(must=[(rule,item)], must_not=[...], exact=bool)
     lef_from = {}   # name -> ('own', None) | ('base', mutation function)
 
-    def case(name, must=(), must_not=(), exact=True, lef="own", mutate=None, **kw):
+    def case(name, must=(), must_not=(), exact=True, lef="own", mutate=None, entry=None, **kw):
+        """entry: the case's specification entry (default {'taps': 'own'})."""
+        if name in cases:
+            raise SystemExit(f"make_cases: case {name} twice")
         draw(ly, name, b, ctx, **kw)
-        cases[name] = {"must": [list(m) for m in must], "must_not": [list(m) for m in must_not], "exact": exact}
+        cases[name] = {"must": [list(m) for m in must], "must_not": [list(m) for m in must_not], "exact": exact,
+                       "entry": entry if entry is not None else {"taps": "own"}}
         lef_from[name] = (lef, mutate)
 
     vdd0, vdd1 = b.vdd
@@ -327,6 +382,11 @@ def main(argv=None):
     case("lef_ant_on_zero", must=[("LEF_ANTENNA", "A gate")], must_not=[("LEF_ANTENNA", "A diff")], lef="base",
          no_cont_poly=True)
 
+    # ---- the further rule families' cases
+    import importlib
+    for mod in FAMILY_CASES:
+        importlib.import_module(mod).add(case, b, ctx)
+
     # ---- LEF text per case
     base_lines = gen_lef.macro_lines(ly, "pass_base", b.directions, ctx)
     blocks = []
@@ -346,6 +406,9 @@ def main(argv=None):
     (out / "cases.lef").write_text(lef_text)
     ly.write(str(out / "cases.gds"))
     (out / "cases.json").write_text(json.dumps(cases, indent=1, sort_keys=True))
+    spec = copy.deepcopy(speclib.load())
+    spec["cells"] = {n: c["entry"] for n, c in cases.items()}
+    (out / "cases_spec.yaml").write_text(yaml.safe_dump(spec, sort_keys=False))
 
     # ---- unreadable inputs
     good = (out / "cases.gds").read_bytes()
