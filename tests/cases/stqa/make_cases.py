@@ -240,7 +240,9 @@ def main(argv=None):
         for end, tag, x0, x1 in (("left", "short", s, W), ("left", "past", -s, W),
                                  ("right", "short", 0, W - s), ("right", "past", 0, W + s)):
             other_end = "right" if end == "left" else "left"
-            case(f"span_{key}_{end}_{tag}", must=[("RAIL_SPAN", f"{rail} {end}")],
+            # a rail past a side edge is Metal1 (drawing and pin) past it (TEMPLATE_EDGE_LAYERS)
+            past = [("TEMPLATE_EDGE_LAYERS", f"{end} {k}") for k in ("metal1", "metal1_pin")] if tag == "past" else []
+            case(f"span_{key}_{end}_{tag}", must=[("RAIL_SPAN", f"{rail} {end}")] + past,
                  must_not=[("RAIL_SPAN", f"{rail} {other_end}"), ("RAIL_SPAN", f"{other} left"),
                            ("RAIL_SPAN", f"{other} right")],
                  **{key: (x0, x1, y0, y1)})

@@ -30,5 +30,19 @@ Written by `bin/stqa --kit-lib` (stqa/__main__.py) from the kit's sg13g2_stdcell
 | LEF_OBS | 0 um2 | 84 | 0 | - |
 | LEF_ANTENNA | 0.00005 um2 | 84 | 0 | - |
 | LEF_SUPPLY_PIN | INOUT POWER GROUND ABUTMENT keywords | 83 | 1 | sg13g2_sdfbbp_1 [power VDD] INPUT POWER ABUTMENT; sg13g2_sdfbbp_1 [ground VSS] INPUT GROUND ABUTMENT |
+| TEMPLATE_NWELL_EXT_MIN | 0.24 um | 84 | 0 | - |
+| TEMPLATE_NWELL_EXT_MAX | 0.3 um | 84 | 0 | - |
+| TEMPLATE_NWELL_LOWER | 1.75 0.31 um | 84 | 0 | - |
+| TEMPLATE_NWELL_LOWEST | 1.595 um | 84 | 0 | - |
+| TEMPLATE_NWELL_TOP | 4.17 um | 84 | 0 | - |
+| TEMPLATE_NWELL_SPAN | 2.215 um | 84 | 0 | - |
+| TEMPLATE_PSD_PTAP_BAND | -0.18 0.18 um | 84 | 0 | - |
+| TEMPLATE_PSD_PMOS_BAND | 1.76 3.6 um | 84 | 0 | - |
+| TEMPLATE_PSD_EXT_MIN | 0.03 um | 84 | 0 | - |
+| TEMPLATE_PSD_EXT_MAX | 0.3 um | 84 | 0 | - |
+| TEMPLATE_PSD_INSIDE | 0.61 um | 84 | 0 | - |
+| TEMPLATE_PSD_NMOS_HALF | 0.3 um | 84 | 0 | - |
+| TEMPLATE_PSD_KEEPOUT | 0.18 0.3 um | 84 | 0 | - |
+| TEMPLATE_EDGE_LAYERS | nwell psd layer keys | 83 | 1 | sg13g2_nor3_2 [right metal1] 0.005 past the right edge |
 
 Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL classes included; none is skipped. LEF_ANTENNA judges signal pins: it compared 282 labelled signal pins; 6 cells have none, so it has nothing to judge there (counted as pass): sg13g2_decap_4, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8.
