@@ -1,10 +1,14 @@
 """Reading of cell-library LEF (the subset the kit's sg13g2_stdcell.lef and stqa.lef use).
 
-parse(text) / read(path) return a Library with .macros {name: Macro} and .sites {name: (w, h)}.
+parse(text) / read(path) return a Library with .macros {name: Macro}, .sites {name: (w, h)} and
+.layers {name: Layer} (the LAYER statements of a technology LEF: TYPE, DIRECTION, PITCH, OFFSET,
+WIDTH; its other statements are read up to their ';' and not kept).
 Anything it cannot read raises LefError: an unterminated block, an END with the wrong name, a
 statement without its ';', a number that is not a number, a statement it does not know inside a
-MACRO, PIN, PORT or OBS. Top-level blocks that a cell LEF does not need (LAYER, VIA, VIARULE,
-SPACING, NONDEFAULTRULE, UNITS, PROPERTYDEFINITIONS) are read up to their END and ignored.
+MACRO, PIN, PORT or OBS, a LAYER statement it keeps given twice or with the wrong number of words.
+Top-level blocks that a cell LEF does not need (VIA, VIARULE, SPACING, NONDEFAULTRULE, UNITS,
+PROPERTYDEFINITIONS) are read up to their END and ignored; the keywords VIA and VIARULE are
+matched in any case (the kit's technology LEF writes "Via" and "ViaRULE").
 """
 from dataclasses import dataclass, field
 
@@ -41,9 +45,20 @@ class Macro:
 
 
 @dataclass
+class Layer:
+    name: str
+    type: str = None
+    direction: str = None          # HORIZONTAL, VERTICAL, DIAG45 or DIAG135
+    pitch: tuple = None            # (x, y) in um; a single PITCH value gives (v, v)
+    offset: tuple = None           # (x, y) in um; a single OFFSET value gives (v, v)
+    width: float = None
+
+
+@dataclass
 class Library:
     macros: dict = field(default_factory=dict)
     sites: dict = field(default_factory=dict)
+    layers: dict = field(default_factory=dict)
 
 
 def _tokens(text):
@@ -142,7 +157,8 @@ class _Reader:
                 return
 
 
-_SKIP_NAMED = {"LAYER", "VIA", "VIARULE", "NONDEFAULTRULE"}
+_SKIP_NAMED = {"VIA", "VIARULE", "NONDEFAULTRULE"}
+_DIRECTIONS = ("HORIZONTAL", "VERTICAL", "DIAG45", "DIAG135")
 _SKIP_PLAIN = {"UNITS", "PROPERTYDEFINITIONS", "SPACING"}
 _PIN_SKIP = ("ANTENNA", "NETEXPR", "TAPERRULE", "MUSTJOIN", "SUPPLYSENSITIVITY",
              "GROUNDSENSITIVITY", "PROPERTY", "CAPACITANCE")
@@ -278,6 +294,41 @@ def _site(r, name):
             size = (r.number(st[1]), r.number(st[3]))
 
 
+def _layer(r, name):
+    """LAYER body up to 'END name': TYPE, DIRECTION, PITCH, OFFSET and WIDTH are kept (each at
+    most once, with its number of words checked); other statements are read to ';'."""
+    lay = Layer(name)
+    while True:
+        if r.peek() == "END":
+            r.end(name)
+            return lay
+        st = r.statement()
+        if not st:
+            raise LefError(f"line {r.line()}: empty statement in LAYER {name}")
+        kw, args = st[0], st[1:]
+        if kw not in ("TYPE", "DIRECTION", "PITCH", "OFFSET", "WIDTH"):
+            continue
+        attr = kw.lower()
+        if getattr(lay, attr) is not None:
+            raise LefError(f"line {r.line()}: {kw} twice in LAYER {name}")
+        if kw in ("TYPE", "DIRECTION"):
+            if len(args) != 1:
+                raise LefError(f"line {r.line()}: {kw} takes one word in LAYER {name}")
+            if kw == "DIRECTION" and args[0] not in _DIRECTIONS:
+                raise LefError(f"line {r.line()}: DIRECTION {args[0]} is not one of {', '.join(_DIRECTIONS)} "
+                               f"in LAYER {name}")
+            setattr(lay, attr, args[0])
+        elif kw == "WIDTH":
+            if len(args) != 1:
+                raise LefError(f"line {r.line()}: WIDTH takes one number in LAYER {name}")
+            lay.width = r.number(args[0])
+        else:
+            if len(args) not in (1, 2):
+                raise LefError(f"line {r.line()}: {kw} takes one number or x y in LAYER {name}")
+            v = [r.number(a) for a in args]
+            setattr(lay, attr, (v[0], v[-1]))
+
+
 def parse(text):
     r = _Reader(text)
     lib = Library()
@@ -293,7 +344,12 @@ def parse(text):
         elif t == "SITE":
             name = r.next()
             lib.sites[name] = _site(r, name)
-        elif t in _SKIP_NAMED:
+        elif t == "LAYER":
+            name = r.next()
+            if name in lib.layers:
+                raise LefError(f"line {r.line()}: LAYER {name} twice")
+            lib.layers[name] = _layer(r, name)
+        elif t.upper() in _SKIP_NAMED:
             r.skip_block(r.next())
         elif t in _SKIP_PLAIN:
             r.skip_block(t)

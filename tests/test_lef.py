@@ -167,6 +167,27 @@ def test_reader_on_kit_lef():
     assert len(m.obs) == 9
 
 
+def test_reader_on_kit_tech_lef():
+    """The kit's technology LEF: its LAYER statements are read (DIRECTION, PITCH, OFFSET, TYPE,
+    WIDTH), its Via / ViaRULE blocks skipped; it holds no MACRO."""
+    lib = leflib.read(kit_file("lef").parent / "sg13g2_tech.lef")
+    m1, m2 = lib.layers["Metal1"], lib.layers["Metal2"]
+    assert (m1.type, m1.direction, m1.pitch, m1.offset, m1.width) == ("ROUTING", "HORIZONTAL", (0.42, 0.42), (0.0, 0.0), 0.16)
+    assert (m2.type, m2.direction, m2.pitch, m2.offset, m2.width) == ("ROUTING", "VERTICAL", (0.48, 0.48), (0.0, 0.0), 0.2)
+    assert lib.layers["Via1"].type == "CUT" and lib.layers["Via1"].pitch is None
+    assert not lib.macros
+    # the cell LEF has no LAYER statements
+    assert not leflib.read(kit_file("lef")).layers
+
+
+def test_reader_layer_statements():
+    lib = leflib.parse("LAYER M\n  TYPE ROUTING ;\n  DIRECTION VERTICAL ;\n  PITCH 0.4 0.5 ;\n"
+                       "  OFFSET 0.1 ;\n  SPACINGTABLE\n  PARALLELRUNLENGTH 0 1\n  WIDTH 0 0.2 0.2 ;\nEND M\n"
+                       "Via V1 DEFAULT\n  LAYER M ;\n    RECT -1 -1 1 1 ;\nEND V1\nEND LIBRARY\n")
+    lay = lib.layers["M"]
+    assert (lay.direction, lay.pitch, lay.offset, lay.width) == ("VERTICAL", (0.4, 0.5), (0.1, 0.1), None)
+
+
 @pytest.mark.parametrize("text,msg", [
     ("MACRO a\n  CLASS CORE ;\n", "end of file"),
     ("MACRO a\n  CLASS CORE ;\nEND b\n", "closes block"),
@@ -178,6 +199,16 @@ def test_reader_on_kit_lef():
     ("MACRO a\n  CLASS CORE\nEND a\n", "without ';'"),
     ("", "empty"),
     ("GARBAGE here ;\n", "not understood"),
+    ("LAYER M\n  PITCH x ;\nEND M\n", "not a number"),
+    ("LAYER M\n  PITCH 0.4 0.5 0.6 ;\nEND M\n", "PITCH takes"),
+    ("LAYER M\n  OFFSET ;\nEND M\n", "OFFSET takes"),
+    ("LAYER M\n  PITCH 0.4 ;\n  PITCH 0.5 ;\nEND M\n", "PITCH twice"),
+    ("LAYER M\n  DIRECTION SIDEWAYS ;\nEND M\n", "not one of"),
+    ("LAYER M\n  DIRECTION HORIZONTAL VERTICAL ;\nEND M\n", "takes one word"),
+    ("LAYER M\n  PITCH 0.4\nEND M\n", "without ';'"),
+    ("LAYER M\n  PITCH 0.4 ;\nEND N\n", "closes block"),
+    ("LAYER M\n  PITCH 0.4 ;\n", "end of file"),
+    ("LAYER M\nEND M\nLAYER M\nEND M\n", "LAYER M twice"),
 ])
 def test_reader_rejects(text, msg):
     with pytest.raises(leflib.LefError, match=msg):
