@@ -1,7 +1,9 @@
 """stqa command line.
 
   python -m stqa --gds X.gds --lef X.lef [--cell NAME ...] [--kit KIT] [--spec SPEC.yaml]
-      one line a finding (rule id, cell, item, measured, limit), then a summary.
+      one line a finding (rule id, cell, item, measured, limit), then one line
+      `stqa: access <cell> <pin> <n>` a signal pin (its number of Via1 access points, rule
+      ACCESS_POINTS), then a summary.
       exit 0: no finding; 1: findings; 2: an input it cannot read (missing or garbled GDS/LEF,
       a cell absent from the GDS or LEF, an unknown kit); 3: the checker itself crashed.
   python -m stqa --kit-lib [--kit KIT] [--report build/reports/stqa_kit.md]
@@ -18,6 +20,7 @@ from pathlib import Path
 
 from . import check
 from . import spec as speclib
+from .families import access
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,6 +42,11 @@ def _run_cells(a):
     names, findings = check.check_files(a.gds, a.lef, a.cell, spec_path=a.spec)
     for f in findings:
         print(f.line())
+    ly = check.read_gds(a.gds)
+    spec = speclib.load(a.spec) if a.spec else speclib.load()
+    counts = access.pin_access(ly, names, check.Context(ly.dbu, spec=spec))
+    for (c, p), n in sorted(counts.items()):
+        print(f"stqa: access {c} {p} {n}")
     bad = sorted({f.cell for f in findings})
     rules = sorted({f.rule for f in findings})
     print(f"stqa: {len(names)} cell(s) checked, {len(findings)} finding(s) in {len(bad)} cell(s)"
@@ -80,6 +88,11 @@ def kit_lib_report(kit=None, report=None):
     site_ok = (site is not None and ctx.to_dbu(site[0]) == ctx.rule_dbu("SITE_WIDTH")
                and ctx.to_dbu(site[1]) == ctx.rule_dbu("ROW_HEIGHT"))
     fail_cells = sorted({f.cell for fs in per_rule.values() for f in fs})
+    # ACCESS_POINTS: the number of access points of every signal pin
+    points = access.pin_access(ly, names, ctx)
+    hist = defaultdict(int)
+    for n in points.values():
+        hist[n] += 1
 
     out = []
     out.append(f"# stqa rules on the kit's own {lib}")
@@ -113,6 +126,13 @@ def kit_lib_report(kit=None, report=None):
                "included; none is skipped. LEF_ANTENNA judges signal pins: it compared "
                f"{n_signal} labelled signal pins; {len(no_signal)} cells have none, so it has nothing to judge "
                f"there (counted as pass): {', '.join(no_signal) or '-'}.")
+    need = ctx.value("ACCESS_POINTS")["min_points"]
+    short = sorted(f"{c} {p}" for (c, p), n in points.items() if n < need)
+    out.append("")
+    out.append(f"ACCESS_POINTS judges signal pins (the supply pins are not judged): {len(points)} labelled signal "
+               "pins; access points a pin: "
+               + ", ".join(f"{k}: {hist[k]} pin(s)" for k in sorted(hist))
+               + f". Pins with fewer than {need}: {len(short)} ({', '.join(short) or '-'}).")
     text = "\n".join(out) + "\n"
     report = Path(report) if report else ROOT / "build" / "reports" / "stqa_kit.md"
     report.parent.mkdir(parents=True, exist_ok=True)

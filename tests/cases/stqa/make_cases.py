@@ -166,16 +166,17 @@ def main(argv=None):
     ly = db.Layout()
     ly.dbu = DBU
     cases = {}      # name -> dict(must=[(rule,item)], must_not=[...], exact=bool)
-    lef_from = {}   # name -> ('own', None) | ('base', mutation function)
+    lef_from = {}   # name -> (('own' | 'base'), mutation function or None, pin directions)
 
-    def case(name, must=(), must_not=(), exact=True, lef="own", mutate=None, entry=None, **kw):
-        """entry: the case's specification entry (default {'taps': 'own'})."""
+    def case(name, must=(), must_not=(), exact=True, lef="own", mutate=None, entry=None, directions=None, **kw):
+        """entry: the case's specification entry (default {'taps': 'own'}); directions: the pin
+        directions its own LEF is written with (default b.directions: A and the supplies)."""
         if name in cases:
             raise SystemExit(f"make_cases: case {name} twice")
         draw(ly, name, b, ctx, **kw)
         cases[name] = {"must": [list(m) for m in must], "must_not": [list(m) for m in must_not], "exact": exact,
                        "entry": entry if entry is not None else {"taps": "own"}}
-        lef_from[name] = (lef, mutate)
+        lef_from[name] = (lef, mutate, directions or b.directions)
 
     vdd0, vdd1 = b.vdd
     fmt_um = ctx.um
@@ -390,9 +391,9 @@ def main(argv=None):
     # ---- LEF text per case
     base_lines = gen_lef.macro_lines(ly, "pass_base", b.directions, ctx)
     blocks = []
-    for name, (src, mutate) in lef_from.items():
+    for name, (src, mutate, dirs) in lef_from.items():
         if src == "own":
-            lines = gen_lef.macro_lines(ly, name, b.directions, ctx)
+            lines = gen_lef.macro_lines(ly, name, dirs, ctx)
         else:  # the base cell's LEF under this name (layout not mappable by the generator)
             lines = [ln.replace("pass_base", name) for ln in base_lines]
         text = "\n".join(lines) + "\n"
