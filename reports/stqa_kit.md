@@ -3,7 +3,7 @@
 Written by `bin/stqa --kit-lib` (stqa/__main__.py) from the kit's sg13g2_stdcell GDS and LEF, read in place under $PDK_ROOT/ihp-sg13g2; rule values from stqa/rules.yaml.
 
 - cells checked: 84 (CLASS: CORE 77, CORE ANTENNACELL 1, CORE SPACER 6)
-- cells with no finding: 82; cells with findings: 2
+- cells with no finding: 66; cells with findings: 18
 - kit LEF SITE CoreSite: SIZE 0.48 BY 3.78; table SITE_WIDTH 0.48, ROW_HEIGHT 3.78: equal
 
 | rule | value | kit cells pass | kit cells fail | failing cells: item, measured |
@@ -30,5 +30,13 @@ Written by `bin/stqa --kit-lib` (stqa/__main__.py) from the kit's sg13g2_stdcell
 | LEF_OBS | 0 um2 | 84 | 0 | - |
 | LEF_ANTENNA | 0.00005 um2 | 84 | 0 | - |
 | LEF_SUPPLY_PIN | INOUT POWER GROUND ABUTMENT keywords | 83 | 1 | sg13g2_sdfbbp_1 [power VDD] INPUT POWER ABUTMENT; sg13g2_sdfbbp_1 [ground VSS] INPUT GROUND ABUTMENT |
+| ACCESS_POINTS | 1 0.19 0.01 0.05 access points; um (V1.a, V1.c, V1.c1) | 66 | 18 | sg13g2_a21o_1 [A2] 0; sg13g2_a21o_1 [X] 0; sg13g2_a21o_2 [A1] 0; sg13g2_a21o_2 [B1] 0; sg13g2_a221oi_1 [A2] 0; sg13g2_a221oi_1 [B1] 0; sg13g2_a221oi_1 [B2] 0; sg13g2_a221oi_1 [C1] 0; ... 31 more |
+| LABELS_OFF_PIN | 0 um | 84 | 0 | - |
+| LABELS_NAME | 0 labels | 84 | 0 | - |
+| LABELS_LAYER | metal1_text layer (key of layers:) | 83 | 1 | sg13g2_sdfbbp_1 [D] text on 10/25 at (1.92, 1.725) |
+| LABELS_PIN_UNLABELLED | 1 labels a pin shape | 84 | 0 | - |
+| LABELS_TWO_NAMES | 1 distinct label names a pin shape | 84 | 0 | - |
 
 Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL classes included; none is skipped. LEF_ANTENNA judges signal pins: it compared 282 labelled signal pins; 6 cells have none, so it has nothing to judge there (counted as pass): sg13g2_decap_4, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8.
+
+ACCESS_POINTS judges signal pins (the supply pins are not judged): 282 labelled signal pins; access points a pin: 0: 39 pin(s), 1: 179 pin(s), 2: 49 pin(s), 3: 9 pin(s), 4: 3 pin(s), 5: 1 pin(s), 6: 2 pin(s). Pins with fewer than 1: 39 (sg13g2_a21o_1 A2, sg13g2_a21o_1 X, sg13g2_a21o_2 A1, sg13g2_a21o_2 B1, sg13g2_a221oi_1 A2, sg13g2_a221oi_1 B1, sg13g2_a221oi_1 B2, sg13g2_a221oi_1 C1, sg13g2_a221oi_1 Y, sg13g2_and4_1 D, sg13g2_antennanp A, sg13g2_dlhrq_1 GATE, sg13g2_dlhrq_1 RESET_B, sg13g2_dllr_1 Q_N, sg13g2_dllr_1 RESET_B, sg13g2_dllrq_1 GATE_N, sg13g2_mux4_1 S1, sg13g2_nand4_1 A, sg13g2_nand4_1 B, sg13g2_nand4_1 C, sg13g2_nand4_1 D, sg13g2_nor2b_2 B_N, sg13g2_nor3_2 Y, sg13g2_or2_1 B, sg13g2_or4_1 A, sg13g2_or4_1 B, sg13g2_or4_1 C, sg13g2_or4_2 A, sg13g2_or4_2 B, sg13g2_or4_2 C, sg13g2_sdfbbp_1 CLK, sg13g2_sdfbbp_1 Q_N, sg13g2_sdfbbp_1 RESET_B, sg13g2_sdfbbp_1 SCD, sg13g2_sdfbbp_1 SCE, sg13g2_sdfbbp_1 SET_B, sg13g2_slgcp_1 CLK, sg13g2_slgcp_1 GATE, sg13g2_xor2_1 X).
