@@ -2,7 +2,9 @@
 #   make lef                build/views/lef/stqa.lef from the cells' layout (build/cells/<cell>.gds);
 #                           `make views` copies it over the committed views/lef/stqa.lef
 #   make stqa-check         stqa rules on every cell of spec/spec.yaml (its GDS + the committed
-#                           views/lef/stqa.lef)
+#                           views/lef/stqa.lef), with the views rules over the committed views:
+#                           every spec cell's CDL (cells/netlist/<cell>.cdl), the Liberty file of
+#                           every spec corner (corners.*.liberty) and views/verilog/stqa_cells.v
 #   make stqa-kit-report    build/reports/stqa_kit.md: the rules over the kit's own sg13g2_stdcell
 #                           (`make views` copies it to reports/stqa_kit.md)
 #   make stqa-cases         the planted cases under build/stqa_cases/
@@ -15,6 +17,9 @@ STQA_GDS := $(foreach c,$(STQA_CELLS),$(BUILD)/cells/$(c).gds)
 STQA_LEF := views/lef/stqa.lef
 STQA_FRESH_LEF := $(BUILD)/views/lef/stqa.lef
 STQA_RUN := PYTHON_EXE=$(PY) bin/stqa
+STQA_CDL := $(foreach c,$(STQA_CELLS),cells/netlist/$(c).cdl)
+STQA_LIBS := $(shell $(PY) -c "import sys; sys.path.insert(0, '.'); from stqa import spec; print(' '.join(c['liberty'] for c in spec.load()['corners'].values()))")
+STQA_VERILOG := views/verilog/stqa_cells.v
 # no cell list (spec unreadable) is an error, never an empty loop
 STQA_NEED_CELLS = @test -n "$(STQA_CELLS)" || { echo "stqa.mk: no cells read from spec/spec.yaml" >&2; exit 2; }
 
@@ -26,8 +31,10 @@ lef: cells
 
 stqa-check: cells
 	$(STQA_NEED_CELLS)
+	@test -n "$(STQA_LIBS)" || { echo "stqa.mk: no corners.*.liberty read from spec/spec.yaml" >&2; exit 2; }
 	@set -e; for c in $(STQA_CELLS); do \
-	  $(STQA_RUN) --gds $(BUILD)/cells/$$c.gds --lef $(STQA_LEF) --cell $$c; done
+	  $(STQA_RUN) --gds $(BUILD)/cells/$$c.gds --lef $(STQA_LEF) --cell $$c \
+	    --cdl $(STQA_CDL) --lib $(STQA_LIBS) --verilog $(STQA_VERILOG); done
 
 stqa-kit-report:
 	@mkdir -p $(BUILD)/reports
@@ -42,4 +49,4 @@ kitxor: cells
 	  $(PY) -m stqa.kitxor --gds $(BUILD)/cells/$$c.gds --cell $$c --out $(BUILD)/stqa_kitxor/$$c.txt; done
 
 test-stqa:
-	$(PY) -m pytest -p no:cacheprovider tests/test_stqa_rules.py tests/test_lef.py tests/test_kitxor.py $(PYTEST_ARGS)
+	$(PY) -m pytest -p no:cacheprovider tests/test_stqa_rules.py tests/test_stqa_views.py tests/test_lef.py tests/test_kitxor.py $(PYTEST_ARGS)

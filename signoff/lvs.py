@@ -57,16 +57,33 @@ class CdlError(ValueError):
 def parse_cdl(text):
     """Strict CDL/SPICE reader for what the gate needs: {name: [ports]} of every subcircuit,
     in file order. CdlError (with the line number) on any line it does not understand."""
+    return {n: s["ports"] for n, s in read_cdl(text, pininfo=False).items()}
+
+
+# *.PININFO direction codes (the kit's CDL: I input, O output, B inout)
+PININFO_CODES = ("I", "O", "B")
+
+
+def read_cdl(text, pininfo=True):
+    """parse_cdl() with each subcircuit's *.PININFO: {name: {"ports": [...], "pininfo":
+    {pin: code} or None when the subcircuit has no *.PININFO line, "line": line number of its
+    .SUBCKT}}. A *.PININFO line belongs to the subcircuit it stands in (several lines add up);
+    each entry is NAME:CODE with CODE one of PININFO_CODES, a name once. A *.PININFO line
+    outside a subcircuit or an entry it cannot read is a CdlError. pininfo=False reads
+    *.PININFO lines as the comments they are (parse_cdl)."""
     subckts = {}
     order = []
     cur = None
-    logical = []  # (line_no, text) with '+' continuations joined
+    logical = []  # (line_no, text) with '+' continuations joined; (line_no, None) comment
     for no, raw in enumerate(text.splitlines(), 1):
         s = raw.strip()
         if s.startswith("+"):
-            if not logical or logical[-1][1] is None:
+            if not logical or logical[-1][1] is None or logical[-1][1].startswith("*"):
                 raise CdlError(f"line {no}: continuation '+' without a line to continue")
             logical[-1] = (logical[-1][0], logical[-1][1] + " " + s[1:])
+            continue
+        if pininfo and s.upper().startswith("*.PININFO"):
+            logical.append((no, s))
             continue
         if not s or s.startswith("*"):
             logical.append((no, None))  # comment or blank: ends any continuation
@@ -74,6 +91,21 @@ def parse_cdl(text):
         logical.append((no, s))
     for no, s in logical:
         if s is None:
+            continue
+        if s.startswith("*"):  # *.PININFO
+            if cur is None:
+                raise CdlError(f"line {no}: *.PININFO outside a subcircuit")
+            info = subckts[cur]["pininfo"]
+            if info is None:
+                info = subckts[cur]["pininfo"] = {}
+            for tok in s.split()[1:]:
+                name, sep, code = tok.partition(":")
+                if not sep or not name or code not in PININFO_CODES:
+                    raise CdlError(f"line {no}: *.PININFO entry {tok!r} is not NAME:"
+                                   f"{'|'.join(PININFO_CODES)}")
+                if name in info:
+                    raise CdlError(f"line {no}: *.PININFO gives {name} twice")
+                info[name] = code
             continue
         s = s.split(";")[0].split(" $")[0].strip()  # trailing comments
         toks = s.split()
@@ -98,7 +130,7 @@ def parse_cdl(text):
                     ports.append(t)
                 if cur in subckts:
                     raise CdlError(f"line {no}: subcircuit {cur} defined twice")
-                subckts[cur] = ports
+                subckts[cur] = {"ports": ports, "pininfo": None, "line": no}
                 order.append(cur)
             elif head == ".ENDS":
                 if cur is None:

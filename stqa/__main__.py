@@ -1,7 +1,10 @@
 """stqa command line.
 
   python -m stqa --gds X.gds --lef X.lef [--cell NAME ...] [--kit KIT] [--spec SPEC.yaml]
-      one line a finding (rule id, cell, item, measured, limit), then a summary.
+                 [--cdl F ...] [--lib F ...] [--verilog F ...]
+      one line a finding (rule id, cell, item, measured, limit), then a summary. With view
+      files given, the views rules (stqa/views.py) also run over the checked cells and the
+      files' cell lists (a missing or unreadable view file: exit 2).
       exit 0: no finding; 1: findings; 2: an input it cannot read (missing or garbled GDS/LEF,
       a cell absent from the GDS or LEF, an unknown kit); 3: the checker itself crashed.
   python -m stqa --kit-lib [--kit KIT] [--report build/reports/stqa_kit.md]
@@ -18,6 +21,7 @@ from pathlib import Path
 
 from . import check
 from . import spec as speclib
+from . import views
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -37,6 +41,10 @@ def _kit(name):
 def _run_cells(a):
     _kit(a.kit)
     names, findings = check.check_files(a.gds, a.lef, a.cell, spec_path=a.spec)
+    if a.cdl or a.lib or a.verilog:
+        vf, note = views.check_files(names, a.lef, a.cdl or (), a.lib or (), a.verilog or (), spec_path=a.spec)
+        findings += vf
+        print(f"stqa: {note}")
     for f in findings:
         print(f.line())
     bad = sorted({f.cell for f in findings})
@@ -68,6 +76,10 @@ def kit_lib_report(kit=None, report=None):
         classes[n] = " ".join(m.cls or [])
         for f in check.check_cell(ly, n, m, ctx, kit_entry):
             per_rule[f.rule].append(f)
+    # the views rules over the kit's LEF, CDL, Verilog and each of its Liberty files
+    vf, vfiles = views.kit_views(k, lib, names, ctx)
+    for f in vf:
+        per_rule[f.rule].append(f)
     # cells where LEF_ANTENNA has nothing to judge (no labelled signal pin): named in the report
     no_signal = []
     n_signal = 0
@@ -93,6 +105,8 @@ def kit_lib_report(kit=None, report=None):
     out.append(f"- kit LEF SITE {ctx.value('LEF_SITE')}: " + (f"SIZE {site[0]} BY {site[1]}" if site else "missing")
                + f"; table SITE_WIDTH {ctx.value('SITE_WIDTH')}, ROW_HEIGHT {ctx.value('ROW_HEIGHT')}: "
                + ("equal" if site_ok else "DIFFERENT"))
+    out.append("- views rules (VIEWS_*) read: " + ", ".join(
+        p.name for key in ("lef", "cdl", "lib", "verilog") for p in ([vfiles[key]] if key == "lef" else vfiles[key])))
     out.append("")
     out.append("| rule | value | kit cells pass | kit cells fail | failing cells: item, measured |")
     out.append("|---|---|---|---|---|")
@@ -128,6 +142,9 @@ def main(argv=None):
     ap.add_argument("--cell", nargs="+", action="extend")
     ap.add_argument("--kit", help="process kit under $PDK_ROOT (default: spec kit.name)")
     ap.add_argument("--spec", help="specification giving net names and each cell's entry (default spec/spec.yaml)")
+    ap.add_argument("--cdl", nargs="+", action="extend", help="CDL view files (views rules)")
+    ap.add_argument("--lib", nargs="+", action="extend", help="Liberty view files (views rules)")
+    ap.add_argument("--verilog", nargs="+", action="extend", help="Verilog view files (views rules)")
     ap.add_argument("--kit-lib", action="store_true", help="run over the kit's own standard cells, write the report")
     ap.add_argument("--report", help="report path for --kit-lib (default build/reports/stqa_kit.md; `make views` copies it to reports/)")
     a = ap.parse_args(argv)

@@ -61,6 +61,9 @@ def test_run_reports_findings_and_summary(result, cases):
 def test_every_rule_has_planted_cases(cases):
     _, rules = check.load_rules()
     planted = {m[0] for c in cases.values() for m in c["must"]}
+    # the views rules' cases are view files of their own (tests/test_stqa_views.py)
+    from test_stqa_views import make_views_cases
+    planted |= {m[0] for c in make_views_cases().values() for m in c["must"]}
     assert set(rules) <= planted, f"rules without a planted failing case: {set(rules) - planted}"
     assert any(not c["must"] for c in cases.values()), "no passing case"
 

@@ -131,7 +131,7 @@ re-checks its figures with the independent bench instead (`tests/test_lowfreq.py
 | `make lef` | `build/views/lef/stqa.lef` from the layout |
 | `make char` | ngspice characterisation at every corner of the specification into `build/views/lib/` |
 | `make verilog` | `build/views/verilog/stqa_cells.v`, the Verilog model with its delays from the committed typ Liberty |
-| `make stqa-check` | stqa on our cells with the committed LEF; `make stqa-kit-report` runs it over the kit's `sg13g2_stdcell` into `build/reports/stqa_kit.md` |
+| `make stqa-check` | stqa on our cells with the committed LEF, and its views rules over the committed CDL, Liberty and Verilog (they name the same cells, pins, directions, area and port order); `make stqa-kit-report` runs it over the kit's `sg13g2_stdcell` into `build/reports/stqa_kit.md` |
 | `make pictures` | a PNG of each cell and of the routed block in `build/reports/` |
 | `make kitxor` | Activ, GatPoly and Metal1 of our cell XORed against every kit cell: no kit cell may be equal |
 | `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow (a verdict per corner and kind), the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench (`block-indep`), kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
