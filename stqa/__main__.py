@@ -18,6 +18,7 @@ from pathlib import Path
 
 from . import check
 from . import spec as speclib
+from .families import taps
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -93,9 +94,12 @@ def kit_lib_report(kit=None, report=None):
     out.append(f"- kit LEF SITE {ctx.value('LEF_SITE')}: " + (f"SIZE {site[0]} BY {site[1]}" if site else "missing")
                + f"; table SITE_WIDTH {ctx.value('SITE_WIDTH')}, ROW_HEIGHT {ctx.value('ROW_HEIGHT')}: "
                + ("equal" if site_ok else "DIFFERENT"))
+    out.append(f"- tap policy of the kit's cells: taps: {kit_entry.get('taps', 'none')} (the rule table's "
+               "kit_cell_entry; the kit has no entry in the specification)")
     out.append("")
     out.append("| rule | value | kit cells pass | kit cells fail | failing cells: item, measured |")
     out.append("|---|---|---|---|---|")
+    skipped = taps.not_applied(kit_entry)
     for rid, row in ctx.rules.items():
         fs = per_rule.get(rid, [])
         cells = sorted({f.cell for f in fs})
@@ -107,10 +111,14 @@ def kit_lib_report(kit=None, report=None):
             val = " ".join(str(v) for v in val.values())
         elif isinstance(val, float):
             val = f"{val:.6f}".rstrip("0").rstrip(".") if val else "0"
+        if rid in skipped:
+            out.append(f"| {rid} | {val} {row['unit']} | - | - | not applied: {skipped[rid]} |")
+            continue
         out.append(f"| {rid} | {val} {row['unit']} | {len(names) - len(cells)} | {len(cells)} | {detail or '-'} |")
     out.append("")
     out.append("Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL classes "
-               "included; none is skipped. LEF_ANTENNA judges signal pins: it compared "
+               "included; none is skipped but the rules marked not applied (the other tap policy's). "
+               "LEF_ANTENNA judges signal pins: it compared "
                f"{n_signal} labelled signal pins; {len(no_signal)} cells have none, so it has nothing to judge "
                f"there (counted as pass): {', '.join(no_signal) or '-'}.")
     text = "\n".join(out) + "\n"

@@ -5,6 +5,7 @@ Written by `bin/stqa --kit-lib` (stqa/__main__.py) from the kit's sg13g2_stdcell
 - cells checked: 84 (CLASS: CORE 77, CORE ANTENNACELL 1, CORE SPACER 6)
 - cells with no finding: 82; cells with findings: 2
 - kit LEF SITE CoreSite: SIZE 0.48 BY 3.78; table SITE_WIDTH 0.48, ROW_HEIGHT 3.78: equal
+- tap policy of the kit's cells: taps: own (the rule table's kit_cell_entry; the kit has no entry in the specification)
 
 | rule | value | kit cells pass | kit cells fail | failing cells: item, measured |
 |---|---|---|---|---|
@@ -30,5 +31,11 @@ Written by `bin/stqa --kit-lib` (stqa/__main__.py) from the kit's sg13g2_stdcell
 | LEF_OBS | 0 um2 | 84 | 0 | - |
 | LEF_ANTENNA | 0.00005 um2 | 84 | 0 | - |
 | LEF_SUPPLY_PIN | INOUT POWER GROUND ABUTMENT keywords | 83 | 1 | sg13g2_sdfbbp_1 [power VDD] INPUT POWER ABUTMENT; sg13g2_sdfbbp_1 [ground VSS] INPUT GROUND ABUTMENT |
+| TAPS_POLICY | own tapless keywords | 84 | 0 | - |
+| TAPS_NTAP | 1 ntaps joined to the VDD rail, at least | 84 | 0 | - |
+| TAPS_PTAP | 1 ptaps joined to the VSS rail, at least | 84 | 0 | - |
+| TAPS_NWELL_DIST | 20 um | 84 | 0 | - |
+| TAPS_SUBSTRATE_DIST | 20 um | 84 | 0 | - |
+| TAPS_TAPLESS | 0 Activ shapes under or tied to a rail | - | - | not applied: tap policy own |
 
-Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL classes included; none is skipped. LEF_ANTENNA judges signal pins: it compared 282 labelled signal pins; 6 cells have none, so it has nothing to judge there (counted as pass): sg13g2_decap_4, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8.
+Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL classes included; none is skipped but the rules marked not applied (the other tap policy's). LEF_ANTENNA judges signal pins: it compared 282 labelled signal pins; 6 cells have none, so it has nothing to judge there (counted as pass): sg13g2_decap_4, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8.
