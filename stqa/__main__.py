@@ -24,7 +24,7 @@ from pathlib import Path
 from . import check
 from . import spec as speclib
 from . import views
-from .families import access
+from .families import access, taps
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -120,9 +120,12 @@ def kit_lib_report(kit=None, report=None):
                + ("equal" if site_ok else "DIFFERENT"))
     out.append("- views rules (VIEWS_*) read: " + ", ".join(
         p.name for key in ("lef", "cdl", "lib", "verilog") for p in ([vfiles[key]] if key == "lef" else vfiles[key])))
+    out.append(f"- tap policy of the kit's cells: taps: {kit_entry.get('taps', 'none')} (the rule table's "
+               "kit_cell_entry; the kit has no entry in the specification)")
     out.append("")
     out.append("| rule | value | kit cells pass | kit cells fail | failing cells: item, measured |")
     out.append("|---|---|---|---|---|")
+    skipped = taps.not_applied(kit_entry)
     for rid, row in ctx.rules.items():
         fs = per_rule.get(rid, [])
         cells = sorted({f.cell for f in fs})
@@ -134,10 +137,14 @@ def kit_lib_report(kit=None, report=None):
             val = " ".join(str(v) for v in val.values())
         elif isinstance(val, float):
             val = f"{val:.6f}".rstrip("0").rstrip(".") if val else "0"
+        if rid in skipped:
+            out.append(f"| {rid} | {val} {row['unit']} | - | - | not applied: {skipped[rid]} |")
+            continue
         out.append(f"| {rid} | {val} {row['unit']} | {len(names) - len(cells)} | {len(cells)} | {detail or '-'} |")
     out.append("")
     out.append("Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL classes "
-               "included; none is skipped. LEF_ANTENNA judges signal pins: it compared "
+               "included; none is skipped but the rules marked not applied (the other tap policy's). "
+               "LEF_ANTENNA judges signal pins: it compared "
                f"{n_signal} labelled signal pins; {len(no_signal)} cells have none, so it has nothing to judge "
                f"there (counted as pass): {', '.join(no_signal) or '-'}.")
     need = ctx.value("ACCESS_POINTS")["min_points"]

@@ -6,6 +6,7 @@ Written by `bin/stqa --kit-lib` (stqa/__main__.py) from the kit's sg13g2_stdcell
 - cells with no finding: 64; cells with findings: 20
 - kit LEF SITE CoreSite: SIZE 0.48 BY 3.78; table SITE_WIDTH 0.48, ROW_HEIGHT 3.78: equal
 - views rules (VIEWS_*) read: sg13g2_stdcell.lef, sg13g2_stdcell.cdl, sg13g2_stdcell_fast_1p32V_m40C.lib, sg13g2_stdcell_fast_1p65V_m40C.lib, sg13g2_stdcell_slow_1p08V_125C.lib, sg13g2_stdcell_slow_1p35V_125C.lib, sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_typ_1p50V_25C.lib, sg13g2_stdcell.v
+- tap policy of the kit's cells: taps: own (the rule table's kit_cell_entry; the kit has no entry in the specification)
 
 | rule | value | kit cells pass | kit cells fail | failing cells: item, measured |
 |---|---|---|---|---|
@@ -51,6 +52,12 @@ Written by `bin/stqa --kit-lib` (stqa/__main__.py) from the kit's sg13g2_stdcell
 | LABELS_LAYER | metal1_text layer (key of layers:) | 83 | 1 | sg13g2_sdfbbp_1 [D] text on 10/25 at (1.92, 1.725) |
 | LABELS_PIN_UNLABELLED | 1 labels a pin shape | 84 | 0 | - |
 | LABELS_TWO_NAMES | 1 distinct label names a pin shape | 84 | 0 | - |
+| TAPS_POLICY | own tapless keywords | 84 | 0 | - |
+| TAPS_NTAP | 1 ntaps joined to the VDD rail, at least | 84 | 0 | - |
+| TAPS_PTAP | 1 ptaps joined to the VSS rail, at least | 84 | 0 | - |
+| TAPS_NWELL_DIST | 20 um | 84 | 0 | - |
+| TAPS_SUBSTRATE_DIST | 20 um | 84 | 0 | - |
+| TAPS_TAPLESS | 0 Activ shapes under or tied to a rail | - | - | not applied: tap policy own |
 | VIEWS_CELLS | equal cell lists | 84 | 0 | - |
 | VIEWS_PINS | equal signal pin names | 84 | 0 | - |
 | VIEWS_DIRECTION | equal pin directions | 84 | 0 | - |
@@ -58,6 +65,6 @@ Written by `bin/stqa --kit-lib` (stqa/__main__.py) from the kit's sg13g2_stdcell
 | VIEWS_PORT_ORDER | equal port order (CDL without supplies, Verilog) | 83 | 1 | sg13g2_slgcp_1 [CDL:sg13g2_stdcell.cdl Verilog:sg13g2_stdcell.v] CDL GCLK CLK GATE SCE; Verilog GCLK GATE CLK SCE |
 | VIEWS_SUPPLY | INOUT B absent absent keywords | 83 | 1 | sg13g2_sdfbbp_1 [VDD LEF:sg13g2_stdcell.lef] INPUT in LEF:sg13g2_stdcell.lef; sg13g2_sdfbbp_1 [VSS LEF:sg13g2_stdcell.lef] INPUT in LEF:sg13g2_stdcell.lef |
 
-Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL classes included; none is skipped. LEF_ANTENNA judges signal pins: it compared 282 labelled signal pins; 6 cells have none, so it has nothing to judge there (counted as pass): sg13g2_decap_4, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8.
+Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL classes included; none is skipped but the rules marked not applied (the other tap policy's). LEF_ANTENNA judges signal pins: it compared 282 labelled signal pins; 6 cells have none, so it has nothing to judge there (counted as pass): sg13g2_decap_4, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8.
 
 ACCESS_POINTS judges signal pins (the supply pins are not judged): 282 labelled signal pins; access points a pin: 0: 39 pin(s), 1: 179 pin(s), 2: 49 pin(s), 3: 9 pin(s), 4: 3 pin(s), 5: 1 pin(s), 6: 2 pin(s). Pins with fewer than 1: 39 (sg13g2_a21o_1 A2, sg13g2_a21o_1 X, sg13g2_a21o_2 A1, sg13g2_a21o_2 B1, sg13g2_a221oi_1 A2, sg13g2_a221oi_1 B1, sg13g2_a221oi_1 B2, sg13g2_a221oi_1 C1, sg13g2_a221oi_1 Y, sg13g2_and4_1 D, sg13g2_antennanp A, sg13g2_dlhrq_1 GATE, sg13g2_dlhrq_1 RESET_B, sg13g2_dllr_1 Q_N, sg13g2_dllr_1 RESET_B, sg13g2_dllrq_1 GATE_N, sg13g2_mux4_1 S1, sg13g2_nand4_1 A, sg13g2_nand4_1 B, sg13g2_nand4_1 C, sg13g2_nand4_1 D, sg13g2_nor2b_2 B_N, sg13g2_nor3_2 Y, sg13g2_or2_1 B, sg13g2_or4_1 A, sg13g2_or4_1 B, sg13g2_or4_1 C, sg13g2_or4_2 A, sg13g2_or4_2 B, sg13g2_or4_2 C, sg13g2_sdfbbp_1 CLK, sg13g2_sdfbbp_1 Q_N, sg13g2_sdfbbp_1 RESET_B, sg13g2_sdfbbp_1 SCD, sg13g2_sdfbbp_1 SCE, sg13g2_sdfbbp_1 SET_B, sg13g2_slgcp_1 CLK, sg13g2_slgcp_1 GATE, sg13g2_xor2_1 X).
