@@ -128,7 +128,7 @@ def test_rules_not_run_are_named(cases):
 # ---------------------------------------------------------------------------- bin/stqa
 
 def cli(*extra, cdl=("cli.cdl",), lib=("cli_a.lib", "cli_b.lib"), verilog=("cli.v",)):
-    args = ["--gds", CASES / "cli.gds", "--lef", CASES / "cli.lef"]
+    args = ["--gds", CASES / "cli.gds", "--lef", CASES / "cli.lef", "--spec", CASES / "cli_spec.yaml"]
     for opt, files in (("--cdl", cdl), ("--lib", lib), ("--verilog", verilog)):
         if files:
             args += [opt, *[CASES / f for f in files]]

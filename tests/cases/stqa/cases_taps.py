@@ -41,9 +41,14 @@ def add(case, b, ctx):
     ACT, CONT, PSD = b.l_activ, b.l_cont, b.l_psd
     W = b.W
 
-    def tcase(name, must=(), **kw):
+    def tcase(name, must=(), cross=(), **kw):
+        """cross: findings of the template family (stqa/families/template.py) that the case's
+        drawing makes true as well (a tie moved into pSD puts pSD past the side edges ...)."""
         must = list(must)
-        case(name, must=must, must_not=[m for m in ITEMS + NOT_MEASURED if m not in must], exact=True, **kw)
+        kw.setdefault("must_extra", list(cross))
+        extra_must = kw.pop("must_extra")
+        case(name, must=must + extra_must, must_not=[m for m in ITEMS + NOT_MEASURED if m not in must],
+             exact=True, **kw)
 
     def rail_conts(width, key, boxes):
         """The template's Cont on a rail (key cont_ntap / cont_ptap) that lie inside one of boxes."""
@@ -63,7 +68,8 @@ def add(case, b, ctx):
     # cannot be measured for the base cell's P+Activ and is reported (not measured)
     lost_n = [("TAPS_NTAP", "ntap"), ("TAPS_NWELL_DIST", "NWell")]
     tcase("taps_ntap_missing", lost_n, template={"ntap": [], "cont_ntap": []})
-    tcase("taps_ntap_in_psd", lost_n, extra=[(PSD, db.Box(0, nt_lo, W, nt_hi))])
+    tcase("taps_ntap_in_psd", lost_n, extra=[(PSD, db.Box(0, nt_lo, W, nt_hi))],
+          cross=[("TEMPLATE_PSD_INSIDE", "left"), ("TEMPLATE_PSD_INSIDE", "right")])
     # the ntap moved into the PMOS row, in a hole of the pSD, Cont to a Metal1 strap that joins
     # the VDD rail: joined to the rail through Cont and Metal1, but not under the rail
     nt = db.Box(200 * g, 530 * g, 320 * g, 590 * g)                   # x 1.0 .. 1.6, y 2.65 .. 2.95
@@ -74,7 +80,11 @@ def add(case, b, ctx):
                  (PSD, db.Box(hole.right, hole.bottom, psd_pmos.right, hole.top))]
     strap_n = db.Box(nt.center().x - 30 * g, nt.bottom, nt.center().x + 30 * g, b.vdd[0] + 8 * g)
     cont_n = db.Box(nt.center().x - 16 * g, nt.center().y - 16 * g, nt.center().x + 16 * g, nt.center().y + 16 * g)
-    tcase("taps_ntap_not_under", lost_n,
+    # (8 sites wide, so that the hole in the pSD keeps the template's distances from the edges)
+    W8 = 2 * W
+    psd_holed = [(lay, db.Box(bx.left, bx.bottom, W8 + ov if bx.right == psd_pmos.right else bx.right, bx.top))
+                 for lay, bx in psd_holed]
+    tcase("taps_ntap_not_under", lost_n, W=W8,
           template={"ntap": [(ACT, nt)], "cont_ntap": [(CONT, cont_n)], "psd_pmos": psd_holed}, extra_m1=[strap_n])
     tcase("taps_ntap_no_cont", lost_n, template={"cont_ntap": []})
     # the ntap reaches down below the rail (pSD lowered to keep clear of it); its Cont sits there
@@ -82,24 +92,27 @@ def add(case, b, ctx):
     conts_low = [(CONT, db.Box(c.left, 670 * g, c.right, 702 * g)) for _, c in b.template["cont_ntap"]]
     tcase("taps_ntap_cont_off_rail", lost_n,
           template={"ntap": [(ACT, nt_tall)], "cont_ntap": conts_low,
-                    "psd_pmos": [(PSD, db.Box(psd_pmos.left, psd_pmos.bottom, psd_pmos.right, 640 * g))]})
+                    "psd_pmos": [(PSD, db.Box(psd_pmos.left, psd_pmos.bottom, psd_pmos.right, 640 * g))]},
+          cross=[("TEMPLATE_PSD_PMOS_BAND", "left PMOS band"), ("TEMPLATE_PSD_PMOS_BAND", "right PMOS band")])
 
     # ---- TAPS_PTAP: the same four
     lost_p = [("TAPS_PTAP", "ptap"), ("TAPS_SUBSTRATE_DIST", "substrate")]
     tcase("taps_ptap_missing", lost_p, template={"ptap": [], "cont_ptap": []})
-    tcase("taps_ptap_no_psd", lost_p, template={"psd_ptap": []})
+    tcase("taps_ptap_no_psd", lost_p, template={"psd_ptap": []},
+          cross=[("TEMPLATE_PSD_KEEPOUT", "left ptap band N+ Activ"), ("TEMPLATE_PSD_KEEPOUT", "right ptap band N+ Activ")])
     pt = db.Box(240 * g, 70 * g, 360 * g, 120 * g)                    # x 1.2 .. 1.8, y 0.35 .. 0.60
     strap_p = db.Box(pt.center().x - 30 * g, b.vss[1] - 8 * g, pt.center().x + 30 * g, pt.top)
     cont_p = db.Box(pt.center().x - 16 * g, pt.center().y - 16 * g, pt.center().x + 16 * g, pt.center().y + 16 * g)
     psd_p = (PSD, db.Box(pt.left - 14 * g, pt.bottom - 14 * g, pt.right + 14 * g, pt.top + 14 * g))
-    tcase("taps_ptap_not_under", lost_p,
+    tcase("taps_ptap_not_under", lost_p, W=W8,
           template={"ptap": [(ACT, pt)], "cont_ptap": [(CONT, cont_p)]}, extra=[psd_p], extra_m1=[strap_p])
     tcase("taps_ptap_no_cont", lost_p, template={"cont_ptap": []})
     pt_tall = db.Box(0, pt_lo, W, 110 * g)                             # y -0.15 .. 0.55
     conts_high = [(CONT, db.Box(c.left, 60 * g, c.right, 92 * g)) for _, c in b.template["cont_ptap"]]
     tcase("taps_ptap_cont_off_rail", lost_p,
           template={"ptap": [(ACT, pt_tall)], "cont_ptap": conts_high,
-                    "psd_ptap": [(PSD, db.Box(psd_ptap.left, psd_ptap.bottom, psd_ptap.right, 116 * g))]})
+                    "psd_ptap": [(PSD, db.Box(psd_ptap.left, psd_ptap.bottom, psd_ptap.right, 116 * g))]},
+          cross=[("TEMPLATE_PSD_NMOS_HALF", "left"), ("TEMPLATE_PSD_NMOS_HALF", "right")])
 
     # ---- TAPS_NWELL_DIST, TAPS_SUBSTRATE_DIST: wide cells, ties at the left end only
     rn, rp = ctx.rule_dbu("TAPS_NWELL_DIST"), ctx.rule_dbu("TAPS_SUBSTRATE_DIST")
@@ -169,7 +182,8 @@ def add(case, b, ctx):
     # 2.5 um from the ntap in a straight line) has no ntap to be judged against
     island = db.Box(240 * g, 80 * g, 370 * g, 260 * g)                 # x 1.2 .. 1.85, y 0.4 .. 1.3
     pa = db.Box(280 * g, 120 * g, 330 * g, 220 * g)
-    tcase("taps_nwell_dist_other_well", [("TAPS_NWELL_DIST", "NWell")],
+    tcase("taps_nwell_dist_other_well", [("TAPS_NWELL_DIST", "NWell")], W=2 * W,
+          cross=[("TEMPLATE_NWELL_LOWEST", "lowest")],
           extra=[(b.l_nwell, island), (ACT, pa), (PSD, db.Box(pa.left - 14 * g, pa.bottom - 14 * g,
                                                               pa.right + 14 * g, pa.top + 14 * g))])
 
@@ -183,7 +197,7 @@ def add(case, b, ctx):
           template={"ntap": [], "cont_ntap": []})
     tcase("taps_tapless_activ_under", [("TAPS_TAPLESS", "VDD rail")], entry=TAPLESS,
           template=dict(no_ties, ntap=[(ACT, ntap_box)]))
-    tcase("taps_tapless_strapped", [("TAPS_TAPLESS", "VSS rail")], entry=TAPLESS,
+    tcase("taps_tapless_strapped", [("TAPS_TAPLESS", "VSS rail")], entry=TAPLESS, W=2 * W,
           template=dict(no_ties, ptap=[(ACT, pt)], cont_ptap=[(CONT, cont_p)]), extra=[psd_p], extra_m1=[strap_p])
 
     # ---- TAPS_POLICY: none, unknown, not a word; the other rules are then not measured

@@ -158,7 +158,9 @@ def add(case, b, ctx):
          template=nw(Bx(-nw_l, low, xm, top), Bx(xm + s, low, W + nw_r, top)))
     case("nw_none", must=[(R + "NWELL_EXT_MIN", "left"), (R + "NWELL_EXT_MIN", "right"),
                           (R + "NWELL_LOWER", "left"), (R + "NWELL_LOWER", "right"),
-                          (R + "NWELL_TOP", "left"), (R + "NWELL_TOP", "right"), (R + "NWELL_SPAN", "band")],
+                          (R + "NWELL_TOP", "left"), (R + "NWELL_TOP", "right"), (R + "NWELL_SPAN", "band"),
+                          # true as well: the tie under the VDD rail is not in NWell (tap policy)
+                          ("TAPS_NTAP", "ntap")],
          template={"nwell": []})
 
     # ---- pSD bands: past each edge one step below / above each band's ends, one step short of
@@ -281,7 +283,9 @@ def add(case, b, ctx):
                  + [(POLY, Bx(gate_x.left, y - 3 * depth, gate_x.right, y + depth))])
 
     # no pSD at all: the tie strip's Activ is then N+ Activ where a neighbour's pSD may lie
-    case("psd_none", must=[(R + "PSD_KEEPOUT", "left ptap band N+ Activ"), (R + "PSD_KEEPOUT", "right ptap band N+ Activ")],
+    case("psd_none", must=[(R + "PSD_KEEPOUT", "left ptap band N+ Activ"), (R + "PSD_KEEPOUT", "right ptap band N+ Activ"),
+                           # true as well: the tie under the VSS rail is not in pSD (tap policy)
+                           ("TAPS_PTAP", "ptap"), ("TAPS_SUBSTRATE_DIST", "substrate")],
          template={"psd_ptap": [], "psd_pmos": []})
 
     # ---- TEMPLATE_EDGE_LAYERS: Activ, GatPoly, Metal1 and a layer the table does not name one

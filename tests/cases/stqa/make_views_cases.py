@@ -30,10 +30,12 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(HERE))
 
 import klayout.db as db  # noqa: E402
+import yaml  # noqa: E402
 
 import gen_lef  # noqa: E402
 import make_cases  # noqa: E402
 from stqa import check  # noqa: E402
+from stqa import spec as speclib  # noqa: E402
 
 LEF_DIR = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 CDL_CODE = {"input": "I", "output": "O", "inout": "B"}
@@ -343,6 +345,10 @@ def main(argv=None):
         (out / f"cli_{lb}.lib").write_text(lib_text({cli: d}, lb))
     v_text = verilog_text({cli: d})
     (out / "cli.v").write_text(v_text)
+    # the drawn cell's specification entry (its tap policy), for bin/stqa --spec
+    spec = copy.deepcopy(speclib.load())
+    spec["cells"] = {cli: {"taps": "own"}}
+    (out / "cli_spec.yaml").write_text(yaml.safe_dump(spec, sort_keys=False))
     pin = next(iter(sig))
     flip = {"input": "output", "output": "input"}[sig[pin]]
     (out / "cli_dir.v").write_text(v_text.replace(f"  {sig[pin]} {pin};", f"  {flip} {pin};"))
