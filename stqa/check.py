@@ -278,16 +278,17 @@ def check_cell(layout, name, macro, ctx, entry=None):
     else:
         kinds = ",".join(sorted({"box" if s.is_box() else "other" for s in bshapes})) or "none"
         find("BOUNDARY_LAYER", "prBoundary", f"{len(bshapes)} shape(s) ({kinds}) on {ctx.l_boundary[0]}/{ctx.l_boundary[1]}",
-             f"one rectangle on {ctx.value('BOUNDARY_LAYER')}")
+             f"one rectangle on {ctx.value('BOUNDARY_LAYER')}", boxes=[sh.bbox() for sh in bshapes])
 
     # -- MFG_GRID
     g = ctx.rule_dbu("MFG_GRID")
     for what, lnum in (("prBoundary", ctx.l_boundary), ("Metal1", ctx.l_m1), ("Metal1 pin", ctx.l_pin)):
-        bad = [pt for poly in _polys_raw(layout, cell, lnum) for pt in poly.each_point_hull()
-               if pt.x % g or pt.y % g]
+        polys = _polys_raw(layout, cell, lnum)
+        bad = [pt for poly in polys for pt in poly.each_point_hull() if pt.x % g or pt.y % g]
         if bad:
             find("MFG_GRID", what, f"{len(bad)} vertices off grid, first ({um(bad[0].x)}, {um(bad[0].y)})",
-                 f"multiples of {ctx.value('MFG_GRID')}")
+                 f"multiples of {ctx.value('MFG_GRID')}",
+                 boxes=[q for q in polys if any(pt.x % g or pt.y % g for pt in q.each_point_hull())])
 
     geo_rules = ("CELL_ORIGIN", "ROW_HEIGHT", "SITE_WIDTH", "RAIL_NET", "RAIL_SPAN", "RAIL_WIDTH",
                  "RAIL_VDD_YMIN", "RAIL_VDD_YMAX", "RAIL_VSS_YMIN", "RAIL_VSS_YMAX")
@@ -326,14 +327,14 @@ def _check_boundary(bnd, ctx, find):
     o = ctx.rule_dbu("CELL_ORIGIN")
     for item, v in (("x", bnd.left), ("y", bnd.bottom)):
         if v != o:
-            find("CELL_ORIGIN", item, um(v), ctx.value("CELL_ORIGIN"))
+            find("CELL_ORIGIN", item, um(v), ctx.value("CELL_ORIGIN"), boxes=bnd)
     h = ctx.rule_dbu("ROW_HEIGHT")
     if bnd.height() != h:
-        find("ROW_HEIGHT", "height", um(bnd.height()), ctx.value("ROW_HEIGHT"))
+        find("ROW_HEIGHT", "height", um(bnd.height()), ctx.value("ROW_HEIGHT"), boxes=bnd)
     s = ctx.rule_dbu("SITE_WIDTH")
     if bnd.width() <= 0 or bnd.width() % s:
         find("SITE_WIDTH", "width", f"{um(bnd.width())} ({bnd.width() / s:.4f} sites)",
-             f"n x {ctx.value('SITE_WIDTH')}")
+             f"n x {ctx.value('SITE_WIDTH')}", boxes=bnd)
 
 
 def _check_rails(bnd, m1, labels, ctx, find):
@@ -345,21 +346,30 @@ def _check_rails(bnd, m1, labels, ctx, find):
              ("VSS", bnd.bottom, "bottom", ctx.ground, "RAIL_VSS_YMIN", "RAIL_VSS_YMAX"))
     for rail, y, side, net, rmin, rmax in rails:
         runs = _runs(m1, y, bnd.left - big, bnd.right + big)
+        line = db.Box(bnd.left, y - 1, bnd.right, y + 1)  # the boundary line, where a rail is looked for
         if not runs:
             for rid in ("RAIL_SPAN", "RAIL_WIDTH", "RAIL_NET", rmin, rmax):
-                find(rid, rail, f"not measured: no Metal1 across the {side} boundary line", ctx.value(rid))
+                find(rid, rail, f"not measured: no Metal1 across the {side} boundary line", ctx.value(rid), boxes=line)
             continue
+        band = db.Region()
+        for xl, xr in runs:
+            band.insert(db.Box(xl, y - 1, xr, y + 1))
+        rail_m1 = m1.interacting(band)
         # RAIL_SPAN: one run from the left boundary to the right boundary
         off = ctx.rule_dbu("RAIL_SPAN")
         left, right = runs[0][0] - bnd.left, runs[-1][1] - bnd.right
         if left != off:
-            find("RAIL_SPAN", f"{rail} left", f"{um(left)} (rail starts at x={um(runs[0][0])})", ctx.value("RAIL_SPAN"))
+            find("RAIL_SPAN", f"{rail} left", f"{um(left)} (rail starts at x={um(runs[0][0])})", ctx.value("RAIL_SPAN"),
+                 boxes=rail_m1)
         if right != off:
-            find("RAIL_SPAN", f"{rail} right", f"{um(right)} (rail ends at x={um(runs[-1][1])})", ctx.value("RAIL_SPAN"))
+            find("RAIL_SPAN", f"{rail} right", f"{um(right)} (rail ends at x={um(runs[-1][1])})", ctx.value("RAIL_SPAN"),
+                 boxes=rail_m1)
         covered = sum(max(0, min(r, bnd.right) - max(l, bnd.left)) for l, r in runs)
         gap = bnd.width() - covered
         if len(runs) > 1 or gap != off:
-            find("RAIL_SPAN", f"{rail} gap", f"{um(gap)} uncovered in {len(runs)} runs", ctx.value("RAIL_SPAN"))
+            uncovered = db.Region(line) - m1
+            find("RAIL_SPAN", f"{rail} gap", f"{um(gap)} uncovered in {len(runs)} runs", ctx.value("RAIL_SPAN"),
+                 boxes=uncovered if not uncovered.is_empty() else rail_m1)
         # rail rectangle over each run (clipped to the boundary): every run is judged
         lo_lim, hi_lim = ctx.rule_dbu(rmin), ctx.rule_dbu(rmax)
         for xl, xr in runs:
@@ -368,25 +378,25 @@ def _check_rails(bnd, m1, labels, ctx, find):
                 xl, xr = max(xl, bnd.left), min(xr, bnd.right)
             y_lo, y_hi = _full_box_extent(m1, xl, xr, y, ys)
             w = (y_hi - y_lo) if y_lo is not None and y_hi is not None else None
+            rect = db.Box(xl, y - 1 if y_lo is None else y_lo, xr, y + 1 if y_hi is None else y_hi)
             if w != ctx.rule_dbu("RAIL_WIDTH"):
                 find("RAIL_WIDTH", rail + where, um(w) if w is not None else "rail does not cross its line",
-                     ctx.value("RAIL_WIDTH"))
+                     ctx.value("RAIL_WIDTH"), boxes=rect)
             if y_lo != lo_lim:
-                find(rmin, f"{rail} rail bottom{where}", um(y_lo), ctx.value(rmin))
+                find(rmin, f"{rail} rail bottom{where}", um(y_lo), ctx.value(rmin), boxes=rect)
             if y_hi != hi_lim:
-                find(rmax, f"{rail} rail top{where}", um(y_hi), ctx.value(rmax))
+                find(rmax, f"{rail} rail top{where}", um(y_hi), ctx.value(rmax), boxes=rect)
         if side == "top" and m1bb.top > hi_lim:
-            find(rmax, "topmost Metal1", um(m1bb.top), ctx.value(rmax))
+            find(rmax, "topmost Metal1", um(m1bb.top), ctx.value(rmax),
+                 boxes=[p for p in m1.each() if p.bbox().top > hi_lim])
         if side == "bottom" and m1bb.bottom < lo_lim:
-            find(rmin, "lowest Metal1", um(m1bb.bottom), ctx.value(rmin))
+            find(rmin, "lowest Metal1", um(m1bb.bottom), ctx.value(rmin),
+                 boxes=[p for p in m1.each() if p.bbox().bottom < lo_lim])
         # RAIL_NET: labels inside the Metal1 polygons that form the rail
-        band = db.Region()
-        for xl, xr in runs:
-            band.insert(db.Box(xl, y - 1, xr, y + 1))
-        railpolys = list(m1.interacting(band).each())
+        railpolys = list(rail_m1.each())
         names = sorted({s for s, pt in labels if any(p.inside(pt) for p in railpolys)})
         if names != [net]:
-            find("RAIL_NET", side, ",".join(names) or "no label", net)
+            find("RAIL_NET", side, ",".join(names) or "no label", net, boxes=railpolys)
 
 
 def _lef_region(ctx, rects, polys, layer):
@@ -454,7 +464,7 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
             n = ctx.to_dbu(v)
             if n is None or n - g != d0:
                 diff = f"{v - g * ctx.dbu:+.4f}"
-                find("LEF_SIZE", item, f"LEF {v} - GDS {um(g)} = {diff}", ctx.value("LEF_SIZE"))
+                find("LEF_SIZE", item, f"LEF {v} - GDS {um(g)} = {diff}", ctx.value("LEF_SIZE"), boxes=bnd)
     # LEF_SUPPLY_PIN
     sp = ctx.value("LEF_SUPPLY_PIN")
     for item, net, use in (("power", ctx.power, sp["power_use"]), ("ground", ctx.ground, sp["ground_use"])):
@@ -471,17 +481,19 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
         p = m.pins.get(text)
         if p is None or text in (ctx.power, ctx.ground):
             continue
+        at = [q for q in m1.each() if any(q.inside(pt) for t, pt in labels if t == text)]  # the pin's Metal1
         for item, lay_a, lef_d in (("gate", areas[text][0], p.antenna_gate), ("diff", areas[text][1], p.antenna_diff)):
             v = lef_d.get(ctx.lef_m1, lef_d.get(None))
             lef_a = None if v is None else round(v / (ctx.dbu * ctx.dbu))
             lay_um2 = _dbu2_um2(ctx, lay_a)
             if lay_a == 0 and lef_a is not None:
-                find("LEF_ANTENNA", f"{text} {item}", f"LEF {v} um2, layout 0", "absent when zero")
+                find("LEF_ANTENNA", f"{text} {item}", f"LEF {v} um2, layout 0", "absent when zero", boxes=at)
             elif lay_a and lef_a is None:
-                find("LEF_ANTENNA", f"{text} {item}", f"LEF absent, layout {lay_um2} um2", f"+-{ctx.value('LEF_ANTENNA')}")
+                find("LEF_ANTENNA", f"{text} {item}", f"LEF absent, layout {lay_um2} um2", f"+-{ctx.value('LEF_ANTENNA')}",
+                     boxes=at)
             elif lay_a and abs(lef_a - lay_a) > tol:
                 find("LEF_ANTENNA", f"{text} {item}", f"LEF {v} um2, layout {lay_um2} um2",
-                     f"+-{ctx.value('LEF_ANTENNA')}")
+                     f"+-{ctx.value('LEF_ANTENNA')}", boxes=at)
     # LEF_PIN
     allowed = ctx.rule_dbu("LEF_PIN")
     lab_names = set()
@@ -489,36 +501,39 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
         lab_names.add(text)
         holder = [p for p in pins.each() if p.inside(pt)]
         if not holder:
-            find("LEF_PIN", text, f"label at ({um(pt.x)}, {um(pt.y)}) on no Metal1 pin shape", "label inside a pin shape")
+            find("LEF_PIN", text, f"label at ({um(pt.x)}, {um(pt.y)}) on no Metal1 pin shape", "label inside a pin shape",
+                 boxes=db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
             continue
         p = m.pins.get(text)
         if p is None:
-            find("LEF_PIN", text, "no LEF PIN of this name", "a PIN per layout label")
+            find("LEF_PIN", text, "no LEF PIN of this name", "a PIN per layout label", boxes=holder)
             continue
         port, off = _lef_region(ctx, p.rects, p.polygons, ctx.lef_m1)
         if off:
-            find("LEF_PIN", text, f"PORT RECT off the database unit {off[0]}", "on the database unit")
+            find("LEF_PIN", text, f"PORT RECT off the database unit {off[0]}", "on the database unit", boxes=holder)
         if port.is_empty():
-            find("LEF_PIN", text, f"no {ctx.lef_m1} PORT", "a Metal1 PORT")
+            find("LEF_PIN", text, f"no {ctx.lef_m1} PORT", "a Metal1 PORT", boxes=holder)
             continue
         if not any(q.inside(pt) for q in port.each()):
-            find("LEF_PIN", text, f"label at ({um(pt.x)}, {um(pt.y)}) outside the LEF PORT", "label inside the PORT")
+            find("LEF_PIN", text, f"label at ({um(pt.x)}, {um(pt.y)}) outside the LEF PORT", "label inside the PORT",
+                 boxes=db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
         pin_shape = db.Region()
         for h in holder:
             pin_shape.insert(h)
         uncovered = pin_shape - port
         if uncovered.area() > allowed:
             find("LEF_PIN", text, f"layout pin shape outside the LEF PORT: {_area_um2(ctx, uncovered)} um2",
-                 ctx.value("LEF_PIN"))
+                 ctx.value("LEF_PIN"), boxes=uncovered)
         net_metal = m1.interacting(pin_shape)
         outside = port - net_metal
         if outside.area() > allowed:
             bb = outside.bbox()
             find("LEF_PIN", text, f"LEF PORT off the net's Metal1: {_area_um2(ctx, outside)} um2 at "
-                 f"({um(bb.left)},{um(bb.bottom)};{um(bb.right)},{um(bb.top)})", ctx.value("LEF_PIN"))
+                 f"({um(bb.left)},{um(bb.bottom)};{um(bb.right)},{um(bb.top)})", ctx.value("LEF_PIN"), boxes=outside)
     for pname in m.pins:
         if pname not in lab_names:
-            find("LEF_PIN", pname, "LEF PIN without a layout label", "a layout label per PIN")
+            find("LEF_PIN", pname, "LEF PIN without a layout label", "a layout label per PIN",
+                 boxes=_lef_region(ctx, m.pins[pname].rects, m.pins[pname].polygons, ctx.lef_m1)[0])
     # LEF_OBS
     allowed = ctx.rule_dbu("LEF_OBS")
     cover = db.Region()
@@ -526,18 +541,18 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
         cover += _lef_region(ctx, p.rects, p.polygons, ctx.lef_m1)[0]
     obs, off = _lef_region(ctx, m.obs, m.obs_polygons, ctx.lef_m1)
     if off:
-        find("LEF_OBS", "OBS", f"RECT off the database unit {off[0]}", "on the database unit")
+        find("LEF_OBS", "OBS", f"RECT off the database unit {off[0]}", "on the database unit", boxes=obs)
     cover = (cover + obs).merged()
     bare = m1 - cover
     if bare.area() > allowed:
         bb = bare.bbox()
         find("LEF_OBS", "Metal1 not in LEF", f"{_area_um2(ctx, bare)} um2 at ({um(bb.left)},{um(bb.bottom)};"
-             f"{um(bb.right)},{um(bb.top)})", ctx.value("LEF_OBS"))
+             f"{um(bb.right)},{um(bb.top)})", ctx.value("LEF_OBS"), boxes=bare)
     stray = obs - m1
     if stray.area() > allowed:
         bb = stray.bbox()
         find("LEF_OBS", "OBS off Metal1", f"{_area_um2(ctx, stray)} um2 at ({um(bb.left)},{um(bb.bottom)};"
-             f"{um(bb.right)},{um(bb.top)})", ctx.value("LEF_OBS"))
+             f"{um(bb.right)},{um(bb.top)})", ctx.value("LEF_OBS"), boxes=stray)
 
 
 def spec_entries(spec):
