@@ -118,6 +118,10 @@ def report_lines(a, gds, lef, cells, st, drc_wall, sums, failures):
            "times added up, as if one process)", ""]
     if failures:
         out += ["DRC runs that failed:", ""] + [f"- {c}: {'; '.join(r)}" for c, r in failures] + [""]
+    hits = [f"{s['cell']} ({', '.join(f'{r} {n}' for r, n in sorted(s['counts'].items()))})"
+            for s in sums if s["total"]]
+    if hits:
+        out += ["DRC violation items of the lone cells (rule, items): " + "; ".join(hits) + ".", ""]
     slow = sorted(sums, key=lambda s: -(s["seconds"] or 0))[:5]
     out.append("Slowest DRC runs: " + ", ".join(f"{s['cell']} {s['seconds']} s" for s in slow) + ".")
     return out

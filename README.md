@@ -90,6 +90,33 @@ klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/cells/st
 klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/block/results/ihp-sg13g2/prbs7/base/6_final.gds
 ```
 
+### stqa findings in KLayout's marker browser
+
+`bin/stqa --gds X.gds --lef X.lef --rdb OUT.lyrdb` (and `bin/stqa --kit-lib --rdb OUT.lyrdb`) also
+writes its findings as a KLayout marker database (`stqa/rdb.py`): one category a rule of
+`stqa/rules.yaml` (its description: the rule's `checks` text and its source), one cell a checked
+cell, one item a finding with its boxes and the text `item: measured (limit)`; a finding with no
+place of its own (a LEF keyword) marks the cell's prBoundary and says so. `make stqa-check` writes
+`build/stqa/<cell>.lyrdb`, `make stqa-kit-report` `build/reports/stqa_kit.lyrdb`. Open one over
+its layout (Tools > Marker Browser lists the items by rule and cell):
+
+```
+klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/cells/stqa_tspc_dff_1.gds -m build/stqa/stqa_tspc_dff_1.lyrdb
+```
+
+`stqa/rdb.py` reads a database back strictly (`read_findings`); the tests compare the planted
+cases' database item for item with the text findings, and damaged copies must fail.
+
+`make stqa-bench` runs stqa and the kit's DRC (`run_drc.py` with `--no_density --density_thr=1
+--mp=1`, extra rules on, one run per cell) over the kit's whole `sg13g2_stdcell` GDS in one go and
+prints both wall times and their ratio into `build/reports/stqa_bench.md` (a benchmark, not a test;
+`STQA_BENCH_DRC_JOBS=2` runs two cells' DRC at a time). Any failure to run (a missing or garbled
+input, a DRC crash) fails it. One run, `make stqa-bench STQA_BENCH_DRC_JOBS=2` at commit 4baa1ee
+(its stamp says "with uncommitted changes": this README only), on an 8-core machine that other
+jobs loaded (load average 6 at the end): stqa 1.5 s wall for the 84 cells; the kit DRC 898.6 s
+wall (its 84 runs add up to 1790.7 s); ratio 597 (wall) and 1190 (the DRC runs added up, as one
+process). The DRC gave one item, pSD.k (min. pSD area), in the lone `sg13g2_fill_1`.
+
 ### Pictures
 
 `make pictures` (part of `make report` and `make all`) draws each cell and the routed block with
@@ -131,7 +158,8 @@ re-checks its figures with the independent bench instead (`tests/test_lowfreq.py
 | `make lef` | `build/views/lef/stqa.lef` from the layout |
 | `make char` | ngspice characterisation at every corner of the specification into `build/views/lib/` |
 | `make verilog` | `build/views/verilog/stqa_cells.v`, the Verilog model with its delays from the committed typ Liberty |
-| `make stqa-check` | stqa on our cells with the committed LEF; `make stqa-kit-report` runs it over the kit's `sg13g2_stdcell` into `build/reports/stqa_kit.md` |
+| `make stqa-check` | stqa on our cells with the committed LEF, a marker database a cell in `build/stqa/`; `make stqa-kit-report` runs it over the kit's `sg13g2_stdcell` into `build/reports/stqa_kit.md` (every finding by rule, and where the kit's cells differ from the Layout Rules) and `build/reports/stqa_kit.lyrdb` |
+| `make stqa-bench` | stqa against the kit's DRC over the kit's `sg13g2_stdcell`: both wall times and their ratio in `build/reports/stqa_bench.md` (a benchmark: neither `make all` nor the tests run it in full) |
 | `make pictures` | a PNG of each cell and of the routed block in `build/reports/` |
 | `make kitxor` | Activ, GatPoly and Metal1 of our cell XORed against every kit cell: no kit cell may be equal |
 | `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow (a verdict per corner and kind), the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench (`block-indep`), kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
