@@ -64,4 +64,4 @@ kitxor: cells
 	  $(PY) -m stqa.kitxor --gds $(BUILD)/cells/$$c.gds --cell $$c --out $(BUILD)/stqa_kitxor/$$c.txt; done
 
 test-stqa:
-	$(PY) -m pytest -p no:cacheprovider tests/test_stqa_rules.py tests/test_stqa_views.py tests/test_stqa_taps.py tests/test_stqa_template.py tests/test_stqa_access_labels.py tests/test_lef.py tests/test_kitxor.py $(PYTEST_ARGS)
+	$(PY) -m pytest -p no:cacheprovider tests/test_stqa_*.py tests/test_lef.py tests/test_kitxor.py $(PYTEST_ARGS)

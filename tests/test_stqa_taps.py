@@ -248,5 +248,5 @@ def test_kit_cell_entry_and_report():
     text = (ROOT / "reports" / "stqa_kit.md").read_text()
     assert "tap policy of the kit's cells: taps: own" in text
     for rid in ("TAPS_POLICY", "TAPS_NTAP", "TAPS_PTAP", "TAPS_NWELL_DIST", "TAPS_SUBSTRATE_DIST"):
-        assert re.search(rf"^\| {rid} \| .* \| 84 \| 0 \| - \|$", text, re.M), rid
+        assert re.search(rf"^\| {rid} \| .* \| 84 \| 0 \| 0 \|$", text, re.M), rid
     assert re.search(r"^\| TAPS_TAPLESS \| .* \| - \| - \| not applied: tap policy own \|$", text, re.M)
