@@ -83,8 +83,8 @@ def _md(text):
 
 def _rule_value(row):
     val = row["value"]
-    if isinstance(val, dict):
-        val = " ".join(str(v) for v in val.values())
+    if isinstance(val, dict):   # named values: each with its key
+        val = ", ".join(f"{k} {v}" for k, v in val.items())
     elif isinstance(val, float):
         val = f"{val:.6f}".rstrip("0").rstrip(".") if val else "0"
     return f"{val} {row['unit']}"

@@ -36,22 +36,22 @@ Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL clas
 | LEF_PIN | 0 um2 | 83 | 1 | 1 |
 | LEF_OBS | 0 um2 | 84 | 0 | 0 |
 | LEF_ANTENNA | 0.00005 um2 | 84 | 0 | 0 |
-| LEF_SUPPLY_PIN | INOUT POWER GROUND ABUTMENT keywords | 83 | 1 | 2 |
+| LEF_SUPPLY_PIN | direction INOUT, power_use POWER, ground_use GROUND, shape ABUTMENT keywords | 83 | 1 | 2 |
 | TEMPLATE_NWELL_EXT_MIN | 0.24 um | 84 | 0 | 0 |
 | TEMPLATE_NWELL_EXT_MAX | 0.3 um | 84 | 0 | 0 |
-| TEMPLATE_NWELL_LOWER | 1.75 0.31 um | 84 | 0 | 0 |
+| TEMPLATE_NWELL_LOWER | y 1.75, depth 0.31 um | 84 | 0 | 0 |
 | TEMPLATE_NWELL_LOWEST | 1.595 um | 84 | 0 | 0 |
 | TEMPLATE_NWELL_TOP | 4.17 um | 84 | 0 | 0 |
 | TEMPLATE_NWELL_SPAN | 2.215 um | 84 | 0 | 0 |
-| TEMPLATE_PSD_PTAP_BAND | -0.18 0.18 um | 84 | 0 | 0 |
-| TEMPLATE_PSD_PMOS_BAND | 1.76 3.6 um | 84 | 0 | 0 |
+| TEMPLATE_PSD_PTAP_BAND | ymin -0.18, ymax 0.18 um | 84 | 0 | 0 |
+| TEMPLATE_PSD_PMOS_BAND | ymin 1.76, ymax 3.6 um | 84 | 0 | 0 |
 | TEMPLATE_PSD_EXT_MIN | 0.03 um | 84 | 0 | 0 |
 | TEMPLATE_PSD_EXT_MAX | 0.3 um | 84 | 0 | 0 |
 | TEMPLATE_PSD_INSIDE | 0.61 um | 84 | 0 | 0 |
 | TEMPLATE_PSD_NMOS_HALF | 0.3 um | 84 | 0 | 0 |
-| TEMPLATE_PSD_KEEPOUT | 0.18 0.3 um | 84 | 0 | 0 |
+| TEMPLATE_PSD_KEEPOUT | nactiv 0.18, nfet_gate 0.3 um | 84 | 0 | 0 |
 | TEMPLATE_EDGE_LAYERS | nwell psd layer keys | 83 | 1 | 1 |
-| ACCESS_POINTS | 1 0.19 0.01 0.05 access points; um (V1.a, V1.c, V1.c1) | 66 | 18 | 39 |
+| ACCESS_POINTS | min_points 1, via1_width 0.19, via1_enclosure 0.01, via1_endcap 0.05 access points; um (V1.a, V1.c, V1.c1) | 66 | 18 | 39 |
 | LABELS_OFF_PIN | 0 um | 84 | 0 | 0 |
 | LABELS_NAME | 0 labels | 84 | 0 | 0 |
 | LABELS_LAYER | metal1_text layer (key of layers:) | 83 | 1 | 1 |
@@ -68,7 +68,7 @@ Every rule was applied to every kit cell, the SPACER (fill) and ANTENNACELL clas
 | VIEWS_DIRECTION | equal pin directions | 84 | 0 | 0 |
 | VIEWS_AREA | 0.00005 um2 | 82 | 2 | 12 |
 | VIEWS_PORT_ORDER | equal port order (CDL without supplies, Verilog) | 83 | 1 | 1 |
-| VIEWS_SUPPLY | INOUT B absent absent keywords | 83 | 1 | 2 |
+| VIEWS_SUPPLY | LEF INOUT, CDL B, Liberty absent, Verilog absent keywords | 83 | 1 | 2 |
 
 ## Every finding, by rule
 
