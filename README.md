@@ -90,6 +90,32 @@ klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/cells/st
 klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/block/results/ihp-sg13g2/prbs7/base/6_final.gds
 ```
 
+### What stqa judges
+
+`bin/stqa --gds X.gds --lef X.lef [--cdl ..] [--lib ..] [--verilog ..] [--spec ..]` prints one
+`FINDING` line a finding (rule, cell, item, measured value, limit), one `stqa: access` line a
+signal pin with its number of access points, and a summary; exit 0 clean, 1 with findings, 2 on
+an input it cannot read, 3 when the checker itself fails. Every value comes from the rule table
+`stqa/rules.yaml` (one row a rule, citing the Layout Rules or the kit view it was measured from;
+`kit_measured` says what the kit's cells show). The rules, by family:
+
+| family | rules | module |
+|---|---|---|
+| row and rails | BOUNDARY_LAYER, MFG_GRID, CELL_ORIGIN, ROW_HEIGHT, SITE_WIDTH, RAIL_* | `stqa/check.py` |
+| LEF against the layout | LEF_* (class, site, symmetry, origin, size, pins, OBS, antenna areas, supply pins) | `stqa/check.py` |
+| NWell and pSD at the cell boundary | TEMPLATE_* (NWell reach past the side edges, its lower edge and top, pSD bands and reach, pSD kept inside or out of the NMOS half, the only layers that may cross a side edge) | `stqa/families/template.py` |
+| pins on routing tracks | ACCESS_POINTS (a Via1 landing with the Layout Rules' enclosures inside the pin shape, centred on a crossing of the kit technology LEF's Metal1 and Metal2 tracks) | `stqa/families/access.py` |
+| labels, layout side | LABELS_* (label off its pin shape, renamed, on the wrong layer, pin shape without a label, two names on one shape) | `stqa/families/labels.py` |
+| tap policy | TAPS_* (the specification's `taps: own` or `tapless`; ntap and ptap joined to their rails; latch-up distances LU.a/LU.b) | `stqa/families/taps.py` |
+| views agree | VIEWS_* (LEF, CDL, Liberty files and Verilog model: same cells, pins, directions, port order, supply pins, area = LEF SIZE) | `stqa/views.py` |
+
+Each rule has planted cases in `tests/cases/stqa/` (made under `build/` by the tests): one grid
+step past each limit on each side, one item failing while the others pass, and cases at the
+limit that pass. `make stqa-check` runs every rule on our cells with the committed views;
+`make stqa-kit-report` runs them over the kit's 84 cells with each of its six Liberty files and
+writes `reports/stqa_kit.md` (through `make views`): every finding with its measured value and
+limit, each pin's access points, and where the kit's cells differ from the Layout Rules.
+
 ### stqa findings in KLayout's marker browser
 
 `bin/stqa --gds X.gds --lef X.lef --rdb OUT.lyrdb` (and `bin/stqa --kit-lib --rdb OUT.lyrdb`) also

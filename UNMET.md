@@ -13,12 +13,16 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | a library of 8 to 12 cells | 1 cell built (stqa_tspc_dff_1) |
 | flip-flop 9 sites wide (4.32 um) | the drawn cell is 10 sites (4.80 um); no arrangement found that is 9 sites wide with one metal layer |
 
-## stqa rule families not built
+## stqa: what the rule families leave out
 | item | reason |
 |---|---|
-| NWell and pSD edges at the cell boundary | not written yet; the abutment-array DRC covers only the neighbours placed there |
-| pins on Metal1 routing tracks | not written yet |
-| tap policy (own ties, or tap-cell distance) | not written yet; the cell has its own ties and the lone-cell DRC runs the latch-up rules |
+| sign-off of a tapless cell between tap cells | the kit's sg13g2_stdcell has no tap cell (no CLASS CORE WELLTAP macro), so no row of tap cells can be built around one; TAPS_TAPLESS judges only that a tapless cell has no ties. Every cell of ours has its own ties (spec cells: taps: own) |
+| Activ and other layers kept back from a side edge | no rule sets how far Activ, GatPoly or Metal1 must stay inside a side edge for Act.b / Gat.b / M1.b against a kit neighbour; the abutment-array DRC (tests/test_abut.py) judges our cells beside the kit's, and tests/test_stqa_template.py placed its template cells' N+ Activ 0.11 um inside the edge to stay clear of Act.b |
+| kit cell beside kit cell | the template rules were measured on the kit's cells and checked in DRC only for template cells beside ten kit cells (tests/test_stqa_template.py); no array of kit cells beside each other was run |
+| routing tracks of the flow | ACCESS_POINTS judges the tracks of the kit's technology LEF (Metal1 horizontal, pitch 0.42; Metal2 vertical, pitch 0.48); the flow platform's track script gives Metal1 a 0.48 and Metal2 a 0.42 pitch, and the block is routed on those |
+| latch-up in the kit DRC | in one run of the kit DRC (extra rules, flat) on the planted distance cases, LU.a missed a P+Activ 20.0043 um from its tie on a diagonal and LU.b flagged no N+Activ at all, not even 20.005 um straight (the deck flags a shape only when no part of it is within reach); the stqa rules TAPS_NWELL_DIST and TAPS_SUBSTRATE_DIST catch all four. The lone-cell DRC is therefore not a latch-up sign-off of a wide cell |
+| Liberty area of a large cell | char/liberty.py writes area with 6 significant digits: a cell of 100 um2 or more with a 4-decimal area would be cut short and fail VIEWS_AREA (stqa_tspc_dff_1, 18.144 um2, is not affected) |
+| DigiBnd | the Layout Rules (section 8.1 DigiBnd Layer) ask that DigiBnd enclose the complete layout of digital components of IHP's standard digital libraries; the kit's cells hold none (reports/stqa_kit.md), nor do ours, and whether the routed block needs it was not checked |
 
 ## Corners, views and entries not built
 | item | reason |
