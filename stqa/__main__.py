@@ -30,20 +30,8 @@ from .families import access, taps
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def _kit(name):
-    table, _ = check.load_rules()
-    name = name or speclib.load()["kit"]["name"]
-    try:
-        k = speclib.kit_root(name)
-    except speclib.KitError as e:
-        raise check.InputError(f"unknown kit '{name}': {e}") from None
-    if name != table["kit"]:
-        raise check.InputError(f"the stqa rule table is for kit '{table['kit']}', not '{name}'")
-    return k, table
-
-
 def _run_cells(a):
-    _kit(a.kit)
+    check.kit_library(a.kit)
     names, findings = check.check_files(a.gds, a.lef, a.cell, spec_path=a.spec)
     if a.cdl or a.lib or a.verilog:
         vf, note = views.check_files(names, a.lef, a.cdl or (), a.lib or (), a.verilog or (), spec_path=a.spec)
@@ -147,10 +135,9 @@ def pin_access_lines(ly, ctx, names):
 
 
 def kit_lib_report(kit=None, report=None, rdb_path=None):
-    k, table = _kit(kit)
-    lib = table["kit_stdcell"]
-    gds = k / "libs.ref" / lib / "gds" / f"{lib}.gds"
-    lef = k / "libs.ref" / lib / "lef" / f"{lib}.lef"
+    kl = check.kit_library(kit)
+    table, lib = kl.table, kl.name
+    gds, lef = kl.file("gds"), kl.file("lef")
     ly = check.read_gds(gds)
     leflib = check.read_lef(lef)
     ctx = check.Context(ly.dbu)
@@ -171,7 +158,7 @@ def kit_lib_report(kit=None, report=None, rdb_path=None):
             per_rule[f.rule].append(f)
             findings.append(f)
     # the views rules over the kit's LEF, CDL, Verilog and each of its Liberty files
-    vf, vfiles = views.kit_views(k, lib, names, ctx)
+    vf, vfiles = views.kit_views(kl, names, ctx)
     for f in vf:
         per_rule[f.rule].append(f)
         findings.append(f)

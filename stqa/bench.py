@@ -45,11 +45,10 @@ class BenchError(RuntimeError):
 def kit_files():
     table, _ = check.load_rules()
     try:
-        k = speclib.kit_root(table["kit"])
-    except speclib.KitError as e:
+        kl = check.kit_library(table["kit"], table)
+    except check.InputError as e:
         raise BenchError(str(e)) from None
-    lib = table["kit_stdcell"]
-    return k / "libs.ref" / lib / "gds" / f"{lib}.gds", k / "libs.ref" / lib / "lef" / f"{lib}.lef"
+    return kl.file("gds"), kl.file("lef")
 
 
 def run_stqa(gds, lef, cells, run_dir):

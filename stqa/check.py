@@ -8,6 +8,7 @@ be measured (no prBoundary, no rail) is reported as a finding with the reason as
 value: it never passes silently. The row, rail and LEF rules are here; each further rule family
 is a module of stqa/families/ (FAMILIES below) with a function check(cv, ctx, find).
 """
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -90,14 +91,72 @@ class Context:
             return None
         return n
 
-    def rule_dbu(self, rid):
-        n = self.to_dbu(float(self.value(rid)))
+    def rule_dbu(self, rid, key=None):
+        """A length of the rule table in database units: the row's value, or (key) one named
+        value of a row whose value is a mapping. A value that is not a length on the database
+        unit is an input error."""
+        v = self.value(rid)
+        if key is not None:
+            if not isinstance(v, dict) or key not in v:
+                raise InputError(f"rule {rid} value has no '{key}'")
+            v = v[key]
+        try:
+            n = self.to_dbu(float(v))
+        except (TypeError, ValueError):
+            n = None
         if n is None:
-            raise InputError(f"rule {rid} value {self.value(rid)} is not on the layout's database unit {self.dbu}")
+            raise InputError(f"rule {rid} value {v} is not on the layout's database unit {self.dbu}")
         return n
 
     def um(self, n):
+        """A length in database units (int or float) as um text: at most 4 decimals, no
+        trailing zeros; None as n/a."""
         return f"{n * self.dbu:.4f}".rstrip("0").rstrip(".") if n is not None else "n/a"
+
+    def um_point(self, pt):
+        """A point in database units as '(x, y)' in um."""
+        return f"({self.um(pt.x)}, {self.um(pt.y)})"
+
+    def um_box(self, box):
+        """A box in database units as '(left,bottom;right,top)' in um."""
+        return f"({self.um(box.left)},{self.um(box.bottom)};{self.um(box.right)},{self.um(box.top)})"
+
+
+# the file name extension of a view of the kit's standard-cell library (libs.ref/<lib>/<view>/)
+_VIEW_EXT = {"gds": "gds", "lef": "lef", "cdl": "cdl", "verilog": "v"}
+
+
+@dataclass
+class KitLibrary:
+    """The rule table's standard-cell library (kit_stdcell) in the process kit, read in place."""
+    root: Path       # the process kit under $PDK_ROOT
+    name: str        # the library's name
+    table: dict      # the rule table
+
+    @property
+    def dir(self):
+        return self.root / "libs.ref" / self.name
+
+    def file(self, view, name=None):
+        """A file of one view folder of the library (gds, lef, cdl, lib, verilog): `name`, or
+        the library's own file of that view (<lib>.gds, <lib>.lef, <lib>.cdl, <lib>.v)."""
+        return self.dir / view / (name or f"{self.name}.{_VIEW_EXT[view]}")
+
+
+def kit_library(kit=None, table=None):
+    """The rule table's (default stqa/rules.yaml) standard-cell library in the process kit named
+    `kit` (default: the specification's kit.name) under $PDK_ROOT. An unknown kit, or one that
+    is not the rule table's, is an input error."""
+    if table is None:
+        table, _ = load_rules()
+    name = kit or speclib.load()["kit"]["name"]
+    try:
+        root = speclib.kit_root(name)
+    except speclib.KitError as e:
+        raise InputError(f"unknown kit '{name}': {e}") from None
+    if name != table["kit"]:
+        raise InputError(f"the stqa rule table is for kit '{table['kit']}', not '{name}'")
+    return KitLibrary(root, table["kit_stdcell"], table)
 
 
 def read_gds(path):
@@ -132,34 +191,54 @@ def _region(layout, cell, lnum):
     return db.Region(cell.begin_shapes_rec(li))
 
 
-def _texts(layout, cell, lnum):
-    """[(string, Point)] of the text objects on a layer, in the cell's coordinates."""
+def _shapes(layout, cell, lnum):
+    """(shape, transformation into the cell's coordinates) of every shape on a layer, the cell's
+    subcells included."""
     li = layout.find_layer(*lnum)
-    out = []
     if li is None:
-        return out
+        return
     it = cell.begin_shapes_rec(li)
     while not it.at_end():
-        sh = it.shape()
-        if sh.is_text():
-            t = sh.text.transformed(it.trans())
-            out.append((t.string, t.trans.disp.to_p()))
+        yield it.shape(), it.trans()
         it.next()
+
+
+def _texts(layout, cell, lnum):
+    """[(string, Point)] of the text objects on a layer, in the cell's coordinates."""
+    out = []
+    for sh, tr in _shapes(layout, cell, lnum):
+        if sh.is_text():
+            t = sh.text.transformed(tr)
+            out.append((t.string, t.trans.disp.to_p()))
     return out
 
 
 def _polys_raw(layout, cell, lnum):
-    li = layout.find_layer(*lnum)
-    out = []
-    if li is None:
-        return out
-    it = cell.begin_shapes_rec(li)
-    while not it.at_end():
-        sh = it.shape()
-        if sh.is_box() or sh.is_polygon() or sh.is_path() or sh.is_simple_polygon():
-            out.append(sh.polygon.transformed(it.trans()))
-        it.next()
-    return out
+    return [sh.polygon.transformed(tr) for sh, tr in _shapes(layout, cell, lnum)
+            if sh.is_box() or sh.is_polygon() or sh.is_path() or sh.is_simple_polygon()]
+
+
+def boundary(layout, cell, ctx):
+    """(prBoundary db.Box or None, [shapes on the boundary layer]) of a cell: the box when the
+    cell holds exactly one shape there and that shape is a rectangle."""
+    li = layout.find_layer(*ctx.l_boundary)
+    shapes = [] if li is None else list(cell.shapes(li).each())
+    if len(shapes) == 1 and (shapes[0].is_box() or (shapes[0].is_polygon() and shapes[0].polygon.is_box())):
+        return shapes[0].bbox(), shapes
+    return None, shapes
+
+
+def dot(pt):
+    """The box of one database unit each side of a point: where a finding at a point is."""
+    return db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)
+
+
+def segment_distance(x, y, x1, y1, x2, y2):
+    """Euclidean distance (float) of the point (x, y) from the segment (x1, y1)-(x2, y2)."""
+    dx, dy = x2 - x1, y2 - y1
+    ll = dx * dx + dy * dy
+    t = 0 if ll == 0 else max(0, min(1, ((x - x1) * dx + (y - y1) * dy) / ll))
+    return math.hypot(x - (x1 + t * dx), y - (y1 + t * dy))
 
 
 def _runs(m1, y, xlo, xhi):
@@ -246,6 +325,14 @@ class CellView:
         return _texts(self.layout, self.cell, lnum)
 
 
+def not_measured(find, ctx, rules, why="no prBoundary", limit=None):
+    """One finding "not measured: <why>" (item all) a rule, with the rule's value as its limit
+    (limit: a function of the rule id giving the limit text instead): a rule that cannot be
+    measured never passes silently."""
+    for rid in rules:
+        find(rid, "all", f"not measured: {why}", ctx.value(rid) if limit is None else limit(rid))
+
+
 def _families():
     from .families import FAMILIES
     return FAMILIES
@@ -263,19 +350,13 @@ def check_cell(layout, name, macro, ctx, entry=None):
         """boxes: db.Box / db.Polygon / db.Region in database units, where the finding is."""
         F.append(Finding(rule, name, item, str(measured), str(limit), _um_boxes(boxes, ctx.dbu)))
 
-    um = ctx.um
     m1 = _region(layout, cell, ctx.l_m1).merged()
     pins = _region(layout, cell, ctx.l_pin).merged()
     labels = _texts(layout, cell, ctx.l_text)
 
     # -- BOUNDARY_LAYER
-    bl = layout.find_layer(*ctx.l_boundary)
-    bshapes = [] if bl is None else list(cell.shapes(bl).each())
-    bnd = None
-    if len(bshapes) == 1 and (bshapes[0].is_box() or
-                              (bshapes[0].is_polygon() and bshapes[0].polygon.is_box())):
-        bnd = bshapes[0].bbox()
-    else:
+    bnd, bshapes = boundary(layout, cell, ctx)
+    if bnd is None:
         kinds = ",".join(sorted({"box" if s.is_box() else "other" for s in bshapes})) or "none"
         find("BOUNDARY_LAYER", "prBoundary", f"{len(bshapes)} shape(s) ({kinds}) on {ctx.l_boundary[0]}/{ctx.l_boundary[1]}",
              f"one rectangle on {ctx.value('BOUNDARY_LAYER')}", boxes=[sh.bbox() for sh in bshapes])
@@ -286,15 +367,14 @@ def check_cell(layout, name, macro, ctx, entry=None):
         polys = _polys_raw(layout, cell, lnum)
         bad = [pt for poly in polys for pt in poly.each_point_hull() if pt.x % g or pt.y % g]
         if bad:
-            find("MFG_GRID", what, f"{len(bad)} vertices off grid, first ({um(bad[0].x)}, {um(bad[0].y)})",
+            find("MFG_GRID", what, f"{len(bad)} vertices off grid, first {ctx.um_point(bad[0])}",
                  f"multiples of {ctx.value('MFG_GRID')}",
                  boxes=[q for q in polys if any(pt.x % g or pt.y % g for pt in q.each_point_hull())])
 
     geo_rules = ("CELL_ORIGIN", "ROW_HEIGHT", "SITE_WIDTH", "RAIL_NET", "RAIL_SPAN", "RAIL_WIDTH",
                  "RAIL_VDD_YMIN", "RAIL_VDD_YMAX", "RAIL_VSS_YMIN", "RAIL_VSS_YMAX")
     if bnd is None:
-        for rid in geo_rules:
-            find(rid, "all", "not measured: no prBoundary", ctx.value(rid))
+        not_measured(find, ctx, geo_rules)
     else:
         _check_boundary(bnd, ctx, find)
         _check_rails(bnd, m1, labels, ctx, find)
@@ -501,8 +581,8 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
         lab_names.add(text)
         holder = [p for p in pins.each() if p.inside(pt)]
         if not holder:
-            find("LEF_PIN", text, f"label at ({um(pt.x)}, {um(pt.y)}) on no Metal1 pin shape", "label inside a pin shape",
-                 boxes=db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+            find("LEF_PIN", text, f"label at {ctx.um_point(pt)} on no Metal1 pin shape", "label inside a pin shape",
+                 boxes=dot(pt))
             continue
         p = m.pins.get(text)
         if p is None:
@@ -515,8 +595,8 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
             find("LEF_PIN", text, f"no {ctx.lef_m1} PORT", "a Metal1 PORT", boxes=holder)
             continue
         if not any(q.inside(pt) for q in port.each()):
-            find("LEF_PIN", text, f"label at ({um(pt.x)}, {um(pt.y)}) outside the LEF PORT", "label inside the PORT",
-                 boxes=db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+            find("LEF_PIN", text, f"label at {ctx.um_point(pt)} outside the LEF PORT", "label inside the PORT",
+                 boxes=dot(pt))
         pin_shape = db.Region()
         for h in holder:
             pin_shape.insert(h)
@@ -527,9 +607,8 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
         net_metal = m1.interacting(pin_shape)
         outside = port - net_metal
         if outside.area() > allowed:
-            bb = outside.bbox()
             find("LEF_PIN", text, f"LEF PORT off the net's Metal1: {_area_um2(ctx, outside)} um2 at "
-                 f"({um(bb.left)},{um(bb.bottom)};{um(bb.right)},{um(bb.top)})", ctx.value("LEF_PIN"), boxes=outside)
+                 f"{ctx.um_box(outside.bbox())}", ctx.value("LEF_PIN"), boxes=outside)
     for pname in m.pins:
         if pname not in lab_names:
             find("LEF_PIN", pname, "LEF PIN without a layout label", "a layout label per PIN",
@@ -545,14 +624,12 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
     cover = (cover + obs).merged()
     bare = m1 - cover
     if bare.area() > allowed:
-        bb = bare.bbox()
-        find("LEF_OBS", "Metal1 not in LEF", f"{_area_um2(ctx, bare)} um2 at ({um(bb.left)},{um(bb.bottom)};"
-             f"{um(bb.right)},{um(bb.top)})", ctx.value("LEF_OBS"), boxes=bare)
+        find("LEF_OBS", "Metal1 not in LEF", f"{_area_um2(ctx, bare)} um2 at {ctx.um_box(bare.bbox())}",
+             ctx.value("LEF_OBS"), boxes=bare)
     stray = obs - m1
     if stray.area() > allowed:
-        bb = stray.bbox()
-        find("LEF_OBS", "OBS off Metal1", f"{_area_um2(ctx, stray)} um2 at ({um(bb.left)},{um(bb.bottom)};"
-             f"{um(bb.right)},{um(bb.top)})", ctx.value("LEF_OBS"), boxes=stray)
+        find("LEF_OBS", "OBS off Metal1", f"{_area_um2(ctx, stray)} um2 at {ctx.um_box(stray.bbox())}",
+             ctx.value("LEF_OBS"), boxes=stray)
 
 
 def spec_entries(spec):

@@ -21,7 +21,6 @@ from pathlib import Path
 import klayout.db as db
 
 from . import check
-from . import spec as speclib
 
 _ORIENT = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
 
@@ -50,14 +49,12 @@ class _Cell:
     def __init__(self, layout, cell, ctx, layer_keys):
         self.regions = {}
         for k in layer_keys:
-            self.regions[k] = check._region(layout, cell, tuple(ctx.table["layers"][k]["layer"])).merged()
+            self.regions[k] = check._region(layout, cell, ctx.layer(k)).merged()
         allr = db.Region()
         for r in self.regions.values():
             allr += r
         self.bbox = allr.bbox()
-        bl = layout.find_layer(*ctx.l_boundary)
-        bs = [] if bl is None else [s.bbox() for s in cell.shapes(bl).each()]
-        self.boundary = bs[0] if len(bs) == 1 else None
+        self.boundary, _ = check.boundary(layout, cell, ctx)
 
 
 def compare(ours, kit, name, ctx, layer_keys, orientations):
@@ -92,16 +89,9 @@ def compare(ours, kit, name, ctx, layer_keys, orientations):
 
 def run(gds, cell, kit=None):
     """Compare cell of gds with every kit cell. Returns (results, report text)."""
-    table, _ = check.load_rules()
-    kit = kit or speclib.load()["kit"]["name"]
-    try:
-        k = speclib.kit_root(kit)
-    except speclib.KitError as e:
-        raise check.InputError(f"unknown kit '{kit}': {e}") from None
-    if kit != table["kit"]:
-        raise check.InputError(f"the stqa rule table is for kit '{table['kit']}', not '{kit}'")
-    lib = table["kit_stdcell"]
-    kit_gds = k / "libs.ref" / lib / "gds" / f"{lib}.gds"
+    kl = check.kit_library(kit)
+    table, lib = kl.table, kl.name
+    kit_gds = kl.file("gds")
     ly = check.read_gds(gds)
     if ly.cell(cell) is None:
         raise check.InputError(f"cell {cell} is not in the GDS {gds}")

@@ -66,10 +66,9 @@ def parse_text(text):
 def cell_mark(layout, cell, ctx):
     """(DBox, note) a finding without a box is drawn at: the cell's prBoundary when it holds
     exactly one box there, else the cell's bounding box."""
-    li = layout.find_layer(*ctx.l_boundary)
-    shapes = [] if li is None else list(cell.shapes(li).each())
-    if len(shapes) == 1 and (shapes[0].is_box() or (shapes[0].is_polygon() and shapes[0].polygon.is_box())):
-        return shapes[0].bbox().to_dtype(layout.dbu), NO_PLACE
+    bnd, _ = check.boundary(layout, cell, ctx)
+    if bnd is not None:
+        return bnd.to_dtype(layout.dbu), NO_PLACE
     return cell.bbox().to_dtype(layout.dbu), NO_PLACE_BBOX
 
 

@@ -104,6 +104,16 @@ class _VReader:
         self.adv()
         return val
 
+    def sep(self, end, where):
+        """Read the ',' or `end` after an item of a list; True at `end`."""
+        kind, val, line = self.tok()
+        self.adv()
+        if val == end:
+            return True
+        if val != ",":
+            raise VerilogError(f"line {line}: expected ',' or '{end}' {where}, found {val!r}")
+        return False
+
     def scalar(self, module):
         kind, val, line = self.tok()
         if val == "[":
@@ -173,12 +183,8 @@ def _header(r, name, ports, dirs):
                 ports.append(p)
                 if ansi:
                     dirs[p] = cur
-                kind, val, line = r.tok()
-                r.adv()
-                if val == ")":
+                if r.sep(")", f"in the ports of module {name}"):
                     break
-                if val != ",":
-                    raise VerilogError(f"line {line}: expected ',' or ')' in the ports of module {name}, found {val!r}")
     kind, val, line = r.tok()
     if val != ";":
         raise VerilogError(f"line {line}: expected ';' after the header of module {name}, found {val!r}")
@@ -234,12 +240,8 @@ def _module(r, name, line0):
                 if p in dirs:
                     raise VerilogError(f"line {line}: {p} given a direction twice in module {name}")
                 dirs[p] = val
-                k2, sep, l2 = r.tok()
-                r.adv()
-                if sep == ";":
+                if r.sep(";", "after a port name"):
                     break
-                if sep != ",":
-                    raise VerilogError(f"line {l2}: expected ',' or ';' after a port name, found {sep!r}")
             prev = ";"
             continue
         prev = val
@@ -288,9 +290,15 @@ def _files_label(kind, names):
     return f"{kind}:{len(names)} files"
 
 
-def _need_file(path, kind):
+def _read_file(path, kind, read, error):
+    """read(text) of a view file; a missing file or one read cannot read (it raises error) is an
+    input error."""
     if not Path(path).is_file():
         raise check.InputError(f"{kind} file not found: {path}")
+    try:
+        return read(Path(path).read_text())
+    except (error, UnicodeDecodeError) as e:
+        raise check.InputError(f"cannot read {kind} {path}: {e}") from None
 
 
 def lef_view(path, lib=None):
@@ -304,40 +312,41 @@ def lef_view(path, lib=None):
     return View("LEF", f"LEF:{name}", cells)
 
 
+def _each_cell(paths, kind, read, error, unit):
+    """(file label, cell name, what read(text) gives for it) of every cell of the files of one
+    view kind, in file order. A missing or unreadable file (read raises error), a file with no
+    cell, or a cell in two files is an input error; unit names a cell in that language."""
+    where = {}
+    for path, fname in zip(paths, _labels(paths)):
+        got = _read_file(path, kind, read, error)
+        if not got:
+            raise check.InputError(f"{kind} {path} holds no {unit}")
+        for n, x in got.items():
+            if n in where:
+                raise check.InputError(f"{kind}: {unit} {n} in {where[n]} and in {fname}")
+            where[n] = fname
+            yield fname, n, x
+
+
 def cdl_view(paths):
     from signoff import lvs
     cells = {}
-    names = _labels(paths)
-    for path, fname in zip(paths, names):
-        _need_file(path, "CDL")
-        try:
-            subs = lvs.read_cdl(Path(path).read_text())
-        except (lvs.CdlError, UnicodeDecodeError) as e:
-            raise check.InputError(f"cannot read CDL {path}: {e}") from None
-        if not subs:
-            raise check.InputError(f"CDL {path} holds no .SUBCKT")
-        for n, s in subs.items():
-            if n in cells:
-                raise check.InputError(f"CDL: .SUBCKT {n} in {cells[n].file} and in {fname}")
-            info = s["pininfo"]
-            if info is None:
-                raw = {p: None for p in s["ports"]}
-                pins = {p: "no *.PININFO line" for p in s["ports"]}
-            else:
-                raw = {p: info.get(p) for p in s["ports"]}
-                pins = {p: CDL_DIRECTIONS[c] if c else "no *.PININFO entry" for p, c in raw.items()}
-            notes = [p for p in (info or {}) if p not in s["ports"]]
-            cells[n] = ViewCell(fname, pins, raw, order=list(s["ports"]), notes=notes)
-    return View("CDL", _files_label("CDL", names), cells)
+    for fname, n, s in _each_cell(paths, "CDL", lvs.read_cdl, lvs.CdlError, ".SUBCKT"):
+        info = s["pininfo"]
+        if info is None:
+            raw = {p: None for p in s["ports"]}
+            pins = {p: "no *.PININFO line" for p in s["ports"]}
+        else:
+            raw = {p: info.get(p) for p in s["ports"]}
+            pins = {p: CDL_DIRECTIONS[c] if c else "no *.PININFO entry" for p, c in raw.items()}
+        notes = [p for p in (info or {}) if p not in s["ports"]]
+        cells[n] = ViewCell(fname, pins, raw, order=list(s["ports"]), notes=notes)
+    return View("CDL", _files_label("CDL", _labels(paths)), cells)
 
 
 def liberty_view(path, label):
     from char import liberty
-    _need_file(path, "Liberty")
-    try:
-        lib = liberty.parse(Path(path).read_text())
-    except (liberty.LibertyError, UnicodeDecodeError) as e:
-        raise check.InputError(f"cannot read Liberty {path}: {e}") from None
+    lib = _read_file(path, "Liberty", liberty.parse, liberty.LibertyError)
     cells = {}
     try:
         for c in lib.sub("cell"):
@@ -374,20 +383,9 @@ def liberty_view(path, label):
 
 def verilog_view(paths):
     cells = {}
-    names = _labels(paths)
-    for path, fname in zip(paths, names):
-        _need_file(path, "Verilog")
-        try:
-            mods = read_verilog(Path(path).read_text())
-        except (VerilogError, UnicodeDecodeError) as e:
-            raise check.InputError(f"cannot read Verilog {path}: {e}") from None
-        if not mods:
-            raise check.InputError(f"Verilog {path} holds no module")
-        for n, m in mods.items():
-            if n in cells:
-                raise check.InputError(f"Verilog: module {n} in {cells[n].file} and in {fname}")
-            cells[n] = ViewCell(fname, dict(m["dirs"]), dict(m["dirs"]), order=list(m["ports"]))
-    return View("Verilog", _files_label("Verilog", names), cells)
+    for fname, n, m in _each_cell(paths, "Verilog", read_verilog, VerilogError, "module"):
+        cells[n] = ViewCell(fname, dict(m["dirs"]), dict(m["dirs"]), order=list(m["ports"]))
+    return View("Verilog", _files_label("Verilog", _labels(paths)), cells)
 
 
 def read_views(lef, cdl=(), lib=(), verilog=(), lef_lib=None):
@@ -582,14 +580,12 @@ def check_files(cells, lef, cdl=(), lib=(), verilog=(), ctx=None, spec_path=None
     return F, note
 
 
-def kit_views(k, lib, cells, ctx):
-    """The VIEWS_* rules over the kit's library (its LEF, CDL, Verilog and every Liberty file
-    under libs.ref/<lib>): (findings, the list of files read)."""
-    base = Path(k) / "libs.ref" / lib
-    libs = sorted((base / "lib").glob("*.lib"))
+def kit_views(kl, cells, ctx):
+    """The VIEWS_* rules over the kit's library kl (check.kit_library(): its LEF, CDL, Verilog
+    and every Liberty file under libs.ref/<lib>): (findings, the list of files read)."""
+    libs = sorted((kl.dir / "lib").glob("*.lib"))
     if not libs:
-        raise check.InputError(f"no Liberty file under {base / 'lib'}")
-    files = dict(lef=base / "lef" / f"{lib}.lef", cdl=[base / "cdl" / f"{lib}.cdl"], lib=libs,
-                 verilog=[base / "verilog" / f"{lib}.v"])
+        raise check.InputError(f"no Liberty file under {kl.dir / 'lib'}")
+    files = dict(lef=kl.file("lef"), cdl=[kl.file("cdl")], lib=libs, verilog=[kl.file("verilog")])
     F, note = check_files(cells, files["lef"], files["cdl"], files["lib"], files["verilog"], ctx=ctx)
     return F, files

@@ -32,8 +32,7 @@ def run_xor(gds, cell, *extra):
 
 
 def kit_layout():
-    lib = SPEC["kit"]["stdcell_lib"]
-    return check.read_gds(speclib.kit_root() / "libs.ref" / lib / "gds" / f"{lib}.gds")
+    return check.read_gds(check.kit_library().file("gds"))
 
 
 def copy_of_kit_cell(src_name, new_name, path, trans=None, edit=None):

@@ -153,9 +153,7 @@ def test_garbled_lef_exit_2(layout, how):
 
 
 def kit_file(kind):
-    k = speclib.kit_root()
-    lib = SPEC["kit"]["stdcell_lib"]
-    return k / "libs.ref" / lib / kind / f"{lib}.{kind}"
+    return check.kit_library().file(kind)
 
 
 def test_reader_on_kit_lef():
@@ -265,10 +263,10 @@ def test_generator_on_kit_layouts_passes_stqa():
 def test_openroad_reads_lef(tmp_path):
     """OpenROAD (the block flow's reader) reads views/lef/stqa.lef after the kit's LEFs without a
     warning or error, with our SIZE, SITE and pins."""
-    lefdir = speclib.kit_root() / "libs.ref" / SPEC["kit"]["stdcell_lib"] / "lef"
     tcl = tmp_path / "read.tcl"
     # the kit's tech LEF, then its cell LEF (which defines SITE CoreSite), then ours
-    lines = [f"read_lef {lefdir / 'sg13g2_tech.lef'}", f"read_lef {kit_file('lef')}", f"read_lef {COMMITTED}"]
+    kl = check.kit_library()
+    lines = [f"read_lef {kl.file('lef', 'sg13g2_tech.lef')}", f"read_lef {kl.file('lef')}", f"read_lef {COMMITTED}"]
     for cell in CELLS:
         lines += [f"set m [[ord::get_db] findMaster {cell}]",
                   'puts "MASTER [$m getName] [$m getWidth] [$m getHeight] [[$m getSite] getName]"',

@@ -36,7 +36,7 @@ sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
 
-from signoff import drc, kit_root  # noqa: E402
+from signoff import drc  # noqa: E402
 from stqa import check  # noqa: E402
 from stqa.families import template as fam  # noqa: E402
 
@@ -68,7 +68,7 @@ def um(ly, v):
 def template_cell(ly, ctx, name, nw_ext, psd_ext, *, nw_low=None, pmos_lo=None, pmos_in=None,
                   devices=True):
     """A template cell SITES sites wide (see the module text)."""
-    d = lambda rid, k=None: ctx.to_dbu(float(ctx.value(rid)[k] if k else ctx.value(rid)))  # noqa: E731
+    d = ctx.rule_dbu
     u = lambda x: um(ly, x)  # noqa: E731
     W = SITES * d("SITE_WIDTH")
     H = d("ROW_HEIGHT")
@@ -158,7 +158,7 @@ def build(path):
     ctx = check.Context(0.001)
     ly = db.Layout()
     ly.dbu = 0.001
-    d = lambda rid, k=None: ctx.to_dbu(float(ctx.value(rid)[k] if k else ctx.value(rid)))  # noqa: E731
+    d = ctx.rule_dbu
     cells = {
         "t_min": template_cell(ly, ctx, "t_min", d("TEMPLATE_NWELL_EXT_MIN"), d("TEMPLATE_PSD_EXT_MIN")),
         "t_max": template_cell(ly, ctx, "t_max", d("TEMPLATE_NWELL_EXT_MAX"), d("TEMPLATE_PSD_EXT_MAX")),
@@ -170,7 +170,7 @@ def build(path):
                                   pmos_lo=d("TEMPLATE_PSD_PMOS_BAND", "ymin") - d("MFG_GRID"), devices=False),
     }
     kly = db.Layout()
-    kly.read(str(kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+    kly.read(str(check.kit_library().file("gds")))
     for k in KIT:
         nc = ly.create_cell(k)
         nc.copy_tree(kly.cell(k))

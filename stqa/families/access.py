@@ -14,7 +14,6 @@ import klayout.db as db
 
 from .. import check as checklib
 from .. import lef as leflib
-from .. import spec as speclib
 
 RULE = "ACCESS_POINTS"
 
@@ -25,12 +24,11 @@ def _row(ctx):
 
 def tech_lef_path(ctx):
     """The kit's technology LEF named by the rule's tech_lef row, beside the library's cell LEF."""
-    t = ctx.table
     try:
-        k = speclib.kit_root(t["kit"])
-    except speclib.KitError as e:
+        kl = checklib.kit_library(ctx.table["kit"], ctx.table)
+    except checklib.InputError as e:
         raise checklib.InputError(f"{RULE}: cannot find the kit for its technology LEF: {e}") from None
-    return k / "libs.ref" / t["kit_stdcell"] / "lef" / _row(ctx)["tech_lef"]["file"]
+    return kl.file("lef", _row(ctx)["tech_lef"]["file"])
 
 
 def tracks(ctx):
@@ -75,10 +73,10 @@ def tracks(ctx):
 def landings(ctx):
     """[(half x, half y)] of the Metal1 landing boxes around a crossing, both orientations, in
     database units: the Via1 half width plus the endcap one way and the enclosure the other."""
-    v = _row(ctx)["value"]
-    w, enc, cap = (ctx.to_dbu(float(v[k])) for k in ("via1_width", "via1_enclosure", "via1_endcap"))
-    if None in (w, enc, cap) or w % 2:
-        raise checklib.InputError(f"{RULE}: Via1 {v} cannot be centred on a crossing on the database unit {ctx.dbu}")
+    w, enc, cap = (ctx.rule_dbu(RULE, k) for k in ("via1_width", "via1_enclosure", "via1_endcap"))
+    if w % 2:
+        raise checklib.InputError(f"{RULE}: Via1 {_row(ctx)['value']} cannot be centred on a crossing on the "
+                                  f"database unit {ctx.dbu}")
     h = w // 2
     return [(h + cap, h + enc), (h + enc, h + cap)]
 
@@ -135,7 +133,7 @@ def check(cv, ctx, find):
         if shape.is_empty():
             pts = [pt for t, pt in cv.labels if t == pin]
             find(RULE, pin, f"{n} (no Metal1 pin shape holds its Metal1 text label)", f"at least {need}",
-                 boxes=[db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1) for pt in pts])
+                 boxes=[checklib.dot(pt) for pt in pts])
         else:
             find(RULE, pin, n, f"at least {need}", boxes=shape)
 

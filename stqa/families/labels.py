@@ -10,23 +10,7 @@ shapes (stqa/rules.yaml):
   LABELS_TWO_NAMES       a merged Metal1 pin shape holding more distinct label names than allowed
 A fault may be reported by LEF_PIN and by one of these rules alike.
 """
-import math
-
-import klayout.db as db
-
 from .. import check as checklib
-
-
-def _dot(pt):
-    return db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)
-
-
-def _segment_distance(e, pt):
-    """Euclidean distance of a point from an edge (a segment), as a float."""
-    dx, dy = e.p2.x - e.p1.x, e.p2.y - e.p1.y
-    n = dx * dx + dy * dy
-    t = 0 if n == 0 else max(0, min(1, ((pt.x - e.p1.x) * dx + (pt.y - e.p1.y) * dy) / n))
-    return math.hypot(pt.x - (e.p1.x + t * dx), pt.y - (e.p1.y + t * dy))
 
 
 def distance(pt, region):
@@ -37,16 +21,14 @@ def distance(pt, region):
         if poly.inside(pt):
             return 0
         for e in poly.each_edge():
-            d = _segment_distance(e, pt)
+            d = checklib.segment_distance(pt.x, pt.y, e.p1.x, e.p1.y, e.p2.x, e.p2.y)
             if best is None or d < best:
                 best = d
     return best
 
 
 def _bbox_item(ctx, poly):
-    b = poly.bbox()
-    um = ctx.um
-    return f"pin shape ({um(b.left)},{um(b.bottom)};{um(b.right)},{um(b.top)})"
+    return f"pin shape {ctx.um_box(poly.bbox())}"
 
 
 def _all_texts(cv):
@@ -65,25 +47,20 @@ def check(cv, ctx, find):
     um = ctx.um
     rules = ("LABELS_OFF_PIN", "LABELS_NAME", "LABELS_LAYER", "LABELS_PIN_UNLABELLED", "LABELS_TWO_NAMES")
     if cv.bnd is None:
-        for rid in rules:
-            find(rid, "all", "not measured: no prBoundary", ctx.value(rid))
+        checklib.not_measured(find, ctx, rules)
         return
     pins = list(cv.pins.each())
 
     # -- LABELS_OFF_PIN: each Metal1 text label on a Metal1 pin shape
-    limit = ctx.to_dbu(float(ctx.value("LABELS_OFF_PIN")))
-    if limit is None:
-        raise checklib.InputError(f"rule LABELS_OFF_PIN value {ctx.value('LABELS_OFF_PIN')} is not on the "
-                                  f"layout's database unit {ctx.dbu}")
+    limit = ctx.rule_dbu("LABELS_OFF_PIN")
     for text, pt in cv.labels:
         d = distance(pt, cv.pins)
         if d is None:
-            find("LABELS_OFF_PIN", text, f"label at ({um(pt.x)}, {um(pt.y)}): the cell has no Metal1 pin shape",
-                 ctx.value("LABELS_OFF_PIN"), boxes=_dot(pt))
+            find("LABELS_OFF_PIN", text, f"label at {ctx.um_point(pt)}: the cell has no Metal1 pin shape",
+                 ctx.value("LABELS_OFF_PIN"), boxes=checklib.dot(pt))
         elif d > limit + 1e-6:
-            dist = f"{d * ctx.dbu:.4f}".rstrip("0").rstrip(".")
-            find("LABELS_OFF_PIN", text, f"{dist} um: label at ({um(pt.x)}, {um(pt.y)}) off the nearest Metal1 "
-                 "pin shape", ctx.value("LABELS_OFF_PIN"), boxes=_dot(pt))
+            find("LABELS_OFF_PIN", text, f"{um(d)} um: label at {ctx.um_point(pt)} off the nearest Metal1 "
+                 "pin shape", ctx.value("LABELS_OFF_PIN"), boxes=checklib.dot(pt))
 
     # -- LABELS_NAME: each label names a LEF PIN (no LEF: a specification pin)
     allowed = ctx.value("LABELS_NAME")
@@ -101,8 +78,8 @@ def check(cv, ctx, find):
         bad = [(t, pt) for t, pt in cv.labels if t not in known]
         if len(bad) > allowed:
             for t, pt in bad:
-                find("LABELS_NAME", t, f"label at ({um(pt.x)}, {um(pt.y)}) names no {where} "
-                     f"({', '.join(sorted(known))})", f"at most {allowed} labels naming no pin", boxes=_dot(pt))
+                find("LABELS_NAME", t, f"label at {ctx.um_point(pt)} names no {where} "
+                     f"({', '.join(sorted(known))})", f"at most {allowed} labels naming no pin", boxes=checklib.dot(pt))
 
     # -- LABELS_LAYER: a pin name as text only on the rule's layer
     good = ctx.layer(ctx.value("LABELS_LAYER"))
@@ -113,8 +90,8 @@ def check(cv, ctx, find):
             continue
         for t, pt in texts:
             if t in names:
-                find("LABELS_LAYER", t, f"text on {lnum[0]}/{lnum[1]} at ({um(pt.x)}, {um(pt.y)})",
-                     f"{good[0]}/{good[1]}", boxes=_dot(pt))
+                find("LABELS_LAYER", t, f"text on {lnum[0]}/{lnum[1]} at {ctx.um_point(pt)}",
+                     f"{good[0]}/{good[1]}", boxes=checklib.dot(pt))
 
     # -- LABELS_PIN_UNLABELLED / LABELS_TWO_NAMES: per merged Metal1 pin shape
     least = ctx.value("LABELS_PIN_UNLABELLED")

@@ -20,10 +20,14 @@ value * cos(pi / circle_vertices) less two grid units, so no point nearer than t
 A failing distance is then bisected on the radius to one grid unit and reported with the worst
 point and the part of the Activ beyond the value. An NWell polygon with P+Activ but no joined
 ntap, or a substrate with N+Activ but no joined ptap, is a finding (no distance to measure).
+greatest() gives the greatest distance itself by the same measure (the kit report's latch-up
+tie distances, stqa/kitdocs.py).
 """
 import math
 
 import klayout.db as db
+
+from ..check import InputError, not_measured, segment_distance
 
 OWN = "own"
 TAPLESS = "tapless"
@@ -34,18 +38,15 @@ TAPLESS_RULES = ("TAPS_TAPLESS",)
 def check(cv, ctx, find):
     policies = str(ctx.value("TAPS_POLICY")).split()
     if sorted(policies) != sorted((OWN, TAPLESS)):
-        from ..check import InputError
         raise InputError(f"rule TAPS_POLICY lists {policies}; the checker knows {OWN} and {TAPLESS}")
     policy = cv.entry.get("taps")
     if not isinstance(policy, str) or policy not in policies:
         find("TAPS_POLICY", "taps", "missing" if policy is None else repr(policy), " or ".join(policies))
-        for rid in OWN_RULES + TAPLESS_RULES:
-            find(rid, "all", "not measured: no tap policy", ctx.value(rid))
+        not_measured(find, ctx, OWN_RULES + TAPLESS_RULES, "no tap policy")
         return
     rules = OWN_RULES if policy == OWN else TAPLESS_RULES
     if cv.bnd is None:
-        for rid in rules:
-            find(rid, "all", "not measured: no prBoundary", ctx.value(rid))
+        not_measured(find, ctx, rules)
         return
     g = _Geometry(cv, ctx)
     if policy == OWN:
@@ -79,10 +80,15 @@ class _Geometry:
     def joined(self, kind, rail):
         """Pieces of `kind` under the rail with a Cont inside the piece and inside the rail's Metal1."""
         metal, band, _ = self.rails[rail]
+        return self.tied(kind, metal, band)
+
+    def tied(self, kind, metal, band=None):
+        """Pieces of `kind` (overlapping `band`, when given) with a Cont inside the piece and
+        inside `metal`."""
         out = db.Region()
         for p in kind.each():
             pr = db.Region(p)
-            if pr.overlapping(band).is_empty():
+            if band is not None and pr.overlapping(band).is_empty():
                 continue
             if not self.cont.inside(pr).inside(metal).is_empty():
                 out.insert(p)
@@ -150,7 +156,7 @@ def _check_distance(ctx, find, rid, item, act, ties, tie, rail, wells=None):
             wr = db.Region(w)
             a = act & wr
             if not a.is_empty():
-                groups.append((a, ties & wr, f" in the NWell at {_where(ctx, w.bbox())}"))
+                groups.append((a, ties & wr, f" in the NWell at {ctx.um_box(w.bbox())}"))
         if len(groups) < 2:
             groups = [(a, t, "") for a, t, _ in groups]
     for a, t, where in groups:
@@ -160,8 +166,8 @@ def _check_distance(ctx, find, rid, item, act, ties, tie, rail, wells=None):
         res = farthest(a, t, ctx.rule_dbu(rid), ctx.rules[rid]["method"])
         if res is not None:
             d, beyond, (x, y) = res
-            find(rid, item, f"{_fmt(d * ctx.dbu)} from the nearest {tie}, at ({_fmt(x * ctx.dbu)}, "
-                 f"{_fmt(y * ctx.dbu)}){where}", value, boxes=beyond)
+            find(rid, item, f"{ctx.um(d)} from the nearest {tie}, at ({ctx.um(x)}, {ctx.um(y)}){where}", value,
+                 boxes=beyond)
 
 
 def _check_tapless(g, ctx, find):
@@ -173,7 +179,7 @@ def _check_tapless(g, ctx, find):
             find("TAPS_TAPLESS", item, _no_rail(g, rail), want)
             continue
         under = (g.act & band).merged()
-        joined = _tied(g, kind, metal)
+        joined = g.tied(kind, metal)
         bad = (under + joined).merged()
         if bad.count() > want:
             what = []
@@ -182,24 +188,6 @@ def _check_tapless(g, ctx, find):
             if not joined.is_empty():
                 what.append(f"{joined.count()} tie Activ joined to it through Cont")
             find("TAPS_TAPLESS", item, ", ".join(what), want, boxes=bad)
-
-
-def _tied(g, kind, metal):
-    """Pieces of `kind` with a Cont inside the piece and inside the rail's Metal1 (anywhere)."""
-    out = db.Region()
-    for p in kind.each():
-        if not g.cont.inside(db.Region(p)).inside(metal).is_empty():
-            out.insert(p)
-    return out
-
-
-def _where(ctx, box):
-    return f"({ctx.um(box.left)},{ctx.um(box.bottom)};{ctx.um(box.right)},{ctx.um(box.top)})"
-
-
-def _fmt(um):
-    s = f"{um:.4f}"
-    return s.rstrip("0").rstrip(".") if "." in s else s
 
 
 # ---------------------------------------------------------------------------- Euclidean distance
@@ -212,8 +200,15 @@ def _ccw(points):
 
 
 def _lowest_first(points):
-    i = min(range(len(points)), key=lambda k: (points[k][1], points[k][0]))
+    """The points from the lowest (least y, then least x; the first such) on, in their order."""
+    keys = [(y, x) for x, y in points]
+    i = keys.index(min(keys))
     return points[i:] + points[:i]
+
+
+def _edges(points):
+    """[(dx, dy)] from each point of a list to the next one."""
+    return [(q[0] - p[0], q[1] - p[1]) for p, q in zip(points, points[1:])]
 
 
 def convex_sum(a, b):
@@ -221,12 +216,13 @@ def convex_sum(a, b):
     a, b = _lowest_first(a), _lowest_first(b)
     na, nb = len(a), len(b)
     a, b = a + a[:2], b + b[:2]
+    ea, eb = _edges(a), _edges(b)
     i = j = 0
     out = []
     while i < na or j < nb:
         out.append((a[i][0] + b[j][0], a[i][1] + b[j][1]))
-        ex, ey = a[i + 1][0] - a[i][0], a[i + 1][1] - a[i][1]
-        fx, fy = b[j + 1][0] - b[j][0], b[j + 1][1] - b[j][1]
+        ex, ey = ea[i]
+        fx, fy = eb[j]
         cross = ex * fy - ey * fx
         if cross >= 0 and i < na:
             i += 1
@@ -235,12 +231,22 @@ def convex_sum(a, b):
     return out
 
 
+_UNIT_CIRCLE = {}
+
+
+def _unit_circle(n):
+    """[(cos, sin)] of the n angles tau x k / n, computed once a vertex count."""
+    if n not in _UNIT_CIRCLE:
+        _UNIT_CIRCLE[n] = [(math.cos(math.tau * k / n), math.sin(math.tau * k / n)) for k in range(n)]
+    return _UNIT_CIRCLE[n]
+
+
 def inscribed_circle(rho, n):
     """n vertices on the circle of radius rho about the origin, counter-clockwise, each coordinate
     rounded towards the centre (so every vertex lies on or inside the circle)."""
     pts = []
-    for k in range(n):
-        v = (int(rho * math.cos(math.tau * k / n)), int(rho * math.sin(math.tau * k / n)))
+    for c, s in _unit_circle(n):
+        v = (int(rho * c), int(rho * s))
         if not pts or v != pts[-1]:
             pts.append(v)
     if pts[-1] == pts[0]:
@@ -259,14 +265,7 @@ def _convex_pieces(region, k):
 
 def _to_edges(x, y, edges):
     """Least distance from the point (x, y) to the segments [(x1, y1, x2, y2)]."""
-    best = None
-    for x1, y1, x2, y2 in edges:
-        dx, dy = x2 - x1, y2 - y1
-        ll = dx * dx + dy * dy
-        t = 0 if ll == 0 else max(0, min(1, ((x - x1) * dx + (y - y1) * dy) / ll))
-        d = math.hypot(x - (x1 + t * dx), y - (y1 + t * dy))
-        best = d if best is None or d < best else best
-    return best
+    return min(segment_distance(x, y, *e) for e in edges)
 
 
 def farthest(act, ties, r, method):
@@ -318,6 +317,20 @@ def farthest(act, ties, r, method):
         out.insert(db.Box(b.left // k, b.bottom // k, -(-b.right // k), -(-b.top // k)))
     spot = beyond(far, lo).bbox().center()   # where the worst point is (within a grid unit)
     return hi / k, out, (spot.x / k, spot.y / k)
+
+
+def greatest(act, ties, method):
+    """The greatest Euclidean distance (database units) from a point of `act` to `ties` (both
+    Regions, database units), measured as farthest() measures a failing distance: the least
+    radius, on the grid `subunits` times finer than the database unit, whose cover holds. None
+    when ties is empty; 0 when act lies inside ties; 1 (one database unit, the least radius
+    searched) when every point lies within one database unit."""
+    if ties.is_empty():
+        return None
+    if (act - ties).is_empty():
+        return 0
+    res = farthest(act, ties, 1, method)
+    return 1 if res is None else res[0]
 
 
 def not_applied(entry):

@@ -11,29 +11,13 @@ on its own (items "left" / "right"). Every figure comes from the rule table.
 """
 import klayout.db as db
 
-from ..check import InputError
+from ..check import InputError, not_measured
 
 RULES = ("TEMPLATE_NWELL_EXT_MIN", "TEMPLATE_NWELL_EXT_MAX", "TEMPLATE_NWELL_LOWER",
          "TEMPLATE_NWELL_LOWEST", "TEMPLATE_NWELL_TOP", "TEMPLATE_NWELL_SPAN",
          "TEMPLATE_PSD_PTAP_BAND", "TEMPLATE_PSD_PMOS_BAND", "TEMPLATE_PSD_EXT_MIN",
          "TEMPLATE_PSD_EXT_MAX", "TEMPLATE_PSD_INSIDE", "TEMPLATE_PSD_NMOS_HALF",
          "TEMPLATE_PSD_KEEPOUT", "TEMPLATE_EDGE_LAYERS")
-
-
-def _dbu(ctx, rid, key=None):
-    """A length of the rule table in database units: the row's value, or one key of a dict value."""
-    v = ctx.value(rid)
-    if key is not None:
-        if not isinstance(v, dict) or key not in v:
-            raise InputError(f"rule {rid} value has no '{key}'")
-        v = v[key]
-    try:
-        n = ctx.to_dbu(float(v))
-    except (TypeError, ValueError):
-        n = None
-    if n is None:
-        raise InputError(f"rule {rid} value {v!r} is not a length on the layout's database unit {ctx.dbu}")
-    return n
 
 
 def _limit_text(ctx, rid):
@@ -85,8 +69,7 @@ class _Side:
 
 def check(cv, ctx, find):
     if cv.bnd is None:
-        for rid in RULES:
-            find(rid, "all", "not measured: no prBoundary", _limit_text(ctx, rid))
+        not_measured(find, ctx, RULES, limit=lambda rid: _limit_text(ctx, rid))
         return
     bnd = cv.bnd
     big = (bnd.width() + bnd.height()) * 2 + 1
@@ -102,11 +85,11 @@ def check(cv, ctx, find):
 def _check_nwell(ctx, find, bnd, sides, nw):
     um = ctx.um
     lim = lambda rid: _limit_text(ctx, rid)  # noqa: E731
-    e_min, e_max = _dbu(ctx, "TEMPLATE_NWELL_EXT_MIN"), _dbu(ctx, "TEMPLATE_NWELL_EXT_MAX")
-    low, depth = _dbu(ctx, "TEMPLATE_NWELL_LOWER", "y"), _dbu(ctx, "TEMPLATE_NWELL_LOWER", "depth")
-    lowest = _dbu(ctx, "TEMPLATE_NWELL_LOWEST")
-    top = _dbu(ctx, "TEMPLATE_NWELL_TOP")
-    band_lo = _dbu(ctx, "TEMPLATE_NWELL_SPAN")
+    e_min, e_max = ctx.rule_dbu("TEMPLATE_NWELL_EXT_MIN"), ctx.rule_dbu("TEMPLATE_NWELL_EXT_MAX")
+    low, depth = ctx.rule_dbu("TEMPLATE_NWELL_LOWER", "y"), ctx.rule_dbu("TEMPLATE_NWELL_LOWER", "depth")
+    lowest = ctx.rule_dbu("TEMPLATE_NWELL_LOWEST")
+    top = ctx.rule_dbu("TEMPLATE_NWELL_TOP")
+    band_lo = ctx.rule_dbu("TEMPLATE_NWELL_SPAN")
     if nw.is_empty():
         for rid in ("TEMPLATE_NWELL_EXT_MIN", "TEMPLATE_NWELL_LOWER", "TEMPLATE_NWELL_TOP"):
             for s in sides:
@@ -171,11 +154,11 @@ def _check_nwell(ctx, find, bnd, sides, nw):
 def _check_psd(ctx, find, sides, psd):
     um = ctx.um
     lim = lambda rid: _limit_text(ctx, rid)  # noqa: E731
-    e_min, e_max = _dbu(ctx, "TEMPLATE_PSD_EXT_MIN"), _dbu(ctx, "TEMPLATE_PSD_EXT_MAX")
-    d_in = _dbu(ctx, "TEMPLATE_PSD_INSIDE")
-    reach_in = _dbu(ctx, "TEMPLATE_PSD_NMOS_HALF")
+    e_min, e_max = ctx.rule_dbu("TEMPLATE_PSD_EXT_MIN"), ctx.rule_dbu("TEMPLATE_PSD_EXT_MAX")
+    d_in = ctx.rule_dbu("TEMPLATE_PSD_INSIDE")
+    reach_in = ctx.rule_dbu("TEMPLATE_PSD_NMOS_HALF")
     bands = (("ptap band", "TEMPLATE_PSD_PTAP_BAND"), ("PMOS band", "TEMPLATE_PSD_PMOS_BAND"))
-    rows = {rid: (_dbu(ctx, rid, "ymin"), _dbu(ctx, rid, "ymax")) for _, rid in bands}
+    rows = {rid: (ctx.rule_dbu(rid, "ymin"), ctx.rule_dbu(rid, "ymax")) for _, rid in bands}
     p_lo, p_hi = rows["TEMPLATE_PSD_PTAP_BAND"]
     m_lo, m_hi = rows["TEMPLATE_PSD_PMOS_BAND"]
     if not (p_lo < p_hi < m_lo < m_hi):
@@ -239,16 +222,16 @@ def _check_keepout(cv, ctx, find, sides):
     """N+ Activ in PWell and NFET gates against the part of each band, from a side edge to
     TEMPLATE_PSD_EXT_MAX inside it, that the cell's own pSD leaves open to a neighbour's pSD."""
     um = ctx.um
-    e_max = _dbu(ctx, "TEMPLATE_PSD_EXT_MAX")
-    d_act = _dbu(ctx, "TEMPLATE_PSD_KEEPOUT", "nactiv")
-    d_gate = _dbu(ctx, "TEMPLATE_PSD_KEEPOUT", "nfet_gate")
+    e_max = ctx.rule_dbu("TEMPLATE_PSD_EXT_MAX")
+    d_act = ctx.rule_dbu("TEMPLATE_PSD_KEEPOUT", "nactiv")
+    d_gate = ctx.rule_dbu("TEMPLATE_PSD_KEEPOUT", "nfet_gate")
     psd = cv.region(ctx.layer("psd"))
     activ = cv.region(ctx.layer("activ"))
     nact = (activ - psd) - cv.region(ctx.layer("nwell"))
     ngate = (cv.region(ctx.layer("gatpoly")) & activ) - psd
     for s in sides:
         for tag, rid in (("ptap band", "TEMPLATE_PSD_PTAP_BAND"), ("PMOS band", "TEMPLATE_PSD_PMOS_BAND")):
-            open_ = db.Region(s.strip(0, e_max, _dbu(ctx, rid, "ymin"), _dbu(ctx, rid, "ymax"))) - psd
+            open_ = db.Region(s.strip(0, e_max, ctx.rule_dbu(rid, "ymin"), ctx.rule_dbu(rid, "ymax"))) - psd
             if open_.is_empty():
                 continue
             for what, reg, d in (("N+ Activ", nact, d_act), ("NFET gate", ngate, d_gate)):

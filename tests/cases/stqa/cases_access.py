@@ -22,8 +22,7 @@ def add(case, b, ctx):
     tr = access.tracks(ctx)
     px, ox = tr["VERTICAL"]          # Metal2 tracks: x = ox + k px
     py, oy = tr["HORIZONTAL"]        # Metal1 tracks: y = oy + k py
-    v = ctx.value("ACCESS_POINTS")
-    d = lambda k: ctx.to_dbu(float(v[k]))  # noqa: E731
+    d = lambda k: ctx.rule_dbu("ACCESS_POINTS", k)  # noqa: E731
     h, enc, cap = d("via1_width") // 2, d("via1_enclosure"), d("via1_endcap")
     x0, y0 = ox + px, oy + 4 * py
     assert b.sig.left < x0 < b.sig.right and b.sig.bottom < y0 < b.sig.top, "crossing not in pin A's metal"

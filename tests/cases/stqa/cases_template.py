@@ -16,9 +16,7 @@ def add(case, b, ctx):
     s, W, H = b.step, b.W, b.H
     Bx = db.Box
 
-    def d(rid, key=None):
-        v = ctx.value(rid)
-        return ctx.to_dbu(float(v[key] if key else v))
+    d = ctx.rule_dbu
 
     NW, PSD, ACT, POLY, M1 = b.l_nwell, b.l_psd, b.l_activ, b.l_poly, ctx.l_m1
     e_min, e_max = d("TEMPLATE_NWELL_EXT_MIN"), d("TEMPLATE_NWELL_EXT_MAX")
