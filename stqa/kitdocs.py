@@ -1,11 +1,12 @@
 """Where the kit's cells differ from the kit's own documents: statements of the Layout Rules
 (stqa/kit_docs.yaml, its layer table stqa/layout_rules_layers.txt) set against what the kit's
 standard-cell GDS holds. Every count and length is computed here from the GDS; the documents'
-layer numbers and values come from those two files.
+layer numbers and values come from those two files. The latch-up tie distances (LU.a, LU.b) are
+Euclidean, measured as the rules TAPS_NWELL_DIST and TAPS_SUBSTRATE_DIST measure them
+(stqa/families/taps.py greatest(), each rule's method of the rule table).
 
 lines(layout, names, ctx) returns the Markdown lines of the kit report's section.
 """
-import math
 from collections import Counter
 from pathlib import Path
 
@@ -13,12 +14,12 @@ import yaml
 import klayout.db as db
 
 from . import check
+from .families import taps
 
 HERE = Path(__file__).resolve().parent
 DOCS_FILE = HERE / "kit_docs.yaml"
-# sides of the polygon inscribed in a circle that grows a tie region by a distance (a point the
-# grown region covers lies no farther than that distance from the tie)
-NGON = 64
+# the rule whose Euclidean measure (its method) gives each latch-up tie distance
+LU_RULES = {"a": "TAPS_NWELL_DIST", "b": "TAPS_SUBSTRATE_DIST"}
 
 
 def load(path=DOCS_FILE):
@@ -61,36 +62,6 @@ def _used(ly, cell):
             info = ly.get_info(li)
             out.add((info.layer, info.datatype))
     return out
-
-
-def _grown(region, d):
-    """region grown by d (database units) with a polygon inscribed in the circle of radius d."""
-    if d <= 0:
-        return region.dup()
-    r = d - 1
-    pts = [db.Point(round(r * math.cos(2 * math.pi * k / NGON)), round(r * math.sin(2 * math.pi * k / NGON)))
-           for k in range(NGON)]
-    return region.minkowski_sum(db.Polygon(pts)).merged()
-
-
-def greatest_distance(src, ties, step):
-    """Least multiple of step (database units) d such that src lies inside ties grown by d (with
-    the inscribed polygon of _grown): an upper bound of the greatest distance from src to ties,
-    above it by less than one step plus the polygon's shortfall (1 - cos(pi/NGON)) x d; None when
-    ties is empty."""
-    if ties.is_empty():
-        return None
-    if (src - ties).is_empty():
-        return 0
-    bb = (src + ties).bbox()
-    lo, hi = 0, -(-(bb.width() + bb.height()) // step)
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if (src - _grown(ties, mid * step)).is_empty():
-            hi = mid
-        else:
-            lo = mid
-    return hi * step
 
 
 def _n(n, word="cell"):
@@ -187,7 +158,6 @@ def lines(ly, names, ctx, path=DOCS_FILE):
     # -- 7.2 latch-up ties
     l_nw = _num(by_name, la["nwell"])
     l_pwd, l_pwb = _num(by_name, la["pwell"]), _num(by_name, la["pwell_block"])
-    step = ctx.rule_dbu("MFG_GRID")
     res = {"a": [], "b": []}
     for c in cells:
         whole = db.Region(c.bbox())
@@ -197,21 +167,23 @@ def lines(ly, names, ctx, path=DOCS_FILE):
         for key, src, tie in (("a", act & psd & nw, (act & nsd).merged().inside(nw)),
                               ("b", act & nsd & pw, (act & psd).merged().inside(pw))):
             if not src.is_empty():
-                res[key].append((c.name, greatest_distance(src.merged(), tie, step)))
+                res[key].append((c.name, taps.greatest(src.merged(), tie, ctx.rules[LU_RULES[key]]["method"])))
     for key, what, tie in (("a", "P+Activ inside NWell", "an nSD-NWell tie"),
                            ("b", "N+Activ inside PWell", "a pSD-PWell tie")):
         lim = ctx.to_dbu(float(la[f"lu_{key}"]))
         rs = res[key]
         none = [n for n, d in rs if d is None]
         far = [n for n, d in rs if d is not None and d > lim]
-        worst = max((d, n) for n, d in rs if d is not None) if any(d is not None for _, d in rs) else None
+        worst = max((d for _, d in rs if d is not None), default=None)
         ok = not none and not far
         out.append(f"- **{'agrees' if ok else 'differs'}** ({title}, section \"{la['section']}\": LU.{key}, "
                    f"{what} within {la[f'lu_{key}']} um of {tie}): {len(rs)} of {N} cells hold {what}; "
                    f"{len(rs) - len(none)} of them hold {tie} of their own"
                    + (f" ({len(none)} do not: {_cells(none)})" if none else "")
-                   + (f"; the greatest distance from {what} to the cell's own tie is at most {um(worst[0])} um "
-                      f"({worst[1]})" if worst else "")
+                   + (f"; the greatest distance from {what} to the cell's own tie is "
+                      f"{'at most ' if 0 < worst <= 1 else ''}{um(worst)} um "
+                      f"({_cells(n for n, d in rs if d == worst)}; Euclidean, as rule {LU_RULES[key]} measures it)"
+                      if worst is not None else "")
                    + (f"; {_n(len(far))} beyond the value ({_cells(far)})" if far else "") + ".")
 
     # -- 8.1 DigiBnd and 8.1.2 Cnt.c

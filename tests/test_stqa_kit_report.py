@@ -2,6 +2,7 @@
 statement is computed from the layout, the greatest and least values name the right cell in
 either name order, and unreadable statements are an error. The committed report itself is
 compared with a fresh one by tests/test_stqa_rules.py (test_kit_lib_report)."""
+import math
 import re
 import shutil
 import sys
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from stqa import check, kitdocs  # noqa: E402
+from stqa.families import taps  # noqa: E402
 
 G = 5  # one grid step in database units (0.005 um at 0.001 um)
 
@@ -23,16 +25,17 @@ def layer(ly, name, purpose):
     return ly.layer(*by_name[(name, purpose)])
 
 
-def draw(ly, name, tie_gap, enclosure, boundary=("prBoundary", "drawing"), extra=(), tie=True):
-    """A cell with a P+Activ inside NWell (100 steps high) tie_gap steps below an N+ NWell tie, so
-    its farthest part lies tie_gap + 100 steps from the tie; an N+Activ in PWell touching a
-    substrate tie; one Cont on Activ enclosed by `enclosure` steps on its left, 20 elsewhere."""
+def draw(ly, name, tie_gap, enclosure, boundary=("prBoundary", "drawing"), extra=(), tie=True, tie_width=400):
+    """A cell with a P+Activ inside NWell (x 40..120 steps, 100 steps high) tie_gap steps below an
+    N+ NWell tie (x 0..tie_width steps), so with the full-width tie its farthest part lies
+    tie_gap + 100 steps from the tie; an N+Activ in PWell touching a substrate tie; one Cont on
+    Activ enclosed by `enclosure` steps on its left, 20 elsewhere."""
     c = ly.create_cell(name)
     L = lambda n, p: layer(ly, n, p)  # noqa: E731
     c.shapes(L(*boundary) if isinstance(boundary[0], str) else ly.layer(*boundary)).insert(db.Box(0, 0, 400 * G, 756 * G))
     nw = db.Box(0, 350 * G, 400 * G, 800 * G)
     c.shapes(L("NWell", "drawing")).insert(nw)
-    tie_box = db.Box(0, 726 * G, 400 * G, 786 * G)             # N+ (no pSD) inside NWell
+    tie_box = db.Box(0, 726 * G, tie_width * G, 786 * G)       # N+ (no pSD) inside NWell
     pplus = db.Box(40 * G, 726 * G - tie_gap * G - 100 * G, 120 * G, 726 * G - tie_gap * G)
     if tie:
         c.shapes(L("Activ", "drawing")).insert(tie_box)
@@ -86,11 +89,37 @@ def test_greatest_tie_distance_names_the_far_cell(near, far):
     draw(ly, near, 10, 14)
     draw(ly, far, 30, 14)
     text = section(ly, sorted([near, far]))
-    m = re.search(r"LU\.a.*?at most ([0-9.]+) um \((\w+)\)", text)
+    m = re.search(r"LU\.a.*? own tie is ([0-9.]+) um \((\w+); Euclidean, as rule TAPS_NWELL_DIST measures it\)",
+                  text)
     assert m and m.group(2) == far, text
-    # an upper bound of the true distance, one grid step at most above it
-    true = (30 + 100) * G * 0.001
-    assert true - 1e-9 <= float(m.group(1)) <= true + G * 0.001 + 1e-9
+    # the distance itself (straight down from the tie), as the tie-distance rule measures it
+    assert m.group(1) == "0.65", text
+
+
+def test_equal_greatest_tie_distances_name_every_cell():
+    ly = db.Layout()
+    ly.dbu = 0.001
+    draw(ly, "b_same", 30, 14)
+    draw(ly, "a_same", 30, 14)
+    draw(ly, "c_near", 10, 14)
+    assert "own tie is 0.65 um (a_same, b_same; Euclidean" in section(ly, ["b_same", "c_near", "a_same"])
+
+
+def test_tie_distance_is_the_tap_rules_measure():
+    """The LU.a distance is taps.greatest() with the method of TAPS_NWELL_DIST: with a tie 20
+    steps wide at the left, the P+Activ's farthest point (its lower right corner) lies diagonal to
+    the tie's corner, 100 steps across and 110 down: sqrt(100^2 + 110^2) steps, to 0.0001 um."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    draw(ly, "diag", 10, 14, tie_width=20)
+    text = section(ly, ["diag"])
+    m = re.search(r"LU\.a.*? own tie is ([0-9.]+) um \(diag;", text)
+    assert m, text
+    ctx = check.Context(ly.dbu)
+    assert m.group(1) == ctx.um(G * math.hypot(100, 110)) == "0.7433", text
+    d = taps.greatest(db.Region(db.Box(40 * G, 616 * G, 120 * G, 716 * G)),
+                      db.Region(db.Box(0, 726 * G, 20 * G, 786 * G)), ctx.rules["TAPS_NWELL_DIST"]["method"])
+    assert m.group(1) == ctx.um(d)
 
 
 @pytest.mark.parametrize("tight,loose", [("a_tight", "b_loose"), ("b_tight", "a_loose")])

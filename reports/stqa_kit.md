@@ -289,7 +289,7 @@ Each statement below is computed by `bin/stqa --kit-lib` (stqa/kitdocs.py) from 
 - **differs** (SG13G2 Layout Rules, Rev. 0.4, section "2 Layer Table (prBoundary drawing)": prBoundary drawing defines the boundary of layout cells, prBoundary drawing 189/0): 0 of 84 cells hold a shape on 189/0; 84 of 84 hold their boundary box on 189/4 (the rule table's boundary layer, not in the layer table).
 - **agrees** (SG13G2 Layout Rules, Rev. 0.4, section "2 Layer Table (nSD drawing); 4.2 Special Layer Configuration (nSD); 6.4 Rhigh (note 1)": nSD := NOT (pSD OR nSD:block) OR nSD:drawing; nSD:drawing is only permitted within Rhigh resistors, apart from that nSD is generated): 0 of 84 cells draw nSD drawing 7/0, 0 draw nSD block 7/21; the generated nSD gives N+Activ in 84 of 84 cells.
 - **differs** (SG13G2 Layout Rules, Rev. 0.4, section "7.4 Pin Layer Rules": designers should use only the drawing purpose, the one exception being the pin purpose for symbolic pins; pin areas must be fully covered by drawing (Pin.e Metal1, Pin.f Metal2-5)): the cells use purposes other than drawing and pin: 8/25 Metal1 text in 84 cells, 10/25 Metal2 text in 1 cell, 99/31 Recog diode in 1 cell, 189/4 (not in the table) in 84 cells. Metal1 pin 8/2 in 84 cells, outside Metal1 drawing in 0; Metal2 pin 10/2 in 1 cell, outside Metal2 drawing in 0.
-- **agrees** (SG13G2 Layout Rules, Rev. 0.4, section "7.2.2 Additional Rules for Subtrate and NWell Ties (LU.a, LU.b); 4.2 Special Layer Configuration (NWell tie, Substrate tie, PWell)": LU.a, P+Activ inside NWell within 20.0 um of an nSD-NWell tie): 80 of 84 cells hold P+Activ inside NWell; 80 of them hold an nSD-NWell tie of their own; the greatest distance from P+Activ inside NWell to the cell's own tie is at most 1.73 um (sg13g2_dlhq_1).
-- **agrees** (SG13G2 Layout Rules, Rev. 0.4, section "7.2.2 Additional Rules for Subtrate and NWell Ties (LU.a, LU.b); 4.2 Special Layer Configuration (NWell tie, Substrate tie, PWell)": LU.b, N+Activ inside PWell within 20.0 um of a pSD-PWell tie): 84 of 84 cells hold N+Activ inside PWell; 84 of them hold a pSD-PWell tie of their own; the greatest distance from N+Activ inside PWell to the cell's own tie is at most 1.645 um (sg13g2_sdfrbpq_2).
+- **agrees** (SG13G2 Layout Rules, Rev. 0.4, section "7.2.2 Additional Rules for Subtrate and NWell Ties (LU.a, LU.b); 4.2 Special Layer Configuration (NWell tie, Substrate tie, PWell)": LU.a, P+Activ inside NWell within 20.0 um of an nSD-NWell tie): 80 of 84 cells hold P+Activ inside NWell; 80 of them hold an nSD-NWell tie of their own; the greatest distance from P+Activ inside NWell to the cell's own tie is 1.725 um (sg13g2_dlhq_1; Euclidean, as rule TAPS_NWELL_DIST measures it).
+- **agrees** (SG13G2 Layout Rules, Rev. 0.4, section "7.2.2 Additional Rules for Subtrate and NWell Ties (LU.a, LU.b); 4.2 Special Layer Configuration (NWell tie, Substrate tie, PWell)": LU.b, N+Activ inside PWell within 20.0 um of a pSD-PWell tie): 84 of 84 cells hold N+Activ inside PWell; 84 of them hold a pSD-PWell tie of their own; the greatest distance from N+Activ inside PWell to the cell's own tie is 1.64 um (sg13g2_dfrbp_2, sg13g2_dfrbpq_2, sg13g2_sdfrbp_1, sg13g2_sdfrbp_2, sg13g2_sdfrbpq_1, sg13g2_sdfrbpq_2; Euclidean, as rule TAPS_SUBSTRATE_DIST measures it).
 - **differs** (SG13G2 Layout Rules, Rev. 0.4, section "8.1 DigiBnd Layer": DigiBnd must be used with IHP's standard digital libraries and enclose the complete layout of the digital components): 0 of 84 cells hold DigiBnd 16/0; a design that places them draws DigiBnd itself.
 - **agrees** (SG13G2 Layout Rules, Rev. 0.4, sections "5.14 Cont (Cnt.c)", minimum 0.07 um, and "8.1.2 Cont (Cnt.c inside DigiBnd)", 0.05 um inside DigiBnd): 0 of 84 cells enclose a Cont on Activ by less than 0.07 um; the least Activ enclosure of Cont measured is 0.07 um (sg13g2_a21o_1); the cells do not rely on the DigiBnd value.
