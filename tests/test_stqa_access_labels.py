@@ -2,37 +2,28 @@
 beyond the planted cases of tests/test_stqa_rules.py: the kit's technology LEF as an input that
 must be there and readable, the access-point count a pin, the label names without a LEF, and
 the least distance of a label from the pin shapes in both orders."""
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "build" / "stqa_cases"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "stqa"))
 
 import klayout.db as db  # noqa: E402
 
 from stqa import check, spec as speclib  # noqa: E402
 from stqa.families import access, labels  # noqa: E402
+from stqa_harness import CASES, make_cases, run, run_stqa  # noqa: E402
 
 SPEC = speclib.load()
 
 
 @pytest.fixture(scope="module")
 def cases():
-    r = subprocess.run([sys.executable, str(ROOT / "tests/cases/stqa/make_cases.py"), "--out", str(CASES)],
-                       cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, r.stderr
+    make_cases(CASES)
     return CASES
-
-
-def run_stqa(*args, env=None):
-    e = dict(os.environ, PYTHON_EXE=sys.executable, **(env or {}))
-    return subprocess.run([str(ROOT / "bin" / "stqa"), *map(str, args)], cwd=ROOT, env=e, capture_output=True,
-                          text=True, timeout=300)
 
 
 def cell_args(cases, *cells):
@@ -150,8 +141,7 @@ def test_access_lines_and_counts(cases):
 def test_our_cells_access_lines():
     """Every signal pin of our cells gets its line (the numbers are the cell's, judged by
     ACCESS_POINTS; this test does not judge them)."""
-    r = subprocess.run(["make", "--no-print-directory", "cells"], cwd=ROOT, capture_output=True, text=True,
-                       timeout=600, env=dict(os.environ, PYTHON_EXE=sys.executable))
+    r = run(["make", "--no-print-directory", "cells"], timeout=600)
     assert r.returncode == 0, r.stdout + r.stderr
     for cell, entry in SPEC["cells"].items():
         r = run_stqa("--gds", ROOT / "build" / "cells" / f"{cell}.gds", "--lef", ROOT / "views" / "lef" / "stqa.lef",
@@ -197,9 +187,7 @@ def test_label_distance_is_the_least(order):
 
 def test_kit_text_layers():
     """The kit_measured of LABELS_LAYER: the text layers of the kit's cells."""
-    k = speclib.kit_root(SPEC["kit"]["name"])
-    lib = SPEC["kit"]["stdcell_lib"]
-    ly = check.read_gds(k / "libs.ref" / lib / "gds" / f"{lib}.gds")
+    ly = check.read_gds(check.kit_library().file("gds"))
     seen = {}
     for c in ly.top_cells():
         for li in ly.layer_indexes():

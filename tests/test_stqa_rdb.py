@@ -1,10 +1,7 @@
 """stqa's KLayout marker database (stqa/rdb.py): the planted cases' database read back item for
 item against the checker's findings, damaged copies that must fail, the kit library's database,
 and the benchmark target's failures (stqa/bench.py, without the real DRC)."""
-import json
-import os
 import re
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
@@ -12,30 +9,22 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "build" / "stqa_cases"
-STQA = ROOT / "bin" / "stqa"
 FAKE_DRC = ROOT / "tests" / "cases" / "stqa" / "fake_run_drc.py"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "stqa"))
 
 from stqa import check, rdb  # noqa: E402
+from stqa_harness import CASES, LINE, STQA, make_cases, run  # noqa: E402
 
-LINE = re.compile(r"^FINDING (\S+) (\S+) \[([^\]]*)\] measured (.*) limit (.*)$")
 BOX = re.compile(r"box: \(([-0-9.e]+),([-0-9.e]+);([-0-9.e]+),([-0-9.e]+)\)")
 ITEM = re.compile(r"  <item>\n.*?  </item>\n", re.S)
-
-
-def run(cmd, env=None, timeout=300):
-    e = dict(os.environ, PYTHON_EXE=sys.executable, **(env or {}))
-    return subprocess.run([str(c) for c in cmd], cwd=ROOT, env=e, capture_output=True, text=True, timeout=timeout)
 
 
 @pytest.fixture(scope="module")
 def planted():
     """(database path, text findings [(rule, cell, item, measured, limit)], checker findings,
     checked cells, where findings without a box are marked) of the planted cases."""
-    r = run([sys.executable, ROOT / "tests/cases/stqa/make_cases.py", "--out", CASES])
-    assert r.returncode == 0, r.stderr
-    cells = sorted(json.loads((CASES / "cases.json").read_text()))
+    cells = sorted(make_cases(CASES))
     path = CASES / "cases.lyrdb"
     if path.exists():
         path.unlink()

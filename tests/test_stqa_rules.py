@@ -1,52 +1,30 @@
 """stqa rule checker: planted cases (tests/cases/stqa/make_cases.py), unreadable inputs, the rule
 table as the one source of values, and the kit-library report."""
 import ast
-import json
-import os
 import re
-import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import pytest
 import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "build" / "stqa_cases"
-STQA = ROOT / "bin" / "stqa"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "stqa"))
 
 from stqa import check  # noqa: E402
-
-LINE = re.compile(r"^FINDING (\S+) (\S+) \[([^\]]*)\] measured (.*) limit (.*)$")
-
-
-def run_stqa(*args, timeout=300):
-    env = dict(os.environ, PYTHON_EXE=sys.executable)
-    return subprocess.run([str(STQA), *map(str, args)], cwd=ROOT, env=env, capture_output=True,
-                          text=True, timeout=timeout)
+from stqa_harness import CASES, VIEWS_CASES, findings, make_cases, planted_errors, run_stqa  # noqa: E402
 
 
 @pytest.fixture(scope="module")
 def cases():
-    r = subprocess.run([sys.executable, str(ROOT / "tests/cases/stqa/make_cases.py"), "--out", str(CASES)],
-                       cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, r.stderr
-    return json.loads((CASES / "cases.json").read_text())
+    return make_cases(CASES)
 
 
 @pytest.fixture(scope="module")
 def result(cases):
     r = run_stqa("--gds", CASES / "cases.gds", "--lef", CASES / "cases.lef", "--spec", CASES / "cases_spec.yaml")
-    found = defaultdict(set)
-    other = []
-    for ln in r.stdout.splitlines():
-        m = LINE.match(ln)
-        if m:
-            found[m.group(2)].add((m.group(1), m.group(3)))
-        elif not ln.startswith("stqa: "):
-            other.append(ln)
+    found, other = findings(r.stdout)
     return r, found, other
 
 
@@ -62,28 +40,14 @@ def test_every_rule_has_planted_cases(cases):
     _, rules = check.load_rules()
     planted = {m[0] for c in cases.values() for m in c["must"]}
     # the views rules' cases are view files of their own (tests/test_stqa_views.py)
-    from test_stqa_views import make_views_cases
-    planted |= {m[0] for c in make_views_cases().values() for m in c["must"]}
+    planted |= {m[0] for c in make_cases(VIEWS_CASES, "make_views_cases.py").values() for m in c["must"]}
     assert set(rules) <= planted, f"rules without a planted failing case: {set(rules) - planted}"
     assert any(not c["must"] for c in cases.values()), "no passing case"
 
 
 def test_planted_cases(result, cases):
     _, found, _ = result
-    errors = []
-    for name, c in sorted(cases.items()):
-        got = found.get(name, set())
-        for rule, item in c["must"]:
-            if (rule, item) not in got:
-                errors.append(f"{name}: {rule} [{item}] not reported (got {sorted(got)})")
-        for rule, item in c["must_not"]:
-            if (rule, item) in got:
-                errors.append(f"{name}: {rule} [{item}] reported but must not be")
-        if c["exact"]:
-            want = {m[0] for m in c["must"]}
-            rules = {g[0] for g in got}
-            if rules != want:
-                errors.append(f"{name}: rules {sorted(rules)}, expected exactly {sorted(want)}")
+    errors = planted_errors(cases, found)
     assert not errors, "\n".join(errors)
 
 
@@ -162,7 +126,9 @@ def test_values_come_from_the_rule_table(cases, tmp_path):
     assert {x.rule for x in f} == {"ROW_HEIGHT", "RAIL_WIDTH"}, [x.line() for x in f]
 
 
-CHECKER_FILES = [ROOT / "stqa" / "check.py"] + sorted((ROOT / "stqa" / "families").glob("*.py"))
+# the checker files: the row, rail and LEF rules, each rule family, the views rules
+CHECKER_FILES = ([ROOT / "stqa" / "check.py"] + sorted((ROOT / "stqa" / "families").glob("*.py"))
+                 + [ROOT / "stqa" / "views.py"])
 
 
 @pytest.mark.parametrize("path", CHECKER_FILES, ids=lambda p: p.name)

@@ -1,10 +1,8 @@
 """stqa tap-policy family (stqa/families/taps.py): the Euclidean distance measure, the worst value
 on unequal inputs in both orders, its planted cases' measured values, its inputs removed or
 garbled, and the policy entries of the specification and of the rule table."""
-import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,9 +12,11 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "stqa"))
 
 from stqa import check, spec as speclib  # noqa: E402
 from stqa.families import taps  # noqa: E402
+from stqa_harness import make_cases  # noqa: E402
 
 TABLE, RULES = check.load_rules()
 METHOD = RULES["TAPS_NWELL_DIST"]["method"]
@@ -126,10 +126,7 @@ def test_nearest_of_two_ties_both_orders(swap):
 @pytest.fixture(scope="module")
 def case_findings(tmp_path_factory):
     out = tmp_path_factory.mktemp("stqa_cases")
-    r = subprocess.run([sys.executable, str(ROOT / "tests/cases/stqa/make_cases.py"), "--out", str(out)],
-                       cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, r.stderr
-    cases = json.loads((out / "cases.json").read_text())
+    cases = make_cases(out)
     names = [n for n in cases if n.startswith(("taps_", "pass_taps"))]
     _, found = check.check_files(out / "cases.gds", out / "cases.lef", names, spec_path=out / "cases_spec.yaml")
     return out, {(f.cell, f.rule): f for f in found}
@@ -224,8 +221,7 @@ def test_changed_limit_changes_the_verdict(case_findings, tmp_path):
 
 
 def test_kit_cell_without_entry_is_a_finding():
-    k = speclib.kit_root()
-    ly = check.read_gds(k / "libs.ref" / TABLE["kit_stdcell"] / "gds" / f"{TABLE['kit_stdcell']}.gds")
+    ly = check.read_gds(check.kit_library().file("gds"))
     ctx = check.Context(ly.dbu)
     rules = {f.rule for f in check.check_cell(ly, "sg13g2_inv_1", None, ctx, {})}
     assert "TAPS_POLICY" in rules

@@ -1,46 +1,28 @@
 """stqa views rules (VIEWS_*, stqa/views.py): planted cases (tests/cases/stqa/make_views_cases.py),
 unreadable view files, the Verilog and CDL *.PININFO readers, our own cell's views and the kit's."""
-import ast
-import os
 import re
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-import json
 import pytest
 import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "build" / "stqa_views_cases"
-STQA = ROOT / "bin" / "stqa"
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "stqa"))
 
 from signoff import lvs  # noqa: E402
 from stqa import check, spec as speclib, views  # noqa: E402
+from stqa_harness import LINE, VIEWS_CASES as CASES, make_cases, planted_errors, run_stqa  # noqa: E402
 
-LINE = re.compile(r"^FINDING (\S+) (\S+) \[([^\]]*)\] measured (.*) limit (.*)$")
 VIEW_FILES = dict(cdl=[CASES / "cases.cdl"], lib=[CASES / "cases_a.lib", CASES / "cases_b.lib"],
                   verilog=[CASES / "cases.v"])
 
 
-def run_stqa(*args, timeout=300):
-    env = dict(os.environ, PYTHON_EXE=sys.executable)
-    return subprocess.run([str(STQA), *map(str, args)], cwd=ROOT, env=env, capture_output=True,
-                          text=True, timeout=timeout)
-
-
-def make_views_cases(out=CASES):
-    r = subprocess.run([sys.executable, str(ROOT / "tests/cases/stqa/make_views_cases.py"), "--out", str(out)],
-                       cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, r.stderr
-    return json.loads((out / "cases.json").read_text())
-
-
 @pytest.fixture(scope="module")
 def cases():
-    return make_views_cases()
+    return make_cases(CASES, "make_views_cases.py")
 
 
 def run_views(rules_path=check.RULES_FILE, **files):
@@ -61,19 +43,7 @@ def result(cases):
 
 def test_planted_cases(result, cases):
     found, _ = result
-    errors = []
-    for name, c in sorted(cases.items()):
-        got = found.get(name, set())
-        for rule, item in c["must"]:
-            if (rule, item) not in got:
-                errors.append(f"{name}: {rule} [{item}] not reported (got {sorted(got)})")
-        for rule, item in c["must_not"]:
-            if (rule, item) in got:
-                errors.append(f"{name}: {rule} [{item}] reported but must not be")
-        if c["exact"]:
-            want = {tuple(m) for m in c["must"]}
-            if got != want:
-                errors.append(f"{name}: findings {sorted(got)}, expected exactly {sorted(want)}")
+    errors = planted_errors(cases, found, exact_items=True)
     stray = set(found) - set(cases)
     assert not stray, f"findings of cells that are no case: {stray}"
     assert not errors, "\n".join(errors)
@@ -203,7 +173,20 @@ def test_verilog_reader_forms():
     assert m["e"]["ports"] == []
 
 
-@pytest.mark.parametrize("text,msg", [
+def test_cdl_reader_pininfo():
+    t = ("* c\n.SUBCKT a Q D\n+ VDD VSS\n*.PININFO Q:O D:I\n*.PININFO VDD:B VSS:B\nMN0 Q D VSS VSS nmos\n.ENDS\n"
+         ".SUBCKT b X\n.ENDS\n")
+    s = lvs.read_cdl(t)
+    assert s["a"]["ports"] == ["Q", "D", "VDD", "VSS"]
+    assert s["a"]["pininfo"] == {"Q": "O", "D": "I", "VDD": "B", "VSS": "B"}
+    assert s["b"]["pininfo"] is None
+    # the LVS gate's reader is unchanged: *.PININFO stays a comment to it
+    assert lvs.parse_cdl(t) == {"a": ["Q", "D", "VDD", "VSS"], "b": ["X"]}
+    assert lvs.parse_cdl("*.PININFO A:Q\n.SUBCKT a A\n.ENDS\n") == {"a": ["A"]}
+
+
+# what each reader refuses, with a word of its message
+VERILOG_REFUSED = [
     ("module m (A);\n  input A;\n  input A;\nendmodule\n", "direction twice"),
     ("module m (A);\n  input B;\nendmodule\n", "not a port"),
     ("module m (A, A);\n  input A;\nendmodule\n", "port A twice"),
@@ -219,42 +202,22 @@ def test_verilog_reader_forms():
     ("module m (A);\n  input A;\nendmodule\nmodule m (A);\n  input A;\nendmodule\n", "module m twice"),
     ("module m (A);\n  input A;\n  `endif\nendmodule\n", "without `ifdef"),
     ('module m (A);\n  input A;\n  initial $display("x);\nendmodule\n', "cannot read"),
-])
-def test_verilog_reader_refuses(text, msg):
-    with pytest.raises(views.VerilogError, match=re.escape(msg)):
-        views.read_verilog(text)
-
-
-def test_cdl_reader_pininfo():
-    t = ("* c\n.SUBCKT a Q D\n+ VDD VSS\n*.PININFO Q:O D:I\n*.PININFO VDD:B VSS:B\nMN0 Q D VSS VSS nmos\n.ENDS\n"
-         ".SUBCKT b X\n.ENDS\n")
-    s = lvs.read_cdl(t)
-    assert s["a"]["ports"] == ["Q", "D", "VDD", "VSS"]
-    assert s["a"]["pininfo"] == {"Q": "O", "D": "I", "VDD": "B", "VSS": "B"}
-    assert s["b"]["pininfo"] is None
-    # the LVS gate's reader is unchanged: *.PININFO stays a comment to it
-    assert lvs.parse_cdl(t) == {"a": ["Q", "D", "VDD", "VSS"], "b": ["X"]}
-    assert lvs.parse_cdl("*.PININFO A:Q\n.SUBCKT a A\n.ENDS\n") == {"a": ["A"]}
-
-
-@pytest.mark.parametrize("text,msg", [
+]
+CDL_REFUSED = [
     ("*.PININFO A:I\n.SUBCKT a A\n.ENDS\n", "outside a subcircuit"),
     (".SUBCKT a A\n*.PININFO A:Q\n.ENDS\n", "is not NAME:"),
     (".SUBCKT a A\n*.PININFO A\n.ENDS\n", "is not NAME:"),
     (".SUBCKT a A\n*.PININFO A:I A:O\n.ENDS\n", "gives A twice"),
     (".SUBCKT a A\n*.PININFO A:I\n+ B:I\n.ENDS\n", "continuation"),
-])
-def test_cdl_reader_pininfo_refuses(text, msg):
-    with pytest.raises(lvs.CdlError, match=re.escape(msg)):
-        lvs.read_cdl(text)
+]
 
 
-def test_views_has_no_rule_figures():
-    """stqa/views.py is a checker file: no number literal but 0, 1, 2 and 1e-6."""
-    tree = ast.parse((ROOT / "stqa" / "views.py").read_text())
-    nums = {n.value for n in ast.walk(tree) if isinstance(n, ast.Constant)
-            and isinstance(n.value, (int, float)) and not isinstance(n.value, bool)}
-    assert nums <= {0, 1, 2, 1e-6}, nums
+@pytest.mark.parametrize("read,error,text,msg",
+                         [(views.read_verilog, views.VerilogError, t, m) for t, m in VERILOG_REFUSED]
+                         + [(lvs.read_cdl, lvs.CdlError, t, m) for t, m in CDL_REFUSED])
+def test_reader_refuses(read, error, text, msg):
+    with pytest.raises(error, match=re.escape(msg)):
+        read(text)
 
 
 # ---------------------------------------------------------------------------- our views, the kit's
@@ -286,12 +249,12 @@ def test_own_views_garbled_fail(tmp_path):
 
 
 def test_kit_verilog_reader():
-    k = speclib.kit_root() / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    mods = views.read_verilog((k / "sg13g2_stdcell.v").read_text())
+    kl = check.kit_library()
+    mods = views.read_verilog(kl.file("verilog").read_text())
     assert len(mods) == 84
     assert mods["sg13g2_a21o_1"]["ports"] == ["X", "A1", "A2", "B1"]
     assert mods["sg13g2_sighold"]["dirs"] == {"SH": "inout"}
     # the UDP file holds primitives (and a `define), no cell module: refused, never read as an
     # empty cell list
     with pytest.raises(views.VerilogError, match="cannot read '`define|primitive"):
-        views.read_verilog((k / "sg13g2_udp.v").read_text())
+        views.read_verilog(kl.file("verilog", "sg13g2_udp.v").read_text())

@@ -152,13 +152,17 @@ def draw(ly, name, b, ctx, **kw):
     return c
 
 
-def main(argv=None):
+def out_dir(argv, default):
+    """The folder the cases are written to (--out, default `default`), made if need be."""
     ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default=str(ROOT / "build" / "stqa_cases"))
-    a = ap.parse_args(argv)
-    out = Path(a.out)
+    ap.add_argument("--out", default=str(default))
+    out = Path(ap.parse_args(argv).out)
     out.mkdir(parents=True, exist_ok=True)
+    return out
 
+
+def main(argv=None):
+    out = out_dir(argv, ROOT / "build" / "stqa_cases")
     ctx = check.Context(DBU)
     b = Base(ctx)
     s, W, H = b.step, b.W, b.H

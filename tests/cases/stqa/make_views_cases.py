@@ -9,14 +9,13 @@ Writes
       from one description of the cell (signal pins Y output, A and B input; the spec's supply
       nets; 4 sites wide); a case changes one thing in one view (or, for a tie, in two)
   cases.json : per case cell, the (rule, item) findings it must give, the ones it must not
-      give, and whether its set of rule ids must be exactly the expected one
+      give, and whether its set of findings (rule, item) must be exactly the expected one
   cli.gds, cli.lef, cli.cdl, cli_a.lib, cli_b.lib, cli.v : one drawn cell (views_cli, the
       planted layout cases' base cell) and its views, for runs of bin/stqa; cli_*.v/.lib/.cdl
       variants with one disagreement, and garbled_* view files of each kind (exit 2 expected)
 Every figure (site width, row height, VIEWS_AREA) comes from the rule table, the net names from
 the spec.
 """
-import argparse
 import copy
 import json
 import sys
@@ -134,12 +133,7 @@ def verilog_text(cells):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default=str(ROOT / "build" / "stqa_views_cases"))
-    a = ap.parse_args(argv)
-    out = Path(a.out)
-    out.mkdir(parents=True, exist_ok=True)
-
+    out = make_cases.out_dir(argv, ROOT / "build" / "stqa_views_cases")
     ctx = check.Context(make_cases.DBU)
     P, G = ctx.power, ctx.ground
     w = dec(ctx.value("SITE_WIDTH")) * 4
