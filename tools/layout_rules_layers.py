@@ -2,9 +2,10 @@
 """Write the layer table of "SG13G2 Layout Rules, Rev. 0.4", section "2 Layer Table", as
 stqa/layout_rules_layers.txt (one row a line: name, purpose, GDS number, GDS datatype).
 
-    $PYTHON_EXE tools/layout_rules_layers.py --doc LAYOUT_RULES.txt [--out stqa/layout_rules_layers.txt]
+    $PYTHON_EXE tools/layout_rules_layers.py --doc TEXT [--out stqa/layout_rules_layers.txt]
 
---doc is the document's text rendering (pdftotext -layout of the PDF). The rows are read between
+TEXT is the path of a plain-text rendering of the document (pdftotext -layout of its PDF). The
+document is cited by its title and section, here and in the written file. The rows are read between
 the heading "2 Layer Table" and the heading "3 General Requirements"; a row is a line that starts
 with a name, a purpose and two integers. The kit report (stqa --kit-lib) reads the written file
 to name the layers the kit's cells use; nothing reads the document itself at run time.
@@ -41,7 +42,7 @@ def rows(text):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--doc", required=True)
+    ap.add_argument("--doc", required=True, metavar="TEXT", help="path of the document's plain-text rendering")
     ap.add_argument("--out", default=str(ROOT / "stqa" / "layout_rules_layers.txt"))
     a = ap.parse_args(argv)
     r = rows(Path(a.doc).read_text())
