@@ -17,6 +17,8 @@ Floor plan (x grows to the right; N row at the bottom, P row at the top):
   CLK: poly bridge from c2 to g1 above the X gate pad; pin on a pad of c2.
   X and QB run on Metal1 over the top of the N row (the VSS contacts there sit at the row's
   bottom), Y and QB reach their gate pads on a Metal1 track in the channel between the rows.
+  Pins D and CLK offer Via1 access points on the routing tracks of the kit's technology LEF:
+  D at (0.48, 1.68), CLK at (0.96, 1.68) and (0.48, 2.10); Q on its Metal2 track x = 4.32.
 """
 import math
 import sys
@@ -69,6 +71,14 @@ V1_W = 0.19              # V1.a   Via1 width (pins are sized to land a Via1)
 V1_ENC = 0.01            # V1.c   Metal1 enclosure of Via1
 V1_ENDCAP = 0.05         # V1.c1  Metal1 endcap enclosure of Via1
 
+# ---- routing tracks, the kit's technology LEF (sg13g2_tech.lef): LAYER Metal1 DIRECTION
+# HORIZONTAL PITCH 0.42 OFFSET 0, LAYER Metal2 DIRECTION VERTICAL PITCH 0.48 OFFSET 0. A router
+# reaches a Metal1 pin with a Via1 centred on a crossing (x = k * M2_PITCH, y = j * M1_PITCH);
+# its Metal1 landing (Via1 plus V1.c1 on two opposite sides, V1.c on the other two) must lie
+# inside the pin shape: an access point.
+M1_PITCH = 0.42          # Metal1 track pitch (y = j * M1_PITCH in cell coordinates)
+M2_PITCH = 0.48          # Metal2 track pitch (x = k * M2_PITCH in cell coordinates)
+
 # ---- row template, measured from the kit's cells (sg13g2_inv_1, sg13g2_fill_1)
 CELL_H = 3.78            # row height (prBoundary 189/4)
 SITE_W = 0.48            # site width: cell widths are multiples of it
@@ -109,6 +119,9 @@ PAD = CNT_W + 2 * CNT_GAT_ENC                    # GatPoly contact pad (Cnt.d)
 T1 = N_Y1 + CNT_GAT_ACT_SPACE + HALF_CNT
 # signal contacts on the N row sit at its top; the horizontal wires over the N row use them
 N_TOP_CNT = N_Y1 - CNT_ACT_ENC - HALF_CNT
+# Via1 landing half sizes (access points): along its endcap sides, across them
+LAND_LONG = V1_W / 2 + V1_ENDCAP                 # V1.a, V1.c1
+LAND_SHORT = V1_W / 2 + V1_ENC                   # V1.a, V1.c
 
 
 WARNINGS = []
@@ -149,6 +162,16 @@ class Drawer:
             polys = sorted(merged.each(), key=lambda p: (p.bbox().left, p.bbox().bottom, p.to_s()))
             for p in polys:
                 self.cell.shapes(li).insert(p)
+
+
+def m2_track(x):
+    """The Metal2 track (x = k * M2_PITCH) nearest to x."""
+    return round(x / M2_PITCH) * M2_PITCH
+
+
+def m1_track_above(y):
+    """The lowest Metal1 track (y = j * M1_PITCH) at or above y."""
+    return math.ceil(y / M1_PITCH - 1e-9) * M1_PITCH
 
 
 def sd_contacts(d, xc, y0, y1, from_top=True, max_n=None):
@@ -285,17 +308,26 @@ def build(layout):
     lo, hi = sd_contacts(d, xa6, N_Y0, N_Y1, from_top=False)
     d.box(L_METAL1, xa6 - hm, 0, xa6 + hm, hi + M1_ENDCAP)
     expect(wire_t1[0] - (hi + M1_ENDCAP) >= M1_SPACE - 1e-9, "M1.b (VSS strap to QB wire)")
-    # VDD: contacts on the P row, strap up to the rail
-    for xc, py0 in ((xa0, p1_y0), (xp4, p2_y0), (xp5b, p3_y0)):
+    # VDD: contacts on the P row, strap up to the rail. At xa0 the strap takes its endcap on
+    # the left and right (M1.c1 on two opposite sides, M1.c below), so its bottom edge is the
+    # lowest contact's and the CLK pin's upper arm passes below it (M1.b).
+    for xc, py0 in ((xp4, p2_y0), (xp5b, p3_y0)):
         lo, hi = sd_contacts(d, xc, py0, P_Y1)
         d.box(L_METAL1, xc - hm, lo - M1_ENDCAP, xc + hm, CELL_H)
+    vdd_a_lo, _ = sd_contacts(d, xa0, p1_y0, P_Y1)
+    d.box(L_METAL1, xa0 - hm - M1_ENDCAP, vdd_a_lo, xa0 + hm + M1_ENDCAP, CELL_H)
 
     # X: N contacts at xa0, wire over the N row, riser at xp2 over the X gate contact
     lo, hi = sd_contacts(d, xa0, N_Y0, N_Y1)
     d.box(L_METAL1, xa0 - hm, lo - M1_ENDCAP, xa0 + hm, hi)
     d.box(L_METAL1, xa0 - hm - M1_ENDCAP, wire_lo[0], x_riser_x1, wire_lo[1])
+    # the riser is full width (xp2 and c3 contacts) only over the P row; below it, from the
+    # wire up past the X gate contact, it is one contact wide at c3 and leaves the CLK pin
+    # room on the Metal2 track left of it (M1.b)
     plo, phi = sd_contacts(d, xp2, p1_y0, P_Y1)
-    d.box(L_METAL1, x_riser_x0, wire_lo[0], x_riser_x1, phi + M1_ENDCAP)
+    x_riser_y0 = plo - M1_ENDCAP
+    d.box(L_METAL1, x_riser_x0, x_riser_y0, x_riser_x1, phi + M1_ENDCAP)
+    d.box(L_METAL1, c3 - hm, wire_lo[0], x_riser_x1, x_riser_y0)
 
     # Y: N contacts at xa3, P contacts at xa4 (group 2 P row), wire on T1 to the Y pad
     lo, hi = sd_contacts(d, xa3, N_Y0, N_Y1)
@@ -317,27 +349,54 @@ def build(layout):
     _, phi = sd_contacts(d, xq, p3_y0, P_Y1)
     q_pin = d.box(L_METAL1, xq - q_half, lo - M1_ENDCAP, xq + q_half, phi + M1_ENDCAP)
 
-    # D pin: island on the D pad, clear of the X wire below (M1.b); area M1.d
+    # Input pins with Via1 access points (see M1_PITCH, M2_PITCH). The channel between the rows
+    # holds one Metal1 track (ch_y, above the D pad); D takes it on the Metal2 track at its gate
+    # (d_ax), CLK on the track at its pad (clk_ax), and CLK also the next Metal1 track up on
+    # D's Metal2 track, under the VDD strap at xa0.
+    d_ax = m2_track(c1)
+    clk_ax = m2_track(clk_cnt_x)
+    ch_y = m1_track_above(t1)
+    clk_ay = ch_y + M1_PITCH
+    # CLK column: the landing on (clk_ax, ch_y) endcaps up and down (LAND_SHORT across), up over
+    # the CLK contact (M1.c1 endcap above it) to the top of the arm
+    clk_arm_y0 = clk_ay - LAND_SHORT
+    clk_arm_y1 = clk_ay + LAND_SHORT
+    clk_col = d.box(L_METAL1, clk_ax - LAND_SHORT, ch_y - LAND_LONG, clk_ax + LAND_SHORT,
+                    clk_arm_y1)
+    expect(clk_col[0] <= clk_cnt_x - hm + 1e-9 and clk_col[2] >= clk_cnt_x + hm - 1e-9
+           and clk_col[3] >= clk_y + hm + M1_ENDCAP - 1e-9, "M1.c1 (CLK column over the CLK contact)")
+    expect((c3 - hm) - clk_col[2] >= M1_SPACE - 1e-9, "M1.b (CLK column to the X riser)")
+    expect(math.hypot(x_riser_x0 - clk_col[2], x_riser_y0 - clk_col[3]) >= M1_SPACE - 1e-9,
+           "M1.b (CLK column to the X riser over the P row)")
+    # CLK arm: the landing on (d_ax, clk_ay) endcaps left and right, abutting the column
+    clk_arm = d.box(L_METAL1, d_ax - LAND_LONG, clk_arm_y0, clk_col[0], clk_arm_y1)
+    expect(clk_arm[2] >= d_ax + LAND_LONG - 1e-9, "V1.c1 (CLK arm's landing)")
+    expect(vdd_a_lo - clk_arm[3] >= M1_SPACE - 1e-9, "M1.b (CLK arm to the VDD strap)")
+    # D pin: the D contact (endcaps left and right, M1.c1) and the landing on (d_ax, ch_y)
+    # endcaps left and right; clear of the X wire below, the CLK column right and the CLK arm
+    # above (M1.b); area M1.d
     d_y0 = wire_lo[1] + M1_SPACE
-    d_y1 = t1 + hm + M1_ENDCAP
-    d_half = max(hm + M1_ENDCAP, M1_AREA / (d_y1 - d_y0) / 2 + GRID)
-    d_pin = d.box(L_METAL1, c1 - d_half, d_y0, c1 + d_half, d_y1)
-    # CLK pin: island on the CLK pad, clear of the X riser (M1.b), reaching up over the P row
-    # (left edge: M1.b to the VDD strap at xa0; the D island lies below, M1.b in y)
-    clk_x1 = x_riser_x0 - M1_SPACE
-    clk_x0 = xa0 + hm + M1_SPACE
-    expect(clk_x1 - clk_x0 >= V1_W + 2 * V1_ENC - 1e-9, "CLK pin too narrow for Via1 (V1.c)")
-    clk_pin = d.box(L_METAL1, clk_x0, clk_y - hm - M1_ENDCAP, clk_x1, p1_y0 + W_P_STAGE1 / 2)
-    expect((clk_y - hm - M1_ENDCAP) - d_y1 >= M1_SPACE - 1e-9, "M1.b (CLK to D)")
-    expect(clk_x0 - (xa0 + hm) >= M1_SPACE - 1e-9, "M1.b (CLK to VDD)")
+    d_y1 = ch_y + LAND_SHORT
+    d_x0 = min(d_ax - LAND_LONG, c1 - hm - M1_ENDCAP)
+    d_x1 = clk_col[0] - M1_SPACE
+    expect(d_x1 >= max(d_ax + LAND_LONG, c1 + hm + M1_ENDCAP) - 1e-9, "M1.b (D to the CLK column)")
+    expect(d_y0 <= min(ch_y - LAND_SHORT, t1 - hm) + 1e-9, "M1.b (D to the X wire)")
+    expect(clk_arm[1] - d_y1 >= M1_SPACE - 1e-9, "M1.b (D to the CLK arm)")
+    expect((d_x1 - d_x0) * (d_y1 - d_y0) >= M1_AREA - 1e-9, "M1.d (D pin)")
+    d_pin = d.box(L_METAL1, d_x0, d_y0, d_x1, d_y1)
     d.flush()
 
     # ---------------- pins and labels ----------------------------------------------------
     pin_li = layout.layer(*L_METAL1_PIN)
     txt_li = layout.layer(*L_METAL1_TEXT)
-    for name, (x0, y0, x1, y1) in (("D", d_pin), ("CLK", clk_pin), ("Q", q_pin),
-                                   ("VDD", vdd), ("VSS", vss)):
-        cell.shapes(pin_li).insert(db.Box(snap(x0), snap(y0), snap(x1), snap(y1)))
+    # a pin's shape is written as rectangles that abut (CLK: the column and the arm; Magic makes
+    # a port only of a rectangle on the pin layer holding the label); the label at the centre
+    # of the pin's first rectangle
+    for name, boxes in (("D", [d_pin]), ("CLK", [clk_col, clk_arm]), ("Q", [q_pin]),
+                        ("VDD", [vdd]), ("VSS", [vss])):
+        for (x0, y0, x1, y1) in boxes:
+            cell.shapes(pin_li).insert(db.Box(snap(x0), snap(y0), snap(x1), snap(y1)))
+        x0, y0, x1, y1 = boxes[0]
         t = db.Text(name, db.Trans(snap((x0 + x1) / 2), snap((y0 + y1) / 2)))
         t.size = snap(0.1)
         cell.shapes(txt_li).insert(t)
