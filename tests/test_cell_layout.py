@@ -5,6 +5,9 @@ the origin, height = the row height and width a multiple of the site width (both
 rule table, stqa/rules.yaml), a label on Metal1 text (8/25) for every pin of the specification
 (and no other), each inside a Metal1 pin shape (8/2) that holds no other pin's label and is
 covered by Metal1 drawing, no PCell or library reference, and the same geometry from two runs.
+Pin shapes are drawn as rectangles; a pin shape is the merged 8/2 region (rectangles that abut
+or overlap form one shape), as the LEF generator and stqa read it, and every such shape holds
+exactly one label.
 The hand schematic's .SUBCKT line follows the specification's declared pin order.
 
 Each check is also run on planted faults (copies edited here) that must fail, with cases just
@@ -107,10 +110,15 @@ def check_layout(gds, cell_name, pins, row_h, site_w):
         if b.width() <= 0 or b.width() % s_db != 0:
             problems.append(f"width {b.width() * dbu:.3f} is not a multiple of the site {site_w}")
 
-    # pins and labels
-    pin_boxes = [s.bbox() for s in shapes(L_M1_PIN)]
+    # pins and labels: each drawn pin shape a rectangle; rectangles that abut or overlap form
+    # one pin shape (the merged region)
     if any(not (s.is_box() or (s.is_polygon() and s.polygon.is_box())) for s in shapes(L_M1_PIN)):
         problems.append(f"a pin shape on {L_M1_PIN} is not a rectangle")
+    pin_region = db.Region()
+    for s in shapes(L_M1_PIN):
+        if not s.is_text():
+            pin_region.insert(s.polygon)
+    pin_polys = sorted(pin_region.merged().each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
     m1 = db.Region(top.begin_shapes_rec(ly.find_layer(*L_M1))) if ly.find_layer(*L_M1) is not None else db.Region()
     m1.merge()
     texts = [s for s in shapes(L_M1_TEXT) if s.is_text()]
@@ -123,18 +131,18 @@ def check_layout(gds, cell_name, pins, row_h, site_w):
     owner = {}
     for t in texts:
         pos = db.Point(t.text.x, t.text.y)
-        inside = [i for i, b in enumerate(pin_boxes) if b.contains(pos)]
+        inside = [i for i, p in enumerate(pin_polys) if p.inside(pos)]
         if not inside:
             problems.append(f"label {t.text_string} at {pos.x * dbu:.3f},{pos.y * dbu:.3f} "
                             f"is in no pin shape on {L_M1_PIN}")
         for i in inside:
             owner.setdefault(i, set()).add(t.text_string)
-    for i, b in enumerate(pin_boxes):
+    for i, p in enumerate(pin_polys):
         got = owner.get(i, set())
         if len(got) != 1:
-            problems.append(f"pin shape {b} holds labels {sorted(got)}, expected exactly one")
-        if not (db.Region(b) - m1).is_empty():
-            problems.append(f"pin shape {b} is not covered by Metal1 drawing {L_M1}")
+            problems.append(f"pin shape {p} holds labels {sorted(got)}, expected exactly one")
+        if not (db.Region(p) - m1).is_empty():
+            problems.append(f"pin shape {p} is not covered by Metal1 drawing {L_M1}")
     return problems
 
 
@@ -398,6 +406,56 @@ def test_pin_shape_removed_fails(built, tmp_path, figures):
                 s.delete()
     bad = edit_copy(built, tmp_path / "np.gds", fn)
     assert any("CLK" in p for p in check(bad, figures))
+
+
+def _pin_rects_of(ly, c, name):
+    """The drawn pin rectangles of one pin: the one holding its label first, then those that
+    abut or overlap it."""
+    first = _pin_box_of(ly, c, name)
+    boxes = [s.bbox() for s in c.shapes(ly.find_layer(*L_M1_PIN)).each()]
+    return [first] + [b for b in boxes if b != first and b.touches(first)]
+
+
+def test_clk_pin_has_two_abutting_rectangles(built):
+    """The CLK pin is drawn as two rectangles that abut (the case the merged reading of pin
+    shapes is for); the tests below damage the second one."""
+    ly = db.Layout()
+    ly.read(str(built))
+    rects = _pin_rects_of(ly, ly.cell(CELL), "CLK")
+    assert len(rects) == 2 and not rects[0].overlaps(rects[1]), rects
+
+
+@pytest.mark.parametrize("gap_grid", [0, 1])
+def test_unlabelled_pin_rectangle_abutting_passes_apart_fails(built, tmp_path, figures, gap_grid):
+    """CLK's second pin rectangle (no label of its own) cut back from the labelled one by
+    `gap_grid` grid steps on the side where they abut, its Metal1 left as drawn: abutting (0)
+    it is part of the CLK pin shape and passes; one grid step apart it is a pin shape without
+    a label and fails."""
+    def fn(ly, c):
+        first, second = _pin_rects_of(ly, c, "CLK")
+        g = um(ly, figures["grid"]) * gap_grid
+        cut = db.Box(second)
+        if second.right == first.left:
+            cut = db.Box(second.left, second.bottom, second.right - g, second.top)
+        elif second.left == first.right:
+            cut = db.Box(second.left + g, second.bottom, second.right, second.top)
+        elif second.top == first.bottom:
+            cut = db.Box(second.left, second.bottom, second.right, second.top - g)
+        elif second.bottom == first.top:
+            cut = db.Box(second.left, second.bottom + g, second.right, second.top)
+        else:
+            raise AssertionError(f"CLK pin rectangles {first} {second} do not abut")
+        li = ly.find_layer(*L_M1_PIN)
+        for s in c.shapes(li).each():
+            if s.bbox() == second:
+                s.delete()
+        c.shapes(li).insert(cut)
+    copy = edit_copy(built, tmp_path / f"gap{gap_grid}.gds", fn)
+    problems = check(copy, figures)
+    if gap_grid == 0:
+        assert problems == []
+    else:
+        assert any("holds labels [], expected exactly one" in p for p in problems), problems
 
 
 def test_two_labels_in_one_pin_fail(built, tmp_path, figures):
