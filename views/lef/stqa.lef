@@ -27,7 +27,8 @@ MACRO stqa_tspc_dff_1
       ANTENNAGATEAREA 0.4472 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.52 1.79 1.02 2.74 ;
+        RECT 0.855 1.535 1.065 2.205 ;
+        RECT 0.335 1.995 0.855 2.205 ;
     END
   END CLK
   PIN D
@@ -37,7 +38,7 @@ MACRO stqa_tspc_dff_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.325 1.33 0.705 1.57 ;
+        RECT 0.335 1.33 0.675 1.785 ;
     END
   END D
   PIN VDD
@@ -67,15 +68,16 @@ MACRO stqa_tspc_dff_1
       RECT 0.18 0.6 0.34 0.99 ;
       RECT 1.68 0.6 1.84 1.52 ;
       RECT 2.19 0.6 2.35 0.99 ;
-      RECT 0.13 0.99 1.5 1.15 ;
+      RECT 0.13 0.99 1.34 1.15 ;
+      RECT 1.34 0.99 1.5 2.34 ;
       RECT 2.14 0.99 3.39 1.15 ;
-      RECT 1.2 1.15 1.5 3.28 ;
       RECT 3.23 1.15 3.39 3.28 ;
       RECT 1.84 1.36 3.05 1.52 ;
       RECT 3.39 1.36 4.005 1.52 ;
       RECT 2.19 1.52 2.35 3.28 ;
-      RECT 0.18 2.34 0.34 3.56 ;
+      RECT 1.2 2.34 1.5 3.28 ;
       RECT 3.74 2.34 3.9 3.56 ;
+      RECT 0.13 2.39 0.39 3.56 ;
       RECT 2.7 2.68 2.86 3.56 ;
   END
 END stqa_tspc_dff_1
