@@ -1,10 +1,10 @@
 /*
  Library stqa_slow_1p08V_125C: cell stqa_tspc_dff_1, characterised in ngspice by char/characterise.py.
  Corner slow: models cornerMOSlv.lib section mos_ss, 1.08 V, 125.0 C.
- Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 d591dd31b3d4c3d9..., char/spice.py netlist_digest),
+ Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 10228145d6680e11..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git dbb327324aa0; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 2 --work build/char/work --out-dir build/views/lib --json build/char/results.json
+ Source tree: git 750c9ddb336e; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 3 --work build/char/work --out-dir build/views/lib --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
@@ -17,13 +17,13 @@
  Leakage (leakage_power, cell_leakage_power = mean of the 8 states): static power of the
    stopped cell once its floating nodes have settled: the state's inputs held for 3000 us after it is set,
    power of the supply and both input sources averaged over the last 500 us (char/README.md, 'Leakage').
-   Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 14.66 us; !CLK&D&Q at 14.68 us; CLK&!D&Q at 3.353 us; CLK&D&!Q at 17.42 us.
+   Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 14.67 us; !CLK&D&Q at 14.68 us; CLK&!D&Q at 3.303 us; CLK&D&!Q at 17.42 us.
    A state that loses Q keeps its name; its value is the settled power with its inputs held.
- Generated 2026-12-17 23:37 UTC. Do not edit by hand: `make views` rewrites it.
+ Generated 2026-12-18 02:47 UTC. Do not edit by hand: `make views` rewrites it.
 */
 library (stqa_slow_1p08V_125C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-17 23:37 UTC";
+  date : "2026-12-18 02:47 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -121,48 +121,48 @@ library (stqa_slow_1p08V_125C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
           index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0986127, 0.121148, 0.167912, 0.205069, 0.27307, 0.384788, 0.571355", \
-            "0.112768, 0.135366, 0.182173, 0.219371, 0.287424, 0.399184, 0.58578", \
-            "0.132652, 0.155183, 0.20195, 0.239179, 0.307305, 0.419149, 0.605815", \
-            "0.163833, 0.186392, 0.233137, 0.270378, 0.338563, 0.450498, 0.637257", \
-            "0.210553, 0.234764, 0.282663, 0.320006, 0.388098, 0.500011, 0.686812", \
-            "0.267819, 0.296163, 0.345649, 0.383201, 0.45168, 0.564218, 0.750772" \
+            "0.0985916, 0.121125, 0.167886, 0.205041, 0.273042, 0.38476, 0.571327", \
+            "0.112743, 0.135339, 0.182142, 0.21934, 0.287392, 0.399152, 0.585748", \
+            "0.132628, 0.155156, 0.201922, 0.23915, 0.307276, 0.419119, 0.605785", \
+            "0.163814, 0.186372, 0.233115, 0.270355, 0.33854, 0.450474, 0.637233", \
+            "0.210531, 0.234743, 0.282642, 0.319985, 0.388077, 0.499989, 0.68679", \
+            "0.267802, 0.296146, 0.345632, 0.383185, 0.451664, 0.564201, 0.750755" \
           );
         }
         rise_transition (stqa_delay_6x7) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
           index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0305338, 0.0536378, 0.113075, 0.164202, 0.260058, 0.419232, 0.686001", \
-            "0.0308428, 0.0539658, 0.113312, 0.164387, 0.260202, 0.41936, 0.686125", \
-            "0.0311193, 0.0542643, 0.113507, 0.16453, 0.260306, 0.419449, 0.686212", \
-            "0.0323578, 0.0549389, 0.113768, 0.164678, 0.260383, 0.419505, 0.686265", \
-            "0.0389899, 0.0598242, 0.116432, 0.166306, 0.260993, 0.419572, 0.686277", \
-            "0.0527322, 0.070754, 0.122194, 0.170548, 0.264294, 0.421801, 0.68739" \
+            "0.0305288, 0.0536332, 0.113071, 0.1642, 0.260056, 0.41923, 0.685999", \
+            "0.0308386, 0.0539616, 0.113308, 0.164384, 0.2602, 0.419358, 0.686123", \
+            "0.0311167, 0.0542609, 0.113504, 0.164528, 0.260305, 0.419448, 0.686211", \
+            "0.0323605, 0.0549388, 0.113766, 0.164677, 0.260382, 0.419504, 0.686264", \
+            "0.0389926, 0.0598257, 0.116433, 0.166306, 0.260993, 0.419572, 0.686277", \
+            "0.0527355, 0.0707565, 0.122195, 0.170548, 0.264295, 0.421801, 0.68739" \
           );
         }
         cell_fall (stqa_delay_6x7) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
           index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.174429, 0.195157, 0.23628, 0.268343, 0.326661, 0.422138, 0.581232", \
-            "0.19126, 0.211999, 0.253136, 0.285198, 0.34352, 0.439016, 0.598147", \
-            "0.212366, 0.233099, 0.274227, 0.306283, 0.364597, 0.460098, 0.619249", \
-            "0.242779, 0.263493, 0.304621, 0.336674, 0.394973, 0.49046, 0.649609", \
-            "0.290467, 0.311349, 0.352593, 0.384668, 0.442964, 0.538432, 0.697568", \
-            "0.356629, 0.377528, 0.418764, 0.450822, 0.509061, 0.604603, 0.763795" \
+            "0.176629, 0.197382, 0.238542, 0.270625, 0.328967, 0.424471, 0.583595", \
+            "0.193855, 0.214626, 0.255811, 0.287898, 0.346249, 0.44178, 0.600948", \
+            "0.215019, 0.235787, 0.276969, 0.309052, 0.3674, 0.462937, 0.62213", \
+            "0.245096, 0.265847, 0.307026, 0.339104, 0.397435, 0.492957, 0.652145", \
+            "0.292176, 0.313083, 0.354363, 0.386457, 0.444777, 0.54027, 0.699435", \
+            "0.35748, 0.378403, 0.419661, 0.451728, 0.509977, 0.60553, 0.76473" \
           );
         }
         fall_transition (stqa_delay_6x7) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
           index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0285128, 0.0468997, 0.093555, 0.133848, 0.209796, 0.336395, 0.548903", \
-            "0.028623, 0.0469993, 0.0936196, 0.133893, 0.20982, 0.336404, 0.548907", \
-            "0.0287161, 0.047077, 0.0936708, 0.133928, 0.209839, 0.336412, 0.548909", \
-            "0.0288032, 0.0471527, 0.0937102, 0.133954, 0.209852, 0.336417, 0.548912", \
-            "0.029324, 0.0476011, 0.0939404, 0.134096, 0.20992, 0.336445, 0.548923", \
-            "0.0298673, 0.0479696, 0.0941475, 0.134221, 0.210153, 0.336762, 0.54929" \
+            "0.0285727, 0.0469533, 0.0935858, 0.13387, 0.209807, 0.3364, 0.548904", \
+            "0.028697, 0.0470627, 0.0936582, 0.133921, 0.209835, 0.336411, 0.548909", \
+            "0.0288008, 0.047153, 0.0937161, 0.13396, 0.209856, 0.336419, 0.548912", \
+            "0.0288925, 0.0472294, 0.0937567, 0.133987, 0.20987, 0.336425, 0.548914", \
+            "0.029425, 0.0476635, 0.0939754, 0.13412, 0.209932, 0.336451, 0.548925", \
+            "0.0299352, 0.0480195, 0.094184, 0.134247, 0.21017, 0.336769, 0.549291" \
           );
         }
       }
@@ -171,21 +171,21 @@ library (stqa_slow_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 0.6408;
-      capacitance : 0.00639895;
-      rise_capacitance : 0.00641516;
-      rise_capacitance_range (0.00606973, 0.00641516);
-      fall_capacitance : 0.00638274;
-      fall_capacitance_range (0.00533851, 0.00638274);
+      capacitance : 0.00627611;
+      rise_capacitance : 0.00629251;
+      rise_capacitance_range (0.00594544, 0.00629251);
+      fall_capacitance : 0.00625971;
+      fall_capacitance_range (0.00521415, 0.00625971);
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 0.6408;
-      capacitance : 0.00389792;
-      rise_capacitance : 0.0038854;
-      rise_capacitance_range (0.00343074, 0.0038854);
-      fall_capacitance : 0.00391045;
-      fall_capacitance_range (0.00289914, 0.00391045);
+      capacitance : 0.00395992;
+      rise_capacitance : 0.00394741;
+      rise_capacitance_range (0.0034806, 0.00394741);
+      fall_capacitance : 0.00397243;
+      fall_capacitance_range (0.00297659, 0.00397243);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -193,18 +193,18 @@ library (stqa_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "0.0513022, 0.122786, 0.226562", \
-            "0.0263196, 0.0984375, 0.19621", \
-            "0.0218906, 0.117327, 0.215479" \
+            "0.0540928, 0.12503, 0.22744", \
+            "0.0308064, 0.101875, 0.198723", \
+            "0.0341885, 0.127376, 0.221019" \
           );
         }
         fall_constraint (stqa_constraint_3x3) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "-0.0592026, -0.111775, -0.166091", \
-            "-0.109033, -0.15375, -0.20524", \
-            "-0.165212, -0.202226, -0.25811" \
+            "-0.0601328, -0.113021, -0.166969", \
+            "-0.110528, -0.155625, -0.206748", \
+            "-0.168726, -0.206245, -0.26088" \
           );
         }
       }
@@ -215,18 +215,18 @@ library (stqa_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "0.0100488, -0.0328008, -0.0756401", \
-            "0.0626084, 0.00946289, -0.0405176", \
-            "0.132433, 0.0638135, -0.01475" \
+            "0.00840234, -0.0336025, -0.0764209", \
+            "0.0598022, 0.00708984, -0.042332", \
+            "0.125406, 0.0565557, -0.0192549" \
           );
         }
         fall_constraint (stqa_constraint_3x3) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "0.0919614, 0.14539, 0.244472", \
-            "0.149399, 0.196143, 0.288806", \
-            "0.245643, 0.273383, 0.360442" \
+            "0.091687, 0.144989, 0.24174", \
+            "0.149399, 0.195879, 0.286991", \
+            "0.246034, 0.272929, 0.358512" \
           );
         }
       }

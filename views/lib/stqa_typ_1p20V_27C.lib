@@ -1,10 +1,10 @@
 /*
  Library stqa_typ_1p20V_27C: cell stqa_tspc_dff_1, characterised in ngspice by char/characterise.py.
  Corner typ: models cornerMOSlv.lib section mos_tt, 1.2 V, 27.0 C.
- Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 d591dd31b3d4c3d9..., char/spice.py netlist_digest),
+ Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 10228145d6680e11..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git dbb327324aa0; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 2 --work build/char/work --out-dir build/views/lib --json build/char/results.json
+ Source tree: git 750c9ddb336e; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 3 --work build/char/work --out-dir build/views/lib --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
@@ -17,13 +17,13 @@
  Leakage (leakage_power, cell_leakage_power = mean of the 8 states): static power of the
    stopped cell once its floating nodes have settled: the state's inputs held for 3000 us after it is set,
    power of the supply and both input sources averaged over the last 500 us (char/README.md, 'Leakage').
-   Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 119.4 us; !CLK&D&Q at 119.4 us; CLK&!D&Q at 25.89 us; CLK&D&!Q at 158.1 us.
+   Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 119.4 us; !CLK&D&Q at 119.4 us; CLK&!D&Q at 25.44 us; CLK&D&!Q at 158.1 us.
    A state that loses Q keeps its name; its value is the settled power with its inputs held.
- Generated 2026-12-17 23:37 UTC. Do not edit by hand: `make views` rewrites it.
+ Generated 2026-12-18 02:47 UTC. Do not edit by hand: `make views` rewrites it.
 */
 library (stqa_typ_1p20V_27C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-17 23:37 UTC";
+  date : "2026-12-18 02:47 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -89,11 +89,11 @@ library (stqa_typ_1p20V_27C) {
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 238.313;
+      value : 238.312;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 238.313;
+      value : 238.312;
       when : "CLK&!D&Q";
     }
     leakage_power () {
@@ -121,48 +121,48 @@ library (stqa_typ_1p20V_27C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
           index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0637373, 0.0782224, 0.108209, 0.131996, 0.17549, 0.246906, 0.36614", \
-            "0.0769483, 0.0914074, 0.121366, 0.145179, 0.188724, 0.260191, 0.379465", \
-            "0.0952455, 0.109655, 0.139574, 0.163399, 0.206991, 0.278526, 0.397861", \
-            "0.118355, 0.133535, 0.163976, 0.187788, 0.231351, 0.302903, 0.422281", \
-            "0.147321, 0.164296, 0.195368, 0.219385, 0.263294, 0.334989, 0.454287", \
-            "0.173696, 0.194931, 0.228744, 0.252801, 0.296215, 0.367732, 0.487448" \
+            "0.0637244, 0.0782081, 0.108193, 0.131979, 0.175473, 0.246889, 0.366122", \
+            "0.0769333, 0.0913911, 0.121348, 0.145161, 0.188706, 0.260173, 0.379446", \
+            "0.0952324, 0.109642, 0.13956, 0.163384, 0.206976, 0.278511, 0.397845", \
+            "0.118341, 0.133521, 0.163963, 0.187775, 0.231338, 0.302889, 0.422266", \
+            "0.14731, 0.164285, 0.195357, 0.219374, 0.263282, 0.334977, 0.454276", \
+            "0.17369, 0.194925, 0.228739, 0.252795, 0.296209, 0.367726, 0.487442" \
           );
         }
         rise_transition (stqa_delay_6x7) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
           index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.019419, 0.03438, 0.0728658, 0.105978, 0.168072, 0.271197, 0.444039", \
-            "0.0196202, 0.0346051, 0.0730199, 0.106092, 0.168156, 0.271268, 0.444108", \
-            "0.020208, 0.0349683, 0.0731711, 0.106181, 0.168204, 0.271304, 0.444142", \
-            "0.0234567, 0.0373854, 0.074338, 0.106823, 0.168361, 0.271327, 0.44415", \
-            "0.0300496, 0.0423222, 0.0770738, 0.109071, 0.170001, 0.27231, 0.44445", \
-            "0.0420557, 0.054065, 0.0837319, 0.112973, 0.172032, 0.273922, 0.445998" \
+            "0.0194169, 0.0343777, 0.0728638, 0.105976, 0.168071, 0.271196, 0.444038", \
+            "0.0196177, 0.0346027, 0.0730183, 0.106091, 0.168155, 0.271267, 0.444107", \
+            "0.0202089, 0.0349679, 0.0731704, 0.10618, 0.168203, 0.271303, 0.444141", \
+            "0.0234581, 0.0373862, 0.0743386, 0.106823, 0.168361, 0.271327, 0.44415", \
+            "0.0300513, 0.0423233, 0.0770743, 0.109071, 0.170001, 0.27231, 0.44445", \
+            "0.0420569, 0.0540662, 0.0837332, 0.112974, 0.172032, 0.273922, 0.445998" \
           );
         }
         cell_fall (stqa_delay_6x7) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
           index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.113071, 0.126025, 0.151155, 0.170494, 0.205494, 0.26269, 0.35795", \
-            "0.127269, 0.140215, 0.165337, 0.184668, 0.219662, 0.27686, 0.372134", \
-            "0.144535, 0.157469, 0.182589, 0.201915, 0.236899, 0.294089, 0.389364", \
-            "0.166969, 0.179954, 0.20511, 0.224441, 0.259417, 0.316594, 0.41186", \
-            "0.197871, 0.210873, 0.236037, 0.25536, 0.290335, 0.3476, 0.442873", \
-            "0.241577, 0.254737, 0.280011, 0.299363, 0.334313, 0.391401, 0.486546" \
+            "0.114424, 0.127392, 0.152543, 0.171891, 0.206905, 0.264115, 0.359391", \
+            "0.128771, 0.141735, 0.166883, 0.186226, 0.221236, 0.27845, 0.373743", \
+            "0.145855, 0.158807, 0.183953, 0.203292, 0.238292, 0.295499, 0.390792", \
+            "0.16795, 0.180949, 0.206126, 0.225467, 0.260456, 0.317645, 0.412925", \
+            "0.19836, 0.211375, 0.236553, 0.255881, 0.290864, 0.348133, 0.443411", \
+            "0.241706, 0.254872, 0.280151, 0.299506, 0.334458, 0.391547, 0.486692" \
           );
         }
         fall_transition (stqa_delay_6x7) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
           index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
           values ( \
-            "0.0179196, 0.0291144, 0.0571538, 0.0813373, 0.12702, 0.203349, 0.331636", \
-            "0.0179916, 0.029181, 0.057202, 0.0813728, 0.127041, 0.203357, 0.331639", \
-            "0.0180562, 0.0292304, 0.0572309, 0.0813942, 0.127052, 0.203362, 0.33164", \
-            "0.018289, 0.0293902, 0.0573045, 0.0814385, 0.127072, 0.203369, 0.331643", \
-            "0.0184722, 0.0295695, 0.0573999, 0.0815551, 0.127266, 0.203588, 0.331844", \
-            "0.0192406, 0.0301827, 0.0577826, 0.0817674, 0.127243, 0.203418, 0.331786" \
+            "0.017961, 0.0291429, 0.0571739, 0.0813533, 0.127029, 0.203352, 0.331637", \
+            "0.0180472, 0.0292213, 0.0572257, 0.0813922, 0.127051, 0.203361, 0.331641", \
+            "0.0181057, 0.0292764, 0.0572589, 0.0814131, 0.127064, 0.203367, 0.331642", \
+            "0.0183297, 0.0294265, 0.0573285, 0.0814561, 0.127082, 0.203374, 0.331645", \
+            "0.0185109, 0.0296028, 0.0574209, 0.0815735, 0.127276, 0.203591, 0.331843", \
+            "0.0192581, 0.0301983, 0.0577911, 0.0817761, 0.127248, 0.20342, 0.331787" \
           );
         }
       }
@@ -171,21 +171,21 @@ library (stqa_typ_1p20V_27C) {
       clock : true;
       direction : "input";
       max_transition : 0.6408;
-      capacitance : 0.00666508;
-      rise_capacitance : 0.00663979;
-      rise_capacitance_range (0.00623962, 0.00663979);
-      fall_capacitance : 0.00669037;
-      fall_capacitance_range (0.00556857, 0.00669037);
+      capacitance : 0.00653788;
+      rise_capacitance : 0.00651268;
+      rise_capacitance_range (0.00611575, 0.00651268);
+      fall_capacitance : 0.00656308;
+      fall_capacitance_range (0.00544457, 0.00656308);
     }
     pin (D) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 0.6408;
-      capacitance : 0.00409805;
-      rise_capacitance : 0.00408874;
-      rise_capacitance_range (0.00359482, 0.00408874);
-      fall_capacitance : 0.00410736;
-      fall_capacitance_range (0.00307094, 0.00410736);
+      capacitance : 0.00416004;
+      rise_capacitance : 0.00415073;
+      rise_capacitance_range (0.00364532, 0.00415073);
+      fall_capacitance : 0.00416934;
+      fall_capacitance_range (0.00314828, 0.00416934);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -193,18 +193,18 @@ library (stqa_typ_1p20V_27C) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "0.0323267, 0.0881379, 0.15014", \
-            "0.0203372, 0.078125, 0.132903", \
-            "0.0297964, 0.116322, 0.162858" \
+            "0.034001, 0.089135, 0.151018", \
+            "0.0243254, 0.080625, 0.13441", \
+            "0.0412158, 0.123859, 0.167013" \
           );
         }
         fall_constraint (stqa_constraint_3x3) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "-0.0396689, -0.0771265, -0.0800059", \
-            "-0.0726396, -0.105, -0.108269", \
-            "-0.103284, -0.129372, -0.140405" \
+            "-0.0404131, -0.0781235, -0.0804451", \
+            "-0.0741353, -0.106563, -0.109274", \
+            "-0.106798, -0.132889, -0.142482" \
           );
         }
       }
@@ -215,18 +215,18 @@ library (stqa_typ_1p20V_27C) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "0.00346289, -0.0257854, -0.05495", \
-            "0.0425645, -0.00029297, -0.0328062", \
-            "0.0863679, 0.0193594, -0.032126" \
+            "0.00263965, -0.0263867, -0.0553403", \
+            "0.0399587, -0.00213867, -0.034167", \
+            "0.0805122, 0.013916, -0.0353438" \
           );
         }
         fall_constraint (stqa_constraint_3x3) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "0.0610898, 0.108709, 0.162492", \
-            "0.107106, 0.144727, 0.196269", \
-            "0.166006, 0.187196, 0.238811" \
+            "0.0609526, 0.108108, 0.16015", \
+            "0.107106, 0.144463, 0.194", \
+            "0.166396, 0.187196, 0.23688" \
           );
         }
       }

@@ -19,12 +19,12 @@ module stqa_tspc_dff_1 (Q, CLK, D);
   buf (Q, IQ);
 
   specify
-    specparam tCLK_Q_rise = 0.0637373;
-    specparam tCLK_Q_fall = 0.113071;
-    specparam tsetup_D_rise = 0.00346289;
-    specparam tsetup_D_fall = 0.0610898;
-    specparam thold_D_rise = 0.0323267;
-    specparam thold_D_fall = -0.0396689;
+    specparam tCLK_Q_rise = 0.0637244;
+    specparam tCLK_Q_fall = 0.114424;
+    specparam tsetup_D_rise = 0.00263965;
+    specparam tsetup_D_fall = 0.0609526;
+    specparam thold_D_rise = 0.034001;
+    specparam thold_D_fall = -0.0404131;
     (posedge CLK => (Q +: D)) = (tCLK_Q_rise, tCLK_Q_fall);
     $setuphold(posedge CLK, posedge D, tsetup_D_rise, thold_D_rise, notifier);
     $setuphold(posedge CLK, negedge D, tsetup_D_fall, thold_D_fall, notifier);
