@@ -1,6 +1,6 @@
 # Retention and lowest clock frequency of stqa_tspc_dff_1 (char/retention.py)
 
-Made by `make lowfreq` (char/retention.py) at commit 0c6b570a9f56.
+Made by `make lowfreq` (char/retention.py) at commit d2a309637a12.
 
 Netlist build/pex/stqa_tspc_dff_1.spice; every setting from spec/spec.yaml, section lowfreq. Load 0.001 pF on Q, input slew 0.174 ns, Q counts as lost or not reached 10 % of VDD from its rail, trap integration.
 
@@ -13,7 +13,7 @@ Netlist build/pex/stqa_tspc_dff_1.spice; every setting from spec/spec.yaml, sect
 | typ | 0 | 1 | 0 | 100 (held to the end of the run) |
 | typ | 0 | 1 | 1 | 100 (held to the end of the run) |
 | typ | 1 | 0 | 0 | 100 (held to the end of the run) |
-| typ | 1 | 0 | 1 | 24.88 |
+| typ | 1 | 0 | 1 | 24.42 |
 | typ | 1 | 1 | 0 | 100 (held to the end of the run) |
 | typ | 1 | 1 | 1 | 100 (held to the end of the run) |
 | slow | 0 | 0 | 0 | 100 (held to the end of the run) |
@@ -21,30 +21,30 @@ Netlist build/pex/stqa_tspc_dff_1.spice; every setting from spec/spec.yaml, sect
 | slow | 0 | 1 | 0 | 100 (held to the end of the run) |
 | slow | 0 | 1 | 1 | 14.27 |
 | slow | 1 | 0 | 0 | 100 (held to the end of the run) |
-| slow | 1 | 0 | 1 | 3.15 |
-| slow | 1 | 1 | 0 | 17.42 |
+| slow | 1 | 0 | 1 | 3.085 |
+| slow | 1 | 1 | 0 | 17.4 |
 | slow | 1 | 1 | 1 | 100 (held to the end of the run) |
 
 ## Clocked, 50 % duty: lowest passing frequency of each case (3 rising edges, Q in its band from 2.0 ns to 0.99 x T after each, maximum step T / 20000; bisection in log f between 1000 and 1e+06 Hz, 10 steps)
 
 | corner | case | D | lowest passing (kHz) | highest failing (kHz) |
 |---|---|---|---|---|
-| typ | divide_by_2 | Q -> sg13g2_inv_1 -> D, Q toggles at every edge | 21.82 | 21.67 |
+| typ | divide_by_2 | Q -> sg13g2_inv_1 -> D, Q toggles at every edge | 22.27 | 22.12 |
 | typ | d_eq_q_0 | D = Q = 0 through both phases | 1.007 | none tried (passes down to the search floor) |
 | typ | d_eq_q_1 | D = Q = 1 through both phases | 4.265 | 4.236 |
 | typ | d_ne_q_high_0 | Q = 0, D = 1 through the high phase | 3.169 | 3.148 |
-| typ | d_ne_q_high_1 | Q = 1, D = 0 through the high phase | 21.67 | 21.53 |
+| typ | d_ne_q_high_1 | Q = 1, D = 0 through the high phase | 22.12 | 21.97 |
 | typ | d_ne_q_low | D != Q through the low phase, Q toggles | 4.265 | 4.236 |
-| slow | divide_by_2 | Q -> sg13g2_inv_1 -> D, Q toggles at every edge | 177.8 | 176.6 |
+| slow | divide_by_2 | Q -> sg13g2_inv_1 -> D, Q toggles at every edge | 191.5 | 190.2 |
 | slow | d_eq_q_0 | D = Q = 0 through both phases | 1.007 | none tried (passes down to the search floor) |
 | slow | d_eq_q_1 | D = Q = 1 through both phases | 34.99 | 34.75 |
-| slow | d_ne_q_high_0 | Q = 0, D = 1 through the high phase | 29.16 | 28.97 |
-| slow | d_ne_q_high_1 | Q = 1, D = 0 through the high phase | 171.9 | 170.8 |
+| slow | d_ne_q_high_0 | Q = 0, D = 1 through the high phase | 28.97 | 28.77 |
+| slow | d_ne_q_high_1 | Q = 1, D = 0 through the high phase | 175.4 | 174.3 |
 | slow | d_ne_q_low | D != Q through the low phase, Q toggles | 34.99 | 34.75 |
 
 typ: CLK low phase holds Q for at least 100 us over its four states (held to the end of the run)
-typ: CLK high phase holds Q for at least 24.88 us over its four states
-typ: lowest clock frequency (50 % duty) 21.82 kHz, limited by divide_by_2 (Q -> sg13g2_inv_1 -> D, Q toggles at every edge); every case passes there
+typ: CLK high phase holds Q for at least 24.42 us over its four states
+typ: lowest clock frequency (50 % duty) 22.27 kHz, limited by divide_by_2 (Q -> sg13g2_inv_1 -> D, Q toggles at every edge); every case passes there
 slow: CLK low phase holds Q for at least 14.27 us over its four states
-slow: CLK high phase holds Q for at least 3.15 us over its four states
-slow: lowest clock frequency (50 % duty) 177.8 kHz, limited by divide_by_2 (Q -> sg13g2_inv_1 -> D, Q toggles at every edge); every case passes there
+slow: CLK high phase holds Q for at least 3.085 us over its four states
+slow: lowest clock frequency (50 % duty) 191.5 kHz, limited by divide_by_2 (Q -> sg13g2_inv_1 -> D, Q toggles at every edge); every case passes there
