@@ -612,10 +612,10 @@ CORNER_CASES = {
     # 1.105 V (92.1 %).
     "slow_high_pass": dict(kind="lengthen", model="pmos", factor=6.0, fails=None, edge="high"),
     # l of the sg13_lv_nmos driving Q x15 = 1.95 um: Q falls late. slow: the samples that follow
-    # a fall of Q (cycles 3, 6, 9, ...) read 0.339 to 0.340 V (31.4 to 31.5 %), just past the
+    # a fall of Q (cycles 3, 6, 9, ...) read 0.339 to 0.341 V (31.4 to 31.6 %), just past the
     # low edge; typ's sample nearest the band: 0.057 V (4.7 %, cycle 15).
     "slow_low_fail": dict(kind="lengthen", model="nmos", factor=15.0, fails="slow", edge="low"),
-    # x14 = 1.82 um: slow's sample nearest the band 0.298 V (27.6 %, cycle 15), passes; typ
+    # x14 = 1.82 um: slow's sample nearest the band 0.299 V (27.7 %, cycle 15), passes; typ
     # 0.041 V (3.4 %).
     "slow_low_pass": dict(kind="lengthen", model="nmos", factor=14.0, fails=None, edge="low"),
     # The real netlist under slow clock and D ramps: period 24 ns, slew 2.9 ns (full ramp
