@@ -178,7 +178,7 @@ re-checks its figures with the independent bench instead (`tests/test_lowfreq.py
 
 | target | what it does |
 |---|---|
-| `make cells` | draws `build/cells/stqa_tspc_dff_1.gds` from `cells/layout/stqa_tspc_dff_1.py` |
+| `make cells` | draws `build/cells/stqa_tspc_dff_1.gds` from `cells/layout/stqa_tspc_dff_1.py`, one short script a cell on the drawing module `cells/draw.py` (row template, design rules with their rule ids, device rows, contacts, rails, pins and access points) |
 | `make signoff` | kit DRC of the lone cell (extra rules on, no density), kit LVS against the hand-written schematic with a port-order term, kit DRC of a three-row abutment array beside kit cells |
 | `make pex simcheck` | Magic extraction with coupling capacitance; the extracted netlist in ngspice at typ and slow against the committed Verilog model in Icarus under one fixed stimulus |
 | `make lef` | `build/views/lef/stqa.lef` from the layout |
