@@ -17,7 +17,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 .PHONY: all setup test unmet clean report figures views views-lef views-lib views-verilog \
-        views-report views-lowfreq check-views
+        views-report views-lowfreq views-toggle check-views
 all:
 
 include $(sort $(wildcard mk/*.mk))
@@ -69,6 +69,7 @@ views:
 	$(MAKE) --no-print-directory views-verilog
 	$(MAKE) --no-print-directory views-block-sources
 	$(MAKE) --no-print-directory views-lowfreq
+	$(MAKE) --no-print-directory views-toggle
 	$(MAKE) --no-print-directory views-report
 views-lef: lef
 	$(PY) tools/views.py update lef
@@ -78,6 +79,8 @@ views-verilog: verilog
 	$(PY) tools/views.py update verilog
 views-lowfreq: lowfreq
 	$(PY) tools/views.py update lowfreq
+views-toggle: toggle
+	$(PY) tools/views.py update toggle
 views-report: report stqa-kit-report
 	$(PY) tools/views.py update report stqa-kit pictures
 

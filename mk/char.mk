@@ -19,6 +19,16 @@
 #   make lowfreq-check the committed reports/lowfreq.md against the independent bench
 #                      (char/indep/run_lowfreq.py: every case passes at the figure x (1 + m),
 #                      the limiting case fails at x (1 - m), each retention time within tolerance)
+#   make toggle        build/reports/toggle.md: the highest and the lowest input frequency at
+#                      which each entry of the spec's toggle section (a divider, or the flip-flop
+#                      wired as a /2) divides correctly, on its extracted netlist (make pex
+#                      PEX_CELL=<cell>), at every process x temperature of the section
+#                      (char/toggle.py; TOGGLE_JOBS searches at a time); `make views-toggle`
+#                      (part of `make views`) copies it to reports/toggle.md
+#   make toggle-check  the committed reports/toggle.md re-simulated: each cell's worst highest
+#                      and worst lowest rate at the figure x (1 -+ toggle.check_margin), one
+#                      point that must divide and one that must fail (exit 1 on a wrong figure,
+#                      2 when the check cannot be made)
 #
 # Netlist choice (CHAR_NETLIST_SOURCE): pex when mk/pex.mk exists (the extracted netlist made
 # by `make pex`), else the hand schematic when it exists, else the scratch netlist written by
@@ -67,7 +77,8 @@ CHAR_AREA_ARG = $$(if [ -f $(CHAR_GDS) ]; then echo --gds $(CHAR_GDS); \
 CHAR_ARGS = --netlist $(CHAR_NETLIST) --netlist-made-by "$(CHAR_MADE_BY)" $(CHAR_AREA_ARG) \
 	--jobs $(CHAR_JOBS)
 
-.PHONY: char char-fresh verilog char-indep char-netlist char-report lowfreq lowfreq-check
+.PHONY: char char-fresh verilog char-indep char-netlist char-report lowfreq lowfreq-check \
+	toggle toggle-check toggle-netlists
 
 CHAR_LIB_DIR := $(BUILD)/views/lib
 CHAR_VERILOG := $(BUILD)/views/verilog/stqa_cells.v
@@ -104,3 +115,19 @@ lowfreq: $(CHAR_NETLIST_DEP)
 lowfreq-check: $(CHAR_NETLIST_DEP)
 	$(PY) char/indep/run_lowfreq.py --netlist $(CHAR_NETLIST) --report reports/lowfreq.md \
 		--jobs $(CHAR_JOBS)
+
+# toggle rates (char/toggle.py): the extracted netlist of every cell of the spec's toggle entries
+TOGGLE_JOBS ?= 2
+TOGGLE_CELLS := $(shell $(PY) -c "from stqa import spec; print(' '.join(sorted({e['cell'] for e in spec.load()['toggle']['entries']})))")
+
+toggle-netlists:
+	@test -n "$(TOGGLE_CELLS)" || { echo "char.mk: toggle.entries not read from spec/spec.yaml" >&2; exit 2; }
+	@for c in $(TOGGLE_CELLS); do $(MAKE) --no-print-directory pex PEX_CELL=$$c || exit 1; done
+
+toggle: toggle-netlists
+	$(PY) char/toggle.py run --netlist-dir $(BUILD)/pex --jobs $(TOGGLE_JOBS) \
+		--work $(BUILD)/char/toggle --out $(BUILD)/reports/toggle.md --command "make toggle"
+
+toggle-check: toggle-netlists
+	$(PY) char/toggle.py check --netlist-dir $(BUILD)/pex --report reports/toggle.md \
+		--jobs $(TOGGLE_JOBS) --work $(BUILD)/char/toggle_check

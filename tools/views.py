@@ -20,6 +20,10 @@ committed by hand. `check` judges each committed file against the fresh one of t
             against reports/lowfreq.md: exact text but for its one stamp line
             (char/retention.py STAMP_RE). `make all` and CI do not run the search; CI re-checks
             the committed report with the independent bench instead (tests/test_lowfreq.py)
+  toggle    build/reports/toggle.md (`make toggle`, the long toggle-rate search) against
+            reports/toggle.md: exact text but for its one stamp line (char/toggle.py STAMP_RE).
+            CI re-simulates the committed table's worst figures instead (`make toggle-check`,
+            tests/test_toggle.py)
   pictures  build/reports/*.png (`make pictures`): copied by `update`, not compared
 
 A missing or unreadable file on either side is exit 2; a difference is exit 1; --root names the
@@ -38,8 +42,8 @@ TOOLS = Path(__file__).resolve().parent
 if str(TOOLS) not in sys.path:
     sys.path.insert(0, str(TOOLS))
 
-KINDS = ("lef", "lib", "verilog", "report", "stqa-kit", "lowfreq", "pictures")
-CHECKED = ("lef", "lib", "verilog", "report", "stqa-kit", "lowfreq")
+KINDS = ("lef", "lib", "verilog", "report", "stqa-kit", "lowfreq", "toggle", "pictures")
+CHECKED = ("lef", "lib", "verilog", "report", "stqa-kit", "lowfreq", "toggle")
 
 
 class ViewError(RuntimeError):
@@ -69,6 +73,8 @@ def pairs(root, kind, spec=None):
         return [(b / "reports/stqa_kit.md", root / "reports/stqa_kit.md")]
     if kind == "lowfreq":
         return [(b / "reports/lowfreq.md", root / "reports/lowfreq.md")]
+    if kind == "toggle":
+        return [(b / "reports/toggle.md", root / "reports/toggle.md")]
     if kind == "pictures":
         return [(p, root / "reports" / p.name) for p in sorted((b / "reports").glob("*.png"))]
     raise ViewError(f"unknown kind '{kind}' (one of {', '.join(KINDS)})")
@@ -153,6 +159,9 @@ def check(root, kinds, out=print):
                 elif kind == "lowfreq":
                     from char.retention import STAMP_RE as lowfreq_stamp
                     probs = compare_report(c, f, str(rel_c), str(rel_f), lowfreq_stamp)
+                elif kind == "toggle":
+                    from char.toggle import STAMP_RE as toggle_stamp
+                    probs = compare_report(c, f, str(rel_c), str(rel_f), toggle_stamp)
                 else:
                     probs = compare_text(c, f, str(rel_c), str(rel_f))
             except ViewError as e:

@@ -1,0 +1,407 @@
+"""Toggle rates (char/toggle.py, spec/spec.yaml section toggle; reports/toggle.md).
+
+(1) the committed table passes `make toggle-check` (each cell's worst highest and worst lowest
+    rate re-simulated at figure x (1 -+ check_margin), one point inside that must divide and
+    one outside that must fail); the search itself (`make toggle`) is not re-run here;
+(2) the whole table's highest rate moved up 10 % fails the check (its inside point does not
+    divide) and moved down 10 % fails it with only the inside point passing; the same for the
+    lowest rate, mirrored;
+(3) a missing, garbled or incomplete table, a worst line that is not the worst of its rows, a
+    failed ngspice run, an undecided run and a missing spec section fail loudly;
+(4) the judge of one run on hand-made waveforms just past each limit on each side;
+(5) the worst over the corners (least highest, greatest lowest) on unequal inputs in both
+    orders, and the Liberty figures (min_period, min_pulse_width) from the table.
+"""
+import copy
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+from stqa import spec as stqa_spec  # noqa: E402
+from char import spice  # noqa: E402
+from char import toggle  # noqa: E402
+import views  # noqa: E402
+
+SPEC = stqa_spec.load()
+TG = toggle.settings(SPEC)
+MARGIN = float(TG["check_margin"])
+PY = os.environ.get("PYTHON_EXE", sys.executable)
+JOBS = int(os.environ.get("TOGGLE_JOBS", "2"))
+BUILD = ROOT / "build" / "char" / "test_toggle"
+COMMITTED = ROOT / "reports" / "toggle.md"
+PEX = ROOT / "build" / "pex"
+
+
+def _load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+damage = _load("stqa_toggle_damage", ROOT / "tests" / "cases" / "char" / "toggle_damage.py")
+
+
+def env():
+    return dict(os.environ, PYTHON_EXE=PY, TOGGLE_JOBS=str(JOBS))
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    """The extracted netlist of every toggle cell (make toggle-netlists)."""
+    p = subprocess.run(["make", "--no-print-directory", "-s", "toggle-netlists"], cwd=ROOT,
+                       env=env(), capture_output=True, text=True, timeout=1800)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    return PEX
+
+
+@pytest.fixture(scope="module")
+def committed():
+    assert COMMITTED.is_file(), f"{COMMITTED} is missing (make toggle, then make views-toggle)"
+    return COMMITTED.read_text()
+
+
+# ---------------------------------------------------------------------------- (1)
+def test_committed_table_reads(committed):
+    table = toggle.read_report(committed, TG)
+    assert sorted(table) == sorted(e["cell"] for e in TG["entries"])
+    stamps = [ln for ln in committed.splitlines() if toggle.STAMP_RE.match(ln)]
+    assert "`make toggle`" in stamps[0]
+    for t in table.values():
+        assert len(t["rows"]) == len(TG["processes"]) * len(TG["temps_c"])
+    # no run-to-run noise (wall times, dates) in the report
+    assert not re.search(r"\b(UTC|seconds|wall|20[0-9]{2}-[0-9]{2}-[0-9]{2})\b|[0-9] s\b",
+                         committed)
+
+
+def test_make_toggle_check_passes_committed(netlists, committed):
+    p = subprocess.run(["make", "--no-print-directory", "toggle-check"], cwd=ROOT, env=env(),
+                       capture_output=True, text=True, timeout=3600)
+    print(p.stdout[-3000:])
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-3000:]
+    assert "toggle-check: ok" in p.stdout
+
+
+# ---------------------------------------------------------------------------- (2)
+def _check(text, side, tmp_path):
+    notes = []
+    probs = toggle.check(text, PEX, JOBS, tmp_path / "w", log=notes.append, sides=(side,))
+    print("\n".join(notes))
+    return probs, notes
+
+
+@pytest.mark.parametrize("side", ["high", "low"])
+def test_figure_too_high_fails(netlists, committed, tmp_path, side):
+    """DELIBERATE TEST BUG: every row's figure x 1.10. The highest rate's inside point (x 0.97)
+    then lies above the true limit and does not divide; the lowest rate's outside point (x 0.97)
+    lies above the true limit and divides."""
+    probs, _ = _check(damage.scale(committed, TG, side, 1.10), side, tmp_path)
+    want = "must divide" if side == "high" else "must fail"
+    assert len(probs) == 1 and want in probs[0], probs
+
+
+@pytest.mark.parametrize("side", ["high", "low"])
+def test_figure_too_low_fails(netlists, committed, tmp_path, side):
+    """DELIBERATE TEST BUG: every row's figure x 0.90. The highest rate's outside point (x 1.03)
+    still divides (only the inside point passes); the lowest rate's inside point (x 1.03)
+    does not divide."""
+    probs, notes = _check(damage.scale(committed, TG, side, 0.90), side, tmp_path)
+    want = "must fail" if side == "high" else "must divide"
+    assert len(probs) == 1 and want in probs[0], probs
+
+
+# ---------------------------------------------------------------------------- (3)
+def _cli_check(report, tmp_path, netlist_dir=PEX):
+    return subprocess.run([PY, str(ROOT / "char" / "toggle.py"), "check", "--netlist-dir",
+                           str(netlist_dir), "--report", str(report), "--jobs", "1", "--work",
+                           str(tmp_path / "w")], cwd=ROOT, env=env(), capture_output=True,
+                          text=True, timeout=1800)
+
+
+def test_missing_table_fails(tmp_path):
+    p = _cli_check(tmp_path / "none.md", tmp_path)
+    assert p.returncode == 2 and "is missing" in p.stderr, p.stderr
+
+
+GARBLES = {
+    "empty": lambda t: "",
+    "truncated": lambda t: t[: len(t) // 2],
+    "no_stamp": lambda t: t.replace("Made by", "Made with"),
+    "two_stamps": lambda t: t + next(ln for ln in t.splitlines()
+                                     if toggle.STAMP_RE.match(ln)) + "\n",
+    "missing_row": lambda t: damage.drop_row(t, "ss 125"),
+    "row_twice": lambda t: t.replace(_row(t, "tt 27"), _row(t, "tt 27") + "\n" + _row(t, "tt 27")),
+    "figure_garbled": lambda t: t.replace(_row(t, "ff -40"),
+                                          _row(t, "ff -40").replace(".", ",", 1)),
+    "worst_line_missing": lambda t: "\n".join(ln for ln in t.splitlines()
+                                              if ": worst highest" not in ln) + "\n",
+    "worst_not_worst": lambda t: damage.worst_swapped(t, TG),
+    "vdd_not_spec": lambda t: t.replace(_row(t, "tt 27"),
+                                        _row(t, "tt 27").replace("| 1.20 |", "| 1.10 |")),
+    "figure_past_its_failing": lambda t: _swap_high_cols(t, "tt 27"),
+}
+
+
+def _row(text, corner):
+    proc, temp = corner.split()
+    rows = [ln for ln in text.splitlines() if ln.startswith("| ")
+            and f" | {proc} | {temp} | " in ln]
+    assert len(rows) == 1
+    return rows[0]
+
+
+def _swap_high_cols(text, corner):
+    r = _row(text, corner)
+    c = r.split(" | ")
+    c[5], c[6] = c[6], c[5]
+    return text.replace(r, " | ".join(c))
+
+
+@pytest.mark.parametrize("how", sorted(GARBLES))
+def test_garbled_table_fails(committed, tmp_path, how):
+    bad = GARBLES[how](committed)
+    assert bad != committed
+    with pytest.raises(toggle.ToggleError):
+        toggle.read_report(bad, TG)
+    f = tmp_path / "bad.md"
+    f.write_text(bad)
+    p = _cli_check(f, tmp_path)
+    assert p.returncode == 2, p.stdout + p.stderr
+
+
+def test_failed_ngspice_run_fails(netlists, committed, tmp_path):
+    """DELIBERATE TEST BUG: the extracted netlist with an instance of a subcircuit that does
+    not exist: ngspice fails, and so does the check (exit 2, no verdict)."""
+    d = tmp_path / "pex"
+    d.mkdir()
+    for e in TG["entries"]:
+        text = (PEX / f"{e['cell']}.spice").read_text()
+        text = re.sub(r"^(\.ends)", "Xnokit Q VSS nokit_missing_cell\n\\1", text,
+                      count=1, flags=re.M | re.I)
+        (d / f"{e['cell']}.spice").write_text(text)
+    p = _cli_check(COMMITTED, tmp_path, d)
+    assert p.returncode == 2, p.stdout + p.stderr
+
+
+def test_missing_netlist_fails(committed, tmp_path):
+    p = _cli_check(COMMITTED, tmp_path, tmp_path / "nothing")
+    assert p.returncode == 2 and "is missing" in p.stderr, p.stderr
+
+
+def _bench(netlists):
+    e = TG["entries"][0]
+    return toggle.make_bench(e, "tt", 27.0, netlists / f"{e['cell']}.spice",
+                             BUILD / "undecided", SPEC, TG, stqa_spec.kit_root())
+
+
+def _wave(edges, levels, vdd, tail=None):
+    """A piecewise-linear output: at each edge k (s) a 20 ps ramp to levels[k] x vdd."""
+    t, v = [0.0], [0.0]
+    for te, lv in zip(edges, levels):
+        t += [te + 10e-12, te + 30e-12]
+        v += [v[-1], lv * vdd]
+    end = edges[-1] + (edges[-1] - edges[-2])
+    t.append(end)
+    v.append(v[-1] if tail is None else tail * vdd)
+    return np.array(t), np.array(v)
+
+
+def test_undecided_run_is_an_error(netlists, monkeypatch):
+    """A run ngspice stopped early with the output dividing so far is an error, not a pass;
+    one whose output crossed twice in a cycle by then fails."""
+    b = _bench(netlists)
+    vdd = b.c.vdd
+    f = 1e6
+    _, edges, _ = toggle.stimulus(vdd, f, TG, b.full(float(TG["slew_ns"])))
+    es = [e * 1e-9 for e in edges]
+    stop_at = es[3] + 0.5 / f
+
+    def good(*a, **k):
+        if a[3] * 1e-9 > stop_at:
+            raise spice.TimestepTooSmall("stopped", stop_at)
+        t, v = _wave(es[:4], [1, 0, 1, 0], vdd)
+        return {"time": t, "v(q)": v}
+
+    def glitch(*a, **k):
+        if a[3] * 1e-9 > stop_at:
+            raise spice.TimestepTooSmall("stopped", stop_at)
+        e2 = es[:4] + [es[3] + 0.2 / f]
+        t, v = _wave(e2, [1, 0, 1, 0, 1], vdd)
+        return {"time": t, "v(q)": v}
+
+    monkeypatch.setattr(b, "run", good)
+    with b.task("undecided"):
+        with pytest.raises(toggle.ToggleError, match="undecided"):
+            toggle.divides(b, f, "low", TG)
+        monkeypatch.setattr(b, "run", glitch)
+        assert toggle.divides(b, f, "low", TG) is False
+
+
+def test_missing_spec_section_fails():
+    sp = {k: v for k, v in SPEC.items() if k != "toggle"}
+    with pytest.raises(toggle.ToggleError):
+        toggle.settings(sp)
+    for key in ("judged_cycles", "check_margin", "high"):
+        sp = copy.deepcopy(SPEC)
+        del sp["toggle"][key]
+        with pytest.raises(toggle.ToggleError):
+            toggle.settings(sp)
+    sp = copy.deepcopy(SPEC)
+    sp["toggle"]["judged_cycles"] = 5
+    with pytest.raises(toggle.ToggleError):
+        toggle.settings(sp)
+    sp = copy.deepcopy(SPEC)
+    sp["toggle"]["entries"] = [{"cell": "stqa_tspc_dff_1", "wiring": "nokit_wiring"}]
+    with pytest.raises(toggle.ToggleError):
+        toggle.settings(sp)
+
+
+# ---------------------------------------------------------------------------- (4)
+VDD = 1.2
+EDGES = [(k + 0.5) * 1e-9 for k in range(int(TG["settle_cycles"]) + int(TG["judged_cycles"]) + 1)]
+NJ = len(EDGES) - 1
+
+
+def _judge(levels, tail=None):
+    t, v = _wave(EDGES, levels, VDD, tail)
+    return toggle.judge(t, v, EDGES, VDD, TG)
+
+
+def _div2(hi=1.0, lo=0.0):
+    return [hi if k % 2 == 0 else lo for k in range(len(EDGES))]
+
+
+def test_judge_divider_passes():
+    assert _judge(_div2()) == []
+
+
+@pytest.mark.parametrize("side", ["high", "low"])
+def test_judge_full_swing_limit(side):
+    """The output's high level just below / above high_fraction x VDD (and the low level just
+    above / below low_fraction x VDD) in one judged cycle."""
+    hf, lf = float(TG["high_fraction"]), float(TG["low_fraction"])
+    s = int(TG["settle_cycles"])
+    for delta, fails in ((-0.002, True), (+0.002, False)):
+        lv = _div2()
+        k = s + 2 if side == "high" else s + 1
+        lv[k] = hf + delta if side == "high" else lf - delta
+        got = _judge(lv)
+        assert bool(got) == fails, (side, delta, got)
+        if fails:
+            assert [c for c, _ in got] == [k]
+
+
+def test_judge_droop_fails():
+    """The output reaches its high level, then drifts out of it before the cycle ends."""
+    s = int(TG["settle_cycles"])
+    k = s + 2
+    t, v = _wave(EDGES, _div2(), VDD)
+    i = np.searchsorted(t, EDGES[k + 1] - 10e-12)
+    v = v.copy()
+    t = np.insert(t, i, EDGES[k + 1] - 0.2e-9)
+    v = np.insert(v, i, VDD)
+    v[i + 1] = 0.85 * VDD   # the point before the next ramp: sagged below 90 %
+    assert [c for c, _ in toggle.judge(t, v, EDGES, VDD, TG)] == [k]
+
+
+def test_judge_missed_and_extra_transitions_fail():
+    s = int(TG["settle_cycles"])
+    lv = _div2()
+    lv[s + 1] = lv[s]                          # no transition in one cycle
+    assert [c for c, _ in _judge(lv)] == [s + 1, s + 2] or s + 1 in [c for c, _ in _judge(lv)]
+    # a static output fails every judged cycle
+    assert len(_judge([1.0] * len(EDGES))) == int(TG["judged_cycles"])
+    # a settle-cycle fault alone is not judged
+    lv = _div2()
+    lv[0] = 0.5
+    assert _judge(lv) == []
+
+
+# ---------------------------------------------------------------------------- (5)
+def _rows(pairs):
+    return {k: {"high": h, "high_fail": h * 1.01, "low": lo,
+                "low_fail": None if lo is None else lo * 0.99} for k, h, lo in pairs}
+
+
+def test_worst_over_corners_in_both_orders():
+    a = ("tt 27", 4.0e9, 2.0e4)
+    b = ("ss 125", 2.0e9, 2.0e5)
+    c = ("ff -40", 6.0e9, None)
+    for order in ((a, b, c), (c, b, a), (b, a, c), (c, a, b)):
+        rows = _rows(order)
+        assert toggle.worst_highest(rows) == ("ss 125", 2.0e9)
+        assert toggle.worst_lowest(rows) == ("ss 125", 2.0e5)
+    for order in ((a, c), (c, a)):
+        rows = _rows(order)
+        assert toggle.worst_highest(rows) == ("tt 27", 4.0e9)
+        assert toggle.worst_lowest(rows) == ("tt 27", 2.0e4)
+    assert toggle.worst_lowest(_rows([c])) == (None, None)
+
+
+def _spec_with_fast():
+    sp = copy.deepcopy(SPEC)
+    sp["corners"]["fast"] = {"models": "cornerMOSlv.lib", "section": "mos_ff", "vdd_v": 1.32,
+                             "temp_c": -40, "liberty": "views/lib/stqa_fast_1p32V_m40C.lib"}
+    return sp
+
+
+def test_liberty_clock_limits():
+    sp = _spec_with_fast()
+    rows = _rows([(toggle.corner_key(p, t), 1e9 * (1 + i), 1e4)
+                  for i, (p, t) in enumerate((p, t) for p in TG["processes"]
+                                             for t in TG["temps_c"])])
+    got = toggle.liberty_clock_limits(rows, sp)
+    duty = float(TG["duty"])
+    want = {"typ": rows["tt 27"]["high"], "slow": rows["ss 125"]["high"],
+            "fast": rows["ff -40"]["high"]}
+    assert sorted(got) == sorted(sp["corners"])
+    for name, hz in want.items():
+        assert got[name]["min_period_ns"] == pytest.approx(1e9 / hz)
+        assert got[name]["min_pulse_width_high_ns"] == pytest.approx(duty * 1e9 / hz)
+        assert got[name]["min_pulse_width_low_ns"] == pytest.approx((1 - duty) * 1e9 / hz)
+    # typ and slow differ: a swapped corner would show
+    assert got["typ"]["min_period_ns"] != got["slow"]["min_period_ns"]
+    del rows["ff -40"]
+    with pytest.raises(toggle.ToggleError):
+        toggle.liberty_clock_limits(rows, sp)
+
+
+def test_liberty_clock_limits_of_the_committed_table(committed):
+    table = toggle.read_report(committed, TG)
+    for t in table.values():
+        got = toggle.liberty_clock_limits(t["rows"], SPEC)
+        assert sorted(got) == sorted(SPEC["corners"])
+
+
+# ---------------------------------------------------------------------------- views
+def test_toggle_report_compare(committed, tmp_path):
+    """reports/toggle.md against a fresh one: equal but for the stamp line passes; a figure
+    changed or a stamp missing fails; a missing fresh file is exit 2."""
+    other = re.sub(r"at commit [0-9a-f]{12}", "at commit 0123456789ab", committed)
+    assert views.compare_report(committed, other, stamp_re=toggle.STAMP_RE) == []
+    stale = damage.scale(committed, TG, "high", 1.01)
+    assert views.compare_report(stale, committed, stamp_re=toggle.STAMP_RE)
+    no_stamp = "\n".join(ln for ln in committed.splitlines()
+                         if not toggle.STAMP_RE.match(ln)) + "\n"
+    assert views.compare_report(no_stamp, committed, stamp_re=toggle.STAMP_RE)
+    r = tmp_path / "r"
+    (r / "spec").mkdir(parents=True)
+    (r / "spec" / "spec.yaml").write_text((ROOT / "spec" / "spec.yaml").read_text())
+    (r / "reports").mkdir()
+    (r / "reports" / "toggle.md").write_text(committed)
+    assert views.check(r, ["toggle"], out=lambda s: None)[0] == 2
+    (r / "build" / "reports").mkdir(parents=True)
+    (r / "build" / "reports" / "toggle.md").write_text(other)
+    assert views.check(r, ["toggle"], out=lambda s: None)[0] == 0
+    (r / "build" / "reports" / "toggle.md").write_text(stale)
+    assert views.check(r, ["toggle"], out=lambda s: None)[0] == 1
