@@ -16,6 +16,8 @@ writes the committed views.
 | `make char-report` | `build/char/kit_compare.md` (CLK->Q, setup, hold next to the kit's flip-flops) |
 | `make lowfreq` | `build/reports/lowfreq.md` (char/retention.py, see 'Dynamic operation'); `make views` copies it to `reports/lowfreq.md` |
 | `make lowfreq-check` | the committed `reports/lowfreq.md` against the independent bench `char/indep/run_lowfreq.py` |
+| `make toggle` | `build/reports/toggle.md` (char/toggle.py, see 'Toggle rates'; `TOGGLE_JOBS` searches at a time); `make views-toggle` (part of `make views`) copies it to `reports/toggle.md` |
+| `make toggle-check` | the committed `reports/toggle.md` re-simulated at each cell's worst figures (tests/test_toggle.py) |
 | `make char-netlist` | prints the netlist the Makefile characterises |
 
 Netlist: the extracted netlist of `make pex` when `mk/pex.mk` exists, else the hand schematic
@@ -138,3 +140,50 @@ and must pass. The report, `reports/lowfreq.md`, names the limiting case. CI doe
 search: the independent bench (`char/indep/run_lowfreq.py`, hand-written decks, its own report
 reader) runs every case at the figure x 1.03 (each must pass) and the limiting case at x 0.97
 (it must fail), and each clock-stopped retention time within 5 % (`tests/test_lowfreq.py`).
+
+## Toggle rates
+
+`char/toggle.py` (`make toggle`; every setting from the specification's `toggle` section)
+finds, for each entry of that section (a cell and its wiring), the highest and the lowest input
+frequency at which the output divides correctly with full swing, on the cell's extracted
+netlist (`make pex PEX_CELL=<cell>`), at every process (tt 1.20 V, ss 1.08 V, ff 1.32 V: mos_tt,
+mos_ss, mos_ff of cornerMOSlv.lib) at -40, 27 and 125 C. It runs on the characteriser's bench
+(`Bench.session_deck`, one ngspice session a search). Wirings: `dff_as_div2`, the flip-flop with
+D from Q through the kit's sg13g2_inv_1 (char/retention.py's `DividerBench`); `div2`, a divider
+cell with its clock pin driven and its one output loaded (`DivBench`). The output starts at 0.
+
+Input: the waveform convention's linear ramps, slew 0.0186 ns, duty 50 %; 0.005 pF on the output.
+
+**Divides correctly.** The input's rising 50 % points t_0, t_1, ... cut a run into input cycles
+[t_k, t_k+1). After `settle_cycles` (4) cycles, each of the next `judged_cycles` (6) cycles
+holds exactly one crossing of the output through 50 % of VDD (so the output's period is two
+input periods), and after that crossing the output reaches 90 % of VDD (a rising crossing) or
+10 % (a falling one) and stays beyond it up to the cycle's end. A run lasts 10 input cycles
+and a low phase, whatever the frequency. A run ngspice stops early ("Timestep too small": seen
+at low frequency once the flip-flop has lost its state in a long phase and the loop through the
+inverter oscillates) is judged up to the stop, every cycle begun by then (the settle cycles
+too): more than one crossing in a cycle, or an output that left its level after reaching it,
+fails the run; otherwise the run is undecided, an error.
+
+**Search.** Highest: 100 MHz must divide and 10 GHz must fail, then 10 bisections in log f
+(trap, maximum step T / 1000); the figure is the highest frequency found to divide, next to the
+lowest found to fail. Lowest: the floor, 10 Hz, first: a cell that divides there has no lowest
+rate above the floor (the table says "divides at the floor"); otherwise 20 MHz must divide,
+then 10 bisections in log f (trap, maximum step T / 5000); the figure is the lowest frequency
+found to divide. The worst highest rate of a cell is the least over its corners, the worst
+lowest the greatest (a corner static down to the floor counts below every figure).
+
+**Check** (`make toggle-check`, tests/test_toggle.py): the committed table is read (a missing
+row, an unparsed line, a worst line that is not the worst of its rows is an error, exit 2);
+at the corner of each cell's worst highest rate, x 0.97 must divide and x 1.03 must fail; at
+that of its worst lowest rate, x 1.03 must divide and x 0.97 must fail (`check_margin` 0.03;
+the bisection's resolution is 0.45 % high, 1.4 % low). A cell static down to the floor at
+every corner must divide at the floor at every corner.
+
+**Liberty.** `toggle.liberty_clock_limits(rows, spec)` gives, for each Liberty corner of the
+specification (corners.<name>: the toggle process of the same model section and supply, at the
+corner's temperature: typ = tt 27 C, slow = ss 125 C, fast = ff -40 C once the specification
+has it), `min_period` = 1 / the highest rate and the clock pin's `min_pulse_width` high and low
+= the input's high and low phases at that rate (duty x period, 50 % to 50 %: the widths the
+cell was shown to divide with, not separately searched minima). The Liberty writer does not use
+it yet. Liberty has no attribute for the lowest rate; it stays in the report.
