@@ -22,9 +22,9 @@ Search (counts, never seconds):
   lowest   low.floor_hz is tried first: a cell that divides there has no lowest rate above the
            floor (static down to it). Otherwise low.ceiling_hz must divide, then search_steps
            bisections in log f; the figure is the lowest frequency found to divide.
-A run ngspice stops early ("Timestep too small") is judged up to just before the stop, every
-cycle begun by then (the settle cycles too): a cycle with more than one crossing, or whose
-output left its level after reaching it, fails the run; otherwise it is undecided, an error.
+A run ngspice stops early ("Timestep too small") is not shown to divide: in the search it counts
+as not dividing (the report gives the number of such runs of each search), in the check it is an
+error (divides()).
 
 Usage: $PYTHON_EXE char/toggle.py run --netlist-dir build/pex [--jobs N] [--out FILE.md]
            [--work DIR] [--command "make toggle"] [--cells C ...] [--corners "tt 27" ...]
@@ -177,40 +177,27 @@ def stimulus(vdd, f_hz, tg, full_ns):
     return clk, edges, edges[-1] + full_ns
 
 
-def judge(t, q, edges_s, vdd, tg, upto=None):
+def judge(t, q, edges_s, vdd, tg):
     """[(cycle, problem)] of the judged cycles (empty: divides correctly). edges_s: the input's
-    rising 50 % times (s).
-
-    With `upto` (s; a run ngspice stopped early) every cycle begun before upto is judged, the
-    settle cycles included, each up to upto: more than one crossing, or the output leaving its
-    level after reaching it, is a problem; a cycle cut short before its crossing or before the
-    output reached its level is not (it is not decided)."""
+    rising 50 % times (s)."""
     hi = float(tg["high_fraction"]) * vdd
     lo = float(tg["low_fraction"]) * vdd
     eps = 1e-6 * vdd
     s, j = int(tg["settle_cycles"]), int(tg["judged_cycles"])
     xs = M.crossings(t, q, vdd / 2)
     bad = []
-    for k in range(0 if upto is not None else s, s + j):
+    for k in range(s, s + j):
         a, b = edges_s[k], edges_s[k + 1]
-        cut = upto is not None and b > upto
-        if upto is not None and a >= upto:
-            break
-        if cut:
-            b = upto
         here = [(tc, d) for tc, d in xs if a <= tc < b]
-        if len(here) > 1 or (len(here) == 0 and not cut):
+        if len(here) != 1:
             bad.append((k, f"{len(here)} crossings of VDD/2"))
-            continue
-        if not here:
             continue
         tc, d = here[0]
         level = hi if d > 0 else lo
         try:
             ta = M.cross_after(t, q, level, d, tc, b)
         except M.MeasureError:
-            if not cut:
-                bad.append((k, f"{'high' if d > 0 else 'low'} level not reached"))
+            bad.append((k, f"{'high' if d > 0 else 'low'} level not reached"))
             continue
         least, most = R.band_extremes(t, q, ta, b)
         if (d > 0 and least < level - eps) or (d < 0 and most > level + eps):
@@ -219,12 +206,16 @@ def judge(t, q, edges_s, vdd, tg, upto=None):
     return bad
 
 
-def divides(bench, f_hz, side, tg):
+def divides(bench, f_hz, side, tg, stopped=None):
     """True when the output divides correctly at f_hz (side 'high' or 'low' names the spec's
-    integration settings); call inside bench.task(). A run ngspice stops early ("Timestep too
-    small"; seen at low frequency once the divider has lost its state in a long phase and the
-    loop through the inverter oscillates) is run again up to just before the stop and judged
-    so (judge(upto=...)): a problem by then fails it, otherwise it is undecided, an error."""
+    integration settings); call inside bench.task().
+
+    A run ngspice stops early ("Timestep too small") is not shown to divide. In the search
+    (stopped is a list) it counts as not dividing and its stop time is appended to `stopped`:
+    such stops were seen only at low frequency, below the lowest rate, once a floating node of
+    the flip-flop had leaked to its switching point in a long clock phase (node Y of the
+    extracted netlist), even at a ten times smaller maximum step. In the check (stopped None)
+    it is an error: no verdict."""
     st = tg[side]
     vdd = bench.c.vdd
     clk, edges, stop = stimulus(vdd, f_hz, tg, bench.full(float(tg["slew_ns"])))
@@ -232,17 +223,14 @@ def divides(bench, f_hz, side, tg):
     tmax_ps = 1e12 / f_hz / float(st["steps_per_period"])
     opts = ".option method=gear" if st["method"] == "gear" else ""
     es = [e * C.NS for e in edges]
-    tag = f"tog_{side}"
     try:
-        w = bench.run(clk, d, float(tg["load_pf"]), stop, tmax_ps, tag, options=opts)
+        w = bench.run(clk, d, float(tg["load_pf"]), stop, tmax_ps, f"tog_{side}", options=opts)
     except spice.TimestepTooSmall as e:
-        upto = e.at - 2 * tmax_ps * 1e-12
-        if upto > es[0]:
-            w = bench.run(clk, d, float(tg["load_pf"]), upto / C.NS, tmax_ps, tag, options=opts)
-            if judge(w["time"], w["v(q)"], es, vdd, tg, upto=upto):
-                return False
-        raise ToggleError(f"{bench.c.name} at {f_hz:.6g} Hz: ngspice stopped at {e.at:.4g} s "
-                          f"with the output dividing so far (undecided)") from e
+        if stopped is None:
+            raise ToggleError(f"{bench.c.name} at {f_hz:.6g} Hz: ngspice stopped at "
+                              f"{e.at:.4g} s (no verdict)") from e
+        stopped.append(e.at)
+        return False
     if w["time"][-1] < es[-1]:
         raise ToggleError(f"{bench.c.name} at {f_hz:.6g} Hz: the run ends before the last cycle")
     return not judge(w["time"], w["v(q)"], es, vdd, tg)
@@ -251,39 +239,41 @@ def divides(bench, f_hz, side, tg):
 def search_high(bench, tg):
     """{'hz': highest frequency found to divide, 'fail_hz': lowest found to fail, 'runs'}."""
     lo, hi = float(tg["high"]["lower_hz"]), float(tg["high"]["upper_hz"])
+    stopped = []
     with bench.task("tog_high"):
-        if not divides(bench, lo, "high", tg):
+        if not divides(bench, lo, "high", tg, stopped):
             raise ToggleError(f"{bench.c.name}: does not divide at the highest-rate search's "
                               f"lower bound {lo:.6g} Hz")
-        if divides(bench, hi, "high", tg):
+        if divides(bench, hi, "high", tg, stopped):
             raise ToggleError(f"{bench.c.name}: still divides at the highest-rate search's "
                               f"upper bound {hi:.6g} Hz")
         for _ in range(int(tg["search_steps"])):
             mid = math.sqrt(lo * hi)
-            if divides(bench, mid, "high", tg):
+            if divides(bench, mid, "high", tg, stopped):
                 lo = mid
             else:
                 hi = mid
-    return {"hz": lo, "fail_hz": hi, "runs": 2 + int(tg["search_steps"])}
+    return {"hz": lo, "fail_hz": hi, "runs": 2 + int(tg["search_steps"]), "stopped": stopped}
 
 
 def search_low(bench, tg):
     """{'hz': lowest frequency found to divide (None: divides at the floor), 'fail_hz': highest
     found to fail (None likewise), 'runs'}."""
     lo, hi = float(tg["low"]["floor_hz"]), float(tg["low"]["ceiling_hz"])
+    stopped = []
     with bench.task("tog_low"):
-        if divides(bench, lo, "low", tg):
-            return {"hz": None, "fail_hz": None, "runs": 1}
-        if not divides(bench, hi, "low", tg):
+        if divides(bench, lo, "low", tg, stopped):
+            return {"hz": None, "fail_hz": None, "runs": 1, "stopped": stopped}
+        if not divides(bench, hi, "low", tg, stopped):
             raise ToggleError(f"{bench.c.name}: does not divide at the lowest-rate search's "
                               f"ceiling {hi:.6g} Hz")
         for _ in range(int(tg["search_steps"])):
             mid = math.sqrt(lo * hi)
-            if divides(bench, mid, "low", tg):
+            if divides(bench, mid, "low", tg, stopped):
                 hi = mid
             else:
                 lo = mid
-    return {"hz": hi, "fail_hz": lo, "runs": 2 + int(tg["search_steps"])}
+    return {"hz": hi, "fail_hz": lo, "runs": 2 + int(tg["search_steps"]), "stopped": stopped}
 
 
 # ------------------------------------------------------------------------ worst over corners
@@ -310,7 +300,8 @@ STAMP_RE = re.compile(r"^Made by `[^`]+` \(char/toggle\.py\) at commit "
                       r"(?:[0-9a-f]{12}|unknown)(?: with uncommitted changes)?\.$")
 NUM = r"[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
 ROW_RE = re.compile(rf"^\| (\S+) \| (\S+) \| (\w+) \| (-?{NUM}) \| ({NUM}) \| ({NUM}) \| "
-                    rf"({NUM}) \| (?:({NUM})|(divides at the floor)) \| (?:({NUM})|-) \|$")
+                    rf"({NUM}) \| (?:({NUM})|(divides at the floor)) \| (?:({NUM})|-) \| ([0-9]+), "
+                    rf"([0-9]+) \|$")
 WORST_RE = re.compile(rf"^(\S+): worst highest rate ({NUM}) MHz \((\w+ -?{NUM}) C\); worst "
                       rf"lowest rate (?:({NUM}) kHz \((\w+ -?{NUM}) C\)|none above the floor "
                       rf"\(every corner divides at {NUM} kHz\))$")
@@ -349,11 +340,12 @@ def report(results, tg, netlists, command=None):
         f"T / {h['steps_per_period']}. Lowest: the floor {float(lw['floor_hz']) / 1e3:g} kHz "
         f"first, then bisection in log f up to {float(lw['ceiling_hz']) / 1e3:g} kHz, {steps} "
         f"steps, {lw['method']}, maximum step T / {lw['steps_per_period']}. 'failing' is the "
-        f"nearest frequency tried that does not divide.",
+        f"nearest frequency tried that does not divide. A run ngspice stopped early ('Timestep "
+        f"too small') counts as not dividing; the last column counts them.",
         "",
         "| cell | wiring | process | temp (C) | VDD (V) | highest (MHz) | highest failing (MHz) "
-        "| lowest (kHz) | lowest failing (kHz) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| lowest (kHz) | lowest failing (kHz) | runs stopped by ngspice (highest, lowest) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for cell, res in results.items():
         for key, r in res["rows"].items():
@@ -362,7 +354,8 @@ def report(results, tg, netlists, command=None):
             lowf = "-" if r["low_fail"] is None else fmt(r["low_fail"] / 1e3)
             out.append(f"| {cell} | {res['wiring']} | {proc} | {temp} | "
                        f"{float(tg['processes'][proc]['vdd_v']):.2f} | {fmt(r['high'] / 1e6)} | "
-                       f"{fmt(r['high_fail'] / 1e6)} | {low} | {lowf} |")
+                       f"{fmt(r['high_fail'] / 1e6)} | {low} | {lowf} | "
+                       f"{r['high_stopped']}, {r['low_stopped']} |")
     out.append("")
     for cell, res in results.items():
         ch, fh = worst_highest(res["rows"])
@@ -405,7 +398,8 @@ def read_report(text, tg):
                                   f"frequency disagree")
             r = {"high": float(m.group(6)) * 1e6, "high_fail": float(m.group(7)) * 1e6,
                  "low": None if static else float(m.group(8)) * 1e3,
-                 "low_fail": None if static else float(m.group(10)) * 1e3}
+                 "low_fail": None if static else float(m.group(10)) * 1e3,
+                 "high_stopped": int(m.group(11)), "low_stopped": int(m.group(12))}
             if not r["high"] < r["high_fail"] or (not static and not r["low_fail"] < r["low"]):
                 raise ToggleError(f"toggle report: {cell} {key}: a figure is not on the right "
                                   f"side of its failing frequency")
@@ -515,7 +509,8 @@ def run_table(netlist_dir, jobs, work, cells=None, only=None, log=print):
         for key, _, _ in cs:
             hi, lo = done[(e["cell"], key, "high")], done[(e["cell"], key, "low")]
             rows[key] = {"high": hi["hz"], "high_fail": hi["fail_hz"], "low": lo["hz"],
-                         "low_fail": lo["fail_hz"]}
+                         "low_fail": lo["fail_hz"], "high_stopped": len(hi["stopped"]),
+                         "low_stopped": len(lo["stopped"])}
         results[e["cell"]] = {"wiring": e["wiring"], "rows": rows}
     runs = sum(v["runs"] for v in done.values())
     log(f"toggle: {runs} ngspice runs in {len(tasks)} searches, {time.time() - t0:.0f} s with "

@@ -159,17 +159,19 @@ Input: the waveform convention's linear ramps, slew 0.0186 ns, duty 50 %; 0.005 
 holds exactly one crossing of the output through 50 % of VDD (so the output's period is two
 input periods), and after that crossing the output reaches 90 % of VDD (a rising crossing) or
 10 % (a falling one) and stays beyond it up to the cycle's end. A run lasts 10 input cycles
-and a low phase, whatever the frequency. A run ngspice stops early ("Timestep too small": seen
-at low frequency once the flip-flop has lost its state in a long phase and the loop through the
-inverter oscillates) is judged up to the stop, every cycle begun by then (the settle cycles
-too): more than one crossing in a cycle, or an output that left its level after reaching it,
-fails the run; otherwise the run is undecided, an error.
+and a low phase, whatever the frequency. A run ngspice stops early ("Timestep too small") is not
+shown to divide: the search counts it as not dividing and the table gives the number of such
+runs of each search; the check treats it as an error. Such stops were seen only at low
+frequency, below the lowest rate: once node Y of the flip-flop (the precharged node, floating
+in the high phase) has leaked to its switching point, ngspice stops, at a ten times smaller
+maximum step too.
 
 **Search.** Highest: 100 MHz must divide and 10 GHz must fail, then 10 bisections in log f
 (trap, maximum step T / 1000); the figure is the highest frequency found to divide, next to the
-lowest found to fail. Lowest: the floor, 10 Hz, first: a cell that divides there has no lowest
+lowest found to fail. Lowest: the floor, 100 Hz, first: a cell that divides there has no lowest
 rate above the floor (the table says "divides at the floor"); otherwise 20 MHz must divide,
-then 10 bisections in log f (trap, maximum step T / 5000); the figure is the lowest frequency
+then 10 bisections in log f (trap, maximum step T / 5000; at tt 27 C the verdicts on both
+sides of the figure were the same at T / 20000); the figure is the lowest frequency
 found to divide. The worst highest rate of a cell is the least over its corners, the worst
 lowest the greatest (a corner static down to the floor counts below every figure).
 
@@ -177,7 +179,7 @@ lowest the greatest (a corner static down to the floor counts below every figure
 row, an unparsed line, a worst line that is not the worst of its rows is an error, exit 2);
 at the corner of each cell's worst highest rate, x 0.97 must divide and x 1.03 must fail; at
 that of its worst lowest rate, x 1.03 must divide and x 0.97 must fail (`check_margin` 0.03;
-the bisection's resolution is 0.45 % high, 1.4 % low). A cell static down to the floor at
+the bisection's resolution is 0.45 % high, 1.2 % low). A cell static down to the floor at
 every corner must divide at the floor at every corner.
 
 **Liberty.** `toggle.liberty_clock_limits(rows, spec)` gives, for each Liberty corner of the
