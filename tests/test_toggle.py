@@ -7,7 +7,7 @@
     divide) and moved down 10 % fails it with only the inside point passing; the same for the
     lowest rate, mirrored;
 (3) a missing, garbled or incomplete table, a worst line that is not the worst of its rows, a
-    failed ngspice run, an undecided run and a missing spec section fail loudly;
+    failed ngspice run (a run ngspice stops: no verdict) and a missing spec section fail loudly;
 (4) the judge of one run on hand-made waveforms just past each limit on each side;
 (5) the worst over the corners (least highest, greatest lowest) on unequal inputs in both
     orders, and the Liberty figures (min_period, min_pulse_width) from the table.
@@ -216,35 +216,39 @@ def _wave(edges, levels, vdd, tail=None):
     return np.array(t), np.array(v)
 
 
-def test_undecided_run_is_an_error(netlists, monkeypatch):
-    """A run ngspice stopped early with the output dividing so far is an error, not a pass;
-    one whose output crossed twice in a cycle by then fails."""
+def test_stopped_run(netlists, monkeypatch):
+    """A run ngspice stops early: the search counts it as not dividing (and records it), the
+    check has no verdict (an error)."""
     b = _bench(netlists)
-    vdd = b.c.vdd
-    f = 1e6
-    _, edges, _ = toggle.stimulus(vdd, f, TG, b.full(float(TG["slew_ns"])))
-    es = [e * 1e-9 for e in edges]
-    stop_at = es[3] + 0.5 / f
 
-    def good(*a, **k):
-        if a[3] * 1e-9 > stop_at:
-            raise spice.TimestepTooSmall("stopped", stop_at)
-        t, v = _wave(es[:4], [1, 0, 1, 0], vdd)
-        return {"time": t, "v(q)": v}
+    def stops(*a, **k):
+        raise spice.TimestepTooSmall("stopped", 1e-6)
 
-    def glitch(*a, **k):
-        if a[3] * 1e-9 > stop_at:
-            raise spice.TimestepTooSmall("stopped", stop_at)
-        e2 = es[:4] + [es[3] + 0.2 / f]
-        t, v = _wave(e2, [1, 0, 1, 0, 1], vdd)
-        return {"time": t, "v(q)": v}
+    monkeypatch.setattr(b, "run", stops)
+    seen = []
+    with b.task("stopped"):
+        assert toggle.divides(b, 1e6, "low", TG, seen) is False
+        assert seen == [1e-6]
+        with pytest.raises(toggle.ToggleError, match="no verdict"):
+            toggle.divides(b, 1e6, "low", TG)
 
-    monkeypatch.setattr(b, "run", good)
-    with b.task("undecided"):
-        with pytest.raises(toggle.ToggleError, match="undecided"):
-            toggle.divides(b, f, "low", TG)
-        monkeypatch.setattr(b, "run", glitch)
-        assert toggle.divides(b, f, "low", TG) is False
+
+def test_check_points():
+    """Inside and outside points of each worst figure; a cell static down to the floor at every
+    corner is checked at the floor at every corner."""
+    rows = _rows([("tt 27", 4.0e9, 2.0e4), ("ss 125", 2.0e9, 2.0e5), ("ff -40", 6.0e9, None)])
+    t = {"c": {"rows": rows, "worst_high": toggle.worst_highest(rows),
+               "worst_low": toggle.worst_lowest(rows)}}
+    m = MARGIN
+    assert toggle.check_points(t, TG) == [
+        ("c", "ss 125", 2.0e9 * (1 - m), "high", True), ("c", "ss 125", 2.0e9 * (1 + m), "high", False),
+        ("c", "ss 125", 2.0e5 * (1 + m), "low", True), ("c", "ss 125", 2.0e5 * (1 - m), "low", False)]
+    static = _rows([("tt 27", 4.0e9, None), ("ss 125", 2.0e9, None)])
+    t = {"c": {"rows": static, "worst_high": toggle.worst_highest(static),
+               "worst_low": toggle.worst_lowest(static)}}
+    floor = float(TG["low"]["floor_hz"])
+    assert [p for p in toggle.check_points(t, TG) if p[3] == "low"] == [
+        ("c", "tt 27", floor, "low", True), ("c", "ss 125", floor, "low", True)]
 
 
 def test_missing_spec_section_fails():
@@ -302,15 +306,18 @@ def test_judge_full_swing_limit(side):
 
 
 def test_judge_droop_fails():
-    """The output reaches its high level, then drifts out of it before the cycle ends."""
+    """The output reaches its high level, then sags to 85 % of VDD before the cycle ends."""
     s = int(TG["settle_cycles"])
     k = s + 2
     t, v = _wave(EDGES, _div2(), VDD)
-    i = np.searchsorted(t, EDGES[k + 1] - 10e-12)
+    i = int(np.searchsorted(t, EDGES[k + 1] + 10e-12))
+    assert t[i] == pytest.approx(EDGES[k + 1] + 10e-12) and v[i] == VDD
     v = v.copy()
-    t = np.insert(t, i, EDGES[k + 1] - 0.2e-9)
+    v[i] = 0.85 * VDD
+    t = np.insert(t, i, EDGES[k + 1] - 0.1e-9)
     v = np.insert(v, i, VDD)
-    v[i + 1] = 0.85 * VDD   # the point before the next ramp: sagged below 90 %
+    t = np.insert(t, i + 1, EDGES[k + 1] - 0.05e-9)
+    v = np.insert(v, i + 1, 0.85 * VDD)
     assert [c for c, _ in toggle.judge(t, v, EDGES, VDD, TG)] == [k]
 
 
@@ -318,12 +325,12 @@ def test_judge_missed_and_extra_transitions_fail():
     s = int(TG["settle_cycles"])
     lv = _div2()
     lv[s + 1] = lv[s]                          # no transition in one cycle
-    assert [c for c, _ in _judge(lv)] == [s + 1, s + 2] or s + 1 in [c for c, _ in _judge(lv)]
+    assert [c for c, _ in _judge(lv)] == [s + 1, s + 2]
     # a static output fails every judged cycle
     assert len(_judge([1.0] * len(EDGES))) == int(TG["judged_cycles"])
     # a settle-cycle fault alone is not judged
     lv = _div2()
-    lv[0] = 0.5
+    lv[0] = 0.6
     assert _judge(lv) == []
 
 

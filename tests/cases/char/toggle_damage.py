@@ -34,12 +34,15 @@ def scale(text, tg, side, factor):
     """Every row's figure of `side` ('high' or 'low') and its failing frequency x factor (the
     worst line follows): the whole table's highest or lowest rate moved."""
     table = toggle.read_report(text, tg)
+    moved = 0
     for t in table.values():
         for r in t["rows"].values():
-            if r[side] is None:
-                raise ValueError(f"a row has no {side} figure")
-            r[side] *= factor
-            r[f"{side}_fail"] *= factor
+            if r[side] is not None:   # a corner static down to the floor stays so
+                r[side] *= factor
+                r[f"{side}_fail"] *= factor
+                moved += 1
+    if not moved:
+        raise ValueError(f"no row has a {side} figure")
     return _rewrite(text, table, tg)
 
 
