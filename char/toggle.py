@@ -100,26 +100,32 @@ def corner_key(process, temp):
 
 
 # ------------------------------------------------------------------------ benches
+def div2_nets(spec, cell):
+    """The bench net of each pin of a divider cell in its pin order (div2 wiring): its one
+    output on Q, its clock pin (the one input) on CLK, its supplies on VDD and VSS."""
+    ent = spec["cells"][cell]
+    dirs = ent["directions"]
+    sup = spec["supply"]
+    outs = [p for p in ent["pins"] if dirs.get(p) == "output"]
+    ins = [p for p in ent["pins"] if dirs.get(p) == "input"]
+    if len(outs) != 1 or ins != [ent.get("clock_pin")]:
+        raise ToggleError(f"{cell}: a div2 wiring needs one output and the clock pin as the "
+                          f"one input (outputs {outs}, inputs {ins})")
+    nets = {outs[0]: "Q", ins[0]: "CLK", sup["power_net"]: "VDD", sup["ground_net"]: "VSS"}
+    if sorted(nets) != sorted(ent["pins"]):
+        raise ToggleError(f"{cell}: pins {ent['pins']} are not output, clock and supplies")
+    return [nets[p] for p in ent["pins"]]
+
+
 class DivBench(C.Bench):
     """A divider cell on the characteriser's bench (sessions only): its clock pin on CLK, its one
     output on Q (loaded), its supplies on VDD/VSS; the source VD stays on a node nothing uses."""
 
     def __init__(self, corner, netlist_file, work, spec, cell):
         super().__init__(corner, netlist_file, work, spec)
-        ent = spec["cells"][cell]
-        dirs = ent["directions"]
-        sup = spec["supply"]
-        outs = [p for p in ent["pins"] if dirs.get(p) == "output"]
-        ins = [p for p in ent["pins"] if dirs.get(p) == "input"]
-        if len(outs) != 1 or ins != [ent.get("clock_pin")]:
-            raise ToggleError(f"{cell}: a div2 wiring needs one output and the clock pin as the "
-                              f"one input (outputs {outs}, inputs {ins})")
-        nets = {outs[0]: "Q", ins[0]: "CLK", sup["power_net"]: "VDD", sup["ground_net"]: "VSS"}
-        if sorted(nets) != sorted(ent["pins"]):
-            raise ToggleError(f"{cell}: pins {ent['pins']} are not output, clock and supplies")
         self.cell = cell
-        self.pins = list(ent["pins"])
-        self.nets = [nets[p] for p in self.pins]
+        self.pins = list(spec["cells"][cell]["pins"])
+        self.nets = div2_nets(spec, cell)
 
     def session_deck(self, name):
         c = self.c
@@ -144,6 +150,8 @@ CLOAD Q 0 1f
 def make_bench(entry, proc, temp, netlist, work, sp, tg, kit):
     """The bench of one entry at one corner; the cell's netlist is read (ports checked)."""
     cell, wiring = entry["cell"], entry["wiring"]
+    if wiring == "div2":
+        div2_nets(sp, cell)   # the wiring fits the cell's pins, before its netlist is read
     pcfg = tg["processes"][proc]
     cfg = {"models": pcfg["models"], "section": pcfg["section"], "vdd_v": pcfg["vdd_v"],
            "temp_c": temp, "liberty": None}
@@ -563,8 +571,8 @@ def check(report_text, netlist_dir, jobs, work, log=print, sides=("high", "low")
         got = list(ex.map(one, pts))
     probs = []
     for (cell, key, f, side, want), ok in zip(pts, got):
-        line = (f"{cell} {key} C, {side} rate: {f / 1e6:.6g} MHz "
-                f"{'divides' if ok else 'does not divide'}")
+        fig = f"{f / 1e6:.6g} MHz" if side == "high" else f"{f / 1e3:.6g} kHz"
+        line = f"{cell} {key} C, {side} rate: {fig} {'divides' if ok else 'does not divide'}"
         log(line)
         if ok != want:
             probs.append(line + f" (must {'divide' if want else 'fail'})")

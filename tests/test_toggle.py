@@ -412,3 +412,48 @@ def test_toggle_report_compare(committed, tmp_path):
     assert views.check(r, ["toggle"], out=lambda s: None)[0] == 0
     (r / "build" / "reports" / "toggle.md").write_text(stale)
     assert views.check(r, ["toggle"], out=lambda s: None)[0] == 1
+
+
+# ---------------------------------------------------------------------------- div2 wiring
+def _div2_spec(tmp_path, netlists):
+    """A specification copy with a divider cell nokit_div2 (Q, CLK, VDD, VSS) and its netlist:
+    the flip-flop's extracted netlist with D from Q through the kit inverter, wrapped."""
+    from char import retention
+    sp = copy.deepcopy(SPEC)
+    sp["cells"]["nokit_div2"] = {"pins": ["Q", "CLK", "VDD", "VSS"], "clock_pin": "CLK",
+                                 "directions": {"Q": "output", "CLK": "input", "VDD": "inout",
+                                                "VSS": "inout"}}
+    inv = TG["divider_inverter"]
+    inv_file = retention.kit_cell_file(stqa_spec.kit_root(), sp, inv)
+    nl = tmp_path / "nokit_div2.spice"
+    nl.write_text((netlists / "stqa_tspc_dff_1.spice").read_text()
+                  + f".include '{inv_file}'\n"
+                  + ".subckt nokit_div2 Q CLK VDD VSS\n"
+                  + "X1 Q CLK DN VDD VSS stqa_tspc_dff_1\n"
+                  + f"X2 DN Q VDD VSS {inv}\n.ends\n")
+    return sp, nl
+
+
+def test_div2_wiring_divides(netlists, tmp_path):
+    """The div2 wiring on a divider cell (here the flip-flop and the kit inverter wrapped as
+    one cell): the deck drives its clock pin and loads its output; it divides inside the dff's
+    highest rate at tt 27 C of the committed table and fails above it, as the dff_as_div2
+    wiring does."""
+    sp, nl = _div2_spec(tmp_path, netlists)
+    b = toggle.make_bench({"cell": "nokit_div2", "wiring": "div2"}, "tt", 27.0, nl,
+                          tmp_path / "w", sp, TG, stqa_spec.kit_root())
+    deck = b.session_deck("x")
+    assert "XDUT Q CLK VDD VSS nokit_div2" in deck and ".ic v(q)=0" in deck
+    hz = toggle.read_report(COMMITTED.read_text(), TG)["stqa_tspc_dff_1"]["rows"]["tt 27"]["high"]
+    with b.task("div2"):
+        assert toggle.divides(b, hz * (1 - MARGIN), "high", TG) is True
+        assert toggle.divides(b, hz * (1 + MARGIN), "high", TG) is False
+
+
+def test_div2_wiring_refuses_other_inputs(netlists, tmp_path):
+    sp, nl = _div2_spec(tmp_path, netlists)
+    sp["cells"]["nokit_div2"]["pins"] = ["Q", "CLK", "EN", "VDD", "VSS"]
+    sp["cells"]["nokit_div2"]["directions"]["EN"] = "input"
+    with pytest.raises(toggle.ToggleError):
+        toggle.make_bench({"cell": "nokit_div2", "wiring": "div2"}, "tt", 27.0, nl,
+                          tmp_path / "w", sp, TG, stqa_spec.kit_root())
