@@ -65,6 +65,7 @@ The cores a run uses are set by make variables (on the command line or in the en
 |---|---|---|
 | `BLOCK_CORES` | 4 | threads of the OpenROAD flow (`NUM_CORES`) for the block and the comparison run |
 | `CHAR_JOBS` | 3 | ngspice runs at once in `make char`, `make char-indep`, `make lowfreq` and `make lowfreq-check` (one thread each) |
+| `TOGGLE_JOBS` | 2 | searches (one ngspice run each at a time, one thread) at once in `make toggle`, and runs at once in `make toggle-check` |
 
 The kit DRC of the routed block always runs 3 KLayout processes
 (`block/prbs7/scripts/drc_block.py`); the cell's DRC, LVS and extraction run one process each,
@@ -191,6 +192,8 @@ re-checks its figures with the independent bench instead (`tests/test_lowfreq.py
 | `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow (a verdict per corner and kind), the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench (`block-indep`), kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
 | `make lowfreq` | `build/reports/lowfreq.md`: how long each state holds with the clock stopped, and the lowest clock frequency searched over every state and transition, the flip-flop wired as a divide-by-two with the kit's inverter among them (char/retention.py; about 5 minutes with 3 jobs, not run by `make all` or CI) |
 | `make lowfreq-check` | the committed `reports/lowfreq.md` against the independent bench (char/indep/run_lowfreq.py): every case passes at the figure x 1.03, the limiting case fails at x 0.97, each retention time within 5 % |
+| `make toggle` | `build/reports/toggle.md`: the highest and the lowest input frequency at which each entry of the specification's `toggle` section (today stqa_tspc_dff_1 wired as a divide-by-two with the kit's inverter) divides correctly with full swing, at tt/ss/ff x -40/27/125 C, on the extracted netlist (char/toggle.py; about 12 minutes with 2 jobs, not run by `make all` or CI); `make views-toggle` (part of `make views`) copies it to `reports/toggle.md` |
+| `make toggle-check` | the committed `reports/toggle.md` re-simulated (tests/test_toggle.py): at each cell's worst highest rate x 0.97 divides and x 1.03 fails, at its worst lowest rate x 1.03 divides and x 0.97 fails |
 | `make report` | `build/reports/figures.md`: cell size, timing against the kit's flip-flops, the lowest clock frequency (quoted from `reports/lowfreq.md`), block figures (with the kit flip-flop comparison run, `make block-kitff`), stamped with command and commit |
 | `make check-views` | the committed LEF, Verilog model and figures report against the fresh ones in `build/` |
 | `make views` | the one target that writes tracked files (see above) |
