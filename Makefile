@@ -20,6 +20,12 @@ export OMP_NUM_THREADS := 1
         views-report views-lowfreq check-views
 all:
 
+# The cells of the specification (spec/spec.yaml cells:, in its order; stqa/spec.py checks each
+# entry's kind). Every step below loops over this list. When it cannot be read the list is
+# empty and every target that needs it fails on $(SPEC_CELLS_NEED), never loops over nothing.
+SPEC_CELLS := $(shell $(PY) -m stqa.spec cells)
+SPEC_CELLS_NEED = @test -n "$(SPEC_CELLS)" || { echo "make: no cells read from spec/spec.yaml (python -m stqa.spec cells)" >&2; exit 2; }
+
 include $(sort $(wildcard mk/*.mk))
 
 # The steps of `make all`, in order, each one make target (run by tools/steps.py, which prints

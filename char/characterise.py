@@ -1,9 +1,14 @@
-"""Characterise stqa_tspc_dff_1 in ngspice and write one Liberty file a corner.
+"""Characterise the cells of spec/spec.yaml in ngspice and write one Liberty file a corner.
 
 Usage (the Makefile target `char` runs this; see mk/char.mk):
   $PYTHON_EXE -m char.characterise --netlist NETLIST --netlist-made-by "make pex" \
       [--gds build/cells/stqa_tspc_dff_1.gds | --area UM2] [--corners typ slow] \
-      [--out-dir build/views/lib] [--jobs 3] [--work build/char/work]
+      [--out-dir build/views/lib] [--jobs 3] [--work build/char/work] [--cells CELL ...] [--dry-run]
+
+Every cell of the specification (or of --cells) is characterised, its arcs chosen by its kind
+(ARCS below; a kind without benches stops the run before any simulation, naming the kind);
+with several cells --netlist and --gds are patterns holding {cell}, and each corner's Liberty
+holds every cell.
 
 Liberty files go to --out-dir (default build/views/lib), named by the base names of the spec's
 corners.<c>.liberty; without --out-dir it writes build/views/lib, never the committed views/lib
@@ -88,7 +93,15 @@ from char import spice  # noqa: E402
 from char import measure as M  # noqa: E402
 from char import liberty  # noqa: E402
 
-CELL = "stqa_tspc_dff_1"
+CELL = "stqa_tspc_dff_1"   # the default cell of the benches (Bench(cell=...))
+STEP = "characterisation (char/characterise.py)"
+# The arcs and figures characterised, by the cell's kind (spec/spec.yaml cells.<cell>.kind).
+# A cell whose kind is not here stops the run (stqa.spec.KindNotImplemented), never skipped.
+ARCS = {
+    "dff": ("CLK->Q cell_rise/cell_fall/rise_transition/fall_transition",
+            "setup_rising and hold_rising of D to CLK (D rise and fall)",
+            "pin capacitance of CLK and D", "leakage of the 8 (CLK, D, Q) states"),
+}
 BISECT_ITER = 12
 DELAY_PUSHOUT = 0.10
 REF_EXTRA_NS = 0.5      # the reference run puts D this much beyond the bracket's pass end
@@ -160,8 +173,9 @@ class Corner:
 class Bench:
     """Decks for one corner and one netlist."""
 
-    def __init__(self, corner, netlist_file, work, spec):
+    def __init__(self, corner, netlist_file, work, spec, cell=CELL):
         self.c = corner
+        self.cell = cell
         self.spec = spec
         self.work = Path(work)
         self.run_dir = spice.prepare_run_dir(self.work)
@@ -183,7 +197,7 @@ class Bench:
         self.slews = [float(x) for x in ch["slew_index_ns"]]
         self.loads = [float(x) for x in ch["load_index_pf"]]
         self.cslews = [float(x) for x in ch["constraint_index_ns"]]
-        self.pins = spec["cells"][CELL]["pins"]
+        self.pins = spec["cells"][cell]["pins"]
         self._tl = threading.local()
 
     def full(self, slew):
@@ -191,7 +205,7 @@ class Bench:
 
     def deck(self, clk, d, load_pf, tstop_ns, tmax_ps, name, options=""):
         c = self.c
-        inst = "XDUT " + " ".join(self.pins) + f" {CELL}"
+        inst = "XDUT " + " ".join(self.pins) + f" {self.cell}"
         return f"""* stqa characterisation run {name}
 .lib '{c.models}' {c.section}
 .include '{self.dut}'
@@ -227,7 +241,7 @@ VVDD VDD 0 {c.vdd}
 VVSS VSS 0 0
 VCLK CLK 0 PWL(0 0 1n 0)
 VD D 0 PWL(0 0 1n 0)
-XDUT {' '.join(pins)} {CELL}
+XDUT {' '.join(pins)} {self.cell}
 CLOAD Q 0 1f
 {more}.end
 """
@@ -587,9 +601,16 @@ def git_describe():
     return provenance.commit().replace(provenance.DIRTY, "+uncommitted-changes")
 
 
-def characterise_corners(netlist, corners, jobs, work, log=print):
-    """Run every bench of every corner in one pool. Returns {corner: results dict}."""
+def arcs(cell, spec=None):
+    """What characterisation makes for a spec cell, by its kind; KindNotImplemented for a kind
+    without benches here."""
+    return ARCS[stqa_spec.require_kind(STEP, cell, ARCS, spec)]
+
+
+def characterise_corners(netlist, corners, jobs, work, log=print, cell=CELL):
+    """Run every bench of every corner of one cell in one pool. Returns {corner: results}."""
     spec = stqa_spec.load()
+    arcs(cell, spec)
     kit = stqa_spec.kit_root()
     cfgs = spec["corners"]
     work = Path(work)
@@ -601,9 +622,9 @@ def characterise_corners(netlist, corners, jobs, work, log=print):
         cdir = work / cn
         cdir.mkdir(parents=True, exist_ok=True)
         dut = cdir / "dut.sp"
-        dut.write_text(spice.load_cell_netlist(netlist, CELL, spec["cells"][CELL]["pins"],
+        dut.write_text(spice.load_cell_netlist(netlist, cell, spec["cells"][cell]["pins"],
                                                [spec["kit"]["nmos"], spec["kit"]["pmos"]]))
-        benches[cn] = Bench(corner, dut, cdir, spec)
+        benches[cn] = Bench(corner, dut, cdir, spec, cell)
 
     tasks = []   # (cost, key, fn)
     for cn, b in benches.items():
@@ -689,15 +710,45 @@ def characterise_corners(netlist, corners, jobs, work, log=print):
     return out
 
 
+def cell_path(pattern, cell, n_cells, what):
+    """`pattern` with {cell} replaced by the cell's name; a pattern without {cell} serves one
+    cell only (several cells reading one file is an error)."""
+    if "{cell}" in pattern:
+        return pattern.replace("{cell}", cell)
+    if n_cells > 1:
+        raise CharError(f"{what} {pattern} names one file for {n_cells} cells: write {{cell}} "
+                        "where the cell's name goes")
+    return pattern
+
+
+def merge_liberty(texts):
+    """One Liberty of several cells: the first text whole, each other text's cell group added
+    before the library's closing brace (the header comment and library attributes of the
+    others, equal but for their cell, are dropped)."""
+    out = texts[0].rstrip("\n")
+    assert out.endswith("}"), "a Liberty text ends with the library's closing brace"
+    out = out[:-1].rstrip("\n")
+    for t in texts[1:]:
+        lines = t.rstrip("\n").splitlines()
+        start = next(k for k, ln in enumerate(lines) if ln.startswith("  cell ("))
+        assert lines[-1] == "}", "a Liberty text ends with the library's closing brace"
+        out += "\n" + "\n".join(lines[start:-1])
+    return out + "\n}\n"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--netlist", required=True,
+                    help="the cell's netlist; with several cells a pattern holding {cell}")
     ap.add_argument("--netlist-made-by", required=True,
                     help="command or file origin that made the netlist (goes in the header)")
     g = ap.add_mutually_exclusive_group(required=True)
-    g.add_argument("--gds", help="GDS whose prBoundary gives the cell area")
+    g.add_argument("--gds", help="GDS whose prBoundary gives the cell area (a pattern holding "
+                                 "{cell} with several cells)")
     g.add_argument("--area", type=float,
                    help="cell area in um2 given by hand (marked as such in the Liberty)")
+    ap.add_argument("--cells", nargs="+", default=None,
+                    help="cells to characterise (default: every cell of spec/spec.yaml)")
     ap.add_argument("--corners", nargs="+", default=None)
     ap.add_argument("--out-dir", default=str(ROOT / "build" / "views" / "lib"),
                     help="directory for the Liberty files (default build/views/lib; file "
@@ -705,38 +756,57 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=default_jobs())
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "work"))
     ap.add_argument("--json", default=None, help="also write the raw results here")
+    ap.add_argument("--dry-run", action="store_true",
+                    help="print each cell, its kind, netlist and arcs, and run nothing")
     args = ap.parse_args(argv)
 
     spec = stqa_spec.load()
     corners = args.corners or list(spec["corners"])
-    if args.gds:
-        if not Path(args.gds).is_file():
-            raise CharError(f"GDS {args.gds} does not exist")
-        area = gds_area(args.gds, CELL)
-        area_src = f"prBoundary of {os.path.relpath(args.gds, ROOT)}"
-    else:
-        area = args.area
-        area_src = "PLACEHOLDER given on the command line (--area), not from a GDS"
-    netlist = Path(args.netlist).resolve()
-    try:
-        nl_rel = os.path.relpath(netlist, ROOT)
-    except ValueError:
-        nl_rel = str(netlist)
-    first = next((ln.strip() for ln in netlist.read_text().splitlines() if ln.strip()), "")
-    prov = {
-        "netlist": nl_rel,
-        "netlist_title": first[:150] if first.startswith("*") else "(no comment line)",
-        "netlist_sha256": spice.netlist_digest(netlist),
-        "netlist_made_by": args.netlist_made_by,
-        "git": git_describe(),
-        "command": "char/characterise.py " + " ".join(
-            a if not os.path.isabs(a) else os.path.relpath(a, ROOT) for a in (argv or sys.argv[1:])),
-        "area_source": area_src,
-        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-    }
-    res = characterise_corners(netlist, corners, args.jobs, args.work)
+    cells = args.cells or stqa_spec.cells(spec)
+    # every cell's kind first: a kind without benches stops the run before any simulation
+    plan = {c: arcs(c, spec) for c in cells}
+    n = len(cells)
+    if args.dry_run:
+        for c in cells:
+            print(f"{c}: kind {stqa_spec.cell_kind(c, spec)}; netlist "
+                  f"{cell_path(args.netlist, c, n, '--netlist')}; corners {' '.join(corners)}; "
+                  f"arcs: {'; '.join(plan[c])}")
+        return 0
+    per_cell = {}
+    for cell in cells:
+        if args.gds:
+            gds = cell_path(args.gds, cell, n, "--gds")
+            if not Path(gds).is_file():
+                raise CharError(f"GDS {gds} does not exist")
+            area = gds_area(gds, cell)
+            area_src = f"prBoundary of {os.path.relpath(gds, ROOT)}"
+        else:
+            area = args.area
+            area_src = "PLACEHOLDER given on the command line (--area), not from a GDS"
+        netlist = Path(cell_path(args.netlist, cell, n, "--netlist")).resolve()
+        try:
+            nl_rel = os.path.relpath(netlist, ROOT)
+        except ValueError:
+            nl_rel = str(netlist)
+        first = next((ln.strip() for ln in netlist.read_text().splitlines() if ln.strip()), "")
+        prov = {
+            "netlist": nl_rel,
+            "netlist_title": first[:150] if first.startswith("*") else "(no comment line)",
+            "netlist_sha256": spice.netlist_digest(netlist),
+            "netlist_made_by": args.netlist_made_by.replace("{cell}", cell),
+            "git": git_describe(),
+            "command": "char/characterise.py " + " ".join(
+                a if not os.path.isabs(a) else os.path.relpath(a, ROOT)
+                for a in (argv or sys.argv[1:])),
+            "area_source": area_src,
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        }
+        work = args.work if n == 1 else str(Path(args.work) / cell)
+        res = characterise_corners(netlist, corners, args.jobs, work, cell=cell)
+        per_cell[cell] = (res, area, prov)
     for cn in corners:
-        text = liberty.write_liberty(res[cn], area, prov, spec, CELL)
+        text = merge_liberty([liberty.write_liberty(res[cn], area, prov, spec, cell)
+                              for cell, (res, area, prov) in per_cell.items()])
         dest = Path(args.out_dir) / Path(spec["corners"][cn]["liberty"]).name
         dest.parent.mkdir(parents=True, exist_ok=True)
         dest.write_text(text)
@@ -744,8 +814,13 @@ def main(argv=None):
         print(f"wrote {os.path.relpath(dest, ROOT)}")
     if args.json:
         Path(args.json).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.json).write_text(json.dumps({"provenance": prov, "area": area, "results": res},
-                                              indent=1))
+        if n == 1:
+            (res, area, prov), = per_cell.values()
+            data = {"provenance": prov, "area": area, "results": res}
+        else:
+            data = {"cells": {c: {"provenance": p, "area": a, "results": r}
+                              for c, (r, a, p) in per_cell.items()}}
+        Path(args.json).write_text(json.dumps(data, indent=1))
     return 0
 
 

@@ -87,6 +87,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", default=None)
     a = ap.parse_args(argv)
+    stqa_spec.require_single("kit comparison (char/compare_kit.py)", CELL, {"dff"})
     t = table()
     print(t)
     if a.out:

@@ -1,5 +1,5 @@
-"""Retention and lowest clock frequency of stqa_tspc_dff_1, a dynamic flip-flop (internal nodes
-float for part of each clock phase), on the characteriser's bench (char/characterise.py,
+"""Retention and lowest clock frequency of each cell of kind dff, a dynamic flip-flop (internal
+nodes float for part of each clock phase), on the characteriser's bench (char/characterise.py,
 Bench: ideal linear-ramp sources, one ngspice session a task). Every figure comes from the
 specification's `lowfreq` section.
 
@@ -113,8 +113,8 @@ class DividerBench(C.Bench):
     """The characteriser's bench with D driven from Q through the kit inverter (sessions
     only). The source VD stays in the deck on a node nothing else uses; Q starts at 0."""
 
-    def __init__(self, corner, netlist_file, work, spec, inv_file, inv_cell):
-        super().__init__(corner, netlist_file, work, spec)
+    def __init__(self, corner, netlist_file, work, spec, inv_file, inv_cell, cell=C.CELL):
+        super().__init__(corner, netlist_file, work, spec, cell)
         self.inv_file = Path(inv_file)
         self.inv_cell = inv_cell
 
@@ -308,12 +308,12 @@ STAMP_RE = re.compile(r"^Made by `[^`]+` \(char/retention\.py\) at commit "
                       r"(?:[0-9a-f]{12}|unknown)(?: with uncommitted changes)?\.$")
 
 
-def report(corners, holds, clocked_res, lf, netlist_rel, inv, command=None):
+def report(corners, holds, clocked_res, lf, netlist_rel, inv, command=None, cell=C.CELL):
     n = int(lf["cycles"])
     r = lf["retention"]
     hold_us = float(r["hold_us"])
     out = [
-        "# Retention and lowest clock frequency of stqa_tspc_dff_1 (char/retention.py)",
+        f"# Retention and lowest clock frequency of {cell} (char/retention.py)",
         "",
     ]
     if command:
@@ -368,35 +368,69 @@ def report(corners, holds, clocked_res, lf, netlist_rel, inv, command=None):
     return "\n".join(out) + "\n"
 
 
+STEP = "lowest-frequency search (char/retention.py)"
+# the searches this script makes, by the cell's kind (spec/spec.yaml cells.<cell>.kind): the
+# lowfreq cases and the clock-stopped states of a D flip-flop. Any other kind stops the run
+# (stqa.spec.KindNotImplemented), never skipped.
+SEARCHES = {"dff": "lowfreq cases (Q, D high phase, D low phase) and the 8 (CLK, D, Q) "
+                   "clock-stopped states"}
+
+
+def plan(cells, sp=None):
+    """{cell: kind} of the cells to search; KindNotImplemented for a kind without searches."""
+    return {c: stqa_spec.require_kind(STEP, c, SEARCHES, sp) for c in cells}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--netlist", required=True,
+                    help="the cell's netlist; with several cells a pattern holding {cell}")
+    ap.add_argument("--cells", nargs="+", default=None,
+                    help="cells to search (default: every cell of spec/spec.yaml)")
     ap.add_argument("--corners", nargs="+", default=None)
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "retention"))
     ap.add_argument("--jobs", type=int, default=C.default_jobs())
-    ap.add_argument("--out", default=None)
+    ap.add_argument("--out", default=None,
+                    help="report file; with several cells a pattern holding {cell}")
     ap.add_argument("--command", default=None,
                     help="the make command to name in the report's stamp line (with the commit)")
+    ap.add_argument("--dry-run", action="store_true",
+                    help="print each cell, its kind and netlist, and run nothing")
     a = ap.parse_args(argv)
     sp = stqa_spec.load()
+    cells = a.cells or stqa_spec.cells(sp)
+    kinds = plan(cells, sp)
+    n = len(cells)
+    for c in cells:
+        netlist = C.cell_path(a.netlist, c, n, "--netlist")
+        out = C.cell_path(a.out, c, n, "--out") if a.out else None
+        if a.dry_run:
+            print(f"{c}: kind {kinds[c]}; netlist {netlist}; report {out}; {SEARCHES[kinds[c]]}")
+            continue
+        work = a.work if n == 1 else str(Path(a.work) / c)
+        run_cell(c, netlist, a.corners, work, a.jobs, out, a.command, sp)
+    return 0
+
+
+def run_cell(cell, netlist, corners, work, jobs, out, command, sp):
     lf = settings(sp)
     kit = stqa_spec.kit_root()
     inv = lf["divider_inverter"]
     inv_file = kit_cell_file(kit, sp, inv)
-    corners = a.corners or list(sp["corners"])
-    netlist = Path(a.netlist).resolve()
+    corners = corners or list(sp["corners"])
+    netlist = Path(netlist).resolve()
     benches, dividers = {}, {}
     for cn in corners:
         if cn not in sp["corners"]:
             raise RetentionError(f"corner {cn} is not in the specification")
-        cdir = Path(a.work) / cn
+        cdir = Path(work) / cn
         spice.prepare_run_dir(cdir)
         dut = cdir / "dut.sp"
-        dut.write_text(spice.load_cell_netlist(netlist, C.CELL, sp["cells"][C.CELL]["pins"],
+        dut.write_text(spice.load_cell_netlist(netlist, cell, sp["cells"][cell]["pins"],
                                                [sp["kit"]["nmos"], sp["kit"]["pmos"]]))
         corner = C.Corner(cn, sp["corners"][cn], kit)
-        benches[cn] = C.Bench(corner, dut, cdir, sp)
-        dividers[cn] = DividerBench(corner, dut, cdir, sp, inv_file, inv)
+        benches[cn] = C.Bench(corner, dut, cdir, sp, cell)
+        dividers[cn] = DividerBench(corner, dut, cdir, sp, inv_file, inv, cell)
 
     def bench_for(cn, case):
         return dividers[cn] if CASES[case] is None else benches[cn]
@@ -412,7 +446,7 @@ def main(argv=None):
             return search(bench_for(cn, x), x, lf)
         return hold(benches[cn], *x, lf)
 
-    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         done = dict(zip(tasks, ex.map(run, tasks)))
         res, holds = {}, {}
         for cn in corners:
@@ -443,14 +477,16 @@ def main(argv=None):
         nl_rel = os.path.relpath(netlist, ROOT)
     except ValueError:
         nl_rel = str(netlist)
-    text = report(corners, holds, res, lf, nl_rel, inv, a.command)
+    text = report(corners, holds, res, lf, nl_rel, inv, command, cell)
     print(text)
     print(f"retention: {runs} ngspice runs (and any re-runs of stopped ones), "
-          f"{time.time() - t0:.0f} s with {a.jobs} jobs", file=sys.stderr)
-    if a.out:
-        Path(a.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(a.out).write_text(text)
+          f"{time.time() - t0:.0f} s with {jobs} jobs", file=sys.stderr)
+    if out:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(text)
     return 0
+
+
 
 
 if __name__ == "__main__":

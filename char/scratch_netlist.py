@@ -1,7 +1,7 @@
-"""Write the SCRATCH schematic of stqa_tspc_dff_1 used until cells/netlist/stqa_tspc_dff_1.cdl
-exists. Topology: an 11-transistor positive-edge TSPC flip-flop; widths (0.42-1.12 um, L 0.13 um)
-chosen here.
-Usage: $PYTHON_EXE char/scratch_netlist.py OUT.cdl
+"""Write the SCRATCH schematic of a cell of kind dff (default stqa_tspc_dff_1) used until its
+cells/netlist/<cell>.cdl exists. Topology: an 11-transistor positive-edge TSPC flip-flop; widths
+(0.42-1.12 um, L 0.13 um) chosen here. Another kind stops it (stqa.spec.KindNotImplemented).
+Usage: $PYTHON_EXE char/scratch_netlist.py OUT.cdl [CELL]
 """
 import sys
 from pathlib import Path
@@ -22,10 +22,10 @@ DEVICES = [
 ]
 
 
-def text():
-    lines = ["* SCRATCH netlist of stqa_tspc_dff_1 written by char/scratch_netlist.py;",
-             "* used only until the hand schematic cells/netlist/stqa_tspc_dff_1.cdl exists.",
-             ".SUBCKT stqa_tspc_dff_1 Q CLK D VDD VSS",
+def text(cell="stqa_tspc_dff_1"):
+    lines = [f"* SCRATCH netlist of {cell} written by char/scratch_netlist.py;",
+             f"* used only until the hand schematic cells/netlist/{cell}.cdl exists.",
+             f".SUBCKT {cell} Q CLK D VDD VSS",
              "*.PININFO Q:O CLK:I D:I VDD:B VSS:B"]
     for n, d, g, s, b, t, w in DEVICES:
         model = "sg13_lv_pmos" if t == "p" else "sg13_lv_nmos"
@@ -35,6 +35,10 @@ def text():
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from stqa import spec
+    cell = sys.argv[2] if len(sys.argv) > 2 else "stqa_tspc_dff_1"
+    spec.require_kind("scratch netlist (char/scratch_netlist.py)", cell, {"dff"})
     out = Path(sys.argv[1])
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text())
+    out.write_text(text(cell))

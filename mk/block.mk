@@ -26,7 +26,11 @@ BLOCK_STAMP := $(BLOCK_WORK)/flow.done
 BLOCK_TIMES := $(BLOCK_WORK)/times.json
 BLOCK_TIMED := $(PY) $(BLOCK_DIR)/scripts/timed.py --times $(BLOCK_TIMES)
 BLOCK_CELL_V := views/verilog/stqa_cells.v
-BLOCK_CELL_GDS := $(BUILD)/cells/stqa_tspc_dff_1.gds
+# the GDS of every spec cell (the flow's ADDITIONAL_GDS, block/prbs7/config.mk, reads the same list)
+BLOCK_CELL_GDS := $(foreach c,$(SPEC_CELLS),$(BUILD)/cells/$(c).gds)
+# the flip-flop the block instantiates (block/prbs7/gen_netlist.py) and its extracted netlist
+BLOCK_FLOP := stqa_tspc_dff_1
+BLOCK_FLOP_NETLIST := $(BUILD)/pex/$(BLOCK_FLOP).spice
 BLOCK_LIBS = $(shell $(PY) $(BLOCK_DIR)/scripts/specvar.py corners.typ.liberty) \
              $(shell $(PY) $(BLOCK_DIR)/scripts/specvar.py corners.slow.liberty)
 # the flow is run without the parent make's flags and variables
@@ -60,6 +64,7 @@ block-netlist-sim: $(BLOCK_CELL_V)
 block-flow: $(BLOCK_STAMP)
 
 $(BLOCK_STAMP): $(BLOCK_FLOW_DEPS)
+	$(SPEC_CELLS_NEED)
 	@test -n "$(FLOW_HOME)" || { echo "block.mk: FLOW_HOME is not set" >&2; exit 2; }
 	@test -n "$(word 2,$(BLOCK_LIBS))" || { echo "block.mk: Liberty paths not read from spec" >&2; exit 2; }
 	rm -f $@
@@ -90,7 +95,7 @@ block-gl-sim: $(BLOCK_STAMP) $(BLOCK_CELL_V)
 # the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench
 block-indep: block-sta pex
 	$(BLOCK_TIMED) --step indep -- $(PY) $(BLOCK_DIR)/scripts/indep_block.py --sta $(BLOCK_WORK)/sta/result.json \
-	  --netlist $(PEX_NETLIST) --out $(BLOCK_WORK)/indep
+	  --netlist $(BLOCK_FLOP_NETLIST) --out $(BLOCK_WORK)/indep
 
 block-ci: block-sources block-rtl-sim block-netlist-sim block-flow block-sta block-indep block-drc block-lvs block-gl-sim
 	$(PY) $(BLOCK_DIR)/scripts/block_report.py --work $(BLOCK_WORK)

@@ -1,17 +1,19 @@
-# Cell layout: stqa_tspc_dff_1 drawn by a klayout.db script (no PCells, no kit cell copied).
+# Cell layouts: each cell of spec/spec.yaml (SPEC_CELLS, read by the Makefile) drawn by its
+# klayout.db script (no PCells, no kit cell copied).
 #
-#   make cells     build/cells/stqa_tspc_dff_1.gds from cells/layout/stqa_tspc_dff_1.py
+#   make cells     build/cells/<cell>.gds from cells/layout/<cell>.py, for every spec cell
 #
-# The hand-written schematic is cells/netlist/stqa_tspc_dff_1.cdl (not generated).
+# The hand-written schematic of a cell is cells/netlist/<cell>.cdl (not generated).
 
 PY ?= $(PYTHON_EXE)
 BUILD ?= build
 
 CELLS_LAYOUT_SCRIPTS := $(wildcard cells/layout/*.py)
-CELLS_GDS := $(BUILD)/cells/stqa_tspc_dff_1.gds
+CELLS_GDS := $(foreach c,$(SPEC_CELLS),$(BUILD)/cells/$(c).gds)
 
 .PHONY: cells
 cells: $(CELLS_GDS)
+	$(SPEC_CELLS_NEED)
 
 $(BUILD)/cells/%.gds: cells/layout/%.py
 	@mkdir -p $(dir $@)

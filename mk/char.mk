@@ -1,8 +1,11 @@
-# Characterisation of stqa_tspc_dff_1 (ngspice) -> build/views/lib/*.lib,
+# Characterisation of every cell of spec/spec.yaml (ngspice) -> build/views/lib/*.lib,
 # build/views/verilog/stqa_cells.v (`make views` copies them over the committed views/)
 #
-#   make char          fresh characterisation of every spec corner into build/views/lib/
-#                      (file names: the spec's corners.*.liberty base names)
+#   make char          fresh characterisation of every spec cell and corner into build/views/lib/
+#                      (file names: the spec's corners.*.liberty base names; one Liberty a
+#                      corner holding every cell; the arcs by each cell's kind)
+#   make char-cells    what `make char` and `make lowfreq` would run: each cell, its kind,
+#                      netlist and arcs (char/characterise.py --dry-run; nothing simulated)
 #   make char-fresh    the same as make char (what tests/test_liberty.py compares with)
 #   make verilog       build/views/verilog/stqa_cells.v from the committed typ Liberty
 #   make char-indep    independent ngspice benches (char/indep/) against the committed Liberty
@@ -20,67 +23,82 @@
 #                      (char/indep/run_lowfreq.py: every case passes at the figure x (1 + m),
 #                      the limiting case fails at x (1 - m), each retention time within tolerance)
 #
-# Netlist choice (CHAR_NETLIST_SOURCE): pex when mk/pex.mk exists (the extracted netlist made
-# by `make pex`), else the hand schematic when it exists, else the scratch netlist written by
-# char/scratch_netlist.py. Override with `make char CHAR_NETLIST_SOURCE=schematic`.
+# Netlist choice (CHAR_NETLIST_SOURCE), each cell's: pex when mk/pex.mk exists (the extracted
+# netlist made by `make pex`), else the hand schematic when it exists, else the scratch netlist
+# written by char/scratch_netlist.py. Override with `make char CHAR_NETLIST_SOURCE=schematic`.
+# CHAR_NETLIST is a pattern: {cell} stands for the cell's name (the scripts fill it in).
+# The kit comparison and the independent benches (char-report, char-indep, lowfreq-check) still
+# handle the flip-flop stqa_tspc_dff_1 alone: they fail when the spec holds another cell.
 # Area: from the GDS prBoundary when the GDS exists, else CHAR_AREA (a placeholder, marked so
 # in the Liberty header).
 
 PY ?= $(PYTHON_EXE)
 BUILD ?= build
 CHAR_JOBS ?= 3
-CHAR_CELL := stqa_tspc_dff_1
-CHAR_SCH := cells/netlist/$(CHAR_CELL).cdl
-CHAR_PEX := $(BUILD)/pex/$(CHAR_CELL).spice
-CHAR_SCRATCH := $(BUILD)/char/scratch/$(CHAR_CELL).cdl
-CHAR_GDS ?= $(BUILD)/cells/$(CHAR_CELL).gds
+CHAR_CELLS := $(SPEC_CELLS)
+CHAR_SCH_OF = cells/netlist/$(1).cdl
+CHAR_SCH := $(foreach c,$(CHAR_CELLS),$(call CHAR_SCH_OF,$(c)))
+CHAR_SCRATCH := $(foreach c,$(CHAR_CELLS),$(BUILD)/char/scratch/$(c).cdl)
+CHAR_GDS ?= $(BUILD)/cells/{cell}.gds
 CHAR_AREA ?= 0
+CHAR_NEED = @test -n "$(CHAR_CELLS)" || { echo "char.mk: no cells read from spec/spec.yaml" >&2; exit 2; }
 
 ifneq ($(wildcard mk/pex.mk),)
 CHAR_NETLIST_SOURCE ?= pex
-else ifneq ($(wildcard $(CHAR_SCH)),)
+else ifeq ($(CHAR_SCH),$(wildcard $(CHAR_SCH)))
 CHAR_NETLIST_SOURCE ?= schematic
 else
 CHAR_NETLIST_SOURCE ?= scratch
 endif
 
 ifeq ($(CHAR_NETLIST_SOURCE),pex)
-CHAR_NETLIST := $(CHAR_PEX)
+CHAR_NETLIST := $(BUILD)/pex/{cell}.spice
 CHAR_NETLIST_DEP := pex
-CHAR_MADE_BY := make pex ($(CHAR_PEX))
+CHAR_MADE_BY := make pex ($(CHAR_NETLIST))
 else ifeq ($(CHAR_NETLIST_SOURCE),schematic)
-CHAR_NETLIST := $(CHAR_SCH)
+CHAR_NETLIST := cells/netlist/{cell}.cdl
 CHAR_NETLIST_DEP := $(CHAR_SCH)
-CHAR_MADE_BY := hand schematic $(CHAR_SCH) (git)
+CHAR_MADE_BY := hand schematic $(CHAR_NETLIST) (git)
 else ifeq ($(CHAR_NETLIST_SOURCE),scratch)
-CHAR_NETLIST := $(CHAR_SCRATCH)
+CHAR_NETLIST := $(BUILD)/char/scratch/{cell}.cdl
 CHAR_NETLIST_DEP := $(CHAR_SCRATCH)
 CHAR_MADE_BY := SCRATCH netlist from char/scratch_netlist.py (not the cell's schematic)
 else
 $(error CHAR_NETLIST_SOURCE must be pex, schematic or scratch, not '$(CHAR_NETLIST_SOURCE)')
 endif
+# the netlist of one cell (the independent benches and the kit comparison take one file)
+CHAR_NETLIST_OF = $(subst {cell},$(1),$(CHAR_NETLIST))
 
 # decided when the recipe runs (the GDS may be made by this same make run, e.g. for `pex`)
-CHAR_AREA_ARG = $$(if [ -f $(CHAR_GDS) ]; then echo --gds $(CHAR_GDS); \
-	else echo --area $(CHAR_AREA); fi)
+CHAR_AREA_ARG = $$(if [ -z "$$(for c in $(CHAR_CELLS); do [ -f $(subst {cell},$$c,$(CHAR_GDS)) ] || echo no; done)" ]; \
+	then echo --gds $(CHAR_GDS); else echo --area $(CHAR_AREA); fi)
 
-CHAR_ARGS = --netlist $(CHAR_NETLIST) --netlist-made-by "$(CHAR_MADE_BY)" $(CHAR_AREA_ARG) \
-	--jobs $(CHAR_JOBS)
+CHAR_ARGS = --cells $(CHAR_CELLS) --netlist $(CHAR_NETLIST) --netlist-made-by "$(CHAR_MADE_BY)" \
+	$(CHAR_AREA_ARG) --jobs $(CHAR_JOBS)
 
-.PHONY: char char-fresh verilog char-indep char-netlist char-report lowfreq lowfreq-check
+.PHONY: char char-fresh char-cells verilog char-indep char-netlist char-report lowfreq lowfreq-check
 
 CHAR_LIB_DIR := $(BUILD)/views/lib
 CHAR_VERILOG := $(BUILD)/views/verilog/stqa_cells.v
 # the committed typ Liberty (spec corners.typ.liberty); empty if the spec cannot be read
 CHAR_TYP_LIB := $(shell $(PY) -c "from stqa import spec; print(spec.load()['corners']['typ']['liberty'])")
 
-$(CHAR_SCRATCH): char/scratch_netlist.py
-	$(PY) char/scratch_netlist.py $@
+$(BUILD)/char/scratch/%.cdl: char/scratch_netlist.py
+	$(PY) char/scratch_netlist.py $@ $*
 
+# each cell's netlist, one a line, in the spec's order
 char-netlist: $(CHAR_NETLIST_DEP)
-	@echo "$(CHAR_NETLIST)"
+	$(CHAR_NEED)
+	@for c in $(CHAR_CELLS); do echo "$(CHAR_NETLIST)" | sed "s/{cell}/$$c/"; done
+
+char-cells:
+	$(CHAR_NEED)
+	$(PY) -m char.characterise $(CHAR_ARGS) --dry-run
+	$(PY) char/retention.py --cells $(CHAR_CELLS) --netlist $(CHAR_NETLIST) --dry-run \
+		--out $(LOWFREQ_OUT)
 
 char: $(CHAR_NETLIST_DEP)
+	$(CHAR_NEED)
 	$(PY) -m char.characterise $(CHAR_ARGS) --work $(BUILD)/char/work \
 		--out-dir $(CHAR_LIB_DIR) --json $(BUILD)/char/results.json
 
@@ -91,16 +109,19 @@ verilog:
 	$(PY) char/gen_verilog.py --liberty $(CHAR_TYP_LIB) --out $(CHAR_VERILOG)
 
 char-indep: $(CHAR_NETLIST_DEP)
-	$(PY) char/indep/run_indep.py --netlist $(CHAR_NETLIST) --jobs $(CHAR_JOBS) --report
+	$(PY) char/indep/run_indep.py --netlist $(call CHAR_NETLIST_OF,stqa_tspc_dff_1) --jobs $(CHAR_JOBS) --report
 
 char-report: $(CHAR_NETLIST_DEP)
 	@mkdir -p $(BUILD)/char
 	$(PY) char/compare_kit.py --out $(BUILD)/char/kit_compare.md
 
+# the report of each cell (one cell: build/reports/lowfreq.md, which `make views` copies)
+LOWFREQ_OUT := $(if $(word 2,$(CHAR_CELLS)),$(BUILD)/reports/lowfreq_{cell}.md,$(BUILD)/reports/lowfreq.md)
 lowfreq: $(CHAR_NETLIST_DEP)
-	$(PY) char/retention.py --netlist $(CHAR_NETLIST) --jobs $(CHAR_JOBS) \
-		--work $(BUILD)/char/retention --out $(BUILD)/reports/lowfreq.md --command "make lowfreq"
+	$(CHAR_NEED)
+	$(PY) char/retention.py --cells $(CHAR_CELLS) --netlist $(CHAR_NETLIST) --jobs $(CHAR_JOBS) \
+		--work $(BUILD)/char/retention --out $(LOWFREQ_OUT) --command "make lowfreq"
 
 lowfreq-check: $(CHAR_NETLIST_DEP)
-	$(PY) char/indep/run_lowfreq.py --netlist $(CHAR_NETLIST) --report reports/lowfreq.md \
+	$(PY) char/indep/run_lowfreq.py --netlist $(call CHAR_NETLIST_OF,stqa_tspc_dff_1) --report reports/lowfreq.md \
 		--jobs $(CHAR_JOBS)

@@ -7,7 +7,7 @@
 PY ?= $(PYTHON_EXE)
 BUILD ?= build
 PICTURES_DIR := $(BUILD)/reports
-PICTURES_CELLS := $(shell $(PY) -c "import sys; sys.path.insert(0, '.'); from stqa import spec; print(' '.join(spec.load()['cells']))")
+PICTURES_CELLS := $(SPEC_CELLS)
 PICTURES_BLOCK := $(shell $(PY) block/prbs7/scripts/specvar.py block.name)
 PICTURES_DEPS := tools/snapshot.py spec/spec.yaml
 PICTURES_RUN := $(PY) tools/snapshot.py

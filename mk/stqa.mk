@@ -17,7 +17,7 @@
 #   make test-stqa          the tests of this area
 PY ?= $(PYTHON_EXE)
 BUILD ?= build
-STQA_CELLS := $(shell $(PY) -c "import sys; sys.path.insert(0, '.'); from stqa import spec; print(' '.join(spec.load()['cells']))")
+STQA_CELLS := $(SPEC_CELLS)
 STQA_GDS := $(foreach c,$(STQA_CELLS),$(BUILD)/cells/$(c).gds)
 STQA_LEF := views/lef/stqa.lef
 STQA_FRESH_LEF := $(BUILD)/views/lef/stqa.lef

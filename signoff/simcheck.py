@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Functional check of an extracted flip-flop netlist against its Verilog model.
+"""Functional check of an extracted flip-flop netlist against its Verilog model (a spec cell of
+another kind than dff is refused, naming its kind: BENCHES below).
 
     $PYTHON_EXE signoff/simcheck.py --cell stqa_tspc_dff_1 \
         --netlist build/pex/stqa_tspc_dff_1.spice --verilog views/verilog/stqa_cells.v \
@@ -343,6 +344,14 @@ def verilog_ports(files, cell):
     raise SimCheckError(f"no module {cell} in {[str(f) for f in files]}")
 
 
+STEP = "simulation check (signoff/simcheck.py)"
+# The bench of each kind of spec cell (spec/spec.yaml cells.<cell>.kind): the one bench here
+# drives a clock and one data input and judges Q against D at each rising edge. A spec cell of
+# another kind is refused (stqa.spec.KindNotImplemented, naming the kind); a cell that is not in
+# the specification (a kit cell) is run with the roles given on the command line.
+BENCHES = {"dff": "Q equals D at each rising clock edge"}
+
+
 class Roles:
     """Which pin is clock, data, output, supply or tied, for one cell."""
 
@@ -629,6 +638,8 @@ def check(cell, netlist, vfiles, corners, work, roles=None, netlist_kind="spice"
     spec: the specification (a dict); spec/spec.yaml when None."""
     env = dict(os.environ if env is None else env)
     spec = stqa_spec.load() if spec is None else spec
+    if cell in (spec.get("cells") or {}):
+        stqa_spec.require_kind(STEP, cell, BENCHES, spec)
     st = stimulus(spec, spec_source)
     sch = schedule(st)
     kit = stqa_spec.kit_root(spec["kit"]["name"])
@@ -691,6 +702,8 @@ def main(argv=None):
         spec = stqa_spec.load(a.spec) if a.spec else stqa_spec.load()
         if not isinstance(spec, dict):
             raise SimCheckError(f"{spec_source} is not a mapping")
+        if a.cell in (spec.get("cells") or {}):
+            stqa_spec.require_kind(STEP, a.cell, BENCHES, spec)
         ties = {}
         for t in a.tie:
             p, _, v = t.partition("=")
@@ -703,8 +716,8 @@ def main(argv=None):
         work = a.work or str(ROOT / "build" / "pex" / "simcheck" / a.cell)
         ok, _ = check(a.cell, a.netlist, a.verilog, corners, work, roles, a.netlist_kind,
                       measure=a.measure, spec=spec, spec_source=spec_source)
-    except (SimCheckError, stqa_spec.KitError, OSError, subprocess.SubprocessError,
-            yaml.YAMLError) as e:
+    except (SimCheckError, stqa_spec.KitError, stqa_spec.SpecError, stqa_spec.KindNotImplemented,
+            OSError, subprocess.SubprocessError, yaml.YAMLError) as e:
         print(f"simcheck: FAIL: {e}", file=sys.stderr)
         return 1
     print("simcheck: PASS" if ok else "simcheck: FAIL")

@@ -1,4 +1,5 @@
-"""The fixed list of planted faults (faults/list.yaml), run on every cell of spec/spec.yaml.
+"""The fixed list of planted faults (faults/list.yaml), run on every cell of spec/spec.yaml:
+each cell gets every fault whose applies_to names the cell's kind (faults.applicable).
 
 Each fault damages a COPY of one view under build/faults/ and must be caught by the gate the
 list names. The undamaged views pass the same gates (baseline tests below), so a catch is the
@@ -23,11 +24,12 @@ from pathlib import Path
 import pytest
 import yaml
 
+import faults as fault_list
 from stqa import spec
 
 ROOT = Path(__file__).resolve().parent.parent
-FAULTS = yaml.safe_load((ROOT / "faults" / "list.yaml").read_text())
-CELLS = list(spec.load()["cells"])
+FAULTS = fault_list.load()
+CELLS = spec.cells()
 WORK = ROOT / "build" / "faults"
 
 
@@ -117,7 +119,42 @@ def run_gate(fault, cell, dst, run_dir, fresh=None):
     raise AssertionError(f"gate '{g}' of fault {fault['id']} is not wired in this test")
 
 
-CASES = [pytest.param(f, c, id=f"{f['id']}-{f['gate']}-{c}") for f in FAULTS for c in CELLS]
+CASES = [pytest.param(f, c, id=f"{f['id']}-{f['gate']}-{c}")
+         for c in CELLS for f in fault_list.applicable(c, FAULTS)]
+
+
+def test_every_cell_gets_its_applicable_faults():
+    """Every spec cell is run with every fault whose applies_to holds its kind (none left out
+    unsaid), at least one; and every kind of the closed set is named by some fault."""
+    for c in CELLS:
+        want = [f["id"] for f in FAULTS if spec.cell_kind(c) in f["applies_to"]]
+        got = [p.values[0]["id"] for p in CASES if p.values[1] == c]
+        assert got == want and got, (c, got, want)
+        sch = [p.values[0]["id"] for p in SCH_CASES if p.values[2] == c]
+        assert sch == [i for i in want for _ in SCHEMATIC_GATES
+                       if next(f for f in FAULTS if f["id"] == i)["damages"] == "schematic"], c
+    for k in spec.KINDS:
+        assert any(k in f["applies_to"] for f in FAULTS), f"no fault applies to kind {k}"
+
+
+@pytest.mark.parametrize("garble", ["no_applies_to", "unknown_kind", "empty", "twice"])
+def test_fault_list_without_applicability_is_refused(tmp_path, garble):
+    """A fault that does not say which kinds it applies to (or names a kind outside the closed
+    set) makes the list unreadable, never a fault run on no cell."""
+    data = yaml.safe_load((ROOT / "faults" / "list.yaml").read_text())
+    f = data[2]
+    if garble == "no_applies_to":
+        del f["applies_to"]
+    elif garble == "unknown_kind":
+        f["applies_to"] = ["dff", "latch"]
+    elif garble == "empty":
+        f["applies_to"] = []
+    else:
+        f["applies_to"] = ["dff", "dff"]
+    p = tmp_path / "list.yaml"
+    p.write_text(yaml.safe_dump(data))
+    with pytest.raises(fault_list.FaultListError):
+        fault_list.load(p)
 
 
 @pytest.mark.parametrize("fault,cell", CASES)
@@ -208,7 +245,7 @@ SCHEMATIC_GATES = {"schematic_header": sch_header, "netlist_reader": sch_netlist
                    "indep_reader": sch_indep_reader, "simcheck": sch_simcheck}
 SCH_FAULTS = [f for f in FAULTS if f["damages"] == "schematic"]
 SCH_CASES = [pytest.param(f, g, c, id=f"{f['id']}-{g}-{c}")
-             for f in SCH_FAULTS for g in SCHEMATIC_GATES for c in CELLS]
+             for c in CELLS for f in fault_list.applicable(c, SCH_FAULTS) for g in SCHEMATIC_GATES]
 
 
 def test_schematic_faults_name_every_other_gate():

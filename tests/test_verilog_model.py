@@ -199,10 +199,10 @@ def test_reader_reads_other_points():
 def test_generator_refuses_garbled_liberty():
     text = LIB.read_text()
     with pytest.raises(liberty.LibertyError):
-        gen_verilog.point_values(text[: len(text) // 3])
+        gen_verilog.point_values(text[: len(text) // 3], "stqa_tspc_dff_1")
     with pytest.raises(liberty.LibertyError):
         gen_verilog.point_values(text.replace("timing_type : setup_rising;",
-                                              "timing_type : nokit_rising;"))
+                                              "timing_type : nokit_rising;"), "stqa_tspc_dff_1")
 
 
 def _icarus(tmp_path, model_text):

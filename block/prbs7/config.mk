@@ -1,7 +1,7 @@
 # OpenROAD-flow-scripts design configuration of the PRBS demonstrator block (prbs7_par).
 # Run through mk/block.mk (make block-flow), which sets WORK_HOME=build/block.
 # Our cell's views come from the paths in spec/spec.yaml (corners.<c>.liberty) and the fixed
-# view paths of the project (views/lef/stqa.lef, build/cells/stqa_tspc_dff_1.gds).
+# view paths of the project (views/lef/stqa.lef, build/cells/<cell>.gds of every spec cell).
 BLOCK_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 STQA_ROOT := $(abspath $(BLOCK_DIR)/../..)
 STQA_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -25,7 +25,9 @@ export ADDITIONAL_TYP_LIBS = $(STQA_TYP_LIB)
 export ADDITIONAL_SLOW_LIBS = $(STQA_SLOW_LIB)
 # The specification has no fast corner and the project makes no fast Liberty view: the flow
 # reads LIB_FILES = TYP_LIB_FILES (no CORNERS set), so no ADDITIONAL_FAST_LIBS.
-export ADDITIONAL_GDS = $(STQA_ROOT)/build/cells/stqa_tspc_dff_1.gds
+STQA_CELLS := $(shell $(STQA_PY) $(STQA_ROOT)/stqa/spec.py cells)
+$(if $(STQA_CELLS),,$(error spec/spec.yaml: no cells read (stqa/spec.py cells)))
+export ADDITIONAL_GDS = $(foreach c,$(STQA_CELLS),$(STQA_ROOT)/build/cells/$(c).gds)
 endif
 
 # Core 60 um x 60 um (the platform's pdn.tcl needs about 54 um each way), 17.5+ um for rings.

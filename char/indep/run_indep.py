@@ -788,6 +788,7 @@ def main(argv=None):
                     help="corners checked at a time")
     ap.add_argument("--report", action="store_true")
     a = ap.parse_args(argv)
+    stqa_spec.require_single("independent Liberty check (char/indep/run_indep.py)", CELL, {"dff"})
     sp = stqa_spec.load()
     corners = a.corner or list(sp["corners"])
     libs = a.liberty or [str(ROOT / sp["corners"][c]["liberty"]) for c in corners]

@@ -437,6 +437,7 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("CHAR_JOBS", "2")))
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "indep_lowfreq"))
     a = ap.parse_args(argv)
+    stqa_spec.require_single("independent lowest-frequency check (char/indep/run_lowfreq.py)", CELL, {"dff"})
     sp, _ = section()
     corners = a.corners or list(sp["corners"])
     rp = Path(a.report)
