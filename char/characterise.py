@@ -723,8 +723,8 @@ def cell_path(pattern, cell, n_cells, what):
 
 def merge_liberty(texts):
     """One Liberty of several cells: the first text whole, each other text's cell group added
-    before the library's closing brace (the header comment and library attributes of the
-    others, equal but for their cell, are dropped)."""
+    before the library's closing brace, after its own header comment (its netlist, area source
+    and command; the library attributes of the others, the same for every cell, are dropped)."""
     out = texts[0].rstrip("\n")
     assert out.endswith("}"), "a Liberty text ends with the library's closing brace"
     out = out[:-1].rstrip("\n")
@@ -732,7 +732,8 @@ def merge_liberty(texts):
         lines = t.rstrip("\n").splitlines()
         start = next(k for k, ln in enumerate(lines) if ln.startswith("  cell ("))
         assert lines[-1] == "}", "a Liberty text ends with the library's closing brace"
-        out += "\n" + "\n".join(lines[start:-1])
+        head = lines[:lines.index("*/") + 1] if lines[0] == "/*" else []
+        out += "\n" + "\n".join(["  " + ln for ln in head] + lines[start:-1])
     return out + "\n}\n"
 
 

@@ -176,10 +176,21 @@ re-checks its figures with the independent bench instead (`tests/test_lowfreq.py
 
 ## The steps (one make target each)
 
+Every step runs over the cells of `spec/spec.yaml` (`cells:`, in its order; `python -m stqa.spec
+cells` prints them, and a step fails when none can be read). A cell is three files: its layout
+script `cells/layout/<cell>.py`, its hand-written schematic `cells/netlist/<cell>.cdl` and its
+entry in `spec/spec.yaml`, whose `kind` (dff, div2, div2_reset, div23: `stqa/spec.py` KINDS) picks
+what characterisation measures, the Verilog model, the simulation check's bench, the planted
+faults that apply (`faults/list.yaml` applies_to) and the lowest-frequency search; a step that
+does not implement a cell's kind stops, naming the kind (`tests/test_cell_kinds.py`;
+`tests/test_scratch_cell.py` adds a cell to a copy of the tree and follows it through the steps).
+Only dff is implemented so far. `make char-cells` shows what `make char` and `make lowfreq` would
+run for each cell.
+
 | target | what it does |
 |---|---|
-| `make cells` | draws `build/cells/stqa_tspc_dff_1.gds` from `cells/layout/stqa_tspc_dff_1.py` |
-| `make signoff` | kit DRC of the lone cell (extra rules on, no density), kit LVS against the hand-written schematic with a port-order term, kit DRC of a three-row abutment array beside kit cells |
+| `make cells` | draws `build/cells/<cell>.gds` from `cells/layout/<cell>.py` for every cell |
+| `make signoff` | for each cell: kit DRC of the lone cell (extra rules on, no density), kit LVS against the hand-written schematic with a port-order term, kit DRC of a three-row abutment array beside kit cells |
 | `make pex simcheck` | Magic extraction with coupling capacitance; the extracted netlist in ngspice at typ and slow against the committed Verilog model in Icarus under one fixed stimulus |
 | `make lef` | `build/views/lef/stqa.lef` from the layout |
 | `make char` | ngspice characterisation at every corner of the specification into `build/views/lib/` |
