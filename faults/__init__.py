@@ -43,3 +43,18 @@ def applicable(cell, faults=None, sp=None):
     kind = spec.cell_kind(cell, sp)
     return [f for f in faults if kind in f["applies_to"]]
 
+
+
+def main():
+    """Print each cell of spec/spec.yaml, its kind and the ids of the faults that apply to it
+    (python -c "import faults; faults.main()"); a cell that none applies to is an error."""
+    from stqa import spec
+    sp = spec.load()
+    faults = load()
+    for c in spec.cells(sp):
+        ids = [f["id"] for f in applicable(c, faults, sp)]
+        if not ids:
+            raise FaultListError(f"no fault of {LIST} applies to {c} (kind "
+                                 f"{spec.cell_kind(c, sp)})")
+        print(f"{c} ({spec.cell_kind(c, sp)}): {' '.join(ids)}")
+    return 0

@@ -7,7 +7,7 @@ Makefile, step or gate is edited, and every one picks the cell up from spec/spec
 Run in full on the copy: make cells (both GDS), make lef and `tools/views.py update lef` (the
 LEF holds both macros), make verilog (a module a cell), make stqa-check and make kitxor (each
 cell's report), make signoff-drc and make signoff-lvs (each cell's summary, PASS), the fault
-list (python -m faults: the scratch cell gets the flip-flop's whole list), make char-cells
+list (faults.main(): the scratch cell gets the flip-flop's whole list), make char-cells
 (characterisation's and the lowest-frequency search's dry run name the cell, kind and netlist).
 The Liberty views of the copy hold the scratch cell as the flip-flop's cell group under the new
 name (the same netlist, so the same figures; made here, not characterised), as stqa-check's
@@ -37,6 +37,7 @@ PY = os.environ.get("PYTHON_EXE") or sys.executable
 FLOP = "stqa_tspc_dff_1"
 NEW = "stqa_scratch_dff_1"
 CELLS = [FLOP, NEW]
+FAULTS_MAIN = "import faults; faults.main()"
 
 
 def tracked_files():
@@ -161,7 +162,7 @@ def test_signoff_drc_lvs_run_on_each_cell(views):
 
 
 def test_fault_list_covers_the_cell(tree):
-    out = run(tree, PY, "-m", "faults")[1].splitlines()
+    out = run(tree, PY, "-c", FAULTS_MAIN)[1].splitlines()
     assert [ln.split()[0] for ln in out] == CELLS
     assert out[1].split(":", 1)[1] == out[0].split(":", 1)[1]   # the flip-flop's whole list
 
@@ -209,7 +210,7 @@ def test_unimplemented_kind_and_no_cells_fail(tree):
         # no layout script: make cells stops, it does not leave the cell out
         out = make(tree, "cells", ok=False)
         assert "stqa_scratch_div2_1" in out, out
-        assert "no fault" not in run(tree, PY, "-m", "faults")[1]
+        assert "no fault" not in run(tree, PY, "-c", FAULTS_MAIN)[1]
         sp_file.write_text(orig.replace("\ncells:", "\nnocells:"))
         out = make(tree, "cells", ok=False)
         assert "no cells read from spec/spec.yaml" in out, out
