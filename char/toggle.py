@@ -469,7 +469,7 @@ def liberty_clock_limits(rows, sp, tg=None):
 def netlist_of(netlist_dir, cell):
     p = Path(netlist_dir) / f"{cell}.spice"
     if not p.is_file():
-        raise ToggleError(f"extracted netlist {p} of {cell} is missing (make pex PEX_CELL={cell})")
+        raise ToggleError(f"extracted netlist {p} of {cell} is missing (make pex PEX_CELLS={cell})")
     return p
 
 
