@@ -66,8 +66,8 @@ DESCRIBE = {
     "d_ne_q_high_1": "Q = 1, D = 0 through the high phase",
     "d_ne_q_low": "D != Q through the low phase, Q toggles",
 }
-KEYS = ("cases", "divider_inverter", "cycles", "steps_per_period", "method", "swing_fraction",
-        "sample_phase", "settle_ns", "first_edge_ns", "d_delay_ns", "load_pf", "slew_ns",
+KEYS = ("cases", "corners", "divider_inverter", "cycles", "steps_per_period", "method",
+        "swing_fraction", "sample_phase", "settle_ns", "first_edge_ns", "d_delay_ns", "load_pf", "slew_ns",
         "floor_hz", "ceiling_hz", "search_steps", "check_margin", "retention")
 
 
@@ -89,6 +89,9 @@ def settings(sp):
         raise RetentionError(f"spec lowfreq.cases {lf['cases']} are not {sorted(CASES)}")
     if lf["method"] not in ("trap", "gear"):
         raise RetentionError(f"spec lowfreq.method {lf['method']} is neither trap nor gear")
+    odd = [c for c in lf["corners"] if c not in sp.get("corners", {})]
+    if not lf["corners"] or odd:
+        raise RetentionError(f"spec lowfreq.corners {lf['corners']}: empty or not in corners ({odd})")
     return lf
 
 
@@ -383,7 +386,7 @@ def main(argv=None):
     kit = stqa_spec.kit_root()
     inv = lf["divider_inverter"]
     inv_file = kit_cell_file(kit, sp, inv)
-    corners = a.corners or list(sp["corners"])
+    corners = a.corners or list(lf["corners"])
     netlist = Path(a.netlist).resolve()
     benches, dividers = {}, {}
     for cn in corners:

@@ -27,8 +27,9 @@ BLOCK_TIMES := $(BLOCK_WORK)/times.json
 BLOCK_TIMED := $(PY) $(BLOCK_DIR)/scripts/timed.py --times $(BLOCK_TIMES)
 BLOCK_CELL_V := views/verilog/stqa_cells.v
 BLOCK_CELL_GDS := $(BUILD)/cells/stqa_tspc_dff_1.gds
-BLOCK_LIBS = $(shell $(PY) $(BLOCK_DIR)/scripts/specvar.py corners.typ.liberty) \
-             $(shell $(PY) $(BLOCK_DIR)/scripts/specvar.py corners.slow.liberty)
+# our Liberty of every corner of spec/spec.yaml
+BLOCK_CORNERS := $(shell $(PY) $(BLOCK_DIR)/scripts/specvar.py --keys corners)
+BLOCK_LIBS := $(foreach c,$(BLOCK_CORNERS),$(shell $(PY) $(BLOCK_DIR)/scripts/specvar.py corners.$(c).liberty))
 # the flow is run without the parent make's flags and variables
 BLOCK_ORFS = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
              WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) PYTHON_EXE=$(PY)
@@ -61,7 +62,8 @@ block-flow: $(BLOCK_STAMP)
 
 $(BLOCK_STAMP): $(BLOCK_FLOW_DEPS)
 	@test -n "$(FLOW_HOME)" || { echo "block.mk: FLOW_HOME is not set" >&2; exit 2; }
-	@test -n "$(word 2,$(BLOCK_LIBS))" || { echo "block.mk: Liberty paths not read from spec" >&2; exit 2; }
+	@test -n "$(BLOCK_CORNERS)" -a $(words $(BLOCK_LIBS)) -eq $(words $(BLOCK_CORNERS)) || \
+	  { echo "block.mk: Liberty paths not read from spec" >&2; exit 2; }
 	rm -f $@
 	rm -rf $(BLOCK_WORK)/results/ihp-sg13g2/prbs7/base $(BLOCK_WORK)/logs/ihp-sg13g2/prbs7/base \
 	       $(BLOCK_WORK)/reports/ihp-sg13g2/prbs7/base $(BLOCK_WORK)/objects/ihp-sg13g2/prbs7/base

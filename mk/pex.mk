@@ -2,7 +2,7 @@
 # extracted netlist against the Verilog model (ngspice at every corner of spec/spec.yaml, and
 # Icarus Verilog; signoff/simcheck.py).
 #   make pex        -> build/pex/stqa_tspc_dff_1.spice
-#   make simcheck   extracted netlist vs Verilog model, one fixed stimulus, typ and slow
+#   make simcheck   extracted netlist vs Verilog model, one fixed stimulus, every corner
 #   make pex-clkq   CLK->Q at typ from the extracted and from the schematic netlist (a report)
 #   make test-pex   tests/test_pex_sim.py (builds what it needs with make pex and make simcheck)
 PY ?= $(PYTHON_EXE)

@@ -6,6 +6,7 @@ check of the flip-flop CLK->Q figures STA reads, kit DRC, kit LVS, simulation of
 netlist, the block report. Each gate also gets inputs that are missing, garbled or just past its
 limit, applied to copies under pytest's tmp_path (never to the product files).
 """
+import itertools
 import json
 import os
 import re
@@ -246,14 +247,16 @@ def test_corner_rc_pairs_follow_spec(tmp_path):
         sta_block.corner_plan(bad, tmp_path)
 
 
-@pytest.mark.parametrize("order", [("typ", "slow"), ("slow", "typ")])
+@pytest.mark.parametrize("order", list(itertools.permutations(SPEC["corners"])),
+                         ids=lambda o: "-".join(o))
 def test_worst_over_corners_is_the_least(order):
-    vals = {"typ": 0.30, "slow": -0.02}
-    per = {c: {"setup_ws_ns": vals[c]} for c in order}
-    assert sta_block.worst_over_corners(per, "setup_ws_ns") == ("slow", -0.02)
-    vals = {"typ": -0.02, "slow": 0.30}
-    per = {c: {"setup_ws_ns": vals[c]} for c in order}
-    assert sta_block.worst_over_corners(per, "setup_ws_ns") == ("typ", -0.02)
+    """Each corner in turn holds the least slack (the others unequal and larger), in every order
+    of the corners."""
+    for least in order:
+        vals = {c: 0.30 + 0.05 * i for i, c in enumerate(order)}
+        vals[least] = -0.02
+        per = {c: {"setup_ws_ns": vals[c]} for c in order}
+        assert sta_block.worst_over_corners(per, "setup_ws_ns") == (least, -0.02)
 
 
 def _corner(setup=0.1, hold=0.1, **kw):
@@ -270,10 +273,9 @@ def _corner(setup=0.1, hold=0.1, **kw):
     ({"flops_on_clock_port": 7}, False), ({"flops": 7, "flops_on_clock_port": 7}, False),
 ])
 def test_sta_gate_limits(kw, ok):
-    per = {"typ": _corner(**kw), "slow": _corner()}
-    assert (sta_block.gate(per, 8) == []) is ok
-    per = {"typ": _corner(), "slow": _corner(**kw)}
-    assert (sta_block.gate(per, 8) == []) is ok
+    for bad in SPEC["corners"]:
+        per = {c: (_corner(**kw) if c == bad else _corner()) for c in SPEC["corners"]}
+        assert (sta_block.gate(per, 8) == []) is ok, bad
 
 
 def _count_items(lyrdb):
@@ -356,7 +358,7 @@ def sta(flow):
     return result("sta")
 
 
-def test_sta_both_corners(sta):
+def test_sta_every_corner(sta):
     assert sta["status"] == "PASS"
     assert set(sta["corners"]) == set(SPEC["corners"])
     for c, r in sta["corners"].items():
@@ -606,7 +608,7 @@ def test_sta_only_typ_hold_fails(flow, sta, tmp_path, capsys, side):
         assert abs(typ - JUST_NS) <= 2e-4
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("corner", list(SPEC["corners"]))
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("ws,ok", [(-0.0001, False), (0.0, True)])
 def test_sta_verdict_names_the_one_failing_corner_and_kind(corner, kind, ws, ok):
@@ -777,7 +779,7 @@ def test_indep_judge_takes_the_q_edge_and_passes_the_clk_edge():
     assert seen[-1] == ("typ", 0.1, 0.03, "fall")
 
 
-@pytest.mark.parametrize("bad", ["typ", "slow"])
+@pytest.mark.parametrize("bad", list(SPEC["corners"]))
 @pytest.mark.parametrize("side", [1, -1])
 def test_indep_judge_one_corner_fails_the_other_passes(bad, side):
     b = 0.2
@@ -835,14 +837,16 @@ def _fake_work(w, kitff_setup_slow=-0.0331):
     (w / "final" / "result.json").write_text(json.dumps(fin))
     cor = {"setup_ws_ns": 0.1, "hold_ws_ns": 0.1, "setup_path_from": "u_ff_2 (x)", "setup_path_to": "u_ff_1 (x)",
            "hold_path_from": "u_ff_7 (x)", "hold_path_to": "u_ff_5 (x)"}
-    (w / "sta" / "result.json").write_text(json.dumps({"status": "PASS", "corners": {"typ": cor, "slow": cor}}))
+    (w / "sta" / "result.json").write_text(json.dumps({"status": "PASS",
+                                                       "corners": {c: cor for c in SPEC["corners"]}}))
     (w / "indep" / "result.json").write_text(json.dumps({"status": "PASS", "arcs": []}))
     (w / "kitff" / "final").mkdir(parents=True)
     (w / "kitff" / "sta").mkdir(parents=True)
     (w / "kitff" / "final" / "result.json").write_text(json.dumps(dict(fin, stdcell_count=41)))
     kc = dict(cor)
     (w / "kitff" / "sta" / "result.json").write_text(json.dumps(
-        {"status": "FAIL", "corners": {"typ": kc, "slow": dict(kc, setup_ws_ns=kitff_setup_slow)}}))
+        {"status": "FAIL", "corners": {c: (dict(kc, setup_ws_ns=kitff_setup_slow) if c == "slow" else kc)
+                                       for c in SPEC["corners"]}}))
 
 
 def test_block_report_holds_no_wall_times(tmp_path):

@@ -9,7 +9,7 @@ build/views/lib, and `make views` copies them over the committed ones).
     leakage; each planted damage
     (tests/cases/char/damage.py) on a COPY fails it;
 (3) a copy with a delay halved fails (1); values just past the tolerance on each side fail;
-    over both corners, a copy of one corner damaged just past the tolerance (either side) fails
+    over every corner, a copy of one corner damaged just past the tolerance (either side) fails
     naming that corner alone while the other corner passes, for (1) and for (2);
 (4) garbled or missing Liberty text, a failing ngspice measurement, an unsettled leakage run
     and a bad netlist fail loudly;
@@ -166,8 +166,8 @@ def _corner_point_case(texts, corner, ref_value, tol, k):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_fresh_compare_one_corner_fails(corner, sign, fresh):
     """Only `corner`'s committed copy has cell_fall's centre just past the tolerance from the fresh
-    value (up or down): the check over both corners fails naming that corner alone; just inside
-    the tolerance both corners pass."""
+    value (up or down): the check over every corner fails naming that corner alone; just inside
+    the tolerance every corner passes."""
     committed = {c: committed_text(c) for c in CORNERS}
     i, j = _centre(fresh[corner])
     v = damage.table_values(fresh[corner], "Q", "rising_edge", "cell_fall")[i][j]
@@ -250,8 +250,8 @@ def test_independent_tolerance_edges(sign, benches, indep_results):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_independent_one_corner_fails(corner, sign, benches, indep_results):
     """Only `corner`'s copy has cell_fall's centre just past the tolerance from the bench's own
-    value (up or down): the bench over both corners fails naming that corner alone (its
-    problems are the cell_fall point only); just inside the tolerance both corners pass."""
+    value (up or down): the bench over every corner fails naming that corner alone (its
+    problems are the cell_fall point only); just inside the tolerance every corner passes."""
     tol = SPEC["tolerances"]["independent_vs_table"]
     texts = {c: committed_text(c) for c in CORNERS}
     lib = liberty.parse(texts[corner])
@@ -613,3 +613,87 @@ def test_kit_comparison_refuses_a_point_off_the_index():
                          "rising_edge")
     with pytest.raises(liberty.LibertyError):
         compare_kit.lookup(arc.one("cell_rise"), 0.0747, 0.001)
+
+
+# ------------------------------------------------------------------ corners against the kit's Liberty
+# The kit's model file (cornerMOSlv.lib) names its corners "typical mean=tt, worst case=ss,
+# best case=ff"; its Liberty files name the same corners typ, slow and fast.
+KIT_CORNER_WORD = {"mos_tt": "typ", "mos_ss": "slow", "mos_ff": "fast"}
+# the one corner characterised at another temperature than the kit's Liberty header gives:
+# typ at 27 C (the Liberty file name stqa_typ_1p20V_27C) against the kit's 25 C
+KIT_TEMP_ELSEWHERE = {"typ": (27, 25)}
+
+
+def kit_header(text):
+    """(library name, nom_voltage, nom_temperature) of a Liberty header; a missing one is an error."""
+    out = []
+    for rx in (r"^\s*library\s*\(\s*(\w+)\s*\)", r"^\s*nom_voltage\s*:\s*([-0-9.eE+]+)\s*;",
+               r"^\s*nom_temperature\s*:\s*([-0-9.eE+]+)\s*;"):
+        m = re.search(rx, text[:20000], re.M)
+        if not m:
+            raise ValueError(f"Liberty header lacks {rx!r}")
+        out.append(m.group(1))
+    return out[0], float(out[1]), float(out[2])
+
+
+def kit_corner_problems(cname, cv, kit_text, models_text):
+    """Problems of one spec corner (section, vdd_v, temp_c) against the kit Liberty's header and
+    the kit's model file."""
+    probs = []
+    name, volt, temp = kit_header(kit_text)
+    if not re.search(rf"^\.lib\s+{re.escape(cv['section'])}\s*$", models_text, re.M | re.I):
+        probs.append(f"{cname}: section {cv['section']} not in {cv['models']}")
+    word = KIT_CORNER_WORD.get(cv["section"])
+    if word is None or not name.startswith(f"sg13g2_stdcell_{word}_"):
+        probs.append(f"{cname}: section {cv['section']} against the kit Liberty {name}")
+    if abs(volt - float(cv["vdd_v"])) > 1e-6:
+        probs.append(f"{cname}: vdd_v {cv['vdd_v']} against the kit's nom_voltage {volt:g}")
+    ours, kits = KIT_TEMP_ELSEWHERE.get(cname, (temp, temp))
+    if float(cv["temp_c"]) != ours or temp != kits:
+        probs.append(f"{cname}: temp_c {cv['temp_c']} against the kit's nom_temperature {temp:g}")
+    return probs
+
+
+def _kit_texts(cv):
+    kit = stqa_spec.kit_root()
+    lib = kit / "libs.ref" / SPEC["kit"]["stdcell_lib"] / "lib" / cv["kit_liberty"]
+    models = kit / SPEC["kit"]["models_dir"] / cv["models"]
+    return lib.read_text(), models.read_text()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_corner_matches_the_kit_liberty(corner):
+    """Each spec corner's model section, supply and temperature are those of the kit Liberty it
+    is paired with (its header's nom_voltage and nom_temperature, its corner word)."""
+    cv = SPEC["corners"][corner]
+    assert kit_corner_problems(corner, cv, *_kit_texts(cv)) == []
+
+
+def test_fast_corner_is_the_kits_fast_liberty():
+    cv = SPEC["corners"]["fast"]
+    name, volt, temp = kit_header(_kit_texts(cv)[0])
+    assert (cv["section"], cv["vdd_v"], cv["temp_c"]) == ("mos_ff", volt, temp)
+    assert name == Path(cv["kit_liberty"]).stem == "sg13g2_stdcell_fast_1p32V_m40C"
+
+
+@pytest.mark.parametrize("change", [
+    {"section": "mos_ss"}, {"section": "mos_tt"}, {"section": "nokit_ff"},
+    {"vdd_v": 1.2}, {"vdd_v": 1.65}, {"temp_c": 27}, {"temp_c": -39},
+    {"kit_liberty": "sg13g2_stdcell_fast_1p65V_m40C.lib"},
+    {"kit_liberty": "sg13g2_stdcell_slow_1p08V_125C.lib"},
+    {"kit_liberty": "sg13g2_stdcell_typ_1p20V_25C.lib"}],
+    ids=lambda c: "-".join(f"{k}={v}" for k, v in c.items()))
+def test_wrong_corner_pair_is_caught(change):
+    """A copy of the fast corner with one value of another corner (or another kit Liberty)
+    fails, naming the fast corner."""
+    cv = dict(SPEC["corners"]["fast"], **change)
+    probs = kit_corner_problems("fast", cv, *_kit_texts(cv))
+    assert probs and all(p.startswith("fast: ") for p in probs), probs
+
+
+def test_kit_header_reader_fails_on_a_garbled_header():
+    text, _ = _kit_texts(SPEC["corners"]["fast"])
+    with pytest.raises(ValueError):
+        kit_header(text.replace("nom_voltage", "nom_volts", 1))
+    with pytest.raises(ValueError):
+        kit_header(re.sub(r"nom_temperature\s*:\s*[-0-9.]+", "nom_temperature : cold", text, count=1))

@@ -2,7 +2,7 @@
 independent bench (char/indep/run_lowfreq.py); every setting from spec/spec.yaml, lowfreq.
 
 (1) the committed report reports/lowfreq.md (written by char/retention.py through `make
-    lowfreq`, both corners, and copied by `make views`; the search takes about 8 minutes on two
+    lowfreq`, the corners of spec lowfreq.corners, and copied by `make views`; the search takes about 8 minutes on two
     jobs and is not re-run here) passes the independent bench at each corner: every case
     passes at figure x (1 + margin), the named limiting case fails at figure x (1 - margin),
     each clock-stopped retention time within the tolerance;
@@ -31,8 +31,8 @@ from char import measure  # noqa: E402
 from char import retention  # noqa: E402
 
 SPEC = stqa_spec.load()
-CORNERS = list(SPEC["corners"])
 LF = SPEC["lowfreq"]
+CORNERS = list(LF["corners"])   # the corners the report covers (spec lowfreq.corners)
 MARGIN = float(LF["check_margin"])
 TOL = float(LF["retention"]["tolerance_rel"])
 BUILD = ROOT / "build" / "char" / "test_lowfreq"
@@ -230,10 +230,18 @@ def test_missing_spec_section_fails(monkeypatch):
     sp = {k: v for k, v in SPEC.items() if k != "lowfreq"}
     with pytest.raises(retention.RetentionError):
         retention.settings(sp)
-    for key in ("steps_per_period", "check_margin"):
+    for key in ("steps_per_period", "check_margin", "corners"):
         lf = {k: v for k, v in LF.items() if k != key}
         with pytest.raises(retention.RetentionError):
             retention.settings(dict(SPEC, lowfreq=lf))
+    # lowfreq.corners empty, or naming a corner the specification does not have
+    for corners in ([], list(LF["corners"]) + ["nocorner"]):
+        with pytest.raises(retention.RetentionError):
+            retention.settings(dict(SPEC, lowfreq=dict(LF, corners=corners)))
+        monkeypatch.setattr(indep.stqa_spec, "load",
+                            lambda *a, c=corners: dict(SPEC, lowfreq=dict(LF, corners=c)))
+        with pytest.raises(indep.LowFreqError, match="lowfreq.corners"):
+            indep.section()
     monkeypatch.setattr(indep.stqa_spec, "load", lambda *a: sp)
     with pytest.raises(indep.LowFreqError):
         indep.section()

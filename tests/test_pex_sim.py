@@ -2,7 +2,7 @@
 (signoff/simcheck.py) of stqa_tspc_dff_1.
 
 Builds the extracted netlist with `make pex` (which needs the cell GDS of `make cells`), runs
-`make simcheck` (typ and slow) on it, and runs the check on damaged copies made by
+`make simcheck` (every corner of the specification) on it, and runs the check on damaged copies made by
 tests/cases/simcheck/make_cases.py: every damaged or garbled input must fail. Copies of the
 specification without its simcheck section, without one key of it, or with one value garbled
 must fail before any simulation. Cases where one corner fails while the other passes, on each
@@ -47,6 +47,7 @@ sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
 
 SPEC = stqa_spec.load()
+CORNERS = list(SPEC["corners"])
 PINS = SPEC["cells"][CELL]["pins"]
 NMOS, PMOS = SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]
 
@@ -84,7 +85,7 @@ def netlist(out):
 
 @pytest.fixture(scope="module")
 def sims(netlist, out):
-    """The real cell at both corners (make simcheck), then three damaged copies at typ,
+    """The real cell at every corner (make simcheck), then three damaged copies at typ,
     two at once (two ngspice processes)."""
     res = {}
     res["real"] = run(["make", "--no-print-directory", "simcheck"])
@@ -180,14 +181,14 @@ def test_pex_reorder_header():
 
 
 # ------------------------------------------------------------------ simulation check
-def test_real_cell_passes_typ_and_slow(sims):
+def test_real_cell_passes_every_corner(sims):
     rc, log = sims["real"]
     assert rc == 0, log
     assert "simcheck: PASS" in log
-    for c in ("typ", "slow"):
+    for c in CORNERS:
         assert f"simcheck: {c}: {SPEC['simcheck']['cycles']} samples equal the Verilog" \
             in log, log
-    assert "simcheck: corners passed: typ, slow; failed: none" in log, log
+    assert f"simcheck: corners passed: {', '.join(CORNERS)}; failed: none" in log, log
 
 
 def test_cut_inner_node_fails(sims):
@@ -436,8 +437,8 @@ SC_KEYS = list(SPEC["simcheck"])
 
 
 def _check_spec(spec, work, netlist=NETLIST):
-    """signoff/simcheck.py check() with a specification copy, both corners."""
-    return simcheck.check(CELL, netlist, [VERILOG], ["typ", "slow"], work, spec=spec,
+    """signoff/simcheck.py check() with a specification copy, every corner."""
+    return simcheck.check(CELL, netlist, [VERILOG], CORNERS, work, spec=spec,
                           report=lambda line: None)
 
 
@@ -544,27 +545,29 @@ def test_cycles_below_min_cycles_fails(netlist, out):
 
 
 # ------------------------------------------------------------------ one corner fails
-VDD = {c: float(SPEC["corners"][c]["vdd_v"]) for c in ("typ", "slow")}
+VDD = {c: float(SPEC["corners"][c]["vdd_v"]) for c in CORNERS}
 
 
-def _judge(levels):
-    """judge() over typ and slow on ideal waveforms; levels {corner: {cycle: volts}}."""
+def _judge(levels, corners=CORNERS):
+    """judge() over `corners` (default: every corner) on ideal waveforms; levels {corner:
+    {cycle: volts}}."""
     st = simcheck.stimulus(SPEC)
     sch = simcheck.schedule(st)
-    sres = {c: (_ideal_wave(sch, VDD[c], level=levels.get(c)), VDD[c], None)
-            for c in ("typ", "slow")}
+    sres = {c: (_ideal_wave(sch, VDD[c], level=levels.get(c)), VDD[c], None) for c in corners}
     lines = []
-    ok, res = simcheck.judge(["typ", "slow"], sres, list(sch["d"]), sch, st, report=lines.append)
+    ok, res = simcheck.judge(list(corners), sres, list(sch["d"]), sch, st, report=lines.append)
     return ok, res, "\n".join(lines), sch
 
 
-@pytest.mark.parametrize("bad", ["typ", "slow"])
+@pytest.mark.parametrize("order", ["spec", "reversed"])
+@pytest.mark.parametrize("bad", CORNERS)
 @pytest.mark.parametrize("edge", ["low", "high"])
 @pytest.mark.parametrize("side", ["inside", "outside"])
-def test_judge_one_corner_at_the_band(bad, edge, side):
+def test_judge_one_corner_at_the_band(bad, edge, side, order):
     """One corner's sample sits 0.1 % of VDD inside (fails) or outside (passes) the low or the
-    high edge of the undecided band while the other corner is at the rails; the verdict names
-    the failing corner and shows the other passing, in either order of the corners."""
+    high edge of the undecided band while the other corners are at the rails; the verdict names
+    the failing corner and shows the others passing, in either order of the corners."""
+    corners = CORNERS if order == "spec" else CORNERS[::-1]
     st = simcheck.stimulus(SPEC)
     sch = simcheck.schedule(st)
     lo, hi = st["undecided_band"]
@@ -572,61 +575,80 @@ def test_judge_one_corner_at_the_band(bad, edge, side):
     k = next(i for i in range(3, len(sch["d"])) if sch["d"][i] == want)
     frac = {("low", "inside"): lo + 1e-3, ("low", "outside"): lo - 1e-3,
             ("high", "inside"): hi - 1e-3, ("high", "outside"): hi + 1e-3}[(edge, side)]
-    good = "slow" if bad == "typ" else "typ"
-    ok, res, log, _ = _judge({bad: {k: frac * VDD[bad]}})
+    good = [c for c in corners if c != bad]
+    ok, res, log, _ = _judge({bad: {k: frac * VDD[bad]}}, corners)
     n = len(sch["d"])
-    assert f"simcheck: {good}: {n} samples equal the Verilog model" in log, log
+    for g in good:
+        assert f"simcheck: {g}: {n} samples equal the Verilog model" in log, log
     if side == "inside":
-        assert not ok and res["failed"] == [bad] and res["passed"] == [good]
+        assert not ok and res["failed"] == [bad] and res["passed"] == good
         assert f"simcheck: FAIL {bad}: {bad}: Q sample at cycle {k} is {frac * VDD[bad]:.3f} V" \
             in log, log
-        assert f"simcheck: corners passed: {good}; failed: {bad}" in log, log
+        assert f"simcheck: corners passed: {', '.join(good)}; failed: {bad}" in log, log
     else:
-        assert ok and res["failed"] == [] and res["passed"] == ["typ", "slow"], log
+        assert ok and res["failed"] == [] and res["passed"] == list(corners), log
         assert res[bad]["worst"][0] == k
         assert res[bad]["worst"][1] == pytest.approx(1e-3, abs=1e-9)
 
 
-@pytest.mark.parametrize("bad", ["typ", "slow"])
+@pytest.mark.parametrize("bad", CORNERS)
 def test_judge_one_corner_wrong_bit(bad):
     """One corner's sample at the wrong rail (a decided but wrong value) fails that corner
     only."""
     ok, res, log, sch = _judge({bad: {9: (1 - simcheck.schedule(simcheck.stimulus(SPEC))["d"][9])
                                        * VDD[bad]}})
-    good = "slow" if bad == "typ" else "typ"
-    assert not ok and res["failed"] == [bad] and res["passed"] == [good]
+    good = [c for c in CORNERS if c != bad]
+    assert not ok and res["failed"] == [bad] and res["passed"] == good
     assert f"simcheck: FAIL {bad}: cycle 9: spice[{bad}] Q=" in log, log
 
 
 # Damaged copies of the extracted netlist and stimulus copies of the specification where one
-# corner fails while the other passes, each just past the undecided band, with a neighbour just
+# corner fails while the others pass, each just past the undecided band, with a neighbour just
 # short of it that passes. Figures measured on this extracted netlist (make pex of this
-# commit's layout; ngspice with the kit's models; typ VDD 1.2 V, slow VDD 1.08 V), in V and as
-# a fraction of VDD. The damages weaken one device (a longer channel); the cell is unchanged.
+# commit's layout; ngspice with the kit's models; typ VDD 1.2 V, slow VDD 1.08 V, fast VDD
+# 1.32 V), in V and as a fraction of VDD. The damages weaken one device (a longer channel); the
+# cell is unchanged. `corners`: the corners a case runs at; `fails`: the one that fails.
+ALL = tuple(CORNERS)
 CORNER_CASES = {
     # l of the sg13_lv_pmos driving Q (0.13 um) x6.4 = 0.832 um: Q rises late. slow: the
     # samples that follow a rise of Q (cycles 1, 4, 8, ...) read 0.740 V (68.5 %), just past
-    # the high edge; typ's sample nearest the band: 1.080 V (90.0 %, cycle 8).
-    "slow_high_fail": dict(kind="lengthen", model="pmos", factor=6.4, fails="slow", edge="high"),
+    # the high edge; typ's sample nearest the band: 1.080 V (90.0 %, cycle 8); fast's 1.293 V
+    # (98.0 %, cycle 8).
+    "slow_high_fail": dict(kind="lengthen", model="pmos", factor=6.4, corners=ALL, fails="slow",
+                           edge="high"),
     # x6.0 = 0.78 um: slow's sample nearest the band 0.780 V (72.2 %, cycle 8), passes; typ
-    # 1.105 V (92.1 %).
-    "slow_high_pass": dict(kind="lengthen", model="pmos", factor=6.0, fails=None, edge="high"),
+    # 1.105 V (92.1 %); fast 1.301 V (98.6 %).
+    "slow_high_pass": dict(kind="lengthen", model="pmos", factor=6.0, corners=ALL, fails=None,
+                           near="slow", edge="high"),
     # l of the sg13_lv_nmos driving Q x15 = 1.95 um: Q falls late. slow: the samples that follow
     # a fall of Q (cycles 3, 6, 9, ...) read 0.339 to 0.341 V (31.4 to 31.6 %), just past the
-    # low edge; typ's sample nearest the band: 0.057 V (4.7 %, cycle 15).
-    "slow_low_fail": dict(kind="lengthen", model="nmos", factor=15.0, fails="slow", edge="low"),
+    # low edge; typ's sample nearest the band: 0.057 V (4.7 %, cycle 15); fast's 0.004 V (0.3 %).
+    "slow_low_fail": dict(kind="lengthen", model="nmos", factor=15.0, corners=ALL, fails="slow",
+                          edge="low"),
     # x14 = 1.82 um: slow's sample nearest the band 0.299 V (27.7 %, cycle 15), passes; typ
-    # 0.041 V (3.4 %).
-    "slow_low_pass": dict(kind="lengthen", model="nmos", factor=14.0, fails=None, edge="low"),
-    # The real netlist under slow clock and D ramps: period 24 ns, slew 2.9 ns (full ramp
-    # 4.83 ns), step 50 ps. typ: samples where Q holds 0 (cycles 0, 3, 7, ...) read 0.366 to
-    # 0.372 V (30.5 to 31.0 %), just past the low edge; in cycle 44, whose waveform was read,
-    # Q leaves 0 V while the clock falls and settles at 0.372 V. slow reads 0.000 V there and
-    # passes: the faster typ devices fail, the slow ones do not.
-    "typ_low_fail": dict(kind="stimulus", slew_ns=2.9, fails="typ", edge="low"),
+    # 0.041 V (3.4 %); fast 0.003 V (0.2 %).
+    "slow_low_pass": dict(kind="lengthen", model="nmos", factor=14.0, corners=ALL, fails=None,
+                          near="slow", edge="low"),
+    # The real netlist under slow clock and D ramps: period 24 ns, step 50 ps. The faster the
+    # devices, the lower the slew at which Q, holding 0, leaves 0 V while the clock falls.
+    # Slew 1.28 ns (full ramp 2.13 ns): fast's samples where Q holds 0 (cycles 44, 46) read
+    # 0.411 V (31.1 %), just past the low edge; typ and slow read 0.000 V there and pass.
+    "fast_low_fail": dict(kind="stimulus", slew_ns=1.28, corners=ALL, fails="fast", edge="low"),
+    # slew 1.27 ns: fast's sample nearest the band 0.356 V (27.0 %, cycle 44), passes.
+    "fast_low_pass": dict(kind="stimulus", slew_ns=1.27, corners=ALL, fails=None, near="fast",
+                          edge="low"),
+    # Slew 2.9 ns (full ramp 4.83 ns): typ's samples where Q holds 0 (cycles 0, 3, 7, ...) read
+    # 0.366 to 0.372 V (30.5 to 31.0 %), just past the low edge; in cycle 44, whose waveform was
+    # read, Q leaves 0 V while the clock falls and settles at 0.372 V. slow reads 0.000 V there
+    # and passes. Run at typ and slow only: fast fails this stimulus too (at 2.88 and 2.9 ns its
+    # samples read 0.56 to 0.68 V, inside the band), so typ failing while both others pass is
+    # planted at the judging function (test_judge_one_corner_at_the_band).
+    "typ_low_fail": dict(kind="stimulus", slew_ns=2.9, corners=("typ", "slow"), fails="typ",
+                         edge="low"),
     # slew 2.88 ns: typ's sample nearest the band 0.335 V (27.9 %, cycle 3), passes; slow
     # 0.000 V.
-    "typ_low_pass": dict(kind="stimulus", slew_ns=2.88, fails=None, edge="low"),
+    "typ_low_pass": dict(kind="stimulus", slew_ns=2.88, corners=("typ", "slow"), fails=None,
+                         near="typ", edge="low"),
 }
 # No damage or stimulus was found where typ alone fails at the high edge (a 1 read too low):
 # each device's channel lengthened x4, x10 and x25 in turn, and clock and D slews up to 5.8 ns,
@@ -636,8 +658,8 @@ CORNER_CASES = {
 
 @pytest.fixture(scope="module")
 def corner_runs(netlist, out):
-    """Every CORNER_CASES run through the command line at typ and slow, one run at a time
-    (two ngspice processes)."""
+    """Every CORNER_CASES run through the command line at its corners, one run at a time
+    (up to three simulator processes)."""
     text = netlist.read_text()
     res = {}
     for name, c in CORNER_CASES.items():
@@ -654,7 +676,7 @@ def corner_runs(netlist, out):
                     ("simcheck", "period_ns"): 24.0, ("simcheck", "slew_ns"): c["slew_ns"],
                     ("simcheck", "tran_step_ps"): 50}))
             extra = ["--spec", f]
-        res[name] = run(simcheck_cmd(net, out / f"sim_{name}", corners=("typ", "slow")) + extra)
+        res[name] = run(simcheck_cmd(net, out / f"sim_{name}", corners=c["corners"]) + extra)
     return res
 
 
@@ -673,10 +695,10 @@ def test_one_corner_fails_the_other_passes(corner_runs, name):
     lo, hi = SPEC["simcheck"]["undecided_band"]
     if c["fails"] is None:
         assert rc == 0 and "simcheck: PASS" in log, log
-        assert "simcheck: corners passed: typ, slow; failed: none" in log, log
+        assert f"simcheck: corners passed: {', '.join(c['corners'])}; failed: none" in log, log
         # just short of the band: the nearest sample of the corner that fails in the
         # neighbouring case is within 5 % of VDD of the band edge of this case
-        near = "slow" if name.startswith("slow") else "typ"
+        near = c["near"]
         ln = _worst_line(log, near)
         m = re.search(r": cycle \d+, ([0-9.]+) V, ([0-9.]+)% of VDD outside it$", ln or "")
         assert m, log
@@ -685,11 +707,12 @@ def test_one_corner_fails_the_other_passes(corner_runs, name):
         assert 0 < out_by < 0.05 and out_by == pytest.approx(float(m.group(2)) / 100, abs=1e-3), ln
         return
     bad = c["fails"]
-    good = "slow" if bad == "typ" else "typ"
+    good = [k for k in c["corners"] if k != bad]
     assert rc != 0 and "simcheck: FAIL" in log, log
     assert f"simcheck: FAIL {bad}: {bad}: Q sample at cycle" in log, log
-    assert _worst_line(log, good) is not None, log
-    assert f"simcheck: corners passed: {good}; failed: {bad}" in log, log
+    for g in good:
+        assert _worst_line(log, g) is not None, log
+    assert f"simcheck: corners passed: {', '.join(good)}; failed: {bad}" in log, log
     # just past the band: the failing sample lies within 5 % of VDD inside the named edge
     vdd = VDD[bad]
     fails = [ln for ln in log.splitlines() if ln.startswith(f"simcheck: FAIL {bad}:")]

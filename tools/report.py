@@ -114,7 +114,7 @@ def build_lines(build, command, commit_text, lowfreq=None):
         out.append(f"| {cell} | {w:.2f} | {h:.2f} | {w * h:.3f} |")
     out += ["", "## Timing against the kit's flip-flops (from the Liberty files)", ""]
     out += [ln for ln in parts["kit"].read_text().splitlines() if not ln.startswith("# ")]
-    corners = list(spec.load()["corners"])
+    corners = list(spec.load()["lowfreq"]["corners"])   # the corners lowfreq.md covers
     ret = [ln for ln in parts["ret"].read_text().splitlines()
            if ln.split(":")[0] in corners and ":" in ln]
     lacking = [c for c in corners if not any(ln.startswith(f"{c}: lowest clock frequency")

@@ -16,15 +16,21 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 # our cell's views (STQA_VIEWS=0 only for a scratch comparison run without our cell)
 STQA_VIEWS ?= 1
 ifeq ($(STQA_VIEWS),1)
-STQA_TYP_LIB := $(shell $(STQA_PY) $(BLOCK_DIR)/scripts/specvar.py --path corners.typ.liberty)
-STQA_SLOW_LIB := $(shell $(STQA_PY) $(BLOCK_DIR)/scripts/specvar.py --path corners.slow.liberty)
-$(if $(STQA_TYP_LIB),,$(error spec/spec.yaml: corners.typ.liberty not readable))
-$(if $(STQA_SLOW_LIB),,$(error spec/spec.yaml: corners.slow.liberty not readable))
+# every corner of spec/spec.yaml, each one the platform names (its config.mk: TYP_LIB_FILES,
+# SLOW_LIB_FILES, FAST_LIB_FILES, each extended by ADDITIONAL_<TYP|SLOW|FAST>_LIBS)
+STQA_CORNERS := $(shell $(STQA_PY) $(BLOCK_DIR)/scripts/specvar.py --keys corners)
+$(if $(STQA_CORNERS),,$(error spec/spec.yaml: corners not readable))
+STQA_PLATFORM_CORNER_typ := TYP
+STQA_PLATFORM_CORNER_slow := SLOW
+STQA_PLATFORM_CORNER_fast := FAST
+$(foreach c,$(STQA_CORNERS),$(if $(STQA_PLATFORM_CORNER_$(c)),,$(error spec/spec.yaml: corner '$(c)' is none of the platform's (typ, slow, fast))))
+$(foreach c,$(STQA_CORNERS),$(eval STQA_LIB_$(c) := $(shell $(STQA_PY) $(BLOCK_DIR)/scripts/specvar.py --path corners.$(c).liberty)))
+$(foreach c,$(STQA_CORNERS),$(if $(STQA_LIB_$(c)),,$(error spec/spec.yaml: corners.$(c).liberty not readable)))
 export ADDITIONAL_LEFS = $(STQA_ROOT)/views/lef/stqa.lef
-export ADDITIONAL_TYP_LIBS = $(STQA_TYP_LIB)
-export ADDITIONAL_SLOW_LIBS = $(STQA_SLOW_LIB)
-# The specification has no fast corner and the project makes no fast Liberty view: the flow
-# reads LIB_FILES = TYP_LIB_FILES (no CORNERS set), so no ADDITIONAL_FAST_LIBS.
+$(foreach c,$(STQA_CORNERS),$(eval export ADDITIONAL_$(STQA_PLATFORM_CORNER_$(c))_LIBS = $(STQA_LIB_$(c))))
+# The flow itself times with the typ Liberty alone: the platform sets LIB_FILES = TYP_LIB_FILES
+# and no CORNERS, so SLOW_LIB_FILES and FAST_LIB_FILES are read only where CORNERS is set. The
+# block's sign-off timing at every corner is OpenSTA's (scripts/sta_block.py, make block-sta).
 export ADDITIONAL_GDS = $(STQA_ROOT)/build/cells/stqa_tspc_dff_1.gds
 endif
 

@@ -81,7 +81,7 @@ def section():
     if "lowfreq" not in sp:
         raise LowFreqError("spec/spec.yaml has no lowfreq section")
     lf = sp["lowfreq"]
-    need = ("cases", "cycles", "steps_per_period", "method", "swing_fraction", "sample_phase",
+    need = ("cases", "corners", "cycles", "steps_per_period", "method", "swing_fraction", "sample_phase",
             "settle_ns", "d_delay_ns", "first_edge_ns", "load_pf", "slew_ns", "check_margin",
             "divider_inverter", "retention")
     missing = [k for k in need if k not in lf]
@@ -92,6 +92,9 @@ def section():
         raise LowFreqError(f"spec lowfreq.retention lacks {rmiss}")
     if list(lf["cases"]) != list(CASES):
         raise LowFreqError(f"spec lowfreq.cases {lf['cases']} are not this bench's {list(CASES)}")
+    odd = [c for c in lf["corners"] if c not in sp.get("corners", {})]
+    if not lf["corners"] or odd:
+        raise LowFreqError(f"spec lowfreq.corners {lf['corners']}: empty or not in corners ({odd})")
     return sp, lf
 
 
@@ -437,8 +440,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("CHAR_JOBS", "2")))
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "indep_lowfreq"))
     a = ap.parse_args(argv)
-    sp, _ = section()
-    corners = a.corners or list(sp["corners"])
+    sp, lf = section()
+    corners = a.corners or list(lf["corners"])
     rp = Path(a.report)
     if not rp.is_file():
         print(f"report {rp} does not exist")

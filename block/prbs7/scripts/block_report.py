@@ -64,8 +64,8 @@ def report(w):
                 "not this block's sign-off: its slacks, negative ones included, belong to the kit "
                 "flip-flop in that comparison run, not to our block.",
                 f"{kf['stdcell_count']} cells, {kf['stdcell_area_um2']:.1f} um2 without fill; "
-                f"{KIT_FLOP} typ setup WS {ks['corners']['typ']['setup_ws_ns']:.4f} ns, slow setup WS "
-                f"{ks['corners']['slow']['setup_ws_ns']:.4f} ns"]
+                f"{KIT_FLOP} " + ", ".join(f"{c} setup WS {r['setup_ws_ns']:.4f} ns"
+                                            for c, r in ks["corners"].items())]
     return "\n".join(out) + "\n", ok
 
 

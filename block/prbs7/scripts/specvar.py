@@ -3,6 +3,7 @@
 
   specvar.py corners.typ.liberty        ->  views/lib/stqa_typ_1p20V_27C.lib
   specvar.py --path corners.typ.liberty ->  the same, made absolute from the project root
+  specvar.py --keys corners              ->  typ slow fast (the keys of a mapping, in order)
 """
 import sys
 from pathlib import Path
@@ -23,7 +24,8 @@ def get(key, spec=None):
 
 def main(argv):
     absolute = "--path" in argv
-    keys = [a for a in argv if a != "--path"]
+    list_keys = "--keys" in argv
+    keys = [a for a in argv if a not in ("--path", "--keys")]
     if len(keys) != 1:
         print(__doc__, file=sys.stderr)
         return 2
@@ -32,6 +34,12 @@ def main(argv):
     except KeyError as e:
         print(f"ERROR {e}", file=sys.stderr)
         return 1
+    if list_keys:
+        if not isinstance(v, dict) or not v:
+            print(f"ERROR spec/spec.yaml: '{keys[0]}' is not a mapping with keys", file=sys.stderr)
+            return 1
+        print(" ".join(v))
+        return 0
     print(ROOT / v if absolute else v)
     return 0
 

@@ -7,7 +7,7 @@ Row-ready standard-cell work for the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_RO
    `stqa/rules.yaml`, one row a rule, each citing the kit document's title and section.
 2. **A TSPC divider library** that proves it. Built so far: `stqa_tspc_dff_1`, a positive-edge
    true-single-phase-clock D flip-flop, drawn by a klayout.db script, with a hand-written
-   schematic, LEF, Liberty (typ and slow) and Verilog views.
+   schematic, LEF, Liberty (typ, slow and fast) and Verilog views.
 3. **The demonstrator**: the parallel 2^7-1 PRBS generator of "A 60 mW per Lane, 4 x 23-Gb/s
    2^7-1 PRBS Generator" (E. Laskin, S. P. Voinigescu), section "PRBS Generator Design", placed
    and routed with OpenROAD-flow-scripts using our flip-flop.
@@ -76,7 +76,7 @@ and pytest runs one test at a time. On a 2-core machine: `make all BLOCK_CORES=2
 |---|---|
 | the cell's layout | `build/cells/stqa_tspc_dff_1.gds` |
 | the routed block | `build/block/results/ihp-sg13g2/prbs7/base/6_final.gds` (and `6_final.v`, `6_final.spef`) |
-| the block summary (step results, size, slacks at typ and slow, the comparison run) | `build/block/report.md`; wall times of the block's steps in `build/block/times.md`, the flow's log in `build/block/flow.log` |
+| the block summary (step results, size, slacks at typ, slow and fast, the comparison run) | `build/block/report.md`; wall times of the block's steps in `build/block/times.md`, the flow's log in `build/block/flow.log` |
 | the comparison run with the kit's flip-flop | `build/block/kitff/` and `build/block/results/ihp-sg13g2/prbs7/kitff/` |
 | the figures report | `build/reports/figures.md` |
 | pictures of the cells and the routed block | `build/reports/*.png`, drawn by `make pictures` (run by `make report` and `make all`) |
@@ -180,7 +180,7 @@ re-checks its figures with the independent bench instead (`tests/test_lowfreq.py
 |---|---|
 | `make cells` | draws `build/cells/stqa_tspc_dff_1.gds` from `cells/layout/stqa_tspc_dff_1.py` |
 | `make signoff` | kit DRC of the lone cell (extra rules on, no density), kit LVS against the hand-written schematic with a port-order term, kit DRC of a three-row abutment array beside kit cells |
-| `make pex simcheck` | Magic extraction with coupling capacitance; the extracted netlist in ngspice at typ and slow against the committed Verilog model in Icarus under one fixed stimulus |
+| `make pex simcheck` | Magic extraction with coupling capacitance; the extracted netlist in ngspice at typ, slow and fast against the committed Verilog model in Icarus under one fixed stimulus |
 | `make lef` | `build/views/lef/stqa.lef` from the layout |
 | `make char` | ngspice characterisation at every corner of the specification into `build/views/lib/` |
 | `make verilog` | `build/views/verilog/stqa_cells.v`, the Verilog model with its delays from the committed typ Liberty |
@@ -188,7 +188,7 @@ re-checks its figures with the independent bench instead (`tests/test_lowfreq.py
 | `make stqa-bench` | stqa against the kit's DRC over the kit's `sg13g2_stdcell`: both wall times and their ratio in `build/reports/stqa_bench.md` (a benchmark: neither `make all` nor the tests run it in full) |
 | `make pictures` | a PNG of each cell and of the routed block in `build/reports/` |
 | `make kitxor` | Activ, GatPoly and Metal1 of our cell XORed against every kit cell: no kit cell may be equal |
-| `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ and slow (a verdict per corner and kind), the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench (`block-indep`), kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
+| `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ, slow and fast (a verdict per corner and kind), the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench (`block-indep`), kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
 | `make lowfreq` | `build/reports/lowfreq.md`: how long each state holds with the clock stopped, and the lowest clock frequency searched over every state and transition, the flip-flop wired as a divide-by-two with the kit's inverter among them (char/retention.py; about 5 minutes with 3 jobs, not run by `make all` or CI) |
 | `make lowfreq-check` | the committed `reports/lowfreq.md` against the independent bench (char/indep/run_lowfreq.py): every case passes at the figure x 1.03, the limiting case fails at x 0.97, each retention time within 5 % |
 | `make report` | `build/reports/figures.md`: cell size, timing against the kit's flip-flops, the lowest clock frequency (quoted from `reports/lowfreq.md`), block figures (with the kit flip-flop comparison run, `make block-kitff`), stamped with command and commit |
@@ -222,7 +222,7 @@ gate's own tests add cases just past its limits and garbled or missing inputs.
 ## Conventions
 
 - All figures that tests compare with come from `spec/spec.yaml`: corners (typ: mos_tt,
-  1.20 V, 27 C; slow: mos_ss, 1.08 V, 125 C), the input-waveform convention (ideal source,
+  1.20 V, 27 C; slow: mos_ss, 1.08 V, 125 C; fast: mos_ff, 1.32 V, -40 C), the input-waveform convention (ideal source,
   linear ramp whose 20-80 % time is the table slew; delays at 50 %, slews 20-80 %), tolerances,
   the declared pin order, and the block's clock, port drive and load, derates, limits and
   corner-RC pairs. Row geometry lives in the stqa rule table, `stqa/rules.yaml`.

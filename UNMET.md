@@ -27,7 +27,6 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Corners, views and entries not built
 | item | reason |
 |---|---|
-| characterisation at -40 C (a fast corner) | only typ (27 C) and slow (125 C) are in the specification so far |
 | internal_power tables in Liberty | not characterised yet: the power of the cell with a running clock is not in the Liberty (its leakage_power is the stopped cell's, see below) |
 | CLK min_pulse_width and a maximum CLK slew for the dynamic cell | not characterised yet |
 | full 7 x 7 tables of the kit's index | CLK->Q tables are 6 x 7: the kit's index up to 0.6408 ns and 0.108 pF plus 0.05 ns, 0.005 pF and 0.015 pF of this library's own (the kit's 1.263 and 2.5074 ns, 0.18 and 0.3 pF are left out: the block's limits are 0.5 ns and 0.1 pF, spec block.limits); setup/hold tables are 3 x 3 of the kit's index (spec characterisation.constraint_index_ns): at the block's setup/hold points their interpolation was within tolerances.independent_vs_table in one measurement (typ hold 2.4 ps under a direct bisection, 2.7 ps allowed), and no gate checks those points |
@@ -43,7 +42,7 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | item | reason |
 |---|---|
 | highest toggle rate of each cell | not measured yet |
-| lowest toggle rate of each cell | stqa_tspc_dff_1 only (reports/lowfreq.md by `make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)): six clocked cases, the divide-by-two wiring with the kit's inverter among them, at 50 % duty, one load (0.001 pF) and one slew (0.174 ns), typ and slow; other loads, slews, duty cycles and any other cell are not searched; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run the search itself (about 8 minutes on two jobs) |
+| lowest toggle rate of each cell | stqa_tspc_dff_1 only (reports/lowfreq.md by `make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)): six clocked cases, the divide-by-two wiring with the kit's inverter among them, at 50 % duty, one load (0.001 pF) and one slew (0.174 ns), typ and slow (spec lowfreq.corners): not fast (-40 C), where leakage is least and the lowest rate is expected lowest, which was not measured; other loads, slews, duty cycles and any other cell are not searched; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run the search itself (about 8 minutes on two jobs) |
 | power against the kit's own cells | not tabulated yet (area, CLK->Q, setup and hold are, by `make char-report`) |
 | hold time of stqa_tspc_dff_1 | positive (0.034 ns typ, 0.054 ns slow at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
 
@@ -52,8 +51,8 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 |---|---|
 | PRBS clocked through our divider | no divider cell yet: the block is clocked directly by its clock port |
 | clock tree | the flow's CTS buffers are removed (block/prbs7/scripts/post_cts.tcl) so the eight flip-flops sit on the clock net directly |
-| min/max RC pair per corner | the platform ships one extraction rule set; both corners read the same 6_final.spef |
-| fast corner in the flow and STA | not in the specification yet |
+| min/max RC pair per corner | the platform ships one extraction rule set (OpenRCX, rcx_patterns.rules); typ, slow and fast all read the same 6_final.spef (spec block.corner_rc) |
+| multi-corner timing inside the flow | the flow's placement, resizing and repair time with the typ Liberty alone (the platform sets LIB_FILES = TYP_LIB_FILES and no CORNERS); slow and fast are judged by the sign-off STA only (block/prbs7/scripts/sta_block.py) |
 | timing in the gate-level simulation | Icarus runs the routed netlist without SDF or specify delays: functional only |
 | kit Liberty versions | the flow reads the platform's copies of the kit Liberty, STA reads the kit's own (newer revision) |
 

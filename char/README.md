@@ -134,7 +134,11 @@ through the low phase, the flip-flop wired as a divide-by-two with the kit's sg1
 them, the lowest clock frequency at which Q stays within 10 % of its rail after every edge
 (bisection in log f, maximum step T / 20000, trap integration). The lowest clock frequency of a
 corner is the greatest of the cases' lowest passing frequencies; every case is run again there
-and must pass. The report, `reports/lowfreq.md`, names the limiting case. CI does not repeat the
+and must pass. The search and its check run at the corners of `lowfreq.corners`, typ and slow:
+not at fast (-40 C), where leakage, which empties the floating nodes, is least, so its lowest
+clock frequency is expected below the other two and slow's (125 C) is the one that bounds the
+cell's use; that expectation was not measured. The report, `reports/lowfreq.md`, names the
+limiting case. CI does not repeat the
 search: the independent bench (`char/indep/run_lowfreq.py`, hand-written decks, its own report
 reader) runs every case at the figure x 1.03 (each must pass) and the limiting case at x 0.97
 (it must fail), and each clock-stopped retention time within 5 % (`tests/test_lowfreq.py`).
