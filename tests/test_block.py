@@ -549,14 +549,27 @@ def _sta_on_copy(flow, tmp_path, capsys, **changes):
     return rc, json.loads((tmp_path / "o" / "result.json").read_text()), cap.out
 
 
+# the corner with the least setup slack and the one with the least hold slack on the routed
+# design (test_sta_corner_order)
+SETUP_CRITICAL, HOLD_CRITICAL = "slow", "fast"
+
+
 def test_sta_corner_order(sta):
-    """On the routed design slow has the lower setup slack and typ the lower hold slack. One SDC
-    serves both corners, and its period and uncertainty move a path's slack alike at both, so
-    only 'slow setup fails, typ passes' and 'typ hold fails, slow passes' can be planted on the
-    real design; the other two are planted in the judging functions (test_sta_verdict_...)."""
+    """On the routed design slow has the least setup slack and fast the least hold slack (then
+    typ, then slow: the faster the corner, the less hold slack). One SDC serves every corner,
+    and its period and uncertainty move a path's slack alike at each, so only 'slow setup fails,
+    the others pass' and 'fast hold fails, the others pass' can be planted on the real design;
+    the other corners and kinds are planted in the judging functions (test_sta_verdict_...)."""
     c = sta["corners"]
-    assert c["slow"]["setup_ws_ns"] < c["typ"]["setup_ws_ns"]
-    assert c["typ"]["hold_ws_ns"] < c["slow"]["hold_ws_ns"]
+    assert all(c[SETUP_CRITICAL]["setup_ws_ns"] < c[k]["setup_ws_ns"] for k in c if k != SETUP_CRITICAL)
+    assert c["fast"]["hold_ws_ns"] < c["typ"]["hold_ws_ns"] < c["slow"]["hold_ws_ns"]
+    assert HOLD_CRITICAL == "fast"
+
+
+def _others_pass(out, corner):
+    for c in SPEC["corners"]:
+        if c != corner:
+            assert re.search(rf"^\s*{c}: setup PASS .*hold PASS", out, re.M), (c, out)
 
 
 @pytest.mark.parametrize("side", ["past", "inside"])
@@ -564,48 +577,48 @@ def test_sta_only_slow_setup_fails(flow, sta, tmp_path, capsys, side):
     """The real STA on the routed design with a period shortened by slow's setup slack and
     JUST_NS more (past: slow setup fails, every other verdict passes) or JUST_NS less (inside:
     all pass). A flip-flop to flip-flop path's setup slack moves by exactly the period change."""
-    p0, ws = SPEC["block"]["clock"]["period_ns"], sta["corners"]["slow"]["setup_ws_ns"]
-    assert sta["corners"]["slow"]["setup_path_from"].split()[0].startswith("u_ff_")
-    assert sta["corners"]["slow"]["setup_path_to"].split()[0].startswith("u_ff_")
+    p0, ws = SPEC["block"]["clock"]["period_ns"], sta["corners"][SETUP_CRITICAL]["setup_ws_ns"]
+    assert sta["corners"][SETUP_CRITICAL]["setup_path_from"].split()[0].startswith("u_ff_")
+    assert sta["corners"][SETUP_CRITICAL]["setup_path_to"].split()[0].startswith("u_ff_")
     period = p0 - ws - JUST_NS if side == "past" else p0 - ws + JUST_NS
     rc, res, out = _sta_on_copy(flow, tmp_path, capsys, period_ns=period)
-    slow = res["corners"]["slow"]["setup_ws_ns"]
+    slow = res["corners"][SETUP_CRITICAL]["setup_ws_ns"]
     if side == "past":
         want = json.loads(json.dumps(ALL_PASS))
-        want["slow"]["setup"] = "FAIL"
+        want[SETUP_CRITICAL]["setup"] = "FAIL"
         assert rc == 1 and res["status"] == "FAIL" and res["verdicts"] == want
         assert abs(slow + JUST_NS) <= 2e-4
-        assert len(res["failures"]) == 1 and res["failures"][0].startswith("slow: setup worst slack")
-        assert re.search(r"^\s*slow: setup FAIL .*hold PASS", out, re.M)
-        assert re.search(r"^\s*typ: setup PASS .*hold PASS", out, re.M)
+        assert len(res["failures"]) == 1 and res["failures"][0].startswith(f"{SETUP_CRITICAL}: setup worst slack")
+        assert re.search(rf"^\s*{SETUP_CRITICAL}: setup FAIL .*hold PASS", out, re.M)
+        _others_pass(out, SETUP_CRITICAL)
     else:
         assert rc == 0 and res["status"] == "PASS" and res["verdicts"] == ALL_PASS
         assert abs(slow - JUST_NS) <= 2e-4
 
 
 @pytest.mark.parametrize("side", ["past", "inside"])
-def test_sta_only_typ_hold_fails(flow, sta, tmp_path, capsys, side):
-    """The real STA with the clock uncertainty raised by typ's hold slack and JUST_NS more
-    (past: typ hold fails, every other verdict passes) or JUST_NS less (inside: all pass). The
+def test_sta_only_fast_hold_fails(flow, sta, tmp_path, capsys, side):
+    """The real STA with the clock uncertainty raised by fast's hold slack and JUST_NS more
+    (past: fast hold fails, every other verdict passes) or JUST_NS less (inside: all pass). The
     period grows by the uncertainty's rise over the I/O delay fraction, so the I/O delays
     (a fraction of the period) grow as much as the uncertainty and setup keeps its margin."""
     b = SPEC["block"]
     u0, p0, frac = b["clock"]["uncertainty_ns"], b["clock"]["period_ns"], b["io_delay_fraction"]
-    ws = sta["corners"]["typ"]["hold_ws_ns"]
+    ws = sta["corners"][HOLD_CRITICAL]["hold_ws_ns"]
     du = ws + JUST_NS if side == "past" else ws - JUST_NS
     rc, res, out = _sta_on_copy(flow, tmp_path, capsys, uncertainty_ns=u0 + du, period_ns=p0 + du / frac)
-    typ = res["corners"]["typ"]["hold_ws_ns"]
+    hold = res["corners"][HOLD_CRITICAL]["hold_ws_ns"]
     if side == "past":
         want = json.loads(json.dumps(ALL_PASS))
-        want["typ"]["hold"] = "FAIL"
+        want[HOLD_CRITICAL]["hold"] = "FAIL"
         assert rc == 1 and res["status"] == "FAIL" and res["verdicts"] == want
-        assert abs(typ + JUST_NS) <= 2e-4
-        assert len(res["failures"]) == 1 and res["failures"][0].startswith("typ: hold worst slack")
-        assert re.search(r"^\s*typ: setup PASS .*hold FAIL", out, re.M)
-        assert re.search(r"^\s*slow: setup PASS .*hold PASS", out, re.M)
+        assert abs(hold + JUST_NS) <= 2e-4
+        assert len(res["failures"]) == 1 and res["failures"][0].startswith(f"{HOLD_CRITICAL}: hold worst slack")
+        assert re.search(rf"^\s*{HOLD_CRITICAL}: setup PASS .*hold FAIL", out, re.M)
+        _others_pass(out, HOLD_CRITICAL)
     else:
         assert rc == 0 and res["status"] == "PASS" and res["verdicts"] == ALL_PASS
-        assert abs(typ - JUST_NS) <= 2e-4
+        assert abs(hold - JUST_NS) <= 2e-4
 
 
 @pytest.mark.parametrize("corner", list(SPEC["corners"]))
@@ -613,8 +626,8 @@ def test_sta_only_typ_hold_fails(flow, sta, tmp_path, capsys, side):
 @pytest.mark.parametrize("ws,ok", [(-0.0001, False), (0.0, True)])
 def test_sta_verdict_names_the_one_failing_corner_and_kind(corner, kind, ws, ok):
     """Judging functions fed crafted per-corner results: one corner's one kind just past (or at)
-    the limit, everything else passing. This covers typ setup failing while slow passes and slow
-    hold failing while typ passes, which one SDC cannot reach on the routed design
+    the limit, everything else passing. This covers setup failing alone at typ or fast and hold
+    failing alone at typ or slow, which one SDC cannot reach on the routed design
     (test_sta_corner_order)."""
     per = {c: _corner() for c in SPEC["corners"]}
     per[corner] = _corner(**{kind: ws})
@@ -715,8 +728,8 @@ def test_halved_liberty_arc_fails_the_independent_check(flow, sta, bench, tmp_pa
     """A Liberty copy with the CLK->Q arc's delay tables (cell_rise and cell_fall) halved at
     slow: STA, run on the routed design with a spec copy that names it, reads the halved figure
     on slow's worst setup path and the comparison with the bench fails by more than the
-    tolerance; the arc STA read from the committed Liberty passes, and typ, whose Liberty is
-    untouched, reads the same figures as before."""
+    tolerance; the arc STA read from the committed Liberty passes, and the other corners, whose
+    Liberty is untouched, read the same figures as before."""
     base = next(a for a in sta["corners"]["slow"]["clkq_arcs"] if a["path"] == "setup")
     lib = ROOT / SPEC["corners"]["slow"]["liberty"]
     half = tmp_path / "half.lib"
@@ -724,7 +737,9 @@ def test_halved_liberty_arc_fails_the_independent_check(flow, sta, bench, tmp_pa
     s, _, sdc = _spec_copy(tmp_path / "in", liberty={"slow": half})
     res = sta_block.run(flow, tmp_path / "o", sdc=sdc, spec=s)
     arc = next(a for a in res["corners"]["slow"]["clkq_arcs"] if a["path"] == "setup")
-    assert res["corners"]["typ"]["clkq_arcs"] == sta["corners"]["typ"]["clkq_arcs"]
+    for c in SPEC["corners"]:
+        if c != "slow":
+            assert res["corners"][c]["clkq_arcs"] == sta["corners"][c]["clkq_arcs"]
     rel, abs_ns = indep_block.tolerance(SPEC)
     rows, fails = indep_block.judge({"slow": [arc]}, bench, rel, abs_ns)
     assert rows[0]["verdict"] == "FAIL" and len(fails) == 1 and fails[0].startswith("slow setup path")

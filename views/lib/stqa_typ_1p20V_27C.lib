@@ -4,7 +4,7 @@
  Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 10228145d6680e11..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git 750c9ddb336e; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 3 --work build/char/work --out-dir build/views/lib --json build/char/results.json
+ Source tree: git 58cd10d79cce; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 2 --work build/char/work --out-dir build/views/lib --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
@@ -19,11 +19,11 @@
    power of the supply and both input sources averaged over the last 500 us (char/README.md, 'Leakage').
    Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 119.4 us; !CLK&D&Q at 119.4 us; CLK&!D&Q at 25.44 us; CLK&D&!Q at 158.1 us.
    A state that loses Q keeps its name; its value is the settled power with its inputs held.
- Generated 2026-12-18 02:47 UTC. Do not edit by hand: `make views` rewrites it.
+ Generated 2026-12-18 04:10 UTC. Do not edit by hand: `make views` rewrites it.
 */
 library (stqa_typ_1p20V_27C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-18 02:47 UTC";
+  date : "2026-12-18 04:10 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

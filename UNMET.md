@@ -31,7 +31,7 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | CLK min_pulse_width and a maximum CLK slew for the dynamic cell | not characterised yet |
 | full 7 x 7 tables of the kit's index | CLK->Q tables are 6 x 7: the kit's index up to 0.6408 ns and 0.108 pF plus 0.05 ns, 0.005 pF and 0.015 pF of this library's own (the kit's 1.263 and 2.5074 ns, 0.18 and 0.3 pF are left out: the block's limits are 0.5 ns and 0.1 pF, spec block.limits); setup/hold tables are 3 x 3 of the kit's index (spec characterisation.constraint_index_ns): at the block's setup/hold points their interpolation was within tolerances.independent_vs_table in one measurement (typ hold 2.4 ps under a direct bisection, 2.7 ps allowed), and no gate checks those points |
 | setup/hold bisection at the 1 ps step | runs at a 5 ps maximum step (spec characterisation.constraint_max_step_ps); char/step_compare.py bisects 6 points (3 a corner) at 5 ps and at 1 ps, and reports/step_compare.md gives both: table values within 0.14 ps (one bisection step), reference CLK->Q within 0.11 ps |
-| leakage of a dynamic cell | leakage_power is the settled power of the stopped cell (inputs held 3000 us, the last 500 us averaged, settle rule in spec characterisation.leakage_*), checked by char/indep/dff_leak.sp; four states lose Q before they settle (the Liberty header and char/README.md name them, with their times); the power with a running clock is not characterised |
+| leakage of a dynamic cell | leakage_power is the settled power of the stopped cell (inputs held 3000 us, the last 500 us averaged, settle rule in spec characterisation.leakage_*), checked by char/indep/dff_leak.sp; four states lose Q before they settle (the Liberty header and char/README.md name them, with their times); at fast (1.32 V, -40 C) the settled CLK-low states draw about 11.7 uW (a floating node settles part-way between the rails), against 179 nW at typ: a design weakness of the stopped cell, no limit of the specification; the power with a running clock is not characterised |
 | wire resistance in the extracted netlist | Magic extraction is capacitance (with coupling) only |
 | extraction of a hierarchical cell | signoff/pex.py handles flat cells only and fails on others |
 | antenna check of the cell and of the block | the kit DRC runs without its antenna deck here |

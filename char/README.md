@@ -8,7 +8,7 @@ writes the committed views.
 
 | command | what |
 |---|---|
-| `make char` | both corners into `build/views/lib/` (180 tasks; about 2.5 min with `CHAR_JOBS=2`) |
+| `make char` | every corner (typ, slow, fast) into `build/views/lib/` (270 tasks; about 7 min with `CHAR_JOBS=2` on a shared machine) |
 | `make char-fresh` | the same as `make char` (what tests/test_liberty.py compares with the committed files) |
 | `make verilog` | `build/views/verilog/stqa_cells.v` from the committed typ Liberty |
 | `make views-lib`, `make views-verilog` | `make char` / `make verilog`, then copy the fresh files over the committed ones (part of `make views`) |
@@ -77,13 +77,17 @@ time (about 1.5 ms at typ, 0.1 ms at slow); on the way a node can pass part-way 
 rails, and the cell then draws microwatts for tens of microseconds. Averaged 0.5-1 us after
 the state is set (this library's earlier definition) the states drew 3 to 264 pW at typ and
 0.4 to 1.1 nW at slow; settled they draw about 179 nW (CLK low), 125 nW (CLK and D high) and
-0.24 nW (CLK high, D low) at typ, and 1.1 to 3.4 nW at slow. These settled values are what the
+0.24 nW (CLK high, D low) at typ, and 1.1 to 3.4 nW at slow. At fast (mos_ff, 1.32 V, -40 C)
+the settled CLK-low states draw about 11.7 uW and CLK and D high about 8.8 uW (CLK high, D low:
+0.44 nW), a node left part-way between the rails turning on both devices of the gate it drives;
+the cell's mean leakage there is 8.0 uW against 121 nW at typ. These settled values are what the
 Liberty holds: the power of a cell whose clock has stopped. A running cell draws its dynamic
 power instead, which this Liberty does not give (it has no internal_power groups).
 
 States that lose Q: in four of the eight states Q moves by more than 10 % of VDD before the
 power settles: !CLK&!D&Q, !CLK&D&Q, CLK&!D&Q and CLK&D&!Q (at typ after about 119, 119, 26
-and 158 us; at slow after about 15, 15, 3.4 and 17 us). Such a state keeps its `when` name;
+and 158 us; at slow after about 15, 15, 3.4 and 17 us; at fast after about 131, 131, 52 and
+209 us). Such a state keeps its `when` name;
 its value is the settled power with the state's inputs held, by then equal to that of the
 state with the other Q. The Liberty header lists these states with each corner's times, and
 the independent bench checks that list. How long each state holds Q and the lowest clock
