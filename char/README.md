@@ -126,7 +126,8 @@ range: when ngspice aborts with "Timestep too small" at a CLK edge or the stop t
 slow, 0.11332 ns, 0.0073 pF, a point of the block's STA: the quiet 709.5 ps before the fifth
 CLK edge ended 3.1e-22 s short of it), the run is repeated with the clock period longer by
 0.31, then 0.67 ps; an abort elsewhere, or at every nudge, is a failure.
-Both corners: about 160 ngspice runs (`make char-indep CHAR_JOBS=2`: about 1.5 min).
+Every corner (typ, slow, fast): 235 ngspice runs (`make char-indep CHAR_JOBS=2`: about 5 min on a
+shared machine).
 
 ## Dynamic operation
 
