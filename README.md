@@ -189,7 +189,7 @@ re-checks its figures with the independent bench instead (`tests/test_lowfreq.py
 | `make pictures` | a PNG of each cell and of the routed block in `build/reports/` |
 | `make kitxor` | Activ, GatPoly and Metal1 of our cell XORed against every kit cell: no kit cell may be equal |
 | `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ, slow and fast (a verdict per corner and kind), the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench (`block-indep`), kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
-| `make lowfreq` | `build/reports/lowfreq.md`: how long each state holds with the clock stopped, and the lowest clock frequency searched over every state and transition, the flip-flop wired as a divide-by-two with the kit's inverter among them (char/retention.py; about 5 minutes with 3 jobs, not run by `make all` or CI) |
+| `make lowfreq` | `build/reports/lowfreq.md`: how long each state holds with the clock stopped, and the lowest clock frequency searched over every state and transition, the flip-flop wired as a divide-by-two with the kit's inverter among them, at typ and slow (spec lowfreq.corners; not fast, see char/README.md) (char/retention.py; about 5 minutes with 3 jobs, not run by `make all` or CI) |
 | `make lowfreq-check` | the committed `reports/lowfreq.md` against the independent bench (char/indep/run_lowfreq.py): every case passes at the figure x 1.03, the limiting case fails at x 0.97, each retention time within 5 % |
 | `make report` | `build/reports/figures.md`: cell size, timing against the kit's flip-flops, the lowest clock frequency (quoted from `reports/lowfreq.md`), block figures (with the kit flip-flop comparison run, `make block-kitff`), stamped with command and commit |
 | `make check-views` | the committed LEF, Verilog model and figures report against the fresh ones in `build/` |
