@@ -44,7 +44,7 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | highest toggle rate of each cell | not measured yet |
 | lowest toggle rate of each cell | stqa_tspc_dff_1 only (reports/lowfreq.md by `make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)): six clocked cases, the divide-by-two wiring with the kit's inverter among them, at 50 % duty, one load (0.001 pF) and one slew (0.174 ns), typ and slow (spec lowfreq.corners): not fast (-40 C), where leakage is least and the lowest rate is expected lowest, which was not measured; other loads, slews, duty cycles and any other cell are not searched; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run the search itself (about 8 minutes on two jobs) |
 | power against the kit's own cells | not tabulated yet (area, CLK->Q, setup and hold are, by `make char-report`) |
-| hold time of stqa_tspc_dff_1 | positive (0.034 ns typ, 0.054 ns slow at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
+| hold time of stqa_tspc_dff_1 | positive (0.034 ns typ, 0.054 ns slow, 0.024 ns fast at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
 
 ## Demonstrator
 | item | reason |
