@@ -27,12 +27,11 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Corners, views and entries not built
 | item | reason |
 |---|---|
-| characterisation at -40 C (a fast corner) | only typ (27 C) and slow (125 C) are in the specification so far |
 | internal_power tables in Liberty | not characterised yet: the power of the cell with a running clock is not in the Liberty (its leakage_power is the stopped cell's, see below) |
 | CLK min_pulse_width and a maximum CLK slew for the dynamic cell | not characterised yet |
 | full 7 x 7 tables of the kit's index | CLK->Q tables are 6 x 7: the kit's index up to 0.6408 ns and 0.108 pF plus 0.05 ns, 0.005 pF and 0.015 pF of this library's own (the kit's 1.263 and 2.5074 ns, 0.18 and 0.3 pF are left out: the block's limits are 0.5 ns and 0.1 pF, spec block.limits); setup/hold tables are 3 x 3 of the kit's index (spec characterisation.constraint_index_ns): at the block's setup/hold points their interpolation was within tolerances.independent_vs_table in one measurement (typ hold 2.4 ps under a direct bisection, 2.7 ps allowed), and no gate checks those points |
 | setup/hold bisection at the 1 ps step | runs at a 5 ps maximum step (spec characterisation.constraint_max_step_ps); char/step_compare.py bisects 6 points (3 a corner) at 5 ps and at 1 ps, and reports/step_compare.md gives both: table values within 0.14 ps (one bisection step), reference CLK->Q within 0.11 ps |
-| leakage of a dynamic cell | leakage_power is the settled power of the stopped cell (inputs held 3000 us, the last 500 us averaged, settle rule in spec characterisation.leakage_*), checked by char/indep/dff_leak.sp; four states lose Q before they settle (the Liberty header and char/README.md name them, with their times); the power with a running clock is not characterised |
+| leakage of a dynamic cell | leakage_power is the settled power of the stopped cell (inputs held 3000 us, the last 500 us averaged, settle rule in spec characterisation.leakage_*), checked by char/indep/dff_leak.sp; four states lose Q before they settle (the Liberty header and char/README.md name them, with their times); at fast (1.32 V, -40 C) the settled CLK-low states draw about 11.7 uW (a floating node settles part-way between the rails), against 179 nW at typ: a design weakness of the stopped cell, no limit of the specification; the power with a running clock is not characterised |
 | wire resistance in the extracted netlist | Magic extraction is capacitance (with coupling) only |
 | extraction of a hierarchical cell | signoff/pex.py handles flat cells only and fails on others |
 | antenna check of the cell and of the block | the kit DRC runs without its antenna deck here |
@@ -43,17 +42,17 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | item | reason |
 |---|---|
 | highest toggle rate of each cell | not measured yet |
-| lowest toggle rate of each cell | stqa_tspc_dff_1 only (reports/lowfreq.md by `make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)): six clocked cases, the divide-by-two wiring with the kit's inverter among them, at 50 % duty, one load (0.001 pF) and one slew (0.174 ns), typ and slow; other loads, slews, duty cycles and any other cell are not searched; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run the search itself (about 8 minutes on two jobs) |
+| lowest toggle rate of each cell | stqa_tspc_dff_1 only (reports/lowfreq.md by `make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)): six clocked cases, the divide-by-two wiring with the kit's inverter among them, at 50 % duty, one load (0.001 pF) and one slew (0.174 ns), typ and slow (spec lowfreq.corners): not fast (-40 C), where leakage is least and the lowest rate is expected lowest, which was not measured; other loads, slews, duty cycles and any other cell are not searched; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run the search itself (about 8 minutes on two jobs) |
 | power against the kit's own cells | not tabulated yet (area, CLK->Q, setup and hold are, by `make char-report`) |
-| hold time of stqa_tspc_dff_1 | positive (0.034 ns typ, 0.054 ns slow at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
+| hold time of stqa_tspc_dff_1 | positive (0.034 ns typ, 0.054 ns slow, 0.024 ns fast at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
 
 ## Demonstrator
 | item | reason |
 |---|---|
 | PRBS clocked through our divider | no divider cell yet: the block is clocked directly by its clock port |
 | clock tree | the flow's CTS buffers are removed (block/prbs7/scripts/post_cts.tcl) so the eight flip-flops sit on the clock net directly |
-| min/max RC pair per corner | the platform ships one extraction rule set; both corners read the same 6_final.spef |
-| fast corner in the flow and STA | not in the specification yet |
+| min/max RC pair per corner | the platform ships one extraction rule set (OpenRCX, rcx_patterns.rules); typ, slow and fast all read the same 6_final.spef (spec block.corner_rc) |
+| multi-corner timing inside the flow | the flow's placement, resizing and repair time with the typ Liberty alone (the platform sets LIB_FILES = TYP_LIB_FILES and no CORNERS); slow and fast are judged by the sign-off STA only (block/prbs7/scripts/sta_block.py) |
 | timing in the gate-level simulation | Icarus runs the routed netlist without SDF or specify delays: functional only |
 | kit Liberty versions | the flow reads the platform's copies of the kit Liberty, STA reads the kit's own (newer revision) |
 
@@ -61,6 +60,6 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | item | reason |
 |---|---|
 | CI wall time on a real 2-core machine | not measured on one. A stand-in: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone at commit 930224c, on an 8-core machine whose other six cores ran `make all` at the same time, took 17 min 28 s (740 tests); the same job on all eight cores at commit 563818d took 15 min 26 s. `.ci/run` prints its wall time against spec ci.wall_limit_min (60 min) and fails when over |
-| simcheck: typ failing at the high edge (a 1 read too low) while slow passes | no damage of the extracted netlist was found that does it (channel lengths x4 to x25 on each device, slews up to 5.8 ns); planted at the judging function (tests/test_pex_sim.py) |
-| block STA: typ setup failing while slow passes, and slow hold failing while typ passes | not reachable on this design with one SDC (slow is the setup-critical corner, typ the hold-critical one); planted at the judging function (tests/test_block.py) |
+| simcheck: typ failing alone, and fast failing alone at the high edge | on the extracted netlist, slow fails alone at either edge (damaged output devices) and fast alone at the low edge (clock and D slew 1.28 ns); typ alone at the high edge was not found (channel lengths x4 to x25 on each device, slews up to 5.8 ns), and the slow-ramp stimulus that fails typ at the low edge (2.9 ns) fails fast too, so that case runs at typ and slow only; fast alone at the high edge was not searched. Each is planted at the judging function (tests/test_pex_sim.py) |
+| block STA: setup failing alone at typ or fast, and hold failing alone at typ or slow | not reachable on this design with one SDC (slow is the setup-critical corner, fast the hold-critical one, then typ, then slow); planted at the judging function (tests/test_block.py) |
 | block LVS on the schematic faults | the W/L nudges and port swaps of faults/list.yaml are run against every cell-level gate that reads the schematic, not against the block's LVS, which needs a routed block a damage |
