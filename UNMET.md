@@ -6,11 +6,12 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Cells not built
 | item | reason |
 |---|---|
-| TSPC /2 divider cell | not built yet: the spine (one flip-flop through every gate) came first |
-| static /2 divider cell | not built yet |
+| TSPC /2 divider cell (stqa_tspc_div2_1) | not built yet: no layout script, schematic or spec entry is committed. The tree is ready for it (every step runs over spec cells:, keyed by the cell's kind), but the kind div2 is not implemented by characterisation, the Verilog model generator, simcheck's bench or the lowest-frequency search: each stops naming the kind (tests/test_cell_kinds.py) |
+| static /2 divider cell (stqa_div2_1) | not built yet, as the TSPC /2 (kind div2_reset not implemented either) |
 | /2-3 divider cell | not built yet |
 | drive variants (e.g. a _2 or _4 output of the flip-flop) | not built yet |
 | a library of 8 to 12 cells | 1 cell built (stqa_tspc_dff_1) |
+| steps that still handle the flip-flop alone | the independent bench (char/indep/run_indep.py, run_lowfreq.py), the kit comparison (char/compare_kit.py) and the Liberty writer (char/liberty.py: the ff group, five pins) handle kind dff only and stop when the specification holds another cell (stqa/spec.py require_single); the block instantiates stqa_tspc_dff_1 by name; the signoff gate tests plant their DRC and abutment cases on the flip-flop only, while `make signoff-abut` loops over every cell |
 | flip-flop 9 sites wide (4.32 um) | the drawn cell is 10 sites (4.80 um); no arrangement found that is 9 sites wide with one metal layer |
 
 ## stqa: what the rule families leave out
@@ -28,7 +29,7 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | item | reason |
 |---|---|
 | internal_power tables in Liberty | not characterised yet: the power of the cell with a running clock is not in the Liberty (its leakage_power is the stopped cell's, see below) |
-| CLK min_pulse_width and a maximum CLK slew for the dynamic cell | not characterised yet |
+| CLK min_period / min_pulse_width in Liberty, and a maximum CLK slew for the dynamic cell | not written yet: char/toggle.py liberty_clock_limits gives min_period and the pulse widths per Liberty corner from reports/toggle.md (typ = tt 27 C, slow = ss 125 C, fast = ff -40 C), but char/liberty.py does not write them and no STA reads them; for the flip-flop the table's figure is that of the divide-by-two loop with the kit's inverter, not the flip-flop's own minimum period |
 | full 7 x 7 tables of the kit's index | CLK->Q tables are 6 x 7: the kit's index up to 0.6408 ns and 0.108 pF plus 0.05 ns, 0.005 pF and 0.015 pF of this library's own (the kit's 1.263 and 2.5074 ns, 0.18 and 0.3 pF are left out: the block's limits are 0.5 ns and 0.1 pF, spec block.limits); setup/hold tables are 3 x 3 of the kit's index (spec characterisation.constraint_index_ns): at the block's setup/hold points their interpolation was within tolerances.independent_vs_table in one measurement (typ hold 2.4 ps under a direct bisection, 2.7 ps allowed), and no gate checks those points |
 | setup/hold bisection at the 1 ps step | runs at a 5 ps maximum step (spec characterisation.constraint_max_step_ps); char/step_compare.py bisects 6 points (3 a corner) at 5 ps and at 1 ps, and reports/step_compare.md gives both: table values within 0.14 ps (one bisection step), reference CLK->Q within 0.11 ps |
 | leakage of a dynamic cell | leakage_power is the settled power of the stopped cell (inputs held 3000 us, the last 500 us averaged, settle rule in spec characterisation.leakage_*), checked by char/indep/dff_leak.sp; four states lose Q before they settle (the Liberty header and char/README.md name them, with their times); at fast (1.32 V, -40 C) the settled CLK-low states draw about 11.7 uW (a floating node settles part-way between the rails), against 179 nW at typ: a design weakness of the stopped cell, no limit of the specification; the power with a running clock is not characterised |
@@ -41,8 +42,8 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Figures not met or not reported yet
 | item | reason |
 |---|---|
-| highest toggle rate of each cell | not measured yet |
-| lowest toggle rate of each cell | stqa_tspc_dff_1 only (reports/lowfreq.md by `make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)): six clocked cases, the divide-by-two wiring with the kit's inverter among them, at 50 % duty, one load (0.001 pF) and one slew (0.174 ns), typ and slow (spec lowfreq.corners): not fast (-40 C), where leakage is least and the lowest rate is expected lowest, which was not measured; other loads, slews, duty cycles and any other cell are not searched; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run the search itself (about 8 minutes on two jobs) |
+| highest toggle rate of each cell | stqa_tspc_dff_1 wired as a divide-by-two only (reports/toggle.md, `make toggle`, re-checked by `make toggle-check` in CI): worst 3491 MHz (ss, -40 C), on the extracted netlist at one load (0.005 pF), one slew (0.0186 ns), 50 % duty; the divider cells are not built |
+| lowest toggle rate of each cell | reports/toggle.md gives stqa_tspc_dff_1 as a divide-by-two at tt/ss/ff x -40/27/125 C: worst 5790 kHz (ff, 125 C); in its lowest-rate searches a run that ngspice stops ('Timestep too small', at the precharged node once it has leaked to its switching point) counts as not dividing, which can only push the figure up (the table counts them, 0 to 5 a search), and ss -40 C (118 Hz) lies just above the 100 Hz floor. Besides: stqa_tspc_dff_1 only (reports/lowfreq.md by `make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)): six clocked cases, the divide-by-two wiring with the kit's inverter among them, at 50 % duty, one load (0.001 pF) and one slew (0.174 ns), typ and slow (spec lowfreq.corners): not fast (-40 C), where leakage is least and the lowest rate is expected lowest, which was not measured; other loads, slews, duty cycles and any other cell are not searched; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run the search itself (about 8 minutes on two jobs) |
 | power against the kit's own cells | not tabulated yet (area, CLK->Q, setup and hold are, by `make char-report`) |
 | hold time of stqa_tspc_dff_1 | positive (0.034 ns typ, 0.054 ns slow, 0.024 ns fast at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
 
