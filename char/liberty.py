@@ -310,8 +310,143 @@ def library_name(spec, corner):
     return Path(spec["corners"][corner]["liberty"]).stem
 
 
-def write_liberty(r, area, prov, spec, cellname):
-    """Liberty text of one corner from the characteriser's results dict `r`."""
+def _area(x):
+    """The area as written: exact to 1e-6 um2 (the GDS grid's square is 1e-6 um2), never cut
+    to a number of significant digits (a cell of 100 um2 or more keeps its decimals)."""
+    t = f"{round(float(x), 6):.6f}".rstrip("0").rstrip(".")
+    return t if t not in ("", "-0") else "0"
+
+
+def _cap_lines(c, ind=6):
+    p = " " * ind
+    return [f"{p}capacitance : {_f(c['capacitance'])};",
+            f"{p}rise_capacitance : {_f(c['rise'])};",
+            f"{p}rise_capacitance_range ({_f(c['rise_range'][0])}, {_f(c['rise_range'][1])});",
+            f"{p}fall_capacitance : {_f(c['fall'])};",
+            f"{p}fall_capacitance_range ({_f(c['fall_range'][0])}, {_f(c['fall_range'][1])});"]
+
+
+def _clock_pin(r, clock):
+    """The clock pin CLK: its limits and capacitances, and the clock limits of the toggle
+    table (min_period and the pulse widths; required)."""
+    for k in ("min_period_ns", "min_pulse_width_high_ns", "min_pulse_width_low_ns"):
+        if not (clock and clock.get(k, 0) > 0):
+            raise LibertyError(f"no clock limit {k}: the Liberty is never written without it")
+    return (["    pin (CLK) {", "      clock : true;", '      direction : "input";',
+             f"      max_transition : {_f(r['max_transition']['CLK'])};"]
+            + _cap_lines(r["caps"]["CLK"])
+            + [f"      min_period : {_f(clock['min_period_ns'])};",
+               f"      min_pulse_width_high : {_f(clock['min_pulse_width_high_ns'])};",
+               f"      min_pulse_width_low : {_f(clock['min_pulse_width_low_ns'])};",
+               "    }"])
+
+
+def _q_clock_arc(r, dtemp):
+    L = ["      timing () {", '        related_pin : "CLK";', "        timing_sense : non_unate;",
+         "        timing_type : rising_edge;"]
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(k, dtemp, r["slews"], r["loads"], r[k], 8)
+    return L + ["      }"]
+
+
+def _q_pin_head(r):
+    return ["    pin (Q) {", '      direction : "output";', '      function : "IQ";',
+            f"      min_capacitance : {_f(r['min_capacitance'])};",
+            f"      max_capacitance : {_f(r['max_capacitance'])};"]
+
+
+def _leakage_groups(r):
+    L = []
+    for when, val in r["leakage_states"].items():
+        L += ["    leakage_power () {", f"      value : {_f(val)};", f'      when : "{when}";',
+              "    }"]
+    return L
+
+
+def _cell_dff(r, clock, dtemp, ctemp):
+    L = ["    ff (IQ,IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
+    L += _q_pin_head(r) + _q_clock_arc(r, dtemp) + ["    }"]
+    L += _clock_pin(r, clock)
+    L += ["    pin (D) {", '      direction : "input";', '      nextstate_type : "data";',
+          f"      max_transition : {_f(r['max_transition']['D'])};"] + _cap_lines(r["caps"]["D"])
+    for kind in ("hold", "setup"):
+        L += ["      timing () {", '        related_pin : "CLK";',
+              f"        timing_type : {kind}_rising;"]
+        L += _table("rise_constraint", ctemp, r["cslews"], r["cslews"], r[f"{kind}_rise"], 8)
+        L += _table("fall_constraint", ctemp, r["cslews"], r["cslews"], r[f"{kind}_fall"], 8)
+        L += ["      }"]
+    return L + ["    }"]
+
+
+def _cell_div2(r, clock, dtemp, ctemp):
+    L = ["    ff (IQ,IQN) {", '      clocked_on : "CLK";', '      next_state : "IQN";', "    }"]
+    L += _q_pin_head(r) + _q_clock_arc(r, dtemp) + ["    }"]
+    return L + _clock_pin(r, clock)
+
+
+def _cell_div2_reset(r, clock, dtemp, ctemp):
+    L = ["    ff (IQ,IQN) {", '      clear : "!RESET_B";', '      clocked_on : "CLK";',
+         '      next_state : "IQN";', "    }"]
+    L += _q_pin_head(r) + _q_clock_arc(r, dtemp)
+    # RESET_B falling clears Q (Q falls): positive unate, one table the greater of the phases
+    L += ["      timing () {", '        related_pin : "RESET_B";',
+          "        timing_sense : positive_unate;", "        timing_type : clear;"]
+    L += _table("cell_fall", dtemp, r["slews"], r["loads"], r["clear_fall"], 8)
+    L += _table("fall_transition", dtemp, r["slews"], r["loads"], r["clear_fall_transition"], 8)
+    L += ["      }", "    }"]
+    L += _clock_pin(r, clock)
+    L += ["    pin (RESET_B) {", '      direction : "input";',
+          f"      max_transition : {_f(r['max_transition']['RESET_B'])};"]
+    L += _cap_lines(r["caps"]["RESET_B"])
+    for kind in ("recovery", "removal"):
+        L += ["      timing () {", '        related_pin : "CLK";',
+              f"        timing_type : {kind}_rising;"]
+        L += _table("rise_constraint", ctemp, r["cslews"], r["cslews"], r[f"{kind}_rise"], 8)
+        L += ["      }"]
+    return L + ["    }"]
+
+
+# The cell group's body by the cell's kind (stqa.spec KINDS), and the footprint.
+CELL_WRITERS = {"dff": _cell_dff, "div2": _cell_div2, "div2_reset": _cell_div2_reset}
+FOOTPRINTS = {"dff": "tspc_dff", "div2": "tspc_div2", "div2_reset": "div2_reset"}
+
+
+def _kind_notes(kind, r):
+    """The header lines that say how the kind's arcs were made."""
+    if kind == "dff":
+        return [
+            f" Setup/hold: bisection on the D-to-CLK offset, {r['bisect_iter']} iterations after "
+            f"the bracket ends, load {r['constraint_load_pf']} pF;",
+            "   pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,",
+            "   no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.",
+            " TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dynamic operation'."]
+    toggle = [" CLK->Q: Q toggles at every rising CLK edge; the bench clocks the cell to a known state "
+              "first, and",
+              "   cell_rise/rise_transition are from the edge where Q goes 0 -> 1, cell_fall/fall_transition"
+              " from the one where it goes 1 -> 0."]
+    if kind == "div2":
+        return toggle + [
+            " No reset: the power-up state is not known; the benches read Q's state from the waveform.",
+            " TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dividers'."]
+    return toggle + [
+        " RESET_B->Q (clear, Q falls): measured with CLK low and with CLK high; each table point is "
+        "the greater of the two.",
+        f" Recovery/removal of RESET_B's rising edge to CLK: bisection on the offset, {r['bisect_iter']}"
+        f" iterations after the bracket ends, load {r['constraint_load_pf']} pF;",
+        "   recovery pass = the edge toggles Q (0 -> 1) with CLK->Q at most 1.10 x the reference delay,"
+        " no later crossing;",
+        "   removal pass = Q stays 0 through the edge (no 50 % crossing, final value within 10 % of 0);"
+        " value = smallest passing offset."]
+
+
+def write_liberty(r, area, prov, spec, cellname, clock):
+    """Liberty text of one corner from the characteriser's results dict `r`, the cell's body
+    by its kind (CELL_WRITERS). clock: this corner's clock limits {'min_period_ns',
+    'min_pulse_width_high_ns', 'min_pulse_width_low_ns', 'source'} from the toggle table
+    (char/toggle.py liberty_clock_limits); without them nothing is written."""
+    from stqa import spec as stqa_spec
+    kind = stqa_spec.require_kind("the Liberty writer (char/liberty.py)", cellname, CELL_WRITERS,
+                                  spec)
     corner = r["corner"]
     libname = library_name(spec, corner)
     w = spec["waveform"]
@@ -319,7 +454,8 @@ def write_liberty(r, area, prov, spec, cellname):
     n_c = len(r["cslews"])
     dtemp = f"stqa_delay_{n_s}x{n_l}"
     ctemp = f"stqa_constraint_{n_c}x{n_c}"
-    pins = spec["cells"][cellname]["pins"]
+    body = CELL_WRITERS[kind](r, clock, dtemp, ctemp)   # raises before anything without limits
+    n_leak = len(r["leakage_states"])
     hdr = [
         "/*",
         f" Library {libname}: cell {cellname}, characterised in ngspice by char/characterise.py.",
@@ -334,18 +470,15 @@ def write_liberty(r, area, prov, spec, cellname):
         f" Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x "
         f"{w['full_ramp_per_slew']}; delays {w['delay_threshold_pct']} %, slews "
         f"{w['slew_lower_pct']}-{w['slew_upper_pct']} %.",
-        f" Setup/hold: bisection on the D-to-CLK offset, {r['bisect_iter']} iterations after the "
-        f"bracket ends, load {r['constraint_load_pf']} pF;",
-        "   pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,",
-        "   no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.",
-        " TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dynamic operation'.",
-        " Limits: max_transition of CLK and of D = the largest slew their tables cover; Q's min_capacitance =",
+    ] + _kind_notes(kind, r) + [
+        f" Clock limits (CLK min_period, min_pulse_width_high/low): {clock.get('source', '?')}.",
+        " Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =",
         "   the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at",
         "   which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).",
-        " Leakage (leakage_power, cell_leakage_power = mean of the 8 states): static power of the",
-        "   stopped cell once its floating nodes have settled: the state's inputs held for "
+        f" Leakage (leakage_power, cell_leakage_power = mean of the {n_leak} states): static power of the",
+        "   stopped cell once it has settled: the state's inputs held for "
         f"{_f(r['leakage_settle_us'])} us after it is set,",
-        "   power of the supply and both input sources averaged over the last "
+        "   power of the supply and the input sources averaged over the last "
         f"{_f(r['leakage_window_us'])} us (char/README.md, 'Leakage').",
         "   Q lost with the clock stopped (Q 10 % of VDD away from its value): "
         + ("; ".join(f"{w} at {v:.4g} us" for w, v in r["leakage_q_lost_us"].items()) or "none")
@@ -403,47 +536,8 @@ def write_liberty(r, area, prov, spec, cellname):
         f'    index_2 ("{", ".join(_f(x) for x in r["loads"])}");',
         "  }",
         f"  cell ({cellname}) {{",
-        f"    area : {_f(area)};",
-        '    cell_footprint : "tspc_dff";',
+        f"    area : {_area(area)};",
+        f'    cell_footprint : "{FOOTPRINTS[kind]}";',
         f"    cell_leakage_power : {_f(r['cell_leakage_power'])};",
-    ]
-    for when, val in r["leakage_states"].items():
-        L += ["    leakage_power () {", f"      value : {_f(val)};", f'      when : "{when}";',
-              "    }"]
-    L += ["    ff (IQ,IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
-    # output pin
-    L += ["    pin (Q) {", '      direction : "output";', '      function : "IQ";',
-          f"      min_capacitance : {_f(r['min_capacitance'])};",
-          f"      max_capacitance : {_f(r['max_capacitance'])};",
-          "      timing () {", '        related_pin : "CLK";', "        timing_sense : non_unate;",
-          "        timing_type : rising_edge;"]
-    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        L += _table(k, dtemp, r["slews"], r["loads"], r[k], 8)
-    L += ["      }", "    }"]
-    # clock pin
-    c = r["caps"]["CLK"]
-    L += ["    pin (CLK) {", "      clock : true;", '      direction : "input";',
-          f"      max_transition : {_f(r['max_transition']['CLK'])};",
-          f"      capacitance : {_f(c['capacitance'])};",
-          f"      rise_capacitance : {_f(c['rise'])};",
-          f"      rise_capacitance_range ({_f(c['rise_range'][0])}, {_f(c['rise_range'][1])});",
-          f"      fall_capacitance : {_f(c['fall'])};",
-          f"      fall_capacitance_range ({_f(c['fall_range'][0])}, {_f(c['fall_range'][1])});",
-          "    }"]
-    c = r["caps"]["D"]
-    L += ["    pin (D) {", '      direction : "input";', '      nextstate_type : "data";',
-          f"      max_transition : {_f(r['max_transition']['D'])};",
-          f"      capacitance : {_f(c['capacitance'])};",
-          f"      rise_capacitance : {_f(c['rise'])};",
-          f"      rise_capacitance_range ({_f(c['rise_range'][0])}, {_f(c['rise_range'][1])});",
-          f"      fall_capacitance : {_f(c['fall'])};",
-          f"      fall_capacitance_range ({_f(c['fall_range'][0])}, {_f(c['fall_range'][1])});"]
-    for kind in ("hold", "setup"):
-        L += ["      timing () {", '        related_pin : "CLK";',
-              f"        timing_type : {kind}_rising;"]
-        L += _table("rise_constraint", ctemp, r["cslews"], r["cslews"], r[f"{kind}_rise"], 8)
-        L += _table("fall_constraint", ctemp, r["cslews"], r["cslews"], r[f"{kind}_fall"], 8)
-        L += ["      }"]
-    L += ["    }", "  }", "}", ""]
-    assert len(pins) == 5
+    ] + _leakage_groups(r) + body + ["  }", "}", ""]
     return "\n".join(L)

@@ -3,7 +3,8 @@
 #
 #   make char          fresh characterisation of every spec cell and corner into build/views/lib/
 #                      (file names: the spec's corners.*.liberty base names; one Liberty a
-#                      corner holding every cell; the arcs by each cell's kind)
+#                      corner holding every cell; the arcs by each cell's kind; each clock
+#                      pin's min_period and min_pulse_width from CHAR_TOGGLE, reports/toggle.md)
 #   make char-cells    what `make char` and `make lowfreq` would run: each cell, its kind,
 #                      netlist and arcs (char/characterise.py --dry-run; nothing simulated)
 #   make char-fresh    the same as make char (what tests/test_liberty.py compares with)
@@ -83,8 +84,12 @@ CHAR_NETLIST_OF = $(subst {cell},$(1),$(CHAR_NETLIST))
 CHAR_AREA_ARG = $$(if [ -z "$$(for c in $(CHAR_CELLS); do [ -f $(subst {cell},$$c,$(CHAR_GDS)) ] || echo no; done)" ]; \
 	then echo --gds $(CHAR_GDS); else echo --area $(CHAR_AREA); fi)
 
+# the toggle table whose highest rates give each clock pin's min_period and min_pulse_width
+# (char/toggle.py liberty_clock_limits; a cell or corner without its row stops the run)
+CHAR_TOGGLE ?= reports/toggle.md
+
 CHAR_ARGS = --cells $(CHAR_CELLS) --netlist $(CHAR_NETLIST) --netlist-made-by "$(CHAR_MADE_BY)" \
-	$(CHAR_AREA_ARG) --jobs $(CHAR_JOBS)
+	$(CHAR_AREA_ARG) --jobs $(CHAR_JOBS) --toggle-report $(CHAR_TOGGLE)
 
 .PHONY: char char-fresh char-cells verilog char-indep char-netlist char-report lowfreq lowfreq-check \
 	toggle toggle-check toggle-netlists

@@ -1,5 +1,7 @@
-"""Liberty views of stqa_tspc_dff_1 (views/lib/*.lib: `make char` writes fresh ones into
-build/views/lib, and `make views` copies them over the committed ones).
+"""Liberty views of the library's cells (views/lib/*.lib: `make char` writes fresh ones into
+build/views/lib, and `make views` copies them over the committed ones). The compare with a
+fresh run covers every cell and every entry; the flip-flop's figures are checked by the
+independent bench below, the dividers' by tests/test_liberty_dividers.py.
 
 (1) every committed figure within tolerances.liberty_vs_fresh of a fresh characterisation run
     (`make char-fresh`, run here), and the committed header names the Makefile's netlist;
@@ -182,6 +184,24 @@ def test_fresh_compare_one_corner_fails(corner, sign, fresh):
     ok = _corner_point_case(committed, corner, v, tol, sign * 0.9)
     assert all(p == [] for p in liberty.compare_corners(ok, fresh, TOL["rel"],
                                                         TOL["abs_ns"]).values())
+
+
+@pytest.mark.parametrize("cell", stqa_spec.cells(SPEC))
+def test_fresh_compare_covers_every_cell(cell):
+    """The committed files hold every cell of the specification, and the compare judges each
+    cell's entries: a copy with one number of that cell's clock pin (its min_period) moved by
+    twice the tolerance fails, naming that cell alone."""
+    for c in CORNERS:
+        lib = liberty.parse(committed_text(c))
+        assert [g.args[0] for g in lib.sub("cell")] == stqa_spec.cells(SPEC), c
+    text = committed_text("typ")
+    ref = liberty.parse(text)
+    start = text.index(f"  cell ({cell}) {{")
+    m = re.compile(r"(\n\s*min_period : )([-0-9.eE+]+);").search(text, start)
+    assert m, f"{cell}: no min_period"
+    bad = text[:m.start(2)] + f"{float(m.group(2)) * (1 + 2 * TOL['rel']):.6g}" + text[m.end(2):]
+    probs = liberty.compare(liberty.parse(bad), ref, TOL["rel"], TOL["abs_ns"])
+    assert probs and all(f"cell({cell})" in p and "min_period" in p for p in probs), probs
 
 
 def test_fresh_compare_catches_missing_and_changed_entries():

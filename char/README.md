@@ -1,4 +1,4 @@
-# Characterisation of stqa_tspc_dff_1 (ngspice)
+# Characterisation of the library's cells (ngspice)
 
 Outputs: `build/views/lib/stqa_typ_1p20V_27C.lib`, `build/views/lib/stqa_slow_1p08V_125C.lib`
 (file names, corners, waveform convention, indices, step and tolerances all from
@@ -94,6 +94,73 @@ its value is the settled power with the state's inputs held, by then equal to th
 state with the other Q. The Liberty header lists these states with each corner's times, and
 the independent bench checks that list. How long each state holds Q and the lowest clock
 frequency are the subject of 'Dynamic operation' below.
+
+## Dividers (kinds div2 and div2_reset)
+
+The benches are chosen by the cell's kind (`BENCHES` in `char/characterise.py`: `Bench` for dff,
+`Div2Bench` for div2, `Div2ResetBench` for div2_reset); the Liberty cell group by the same kind
+(`CELL_WRITERS` in `char/liberty.py`). Waveforms, thresholds, steps, the settle rule of the
+leakage and the indices are the flip-flop's, from the specification.
+
+* **State.** stqa_tspc_div2_1 has no reset and its power-up state is whatever ngspice's
+  operating point gives: every bench clocks it first and reads Q from the waveform (the delay
+  bench) or from a short probe run of the same start (the leakage bench), never assumes it.
+  stqa_div2_1 starts every run in reset (RESET_B low from t = 0, Q = 0) and is released before
+  the clocking.
+* **CLK->Q** (`rising_edge`, `non_unate`; CLK slew x load): one run a point, CLK edges rise,
+  fall, ..., rise (div2: four rising edges, the first two bring the cell to a known state;
+  div2_reset: three after the release). Of the last two rising edges, the one where Q goes
+  0 -> 1 gives `cell_rise` and `rise_transition`, the one where it goes 1 -> 0 `cell_fall` and
+  `fall_transition`; Q must be at the expected rail before, between and after them.
+* **CLK slews of the TSPC divider.** Its tables stop at 0.3294 ns
+  (`characterisation.slew_index_ns_by_kind`), which is its CLK `max_transition`: at fast
+  (1.32 V, -40 C) with a 0.6408 ns CLK slew the schematic glitched on the falling CLK ramp (Q
+  fell to 0.84 V, then toggled again at the next edge), and in a run with a 2 ns high phase Q
+  crossed mid-rail twice a period in the first periods. At 0.3294 ns it divided cleanly at tt,
+  ss and ff with 0.5 ns and 2 ns high phases. A kind with its own slews has its own table
+  template (`stqa_delay_5x7`); `merge_liberty` adds it to the merged library.
+* **RESET_B->Q** (`clear`, `positive_unate`, Q falls; RESET_B slew x load): Q is set to 1 (one
+  rising CLK edge after the release), then RESET_B falls. Measured with CLK high (the slave
+  transparent: the reset reaches Q through the master's NAND and the slave's gate) and with CLK
+  low (the slave holding: through its own NAND and feedback gate); each table point is the
+  greater (slower) of the two. At typ on the schematic the CLK-low path is the slower, by about
+  10 %.
+* **Recovery and removal** (`recovery_rising`, `removal_rising` on RESET_B, related pin CLK,
+  `rise_constraint`: RESET_B's rising edge, its release; RESET_B slew x CLK slew on the
+  constraint index, at the first load). Every run starts in reset, with one CLK pulse in reset.
+  Bisection as for setup and hold (`BISECT_ITER` after both bracket ends are simulated; the
+  value is the smallest passing offset). Recovery: offset = CLK 50 % time minus RESET_B 50 %
+  time; pass = the edge toggles Q (its first crossing after the edge rising, with CLK->Q at most
+  1.10 x a reference run with RESET_B released 0.5 ns beyond the bracket), no later crossing, Q
+  ends within 10 % of VDD. Removal: offset = RESET_B 50 % time minus CLK 50 % time; pass = the
+  reset holds Q through the edge (no 50 % crossing after it, Q ends within 10 % of 0).
+* **Pin capacitance** (charge of the pin's source over its ramp + 0.3 ns, / VDD, at the first
+  slew index; rise/fall = the greatest over the states, ranges (least, greatest)): CLK with Q
+  = 0 and Q = 1 before the rising ramp (div2: one and two pulses before, the two states read
+  from the waveform and required to differ; div2_reset: released with Q = 0 and Q = 1, and in
+  reset). RESET_B (falling ramp first: it clears Q = 1) in the four (CLK, Q) states.
+* **Leakage**: the settled power of the stopped cell, as the flip-flop's ('Leakage'): the
+  (CLK, Q) states of stqa_tspc_div2_1 (4) and the (CLK, RESET_B, Q) states of stqa_div2_1 (6:
+  RESET_B low holds Q = 0), the power of the supply and the input sources.
+* **Limits.** `max_transition` of each input = the largest slew its tables cover (RESET_B: its
+  clear table's and its recovery/removal tables'); Q's `max_capacitance` from every transition
+  table of Q (CLK->Q and clear) by the flip-flop's rule.
+* **Function.** `ff (IQ,IQN) { clocked_on : "CLK"; next_state : "IQN"; }`, with
+  `clear : "!RESET_B";` for div2_reset; Q's `function : "IQ"`.
+* **Clock limits (every cell).** The clock pin's `min_period`, `min_pulse_width_high` and
+  `min_pulse_width_low` come from the committed toggle table (`reports/toggle.md`, read before
+  any simulation; `CHAR_TOGGLE` names another): `toggle.liberty_clock_limits` at each Liberty
+  corner's own process, supply and temperature (typ = tt 27 C, slow = ss 125 C, fast = ff -40
+  C). A cell or corner without its row stops the run: no Liberty is written without them. For
+  stqa_tspc_dff_1 the row is that of the flip-flop wired as a divide-by-two. The Liberty header
+  names the table and the commit that made it.
+
+Checks: `tests/test_liberty_dividers.py` (the writer's groups and tables; the clock limits
+against the table's rows at each corner, read by the test's own parser; every divider entry of
+a Liberty re-simulated by the test's own decks at every table's four corners and centre,
+recovery/removal by trials at the value +- the tolerance, the capacitances, the leakage, the
+limits; planted damages; OpenSTA's `read_liberty`). The independent bench of `char/indep/`
+handles the flip-flop alone.
 
 ## Independent bench (char/indep/)
 
@@ -196,5 +263,5 @@ specification (corners.<name>: the toggle process of the same model section and 
 corner's temperature: typ = tt 27 C, slow = ss 125 C, fast = ff -40 C once the specification
 has it), `min_period` = 1 / the highest rate and the clock pin's `min_pulse_width` high and low
 = the input's high and low phases at that rate (duty x period, 50 % to 50 %: the widths the
-cell was shown to divide with, not separately searched minima). The Liberty writer does not use
-it yet. Liberty has no attribute for the lowest rate; it stays in the report.
+cell was shown to divide with, not separately searched minima). The Liberty writer writes them
+on every cell's clock pin (see 'Dividers', 'Clock limits'). Liberty has no attribute for the lowest rate; it stays in the report.
