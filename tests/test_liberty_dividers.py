@@ -385,7 +385,7 @@ class Check:
         kit = stqa_spec.kit_root()
         self.models = kit / SPEC["kit"]["models_dir"] / cv["models"]
         self.section = cv["section"]
-        self.work = Path(work) / cell / corner
+        self.work = Path(work).resolve() / cell / corner
         self.run_dir = spice.prepare_run_dir(self.work)
         self.dut = self.work / "dut.sp"
         self.dut.write_text(spice.load_cell_netlist(netlist, cell, SPEC["cells"][cell]["pins"],
@@ -575,7 +575,7 @@ quit
 
         def charge(a, b):
             m = (t >= a) & (t <= b)
-            return float(np.trapz(i[m], t[m] * 1e-9))
+            return float(np.trapezoid(i[m], t[m] * 1e-9))
         first = -charge(t1 - f / 2, t1 + f / 2 + 0.3) / self.vdd * 1e12
         second = charge(t1 + 1.0 - f / 2, t1 + 1.0 + f / 2 + 0.3) / self.vdd * 1e12
         # CLK rises first; RESET_B falls first
@@ -627,7 +627,7 @@ quit
 
         def mean(a, b):
             m = (t >= a) & (t <= b)
-            return float(np.trapz(p[m], t[m]) / (t[m][-1] - t[m][0])) * 1e12
+            return float(np.trapezoid(p[m], t[m]) / (t[m][-1] - t[m][0])) * 1e12
         last, before = mean(hold - win, hold), mean(hold - 2 * win, hold - win)
         assert abs(last - before) <= float(ch["leakage_settle_rel"]) * abs(last), \
             f"leakage state {when} not settled ({before} then {last} pW)"
@@ -696,25 +696,35 @@ def check(text, cell, ck, rows=None, parts=("function", "limits", "clock", "dela
                 break
         if abs(float(q.attr("max_capacitance")) - mc) > 1e-5 * mc:
             probs.append(f"limits: Q max_capacitance {q.attr('max_capacitance')} vs {mc:.6g}")
+    # (name, table value, bench value, the bench value of the other edge or phase, or None):
+    # the table must be within the tolerance of its own figure and, where the two figures
+    # differ, nearer to its own than to the other's (a swapped edge, or the lesser clear phase
+    # for the greater, is caught even where the two are closer than the tolerance)
     jobs = []
+    other = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+             "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
     if "delay" in parts:
         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             _, _, vals = liberty.table(clk_arc.one(k))
             for i, j in points(len(i1), len(i2)):
                 jobs.append((lambda k=k, i=i, j=j, v=vals[i][j]:
-                             (f"{k} at ({i1[i]:g}, {i2[j]:g})", v, ck.clock_arc(i1[i], i2[j])[k])))
+                             (f"{k} at ({i1[i]:g}, {i2[j]:g})", v, ck.clock_arc(i1[i], i2[j])[k],
+                              ck.clock_arc(i1[i], i2[j])[other[k]])))
     if "clear" in parts and reset:
         clr = liberty.timing(q, "RESET_B", "clear")
         for k in ("cell_fall", "fall_transition"):
             _, _, vals = liberty.table(clr.one(k))
             for i, j in points(len(i1), len(i2)):
-                jobs.append((lambda k=k, i=i, j=j, v=vals[i][j]:
-                             (f"clear {k} at ({i1[i]:g}, {i2[j]:g})", v,
-                              max(ck.clear_arc(i1[i], i2[j], h)[k] for h in (False, True)))))
-    results = _pool(jobs)
-    for name, v, m in results:
+                jobs.append((lambda k=k, i=i, j=j, v=vals[i][j]: (
+                    f"clear {k} at ({i1[i]:g}, {i2[j]:g})", v,
+                    max(ck.clear_arc(i1[i], i2[j], h)[k] for h in (False, True)),
+                    min(ck.clear_arc(i1[i], i2[j], h)[k] for h in (False, True)))))
+    for name, v, m, o in _pool(jobs):
         if not within(v, m):
             probs.append(f"{name}: table {v:.6g} vs bench {m:.6g}")
+        elif o != m and not abs(v - m) < abs(v - o):
+            probs.append(f"{name}: table {v:.6g} nearer the bench's other figure {o:.6g} than "
+                         f"its own {m:.6g}")
     if "constraint" in parts and reset:
         rb = g.one("pin", "RESET_B")
         tj = []
@@ -908,6 +918,9 @@ DAMAGES = {
                        "delay", "cell_fall at (0.174, 0.0234)"),
     "clock_edges_swapped": (lambda t, ck: swap_tables(t, TSPC, "Q", "CLK", "rising_edge",
                                                       "cell_rise", "cell_fall"), "delay", "cell_"),
+    "clock_edges_swapped_static": (lambda t, ck: swap_tables(t, STAT, "Q", "CLK", "rising_edge",
+                                                             "cell_rise", "cell_fall"),
+                                   "delay", "nearer the bench's other figure"),
     "transitions_swapped": (lambda t, ck: swap_tables(t, STAT, "Q", "CLK", "rising_edge",
                                                       "rise_transition", "fall_transition"),
                             "delay", "_transition"),
@@ -1035,9 +1048,14 @@ def test_opensta_reads_the_liberty(which, tmp_path):
     assert sorted(cells) == sorted(want), out
 
 
-def test_opensta_rejects_a_garbled_liberty(tmp_path):
+@pytest.mark.parametrize("garble", ["truncated", "unknown_timing_type"])
+def test_opensta_read_check_fails_on_a_garbled_liberty(garble, tmp_path):
+    """The read check above fails on a truncated file (OpenSTA: syntax error) and on an
+    unknown timing type (OpenSTA: a warning, exit 0)."""
     assert shutil.which("sta"), "OpenSTA (sta) is not installed: the read check cannot run"
+    text = CASE_LIB.read_text()
     bad = tmp_path / "bad.lib"
-    bad.write_text(CASE_LIB.read_text().replace("timing_type : clear;", "timing_type : clear", 1))
+    bad.write_text(text[: len(text) // 2] if garble == "truncated"
+                   else text.replace("timing_type : clear;", "timing_type : nokit_clear;", 1))
     rc, out = sta_read(bad, tmp_path)
     assert rc != 0 or re.search(r"(?i)\b(error|warning)\b", out), out
