@@ -30,7 +30,11 @@ What it draws
   BRK (Cnt.c, Act.b), the first contact EDGE_ACT + ACT_END from the left boundary (half of
   Act.b for self-abutment, pSD.c with the pSD edge); a cell script adds its own minimums (room
   for a pad or a Metal1 wire) and may centre a contact between its two gates.
+  A stripe whose devices differ in width is stepped (Cell._stepped): one Activ rectangle a
+  gate, the wider device's ending Gat.d from the narrower gate (Act.c over an uncontacted node).
 - Gate contact pads (Cell.gate_pad): GatPoly PAD square around a Cont (Cnt.d), reaching the gate.
+- Gate straps (Cell.gate_strap): GatPoly joining gate stripes of one net above the P row or
+  below the N row, Gat.d from the row's and the tie's Activ.
 - Source/drain contacts (Cell.contacts) and supply straps to the rails (Cell.to_rail), with the
   M1.c1 endcap over the outer contacts.
 - Metal1 wires (Cell.m1, Cell.vwire, Cell.hwire; one contact wide unless drawn wider).
@@ -75,6 +79,7 @@ NW_SPACE_NACT = 0.31     # NW.d   NWell space to external N+Activ
 NW_ENC_NTIE = 0.24       # NW.e   NWell enclosure of NWell tie (N+Activ)
 NW_SPACE_PTIE = 0.24     # NW.f   NWell space to substrate tie (P+Activ)
 ACT_SPACE = 0.21         # Act.b  Activ space
+ACT_EXT = 0.23           # Act.c  Activ drain/source extension beyond a gate
 GAT_W = 0.13             # Gat.a1/Gat.a2  gate length of 1.2 V FETs (L = 0.13 um)
 GAT_SPACE = 0.18         # Gat.b  GatPoly space
 GAT_ENDCAP = 0.18        # Gat.c  GatPoly extension over Activ
@@ -169,7 +174,8 @@ class Rows:
     docstring), placed: x.<col> is each column's x; stripes["N"] and stripes["P"] list each
     Activ stripe as (tokens, (y0, y1)), a token (kind, net, col) with kind "c" contact,
     "g" gate, "u" uncontacted node. n_w and p_w: the device width of every stripe of the row,
-    or one a stripe; the N stripes start at N_Y0, the P stripes end at P_Y1.
+    or one a stripe, and a stripe's may be one a gate (a stepped stripe, see Cell._stepped);
+    the N stripes start at N_Y0, the P stripes end at P_Y1.
     at_least: {col: f(x)}, a minimum x of col from the columns placed before it (x.<col>);
     centred: contacts, each between two gates of one row, placed after all other columns
     midway between their gates (and at least their at_least)."""
@@ -178,11 +184,16 @@ class Rows:
         self.items = {"N": self._parse("N", n), "P": self._parse("P", p)}
         widths = {"N": n_w, "P": p_w}
         self.stripes = {}
+        self.gate_w = {}          # (row, stripe index) -> one width a gate (stepped stripes)
         for row, stripes in self.items.items():
             w = widths[row]
             w = list(w) if isinstance(w, (list, tuple)) else [w] * len(stripes)
             if len(w) != len(stripes):
                 raise ValueError(f"{row} row: {len(stripes)} stripes, {len(w)} widths")
+            # a stripe's width may be one a gate (a stepped stripe): its y span is the widest
+            self.gate_w.update({(row, i): tuple(wi) for i, wi in enumerate(w)
+                                if isinstance(wi, (list, tuple))})
+            w = [max(wi) if isinstance(wi, (list, tuple)) else wi for wi in w]
             self.stripes[row] = [(s, (N_Y0, N_Y0 + wi) if row == "N" else (P_Y1 - wi, P_Y1))
                                  for s, wi in zip(stripes, w)]
         self.centred = set(centred)
@@ -380,8 +391,11 @@ class Cell:
         x = vars(rows.x)
         gate_rows = {}
         for row, stripes in rows.stripes.items():
-            for s, (y0, y1) in stripes:
-                self.box(L_ACTIV, x[s[0][2]] - ACT_END, y0, x[s[-1][2]] + ACT_END, y1)
+            for i, (s, (y0, y1)) in enumerate(stripes):
+                if (row, i) in rows.gate_w:
+                    self._stepped(row, s, rows.gate_w[row, i], x)
+                else:
+                    self.box(L_ACTIV, x[s[0][2]] - ACT_END, y0, x[s[-1][2]] + ACT_END, y1)
                 for k, _, c in s:
                     if k == "g":
                         gate_rows.setdefault(c, []).append((y0, y1))
@@ -398,6 +412,58 @@ class Cell:
             y1 = max(b for _, b in spans) + GAT_ENDCAP
             self.box(L_GATPOLY, x[c] - HALF_GATE, y0, x[c] + HALF_GATE, y1)
         return rows
+
+    def _stepped(self, row, s, widths, x):
+        """Activ of a stepped stripe: one rectangle a gate, as wide as its device, from the N
+        row's bottom (P row's top). Between two gates of one width the rectangles meet; a
+        narrower device's rectangle runs on under its wider neighbour's gate, and the wider
+        one's ends GAT_ACT_SPACE from the narrower gate (Gat.d) and, over an uncontacted
+        node, ACT_EXT beyond its own gate (Act.c). A contact on a step column must lie in the
+        narrower device's span (Cnt.c): the script limits those contacts."""
+        gates = [j for j, t in enumerate(s) if t[0] == "g"]
+        if len(widths) != len(gates):
+            raise ValueError(f"{row} row: {len(gates)} gates, {len(widths)} widths")
+        for k, j in enumerate(gates):
+            xg, wk = x[s[j][2]], widths[k]
+            ends = []
+            for d in (-1, 1):
+                n = k + d
+                if not 0 <= n < len(gates):
+                    ends.append(x[s[j + d][2]] + d * ACT_END)
+                    continue
+                xn, wn, t = x[s[gates[n]][2]], widths[n], s[j + d]
+                if wn >= wk - EPS:
+                    ends.append(xn)
+                    continue
+                near = xn - d * (HALF_GATE + GAT_ACT_SPACE)       # Gat.d to the narrower gate
+                if t[0] == "c":
+                    # over the contact column (Cnt.c), no nearer the narrower gate than Gat.d
+                    cover = x[t[2]] + d * ACT_END
+                    e = cover if d * (cover - near) <= EPS else near
+                else:
+                    e = xg + d * (HALF_GATE + ACT_EXT)
+                    self.expect(d * (near - e) >= -EPS, f"Gat.d (step on {row} row by {t[1]})")
+                self.expect(d * (e - xg) - HALF_GATE >= ACT_EXT - EPS,
+                            f"Act.c (step on {row} row by {t[1]})")
+                ends.append(e)
+            y0, y1 = (N_Y0, N_Y0 + wk) if row == "N" else (P_Y1 - wk, P_Y1)
+            self.box(L_ACTIV, ends[0], y0, ends[1], y1)
+
+    def gate_strap(self, cols, side):
+        """A GatPoly strap joining the ends of the gate stripes on the columns at x in cols,
+        above the P row (side "top") or below the N row ("bottom"), GAT_ACT_SPACE from the row
+        and from the tie's Activ (Gat.d). Only gates of one net may lie between the first and
+        the last column in that row. Returns the strap box."""
+        if side == "top":
+            y0, y1 = P_Y1 + GAT_ACT_SPACE, NTIE_Y0 - GAT_ACT_SPACE
+            self.expect(y0 - (P_Y1 - CNT_ACT_ENC) >= CNT_ACT_GAT_SPACE - EPS
+                        and (CELL_H - HALF_CNT) - y1 >= CNT_ACT_GAT_SPACE - EPS, "Cnt.f (top strap)")
+        else:
+            y0, y1 = TIE_Y1 + GAT_ACT_SPACE, N_Y0 - GAT_ACT_SPACE
+            self.expect((N_Y0 + CNT_ACT_ENC) - y1 >= CNT_ACT_GAT_SPACE - EPS
+                        and y0 - HALF_CNT >= CNT_ACT_GAT_SPACE - EPS, "Cnt.f (bottom strap)")
+        self.expect(y1 - y0 >= GAT_W - EPS, f"Gat.a ({side} strap)")
+        return self.box(L_GATPOLY, min(cols) - HALF_GATE, y0, max(cols) + HALF_GATE, y1)
 
     def gate_pad(self, x_gate, x_cnt, y):
         """A gate contact: Cont at (x_cnt, y) in a GatPoly pad PAD high (Cnt.d) that reaches
