@@ -9,6 +9,8 @@ Pin shapes are drawn as rectangles; a pin shape is the merged 8/2 region (rectan
 or overlap form one shape), as the LEF generator and stqa read it, and every such shape holds
 exactly one label.
 The hand schematic's .SUBCKT line follows the specification's declared pin order.
+The built stqa_tspc_div2_1 (cells/layout/stqa_tspc_div2_1.py, on the same drawing module) gets
+the same checks of its cell, script determinism and schematic header, and one planted fault.
 
 Each check is also run on planted faults (copies edited here) that must fail, with cases just
 past each limit on both sides.
@@ -568,3 +570,54 @@ def test_schematic_header_faults_fail(mutate):
     else:
         text = text.replace(line, "")
     assert subckt_problems(text, CELL, pins, c["directions"])
+
+
+# ----------------------------------------------------------------------------------------
+# stqa_tspc_div2_1, drawn on the same drawing module (cells/layout/stqa_tspc_div2_1.py): the
+# same checks of its built cell, its script's determinism and its schematic's header
+# ----------------------------------------------------------------------------------------
+DIV2 = "stqa_tspc_div2_1"
+DIV2_SCRIPT = ROOT / "cells" / "layout" / f"{DIV2}.py"
+DIV2_BUILT = ROOT / "build" / "cells" / f"{DIV2}.gds"
+
+
+def div2_check(gds, f):
+    pins = list(stqa_spec.load()["cells"][DIV2]["pins"])
+    return check_layout(gds, DIV2, pins, f["row_h"], f["site_w"])
+
+
+def test_div2_built_cell_passes(built, figures):
+    assert DIV2_BUILT.is_file(), f"make cells did not write {DIV2_BUILT}"
+    assert div2_check(DIV2_BUILT, figures) == []
+
+
+def test_div2_two_runs_same_geometry(built, tmp_path):
+    outs = []
+    for n in ("a", "b"):
+        res = subprocess.run([PY, str(DIV2_SCRIPT), str(tmp_path / f"{n}.gds")],
+                             capture_output=True, text=True, timeout=300)
+        assert res.returncode == 0, res.stdout + res.stderr
+        assert "warning" not in res.stderr, res.stderr
+        outs.append(tmp_path / f"{n}.gds")
+    assert geometry(outs[0]), "empty geometry"
+    assert geometry_diff(outs[0], outs[1]) == []
+    assert geometry_diff(outs[0], DIV2_BUILT) == []
+
+
+def test_div2_label_removed_fails(built, tmp_path, figures):
+    def fn(ly, c):
+        li = ly.find_layer(*L_M1_TEXT)
+        for s in list(c.shapes(li).each()):
+            if s.is_text() and s.text_string == "CLK":
+                c.shapes(li).erase(s)
+    ly = db.Layout()
+    ly.read(str(DIV2_BUILT))
+    fn(ly, ly.cell(DIV2))
+    ly.write(str(tmp_path / "nolabel.gds"))
+    assert div2_check(tmp_path / "nolabel.gds", figures)
+
+
+def test_div2_schematic_port_order():
+    c = stqa_spec.load()["cells"][DIV2]
+    cdl = ROOT / "cells" / "netlist" / f"{DIV2}.cdl"
+    assert subckt_problems(cdl.read_text(), DIV2, list(c["pins"]), c["directions"]) == []
