@@ -8,7 +8,7 @@ writes the committed views.
 
 | command | what |
 |---|---|
-| `make char` | every corner (typ, slow, fast) into `build/views/lib/` (270 tasks; about 7 min with `CHAR_JOBS=2` on a shared machine) |
+| `make char` | every cell and corner (typ, slow, fast) into `build/views/lib/` (stqa_tspc_dff_1 270 tasks, stqa_tspc_div2_1 123, stqa_div2_1 345; about 7, 3.5 and 13 min with `CHAR_JOBS=2` on a shared machine); the clock limits from `reports/toggle.md` (`CHAR_TOGGLE`) |
 | `make char-fresh` | the same as `make char` (what tests/test_liberty.py compares with the committed files) |
 | `make verilog` | `build/views/verilog/stqa_cells.v` from the committed typ Liberty |
 | `make views-lib`, `make views-verilog` | `make char` / `make verilog`, then copy the fresh files over the committed ones (part of `make views`) |
@@ -20,12 +20,13 @@ writes the committed views.
 | `make toggle-check` | the committed `reports/toggle.md` re-simulated at each cell's worst figures (tests/test_toggle.py) |
 | `make char-netlist` | prints the netlist the Makefile characterises |
 
-Netlist: the extracted netlist of `make pex` when `mk/pex.mk` exists, else the hand schematic
-`cells/netlist/stqa_tspc_dff_1.cdl`, else a scratch netlist (`char/scratch_netlist.py`);
+Netlist (each cell's): the extracted netlist of `make pex` when `mk/pex.mk` exists, else the hand
+schematic `cells/netlist/<cell>.cdl`, else a scratch netlist (`char/scratch_netlist.py`);
 `CHAR_NETLIST_SOURCE=pex|schematic|scratch` overrides. The Liberty header names the netlist, a
 sha256 of its non-comment lines, what made it, the git commit of the tree and the command.
-Area: the prBoundary (189/4) of `build/cells/stqa_tspc_dff_1.gds`; without the GDS, `CHAR_AREA`
-(a placeholder, said so in the header).
+Area: the prBoundary (189/4) of `build/cells/<cell>.gds` when every cell's GDS exists, written
+exactly (to 1e-6 um2, never cut to significant digits); else `CHAR_AREA` (a placeholder, said
+so in the header).
 
 ## Method (char/characterise.py)
 
