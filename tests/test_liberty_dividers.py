@@ -1059,3 +1059,73 @@ def test_opensta_read_check_fails_on_a_garbled_liberty(garble, tmp_path):
                    else text.replace("timing_type : clear;", "timing_type : nokit_clear;", 1))
     rc, out = sta_read(bad, tmp_path)
     assert rc != 0 or re.search(r"(?i)\b(error|warning)\b", out), out
+
+
+def _sta_clock_checks(cell, per, tmp_path):
+    """OpenSTA's min_period and min_pulse_width report lines of one instance u of `cell` with
+    a 50 % duty clock of period `per` on CLK (the case Liberty)."""
+    assert shutil.which("sta"), "OpenSTA (sta) is not installed: the check cannot run"
+    ports = {"Q": "q", "CLK": "clk", "RESET_B": "rb"}
+    pins = [p for p in SPEC["cells"][cell]["pins"] if p in ports]
+    (tmp_path / "top.v").write_text(
+        "module top (" + ", ".join(ports[p] for p in pins) + ");\n"
+        + "".join(f"  {'output' if p == 'Q' else 'input'} {ports[p]};\n" for p in pins)
+        + f"  {cell} u (" + ", ".join(f".{p}({ports[p]})" for p in pins) + ");\nendmodule\n")
+    tcl = tmp_path / "mp.tcl"
+    tcl.write_text(f"read_liberty {{{CASE_LIB}}}\nread_verilog {{{tmp_path / 'top.v'}}}\n"
+                   f"link_design top\ncreate_clock -name c -period {per:.6f} [get_ports clk]\n"
+                   "report_check_types -min_period -min_pulse_width -digits 4\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                       text=True, timeout=300)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and not re.search(r"(?i)\b(error|warning)\b", out), out
+    lines = [ln.split() for ln in out.splitlines() if ln.startswith("u/CLK")]
+    period = [ln for ln in lines if ln[1] not in ("(high)", "(low)")]
+    width = [ln for ln in lines if ln[1] in ("(high)", "(low)")]
+    assert len(period) == 1 and len(width) == 1, out
+    return period[0], width[0], out
+
+
+def _case_clock(cell, attr):
+    g = liberty.cell(liberty.parse(CASE_LIB.read_text()), cell)
+    return float(g.one("pin", "CLK").attr(attr))
+
+
+@pytest.mark.parametrize("cell", DIVIDERS)
+@pytest.mark.parametrize("factor,violated", [(0.95, True), (1.05, False)])
+def test_opensta_applies_min_period(cell, factor, violated, tmp_path):
+    """OpenSTA reads the clock pin's min_period: a clock 5 % faster than it violates the
+    period check on the divider's CLK, 5 % slower does not."""
+    mp = _case_clock(cell, "min_period")
+    period, _, out = _sta_clock_checks(cell, mp * factor, tmp_path)
+    assert abs(float(period[2]) - mp) <= 1e-4 and ("(VIOLATED)" in period) == violated, out
+
+
+@pytest.mark.parametrize("factor,violated", [(0.95, True), (1.05, False)])
+def test_opensta_applies_min_pulse_width(factor, violated, tmp_path):
+    """stqa_div2_1: a 50 % duty clock 5 % faster than min_period has phases shorter than
+    min_pulse_width_high/low and violates the pulse-width check; 5 % slower does not.
+    (stqa_tspc_div2_1, whose only input is its clock: this machine's OpenSTA reads the same
+    attributes without a message but checks the pulse width against 0; see the next test.)"""
+    cell = "stqa_div2_1"
+    mp = _case_clock(cell, "min_period")
+    _, width, out = _sta_clock_checks(cell, mp * factor, tmp_path)
+    want = _case_clock(cell, "min_pulse_width_high")
+    assert abs(float(width[2]) - want) <= 1e-4 and ("(VIOLATED)" in width) == violated, out
+
+
+def test_opensta_pulse_width_of_a_clock_only_cell(tmp_path):
+    """stqa_tspc_div2_1 (CLK its only input): OpenSTA builds the CLK width arcs from
+    min_pulse_width_high/low (report_lib_cell) but its pulse-width check requires 0 for the
+    instance. This test holds that finding: it fails once OpenSTA checks the Liberty's width
+    (then the assertion moves to test_opensta_applies_min_pulse_width)."""
+    cell = "stqa_tspc_div2_1"
+    tcl = tmp_path / "lc.tcl"
+    tcl.write_text(f"read_liberty {{{CASE_LIB}}}\n"
+                   f"report_lib_cell {liberty.parse(CASE_LIB.read_text()).args[0]}/{cell}\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                       text=True, timeout=300)
+    assert re.search(r"CLK -> CLK\n\s*width", p.stdout), p.stdout
+    mp = _case_clock(cell, "min_period")
+    _, width, out = _sta_clock_checks(cell, mp * 0.95, tmp_path)
+    assert float(width[2]) == 0.0 and _case_clock(cell, "min_pulse_width_high") > 0, out

@@ -160,8 +160,15 @@ Checks: `tests/test_liberty_dividers.py` (the writer's groups and tables; the cl
 against the table's rows at each corner, read by the test's own parser; every divider entry of
 a Liberty re-simulated by the test's own decks at every table's four corners and centre,
 recovery/removal by trials at the value +- the tolerance, the capacitances, the leakage, the
-limits; planted damages; OpenSTA's `read_liberty`). The independent bench of `char/indep/`
-handles the flip-flop alone.
+limits; planted damages; OpenSTA's `read_liberty`, and its period and pulse-width checks at
+5 % either side of `min_period`). The independent bench of `char/indep/` handles the flip-flop
+alone.
+
+OpenSTA (this machine's `sta`) reads the three cells without a message and applies
+`min_period` to each divider, and `min_pulse_width_high/low` to stqa_div2_1 and the
+flip-flop; for stqa_tspc_div2_1, whose only input is its clock, it builds the CLK width arcs
+but checks the pulse width against 0. With the 50 % duty clock of the figures the period check
+covers it; a clock of another duty is not checked for that cell.
 
 ## Independent bench (char/indep/)
 
