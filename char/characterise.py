@@ -1100,6 +1100,8 @@ class Div2ResetBench(Div2Bench):
 
 # The benches by the cell's kind (stqa.spec KINDS); ARCS says what each makes.
 BENCHES = {"dff": Bench, "div2": Div2Bench, "div2_reset": Div2ResetBench}
+if set(BENCHES) != set(ARCS):
+    raise CharError(f"ARCS {sorted(ARCS)} and BENCHES {sorted(BENCHES)} name different kinds")
 
 
 def max_capacitance(loads, rise_tr, fall_tr, limit_ns):

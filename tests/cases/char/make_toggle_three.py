@@ -19,8 +19,8 @@ PLANTED = {"stqa_tspc_div2_1": (1.1, False), "stqa_div2_1": (0.35, True)}
 
 
 def spec_three(sp=None):
-    """A copy of the specification whose toggle entries hold the three cells (div2 wiring
-    for the dividers)."""
+    """A copy of the specification whose toggle entries hold the three cells (a divider the
+    specification's entries lack is added with the div2 wiring)."""
     import copy
     sp = copy.deepcopy(sp or stqa_spec.load())
     have = {e["cell"] for e in sp["toggle"]["entries"]}
@@ -42,7 +42,8 @@ def text():
                          "low": None if static else r["low"] * k,
                          "low_fail": None if static else r["low_fail"] * k,
                          "high_stopped": 0, "low_stopped": 0}
-        results[cell] = {"wiring": "div2", "rows": rows}
+        wiring = next(e["wiring"] for e in tg["entries"] if e["cell"] == cell)
+        results[cell] = {"wiring": wiring, "rows": rows}
     body = toggle.report(results, tg, {c: f"build/pex/{c}.spice" for c in results},
                          command="tests/cases/char/make_toggle_three.py")
     return ("<!-- A test input of the Liberty writer: the dividers' figures are planted (the "
