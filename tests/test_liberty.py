@@ -85,11 +85,20 @@ def make(*targets):
 
 
 @pytest.fixture(scope="module")
-def netlist():
+def netlists():
+    """{cell: the Makefile's netlist} (make char-netlist prints one a line, in the spec's order)."""
+    cells = stqa_spec.cells(SPEC)
     out = make("char-netlist").strip().splitlines()
-    path = ROOT / out[-1].strip()
-    assert path.is_file(), f"the Makefile's netlist {path} does not exist"
-    return path
+    paths = [ROOT / ln.strip() for ln in out[-len(cells):]]
+    for path in paths:
+        assert path.is_file(), f"the Makefile's netlist {path} does not exist"
+    return dict(zip(cells, paths))
+
+
+@pytest.fixture(scope="module")
+def netlist(netlists):
+    """The flip-flop's netlist (the independent bench's cell)."""
+    return netlists["stqa_tspc_dff_1"]
 
 
 @pytest.fixture(scope="module")
@@ -110,10 +119,16 @@ def test_committed_matches_fresh(corner, fresh):
     assert not probs, "committed Liberty differs from a fresh run:\n" + "\n".join(probs[:40])
 
 
+@pytest.mark.parametrize("cell", stqa_spec.cells(SPEC))
 @pytest.mark.parametrize("corner", CORNERS)
-def test_header_names_the_makefile_netlist(corner, netlist):
+def test_header_names_the_makefile_netlist(corner, cell, netlists):
+    """Each cell's header (before its cell group) names the netlist the Makefile gives."""
     text = committed_text(corner)
+    netlist = netlists[cell]
     rel = os.path.relpath(netlist, ROOT)
+    head = re.search(rf"cell {cell}, characterised in ngspice.*?\*/", text, re.S)
+    assert head, f"no header of {cell}"
+    text = head.group(0)
     m = re.search(r"Netlist: (\S+) \(content sha256 ([0-9a-f]{16})\.\.\.", text)
     assert m, "the Liberty header does not name its netlist"
     assert m.group(1) == rel, f"Liberty made from {m.group(1)}, the Makefile gives {rel}"
