@@ -747,9 +747,20 @@ def check(text, cell, ck, rows=None, parts=("function", "limits", "clock", "dela
             pg = g.one("pin", pin)
             got = _pool([(lambda s=s, pin=pin: ck.cap(pin, s)) for s in ck.cap_states(pin)])
             rise, fall = [x[0] for x in got], [x[1] for x in got]
-            for k, m in (("rise_capacitance", max(rise)), ("fall_capacitance", max(fall))):
-                if not within(float(pg.attr(k)), m, {"rel": TOL["rel"], "abs_ns": 0}):
+            # the greatest over the states, nearer it than the least where they differ; the
+            # ranges (least, greatest)
+            for k, vals in (("rise_capacitance", rise), ("fall_capacitance", fall)):
+                v, m, o = float(pg.attr(k)), max(vals), min(vals)
+                if not within(v, m, {"rel": TOL["rel"], "abs_ns": 0}):
                     probs.append(f"capacitance: {pin} {k} {pg.attr(k)} vs bench {m:.6g}")
+                elif o != m and not abs(v - m) < abs(v - o):
+                    probs.append(f"capacitance: {pin} {k} {pg.attr(k)} nearer the least state "
+                                 f"{o:.6g} than the greatest {m:.6g}")
+                rng = [float(x) for x in liberty.numbers(pg.cx(f"{k}_range")[0]
+                                                         + " " + pg.cx(f"{k}_range")[1])]
+                for x, y, what in ((rng[0], o, "least"), (rng[1], m, "greatest")):
+                    if not within(x, y, {"rel": TOL["rel"], "abs_ns": 0}):
+                        probs.append(f"capacitance: {pin} {k}_range {what} {x:.6g} vs bench {y:.6g}")
     if "leakage" in parts:
         states = [(lp.attr("when"), float(lp.attr("value"))) for lp in g.sub("leakage_power")]
         want = (["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"] if not reset else
@@ -954,6 +965,17 @@ DAMAGES = {
                    "CLK rise_capacitance"),
     "reset_cap_half": (lambda t, ck: scale_attr(t, STAT, "RESET_B", "fall_capacitance", 0.5),
                        "capacitance", "RESET_B fall_capacitance"),
+    "clk_fall_cap_least": (lambda t, ck: edit_in(
+        t, TSPC, "CLK", re.search(r"fall_capacitance : [-0-9.eE+]+;", _cell_text(t, TSPC)).group(0),
+        "fall_capacitance : " + re.search(r"fall_capacitance_range \(([-0-9.eE+]+),",
+                                          _cell_text(t, TSPC)).group(1) + ";"),
+        "capacitance", "CLK fall_capacitance"),
+    "reset_fall_cap_least": (lambda t, ck: edit_in(
+        t, STAT, "RESET_B", re.search(r"fall_capacitance : [-0-9.eE+]+;",
+                                      _cell_text(t, STAT).split("pin (RESET_B)")[1]).group(0),
+        "fall_capacitance : " + re.search(r"fall_capacitance_range \(([-0-9.eE+]+),",
+                                          _cell_text(t, STAT).split("pin (RESET_B)")[1]).group(1)
+        + ";"), "capacitance", "RESET_B fall_capacitance"),
     "leakage_x2": (lambda t, ck: scale_attr(t, STAT, None, "value", 2), "leakage", "leakage:"),
     "leakage_states_swapped": (
         lambda t, ck: edit_in(edit_in(edit_in(t, TSPC, None, 'when : "CLK&Q";', 'when : "@W@";'),
