@@ -119,7 +119,7 @@ leakage and the indices are the flip-flop's, from the specification.
   fell to 0.84 V, then toggled again at the next edge), and in a run with a 2 ns high phase Q
   crossed mid-rail twice a period in the first periods; on the extracted netlist at fast and
   0.6408 ns the rising CLK->Q at 0.0648 pF (153 ps) fell below those at 0.039 pF (200 ps) and
-  0.108 pF (264 ps). At 0.3294 ns the schematic divided cleanly at tt, ss and ff with 0.5 ns
+  0.108 pF (264 ps), a non-monotonic table not examined further. At 0.3294 ns the schematic divided cleanly at tt, ss and ff with 0.5 ns
   and 2 ns high phases. A kind with its own slews has its own table
   template (`stqa_delay_5x7`); `merge_liberty` adds it to the merged library.
 * **RESET_B->Q** (`clear`, `positive_unate`, Q falls; RESET_B slew x load): Q is set to 1 (one
