@@ -5,6 +5,16 @@ expressions and brace matching, neither char/liberty.py nor char/gen_verilog.py)
 file is what the generator writes; copies of the generator with a wrong point or table planted
 fail; and Icarus runs a bench of the model (Q starts X, D sampled at rising CLK edges, value
 held between edges, CLK->Q equal to the specify delays).
+
+The dividers (kinds div2 and div2_reset): every spec cell of these kinds has its module; Icarus
+runs tests/cases/char/tb_div2.v (Q = 0 at power-up, never X; a toggle at each rising CLK edge,
+none at a falling one) and tb_div2_reset.v (Q unknown before the first reset; RESET_B low
+clears Q at once with CLK low or high and holds it through rising edges; toggles after the
+release) on the committed model, and copies of the model with a planted bug (dividing on the
+falling edge, on both edges, ignoring the reset, a reset that waits for a clock edge, starting
+at X) fail them. The divider's specify delays come from the typ Liberty when it holds the cell:
+a Liberty copy given divider cells (the flip-flop's tables, the reset arc a scaled copy) makes
+the generator write the values the test's own reader reads, and Icarus shows them.
 """
 import importlib.util
 import re
@@ -56,13 +66,18 @@ def _block(text, header, start=0, end=None):
     return out
 
 
-def lib_point(lib_text, pin, timing_type, table, i, j):
-    """(value, index_1[i], index_2[j]) of one table entry, read with regular expressions."""
+def lib_point(lib_text, pin, timing_type, table, i, j, cell="stqa_tspc_dff_1",
+              related="CLK"):
+    """(value, index_1[i], index_2[j]) of one table entry of `cell`, read with regular
+    expressions."""
     text = re.sub(r"/\*.*?\*/", "", lib_text, flags=re.S).replace("\\\n", " ")
-    pins = _block(text, rf"\bpin\s*\(\s*{pin}\s*\)\s*\{{")
+    cells = _block(text, rf"\bcell\s*\(\s*\"?{cell}\"?\s*\)\s*\{{")
+    assert len(cells) == 1, f"{len(cells)} cell({cell}) groups"
+    pins = _block(text, rf"\bpin\s*\(\s*{pin}\s*\)\s*\{{", *cells[0])
     assert len(pins) == 1, f"{len(pins)} pin({pin}) groups"
     tims = [b for b in _block(text, r"\btiming\s*\(\s*\)\s*\{", *pins[0])
-            if re.search(rf"timing_type\s*:\s*{timing_type}\s*;", text[b[0]:b[1]])]
+            if re.search(rf"timing_type\s*:\s*{timing_type}\s*;", text[b[0]:b[1]])
+            and re.search(rf"related_pin\s*:\s*\"?{related}\"?\s*;", text[b[0]:b[1]])]
     assert len(tims) == 1, f"{len(tims)} {timing_type} groups in pin {pin}"
     tabs = _block(text, rf"\b{table}\s*\(\s*\w+\s*\)\s*\{{", *tims[0])
     assert len(tabs) == 1, f"{len(tabs)} {table} tables in {pin}/{timing_type}"
@@ -78,13 +93,24 @@ def lib_point(lib_text, pin, timing_type, table, i, j):
     return rows[i][j], i1[i], i2[j]
 
 
+def module_text(vtext, cell):
+    """The text of `module cell ... endmodule` in a model file (AssertionError if not once)."""
+    ms = re.findall(rf"^module {cell} \(.*?^endmodule$", vtext, re.S | re.M)
+    assert len(ms) == 1, f"{len(ms)} modules {cell}"
+    return ms[0]
+
+
 def specparams(text):
-    got = dict(re.findall(r"specparam (\w+) = ([-+0-9.eE]+);", text))
-    return {k: float(v) for k, v in got.items()}
+    got = re.findall(r"specparam (\w+) = ([-+0-9.eE]+);", text)
+    names = [k for k, _ in got]
+    assert len(names) == len(set(names)), f"a specparam given twice in one text: {names}"
+    return {k: float(v) for k, v in got}
 
 
 def delays_match(vtext, libtext):
-    """Problems (list) between a model's specparams and the Liberty at POINT."""
+    """Problems (list) between the flip-flop's specparams and the Liberty at POINT."""
+    head = vtext.split("`celldefine")[0]
+    vtext = module_text(vtext, "stqa_tspc_dff_1")
     sp = specparams(vtext)
     probs = []
     for n in NAMES:
@@ -104,7 +130,7 @@ def delays_match(vtext, libtext):
     _, s_d, s_c = lib_point(libtext, "D", "setup_rising", "rise_constraint", *POINT)
     want_c = (f"CLK->Q at CLK slew {s_clk:.6g} ns and load {ld:.6g} pF; setup/hold at D slew\n"
               f"// {s_d:.6g} ns and CLK slew {s_c:.6g} ns")
-    if want_c not in vtext:
+    if want_c not in head:
         probs.append(f"the model's comment does not name the point ({want_c!r})")
     return probs
 
@@ -244,3 +270,197 @@ def test_icarus_bench_catches_a_wrong_model(tmp_path):
     assert bad != VFILE.read_text()
     out = _icarus(tmp_path, bad)
     assert "RESULT FAIL" in out
+
+
+# ------------------------------------------------------------------ the dividers
+DIVIDERS = {c: SPEC["cells"][c]["kind"] for c in stqa_spec.cells(SPEC)
+            if SPEC["cells"][c]["kind"] in ("div2", "div2_reset")}
+DIV_TB = {"div2": ROOT / "tests" / "cases" / "char" / "tb_div2.v",
+          "div2_reset": ROOT / "tests" / "cases" / "char" / "tb_div2_reset.v"}
+
+
+def _icarus_div(tmp_path, model_text, cell):
+    iv, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iv and vvp, "iverilog/vvp not on PATH"
+    m = tmp_path / "stqa_cells.v"
+    m.write_text(model_text)
+    exe = tmp_path / f"tb_{cell}.vvp"
+    p = subprocess.run([iv, "-g2005", "-gspecify", f"-DDUT={cell}", "-o", str(exe),
+                        str(DIV_TB[DIVIDERS[cell]]), str(m)],
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+    r = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return r.stdout
+
+
+def _result(out):
+    return re.findall(r"^RESULT .*$", out, re.M)
+
+
+def test_every_divider_has_its_model():
+    """Each spec cell of kind div2 / div2_reset has its module with the spec's ports, the
+    div2 model states its power-up assumption with an `initial` of 0."""
+    assert set(DIVIDERS.values()) == {"div2", "div2_reset"}, DIVIDERS
+    text = VFILE.read_text()
+    for cell, kind in DIVIDERS.items():
+        m = module_text(text, cell)
+        ports = [p for p in SPEC["cells"][cell]["pins"]
+                 if p not in (SPEC["supply"]["power_net"], SPEC["supply"]["ground_net"])]
+        assert m.startswith(f"module {cell} ({', '.join(ports)});"), m[:80]
+        if kind == "div2":
+            assert "initial IQ = 1'b0;" in m and "Power-up assumption: Q = 0 at time 0" in m
+        else:
+            assert "initial IQ = 1'bx;" in m
+
+
+@pytest.mark.parametrize("cell", sorted(DIVIDERS))
+def test_icarus_bench_of_the_divider_model(tmp_path, cell):
+    out = _icarus_div(tmp_path, VFILE.read_text(), cell)
+    assert _result(out) == ["RESULT PASS"], out
+
+
+# Planted model bugs: each replaces one statement of a COPY of the committed model text (the
+# divider's own module only); the bench must report RESULT FAIL.
+DIV_BUGS = {
+    "div2": {
+        "falling_edge": ("always @(posedge CLK) IQ <= ~IQ;", "always @(negedge CLK) IQ <= ~IQ;"),
+        "both_edges": ("always @(posedge CLK) IQ <= ~IQ;", "always @(CLK) IQ <= ~IQ;"),
+        "starts_at_x": ("initial IQ = 1'b0;", "initial IQ = 1'bx;"),
+        "never_toggles": ("always @(posedge CLK) IQ <= ~IQ;", "always @(posedge CLK) IQ <= IQ;"),
+    },
+    "div2_reset": {
+        "falling_edge": ("always @(posedge CLK or negedge RESET_B)",
+                         "always @(negedge CLK or negedge RESET_B)"),
+        "ignores_reset": ("if (RESET_B === 1'b0) IQ <= 1'b0;", "if (1'b0) IQ <= 1'b0;"),
+        "reset_waits_for_clock": ("always @(posedge CLK or negedge RESET_B)",
+                                  "always @(posedge CLK)"),
+        "reset_to_one": ("if (RESET_B === 1'b0) IQ <= 1'b0;", "if (RESET_B === 1'b0) IQ <= 1'b1;"),
+        "starts_at_zero": ("initial IQ = 1'bx;", "initial IQ = 1'b0;"),
+    },
+}
+
+
+@pytest.mark.parametrize("cell,bug", [(c, b) for c in sorted(DIVIDERS)
+                                      for b in sorted(DIV_BUGS[DIVIDERS[c]])])
+def test_icarus_bench_catches_a_wrong_divider_model(tmp_path, cell, bug):
+    text = VFILE.read_text()
+    old, new = DIV_BUGS[DIVIDERS[cell]][bug]
+    mod = module_text(text, cell)
+    assert mod.count(old) == 1, (bug, old)
+    bad = text.replace(mod, mod.replace(old, new))
+    out = _icarus_div(tmp_path, bad, cell)
+    assert _result(out) and _result(out)[0].startswith("RESULT FAIL"), out
+
+
+def _liberty_with_dividers(lib_text):
+    """A copy of the typ Liberty with a cell group of each divider: the flip-flop's group
+    renamed; for div2_reset its pin Q also gets a RESET_B clear arc whose cell_fall table is
+    the CLK->Q cell_fall table x 0.5 (values differ from every other table)."""
+    s, e = _block(lib_text, r"\bcell\s*\(\s*\"?stqa_tspc_dff_1\"?\s*\)\s*\{")[0]
+    dff = lib_text[s:e]
+    add = []
+    for cell, kind in DIVIDERS.items():
+        g = re.sub(r"cell\s*\(\s*\"?stqa_tspc_dff_1\"?\s*\)", f"cell ({cell})", dff, count=1)
+        if kind == "div2_reset":
+            ps, pe = _block(g, r"\bpin\s*\(\s*Q\s*\)\s*\{")[0]
+            ts, te = [b for b in _block(g, r"\btiming\s*\(\s*\)\s*\{", ps, pe)
+                      if "rising_edge" in g[b[0]:b[1]]][0]
+            arc = g[ts:te].replace("rising_edge", "clear")
+            arc = re.sub(r'related_pin\s*:\s*"?CLK"?\s*;', 'related_pin : "RESET_B";', arc)
+            fs, fe = _block(arc, r"\bcell_fall\s*\(\s*\w+\s*\)\s*\{")[0]
+            vs = re.search(r"values\s*\((.*?)\)\s*;", arc[fs:fe], re.S)
+            halved = re.sub(r"[0-9.]+(?:[eE][-+]?[0-9]+)?",
+                            lambda m: f"{float(m.group(0)) * 0.5:.6g}", vs.group(1))
+            arc = arc[:fs + vs.start(1)] + halved + arc[fs + vs.end(1):]
+            g = g[:te] + "\n" + arc + g[te:]
+        add.append(g)
+    return lib_text[:e] + "\n" + "\n".join(add) + lib_text[e:]
+
+
+def test_divider_delays_from_a_liberty_that_holds_them(tmp_path):
+    """With divider cells in the Liberty the generator writes their specify delays, each equal
+    to the test's own reading of the table at POINT (CLK->Q rise/fall, RESET_B->Q fall), and
+    the header lists no cell without delays; Icarus shows the CLK->Q delays on Q."""
+    lib = _liberty_with_dividers(LIB.read_text())
+    text = gen_verilog.verilog_text(lib, "x.lib")
+    assert "Without specify delays" not in text
+    for cell, kind in DIVIDERS.items():
+        sp = specparams(module_text(text, cell))
+        want = {"tCLK_Q_rise": lib_point(lib, "Q", "rising_edge", "cell_rise", *POINT, cell)[0],
+                "tCLK_Q_fall": lib_point(lib, "Q", "rising_edge", "cell_fall", *POINT, cell)[0]}
+        if kind == "div2_reset":
+            want["tRESET_B_Q_fall"] = lib_point(lib, "Q", "clear", "cell_fall", *POINT, cell,
+                                                related="RESET_B")[0]
+            assert want["tRESET_B_Q_fall"] != want["tCLK_Q_fall"]
+        assert sp == {k: float(f"{v:.6g}") for k, v in want.items()}, (cell, sp, want)
+        out = _icarus_div(tmp_path, text, cell)
+        assert _result(out) == ["RESULT PASS"], out
+        ch = [(v, float(d)) for v, d in re.findall(r"^QCHANGE (\S) ([-0-9.]+)$", out, re.M)]
+        assert ch, out
+        for v, dl in ch:
+            opts = [sp["tCLK_Q_rise"] if v == "1" else sp["tCLK_Q_fall"]]
+            if kind == "div2_reset" and v == "0":
+                opts.append(sp["tRESET_B_Q_fall"])
+            assert any(abs(dl - o) <= 0.0011 for o in opts), (cell, v, dl, opts)
+        if kind == "div2_reset":
+            assert any(v == "0" and abs(dl - sp["tRESET_B_Q_fall"]) <= 0.0011
+                       and abs(dl - sp["tCLK_Q_fall"]) > 0.0011 for v, dl in ch), ch
+
+
+def test_divider_without_liberty_cell_says_so():
+    """The committed typ Liberty holds no divider yet: each divider module has no specify
+    block and says why, and the header names every such cell. A divider the Liberty holds with
+    its reset arc missing stops the generator."""
+    text = VFILE.read_text()
+    lib = LIB.read_text()
+    absent = [c for c in DIVIDERS if not re.search(rf"\bcell\s*\(\s*\"?{c}\"?\s*\)", lib)]
+    for c in DIVIDERS:
+        m = module_text(text, c)
+        assert ("endspecify" in m) == (c not in absent)
+        if c in absent:
+            assert f"no specify block: the typ Liberty holds no cell {c}" in m
+    if absent:
+        assert (f"// Without specify delays (no cell of that name in the typ Liberty): "
+                f"{', '.join(absent)}.") in text
+    broken = _liberty_with_dividers(lib).replace("timing_type : clear;", "timing_type : nokit;")
+    with pytest.raises(liberty.LibertyError):
+        gen_verilog.verilog_text(broken, "x.lib")
+
+
+# Planted bugs of the divider reader, each in a COPY of char/gen_verilog.py: the model it writes
+# from a Liberty holding the dividers must differ from the test's reading of that Liberty.
+DIV_GEN_DAMAGES = {
+    "fall_reads_cell_rise": ('("tCLK_Q_fall", liberty.timing(q, "CLK", "rising_edge"), "cell_fall")',
+                             '("tCLK_Q_fall", liberty.timing(q, "CLK", "rising_edge"), "cell_rise")'),
+    "reset_reads_clock_arc": ('liberty.timing(q, "RESET_B", "clear")',
+                              'liberty.timing(q, "CLK", "rising_edge")'),
+    "reads_last_column": ("out[name] = row[j]", "out[name] = row[-1]"),
+}
+
+
+def _divider_delays_problems(text, lib):
+    probs = []
+    for cell, kind in DIVIDERS.items():
+        sp = specparams(module_text(text, cell))
+        want = {"tCLK_Q_rise": lib_point(lib, "Q", "rising_edge", "cell_rise", *POINT, cell)[0],
+                "tCLK_Q_fall": lib_point(lib, "Q", "rising_edge", "cell_fall", *POINT, cell)[0]}
+        if kind == "div2_reset":
+            want["tRESET_B_Q_fall"] = lib_point(lib, "Q", "clear", "cell_fall", *POINT, cell,
+                                                related="RESET_B")[0]
+        if sp != {k: float(f"{v:.6g}") for k, v in want.items()}:
+            probs.append((cell, sp, want))
+    return probs
+
+
+@pytest.mark.parametrize("name", sorted(DIV_GEN_DAMAGES))
+def test_planted_divider_reader_bug_is_caught(tmp_path, name):
+    lib = _liberty_with_dividers(LIB.read_text())
+    assert _divider_delays_problems(gen_verilog.verilog_text(lib, "x.lib"), lib) == []
+    old, new = DIV_GEN_DAMAGES[name]
+    GEN_DAMAGES[f"div_{name}"] = (old, new)
+    try:
+        mod = _damaged_generator(tmp_path, f"div_{name}")
+    finally:
+        del GEN_DAMAGES[f"div_{name}"]
+    assert _divider_delays_problems(mod.verilog_text(lib, "x.lib"), lib), name
