@@ -1,24 +1,32 @@
 #!/usr/bin/env python3
-"""Functional check of an extracted flip-flop netlist against its Verilog model (a spec cell of
-another kind than dff is refused, naming its kind: BENCHES below).
+"""Functional check of a cell's extracted netlist against its Verilog model, by the cell's kind
+(BENCHES below: dff, div2, div2_reset; a spec cell of another kind is refused, naming it).
 
     $PYTHON_EXE signoff/simcheck.py --cell stqa_tspc_dff_1 \
         --netlist build/pex/stqa_tspc_dff_1.spice --verilog views/verilog/stqa_cells.v \
         [--corner typ --corner slow] [--work build/pex/simcheck/stqa_tspc_dff_1] [--spec FILE]
 
-One fixed stimulus (a fixed-seed pseudo-random D sequence, one value a rising clock edge) is
-run in ngspice on the netlist at each corner of the specification (model section, VDD, .temp;
-characterisation.ngspice_threads threads a run) and in Icarus Verilog (iverilog -g2005) on the
-Verilog model. Every figure of the stimulus and of the judging comes from the specification's
-`simcheck:` section (spec/spec.yaml unless --spec names another file); a missing section, a
-missing or unknown key, or a value of the wrong type or range is an error. The first rising
-clock edge is one period after t=0. D changes d_phase of a period after each rising clock edge;
-Q is sampled once a cycle, sample_phase of a period after each rising edge (before the next
-edge's ramp starts); schedule() refuses figures that put two ramps together or a sample inside
-a ramp. With undecided_band [lo, hi], a SPICE sample is read as 0 below lo*VDD, as 1 above
-hi*VDD, and is a failure from lo*VDD to hi*VDD, ends included. The Verilog samples must be 0 or
-1. The two Q sequences are compared bit by bit from the first rising edge on, and both with
-the D value at each edge (the function of a positive-edge D flip-flop).
+One fixed stimulus is run in ngspice on the netlist at each corner of the specification (model
+section, VDD, .temp; characterisation.ngspice_threads threads a run) and in Icarus Verilog
+(iverilog -g2005) on the Verilog model. Every figure of the stimulus and of the judging comes
+from the specification's `simcheck:` section (spec/spec.yaml unless --spec names another file);
+a missing section, a missing or unknown key, or a value of the wrong type or range is an error.
+The first rising clock edge is one period after t=0. The one driven input besides the clock
+(D of a dff: a fixed-seed pseudo-random sequence, one value a rising edge; RESET_B of a
+div2_reset: low from t=0 through reset_first_cycles edges, then low at each edge with
+reset_low_probability, from the same seed; none for a div2) changes d_phase of a period after a
+rising edge; in Icarus its first value is applied 1 ps after t=0, once the model's processes
+wait for their events. Q is sampled once a cycle, sample_phase of a period after each rising
+edge (before the next edge's ramp starts); schedule() refuses figures that put two ramps
+together or a sample inside a ramp, and a RESET_B sequence that misses a release, an assertion
+while Q is 1 or 0, a reset held across an edge or three free edges in a row. With
+undecided_band [lo, hi], a SPICE sample is read as 0 below lo*VDD, as 1 above hi*VDD, and is a
+failure from lo*VDD to hi*VDD, ends included. The Verilog samples must be 0 or 1. The Verilog
+sequence must equal the kind's expected one (dff: D at each edge; div2: a toggle at each edge
+from Q = 0; div2_reset: a toggle at each edge, 0 while RESET_B is low), and each corner's SPICE
+sequence the Verilog one, bit by bit from the first rising edge on. A div2 has no reset and its
+power-up phase is unknown: its SPICE sequence is aligned on the first sample (compared with the
+Verilog one when the first samples agree, else with it inverted; the corner's line says which).
 
 The verdict is given a corner at a time ("simcheck: FAIL slow: ..." or "simcheck: typ: 48
 samples equal ..."), then "simcheck: corners passed: ...; failed: ...". Exit 0 only when every
@@ -61,6 +69,8 @@ SIMCHECK_KEYS = {
     "slew_ns": "num",         # clock and D slew (20 %-80 %)
     "load_pf": "num",         # capacitance on Q
     "undecided_band": "band",  # a Q sample within [lo, hi] of VDD is a failure
+    "reset_first_cycles": "int",     # div2_reset: RESET_B low from t=0 through this many edges
+    "reset_low_probability": "num",  # div2_reset: then low at each further edge with this odds
 }
 
 
@@ -138,6 +148,12 @@ def stimulus(spec, source="spec/spec.yaml"):
         if not 0.0 < s[k] < 1.0:
             raise SimCheckError(f"simcheck.{k} is {s[k]!r}: a fraction of a period, "
                                 "0 < value < 1, is required")
+    if not 0.0 < s["reset_low_probability"] < 1.0:
+        raise SimCheckError(f"simcheck.reset_low_probability is {s['reset_low_probability']!r}: "
+                            "a probability, 0 < value < 1, is required")
+    if not 1 <= s["reset_first_cycles"] < s["min_cycles"]:
+        raise SimCheckError(f"simcheck.reset_first_cycles is {s['reset_first_cycles']}: "
+                            "1 to simcheck.min_cycles - 1 is required")
     if s["min_cycles"] < 2:
         raise SimCheckError(f"simcheck.min_cycles is {s['min_cycles']}: at least 2 is required")
     if not full_ramp_per_slew >= 1.0 or threads < 1:
@@ -157,20 +173,87 @@ def transitions(seq):
     return {(a, b) for a, b in zip(seq, seq[1:])}
 
 
-def schedule(st):
-    """Event times (ns, 50 % points) of the stimulus and the sample times."""
+def reset_sequence(n, seed, first, p_low):
+    """RESET_B at each of n rising edges: 0 (asserted) at the first `first` edges (and from
+    t=0), then 0 with probability p_low at each edge, from random.Random(seed)."""
+    rng = random.Random(seed)
+    return [0 if k < first or rng.random() < p_low else 1 for k in range(n)]
+
+
+def div2_expected(n):
+    """Q of a divide-by-2 that starts at Q = 0 (the model's power-up assumption), sampled after
+    each of n rising edges: it toggles at every edge."""
+    return [(k + 1) % 2 for k in range(n)]
+
+
+def div2_reset_expected(r):
+    """Q of a divide-by-2 with an active-low asynchronous reset, sampled after each rising edge
+    k, where r[k] is RESET_B at edge k (r[k+1] is applied d_phase of a period after edge k,
+    before sample k). RESET_B is low from t=0 (r[0] = 0): Q = 0 before the first edge."""
+    q, out = 0, []
+    for k, rk in enumerate(r):
+        q = 1 - q if rk else 0            # the rising edge: toggles unless reset is low
+        if k + 1 < len(r) and not r[k + 1]:
+            q = 0                         # reset asserted (or held) after the edge
+        out.append(q)
+    return out
+
+
+def reset_coverage(r):
+    """What a RESET_B sequence misses (empty list: none) for the check to catch a divider that
+    ignores its reset, never toggles or divides by another number: a release; after the first
+    release, an assertion while Q is 1 and one while Q is 0, a reset held low across a rising
+    edge, and a run of three free edges (three toggles in a row)."""
+    q = div2_reset_expected(r)
+    first = r.index(1) if 1 in r else None
+    lack = []
+    if first is None:
+        return ["a release of RESET_B"]
+    starts = [k for k in range(first, len(r) - 1) if r[k] == 1 and r[k + 1] == 0]
+    # Q just before the assertion applied after edge k is Q after edge k's toggle
+    before = {k: 1 - (q[k - 1] if k else 0) for k in starts}
+    if not any(v == 1 for v in before.values()):
+        lack.append("an assertion of RESET_B while Q is 1")
+    if not any(v == 0 for v in before.values()):
+        lack.append("an assertion of RESET_B while Q is 0")
+    if not any(r[k] == 0 and r[k + 1] == 0 for k in range(first, len(r) - 1)):
+        lack.append("RESET_B held low across a rising edge")
+    if not any(r[k:k + 3] == [1, 1, 1] for k in range(first, len(r) - 2)):
+        lack.append("three free edges in a row")
+    return lack
+
+
+def schedule(st, kind="dff"):
+    """Event times (ns, 50 % points) of the stimulus of a cell of `kind` (BENCHES) and the
+    sample times. The driven input 'd' is D (dff), RESET_B (div2_reset) or none (div2: d is
+    None); 'expected' is the model's Q at each sample."""
     n, T, ramp = st["cycles"], float(st["period_ns"]), st["ramp_ns"]
     if n < st["min_cycles"]:
         raise SimCheckError(f"{n} cycles: at least simcheck.min_cycles = {st['min_cycles']} "
                             "are required")
-    d = d_sequence(n, st["seed"])
-    missing = {(0, 1), (1, 0), (1, 1), (0, 0)} - transitions(d)
-    if missing:
-        raise SimCheckError(f"D sequence (seed {st['seed']}) lacks transitions {sorted(missing)}")
+    if kind == "dff":
+        d = d_sequence(n, st["seed"])
+        missing = {(0, 1), (1, 0), (1, 1), (0, 0)} - transitions(d)
+        if missing:
+            raise SimCheckError(f"D sequence (seed {st['seed']}) lacks transitions "
+                                f"{sorted(missing)}")
+        expected = list(d)
+    elif kind == "div2":
+        d, expected = None, div2_expected(n)
+    elif kind == "div2_reset":
+        d = reset_sequence(n, st["seed"], st["reset_first_cycles"],
+                           st["reset_low_probability"])
+        lack = reset_coverage(d)
+        if lack:
+            raise SimCheckError(f"RESET_B sequence (seed {st['seed']}) lacks {'; '.join(lack)}")
+        expected = div2_reset_expected(d)
+    else:
+        raise SimCheckError(f"no stimulus for kind {kind} (benches: {', '.join(BENCHES)})")
     t0 = T
     edges = [t0 + k * T for k in range(n)]
     falls = [e + T / 2 for e in edges]
-    dchg = [(edges[k - 1] + st["d_phase"] * T, d[k]) for k in range(1, n) if d[k] != d[k - 1]]
+    dchg = [] if d is None else [(edges[k - 1] + st["d_phase"] * T, d[k])
+                                 for k in range(1, n) if d[k] != d[k - 1]]
     samples = [e + st["sample_phase"] * T for e in edges]
     tstop = edges[-1] + T
     # geometry: no two ramps overlap, samples fall outside every ramp and before the next edge
@@ -192,8 +275,8 @@ def schedule(st):
             raise SimCheckError("a sample is not before the next rising clock ramp")
     if samples[-1] >= tstop:
         raise SimCheckError("last sample after the end of the transient")
-    return {"d": d, "edges": edges, "falls": falls, "dchg": dchg, "samples": samples,
-            "tstop": tstop}
+    return {"kind": kind, "d": d, "expected": expected, "edges": edges, "falls": falls,
+            "dchg": dchg, "samples": samples, "tstop": tstop}
 
 
 def pwl(points):
@@ -208,7 +291,9 @@ def clk_pwl(sch, ramp, vdd):
 
 
 def d_pwl(sch, ramp, vdd):
-    d0 = sch["d"][0]
+    """The driven input's PWL (0 V throughout when the kind drives none: the source then sits
+    on a node the cell does not use)."""
+    d0 = 0 if sch["d"] is None else sch["d"][0]
     pts = [(0.0, d0 * vdd)]
     prev = d0
     for t, v in sch["dchg"]:
@@ -345,19 +430,32 @@ def verilog_ports(files, cell):
 
 
 STEP = "simulation check (signoff/simcheck.py)"
-# The bench of each kind of spec cell (spec/spec.yaml cells.<cell>.kind): the one bench here
-# drives a clock and one data input and judges Q against D at each rising edge. A spec cell of
+# The bench of each kind of spec cell (spec/spec.yaml cells.<cell>.kind): what the clock and the
+# one driven input (if any) do and what Q must be at each sample (schedule()). A spec cell of
 # another kind is refused (stqa.spec.KindNotImplemented, naming the kind); a cell that is not in
-# the specification (a kit cell) is run with the roles given on the command line.
-BENCHES = {"dff": "Q equals D at each rising clock edge"}
+# the specification (a kit cell) is run as a dff with the roles given on the command line.
+BENCHES = {
+    "dff": "D a fixed-seed random sequence; Q equals D at each rising clock edge",
+    "div2": "no input but the clock; Q toggles at each rising clock edge. The cell has no "
+            "reset and its phase at power-up is unknown: the check aligns on the first sampled "
+            "Q (the model's sequence, Q = 0 at time 0, when the netlist's first sample equals "
+            "it, else the model's sequence inverted, i.e. started one edge later) and judges "
+            "every sample against that",
+    "div2_reset": "RESET_B low from t=0 through reset_first_cycles rising edges, then low at "
+                  "each edge with reset_low_probability (fixed seed), changing d_phase of a "
+                  "period after an edge (never close to the next one); Q is 0 while RESET_B is "
+                  "low, else toggles at each rising clock edge",
+}
 
 
 class Roles:
     """Which pin is clock, data, output, supply or tied, for one cell."""
 
-    def __init__(self, spec, cell, pins=None, ties=None, clock=None, data=None, output=None):
+    def __init__(self, spec, cell, pins=None, ties=None, clock=None, data=None, output=None,
+                 kind="dff"):
         cells = spec.get("cells") or {}
         cs = cells.get(cell)
+        self.kind = kind
         if pins is None:
             if not cs or "pins" not in cs:
                 raise SimCheckError(f"spec/spec.yaml has no cells.{cell}.pins")
@@ -374,19 +472,35 @@ class Roles:
             ins = [p for p, d in dirs.items() if d == "input" and p != clock and p not in self.ties]
             if output is None and len(outs) == 1:
                 output = outs[0]
-            if data is None and len(ins) == 1:
+            if data is None and len(ins) == 1 and kind != "div2":
                 data = ins[0]
-        if not (clock and data and output):
+            extra = [p for p in ins if p != data]
+            if extra:
+                raise SimCheckError(f"{cell}: inputs {extra} have no role in the {kind} bench "
+                                    "(neither clock, driven input nor tied)")
+        if kind == "div2":
+            if data is not None:
+                raise SimCheckError(f"{cell} (kind div2) has an input besides the clock: {data}")
+        elif kind == "div2_reset":
+            if data != "RESET_B":
+                raise SimCheckError(f"{cell} (kind div2_reset): the driven input is {data}, "
+                                    "not RESET_B")
+        elif not data:
+            raise SimCheckError(f"cannot tell the data pin of {cell} (clock={clock}, "
+                                f"data={data}, output={output})")
+        if not (clock and output):
             raise SimCheckError(f"cannot tell clock/data/output pins of {cell} "
                                 f"(clock={clock}, data={data}, output={output})")
         self.clock, self.data, self.output = clock, data, output
-        for p in [clock, data, output, self.power, self.ground] + list(self.ties):
+        for p in [clock, output, self.power, self.ground] + ([data] if data else []) + \
+                list(self.ties):
             if p not in self.pins:
                 raise SimCheckError(f"pin {p} not among the pins {self.pins} of {cell}")
 
     def spice_node(self, pin):
         fixed = {self.clock: "clk", self.data: "d", self.output: "q",
                  self.power: "vdd", self.ground: "vss"}
+        fixed.pop(None, None)
         if pin in fixed:
             return fixed[pin]
         if pin in self.ties:
@@ -396,6 +510,7 @@ class Roles:
     def verilog_expr(self, port):
         fixed = {self.clock: "clk", self.data: "d", self.output: "q",
                  self.power: "1'b1", self.ground: "1'b0"}
+        fixed.pop(None, None)
         if port in fixed:
             return fixed[port]
         if port in self.ties:
@@ -489,10 +604,11 @@ def spice_sequence(wave, vdd, sch, st, corner):
         problems.append(f"{corner}: transient ended at {ts[-1] if ts else 0:.4g} s, "
                         f"before {sch['tstop']:.4g} ns")
         return None, [], problems
-    for k, (te, dk) in enumerate(zip(sch["edges"], sch["d"])):
+    for k, (te, dk) in enumerate(zip(sch["edges"], sch["d"] or [])):
         vd = interp(ts, wave["v(d)"], te * 1e-9)
         if classify(vd, vdd, st["undecided_band"]) != dk:
-            problems.append(f"{corner}: applied D at edge {k} is {vd:.3f} V, not {dk}")
+            problems.append(f"{corner}: applied {'D' if sch['kind'] == 'dff' else 'RESET_B'} "
+                            f"at edge {k} is {vd:.3f} V, not {dk}")
     volts = [interp(ts, wave["v(q)"], t * 1e-9) for t in sch["samples"]]
     bits = []
     for k, v in enumerate(volts):
@@ -507,20 +623,42 @@ def spice_sequence(wave, vdd, sch, st, corner):
     return bits, volts, problems
 
 
-def clk_to_q(wave, vdd, sch, st):
-    """CLK->Q delays (ps) at the edges where Q changes: {'rise': [...], 'fall': [...]}."""
+def clock_changes(sch, expected=None):
+    """[(edge k, Q after it)] of the rising edges at which the clock changes Q, from the
+    expected samples (sch['expected'] unless given: the div2 bench passes its aligned
+    sequence): every edge k >= 1 whose Q differs from the sample before, except where RESET_B
+    is low at the edge (Q then stays 0, or is cleared by the reset, not by the clock)."""
+    e = sch["expected"] if expected is None else expected
+    out = []
+    for k in range(1, len(e)):
+        if sch["kind"] == "div2_reset" and not sch["d"][k]:
+            continue
+        if sch["kind"] == "div2_reset":
+            after = 1 - e[k - 1]   # the toggle at edge k, before a reset after it clears Q
+        else:
+            after = e[k]
+        if after != e[k - 1]:
+            out.append((k, after))
+    return out
+
+
+def clk_to_q(wave, vdd, sch, st, expected=None):
+    """CLK->Q delays (ps) at the edges where the clock changes Q (clock_changes()):
+    {'rise': [...], 'fall': [...]}."""
     ts, vq = wave["time"], wave["v(q)"]
     lvl = st["threshold"] * vdd
     out = {"rise": [], "fall": []}
-    d = sch["d"]
-    for k in range(1, len(d)):
-        if d[k] == d[k - 1]:
-            continue
+    for k, after in clock_changes(sch, expected):
         te = sch["edges"][k] * 1e-9
         tc = crossing_after(ts, vq, te, lvl)
-        if tc is None or tc > sch["samples"][k] * 1e-9:
+        limit = sch["samples"][k]
+        if sch["kind"] == "div2_reset" and sch["dchg"]:
+            # a reset asserted after the edge may move Q back: only the crossing before it
+            nxt = [t for t, _ in sch["dchg"] if t > sch["edges"][k]]
+            limit = min([limit] + nxt[:1])
+        if tc is None or tc > limit * 1e-9:
             continue
-        out["rise" if d[k] else "fall"].append((tc - te) * 1e12)
+        out["rise" if after else "fall"].append((tc - te) * 1e12)
     return out
 
 
@@ -529,11 +667,13 @@ def run_iverilog(cell, vfiles, roles, sch, work, env):
         if not Path(f).is_file():
             raise SimCheckError(f"Verilog model missing: {f}")
     ports = verilog_ports(vfiles, cell)
-    for p in (roles.clock, roles.data, roles.output):
+    for p in [roles.clock, roles.output] + ([roles.data] if roles.data else []):
         if p not in ports:
             raise SimCheckError(f"Verilog module {cell} has no port {p} (ports {ports})")
     conns = ", ".join(f".{p}({roles.verilog_expr(p)})" for p in ports)
-    ev = []
+    # the driven input's first value is applied 1 ps after t=0, once every process of the model
+    # waits for its events (no time-0 race: an asynchronous reset asserted at 0 is seen)
+    ev = [(0.001, 2, f"d = 1'b{sch['d'][0] if sch['d'] else 0};")]
     for k, t in enumerate(sch["edges"]):
         ev.append((t, 1, "clk = 1'b1;"))
     for t in sch["falls"]:
@@ -551,7 +691,7 @@ def run_iverilog(cell, vfiles, roles, sch, work, env):
         lines.append(f"    #{tp - now} {stmt}")
         now = tp
     tb = string.Template((TEMPLATES / "bench.v.tmpl").read_text()).substitute(
-        cell=cell, connections=conns, d0=sch["d"][0], events="\n".join(lines))
+        cell=cell, connections=conns, events="\n".join(lines))
     d = work / "iverilog"
     d.mkdir(parents=True, exist_ok=True)
     (d / "tb.v").write_text(tb)
@@ -587,26 +727,44 @@ def run_iverilog(cell, vfiles, roles, sch, work, env):
 def judge(corners, sres, vbits, sch, st, measure=False, report=print):
     """Verdict of the check from the simulated results: sres {corner: (wave, vdd, dir)}, vbits
     the Verilog Q samples. One line a corner, FAIL naming the corner, then a line naming the
-    corners that passed and those that failed. Returns (ok, results)."""
-    expected = list(sch["d"])
+    corners that passed and those that failed. Returns (ok, results).
+
+    Kind div2 (no reset): the netlist's phase at power-up is unknown, the model's is Q = 0. The
+    netlist's samples are compared with the Verilog ones when their first samples agree, else
+    with the Verilog ones inverted (the model's sequence one edge later, Q = 1 at time 0); the
+    corner's line says which. A first sample within the undecided band fails as any other."""
+    expected = list(sch["expected"])
     n = len(expected)
     ok = True
     results = {"verilog": vbits, "expected": expected, "passed": [], "failed": []}
+    what = {"dff": "D", "div2": "a toggle at each edge from Q = 0",
+            "div2_reset": "a toggle at each edge, 0 while RESET_B is low"}[sch["kind"]]
     probs = compare_sequences(vbits, expected, n, "verilog", "expected")
     if probs:
         ok = False
-        report(f"simcheck: FAIL verilog vs expected D: {'; '.join(probs[:6])}")
+        report(f"simcheck: FAIL verilog vs expected {what}: {'; '.join(probs[:6])}")
     band = st["undecided_band"]
     for c in corners:
         wave, vdd, _ = sres[c]
         bits, volts, probs = spice_sequence(wave, vdd, sch, st, c)
+        ref, ref_name, phase = vbits, "verilog", ""
+        if sch["kind"] == "div2" and bits and bits[0] in (0, 1) and vbits \
+                and vbits[0] in (0, 1) and bits[0] != vbits[0]:
+            ref = [1 - b if b in (0, 1) else b for b in vbits]
+            ref_name = "verilog inverted"
+            phase = ("; phase: the netlist started with Q = 1 (aligned on its first sample: "
+                     "compared with the model's sequence inverted)")
+        elif sch["kind"] == "div2":
+            phase = ("; phase: the netlist started with Q = 0 (aligned on its first sample: "
+                     "compared with the model's sequence)")
         if bits is not None:
-            probs += compare_sequences(bits, vbits, n, f"spice[{c}]", "verilog")
-        results[c] = {"bits": bits, "volts": volts}
+            probs += compare_sequences(bits, ref, n, f"spice[{c}]", ref_name)
+        results[c] = {"bits": bits, "volts": volts, "aligned_inverted": ref is not vbits}
         if volts:
             results[c]["worst"] = worst_margin(volts, vdd, band)
         if measure and bits is not None:
-            results[c]["clkq"] = clk_to_q(wave, vdd, sch, st)
+            aligned = expected if ref is vbits else [1 - b for b in expected]
+            results[c]["clkq"] = clk_to_q(wave, vdd, sch, st, aligned)
         if probs:
             ok = False
             results["failed"].append(c)
@@ -617,7 +775,7 @@ def judge(corners, sres, vbits, sch, st, measure=False, report=print):
             i, m = results[c]["worst"]
             report(f"simcheck: {c}: {n} samples equal the Verilog model; sample nearest the "
                    f"undecided band {band[0]:.1%}..{band[1]:.1%}: cycle {i}, {volts[i]:.3f} V, "
-                   f"{m:.1%} of VDD outside it")
+                   f"{m:.1%} of VDD outside it{phase}")
         if measure and "clkq" in results[c]:
             q = results[c]["clkq"]
             for e in ("rise", "fall"):
@@ -638,12 +796,15 @@ def check(cell, netlist, vfiles, corners, work, roles=None, netlist_kind="spice"
     spec: the specification (a dict); spec/spec.yaml when None."""
     env = dict(os.environ if env is None else env)
     spec = stqa_spec.load() if spec is None else spec
+    kind = "dff"
     if cell in (spec.get("cells") or {}):
-        stqa_spec.require_kind(STEP, cell, BENCHES, spec)
+        kind = stqa_spec.require_kind(STEP, cell, BENCHES, spec)
     st = stimulus(spec, spec_source)
-    sch = schedule(st)
+    sch = schedule(st, kind)
     kit = stqa_spec.kit_root(spec["kit"]["name"])
-    roles = roles or Roles(spec, cell)
+    roles = roles or Roles(spec, cell, kind=kind)
+    if roles.kind != kind:
+        raise SimCheckError(f"the bench's roles are for kind {roles.kind}, the cell is {kind}")
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise SimCheckError(f"netlist missing: {netlist}")
@@ -667,8 +828,11 @@ def check(cell, netlist, vfiles, corners, work, roles=None, netlist_kind="spice"
             raise SimCheckError(f"Verilog model missing: {f}")
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
+    report(f"simcheck: {cell} (kind {kind}: {BENCHES[kind]})")
+    drv = {"dff": f"D at +{st['d_phase']:g} T", "div2": "no input but the clock",
+           "div2_reset": f"RESET_B at +{st['d_phase']:g} T"}[kind]
     report(f"simcheck: {cell}: {st['cycles']} cycles, period {st['period_ns']:g} ns, slew "
-           f"{st['slew_ns']:g} ns (ramp {st['ramp_ns']:.4g} ns), D at +{st['d_phase']:g} T, "
+           f"{st['slew_ns']:g} ns (ramp {st['ramp_ns']:.4g} ns), {drv}, "
            f"Q sampled at +{st['sample_phase']:g} T, load {st['load_pf']:g} pF, seed "
            f"{st['seed']}, undecided band {st['undecided_band'][0]:g}..{st['undecided_band'][1]:g}"
            f" of VDD (figures from {st['source']} simcheck)")
@@ -702,8 +866,9 @@ def main(argv=None):
         spec = stqa_spec.load(a.spec) if a.spec else stqa_spec.load()
         if not isinstance(spec, dict):
             raise SimCheckError(f"{spec_source} is not a mapping")
+        kind = "dff"
         if a.cell in (spec.get("cells") or {}):
-            stqa_spec.require_kind(STEP, a.cell, BENCHES, spec)
+            kind = stqa_spec.require_kind(STEP, a.cell, BENCHES, spec)
         ties = {}
         for t in a.tie:
             p, _, v = t.partition("=")
@@ -711,7 +876,7 @@ def main(argv=None):
                 raise SimCheckError(f"--tie {t}: value must be 0 or 1")
             ties[p] = int(v)
         pins = [p for p in a.pins.split(",") if p] if a.pins else None
-        roles = Roles(spec, a.cell, pins, ties, a.clock, a.data, a.output)
+        roles = Roles(spec, a.cell, pins, ties, a.clock, a.data, a.output, kind=kind)
         corners = a.corner or list(spec["corners"])
         work = a.work or str(ROOT / "build" / "pex" / "simcheck" / a.cell)
         ok, _ = check(a.cell, a.netlist, a.verilog, corners, work, roles, a.netlist_kind,

@@ -1,5 +1,6 @@
 """Parasitic extraction (signoff/pex.py) and the extracted-netlist simulation check
-(signoff/simcheck.py) of stqa_tspc_dff_1.
+(signoff/simcheck.py) of stqa_tspc_dff_1, and the check's benches of the dividers (kinds div2
+and div2_reset).
 
 Builds the extracted netlist with `make pex` (which needs the cell GDS of `make cells`), runs
 `make simcheck` (every corner of the specification) on it, and runs the check on damaged copies made by
@@ -8,6 +9,15 @@ specification without its simcheck section, without one key of it, or with one v
 must fail before any simulation. Cases where one corner fails while the other passes, on each
 side of the undecided band, run on the extracted netlist (damaged copies and stimulus copies)
 and on the judging function with synthetic waveforms. At most two ngspice processes at once.
+
+Dividers: `make simcheck` checks every spec cell's extracted netlist at every corner (the
+dividers' pass is judged from its log); the hand schematic of each divider passes at every
+corner, and copies of it with a planted fault (tests/cases/simcheck/make_cases.py: the clock
+held inside the cell, so it never toggles; clocked by a pulse at each CLK edge, so it toggles on
+both; replaced by a divide-by-3 of kit cells; for div2_reset, RESET_B held inactive inside the
+cell) fail at typ by their simulated Q. The stimulus (the RESET_B sequence and what it must
+cover), the div2 bench's alignment on the first sample and the judging run on synthetic
+waveforms.
 """
 import importlib.util
 import os
@@ -501,6 +511,8 @@ GARBLED = [
     ("slew_ns", True), ("load_pf", "39f"),
     ("undecided_band", 0.3), ("undecided_band", [0.3]), ("undecided_band", [0.3, 0.7, 0.9]),
     ("undecided_band", ["0.3", "0.7"]), ("undecided_band", {"lo": 0.3, "hi": 0.7}),
+    ("reset_first_cycles", 2.0), ("reset_first_cycles", "2"), ("reset_low_probability", "0.25"),
+    ("reset_low_probability", None),
 ]
 
 
@@ -515,7 +527,8 @@ OUT_OF_RANGE = [
     ("undecided_band", [0.7, 0.3]), ("undecided_band", [0.5, 0.5]), ("undecided_band", [0.0, 0.7]),
     ("undecided_band", [0.3, 1.0]), ("period_ns", 0.0), ("tran_step_ps", -10),
     ("slew_ns", 0), ("load_pf", -0.039), ("d_phase", 1.0), ("sample_phase", 0.0),
-    ("min_cycles", 1),
+    ("min_cycles", 1), ("reset_first_cycles", 0), ("reset_first_cycles", 40),
+    ("reset_low_probability", 0.0), ("reset_low_probability", 1.0),
 ]
 
 
@@ -720,3 +733,253 @@ def test_one_corner_fails_the_other_passes(corner_runs, name):
     assert vals, fails
     edge = lo if c["edge"] == "low" else hi
     assert any(abs(v / vdd - edge) < 0.05 for v in vals), (vals, vdd)
+
+
+# ------------------------------------------------------------------ the dividers
+DIVIDERS = {c: SPEC["cells"][c]["kind"] for c in stqa_spec.cells(SPEC)
+            if SPEC["cells"][c]["kind"] in ("div2", "div2_reset")}
+KIT_SPICE = (stqa_spec.kit_root() / "libs.ref" / SPEC["kit"]["stdcell_lib"] / "spice"
+             / f"{SPEC['kit']['stdcell_lib']}.spice")
+
+
+def _div_cmd(cell, netlist, work, corners=("typ",), kind="cdl"):
+    cmd = [PY, SIMCHECK, "--cell", cell, "--netlist", netlist, "--netlist-kind", kind,
+           "--verilog", VERILOG, "--work", work]
+    for c in corners:
+        cmd += ["--corner", c]
+    return cmd
+
+
+def _div_damages(cell):
+    """{case: damaged netlist text} of a divider's hand schematic."""
+    pins = SPEC["cells"][cell]["pins"]
+    text = (ROOT / "cells" / "netlist" / f"{cell}.cdl").read_text()
+    reset = "RESET_B" if DIVIDERS[cell] == "div2_reset" else None
+    out = {"never_toggles": cases.divider_never_toggles(text, cell, pins),
+           "both_edges": cases.divider_both_edges(text, cell, pins, KIT_SPICE),
+           "divides_by_3": cases.divide_by_3(text, cell, pins, KIT_SPICE, reset=reset)}
+    if reset:
+        out["ignores_reset"] = cases.divider_ignores_reset(text, cell, pins)
+    return out
+
+
+DIV_CASES = [(c, k) for c in sorted(DIVIDERS)
+             for k in (["never_toggles", "both_edges", "divides_by_3"]
+                       + (["ignores_reset"] if DIVIDERS[c] == "div2_reset" else []))]
+
+
+@pytest.fixture(scope="module")
+def div_sims(out):
+    """Each divider's hand schematic at every corner (three ngspice runs at once, one cell at a
+    time), then every planted case at typ, two at once."""
+    res = {}
+    for cell in sorted(DIVIDERS):
+        res[(cell, "schematic")] = run(_div_cmd(cell, ROOT / "cells" / "netlist" / f"{cell}.cdl",
+                                                out / f"div_{cell}_sch", CORNERS))
+    jobs = {}
+    for cell, case in DIV_CASES:
+        f = out / f"div_{cell}_{case}.cdl"
+        f.write_text(_div_damages(cell)[case])
+        jobs[(cell, case)] = _div_cmd(cell, f, out / f"div_{cell}_{case}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fut = {k: pool.submit(run, c) for k, c in jobs.items()}
+        res.update({k: f.result() for k, f in fut.items()})
+    return res
+
+
+def test_every_divider_kind_has_a_bench():
+    assert set(DIVIDERS.values()) == {"div2", "div2_reset"}
+    for kind in DIVIDERS.values():
+        assert kind in simcheck.BENCHES
+
+
+@pytest.mark.parametrize("cell", sorted(DIVIDERS))
+def test_divider_schematic_passes_every_corner(div_sims, cell):
+    rc, log = div_sims[(cell, "schematic")]
+    assert rc == 0 and "simcheck: PASS" in log, log
+    for c in CORNERS:
+        assert f"simcheck: {c}: {SPEC['simcheck']['cycles']} samples equal the Verilog" in log
+    assert f"simcheck: corners passed: {', '.join(CORNERS)}; failed: none" in log, log
+
+
+@pytest.mark.parametrize("cell,case", DIV_CASES)
+def test_divider_planted_case_fails(div_sims, cell, case):
+    """Failed by the simulated Q (a sample differing from the model), not by a crash."""
+    rc, log = div_sims[(cell, case)]
+    assert rc != 0 and "simcheck: FAIL typ:" in log and "spice[typ] Q=" in log, log
+    assert "simcheck: corners passed: none; failed: typ" in log, log
+
+
+def _cell_logs(log):
+    """{cell: its part of a `make simcheck` log} (each run starts with its kind line)."""
+    parts, cur = {}, None
+    for ln in log.splitlines():
+        m = re.match(r"^simcheck: (\S+) \(kind ", ln)
+        if m:
+            cur = m.group(1)
+            parts[cur] = []
+        if cur:
+            parts[cur].append(ln)
+    return {c: "\n".join(v) for c, v in parts.items()}
+
+
+@pytest.mark.parametrize("cell", sorted(DIVIDERS))
+def test_extracted_divider_passes_every_corner(sims, cell):
+    """`make simcheck` (the sims fixture) ran the divider's extracted netlist at every corner."""
+    _, log = sims["real"]
+    part = _cell_logs(log).get(cell)
+    assert part, log
+    assert "simcheck: PASS" in part, part
+    assert f"simcheck: corners passed: {', '.join(CORNERS)}; failed: none" in part, part
+
+
+def test_div2_reset_sequence_covers_what_it_must():
+    st = simcheck.stimulus(SPEC)
+    sch = simcheck.schedule(st, "div2_reset")
+    r, q = sch["d"], sch["expected"]
+    first = st["reset_first_cycles"]
+    assert r[:first] == [0] * first and r[first] == 1 or 1 in r
+    assert simcheck.reset_coverage(r) == []
+    assert len(r) == len(q) == st["cycles"]
+    assert all(b == 0 for k, b in enumerate(q) if k + 1 < len(r) and r[k + 1] == 0)
+    # each assertion and release lies d_phase after an edge, far from the next edge
+    T = st["period_ns"]
+    for t, _ in sch["dchg"]:
+        k = max(i for i, e in enumerate(sch["edges"]) if e < t)
+        assert t - sch["edges"][k] == pytest.approx(st["d_phase"] * T)
+
+
+def test_div2_reset_expected_by_hand():
+    #        edge: 0  1  2  3  4  5  6  7  8
+    r = [0, 1, 1, 1, 0, 0, 1, 1, 1]
+    # sample k: after edge k (toggle if r[k]) and the change to r[k+1] (0 clears)
+    assert simcheck.div2_reset_expected(r) == [0, 1, 0, 0, 0, 0, 1, 0, 1]
+    assert simcheck.div2_expected(4) == [1, 0, 1, 0]
+
+
+@pytest.mark.parametrize("r,lacks", [
+    ([0, 0, 0, 0], "a release of RESET_B"),
+    ([0, 1, 0, 0, 1, 1, 1, 1], "an assertion of RESET_B while Q is 0"),
+    ([0, 1, 1, 0, 0, 1, 1, 1], "an assertion of RESET_B while Q is 1"),
+    ([0, 1, 0, 1, 1, 0, 1, 1, 1], "RESET_B held low across a rising edge"),
+    ([0, 1, 0, 0, 1, 1, 0, 1, 1, 0], "three free edges in a row"),
+])
+def test_reset_coverage_names_what_is_missing(r, lacks):
+    assert lacks in simcheck.reset_coverage(r), simcheck.reset_coverage(r)
+
+
+def test_reset_sequence_without_coverage_stops_the_check():
+    st = simcheck.stimulus(SPEC)
+    with pytest.raises(simcheck.SimCheckError, match="RESET_B sequence .* lacks"):
+        simcheck.schedule(dict(st, reset_low_probability=1e-6), "div2_reset")
+
+
+def _div_wave(sch, vdd, bits, delay_ns=0.1):
+    """An ideal divider output: Q steps to bits[k] delay_ns after rising edge k; RESET_B (v(d))
+    as scheduled (0 V for div2)."""
+    ts, vq = [0.0], [0.0]
+    for t, b in zip(sch["edges"], bits):
+        ts += [(t + delay_ns) * 1e-9, (t + delay_ns + 0.01) * 1e-9]
+        vq += [vq[-1], b * vdd]
+    ts.append(sch["tstop"] * 1e-9)
+    vq.append(vq[-1])
+    vd = []
+    for t in ts:
+        v = sch["d"][0] if sch["d"] else 0
+        for tc, b in sch["dchg"]:
+            if tc * 1e-9 <= t:
+                v = b
+        vd.append(v * vdd)
+    return {"time": ts, "v(clk)": [0.0] * len(ts), "v(d)": vd, "v(q)": vq}
+
+
+def _div_judge(kind, bits, vbits=None):
+    st = simcheck.stimulus(SPEC)
+    sch = simcheck.schedule(st, kind)
+    vbits = list(sch["expected"]) if vbits is None else vbits
+    sres = {"typ": (_div_wave(sch, 1.2, bits), 1.2, None)}
+    lines = []
+    ok, res = simcheck.judge(["typ"], sres, vbits, sch, st, report=lines.append)
+    return ok, res, "\n".join(lines), sch
+
+
+def test_div2_alignment_on_the_first_sample():
+    """A netlist in either phase passes (the log says which); a sequence that never toggles,
+    toggles on both edges (constant samples), divides by 3 or starts undecided fails, in
+    either phase."""
+    n = SPEC["simcheck"]["cycles"]
+    model = simcheck.div2_expected(n)
+    ok, res, log, _ = _div_judge("div2", model)
+    assert ok and not res["typ"]["aligned_inverted"] and "started with Q = 0" in log, log
+    ok, res, log, _ = _div_judge("div2", [1 - b for b in model])
+    assert ok and res["typ"]["aligned_inverted"] and "started with Q = 1" in log, log
+    for name, bits in (("never_or_both_edges_1", [1] * n), ("never_or_both_edges_0", [0] * n),
+                       ("div3", [1 if k % 3 == 2 else 0 for k in range(n)]),
+                       ("div3_other_phase", [1 if k % 3 == 0 else 0 for k in range(n)]),
+                       ("one_missed_toggle", model[:20] + [1 - b for b in model[20:]])):
+        ok, _, log, _ = _div_judge("div2", bits)
+        assert not ok and "simcheck: FAIL typ:" in log, (name, log)
+    # a first sample inside the undecided band (0.6 V): no alignment, a failure, whichever
+    # phase the rest is in
+    for rest in (model, [1 - b for b in model]):
+        ok, _, log, _ = _div_judge("div2", [0.5] + rest[1:])
+        assert not ok and "Q sample at cycle 0 is 0.600 V" in log, log
+
+
+def test_div2_model_must_start_at_zero():
+    """The Verilog samples of a div2 model that started at Q = 1 differ from the expected
+    sequence (Q = 0 at power-up): the check fails, whatever the netlist does."""
+    n = SPEC["simcheck"]["cycles"]
+    model = simcheck.div2_expected(n)
+    ok, _, log, _ = _div_judge("div2", model, vbits=[1 - b for b in model])
+    assert not ok and "FAIL verilog vs expected" in log, log
+    ok, _, log, _ = _div_judge("div2", model, vbits=["x"] * n)
+    assert not ok and "FAIL verilog vs expected" in log, log
+
+
+def test_div2_reset_judging():
+    st = simcheck.stimulus(SPEC)
+    sch = simcheck.schedule(st, "div2_reset")
+    q = sch["expected"]
+    ok, _, log, _ = _div_judge("div2_reset", q)
+    assert ok, log
+    # the netlist ignoring the reset (a free-running divider from Q = 0) fails
+    free = simcheck.div2_expected(len(q))
+    ok, _, log, _ = _div_judge("div2_reset", free)
+    assert not ok and "spice[typ] Q=" in log, log
+    # no alignment for a cell with a reset: its inverse fails
+    ok, _, log, _ = _div_judge("div2_reset", [1 - b for b in q])
+    assert not ok, log
+    # the RESET_B the netlist saw is checked: a wave with RESET_B held high fails
+    w = _div_wave(sch, 1.2, q)
+    w["v(d)"] = [1.2] * len(w["v(d)"])
+    _, _, probs = simcheck.spice_sequence(w, 1.2, sch, st, "typ")
+    assert any("applied RESET_B at edge 0" in p for p in probs), probs
+
+
+def test_divider_clock_changes():
+    st = simcheck.stimulus(SPEC)
+    sch = simcheck.schedule(st, "div2")
+    assert simcheck.clock_changes(sch) == [(k, sch["expected"][k]) for k in range(1, st["cycles"])]
+    sch = simcheck.schedule(st, "div2_reset")
+    ch = simcheck.clock_changes(sch)
+    assert ch and all(sch["d"][k] == 1 for k, _ in ch)
+    w = _div_wave(sch, 1.2, sch["expected"])
+    q = simcheck.clk_to_q(w, 1.2, sch, st)
+    # the ideal wave steps 100 ps after the edge only where the sample changes: each measured
+    # delay is that step's 50 % point
+    for v in q["rise"] + q["fall"]:
+        assert v == pytest.approx(105.0, abs=0.01)
+
+
+@pytest.mark.parametrize("kind,pins,dirs,match", [
+    ("div2", ["Q", "CLK", "EN", "VDD", "VSS"], {"EN": "input"}, "have no role"),
+    ("div2_reset", ["Q", "CLK", "VDD", "VSS"], {}, "not RESET_B"),
+])
+def test_divider_roles_refuse_other_pins(kind, pins, dirs, match):
+    sp = yaml.safe_load(cases.spec_variant(SPEC, "roles", changes={("cells", "nokit_div"): {
+        "kind": kind, "pins": pins, "clock_pin": "CLK",
+        "directions": dict({"Q": "output", "CLK": "input", "VDD": "inout", "VSS": "inout"},
+                           **dirs)}}))
+    with pytest.raises(simcheck.SimCheckError, match=match):
+        simcheck.Roles(sp, "nokit_div", kind=kind)

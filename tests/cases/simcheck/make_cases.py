@@ -102,6 +102,64 @@ def lengthen_output_device(text, cell, output_pin, model, factor):
     return _mark("\n".join(lines) + "\n", what), tok[0], old, new
 
 
+def _wrapped(text, cell, pins, body, what):
+    """The netlist with `.subckt cell` renamed `cell__orig` and a new `.subckt cell <pins>`
+    holding `body` (lines) after it: a damaged cell seen through the same ports."""
+    lines = text.splitlines()
+    s, _ = _subckt_span(lines, cell)
+    tok = lines[s].split()
+    tok[1] = f"{cell}__orig"
+    lines[s] = " ".join(tok)
+    wrap = [f".subckt {cell} {' '.join(pins)}"] + list(body) + [".ends"]
+    return _mark("\n".join(lines + wrap) + "\n", what)
+
+
+def _orig(cell, pins, **conn):
+    """An instance line of cell__orig with each pin on its own net but those in conn."""
+    return f"Xorig {' '.join(conn.get(p, p) for p in pins)} {cell}__orig"
+
+
+def divider_never_toggles(text, cell, pins, clock="CLK", ground="VSS"):
+    """The divider with its clock pin held at ground inside the cell: Q never toggles."""
+    return _wrapped(text, cell, pins, [_orig(cell, pins, **{clock: ground})],
+                    f"{cell}: clock pin held at {ground} inside the cell (never toggles)")
+
+
+def divider_ignores_reset(text, cell, pins, reset="RESET_B", power="VDD"):
+    """The divider with its reset pin held inactive (at power) inside the cell: RESET_B is
+    ignored."""
+    return _wrapped(text, cell, pins, [_orig(cell, pins, **{reset: power})],
+                    f"{cell}: {reset} held at {power} inside the cell (ignores the reset)")
+
+
+def divider_both_edges(text, cell, pins, kit_spice, clock="CLK", power="VDD", ground="VSS"):
+    """The divider clocked by a pulse at each edge of CLK: CLK XOR CLK delayed by the kit's
+    delay gate (kit_spice: the kit's standard-cell SPICE file), so Q toggles at both edges."""
+    body = [f".include '{kit_spice}'",
+            f"Xdly stqa_ckd {clock} {power} {ground} sg13g2_dlygate4sd3_1",
+            f"Xxor stqa_ck2 {clock} stqa_ckd {power} {ground} sg13g2_xor2_1",
+            _orig(cell, pins, **{clock: "stqa_ck2"})]
+    # .include is not allowed inside a .subckt: put it before the wrapper
+    t = _wrapped(text, cell, pins, body[1:], f"{cell}: clocked by a pulse at each CLK edge "
+                 "(kit sg13g2_dlygate4sd3_1 and sg13g2_xor2_1): toggles at both edges")
+    return t + body[0] + "\n"
+
+
+def divide_by_3(text, cell, pins, kit_spice, clock="CLK", output="Q", reset=None,
+                power="VDD", ground="VSS"):
+    """A divide-by-3 in the divider's place, made of kit cells (two sg13g2_dfrbp_1 and a
+    sg13g2_nor2_1: states 00 -> 10 -> 01 -> 00, Q high one input cycle in three), reset by
+    `reset` (active low) or never (RESET_B of the flip-flops at power). The original cell stays
+    in the file, unused."""
+    rb = reset or power
+    body = [f"Xff1 stqa_q1 stqa_q1n {clock} stqa_d1 {rb} {power} {ground} sg13g2_dfrbp_1",
+            f"Xff2 stqa_q2 stqa_q2n {clock} stqa_q1 {rb} {power} {ground} sg13g2_dfrbp_1",
+            f"Xnor stqa_d1 stqa_q1 stqa_q2 {power} {ground} sg13g2_nor2_1",
+            f"Xbuf {output} stqa_q1 {power} {ground} sg13g2_buf_1"]
+    t = _wrapped(text, cell, pins, body, f"{cell}: replaced by a divide-by-3 of kit cells")
+    return t + f".include '{kit_spice}'\n"
+
+
 def strip_subckt(text):
     """The netlist without its .subckt and .ends lines (devices left at the top level)."""
     keep = [ln for ln in text.splitlines()
