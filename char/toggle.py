@@ -7,7 +7,12 @@ Bench: the characteriser's (char/characterise.py, Bench: ideal linear-ramp sourc
 interactive ngspice session a task, sources and load changed with `alter`). Wirings (spec
 toggle.entries[].wiring):
   dff_as_div2  char/retention.py's DividerBench: D from Q through the kit inverter, Q starts at 0
-  div2         DivBench below: the cell's clock pin driven, its one output loaded, Q starts at 0
+  div2         DivBench below: the cell's clock pin driven, its one output loaded, Q starts at 0;
+               every other input of the cell is held at a rail by the entry's `ties` ({pin: 0
+               or 1}; a reset held inactive), and an input neither the clock nor tied is an error
+Each spec cell has exactly one entry (a cell without one, or an entry of a cell not in the spec,
+is an error): the table covers every cell. An entry with `static: true` is a cell specified to
+have no lowest rate: a row of it with a lowest rate above the floor is an error of the table.
 
 Divides correctly (judge()): the input's rising 50 % points t_0, t_1, ... cut the run into input
 cycles [t_k, t_k+1). After settle_cycles cycles, each of the next judged_cycles cycles holds
@@ -55,6 +60,7 @@ KEYS = ("entries", "divider_inverter", "processes", "temps_c", "slew_ns", "duty"
         "high_fraction", "low_fraction", "settle_cycles", "judged_cycles", "high", "low",
         "search_steps", "check_margin")
 WIRINGS = ("dff_as_div2", "div2")
+ENTRY_KEYS = ("cell", "wiring", "ties", "static")
 
 
 class ToggleError(RuntimeError):
@@ -73,11 +79,33 @@ def settings(sp):
                 if k not in tg.get("low", {})]
     if missing:
         raise ToggleError(f"spec toggle section lacks {missing}")
+    seen = []
     for e in tg["entries"]:
+        if not isinstance(e, dict):
+            raise ToggleError(f"toggle entry {e!r} is not a mapping")
+        unknown = sorted(set(e) - set(ENTRY_KEYS))
+        if unknown:
+            raise ToggleError(f"toggle entry {e}: unknown keys {unknown} (known: "
+                              f"{', '.join(ENTRY_KEYS)})")
         if e.get("wiring") not in WIRINGS:
             raise ToggleError(f"toggle entry {e}: wiring is not one of {WIRINGS}")
         if e.get("cell") not in sp["cells"]:
             raise ToggleError(f"toggle entry {e}: cell is not in the spec's cells")
+        if e["cell"] in seen:
+            raise ToggleError(f"toggle entry {e}: a second entry of {e['cell']}")
+        seen.append(e["cell"])
+        ties = e.get("ties", {})
+        if not isinstance(ties, dict) or any(v not in (0, 1) or isinstance(v, bool)
+                                             for v in ties.values()):
+            raise ToggleError(f"toggle entry {e}: ties must map input pins to 0 or 1")
+        if ties and e["wiring"] != "div2":
+            raise ToggleError(f"toggle entry {e}: ties are taken by the div2 wiring only")
+        if e.get("static", False) not in (True, False):
+            raise ToggleError(f"toggle entry {e}: static must be true or false")
+    lack = [c for c in sp["cells"] if c not in seen]
+    if lack:
+        raise ToggleError(f"spec toggle.entries has no entry of the cells {lack}: the table "
+                          "covers every cell of the specification")
     if int(tg["judged_cycles"]) % 2 or int(tg["judged_cycles"]) < 2:
         raise ToggleError("spec toggle.judged_cycles must be even and at least 2")
     for side in ("high", "low"):
@@ -100,18 +128,25 @@ def corner_key(process, temp):
 
 
 # ------------------------------------------------------------------------ benches
-def div2_nets(spec, cell):
+def div2_nets(spec, cell, ties=None):
     """The bench net of each pin of a divider cell in its pin order (div2 wiring): its one
-    output on Q, its clock pin (the one input) on CLK, its supplies on VDD and VSS."""
+    output on Q, its clock pin on CLK, each input of `ties` ({pin: 0 or 1}) on VSS or VDD, its
+    supplies on VDD and VSS. Any other input, or a tie of a pin that is not an input other than
+    the clock, is an error."""
+    ties = dict(ties or {})
     ent = spec["cells"][cell]
     dirs = ent["directions"]
     sup = spec["supply"]
+    clk = ent.get("clock_pin")
     outs = [p for p in ent["pins"] if dirs.get(p) == "output"]
-    ins = [p for p in ent["pins"] if dirs.get(p) == "input"]
-    if len(outs) != 1 or ins != [ent.get("clock_pin")]:
+    ins = [p for p in ent["pins"] if dirs.get(p) == "input" and p not in ties]
+    bad_ties = [p for p in ties if p == clk or dirs.get(p) != "input"]
+    if len(outs) != 1 or ins != [clk] or bad_ties:
         raise ToggleError(f"{cell}: a div2 wiring needs one output and the clock pin as the "
-                          f"one input (outputs {outs}, inputs {ins})")
+                          f"one input not tied (outputs {outs}, inputs not tied {ins}, ties "
+                          f"that are not other inputs {bad_ties})")
     nets = {outs[0]: "Q", ins[0]: "CLK", sup["power_net"]: "VDD", sup["ground_net"]: "VSS"}
+    nets.update({p: "VDD" if v else "VSS" for p, v in ties.items()})
     if sorted(nets) != sorted(ent["pins"]):
         raise ToggleError(f"{cell}: pins {ent['pins']} are not output, clock and supplies")
     return [nets[p] for p in ent["pins"]]
@@ -121,11 +156,11 @@ class DivBench(C.Bench):
     """A divider cell on the characteriser's bench (sessions only): its clock pin on CLK, its one
     output on Q (loaded), its supplies on VDD/VSS; the source VD stays on a node nothing uses."""
 
-    def __init__(self, corner, netlist_file, work, spec, cell):
+    def __init__(self, corner, netlist_file, work, spec, cell, ties=None):
         super().__init__(corner, netlist_file, work, spec)
         self.cell = cell
         self.pins = list(spec["cells"][cell]["pins"])
-        self.nets = div2_nets(spec, cell)
+        self.nets = div2_nets(spec, cell, ties)
 
     def session_deck(self, name):
         c = self.c
@@ -151,7 +186,7 @@ def make_bench(entry, proc, temp, netlist, work, sp, tg, kit):
     """The bench of one entry at one corner; the cell's netlist is read (ports checked)."""
     cell, wiring = entry["cell"], entry["wiring"]
     if wiring == "div2":
-        div2_nets(sp, cell)   # the wiring fits the cell's pins, before its netlist is read
+        div2_nets(sp, cell, entry.get("ties"))   # the wiring fits the pins, before the netlist
     pcfg = tg["processes"][proc]
     cfg = {"models": pcfg["models"], "section": pcfg["section"], "vdd_v": pcfg["vdd_v"],
            "temp_c": temp, "liberty": None}
@@ -166,7 +201,7 @@ def make_bench(entry, proc, temp, netlist, work, sp, tg, kit):
             raise ToggleError(f"{cell}: the dff_as_div2 bench wires {C.CELL} only")
         inv = tg["divider_inverter"]
         return R.DividerBench(corner, dut, cdir, sp, R.kit_cell_file(kit, sp, inv), inv)
-    return DivBench(corner, dut, cdir, sp, cell)
+    return DivBench(corner, dut, cdir, sp, cell, entry.get("ties"))
 
 
 # ------------------------------------------------------------------------ one run
@@ -335,6 +370,8 @@ def report(results, tg, netlists, command=None):
         "Netlists: " + ", ".join(f"{c} {n}" for c, n in netlists.items()) + ". Every setting "
         "from spec/spec.yaml, section toggle.",
         "",
+        wiring_line(tg),
+        "",
         f"Input: linear rail-to-rail ramps, slew {tg['slew_ns']} ns (20-80 %), duty "
         f"{float(tg['duty']) * 100:g} %; output load {tg['load_pf']} pF. Divides correctly: "
         f"after {tg['settle_cycles']} input cycles, each of the next {tg['judged_cycles']} "
@@ -376,16 +413,42 @@ def report(results, tg, netlists, command=None):
     return "\n".join(out) + "\n"
 
 
+def wiring_line(tg):
+    """The report's line naming each entry's wiring, its inputs held at a rail and whether the
+    specification calls it static."""
+    parts = []
+    for e in tg["entries"]:
+        held = ", ".join(f"{p} held {'high' if v else 'low'}" for p, v in e.get("ties", {}).items())
+        parts.append(f"{e['cell']} {e['wiring']}" + (f" ({held})" if held else "")
+                     + ("; specified static (no lowest rate above the floor)"
+                        if e.get("static") else ""))
+    return "Wiring: " + "; ".join(parts) + "."
+
+
+def static_violations(table, tg):
+    """[(cell, corner, Hz)] of every row with a lowest rate above the floor of an entry the
+    specification calls static (toggle.entries[].static)."""
+    out = []
+    for e in tg["entries"]:
+        if e.get("static") and e["cell"] in table:
+            out += [(e["cell"], k, r["low"]) for k, r in table[e["cell"]]["rows"].items()
+                    if r["low"] is not None]
+    return out
+
+
 def read_report(text, tg):
     """{cell: {'wiring', 'rows': {corner: {...Hz}}, 'worst_high': (corner, Hz), 'worst_low':
     (corner or None, Hz or None)}} of a toggle report. Every spec entry must have a row at every
     corner and its worst line, the worst line must be the worst of its rows, and every line
-    that looks like a row or a worst line must parse: otherwise ToggleError."""
+    that looks like a row or a worst line must parse, the wiring line must be the spec's, and a
+    cell the specification calls static may show no lowest rate: otherwise ToggleError."""
     stamps = [ln for ln in text.splitlines() if STAMP_RE.match(ln)]
     if len(stamps) != 1:
         raise ToggleError(f"toggle report: {len(stamps)} stamp lines, not 1")
     want = [k for k, _, _ in corners(tg)]
     cells = {e["cell"]: e["wiring"] for e in tg["entries"]}
+    if wiring_line(tg) not in text.splitlines():
+        raise ToggleError(f"toggle report: no line {wiring_line(tg)!r} (the spec's entries)")
     rows, worst = {c: {} for c in cells}, {}
     for ln in text.splitlines():
         if ln.startswith("| ") and not ln.startswith("| cell |"):
@@ -435,6 +498,10 @@ def read_report(text, tg):
                 or (wl[1] is not None and not math.isclose(said_low[1], wl[1], rel_tol=1e-5))):
             raise ToggleError(f"toggle report: {cell}'s worst line is not the worst of its rows")
         out[cell] = {"wiring": wiring, "rows": ordered, "worst_high": wh, "worst_low": wl}
+    bad = static_violations(out, tg)
+    if bad:
+        raise ToggleError("toggle report: a cell specified static shows a lowest rate: "
+                          + "; ".join(f"{c} {k} C {f / 1e3:.6g} kHz" for c, k, f in bad))
     return out
 
 
@@ -604,7 +671,11 @@ def main(argv=None):
         if a.out:
             Path(a.out).parent.mkdir(parents=True, exist_ok=True)
             Path(a.out).write_text(text)
-        return 0
+        bad = static_violations(res, tg)
+        for c, k, f in bad:
+            print(f"toggle: FAIL {c} is specified static but shows a lowest rate of "
+                  f"{f / 1e3:.6g} kHz at {k} C", file=sys.stderr)
+        return 1 if bad else 0
     try:
         p = Path(a.report)
         if not p.is_file():

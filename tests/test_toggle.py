@@ -100,6 +100,19 @@ def _check(text, side, tmp_path):
     return probs, notes
 
 
+def _one_problem_a_cell(probs, side, want):
+    """Each cell with a figure on `side` gives exactly one problem, of the kind `want`; a cell
+    static down to the floor (no lowest rate) gives none on the low side (its floor points
+    still divide)."""
+    table = toggle.read_report(COMMITTED.read_text(), TG)
+    for cell, t in table.items():
+        mine = [p for p in probs if p.startswith(f"{cell} ")]
+        if side == "low" and t["worst_low"][1] is None:
+            assert mine == [], (cell, probs)
+        else:
+            assert len(mine) == 1 and want in mine[0], (cell, probs)
+
+
 @pytest.mark.parametrize("side", ["high", "low"])
 def test_figure_too_high_fails(netlists, committed, tmp_path, side):
     """DELIBERATE TEST BUG: every row's figure x 1.10. The highest rate's inside point (x 0.97)
@@ -107,7 +120,7 @@ def test_figure_too_high_fails(netlists, committed, tmp_path, side):
     lies above the true limit and divides."""
     probs, _ = _check(damage.scale(committed, TG, side, 1.10), side, tmp_path)
     want = "must divide" if side == "high" else "must fail"
-    assert len(probs) == 1 and want in probs[0], probs
+    _one_problem_a_cell(probs, side, want)
 
 
 @pytest.mark.parametrize("side", ["high", "low"])
@@ -117,7 +130,7 @@ def test_figure_too_low_fails(netlists, committed, tmp_path, side):
     does not divide."""
     probs, notes = _check(damage.scale(committed, TG, side, 0.90), side, tmp_path)
     want = "must fail" if side == "high" else "must divide"
-    assert len(probs) == 1 and want in probs[0], probs
+    _one_problem_a_cell(probs, side, want)
 
 
 # ---------------------------------------------------------------------------- (3)
@@ -140,6 +153,16 @@ GARBLES = {
     "two_stamps": lambda t: t + next(ln for ln in t.splitlines()
                                      if toggle.STAMP_RE.match(ln)) + "\n",
     "missing_row": lambda t: damage.drop_row(t, "ss 125"),
+    **{f"missing_row_{e['cell']}": (lambda c: lambda t: damage.drop_row(t, "tt 27", c))(e["cell"])
+       for e in TG["entries"]},
+    **{f"missing_cell_{e['cell']}": (lambda c: lambda t: damage.drop_cell(t, c))(e["cell"])
+       for e in TG["entries"]},
+    "wiring_line_missing": lambda t: "\n".join(ln for ln in t.splitlines()
+                                               if not ln.startswith("Wiring: ")) + "\n",
+    "ties_not_spec": lambda t: t.replace("(RESET_B held high)", "(RESET_B held low)"),
+    **{f"static_cell_shows_a_lowest_rate_{e['cell']}":
+       (lambda c: lambda t: damage.static_with_a_lowest_rate(t, TG, c))(e["cell"])
+       for e in TG["entries"] if e.get("static")},
     "row_twice": lambda t: t.replace(_row(t, "tt 27"), _row(t, "tt 27") + "\n" + _row(t, "tt 27")),
     "figure_garbled": lambda t: t.replace(_row(t, "ff -40"),
                                           _row(t, "ff -40").replace(".", ",", 1)),
@@ -152,9 +175,11 @@ GARBLES = {
 }
 
 
-def _row(text, corner):
+def _row(text, corner, cell=None):
+    """The one row of `cell` (default: the first entry's) at `corner`."""
+    cell = cell or TG["entries"][0]["cell"]
     proc, temp = corner.split()
-    rows = [ln for ln in text.splitlines() if ln.startswith("| ")
+    rows = [ln for ln in text.splitlines() if ln.startswith(f"| {cell} | ")
             and f" | {proc} | {temp} | " in ln]
     assert len(rows) == 1
     return rows[0]
@@ -457,3 +482,77 @@ def test_div2_wiring_refuses_other_inputs(netlists, tmp_path):
     with pytest.raises(toggle.ToggleError):
         toggle.make_bench({"cell": "nokit_div2", "wiring": "div2"}, "tt", 27.0, nl,
                           tmp_path / "w", sp, TG, stqa_spec.kit_root())
+
+
+# ---------------------------------------------------------------------------- every cell
+def test_every_spec_cell_has_one_entry():
+    """The table covers every cell of the specification: a cell without an entry, a second
+    entry of a cell, an unknown entry key, a tie that is not 0 or 1, a tie on the dff_as_div2
+    wiring or a static flag that is not a boolean is an error."""
+    assert [e["cell"] for e in TG["entries"]] == list(SPEC["cells"])
+    for e in TG["entries"]:
+        sp = copy.deepcopy(SPEC)
+        sp["toggle"]["entries"] = [x for x in sp["toggle"]["entries"] if x["cell"] != e["cell"]]
+        with pytest.raises(toggle.ToggleError, match=f"no entry of the cells \\['{e['cell']}'\\]"):
+            toggle.settings(sp)
+    bad = [
+        lambda es: es + [dict(es[0])],
+        lambda es: [dict(es[0], nokit=1)] + es[1:],
+        lambda es: [dict(x, ties={"RESET_B": 2}) if x.get("ties") else x for x in es],
+        lambda es: [dict(x, ties={"RESET_B": True}) if x.get("ties") else x for x in es],
+        lambda es: [dict(es[0], ties={"D": 1})] + es[1:],
+        lambda es: [dict(x, static="yes") if x.get("static") else x for x in es],
+    ]
+    for i, f in enumerate(bad):
+        sp = copy.deepcopy(SPEC)
+        sp["toggle"]["entries"] = f(copy.deepcopy(sp["toggle"]["entries"]))
+        with pytest.raises(toggle.ToggleError):
+            toggle.settings(sp)
+        assert i is not None
+
+
+def test_div2_wiring_ties_the_reset_high(tmp_path):
+    """stqa_div2_1 on the div2 bench: RESET_B on VDD (the spec entry's ties), its clock on CLK;
+    without the tie its RESET_B would be an input with no role: an error before any run."""
+    e = next(x for x in TG["entries"] if x.get("ties"))
+    cell = e["cell"]
+    assert e["ties"] == {"RESET_B": 1} and e["wiring"] == "div2"
+    nets = toggle.div2_nets(SPEC, cell, e["ties"])
+    pins = SPEC["cells"][cell]["pins"]
+    assert dict(zip(pins, nets)) == {"Q": "Q", "CLK": "CLK", "RESET_B": "VDD", "VDD": "VDD",
+                                     "VSS": "VSS"}
+    with pytest.raises(toggle.ToggleError, match="inputs not tied \\['CLK', 'RESET_B'\\]"):
+        toggle.div2_nets(SPEC, cell)
+    with pytest.raises(toggle.ToggleError):
+        toggle.div2_nets(SPEC, cell, {"CLK": 1, "RESET_B": 1})
+    nl = tmp_path / f"{cell}.spice"
+    nl.write_text((ROOT / "cells" / "netlist" / f"{cell}.cdl").read_text())
+    b = toggle.make_bench(e, "tt", 27.0, nl, tmp_path / "w", SPEC, TG, stqa_spec.kit_root())
+    assert f"XDUT Q CLK VDD VDD VSS {cell}" in b.session_deck("x")
+
+
+def test_static_violations():
+    rows_static = _rows([("tt 27", 4.0e9, None), ("ss 125", 2.0e9, None)])
+    rows_low = _rows([("tt 27", 4.0e9, None), ("ss 125", 2.0e9, 3.0e3)])
+    tg = dict(TG, entries=[{"cell": "a", "wiring": "div2", "static": True},
+                           {"cell": "b", "wiring": "div2"}])
+    assert toggle.static_violations({"a": {"rows": rows_static}, "b": {"rows": rows_low}},
+                                    tg) == []
+    assert toggle.static_violations({"a": {"rows": rows_low}, "b": {"rows": rows_low}},
+                                    tg) == [("a", "ss 125", 3.0e3)]
+
+
+def test_committed_table_covers_every_cell(committed):
+    """One row a corner of each spec cell, the static cell with no lowest rate above the floor
+    at any corner, and each cell's Liberty clock limits (the figures char/toggle.py
+    liberty_clock_limits gives)."""
+    table = toggle.read_report(committed, TG)
+    assert list(table) == list(SPEC["cells"])
+    for e in TG["entries"]:
+        t = table[e["cell"]]
+        assert len(t["rows"]) == len(toggle.corners(TG))
+        if e.get("static"):
+            assert t["worst_low"] == (None, None)
+        lim = toggle.liberty_clock_limits(t["rows"], SPEC)
+        for name, v in lim.items():
+            assert v["min_period_ns"] > 0 and v["min_pulse_width_high_ns"] > 0, (name, v)

@@ -46,15 +46,37 @@ def scale(text, tg, side, factor):
     return _rewrite(text, table, tg)
 
 
-def drop_row(text, corner):
-    """The table without its first row at `corner` ('tt 27')."""
+def drop_row(text, corner, cell=None):
+    """The table without its first row at `corner` ('tt 27'), of `cell` if given."""
     proc, temp = corner.split()
     lines = text.splitlines()
     for i, ln in enumerate(lines):
-        if ln.startswith("| ") and f" | {proc} | {temp} | " in ln:
+        if ln.startswith(f"| {cell} | " if cell else "| ") and f" | {proc} | {temp} | " in ln:
             del lines[i]
             return "\n".join(lines) + "\n"
     raise ValueError(f"no row at {corner}")
+
+
+def drop_cell(text, cell):
+    """The table without any row or worst line of `cell`."""
+    lines = [ln for ln in text.splitlines()
+             if not ln.startswith(f"| {cell} | ") and not ln.startswith(f"{cell}: worst ")]
+    if len(lines) == len(text.splitlines()):
+        raise ValueError(f"no line of {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def static_with_a_lowest_rate(text, tg, cell):
+    """The table with a lowest rate (a tenth of the floor x 10, failing just below) at the first
+    corner of a cell that divides at the floor there (the worst line follows)."""
+    table = toggle.read_report(text, tg)
+    rows = table[cell]["rows"]
+    key = next((k for k, r in rows.items() if r["low"] is None), None)
+    if key is None:
+        raise ValueError(f"{cell} has a lowest rate at every corner")
+    floor = float(tg["low"]["floor_hz"])
+    rows[key]["low"], rows[key]["low_fail"] = floor * 10, floor * 9
+    return _rewrite(text, table, tg)
 
 
 def worst_swapped(text, tg):
