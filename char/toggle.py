@@ -611,16 +611,18 @@ def check_points(table, tg):
     return pts
 
 
-def check(report_text, netlist_dir, jobs, work, log=print, sides=("high", "low")):
+def check(report_text, netlist_dir, jobs, work, log=print, sides=("high", "low"), cells=None):
     """Problems (empty: the committed figures hold). A garbled or incomplete report, a missing
-    netlist or a failed ngspice run raises ToggleError or SimError (the check cannot pass)."""
+    netlist or a failed ngspice run raises ToggleError or SimError (the check cannot pass).
+    sides and cells (None: every cell of the report) limit the points re-simulated."""
     sp = stqa_spec.load()
     tg = settings(sp)
     kit = stqa_spec.kit_root()
     table = read_report(report_text, tg)
     entries = {e["cell"]: e for e in tg["entries"]}
     by_key = {k: (p, t) for k, p, t in corners(tg)}
-    pts = [p for p in check_points(table, tg) if p[3] in sides]
+    pts = [p for p in check_points(table, tg) if p[3] in sides
+           and (cells is None or p[0] in cells)]
     benches = {}
     for cell, key, _, _, _ in pts:
         if (cell, key) not in benches:

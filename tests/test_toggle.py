@@ -94,8 +94,14 @@ def test_make_toggle_check_passes_committed(netlists, committed):
 
 # ---------------------------------------------------------------------------- (2)
 def _check(text, side, tmp_path):
+    """The check of one side; on the low side only the cells with a lowest rate (a cell static
+    down to the floor has no figure the damage moves: its floor points are re-simulated by
+    test_make_toggle_check_passes_committed)."""
     notes = []
-    probs = toggle.check(text, PEX, JOBS, tmp_path / "w", log=notes.append, sides=(side,))
+    table = toggle.read_report(COMMITTED.read_text(), TG)
+    cells = [c for c, t in table.items() if side == "high" or t["worst_low"][1] is not None]
+    probs = toggle.check(text, PEX, JOBS, tmp_path / "w", log=notes.append, sides=(side,),
+                         cells=cells)
     print("\n".join(notes))
     return probs, notes
 
@@ -108,7 +114,7 @@ def _one_problem_a_cell(probs, side, want):
     for cell, t in table.items():
         mine = [p for p in probs if p.startswith(f"{cell} ")]
         if side == "low" and t["worst_low"][1] is None:
-            assert mine == [], (cell, probs)
+            assert mine == [], (cell, probs)   # not re-simulated (see _check)
         else:
             assert len(mine) == 1 and want in mine[0], (cell, probs)
 
