@@ -1,7 +1,8 @@
-"""Retention and lowest clock frequency of each cell of kind dff, a dynamic flip-flop (internal
-nodes float for part of each clock phase), on the characteriser's bench (char/characterise.py,
-Bench: ideal linear-ramp sources, one ngspice session a task). Every figure comes from the
-specification's `lowfreq` section.
+"""Retention and lowest clock frequency of each spec cell, by its kind (SEARCHES), on the
+characteriser's bench (char/characterise.py, Bench: ideal linear-ramp sources, one ngspice
+session a task). Every figure comes from the specification's `lowfreq` section.
+
+Kind dff, a dynamic flip-flop (internal nodes float for part of each clock phase):
 
 Clock stopped: for each (CLK, D, Q) state, the leakage bench's sequence (two clock cycles,
 then the state's inputs) is followed by a hold of retention.hold_us with the inputs still; the
@@ -21,6 +22,19 @@ For each case the lowest passing frequency is searched by bisection in log(f) be
 spec's floor and ceiling (the ceiling must pass; search_steps bisections). The lowest clock
 frequency of a corner is the greatest of the cases' lowest passing frequencies (the limiting
 case is named); every case is then run at that frequency and must pass.
+
+Kinds div2 (dynamic) and div2_reset (static; RESET_B held high), spec lowfreq.dividers: one
+clocked case, self_divide, the cell dividing by itself (no D, no kit inverter). The start state
+is not set: settle_edges rising edges open each run unjudged; after each of the `cycles` judged
+edges Q must stay in its band of one rail, the rail opposite to the judged edge before. Clock
+stopped: each (CLK, Q) state, reached by settle_edges + 1 rising edges set_period_ns apart, or
+one more when that leaves Q at the other value; the time counts from the last clock edge. div2:
+bisection as above. div2_reset (static): after the ceiling the floor must pass (no lowest
+frequency above it) and every state must hold to the end of the run, else the run fails.
+
+With several cells and one --out file, the report holds each cell's part in the spec's order,
+each under its own '# Retention and lowest clock frequency of <cell>' heading, the stamp line
+in the first part only.
 
 Usage: $PYTHON_EXE char/retention.py --netlist NETLIST [--corners typ slow] [--jobs N]
        [--out FILE.md] [--work DIR] [--command "make lowfreq"]
@@ -371,12 +385,384 @@ def report(corners, holds, clocked_res, lf, netlist_rel, inv, command=None, cell
     return "\n".join(out) + "\n"
 
 
+# ------------------------------------------------------------------------ the dividers
+# A divider (kinds div2, div2_reset) has no data input: its one clocked case is the cell
+# dividing by itself, CLK driven, Q loaded, any other input of its kind held at VDD on its own
+# source. Its start state is not set: `settle_edges` rising edges come before the judged ones,
+# and a clock-stopped state (CLK, Q) is reached by rising edges `set_period_ns` apart (first
+# settle_edges + 1, then one more when that leaves Q at the other value).
+DIV_CASE = "self_divide"
+DIV_KEYS = ("cases", "settle_edges", "set_period_ns")
+
+
+def divider_settings(lf):
+    """The lowfreq.dividers subsection, every key present."""
+    dv = lf.get("dividers")
+    if not isinstance(dv, dict):
+        raise RetentionError("spec lowfreq section has no dividers subsection")
+    missing = [f"dividers.{k}" for k in DIV_KEYS if k not in dv]
+    if missing:
+        raise RetentionError(f"spec lowfreq section lacks {missing}")
+    if list(dv["cases"]) != [DIV_CASE]:
+        raise RetentionError(f"spec lowfreq.dividers.cases {dv['cases']} are not [{DIV_CASE}]")
+    if int(dv["settle_edges"]) < 1 or not float(dv["set_period_ns"]) > 0:
+        raise RetentionError("spec lowfreq.dividers: settle_edges < 1 or set_period_ns <= 0")
+    return dv
+
+
+class SelfDividerBench(C.Bench):
+    """The characteriser's bench with the divider alone (sessions only): CLK driven, Q
+    loaded, each pin of `tie_high` on its own source at VDD. The source VD stays in the deck
+    on node D, which the cell does not have."""
+
+    def __init__(self, corner, netlist_file, work, spec, cell, tie_high):
+        super().__init__(corner, netlist_file, work, spec, cell)
+        if "D" in self.pins:
+            raise RetentionError(f"{cell}: the self-dividing bench drives no D pin")
+        self.tie_high = tuple(tie_high)
+
+    def session_deck(self, name):
+        held = f", {', '.join(self.tie_high)} held high" if self.tie_high else ""
+        return super().session_deck(
+            name, title=f"self-dividing session{held}",
+            extra=[f"VTIE{p} {p} 0 {self.c.vdd}" for p in self.tie_high])
+
+    def deck(self, *args, **kwargs):
+        raise RetentionError("the self-dividing bench runs in sessions only")
+
+
+def div_waves(bench, per_ns, lf):
+    """(CLK, D (still), judged windows [(from, to)] ns, stop ns) of one self-dividing run:
+    settle_edges + cycles rising edges, the last `cycles` judged."""
+    vdd = bench.c.vdd
+    f = bench.full(float(lf["slew_ns"]))
+    dv = lf["dividers"]
+    settle = int(dv["settle_edges"])
+    n = int(lf["cycles"])
+    t1 = float(lf["first_edge_ns"])
+    edges = [t1 + k * per_ns for k in range(settle + n)]
+    clk = C.Pwl(False, vdd)
+    for te in edges:
+        clk.toggle(te, f)
+        clk.toggle(te + per_ns / 2, f)
+    ph = float(lf["sample_phase"])
+    wins = [(te + float(lf["settle_ns"]), te + ph * per_ns) for te in edges[settle:]]
+    return clk, C.Pwl(False, vdd), wins, wins[-1][1] + 1.0
+
+
+def alternates(t, q, wins, vdd, tol, upto_ns):
+    """(good, worst) of the windows before upto_ns: the first window's rail is the one Q ends
+    it nearer to, each later window's the other rail of the window before; good: Q within tol
+    of that rail over the whole window; worst: the least (rail 1) or greatest (rail 0) Q."""
+    good, worst = [], []
+    rail = None
+    for a, b in wins:
+        if a >= upto_ns:
+            break
+        b = min(b, upto_ns)
+        lo, hi = band_extremes(t, q, a * C.NS, b * C.NS)
+        rail = (1 if M.value_at(t, q, b * C.NS) > vdd / 2 else 0) if rail is None else 1 - rail
+        worst.append(lo if rail else hi)
+        good.append(lo >= vdd - tol if rail else hi <= tol)
+    return good, worst
+
+
+def div_clocked(bench, f_hz, lf):
+    """(passes, worst Q of each judged window) of the self-dividing case at f_hz; call inside
+    bench.task()."""
+    per_ns = 1e9 / f_hz
+    clk, d, wins, stop = div_waves(bench, per_ns, lf)
+    tmax_ps = per_ns * 1e3 / float(lf["steps_per_period"])
+    vdd = bench.c.vdd
+    tol = float(lf["swing_fraction"]) * vdd
+    try:
+        w = bench.run(clk, d, float(lf["load_pf"]), stop, tmax_ps, f"lowf_{DIV_CASE}",
+                      options=options(lf))
+    except spice.TimestepTooSmall as e:
+        # as in clocked(): the run up to just before the stop is judged; a window where Q left
+        # its band decides, otherwise the run is undecided, an error
+        upto = e.at / C.NS - 2 * tmax_ps * 1e-3
+        if upto > wins[0][1]:
+            w = bench.run(clk, d, float(lf["load_pf"]), upto, tmax_ps, f"lowf_{DIV_CASE}",
+                          options=options(lf))
+            good, worst = alternates(w["time"], w["v(q)"], wins, vdd, tol, upto)
+            if not all(good):
+                return False, worst
+        raise RetentionError(f"{bench.c.name} {bench.cell} {DIV_CASE} at {f_hz:.6g} Hz: "
+                             f"ngspice stopped at {e.at:.4g} s with Q in its band so far "
+                             f"(undecided)") from e
+    good, worst = alternates(w["time"], w["v(q)"], wins, vdd, tol, stop)
+    if len(good) != len(wins):
+        raise RetentionError(f"{bench.c.name} {bench.cell} {DIV_CASE} at {f_hz:.6g} Hz: "
+                             f"{len(good)} windows")
+    return all(good), worst
+
+
+def div_search(bench, lf, static):
+    """As search(), for the self-dividing case. static: the floor is tried after the ceiling
+    and must pass ({"pass_hz": floor, "fail_hz": None}); a failure there is an error (the
+    kind claims no lowest frequency). Otherwise the same bisection as search()."""
+    lo, hi = float(lf["floor_hz"]), float(lf["ceiling_hz"])
+    runs = 0
+    with bench.task(f"lowf_{DIV_CASE}"):
+        ok, vals = div_clocked(bench, hi, lf)
+        runs += 1
+        if not ok:
+            raise RetentionError(f"{bench.c.name} {bench.cell} {DIV_CASE} fails at the search "
+                                 f"ceiling {hi:.6g} Hz (worst Q a window {vals})")
+        if static:
+            ok, vals = div_clocked(bench, lo, lf)
+            runs += 1
+            if not ok:
+                raise RetentionError(f"{bench.c.name} {bench.cell} (static) does not divide at "
+                                     f"the search floor {lo:.6g} Hz (worst Q a window {vals})")
+            return {"pass_hz": lo, "fail_hz": None, "runs": runs}
+        fail = None
+        for _ in range(int(lf["search_steps"])):
+            mid = math.sqrt(lo * hi)
+            ok, _ = div_clocked(bench, mid, lf)
+            runs += 1
+            if ok:
+                hi = mid
+            else:
+                lo = fail = mid
+    return {"pass_hz": hi, "fail_hz": fail, "runs": runs}
+
+
+def div_hold(bench, clk_v, q_v, lf):
+    """(microseconds Q holds, lost flag, runs) with the clock stopped in state (CLK, Q),
+    reached by settle_edges + 1 rising edges set_period_ns apart, or one more when those
+    leave Q at the other value (the start state is not set); then a hold of
+    retention.hold_us. The time counts from the last clock edge."""
+    vdd = bench.c.vdd
+    f = bench.full(float(lf["slew_ns"]))
+    frac = float(lf["swing_fraction"])
+    hold_ns = float(lf["retention"]["hold_us"]) * 1e3
+    dv = lf["dividers"]
+    per = float(dv["set_period_ns"])
+    t1 = float(lf["first_edge_ns"])
+    first = int(dv["settle_edges"]) + 1
+    seen = []
+    with bench.task("hold"):
+        for n_rise in (first, first + 1):
+            clk = C.Pwl(False, vdd)
+            for k in range(n_rise):
+                last = t1 + k * per
+                clk.toggle(last, f)
+                if k < n_rise - 1 or not clk_v:
+                    last = t1 + (k + 0.5) * per
+                    clk.toggle(last, f)
+            w = bench.run(clk, C.Pwl(False, vdd), float(lf["load_pf"]), last + hold_ns,
+                          hold_ns * 1e3 / float(lf["retention"]["steps"]), "hold",
+                          options=options(lf))
+            t, q = w["time"], w["v(q)"]
+            start = (last + float(lf["settle_ns"])) * C.NS
+            v0 = M.value_at(t, q, start)
+            seen.append(f"{v0:.3f} V after {n_rise} rising edges")
+            if abs(v0 - q_v * vdd) <= frac * vdd:
+                break
+            if abs(v0 - (1 - q_v) * vdd) > frac * vdd:
+                raise RetentionError(f"{bench.c.name} {bench.cell} state CLK={clk_v} Q={q_v}: Q "
+                                     f"on neither rail ({', '.join(seen)})")
+        else:
+            raise RetentionError(f"{bench.c.name} {bench.cell} state CLK={clk_v} Q={q_v} not "
+                                 f"reached: Q {', '.join(seen)} (it does not toggle)")
+    level = q_v * vdd - frac * vdd if q_v else frac * vdd
+    try:
+        tc = M.cross_after(t, q, level, -1 if q_v else +1, start)
+        return (tc / C.NS - last) / 1e3, True, len(seen)
+    except M.MeasureError:
+        return hold_ns / 1e3, False, len(seen)
+
+
+def div_describe(tie_high):
+    held = f", {' and '.join(tie_high)} held high" if tie_high else ""
+    return f"Q toggles at every edge, the cell alone: no D, no kit inverter{held}"
+
+
+def div_report(cell, kind, corners, holds, res, lf, netlist_rel, static, tie_high,
+               command=None):
+    """The divider's part of the report (the stamp line only with command: the file's first
+    part holds it)."""
+    n = int(lf["cycles"])
+    r = lf["retention"]
+    dv = lf["dividers"]
+    hold_us = float(r["hold_us"])
+    settle = int(dv["settle_edges"])
+    what = div_describe(tie_high)
+    out = [
+        f"# Retention and lowest clock frequency of {cell} (char/retention.py)",
+        "",
+    ]
+    if command:
+        stamp = f"Made by `{command}` (char/retention.py) at commit {commit()}."
+        if not STAMP_RE.match(stamp):
+            raise RetentionError(f"stamp line not of the stamp form: {stamp!r}")
+        out += [stamp, ""]
+    out += [
+        f"Netlist {netlist_rel}; kind {kind}, the cell dividing by itself ({what}); every "
+        f"setting from spec/spec.yaml, section lowfreq. Load "
+        f"{lf['load_pf']} pF on Q, input slew {lf['slew_ns']} ns, Q counts as lost or not "
+        f"reached {float(lf['swing_fraction']) * 100:g} % of VDD from its rail, "
+        f"{lf['method']} integration. The start state is not set: each run begins with "
+        f"{settle} rising edge(s) not judged.",
+        "",
+        f"## Clock stopped: how long each state holds Q (hold {hold_us:g} us after the last "
+        f"clock edge, maximum step {hold_us * 1e3 / float(r['steps']):g} ns; each state "
+        f"reached by {settle + 1} or {settle + 2} rising edges {float(dv['set_period_ns']):g} "
+        f"ns apart, whichever leaves Q at its value)",
+        "",
+        "| corner | CLK | Q | Q held for (us) |",
+        "|---|---|---|---|",
+    ]
+    for cn in corners:
+        for (ck, qv), (us, lost) in sorted(holds[cn].items()):
+            out.append(f"| {cn} | {ck} | {qv} | "
+                       f"{us:.4g}{'' if lost else ' (held to the end of the run)'} |")
+    search = (f"the ceiling {float(lf['ceiling_hz']):g} Hz, then the floor "
+              f"{float(lf['floor_hz']):g} Hz (the kind is static: it must divide there)"
+              if static else
+              f"bisection in log f between {float(lf['floor_hz']):g} and "
+              f"{float(lf['ceiling_hz']):g} Hz, {lf['search_steps']} steps")
+    out += [
+        "",
+        f"## Clocked, 50 % duty: lowest passing frequency ({settle} + {n} rising edges, the "
+        f"last {n} judged: Q in its band from {lf['settle_ns']} ns to {lf['sample_phase']} x T "
+        f"after each, on the rail opposite to the judged edge before; maximum step T / "
+        f"{lf['steps_per_period']}; {search})",
+        "",
+        "| corner | case | input | lowest passing (kHz) | highest failing (kHz) |",
+        "|---|---|---|---|---|",
+    ]
+    for cn in corners:
+        x = res[cn]
+        fail = (f"{x['fail_hz'] / 1e3:.4g}" if x["fail_hz"] is not None
+                else "none tried (passes down to the search floor)")
+        out.append(f"| {cn} | {DIV_CASE} | {what} | {x['pass_hz'] / 1e3:.4g} | {fail} |")
+    out.append("")
+    for cn in corners:
+        for ph, word in ((0, "low"), (1, "high")):
+            rows = [v for (ck, _), v in holds[cn].items() if ck == ph]
+            least, lost = phase_least(rows)
+            out.append(f"{cn}: {cell}: CLK {word} phase holds Q for at least {least:.4g} us over "
+                       f"its two states{'' if lost else ' (held to the end of the run)'}")
+        if static:
+            out.append(f"{cn}: {cell}: no lowest clock frequency above the search floor: divides "
+                       f"at {res[cn]['pass_hz'] / 1e3:.4g} kHz (50 % duty) and holds every "
+                       f"clock-stopped state to the end of the run ({hold_us:g} us)")
+        else:
+            out.append(f"{cn}: {cell}: lowest clock frequency (50 % duty) "
+                       f"{res[cn]['pass_hz'] / 1e3:.4g} kHz, limited by {DIV_CASE} ({what})")
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------ the searches by kind
+def corner_duts(cell, netlist, corners, work, sp):
+    """{corner: (Corner, dut file, run folder)}: the cell's netlist as ngspice text in each
+    corner's folder."""
+    kit = stqa_spec.kit_root()
+    out = {}
+    for cn in corners:
+        if cn not in sp["corners"]:
+            raise RetentionError(f"corner {cn} is not in the specification")
+        cdir = Path(work) / cn
+        spice.prepare_run_dir(cdir)
+        dut = cdir / "dut.sp"
+        dut.write_text(spice.load_cell_netlist(netlist, cell, sp["cells"][cell]["pins"],
+                                               [sp["kit"]["nmos"], sp["kit"]["pmos"]]))
+        out[cn] = (C.Corner(cn, sp["corners"][cn], kit), dut, cdir)
+    return out
+
+
+def rel(netlist):
+    try:
+        return os.path.relpath(netlist, ROOT)
+    except ValueError:
+        return str(netlist)
+
+
+class FlopSearch:
+    """Kind dff: the lowfreq cases (the kit-inverter divider among them) and the eight
+    (CLK, D, Q) clock-stopped states."""
+    what = ("lowfreq cases (Q, D high phase, D low phase) and the 8 (CLK, D, Q) clock-stopped "
+            "states")
+
+    def study(self, cell, kind, netlist, corners, work, jobs, sp, command):
+        return run_cell(cell, netlist, corners, work, jobs, None, command, sp)
+
+
+class DividerSearch:
+    """Kinds div2 and div2_reset: the cell dividing by itself, and the four (CLK, Q)
+    clock-stopped states. static: the kind claims no lowest frequency, so the cell must
+    divide at the search floor and hold every state to the end of the run (an error
+    otherwise); tie_high: the kind's inputs besides CLK, held at VDD."""
+
+    def __init__(self, static, tie_high=()):
+        self.static = static
+        self.tie_high = tuple(tie_high)
+        self.what = (f"{DIV_CASE} ({div_describe(self.tie_high)}) and the 4 (CLK, Q) "
+                     f"clock-stopped states" + ("; static: must divide at the floor and hold "
+                                                "every state" if self.static else ""))
+
+    def study(self, cell, kind, netlist, corners, work, jobs, sp, command):
+        lf = settings(sp)
+        divider_settings(lf)
+        inputs = [p for p in stqa_spec.KINDS[kind]["inputs"] if p != "CLK"]
+        if sorted(inputs) != sorted(self.tie_high):
+            raise RetentionError(f"{cell} ({kind}): inputs besides CLK {inputs}, held high "
+                                 f"{list(self.tie_high)}")
+        corners = corners or list(lf["corners"])
+        netlist = Path(netlist).resolve()
+        benches = {cn: SelfDividerBench(c, dut, cdir, sp, cell, self.tie_high)
+                   for cn, (c, dut, cdir) in corner_duts(cell, netlist, corners, work,
+                                                         sp).items()}
+        t0 = time.time()
+        tasks = [("search", cn, None) for cn in corners]
+        tasks += [("hold", cn, s) for cn in corners for s in [(ck, qv) for ck in (0, 1)
+                                                                for qv in (0, 1)]]
+
+        def run(task):
+            what, cn, x = task
+            if what == "search":
+                return div_search(benches[cn], lf, self.static)
+            return div_hold(benches[cn], *x, lf)
+
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+            done = dict(zip(tasks, ex.map(run, tasks)))
+        res, holds = {}, {}
+        runs = 0
+        for cn in corners:
+            res[cn] = done[("search", cn, None)]
+            runs += res[cn]["runs"]
+            holds[cn] = {}
+            for k, v in done.items():
+                if k[0] == "hold" and k[1] == cn:
+                    holds[cn][k[2]] = v[:2]
+                    runs += v[2]
+            if self.static:
+                lost = [s for s, (_, l) in holds[cn].items() if l]
+                if lost:
+                    raise RetentionError(f"{cn}: {cell} (static) loses Q with the clock stopped "
+                                         f"in state(s) (CLK, Q) {lost}: "
+                                         + ", ".join(f"{holds[cn][s][0]:.4g} us" for s in lost))
+            elif res[cn]["fail_hz"] is None:
+                raise RetentionError(f"{cn}: {cell} divides down to the search floor "
+                                     f"{float(lf['floor_hz']):g} Hz")
+        text = div_report(cell, kind, corners, holds, res, lf, rel(netlist), self.static,
+                          self.tie_high, command)
+        print(f"retention: {cell}: {runs} ngspice runs (and any re-runs of stopped ones), "
+              f"{time.time() - t0:.0f} s with {jobs} jobs", file=sys.stderr)
+        return text
+
+
 STEP = "lowest-frequency search (char/retention.py)"
-# the searches this script makes, by the cell's kind (spec/spec.yaml cells.<cell>.kind): the
-# lowfreq cases and the clock-stopped states of a D flip-flop. Any other kind stops the run
-# (stqa.spec.KindNotImplemented), never skipped.
-SEARCHES = {"dff": "lowfreq cases (Q, D high phase, D low phase) and the 8 (CLK, D, Q) "
-                   "clock-stopped states"}
+# the searches this script makes, by the cell's kind (spec/spec.yaml cells.<cell>.kind). Any
+# other kind stops the run (stqa.spec.KindNotImplemented), never skipped.
+SEARCHES = {
+    "dff": FlopSearch(),
+    "div2": DividerSearch(static=False),
+    "div2_reset": DividerSearch(static=True, tie_high=("RESET_B",)),
+}
 
 
 def plan(cells, sp=None):
@@ -394,7 +780,9 @@ def main(argv=None):
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "retention"))
     ap.add_argument("--jobs", type=int, default=C.default_jobs())
     ap.add_argument("--out", default=None,
-                    help="report file; with several cells a pattern holding {cell}")
+                    help="report file: one file holds every cell's part, in the cells' order "
+                         "(the stamp line in the first); a pattern holding {cell} writes one "
+                         "file a cell")
     ap.add_argument("--command", default=None,
                     help="the make command to name in the report's stamp line (with the commit)")
     ap.add_argument("--dry-run", action="store_true",
@@ -404,14 +792,26 @@ def main(argv=None):
     cells = a.cells or stqa_spec.cells(sp)
     kinds = plan(cells, sp)
     n = len(cells)
+    per_cell = a.out is not None and "{cell}" in a.out
+    parts = []
     for c in cells:
         netlist = C.cell_path(a.netlist, c, n, "--netlist")
-        out = C.cell_path(a.out, c, n, "--out") if a.out else None
+        out = C.cell_path(a.out, c, n, "--out") if per_cell else a.out
         if a.dry_run:
-            print(f"{c}: kind {kinds[c]}; netlist {netlist}; report {out}; {SEARCHES[kinds[c]]}")
+            print(f"{c}: kind {kinds[c]}; netlist {netlist}; report {out}; "
+                  f"{SEARCHES[kinds[c]].what}")
             continue
         work = a.work if n == 1 else str(Path(a.work) / c)
-        run_cell(c, netlist, a.corners, work, a.jobs, out, a.command, sp)
+        text = SEARCHES[kinds[c]].study(c, kinds[c], netlist, a.corners, work, a.jobs, sp,
+                                        a.command if per_cell or not parts else None)
+        print(text)
+        if per_cell:
+            Path(out).parent.mkdir(parents=True, exist_ok=True)
+            Path(out).write_text(text)
+        parts.append(text)
+    if a.out and not per_cell and not a.dry_run:
+        Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.out).write_text("\n".join(parts))
     return 0
 
 
@@ -481,13 +881,12 @@ def run_cell(cell, netlist, corners, work, jobs, out, command, sp):
     except ValueError:
         nl_rel = str(netlist)
     text = report(corners, holds, res, lf, nl_rel, inv, command, cell)
-    print(text)
-    print(f"retention: {runs} ngspice runs (and any re-runs of stopped ones), "
+    print(f"retention: {cell}: {runs} ngspice runs (and any re-runs of stopped ones), "
           f"{time.time() - t0:.0f} s with {jobs} jobs", file=sys.stderr)
     if out:
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(text)
-    return 0
+    return text
 
 
 
