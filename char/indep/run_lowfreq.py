@@ -52,6 +52,8 @@ import run_indep as _indep_reader  # noqa: E402  (the independent benches' netli
 CELL = "stqa_tspc_dff_1"
 TIMEOUT_S = 600          # safety net; a time-out is a failure
 CASES = ("divide_by_2", "d_eq_q_0", "d_eq_q_1", "d_ne_q_high_0", "d_ne_q_high_1", "d_ne_q_low")
+DIV_CASE = "self_divide"           # the dividers' one clocked case (spec lowfreq.dividers)
+DIV_KEYS = ("cases", "settle_edges", "set_period_ns")
 
 
 class LowFreqError(RuntimeError):
@@ -126,8 +128,11 @@ def kit_inverter(kit, lib, cell):
 
 # --------------------------------------------------------------------------- bench
 class Bench:
-    def __init__(self, netlist, corner, work):
+    """Kind dff: the flip-flop's cases, with D from an ideal source or the kit inverter."""
+
+    def __init__(self, netlist, corner, work, cell=CELL):
         sp, lf = section()
+        self.cell = cell
         self.lf = lf
         if corner not in sp["corners"]:
             raise LowFreqError(f"corner {corner} is not in the specification")
@@ -144,7 +149,8 @@ class Bench:
         self.inv = lf["divider_inverter"]
         self.work = Path(work) / corner
         self.work.mkdir(parents=True, exist_ok=True)
-        self.dut = cell_text(netlist, CELL, sp["cells"][CELL]["pins"])
+        self.pins = list(sp["cells"][cell]["pins"])
+        self.dut = cell_text(netlist, cell, self.pins)
         self.spiceinit = ((kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
                           + "\nset num_threads=1\n")
         self.env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
@@ -278,8 +284,163 @@ class Bench:
         return None
 
 
+    # -- the report
+    def read(self, text, corners, table=True):
+        return read_report(cell_part(text, self.cell), corners, table=table)
+
+    def check_corner(self, rep, jobs=1, fail_fast=False, notes=None):
+        return check_corner(rep, self, jobs=jobs, fail_fast=fail_fast, notes=notes)
+
+
+class DivBench(Bench):
+    """Kinds div2 and div2_reset: the cell dividing by itself (div_lowfreq.sp, div_hold.sp),
+    every input besides CLK (tie_high) on VDD; static: the kind claims no lowest frequency."""
+
+    def __init__(self, netlist, corner, work, cell, static, tie_high):
+        super().__init__(netlist, corner, work, cell)
+        sp = stqa_spec.load()
+        dv = self.lf.get("dividers")
+        if not isinstance(dv, dict) or any(k not in dv for k in DIV_KEYS):
+            raise LowFreqError(f"spec lowfreq.dividers lacks one of {list(DIV_KEYS)}")
+        if list(dv["cases"]) != [DIV_CASE]:
+            raise LowFreqError(f"spec lowfreq.dividers.cases {dv['cases']} are not "
+                               f"[{DIV_CASE}]")
+        self.dv = dv
+        self.static = static
+        self.floor = float(self.lf["floor_hz"])
+        ins = [p for p, d in sp["cells"][cell]["directions"].items()
+               if d == "input" and p != "CLK"]
+        if sorted(ins) != sorted(tie_high) or "CLK" not in self.pins or "Q" not in self.pins:
+            raise LowFreqError(f"{cell}: pins {self.pins}: inputs besides CLK {ins}, this "
+                               f"bench ties {list(tie_high)} high")
+        conn = ["VDD" if p in tie_high else p for p in self.pins]
+        self.wrapper = (".subckt divdut Q CLK VDD VSS\n"
+                        f"XC {' '.join(conn)} {cell}\n.ends divdut")
+
+    def clocked(self, case, f_hz):
+        """(passes, [worst Q of each judged window]) of the self-dividing run at f_hz: Q on
+        one rail after the first judged edge (the one it ends that window nearer to), on the
+        other after the next, and so on."""
+        if case != DIV_CASE:
+            raise LowFreqError(f"{self.cell}: unknown case {case}")
+        per = 1.0 / f_hz
+        n = int(self.lf["cycles"])
+        params = dict(vdd=self.vdd, per=per, tr=self.tr, cl=self.cl, ncyc=n,
+                      nset=int(self.dv["settle_edges"]),
+                      nstep=int(self.lf["steps_per_period"]),
+                      ph=float(self.lf["sample_phase"]),
+                      settle=float(self.lf["settle_ns"]) * 1e-9,
+                      t1=float(self.lf["first_edge_ns"]) * 1e-9)
+        out, d = self._run("div_lowfreq.sp", params, self.wrapper,
+                           allow=(r"timestep too small", r"simulation\(s\) aborted"))
+        stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", out)
+        wins = {}
+        for k, lo, hi, end, cut in re.findall(r"^qwin (\d+) (\S+) (\S+) (\S+) (\S+)\s*$",
+                                              out, re.M):
+            wins[int(k)] = (float(lo), float(hi), float(end), float(cut) > 0.5)
+        tol = float(self.lf["swing_fraction"]) * self.vdd
+        worst, good = [], []
+        rail = None
+        for k in range(n):
+            if k not in wins:
+                break
+            lo, hi, end, _ = wins[k]
+            rail = (1 if end > self.vdd / 2 else 0) if rail is None else 1 - rail
+            worst.append(lo if rail else hi)
+            good.append(lo >= self.vdd - tol if rail else hi <= tol)
+        complete = (not stop and sorted(wins) == list(range(n))
+                    and not any(w[3] for w in wins.values()))
+        if not all(good):
+            return False, worst
+        if not complete:
+            raise LowFreqError(f"{self.corner} {self.cell} at {f_hz:.6g} Hz: run "
+                               f"{'stopped by ngspice' if stop else 'incomplete'} with Q "
+                               f"in its band so far (undecided; {d})")
+        return True, worst
+
+    def hold(self, sclk, sq):
+        """Microseconds from the last clock edge until Q is lost in state (CLK, Q), or None
+        when Q is held through the whole hold. The state is reached by settle_edges + 1
+        rising edges, or one more when those leave Q at the other value."""
+        r = self.lf["retention"]
+        frac = float(self.lf["swing_fraction"])
+        lvl = (1 - frac) * self.vdd if sq else frac * self.vdd
+        first = int(self.dv["settle_edges"]) + 1
+        seen = []
+        for nrise in (first, first + 1):
+            params = dict(vdd=self.vdd, cl=self.cl, tr=self.tr, sclk=sclk, nrise=nrise,
+                          t1=float(self.lf["first_edge_ns"]) * 1e-9,
+                          pset=float(self.dv["set_period_ns"]) * 1e-9,
+                          settle=float(self.lf["settle_ns"]) * 1e-9,
+                          thold=float(r["hold_us"]) * 1e-6, nstep=int(r["steps"]), lvl=lvl)
+            out, d = self._run("div_hold.sp", params, self.wrapper,
+                               allow=(r"^Error: measure\s+t_lost\s",))
+            vals = {m.group(1).lower(): float(m.group(2)) for m in
+                    re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", out, re.M)}
+            for k in ("q_start", "q_end", "t_last"):
+                if k not in vals:
+                    raise LowFreqError(f"{self.corner} {self.cell} hold CLK={sclk} Q={sq}: no "
+                                       f"{k} ({d})")
+            seen.append(f"{vals['q_start']:.3f} V after {nrise} rising edges")
+            if abs(vals["q_start"] - sq * self.vdd) <= frac * self.vdd:
+                break
+            if abs(vals["q_start"] - (1 - sq) * self.vdd) > frac * self.vdd:
+                raise LowFreqError(f"{self.corner} {self.cell} hold CLK={sclk} Q={sq}: Q on "
+                                   f"neither rail ({', '.join(seen)})")
+        else:
+            raise LowFreqError(f"{self.corner} {self.cell} hold CLK={sclk} Q={sq}: state not "
+                               f"reached ({', '.join(seen)})")
+        if "t_lost" in vals:
+            return (vals["t_lost"] - vals["t_last"]) * 1e6
+        if abs(vals["q_end"] - sq * self.vdd) > frac * self.vdd:
+            raise LowFreqError(f"{self.corner} {self.cell} hold CLK={sclk} Q={sq}: Q lost but "
+                               f"no crossing measured")
+        return None
+
+    def read(self, text, corners, table=True):
+        return read_div_report(cell_part(text, self.cell), corners, self.cell, self.static,
+                               table=table)
+
+    def check_corner(self, rep, jobs=1, fail_fast=False, notes=None):
+        return check_div_corner(rep, self, jobs=jobs, fail_fast=fail_fast, notes=notes)
+
+
+# the benches by the cell's kind (spec/spec.yaml cells.<cell>.kind); any other kind stops the
+# check (stqa.spec.KindNotImplemented), never skipped
+STEP = "independent lowest-frequency check (char/indep/run_lowfreq.py)"
+CHECKS = {
+    "dff": (Bench, {}),
+    "div2": (DivBench, {"static": False, "tie_high": ()}),
+    "div2_reset": (DivBench, {"static": True, "tie_high": ("RESET_B",)}),
+}
+
+
+def bench_for(netlist, corner, work, cell, sp=None):
+    """The bench of the cell's kind."""
+    kind = stqa_spec.require_kind(STEP, cell, CHECKS, sp)
+    cls, args = CHECKS[kind]
+    return cls(netlist, corner, work, cell=cell, **args)
+
+
 # --------------------------------------------------------------------------- report (own)
 NUM = r"([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)"
+HEAD_RE = re.compile(r"^# Retention and lowest clock frequency of (\S+) \(char/retention\.py\)\s*$",
+                     re.M)
+
+
+def cell_part(text, cell):
+    """The cell's part of a report: from its heading to the next cell's. A text without any
+    such heading (the corner lines quoted in reports/figures.md) is returned whole; one with
+    headings but none (or two) for the cell is an error."""
+    heads = list(HEAD_RE.finditer(text))
+    if not heads:
+        return text
+    mine = [i for i, h in enumerate(heads) if h.group(1) == cell]
+    if len(mine) != 1:
+        raise LowFreqError(f"report: {len(mine)} parts for {cell}, expected 1")
+    i = mine[0]
+    end = heads[i + 1].start() if i + 1 < len(heads) else len(text)
+    return text[heads[i].start():end]
 
 
 def read_report(text, corners, table=True):
@@ -420,28 +581,152 @@ def check_corner(rep, bench, jobs=1, fail_fast=False, notes=None):
     return probs
 
 
+def read_div_report(text, corners, cell, static, table=True):
+    """{corner: {"f_khz", "phase": {0: (us, held), 1: ...}, "states": {(CLK, Q): (us, held)}}}
+    of a divider's part. A dynamic cell needs one lowest-frequency line a corner, a static one
+    one 'no lowest clock frequency above the search floor' line (and not the other form); both
+    need the two phase lines and (table=True) the four table rows."""
+    out = {}
+    c0 = re.escape(cell)
+    for cn in corners:
+        c = {"phase": {}, "states": {}}
+        fl = re.findall(rf"^{cn}: {c0}: lowest clock frequency \(50 % duty\) {NUM} kHz, "
+                        rf"limited by ([a-z0-9_]+)", text, re.M)
+        st = re.findall(rf"^{cn}: {c0}: no lowest clock frequency above the search floor: "
+                        rf"divides at {NUM} kHz", text, re.M)
+        want, other = (st, fl) if static else (fl, st)
+        if len(want) != 1 or other:
+            raise LowFreqError(f"report: {cell} {cn}: {len(fl)} lowest-frequency and {len(st)} "
+                               f"static lines, expected one "
+                               f"{'static' if static else 'lowest-frequency'} line")
+        c["f_khz"] = float(want[0] if static else want[0][0])
+        c["limit"] = None if static else want[0][1]
+        for ph, word in ((0, "low"), (1, "high")):
+            pl = re.findall(rf"^{cn}: {c0}: CLK {word} phase holds Q for at least {NUM} us(.*)$",
+                            text, re.M)
+            if len(pl) != 1:
+                raise LowFreqError(f"report: {len(pl)} CLK {word} phase lines for {cell} {cn}")
+            c["phase"][ph] = (float(pl[0][0]), "held to the end" in pl[0][1])
+        if table:
+            rows = re.findall(rf"^\| {cn} \| ([01]) \| ([01]) \| (.*?) *\|\s*$", text, re.M)
+            for ck, qv, cell_txt in rows:
+                m = re.match(rf"^{NUM}( \(held to the end of the run\))?$", cell_txt.strip())
+                if not m:
+                    raise LowFreqError(f"report: table cell '{cell_txt}' ({cell} {cn} {ck}{qv}) "
+                                       f"unreadable")
+                key = (int(ck), int(qv))
+                if key in c["states"]:
+                    raise LowFreqError(f"report: state {key} of {cell} {cn} twice in the table")
+                c["states"][key] = (float(m.group(1)), bool(m.group(2)))
+            if len(c["states"]) != 4:
+                raise LowFreqError(f"report: {len(c['states'])} table rows for {cell} {cn}, "
+                                   f"expected 4")
+        out[cn] = c
+    return out
+
+
+def check_div_corner(rep, bench, jobs=1, fail_fast=False, notes=None):
+    """Problems (empty = pass) of one corner's reported divider figures against the bench.
+    Dynamic: the self-dividing run fails at figure x (1 - m) and passes at x (1 + m). Static:
+    the reported figure is the search floor and the run passes there. Then each state's hold
+    within tolerance (a static cell's every state held)."""
+    notes = notes if notes is not None else []
+    lf = bench.lf
+    m = float(lf["check_margin"])
+    cn, cell = bench.corner, bench.cell
+    probs = []
+    f = rep["f_khz"] * 1e3
+    if not f > 0:
+        return [f"{cn}: {cell}: reported frequency {rep['f_khz']} kHz is not positive"]
+    if bench.static:
+        floor = bench.floor
+        if abs(f - floor) > 1e-3 * floor:
+            probs.append(f"{cn}: {cell}: reported to divide at {rep['f_khz']:.5g} kHz, not at "
+                         f"the search floor {floor / 1e3:g} kHz")
+            if fail_fast:
+                return probs
+        points = [(floor, True, "the search floor")]
+    else:
+        if rep["limit"] != DIV_CASE:
+            probs.append(f"{cn}: {cell}: the report names {rep['limit']!r}, not {DIV_CASE}")
+            if fail_fast:
+                return probs
+        points = [(f * (1 - m), False, f"figure x (1 - {m:g})"),
+                  (f * (1 + m), True, f"figure x (1 + {m:g})")]
+    for fp, must, what in points:
+        ok, vals = bench.clocked(DIV_CASE, fp)
+        notes.append(f"{cn}: {cell}: {DIV_CASE} at {fp / 1e3:.5g} kHz ({what}): "
+                     f"{'passes' if ok else 'fails'}, worst Q a window "
+                     + " ".join(f"{x:.3f}" for x in vals))
+        if ok != must:
+            probs.append(f"{cn}: {cell}: {DIV_CASE} {'passes' if ok else 'fails'} at "
+                         f"{fp / 1e3:.5g} kHz = {what} (reported {rep['f_khz']:.5g} kHz)")
+            if fail_fast:
+                return probs
+    r = lf["retention"]
+    hold_us, tol = float(r["hold_us"]), float(r["tolerance_rel"])
+    states = [(ck, qv) for ck in (0, 1) for qv in (0, 1)]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        got = dict(zip(states, ex.map(lambda s: bench.hold(*s), states)))
+    for s in states:
+        if bench.static and got[s] is not None:
+            probs.append(f"{cn}: {cell} (static): clock stopped CLK={s[0]} Q={s[1]}: bench "
+                         f"loses Q after {got[s]:.4g} us")
+        if s in rep["states"]:
+            ok, what = _hold_agrees(rep["states"][s], got[s], hold_us, tol)
+            notes.append(f"{cn}: {cell}: clock stopped CLK={s[0]} Q={s[1]}: report "
+                         f"{rep['states'][s][0]:.4g} us"
+                         f"{' (held)' if rep['states'][s][1] else ''}, bench {what}")
+            if not ok:
+                probs.append(f"{cn}: {cell}: clock stopped CLK={s[0]} Q={s[1]}: report "
+                             f"{rep['states'][s][0]:.4g} us"
+                             f"{' (held to the end)' if rep['states'][s][1] else ''}, bench "
+                             f"{what} (tolerance {tol:g})")
+    for ph in (0, 1):
+        vals = [got[s] for s in states if s[0] == ph]
+        lost = [v for v in vals if v is not None]
+        least = smallest(lost) if lost else None
+        ok, what = _hold_agrees(rep["phase"][ph], least, hold_us, tol)
+        notes.append(f"{cn}: {cell}: CLK {'high' if ph else 'low'} phase least: report "
+                     f"{rep['phase'][ph][0]:.4g} us, bench {what}")
+        if not ok:
+            probs.append(f"{cn}: {cell}: CLK {'high' if ph else 'low'} phase holds for at least "
+                         f"{rep['phase'][ph][0]:.4g} us in the report, bench {what}")
+    return probs
+
+
 def check(text, benches, table=True, jobs=1, fail_fast=False, notes=None):
-    """Problems of a report text against {corner: Bench}."""
-    rep = read_report(text, list(benches), table=table)
+    """Problems of a report text against {corner: bench} (one cell's benches; each bench
+    reads its cell's part). Every corner's figures are read before anything runs."""
+    reps = {cn: b.read(text, [cn], table=table)[cn] for cn, b in benches.items()}
     probs = []
     for cn, b in benches.items():
-        probs += check_corner(rep[cn], b, jobs=jobs, fail_fast=fail_fast, notes=notes)
+        probs += b.check_corner(reps[cn], jobs=jobs, fail_fast=fail_fast, notes=notes)
     return probs
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="independent check of the lowest clock frequency "
                                  "and retention report")
-    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--netlist", required=True,
+                    help="the cell's netlist; with several cells a pattern holding {cell}")
     ap.add_argument("--report", required=True)
+    ap.add_argument("--cells", nargs="+", default=None,
+                    help="cells to check (default: every cell of spec/spec.yaml)")
     ap.add_argument("--corners", nargs="+", default=None)
     ap.add_argument("--no-table", action="store_true",
                     help="the report carries only the corner lines (reports/figures.md)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("CHAR_JOBS", "2")))
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "indep_lowfreq"))
     a = ap.parse_args(argv)
-    stqa_spec.require_single("independent lowest-frequency check (char/indep/run_lowfreq.py)", CELL, {"dff"})
     sp, lf = section()
+    cells = a.cells or stqa_spec.cells(sp)
+    for c in cells:
+        stqa_spec.require_kind(STEP, c, CHECKS, sp)
+    if len(cells) > 1 and "{cell}" not in a.netlist:
+        print(f"--netlist {a.netlist} names one file for {len(cells)} cells: write {{cell}} "
+              f"where the cell's name goes")
+        return 1
     corners = a.corners or list(lf["corners"])
     rp = Path(a.report)
     if not rp.is_file():
@@ -449,19 +734,24 @@ def main(argv=None):
         return 1
     text = rp.read_text()
     bad = 0
-    for cn in corners:
-        b = Bench(a.netlist, cn, a.work)
-        notes = []
-        try:
-            probs = check(text, {cn: b}, table=not a.no_table, jobs=a.jobs, notes=notes)
-        except LowFreqError as e:
-            probs = [str(e)]
-        print(f"{cn}: {rp}: {'PASS' if not probs else 'FAIL'} ({b.runs} ngspice runs)")
-        for n in notes:
-            print("  " + n)
-        for p in probs:
-            print("  PROBLEM " + p)
-        bad += len(probs)
+    for cell in cells:
+        netlist = a.netlist.replace("{cell}", cell)
+        work = Path(a.work) / cell if len(cells) > 1 else Path(a.work)
+        for cn in corners:
+            notes = []
+            runs = 0
+            try:
+                b = bench_for(netlist, cn, work, cell, sp)
+                probs = check(text, {cn: b}, table=not a.no_table, jobs=a.jobs, notes=notes)
+                runs = b.runs
+            except LowFreqError as e:
+                probs = [str(e)]
+            print(f"{cell} {cn}: {rp}: {'PASS' if not probs else 'FAIL'} ({runs} ngspice runs)")
+            for n in notes:
+                print("  " + n)
+            for p in probs:
+                print("  PROBLEM " + p)
+            bad += len(probs)
     return 1 if bad else 0
 
 
