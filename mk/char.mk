@@ -15,13 +15,16 @@
 #                      time; exit 1 on any disagreement
 #   make char-report   build/char/kit_compare.md (CLK->Q, setup, hold next to the kit's
 #                      sg13g2_dfrbp_1 / sg13g2_dfrbpq_1)
-#   make lowfreq       build/reports/lowfreq.md: how long each state holds with the clock
-#                      stopped, and the lowest clock frequency searched over every state and
-#                      transition (char/retention.py; about 8 min with CHAR_JOBS=2); `make
-#                      views` copies it to reports/lowfreq.md
-#   make lowfreq-check the committed reports/lowfreq.md against the independent bench
-#                      (char/indep/run_lowfreq.py: every case passes at the figure x (1 + m),
-#                      the limiting case fails at x (1 - m), each retention time within tolerance)
+#   make lowfreq       build/reports/lowfreq.md, one part a spec cell (the searches by its
+#                      kind): how long each state holds with the clock stopped, and the lowest
+#                      clock frequency searched over every state and transition (a divider:
+#                      dividing by itself; the static one must divide at the floor)
+#                      (char/retention.py; about 12 min with CHAR_JOBS=2); `make views` copies
+#                      it to reports/lowfreq.md
+#   make lowfreq-check the committed reports/lowfreq.md against the independent bench, every
+#                      spec cell (char/indep/run_lowfreq.py: every case passes at the figure x
+#                      (1 + m), the limiting case fails at x (1 - m); the static divider divides
+#                      at the floor; each retention time within tolerance)
 #   make toggle        build/reports/toggle.md: the highest and the lowest input frequency at
 #                      which each entry of the spec's toggle section (a divider, or the flip-flop
 #                      wired as a /2) divides correctly, on its extracted netlist (make pex
@@ -126,16 +129,17 @@ char-report: $(CHAR_NETLIST_DEP)
 	@mkdir -p $(BUILD)/char
 	$(PY) char/compare_kit.py --out $(BUILD)/char/kit_compare.md
 
-# the report of each cell (one cell: build/reports/lowfreq.md, which `make views` copies)
-LOWFREQ_OUT := $(if $(word 2,$(CHAR_CELLS)),$(BUILD)/reports/lowfreq_{cell}.md,$(BUILD)/reports/lowfreq.md)
+# one report, each cell's part in the spec's order (`make views` copies it)
+LOWFREQ_OUT := $(BUILD)/reports/lowfreq.md
 lowfreq: $(CHAR_NETLIST_DEP)
 	$(CHAR_NEED)
 	$(PY) char/retention.py --cells $(CHAR_CELLS) --netlist $(CHAR_NETLIST) --jobs $(CHAR_JOBS) \
 		--work $(BUILD)/char/retention --out $(LOWFREQ_OUT) --command "make lowfreq"
 
 lowfreq-check: $(CHAR_NETLIST_DEP)
-	$(PY) char/indep/run_lowfreq.py --netlist $(call CHAR_NETLIST_OF,stqa_tspc_dff_1) --report reports/lowfreq.md \
-		--jobs $(CHAR_JOBS)
+	$(CHAR_NEED)
+	$(PY) char/indep/run_lowfreq.py --cells $(CHAR_CELLS) --netlist $(CHAR_NETLIST) \
+		--report reports/lowfreq.md --jobs $(CHAR_JOBS) --work $(BUILD)/char/indep_lowfreq
 
 # toggle rates (char/toggle.py): the extracted netlist of every cell of the spec's toggle entries
 TOGGLE_JOBS ?= 2

@@ -1,17 +1,20 @@
-"""Independent check of the reported retention times and lowest clock frequency of
-stqa_tspc_dff_1 (reports/lowfreq.md, made by `make lowfreq`).
+"""Independent check of the reported retention times and lowest clock frequency of every spec
+cell (reports/lowfreq.md, made by `make lowfreq`: one part a cell, each under its own heading),
+with a bench by the cell's kind (CHECKS).
 
-This file and its decks (dff_lowfreq.sp, dff_lowfreq_div.sp, dff_hold.sp) share no code with
-the characteriser (char/characterise.py, char/retention.py, char/spice.py, char/measure.py):
-the independent benches' own netlist conversion (run_indep.py, ngspice_cell_text), own
-stimulus (PULSE/PWL with parameters), ngspice measurements, own report reading. Besides that
-reader only the spec loader and kit-path accessor (stqa/spec.py) are shared. Every
-figure (cases, cycle count, step, sample phase, swing, margin, load, slew, hold, tolerance)
-comes from the specification's `lowfreq` section.
+This file and its decks (dff_lowfreq.sp, dff_lowfreq_div.sp, dff_hold.sp, div_lowfreq.sp,
+div_hold.sp) share no code with the characteriser (char/characterise.py, char/retention.py,
+char/spice.py, char/measure.py): the independent benches' own netlist conversion
+(run_indep.py, ngspice_cell_text), own stimulus (PULSE/PWL with parameters), ngspice
+measurements, own report reading. Besides that reader only the spec loader and kit-path
+accessor (stqa/spec.py) are shared. Every figure (cases, cycle count, step, sample phase, swing,
+margin, load, slew, hold, tolerance, the dividers' settle edges and set period) comes from the
+specification's `lowfreq` section.
 
-Clocked cases (50 % duty clock of period T = 1/f, maximum step T / steps_per_period, `cycles`
-rising edges; after each edge Q must be within swing_fraction x VDD of the expected rail over
-the whole window from settle_ns to sample_phase x T after the edge's 50 % point):
+Kind dff (stqa_tspc_dff_1). Clocked cases (50 % duty clock of period T = 1/f, maximum step
+T / steps_per_period, `cycles` rising edges; after each edge Q must be within swing_fraction x
+VDD of the expected rail over the whole window from settle_ns to sample_phase x T after the
+edge's 50 % point):
   divide_by_2     Q -> the kit inverter -> D: Q toggles at every edge (D moves right after it)
   d_eq_q_0/1      D = Q through the high and the low phase, Q = 0 / 1
   d_ne_q_high_0/1 D != Q through the high phase (D moves d_delay_ns after the rising edge and
@@ -20,14 +23,25 @@ the whole window from settle_ns to sample_phase x T after the edge's 50 % point)
                   d_delay_ns after the falling edge), Q toggles
 With f the reported lowest clock frequency of a corner: at f x (1 + check_margin) every case
 must pass, at f x (1 - check_margin) the case the report names as limiting must fail.
-
 Clock stopped (dff_hold.sp): for each (CLK, D, Q) state the time from the last input change
 until Q first moves swing_fraction x VDD from its rail, within retention.hold_us; compared with
 the report's table (and its per-phase least lines) within retention.tolerance_rel, and a state
 held through the whole hold must be reported as held.
 
-Usage: $PYTHON_EXE char/indep/run_lowfreq.py --netlist NETLIST --report FILE [--corners c ..]
-       [--no-table] [--jobs N] [--work DIR]
+Kinds div2 and div2_reset (the dividers; every input besides CLK tied to VDD in a wrapper
+subcircuit). Clocked (div_lowfreq.sp): the cell dividing by itself, settle_edges rising edges
+unjudged, then `cycles` judged windows as above, the first on the rail Q ends it nearer to,
+each later one on the other rail of the one before. div2: at the reported figure x (1 +
+check_margin) it divides, at x (1 - check_margin) it does not. div2_reset (static): the
+report's figure must be the search floor and the cell must divide there. Clock stopped
+(div_hold.sp): each (CLK, Q) state, reached by settle_edges + 1 rising edges set_period_ns
+apart or one more, the time from the last clock edge until Q is lost, compared as above; the
+static cell must hold every state.
+
+Usage: $PYTHON_EXE char/indep/run_lowfreq.py --netlist NETLIST --report FILE [--cells c ..]
+       [--corners c ..] [--no-table] [--jobs N] [--work DIR]
+       (NETLIST holds {cell} where the cell's name goes when several cells are checked; the
+       default cells are the spec's)
 Exit status 1 when any check fails, any figure is missing or unreadable, or a run fails.
 """
 import argparse
