@@ -263,8 +263,19 @@ DIV_PLANTS = {
         t, c, d, _div_state(t, c, d, False), (1 + TOL) * 1.01)),
     "state_under_tol": (DYNAMIC_DIVS, lambda t, c, d: damage.div_scale_state(
         t, c, d, _div_state(t, c, d, False), (1 - TOL) * 0.99)),
-    "phase_halved": (DIVS, lambda t, c, d: damage.div_scale_phase(t, c, d, "low", 0.5)),
+    "phase_damaged": (DIVS, lambda t, c, d: _phase_damaged(t, c, d)),
 }
+
+
+def _phase_damaged(text, corner, cell):
+    """The CLK low phase line: a held phase reported as lost after half the hold, a lost one's
+    figure doubled."""
+    held = re.search(rf"^{corner}: {cell}: CLK low phase .*\(held to the end of the run\)$",
+                     text, re.M)
+    if held:
+        return damage.div_phase_lost(text, corner, cell, "low",
+                                     float(LF["retention"]["hold_us"]) / 2)
+    return damage.div_scale_phase(text, corner, cell, "low", 2.0)
 DIV_PLANT_CASES = [(p, d) for p, (cells, _) in DIV_PLANTS.items() for d in cells]
 
 

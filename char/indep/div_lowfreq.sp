@@ -6,7 +6,7 @@
 * time of the first rising edge), settle and ph.
 * The clock has a 50 % duty at its 50 % points. For each judged rising edge K (0 .. ncyc - 1,
 * the (nset + K + 1)-th edge) the least and greatest Q over the simulated points from settle to
-* ph x per after its 50 % point and Q at that window's end are printed as `qwin K QMIN QMAX QEND CUT`, CUT = 1 when
+* ph x per after its 50 % point and Q at that window's last point are printed as `qwin K QMIN QMAX QEND CUT`, CUT = 1 when
 * the run stopped inside that window.
 .include 'params.inc'
 .include 'dut.sp'
@@ -43,7 +43,9 @@ while k < ncyc
     let inwin = (time ge ta) and (time le tb)
     let qlo = vecmin(v(q) + (1 - inwin) * 1e3)
     let qhi = vecmax(v(q) - (1 - inwin) * 1e3)
-    meas tran qend find v(q) at=$&tb
+*   Q at the window's last simulated point
+    let tend = vecmax(inwin * time)
+    let qend = vecmax((time eq tend) * (v(q) + 1e3)) - 1e3
     echo "qwin $&k $&qlo $&qhi $&qend $&cut"
   end
   let k = k + 1

@@ -243,6 +243,15 @@ def div_state_lost(text, corner, cell, state, us):
     return _in_part(text, cell, fn)
 
 
+def div_phase_lost(text, corner, cell, word, us):
+    """A divider's phase line that says Q is held to the end of the run made to say it is lost
+    after us."""
+    m = _one(rf"^({corner}: {cell}: CLK {word} phase holds Q for at least ){NUM}( us over its "
+             rf"two states) \(held to the end of the run\)$", text,
+             f"{corner} {cell} held {word} phase line")
+    return text[:m.start()] + m.group(1) + f"{us:.6g}" + m.group(2) + text[m.end():]
+
+
 def div_scale_phase(text, corner, cell, word, factor):
     m = _one(rf"^({corner}: {cell}: CLK {word} phase holds Q for at least )({NUM})( us.*)$", text,
              f"{corner} {cell} {word} phase line")
