@@ -482,7 +482,7 @@ def div_clocked(bench, f_hz, lf):
         # as in clocked(): the run up to just before the stop is judged; a window where Q left
         # its band decides, otherwise the run is undecided, an error
         upto = e.at / C.NS - 2 * tmax_ps * 1e-3
-        if upto > wins[0][1]:
+        if upto > wins[0][0]:
             w = bench.run(clk, d, float(lf["load_pf"]), upto, tmax_ps, f"lowf_{DIV_CASE}",
                           options=options(lf))
             good, worst = alternates(w["time"], w["v(q)"], wins, vdd, tol, upto)
