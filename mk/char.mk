@@ -131,10 +131,13 @@ char-report: $(CHAR_NETLIST_DEP)
 
 # one report, each cell's part in the spec's order (`make views` copies it)
 LOWFREQ_OUT := $(BUILD)/reports/lowfreq.md
+# the command named in the report's stamp line: with the cells (and the extracted ones) when
+# they are not the spec's
+LOWFREQ_COMMAND = make lowfreq$(if $(filter-out $(SPEC_CELLS),$(CHAR_CELLS))$(filter-out $(CHAR_CELLS),$(SPEC_CELLS)), CHAR_CELLS='$(CHAR_CELLS)' PEX_CELLS='$(PEX_CELLS)')
 lowfreq: $(CHAR_NETLIST_DEP)
 	$(CHAR_NEED)
 	$(PY) char/retention.py --cells $(CHAR_CELLS) --netlist $(CHAR_NETLIST) --jobs $(CHAR_JOBS) \
-		--work $(BUILD)/char/retention --out $(LOWFREQ_OUT) --command "make lowfreq"
+		--work $(BUILD)/char/retention --out $(LOWFREQ_OUT) --command "$(LOWFREQ_COMMAND)"
 
 lowfreq-check: $(CHAR_NETLIST_DEP)
 	$(CHAR_NEED)
