@@ -1,6 +1,6 @@
 # Retention and lowest clock frequency of stqa_tspc_dff_1 (char/retention.py)
 
-Made by `make lowfreq` (char/retention.py) at commit d2a309637a12.
+Made by `make lowfreq CHAR_CELLS='stqa_tspc_dff_1 stqa_tspc_div2_1' PEX_CELLS='stqa_tspc_dff_1 stqa_tspc_div2_1'` (char/retention.py) at commit 44f5d353f875.
 
 Netlist build/pex/stqa_tspc_dff_1.spice; every setting from spec/spec.yaml, section lowfreq. Load 0.001 pF on Q, input slew 0.174 ns, Q counts as lost or not reached 10 % of VDD from its rail, trap integration.
 
@@ -48,3 +48,34 @@ typ: lowest clock frequency (50 % duty) 22.27 kHz, limited by divide_by_2 (Q -> 
 slow: CLK low phase holds Q for at least 14.27 us over its four states
 slow: CLK high phase holds Q for at least 3.085 us over its four states
 slow: lowest clock frequency (50 % duty) 191.5 kHz, limited by divide_by_2 (Q -> sg13g2_inv_1 -> D, Q toggles at every edge); every case passes there
+
+# Retention and lowest clock frequency of stqa_tspc_div2_1 (char/retention.py)
+
+Netlist build/pex/stqa_tspc_div2_1.spice; kind div2, the cell dividing by itself (Q toggles at every edge, the cell alone: no D, no kit inverter); every setting from spec/spec.yaml, section lowfreq. Load 0.001 pF on Q, input slew 0.174 ns, Q counts as lost or not reached 10 % of VDD from its rail, trap integration. The start state is not set: each run begins with 1 rising edge(s) not judged.
+
+## Clock stopped: how long each state holds Q (hold 100 us after the last clock edge, maximum step 5 ns; each state reached by 2 or 3 rising edges 4 ns apart, whichever leaves Q at its value)
+
+| corner | CLK | Q | Q held for (us) |
+|---|---|---|---|
+| typ | 0 | 0 | 100 (held to the end of the run) |
+| typ | 0 | 1 | 100 (held to the end of the run) |
+| typ | 1 | 0 | 100 (held to the end of the run) |
+| typ | 1 | 1 | 100 (held to the end of the run) |
+| slow | 0 | 0 | 100 (held to the end of the run) |
+| slow | 0 | 1 | 20.06 |
+| slow | 1 | 0 | 66.22 |
+| slow | 1 | 1 | 100 (held to the end of the run) |
+
+## Clocked, 50 % duty: lowest passing frequency (1 + 3 rising edges, the last 3 judged: Q in its band from 2.0 ns to 0.99 x T after each, on the rail opposite to the judged edge before; maximum step T / 20000; bisection in log f between 1000 and 1e+06 Hz, 10 steps)
+
+| corner | case | input | lowest passing (kHz) | highest failing (kHz) |
+|---|---|---|---|---|
+| typ | self_divide | Q toggles at every edge, the cell alone: no D, no kit inverter | 4.411 | 4.381 |
+| slow | self_divide | Q toggles at every edge, the cell alone: no D, no kit inverter | 52.1 | 51.74 |
+
+typ: stqa_tspc_div2_1: CLK low phase holds Q for at least 100 us over its two states (held to the end of the run)
+typ: stqa_tspc_div2_1: CLK high phase holds Q for at least 100 us over its two states (held to the end of the run)
+typ: stqa_tspc_div2_1: lowest clock frequency (50 % duty) 4.411 kHz, limited by self_divide (Q toggles at every edge, the cell alone: no D, no kit inverter)
+slow: stqa_tspc_div2_1: CLK low phase holds Q for at least 20.06 us over its two states
+slow: stqa_tspc_div2_1: CLK high phase holds Q for at least 66.22 us over its two states
+slow: stqa_tspc_div2_1: lowest clock frequency (50 % duty) 52.1 kHz, limited by self_divide (Q toggles at every edge, the cell alone: no D, no kit inverter)
