@@ -4,6 +4,9 @@
   scale_table   multiply every value of one table of one timing group of one pin by a factor
   halve_delay   the CLK->Q cell_rise table of pin Q (timing_type rising_edge) halved
 
+Each takes an optional cell: the edit is then made inside that cell's group only (a Liberty
+file holds every cell of the library); without one, in the first pin of that name.
+
 Each raises DamageNotApplied when the group or table it edits is not there, or when nothing
 changed, so that a damage is never a silent no-op.
 """
@@ -34,9 +37,22 @@ def group_span(text, header_re, start=0, end=None):
     raise DamageNotApplied(f"unbalanced group {header_re!r}")
 
 
-def timing_span(text, pin, timing_type):
+def cell_span(text, cell):
+    """(start, end) of the group of `cell`; the whole text when cell is None."""
+    if cell is None:
+        return 0, len(text)
+    return group_span(text, rf'\bcell \("?{re.escape(cell)}"?\) \{{')
+
+
+def pin_span(text, pin, cell=None):
+    """(start, end) of the group of `pin` (of `cell`, when given)."""
+    cs, ce = cell_span(text, cell)
+    return group_span(text, rf'\bpin \("?{re.escape(pin)}"?\) \{{', cs, ce)
+
+
+def timing_span(text, pin, timing_type, cell=None):
     """(start, end) of the timing group of `pin` whose timing_type is `timing_type`."""
-    ps, pe = group_span(text, rf"\bpin \({re.escape(pin)}\) \{{")
+    ps, pe = pin_span(text, pin, cell)
     pos = ps
     while True:
         ts, te = group_span(text, r"\btiming \(\) \{", pos, pe)
@@ -50,9 +66,9 @@ def _scale_numbers(block, factor):
                   block)
 
 
-def scale_table(text, pin, timing_type, table, factor):
+def scale_table(text, pin, timing_type, table, factor, cell=None):
     """Every number of the table's values (...) multiplied by `factor` (6 significant digits)."""
-    ts, te = timing_span(text, pin, timing_type)
+    ts, te = timing_span(text, pin, timing_type, cell)
     gs, ge = group_span(text, rf"\b{re.escape(table)} \(\w+\) \{{", ts, te)
     g = text[gs:ge]
     if "values (" not in g:
@@ -64,6 +80,7 @@ def scale_table(text, pin, timing_type, table, factor):
     return text[:gs] + g2 + text[ge:]
 
 
-def halve_delay(text):
-    """Every value of the cell_rise table of pin Q's rising_edge timing group halved."""
-    return scale_table(text, Q, EDGE, "cell_rise", 0.5)
+def halve_delay(text, cell=None):
+    """Every value of the cell_rise table of pin Q's rising_edge timing group halved (of
+    `cell`, when given)."""
+    return scale_table(text, Q, EDGE, "cell_rise", 0.5, cell)

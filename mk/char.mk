@@ -9,10 +9,12 @@
 #   make char-fresh    the same as make char (what tests/test_liberty.py compares with)
 #   make verilog       build/views/verilog/stqa_cells.v from the committed typ Liberty
 #   make char-indep    independent ngspice benches (char/indep/) against the committed Liberty
-#                      of every corner: every table's corners and centre and the figures
-#                      report's CLK->Q points, the limits (max_transition, min/max_capacitance),
-#                      the pin capacitances and the settled leakage; CHAR_JOBS corners at a
-#                      time; exit 1 on any disagreement
+#                      of every corner, for every spec cell by its kind: the flip-flop's
+#                      tables (corners, centre, the figures report's CLK->Q points), limits,
+#                      pin capacitances and settled leakage; a divider's toggle function,
+#                      CLK->Q tables (corners, centre, report points) and, with reset, its
+#                      RESET_B->Q clear (corners, centre), one recovery and one removal point;
+#                      CHAR_JOBS (cell, corner) checks at a time; exit 1 on any disagreement
 #   make char-report   build/char/kit_compare.md (CLK->Q, setup, hold next to the kit's
 #                      sg13g2_dfrbp_1 / sg13g2_dfrbpq_1)
 #   make lowfreq       build/reports/lowfreq.md: how long each state holds with the clock
@@ -37,8 +39,8 @@
 # netlist made by `make pex`), else the hand schematic when it exists, else the scratch netlist
 # written by char/scratch_netlist.py. Override with `make char CHAR_NETLIST_SOURCE=schematic`.
 # CHAR_NETLIST is a pattern: {cell} stands for the cell's name (the scripts fill it in).
-# The kit comparison and the independent benches (char-report, char-indep, lowfreq-check) still
-# handle the flip-flop stqa_tspc_dff_1 alone: they fail when the spec holds another cell.
+# The kit comparison and the lowest-frequency check (char-report, lowfreq-check) still handle the
+# flip-flop stqa_tspc_dff_1 alone: they fail when the spec holds another cell.
 # Area: from the GDS prBoundary when the GDS exists, else CHAR_AREA (a placeholder, marked so
 # in the Liberty header).
 
@@ -120,7 +122,8 @@ verilog:
 	$(PY) char/gen_verilog.py --liberty $(CHAR_TYP_LIB) --out $(CHAR_VERILOG)
 
 char-indep: $(CHAR_NETLIST_DEP)
-	$(PY) char/indep/run_indep.py --netlist $(call CHAR_NETLIST_OF,stqa_tspc_dff_1) --jobs $(CHAR_JOBS) --report
+	$(CHAR_NEED)
+	$(PY) char/indep/run_indep.py --netlist '$(CHAR_NETLIST)' --cells $(CHAR_CELLS) --jobs $(CHAR_JOBS) --report
 
 char-report: $(CHAR_NETLIST_DEP)
 	@mkdir -p $(BUILD)/char

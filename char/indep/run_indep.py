@@ -1,10 +1,15 @@
-"""Independent check of a stqa_tspc_dff_1 Liberty file against hand-written ngspice decks.
+"""Independent check of the stqa Liberty files against hand-written ngspice decks, for every
+cell of the specification (by its kind: dff, div2, div2_reset).
 
-This file and the decks beside it (dff_delay.sp, dff_constraint.sp, dff_cap.sp, dff_leak.sp)
-share no code with the characteriser (char/characterise.py, char/spice.py, char/measure.py,
-char/liberty.py): own netlist conversion, own stimulus (PULSE/PWL with parameters), ngspice
-.meas measurements, own Liberty reading. Only the spec loader (stqa/spec.py) is shared.
+This file and the decks beside it (dff_delay.sp, dff_constraint.sp, dff_cap.sp, dff_leak.sp;
+div_delay.sp, div_clear.sp, div_recovery.sp for the dividers) share no code with the
+characteriser (char/characterise.py, char/spice.py, char/measure.py, char/liberty.py): own
+netlist conversion, own stimulus (PULSE/PWL with parameters), ngspice .meas measurements, own
+Liberty reading. Only the spec loader (stqa/spec.py) is shared.
 
+Divider cells (kinds div2 and div2_reset): check_divider() below says what is checked (the ff
+group's toggle and clear, CLK->Q at each table's corners and centre, the RESET_B->Q clear, one
+recovery and one removal point). For kind dff (stqa_tspc_dff_1):
 Checked, with indices read from the Liberty being checked (tolerance: the spec's
 tolerances.independent_vs_table, the larger of rel and abs_ns for times, rel otherwise):
   cell_rise, cell_fall, rise_transition, fall_transition at the four corners and the centre of
@@ -22,10 +27,11 @@ tolerances.independent_vs_table, the larger of rel and abs_ns for times, rel oth
       states) against the settled power of the stopped cell (dff_leak.sp; hold, window and
       settle rule from the spec), and the header's list of states that lose Q
   function: ff next_state / clocked_on and pin Q function against the captured value
-Bench(netlist, corner, work).delay(slew_ns, load_pf, edge) gives CLK->Q and Q's transitions at
-one point; check_corners() checks every corner and names the corner in each problem.
-Usage: $PYTHON_EXE char/indep/run_indep.py --netlist NETLIST [--liberty FILE ...] [--corner c ...]
-       [--only PART ...] [--jobs N] [--report]
+Bench(netlist, corner, work, cell).delay(slew_ns, load_pf, edge) gives a flip-flop's CLK->Q and
+Q's transitions at one point (div_delay() a divider's); check_corners() checks one cell at every
+corner, check_cells() every (cell, corner), each problem named by them.
+Usage: $PYTHON_EXE char/indep/run_indep.py --netlist NETLIST_WITH_{cell} [--cells CELL ...]
+       [--liberty FILE ...] [--corner c ...] [--only PART ...] [--jobs N] [--report]
 Exit status 1 when any check fails or any measurement is missing.
 """
 import argparse
@@ -187,10 +193,30 @@ def largest_magnitude_point(g):
 
 
 # --------------------------------------------------------------------------- bench
+DIV_WRAPPER = "stqa_div_dut"          # the divider decks' wrapper: ports Q CLK RB VDD VSS
+DIV_ROLES = {"Q": "Q", "CLK": "CLK", "RESET_B": "RB", "VDD": "VDD", "VSS": "VSS"}
+DIV_KINDS = ("div2", "div2_reset")
+
+
+def divider_wrapper(cell, pins):
+    """A subcircuit stqa_div_dut (Q CLK RB VDD VSS) holding the cell, its pins connected by
+    name (RESET_B to RB; RB left open inside when the cell has no RESET_B). A pin the decks do
+    not drive is an IndepError."""
+    odd = [p for p in pins if p not in DIV_ROLES]
+    if odd:
+        raise IndepError(f"{cell}: pin(s) {odd} are not driven by the divider decks")
+    return (f".subckt {DIV_WRAPPER} Q CLK RB VDD VSS\n"
+            f"X0 {' '.join(DIV_ROLES[p] for p in pins)} {cell}\n.ends\n")
+
+
 class Bench:
-    def __init__(self, netlist, corner, work):
+    def __init__(self, netlist, corner, work, cell=CELL):
         sp = stqa_spec.load()
         self.sp = sp
+        self.cell = cell
+        self.kind = stqa_spec.require_kind("independent Liberty check (char/indep/run_indep.py)",
+                                           cell, ("dff",) + DIV_KINDS, sp)
+        pins = sp["cells"][cell]["pins"]
         cfg = sp["corners"][corner]
         kit = stqa_spec.kit_root()
         self.corner = corner
@@ -199,10 +225,12 @@ class Bench:
         self.section = cfg["section"]
         self.temp = cfg["temp_c"]
         self.k = float(sp["waveform"]["full_ramp_per_slew"])
-        self.work = Path(work) / corner
+        self.work = Path(work) / cell / corner
         self.work.mkdir(parents=True, exist_ok=True)
-        (self.work / "dut.sp").write_text(
-            ngspice_cell_text(netlist, CELL, sp["cells"][CELL]["pins"]))
+        dut = ngspice_cell_text(netlist, cell, pins)
+        if self.kind in DIV_KINDS:
+            dut += divider_wrapper(cell, pins)
+        (self.work / "dut.sp").write_text(dut)
         init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
         self.spiceinit = init + "\nset num_threads=1\n"
         self.env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
@@ -374,6 +402,131 @@ class Bench:
                 "q_lost_us": None if lost is None else lost * 1e6}
 
 
+    # -- divide-by-two cells (kinds div2, div2_reset)
+    def _div_run(self, deck, params_of, want, optional=(), what="run"):
+        """(measurements, the period's extra length in s): a divider deck run again with a
+        longer period (QUIET_NUDGES_PS) only when ngspice stops with 'Timestep too small' (see
+        delay())."""
+        aborts = []
+        for extra in QUIET_NUDGES_PS:
+            try:
+                return self.run(deck, params_of(extra * 1e-12), want, optional), extra * 1e-12
+            except StepAbort as e:
+                aborts.append(str(e))
+        raise IndepError(f"{what}: every run aborted: " + "; ".join(aborts))
+
+    def div_delay(self, slew, load_pf):
+        """CLK->Q of a divider at (CLK slew, load): Q's first rise and first fall after rising
+        edge 2 (50 %-50 % from the CLK edge before it), Q's transitions, which CLK edge each Q
+        edge followed ('rise' or 'fall'), and Q sampled at the end of every CLK phase."""
+        if self.kind not in DIV_KINDS:
+            raise IndepError(f"{self.cell} is of kind {self.kind}, not a divider")
+        tck = slew * self.k * 1e-9
+        trb = 0.0186 * self.k * 1e-9
+        samples = [f"q{ph}{k}" for k in range(5) for ph in "hl"]
+
+        def params(extra):
+            tper = 2 * tck + 1.2e-9 + 30e-9 * load_pf + extra
+            return dict(vdd=self.vdd, tck=tck, tper=tper, trb=trb, cl=load_pf * 1e-12,
+                        t0=2.5 * tper)
+        r, extra = self._div_run("div_delay.sp", params,
+                                 ["tq_rise", "tq_fall", "tr_rise", "tr_fall", "q_reset"]
+                                 + samples,
+                                 what=f"{self.cell} CLK->Q at slew {slew} ns, load {load_pf} pF")
+        tper = params(extra)["tper"]
+
+        def after(tq):
+            """(delay s, 'rise' or 'fall'): the CLK 50 % point last before tq."""
+            best = None
+            for k in range(6):
+                for edge, tc in (("rise", tper / 2 + tck / 2 + k * tper),
+                                 ("fall", tper + tck / 2 + k * tper)):
+                    if tc <= tq and (best is None or tc > best[1]):
+                        best = (edge, tc)
+            if best is None:
+                raise IndepError(f"{self.cell}: Q edge at {tq:.4g} s before any CLK edge")
+            return tq - best[1], best[0]
+        dr, er = after(r["tq_rise"])
+        df, ef = after(r["tq_fall"])
+        return {"cell_rise": dr * 1e9, "cell_fall": df * 1e9,
+                "rise_transition": r["tr_rise"] * 1e9, "fall_transition": r["tr_fall"] * 1e9,
+                "edge_rise": er, "edge_fall": ef, "q_reset": r["q_reset"],
+                "samples": [(k, r[f"qh{k}"], r[f"ql{k}"]) for k in range(5)]}
+
+    def div_clear(self, slew, load_pf, phase):
+        """RESET_B->Q clear of a div2_reset cell with Q = 1 before it: RESET_B falling with
+        `slew` in the CLK high (phase 'high') or low ('low') phase; {'cell_fall',
+        'fall_transition'} in ns."""
+        if self.kind != "div2_reset":
+            raise IndepError(f"{self.cell} is of kind {self.kind}, which has no clear")
+        tck = 0.0186 * self.k * 1e-9
+        trb = slew * self.k * 1e-9
+        settle = 1.2e-9 + 30e-9 * load_pf + trb
+
+        def params(extra):
+            tc = 0.8e-9 + tck
+            th = 2 * settle + trb + extra
+            tclr = tc + settle if phase == "high" else tc + th + settle
+            return dict(vdd=self.vdd, tck=tck, trb=trb, cl=load_pf * 1e-12, tc=tc, th=th,
+                        tclr=tclr, tend=tclr + settle + trb)
+        if phase not in ("high", "low"):
+            raise IndepError(f"clear phase {phase!r}: want high or low")
+        r, _ = self._div_run("div_clear.sp", params, ["q_set", "dly_clr", "tf_clr", "q_end"],
+                          what=f"{self.cell} clear at slew {slew} ns, load {load_pf} pF")
+        if r["q_set"] < 0.9 * self.vdd:
+            raise IndepError(f"{self.cell} clear ({phase} phase): Q = {r['q_set']:.3f} V before "
+                             f"RESET_B falls, not 1 (the CLK edge did not set it)")
+        if r["q_end"] > 0.1 * self.vdd:
+            raise IndepError(f"{self.cell} clear ({phase} phase): Q = {r['q_end']:.3f} V at the "
+                             f"end with RESET_B low")
+        return {"cell_fall": r["dly_clr"] * 1e9, "fall_transition": r["tf_clr"] * 1e9}
+
+    def rb_trial(self, kind, rb_slew, clk_slew, offset_ns, load_pf, ref_ns=None):
+        """One recovery or removal trial of a div2_reset cell (div_recovery.sp). recovery:
+        RESET_B released offset_ns before the CLK edge, pass = Q rises with CLK->Q at most
+        PUSHOUT x the reference (RESET_B released far before), stays above 50 % from then to
+        the end and ends within 10 % of VDD. removal: released offset_ns after the edge, pass =
+        Q stays below 50 % through the edge and ends within 10 % of 0. With offset_ns None:
+        the recovery reference trial, returning its CLK->Q (ns)."""
+        if self.kind != "div2_reset":
+            raise IndepError(f"{self.cell} is of kind {self.kind}, which has no reset")
+        if kind not in ("recovery", "removal"):
+            raise IndepError(f"trial kind {kind!r}: want recovery or removal")
+        tck = clk_slew * self.k * 1e-9
+        trb = rb_slew * self.k * 1e-9
+        far = tck / 2 + trb / 2 + 0.9e-9
+        off = offset_ns * 1e-9 if offset_ns is not None else far
+        if offset_ns is None and kind != "recovery":
+            raise IndepError("the reference trial is a recovery trial")
+        tc = 0.5e-9 + trb + tck + abs(off)
+        th = 1.2e-9 + 30e-9 * load_pf + tck
+        tr = tc - off if kind == "recovery" else tc + off
+        tend = max(tc + th + tck, tr + trb) + 1.0e-9
+        if kind == "recovery":
+            tgl = tc + PUSHOUT * ref_ns * 1e-9 if ref_ns is not None else tend - 0.1e-9
+        else:
+            tgl = tc - tck / 2
+        r, _ = self._div_run("div_recovery.sp",
+                          lambda extra: dict(vdd=self.vdd, tck=tck, trb=trb,
+                                             cl=load_pf * 1e-12, tc=tc, th=th + extra, tr=tr,
+                                             tend=tend + extra, tglitch=tgl),
+                          ["q_before", "q_min_after", "q_max_after", "q_end"],
+                          optional=["dly_to_hi"],
+                          what=f"{self.cell} {kind} trial at offset {offset_ns} ns")
+        if r["q_before"] > 0.1 * self.vdd:
+            raise IndepError(f"{kind} trial: Q = {r['q_before']:.3f} V before the edge, not 0")
+        delay = r["dly_to_hi"] * 1e9 if "dly_to_hi" in r else None
+        if kind == "removal":
+            return r["q_max_after"] < self.vdd / 2 and r["q_end"] < 0.1 * self.vdd
+        ends = r["q_end"] > 0.9 * self.vdd
+        if ref_ns is None:
+            if delay is None or not ends:
+                raise IndepError(f"{self.cell}: recovery reference trial does not toggle Q")
+            return delay
+        return (delay is not None and delay <= PUSHOUT * ref_ns
+                and r["q_min_after"] > self.vdd / 2 and ends)
+
+
 # --------------------------------------------------------------------------- comparison
 PARTS = ("function", "delay", "constraint", "capacitance", "limits", "leakage")
 
@@ -459,15 +612,19 @@ def check(lib_text, bench, notes=None, parts=PARTS):
     `notes`, when a list, receives one line a comparison made (Liberty value, bench value).
     `parts` selects the groups of checks (all by default)."""
     notes = notes if notes is not None else []
-    unknown = set(parts) - set(PARTS)
+    unknown = set(parts) - set(PARTS) - set(DIV_PARTS)
     if unknown:
         raise IndepError(f"unknown check parts {sorted(unknown)}")
     lib = read_liberty(lib_text)
     sp = stqa_spec.load()
     tol = sp["tolerances"]["independent_vs_table"]
     rel, abs_ns = float(tol["rel"]), float(tol["abs_ns"])
+    if bench is not None and bench.kind in DIV_KINDS:
+        return check_divider(lib, bench, sp, rel, abs_ns, notes,
+                             DIV_PARTS if parts is PARTS else parts)
+    name = bench.cell if bench is not None else CELL
     probs = []
-    cell = only(kids(lib, "cell", CELL), f"cell {CELL}")
+    cell = only(kids(lib, "cell", name), f"cell {name}")
 
     # function and clocking
     ff = only(kids(cell, "ff"), "ff group")
@@ -610,6 +767,198 @@ def check(lib_text, bench, notes=None, parts=PARTS):
     # leakage: the settled power of the stopped cell in each state
     if "leakage" in parts:
         probs += check_leakage(lib_text, cell, bench, slew0, rel, notes)
+    return probs
+
+
+# --------------------------------------------------------------------------- dividers
+DIV_PARTS = ("function", "delay", "clear", "recovery", "removal")
+
+
+def template_vars(lib, g):
+    """(variable_1, variable_2) of the lu_table_template a table names (None, None when the
+    library has no such template)."""
+    ts = [t for t in kids(lib, "lu_table_template") if t.args[:1] == g.args[:1]]
+    if len(ts) != 1:
+        return None, None
+    return ts[0].kv.get("variable_1"), ts[0].kv.get("variable_2")
+
+
+def axes_point(lib, g, i, j, first, second):
+    """(value of variable `first`, value of variable `second`, table value) at (i, j); the
+    table's template says which index is which (index_1 = `first` when it names none)."""
+    v1, v2 = template_vars(lib, g)
+    a, b, v = table_point(g, i, j)
+    if (v1, v2) == (second, first):
+        return b, a, v
+    if v1 not in (None, first) or v2 not in (None, second):
+        raise IndepError(f"{g.kind} ({g.args[0] if g.args else ''}): template variables "
+                         f"({v1}, {v2}), expected {first} and {second}")
+    return a, b, v
+
+
+def negation_of(expr, name):
+    e = (expr or "").replace(" ", "").strip('"')
+    return e in (f"!{name}", f"{name}'", f"!({name})", f"({name})'")
+
+
+def check_divider(lib, bench, sp, rel, abs_ns, notes, parts):
+    """Problems found comparing a divider cell's Liberty groups with the bench (kinds div2,
+    div2_reset). Checked:
+      function  ff (IQ, IQN): clocked_on CLK, next_state the negation of the state (toggle),
+                pin Q function the state variable; with reset: clear = !RESET_B and the bench's
+                Q = 0 while RESET_B is low (without: no clear); the bench's Q changes at every
+                rising CLK edge and at no falling one, and swings to within 10 % of the rails
+      delay     CLK->Q (timing_type rising_edge) cell_rise, cell_fall, rise_transition,
+                fall_transition at each table's four corners and centre and the figures
+                report's points; each Q edge must follow a rising CLK edge
+      clear     (div2_reset) RESET_B->Q timing_type clear, timing_sense positive_unate,
+                cell_fall and fall_transition only, at the four corners and the centre; the
+                bench value is the greater of RESET_B falling in the CLK high and low phase
+      recovery  (div2_reset) recovery_rising of RESET_B to CLK, rise_constraint at the
+                table's centre: a trial at T + tol must pass and one at T - tol fail
+      removal   (div2_reset) removal_rising likewise (pass = the CLK edge leaves Q at 0)"""
+    probs = []
+    name = bench.cell
+    reset = bench.kind == "div2_reset"
+    cell = only(kids(lib, "cell", name), f"cell {name}")
+    qpin = only(kids(cell, "pin", "Q"), "pin Q")
+    try:
+        ff = only(kids(cell, "ff"), "ff group")
+    except IndepError as e:
+        probs.append(str(e))
+        ff = None
+    if ff is not None and "function" in parts:
+        fn = qpin.kv.get("function", "").strip('"')
+        st = ff.args[0] if ff.args else None
+        if fn != st:
+            probs.append(f"pin Q function '{fn}' is not the ff state variable {st} (the bench's "
+                         f"Q is 0 after reset and toggles)")
+        if ff.kv.get("clocked_on") != "CLK":
+            probs.append(f"ff clocked_on '{ff.kv.get('clocked_on')}': the bench clocks on CLK "
+                         f"rising edges")
+        ns = ff.kv.get("next_state", "")
+        if not (len(ff.args) > 1 and ns == ff.args[1]) and not negation_of(ns, st):
+            probs.append(f"ff next_state '{ns}': the bench's Q toggles at every rising edge "
+                         f"(next_state {ff.args[1] if len(ff.args) > 1 else '!' + str(st)})")
+        clr = ff.kv.get("clear")
+        if reset and not negation_of(clr, "RESET_B"):
+            probs.append(f"ff clear '{clr}': the bench's Q is 0 while RESET_B is low (!RESET_B)")
+        if not reset and clr is not None:
+            probs.append(f"ff clear '{clr}' on a cell without a reset pin")
+        if ff.kv.get("preset") is not None:
+            probs.append(f"ff preset '{ff.kv.get('preset')}': the bench sets Q by no pin")
+    arcs = [t for t in kids(qpin, "timing") if t.kv.get("related_pin") == "CLK"]
+    try:
+        tq = only(arcs, "CLK->Q timing group")
+    except IndepError as e:
+        return probs + [str(e)]
+    ttype = tq.kv.get("timing_type")
+    if ttype != "rising_edge":
+        probs.append(f"CLK->Q timing_type '{ttype}': the bench's Q moves after rising CLK edges")
+    dtabs = {}
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        try:
+            dtabs[k] = only(kids(tq, k), k)
+        except IndepError as e:
+            probs.append(f"CLK->Q: {e}")
+    first = ("input_net_transition", "total_output_net_capacitance")
+    if "function" in parts and "cell_rise" in dtabs:
+        try:
+            s0, l0, _ = axes_point(lib, dtabs["cell_rise"], 0, 0, *first)
+            m = bench.div_delay(s0, l0)
+            vdd = bench.vdd
+            for k, qh, ql in m["samples"]:
+                if not ((qh > 0.9 * vdd and ql > 0.9 * vdd) or (qh < 0.1 * vdd and ql < 0.1 * vdd)):
+                    probs.append(f"bench: Q moves at falling CLK edge {k} or leaves the rails "
+                                 f"({qh:.3f} V / {ql:.3f} V)")
+            levels = [qh > vdd / 2 for _, qh, _ in m["samples"]]
+            if any(a == b for a, b in zip(levels, levels[1:])):
+                probs.append(f"bench: Q does not toggle at every rising CLK edge ({levels})")
+            if reset and (m["q_reset"] > 0.1 * vdd or not levels[0]):
+                probs.append(f"bench: Q = {m['q_reset']:.3f} V under reset and "
+                             f"{'1' if levels[0] else '0'} after the first edge (want 0, 1)")
+            notes.append(f"function @({s0}, {l0}): Q after each rising edge {levels}"
+                         + (f", under reset {m['q_reset']:.3f} V" if reset else ""))
+        except IndepError as e:
+            probs.append(f"function: {e}")
+    if "delay" in parts:
+        for k, g in dtabs.items():
+            try:
+                pts = check_points(g)
+                pts += [p for p in index_points(g, report_points(sp)) if p not in pts]
+                for i, j in pts:
+                    s, ld, v = axes_point(lib, g, i, j, *first)
+                    m = bench.div_delay(s, ld)
+                    edge = m["edge_rise"] if k in ("cell_rise", "rise_transition") else m["edge_fall"]
+                    notes.append(f"{k} @({s}, {ld}): Liberty {v:.5g} ns, bench {m[k]:.5g} ns "
+                                 f"(after a {edge} CLK edge)")
+                    if edge != "rise":
+                        probs.append(f"{k} at ({s}, {ld}): the bench's Q edge follows a falling "
+                                     f"CLK edge")
+                    if not within(v, m[k], rel, abs_ns):
+                        probs.append(f"{k} at ({s}, {ld}): Liberty {v:.5g} ns, bench {m[k]:.5g} ns")
+            except IndepError as e:
+                probs.append(f"{k}: {e}")
+    clears = [t for t in kids(qpin, "timing") if t.kv.get("related_pin") == "RESET_B"]
+    rbpins = kids(cell, "pin", "RESET_B")
+    if not reset:
+        if clears or rbpins:
+            probs.append(f"{name} has no reset, yet its Liberty has a RESET_B pin or arc")
+        return probs
+    if "clear" in parts:
+        try:
+            tcl = only(clears, "RESET_B->Q timing group")
+            if tcl.kv.get("timing_type") != "clear":
+                probs.append(f"RESET_B->Q timing_type '{tcl.kv.get('timing_type')}', not clear")
+            if tcl.kv.get("timing_sense") != "positive_unate":
+                probs.append(f"RESET_B->Q timing_sense '{tcl.kv.get('timing_sense')}': RESET_B "
+                             f"falling makes Q fall (positive_unate)")
+            for k in ("cell_rise", "rise_transition"):
+                if kids(tcl, k):
+                    probs.append(f"RESET_B->Q clear has a {k} table: a clear only makes Q fall")
+            for k in ("cell_fall", "fall_transition"):
+                g = only(kids(tcl, k), f"clear {k}")
+                for i, j in check_points(g):
+                    s, ld, v = axes_point(lib, g, i, j, *first)
+                    hi, lo = bench.div_clear(s, ld, "high"), bench.div_clear(s, ld, "low")
+                    b = larger(hi[k], lo[k])
+                    notes.append(f"clear {k} @({s}, {ld}): Liberty {v:.5g} ns, bench {b:.5g} ns "
+                                 f"(CLK high {hi[k]:.5g}, low {lo[k]:.5g})")
+                    if not within(v, b, rel, abs_ns):
+                        probs.append(f"clear {k} at ({s}, {ld}): Liberty {v:.5g} ns, bench "
+                                     f"{b:.5g} ns (the greater of the CLK high {hi[k]:.5g} and "
+                                     f"low {lo[k]:.5g} phase)")
+        except IndepError as e:
+            probs.append(f"clear: {e}")
+    cload = float(sp["characterisation"]["load_index_pf"][0])
+    for kind in ("recovery", "removal"):
+        if kind not in parts:
+            continue
+        try:
+            rb = only(rbpins, "pin RESET_B")
+            grp = only([t for t in kids(rb, "timing") if t.kv.get("related_pin") == "CLK"
+                        and t.kv.get("timing_type") == f"{kind}_rising"],
+                       f"RESET_B {kind}_rising group")
+            g = only(kids(grp, "rise_constraint"), f"{kind}_rising rise_constraint")
+            if kids(grp, "fall_constraint"):
+                probs.append(f"{kind}_rising has a fall_constraint: RESET_B is released rising")
+            idx1, idx2, _ = table_rows(g)
+            i, j = len(idx1) // 2, len(idx2) // 2
+            rs, cs, T = axes_point(lib, g, i, j, "constrained_pin_transition",
+                                   "related_pin_transition")
+            tl = larger(rel * abs(T), abs_ns)
+            ref = bench.rb_trial("recovery", rs, cs, None, cload) if kind == "recovery" else None
+            notes.append(f"{kind}_rising @(RESET_B {rs:g}, CLK {cs:g} ns): Liberty {T:.5g} ns; "
+                         f"trials at {T + tl:.5g} (must pass) and {T - tl:.5g} (must fail)"
+                         + (f", reference CLK->Q {ref:.5g} ns" if ref is not None else ""))
+            if not bench.rb_trial(kind, rs, cs, T + tl, cload, ref):
+                probs.append(f"{kind}_rising at ({rs:g}, {cs:g}): Liberty {T:.5g} ns, the bench "
+                             f"fails at {T + tl:.5g} ns (boundary above T + tol)")
+            if bench.rb_trial(kind, rs, cs, T - tl, cload, ref):
+                probs.append(f"{kind}_rising at ({rs:g}, {cs:g}): Liberty {T:.5g} ns, the bench "
+                             f"passes at {T - tl:.5g} ns (boundary below T - tol)")
+        except IndepError as e:
+            probs.append(f"{kind}: {e}")
     return probs
 
 
@@ -776,38 +1125,77 @@ def check_corners(texts, benches, jobs=1, notes=None, parts=PARTS):
         return dict(ex.map(one, sorted(texts)))
 
 
+def netlist_of(pattern, cell, cells):
+    """The netlist file of a cell: `pattern` with {cell} replaced; a pattern without {cell}
+    serves one cell only."""
+    if "{cell}" in pattern:
+        return pattern.replace("{cell}", cell)
+    if len(cells) > 1:
+        raise IndepError(f"--netlist {pattern} names one file for {len(cells)} cells; give a "
+                         f"pattern with {{cell}}")
+    return pattern
+
+
+def check_cells(texts, benches, jobs=1, notes=None, parts=None):
+    """{(cell, corner): problems} for {corner: Liberty text} against {(cell, corner): Bench};
+    every problem is prefixed with its cell and corner. `jobs` checks at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+    notes = notes if notes is not None else {}
+    for (c, cn) in benches:
+        if cn not in texts:
+            raise IndepError(f"no Liberty text for corner {cn}")
+
+    def one(key):
+        c, cn = key
+        n = notes.setdefault(key, [])
+        b = benches[key]
+        ps = parts if parts is not None else (DIV_PARTS if b.kind in DIV_KINDS else PARTS)
+        return key, [f"{c} {cn}: {p}" for p in check(texts[cn], b, notes=n, parts=ps)]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        return dict(ex.map(one, list(benches)))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="independent Liberty check")
-    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--netlist", required=True,
+                    help="the netlist file, or a pattern with {cell} for each cell's")
+    ap.add_argument("--cells", nargs="*", default=None,
+                    help="cells to check (default: every cell of the specification)")
     ap.add_argument("--liberty", nargs="*", default=None)
     ap.add_argument("--corner", nargs="*", default=None)
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "indep"))
-    ap.add_argument("--only", nargs="*", default=list(PARTS), choices=PARTS,
-                    help="groups of checks to run (all by default)")
+    ap.add_argument("--only", nargs="*", default=None, choices=sorted(set(PARTS + DIV_PARTS)),
+                    help="groups of checks to run (all of each cell's kind by default)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("CHAR_JOBS", "1")),
-                    help="corners checked at a time")
+                    help="(cell, corner) checks at a time")
     ap.add_argument("--report", action="store_true")
     a = ap.parse_args(argv)
-    stqa_spec.require_single("independent Liberty check (char/indep/run_indep.py)", CELL, {"dff"})
     sp = stqa_spec.load()
+    cells = a.cells or stqa_spec.cells(sp)
+    for c in cells:     # an unknown cell or a kind the bench does not implement stops here
+        stqa_spec.require_kind("independent Liberty check (char/indep/run_indep.py)", c,
+                               ("dff",) + DIV_KINDS, sp)
     corners = a.corner or list(sp["corners"])
     libs = a.liberty or [str(ROOT / sp["corners"][c]["liberty"]) for c in corners]
     if len(libs) != len(corners):
         raise IndepError("give one --liberty a --corner")
-    benches = {c: Bench(a.netlist, c, a.work) for c in corners}
-    texts = {c: Path(lf).read_text() for c, lf in zip(corners, libs)}
+    benches = {(c, cn): Bench(netlist_of(a.netlist, c, cells), cn, a.work, cell=c)
+               for c in cells for cn in corners}
+    texts = {cn: Path(lf).read_text() for cn, lf in zip(corners, libs)}
     notes = {}
-    res = check_corners(texts, benches, a.jobs, notes, tuple(a.only))
+    res = check_cells(texts, benches, a.jobs, notes, tuple(a.only) if a.only else None)
     bad = 0
-    for c, lf in zip(corners, libs):
-        probs = res[c]
-        print(f"{c}: {lf}: {'PASS' if not probs else 'FAIL'} ({benches[c].runs} ngspice runs)")
-        if a.report:
-            for n in notes[c]:
-                print("  " + n)
-        for p in probs:
-            print("  " + p)
-        bad += len(probs)
+    for c in cells:
+        for cn, lf in zip(corners, libs):
+            probs = res[(c, cn)]
+            print(f"{c} {cn}: {lf}: {'PASS' if not probs else 'FAIL'} "
+                  f"({benches[(c, cn)].runs} ngspice runs)")
+            if a.report:
+                for n in notes[(c, cn)]:
+                    print("  " + n)
+            for pr in probs:
+                print("  " + pr)
+            bad += len(probs)
     return 1 if bad else 0
 
 

@@ -14,7 +14,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 # the damages the planted-fault list shares live in faults/ (faults/ never imports from tests/)
 from faults.damage_liberty import (DamageNotApplied, group_span as _group_span,  # noqa: E402,F401
-                                   halve_delay, scale_table, timing_span as _timing_span)
+                                   cell_span, halve_delay, scale_table,
+                                   timing_span as _timing_span)
 
 
 def swap_tables(text, pin, timing_type, a, b):
@@ -248,6 +249,105 @@ INDEP_DAMAGES = {
     "leakage_q_loss_list_none": lambda t: _sub_once(
         t, r"(Q lost with the clock stopped[^:\n]*: )[^\n]*", r"\1none."),
 }
+
+
+def in_cell(cell, fn):
+    """fn applied to the group of `cell` only (a Liberty file holds every cell)."""
+    def damaged(text):
+        cs, ce = cell_span(text, cell)
+        out = fn(text[cs:ce])
+        if out == text[cs:ce]:
+            raise DamageNotApplied(f"{cell}: the damage changed nothing")
+        return text[:cs] + out + text[ce:]
+    return damaged
+
+
+def table_min_at_centre(pin, timing_type, table):
+    """min-for-max: the table's centre (the point the independent bench checks) set to the
+    table's least value."""
+    return lambda t: set_point(t, pin, timing_type, table, *centre(t, pin, timing_type, table),
+                               min(min(r) for r in table_values(t, pin, timing_type, table)))
+
+
+def divider_damages(cell, kind):
+    """{name: damage of the whole Liberty text} for a divider cell (kinds div2, div2_reset):
+    the damages the independent bench must catch, each made inside the cell's group. A factor
+    of 2, a swapped edge or sense, min for max, for the CLK->Q arc of both kinds and for the
+    clear, recovery and removal of a cell with reset."""
+    d = {
+        # factor of 2
+        "cell_rise_x2": lambda t: scale_table(t, Q, EDGE, "cell_rise", 2.0),
+        "cell_fall_x0.5": lambda t: scale_table(t, Q, EDGE, "cell_fall", 0.5),
+        "rise_transition_x2": lambda t: scale_table(t, Q, EDGE, "rise_transition", 2.0),
+        "fall_transition_x0.5": lambda t: scale_table(t, Q, EDGE, "fall_transition", 0.5),
+        "cell_rise_point_00_x2": lambda t: scale_point(t, Q, EDGE, "cell_rise", 0, 0, 2.0),
+        "cell_fall_point_last_last_x0.5": lambda t: scale_point(t, Q, EDGE, "cell_fall", -1, -1,
+                                                                0.5),
+        "cell_rise_report_point_x2": lambda t: scale_point(
+            t, Q, EDGE, "cell_rise", *point_at(t, Q, EDGE, "cell_rise", 0.174, 0.039), 2.0),
+        # swapped edge
+        "swap_cell_rise_fall": lambda t: swap_tables(t, Q, EDGE, "cell_rise", "cell_fall"),
+        "swap_transition_rise_fall": lambda t: swap_tables(t, Q, EDGE, "rise_transition",
+                                                           "fall_transition"),
+        "clk_falling_edge": lambda t: replace_once(t, "timing_type : rising_edge;",
+                                                   "timing_type : falling_edge;"),
+        "next_state_holds": lambda t: replace_once(t, 'next_state : "IQN";',
+                                                   'next_state : "IQ";'),
+        "function_inverted": lambda t: replace_once(t, 'function : "IQ";', 'function : "IQN";'),
+        # min for max
+        "min_for_max_cell_rise": table_min_at_centre(Q, EDGE, "cell_rise"),
+        "min_for_max_fall_transition": table_min_at_centre(Q, EDGE, "fall_transition"),
+        # a transposed table (a transition table: on stqa_div2_1's CLK->Q delay tables the
+        # values the bench checks, corners, centre and report points, move by under 3 % when
+        # transposed, within the tolerance, so a transposed delay table there is not caught;
+        # it does not matter at those points)
+        "transposed_rise_transition": lambda t: transpose_table(t, Q, EDGE, "rise_transition"),
+    }
+    if kind == "div2_reset":
+        d.update({
+            "clear_cell_fall_x2": lambda t: scale_table(t, Q, "clear", "cell_fall", 2.0),
+            "clear_fall_transition_x0.5": lambda t: scale_table(t, Q, "clear",
+                                                                "fall_transition", 0.5),
+            "clear_point_last_0_x2": lambda t: scale_point(t, Q, "clear", "cell_fall", -1, 0,
+                                                           2.0),
+            "clear_min_for_max": table_min_at_centre(Q, "clear", "cell_fall"),
+            "clear_edge_swapped": lambda t: swap_strings_in(
+                t, Q, "clear", "cell_fall (", "cell_rise ("),
+            "clear_sense_negative": lambda t: swap_strings_in(
+                t, Q, "clear", "timing_sense : positive_unate;", "timing_sense : negative_unate;"),
+            "ff_clear_dropped": lambda t: _sub_once(t, r'\n\s*clear : "[^"]*";', ""),
+            "recovery_x2": lambda t: scale_table(t, "RESET_B", "recovery_rising",
+                                                 "rise_constraint", 2.0),
+            "removal_x2": lambda t: scale_table(t, "RESET_B", "removal_rising",
+                                                "rise_constraint", 2.0),
+            "recovery_removal_swapped": lambda t: swap_strings(
+                t, "timing_type : recovery_rising;", "timing_type : removal_rising;"),
+            "recovery_for_removal": lambda t: copy_table(t, "RESET_B", "recovery_rising",
+                                                         "removal_rising", "rise_constraint"),
+        })
+    return {k: in_cell(cell, fn) for k, fn in d.items()}
+
+
+def swap_strings_in(text, pin, timing_type, a, b):
+    """swap_strings inside one timing group (a string may be missing: it is then added)."""
+    ts, te = _timing_span(text, pin, timing_type)
+    blk = text[ts:te]
+    if a not in blk and b not in blk:
+        raise DamageNotApplied(f"neither '{a}' nor '{b}' in {pin}/{timing_type}")
+    blk = blk.replace(a, "@@S@@").replace(b, a).replace("@@S@@", b)
+    return text[:ts] + blk + text[te:]
+
+
+def copy_table(text, pin, src_type, dst_type, table):
+    """The values of `table` of the src_type timing group written over those of dst_type."""
+    rows = table_values(text, pin, src_type, table)
+    out = text
+    for i, r in enumerate(rows):
+        for j, v in enumerate(r):
+            out = set_point(out, pin, dst_type, table, i, j, v)
+    if out == text:
+        raise DamageNotApplied(f"{pin}: {src_type} and {dst_type} {table} are equal")
+    return out
 
 
 if __name__ == "__main__":
