@@ -15,8 +15,11 @@
 #                      CLK->Q tables (corners, centre, report points) and, with reset, its
 #                      RESET_B->Q clear (corners, centre), one recovery and one removal point;
 #                      CHAR_JOBS (cell, corner) checks at a time; exit 1 on any disagreement
-#   make char-report   build/char/kit_compare.md (CLK->Q, setup, hold next to the kit's
-#                      sg13g2_dfrbp_1 / sg13g2_dfrbpq_1)
+#   make char-report   build/char/kit_compare.md: the flip-flop's CLK->Q, setup, hold next to
+#                      the kit's sg13g2_dfrbp_1 / sg13g2_dfrbpq_1 (Liberty); each divider's area,
+#                      CLK->Q and energy per input cycle next to the kit's divide-by-two from
+#                      kit cells (spec kit_compare; simulated, the kit cells extracted from
+#                      the kit GDS by signoff/pex.py)
 #   make lowfreq       build/reports/lowfreq.md: how long each state holds with the clock
 #                      stopped, and the lowest clock frequency searched over every state and
 #                      transition (char/retention.py; about 8 min with CHAR_JOBS=2); `make
@@ -39,8 +42,8 @@
 # netlist made by `make pex`), else the hand schematic when it exists, else the scratch netlist
 # written by char/scratch_netlist.py. Override with `make char CHAR_NETLIST_SOURCE=schematic`.
 # CHAR_NETLIST is a pattern: {cell} stands for the cell's name (the scripts fill it in).
-# The kit comparison and the lowest-frequency check (char-report, lowfreq-check) still handle the
-# flip-flop stqa_tspc_dff_1 alone: they fail when the spec holds another cell.
+# The lowest-frequency check (lowfreq-check) still handles the flip-flop stqa_tspc_dff_1 alone: it
+# fails when the spec holds another cell.
 # Area: from the GDS prBoundary when the GDS exists, else CHAR_AREA (a placeholder, marked so
 # in the Liberty header).
 
@@ -126,8 +129,9 @@ char-indep: $(CHAR_NETLIST_DEP)
 	$(PY) char/indep/run_indep.py --netlist '$(CHAR_NETLIST)' --cells $(CHAR_CELLS) --jobs $(CHAR_JOBS) --report
 
 char-report: $(CHAR_NETLIST_DEP)
+	$(CHAR_NEED)
 	@mkdir -p $(BUILD)/char
-	$(PY) char/compare_kit.py --out $(BUILD)/char/kit_compare.md
+	$(PY) char/compare_kit.py --netlist '$(CHAR_NETLIST)' --jobs 2 --out $(BUILD)/char/kit_compare.md
 
 # the report of each cell (one cell: build/reports/lowfreq.md, which `make views` copies)
 LOWFREQ_OUT := $(if $(word 2,$(CHAR_CELLS)),$(BUILD)/reports/lowfreq_{cell}.md,$(BUILD)/reports/lowfreq.md)

@@ -3,7 +3,10 @@
 command and the commit that made them (`make views` copies it to reports/figures.md, the
 committed copy that CI compares with a fresh one). Inputs (each must exist, or nothing is written):
   build/cells/<cell>.gds        cell size (prBoundary)
-  build/char/kit_compare.md     `make char-report`: CLK->Q, setup, hold next to the kit's
+  build/char/kit_compare.md     `make char-report`: the flip-flop's CLK->Q, setup, hold next to
+                                the kit's flip-flops (Liberty), and each divider's area, CLK->Q
+                                and energy per input cycle next to the kit's divide-by-two from
+                                kit cells (simulated); quoted with its own section headings
   reports/lowfreq.md            the committed retention and lowest-clock-frequency report
                                 (`make lowfreq`, copied by `make views`; it names its own run;
                                 CI re-checks it with the independent bench, `make lowfreq-check`)
@@ -112,8 +115,15 @@ def build_lines(build, command, commit_text, lowfreq=None):
     for cell in spec.load()["cells"]:
         w, h = cell_size(build / "cells" / f"{cell}.gds", cell)
         out.append(f"| {cell} | {w:.2f} | {h:.2f} | {w * h:.3f} |")
-    out += ["", "## Timing against the kit's flip-flops (from the Liberty files)", ""]
-    out += [ln for ln in parts["kit"].read_text().splitlines() if not ln.startswith("# ")]
+    kit = [ln for ln in parts["kit"].read_text().splitlines() if not ln.startswith("# ")]
+    kinds = {spec.cell_kind(c) for c in spec.load()["cells"]}
+    for kind, heading in (("dff", "## Flip-flops against the kit's"),
+                          ("div2", "## Dividers against the kit's"),
+                          ("div2_reset", "## Dividers against the kit's")):
+        if kind in kinds and not any(ln.startswith(heading) for ln in kit):
+            raise ReportError(f"{parts['kit']}: no section '{heading}...' for the cells of "
+                              f"kind {kind}")
+    out += [""] + kit
     corners = list(spec.load()["lowfreq"]["corners"])   # the corners lowfreq.md covers
     ret = [ln for ln in parts["ret"].read_text().splitlines()
            if ln.split(":")[0] in corners and ":" in ln]

@@ -1,0 +1,113 @@
+"""The dividers' kit comparison (char/compare_kit.py, `make char-report`): each divider of the
+specification next to the kit's divide-by-two from kit cells, one stimulus for all.
+
+- a run at typ gives every circuit its area, CLK->Q at every report point and energy per input
+  cycle; the kit cells' netlists are extracted (signoff/pex.py on the kit GDS read in place)
+  and the report says for each of our cells whether its netlist is extracted or the schematic;
+- the kit's areas equal the kit LEF's SIZE (dfrbp_1 + inv_1, dfrbp_1);
+- a circuit that does not divide at the energy frequency stops the comparison (planted: the
+  TSPC divider's schematic with its feedback device's gate moved to VSS);
+- a missing or malformed kit_compare section of the specification stops it.
+"""
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from char import compare_kit as K
+from stqa import spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = spec.load()
+WORK = ROOT / "build" / "test_compare_kit"
+NETLIST = str(ROOT / "cells" / "netlist" / "{cell}.cdl")
+
+
+@pytest.fixture(scope="module")
+def typ_run():
+    return K.divider_rows(["typ"], NETLIST, WORK, SPEC, jobs=2)
+
+
+def lef_area(cell):
+    lef = (spec.kit_root() / "libs.ref" / SPEC["kit"]["stdcell_lib"] / "lef"
+           / f"{SPEC['kit']['stdcell_lib']}.lef").read_text()
+    m = re.search(rf"MACRO {cell}\n(?:.*\n)*?\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", lef)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def test_typ_run_gives_every_figure(typ_run):
+    res, circs, kc = typ_run
+    names = [c.name for c in circs]
+    divs = K.cells_by_kind(SPEC)[1]
+    assert names == divs + list(kc["kit_dividers"])
+    for n in names:
+        f = res["typ"][n]
+        assert f["vdd_fj"] > 0 and f["clk_fj"] > 0, (n, f)
+        for p in K.delay_points(SPEC):
+            assert 0 < f[p]["rise"] < 2 and 0 < f[p]["fall"] < 2, (n, p, f[p])
+    for c in circs:
+        if c.name in kc["kit_dividers"]:
+            assert "extracted from the kit GDS" in c.made and "SCHEMATIC" not in c.made, c.made
+        else:
+            gds = ROOT / "build" / "cells" / f"{c.name}.gds"
+            assert ("SCHEMATIC" in c.made) == ("Magic extraction" not in Path(
+                NETLIST.replace("{cell}", c.name)).read_text()), c.made
+            assert (res["typ"][c.name]["area"] is None) == (not gds.is_file())
+    t = K.divider_table(res, circs, kc, SPEC)
+    assert "## Dividers against the kit's" in t and t.count("| energy/input cycle total fJ |") == 1
+    assert str(ROOT) not in t
+
+
+def test_kit_areas_are_the_lef_sizes(typ_run):
+    res, _, _ = typ_run
+    a = res["typ"]
+    assert abs(a["kit_dfrbp_inv"]["area"] - lef_area("sg13g2_dfrbp_1")
+               - lef_area("sg13g2_inv_1")) < 1e-6
+    assert abs(a["kit_dfrbp_qn"]["area"] - lef_area("sg13g2_dfrbp_1")) < 1e-6
+
+
+def test_a_circuit_that_does_not_divide_stops_the_comparison(tmp_path):
+    """DELIBERATE TEST BUG: the TSPC divider's stage-1 pull-down gate (MN1, gate QB) tied to
+    VSS in a copy of its schematic: X can no longer follow QB, the loop stops toggling."""
+    cell = "stqa_tspc_div2_1"
+    src = (ROOT / "cells" / "netlist" / f"{cell}.cdl").read_text()
+    bad = src.replace("MN1 X QB VSS VSS", "MN1 X VSS VSS VSS")
+    bad = bad.replace("MP1 n1 QB VDD VDD", "MP1 n1 VSS VDD VDD")
+    assert bad != src
+    p = tmp_path / f"{cell}.cdl"
+    p.write_text(bad)
+    circ = K.our_circuit(cell, str(p), SPEC)
+    b = K.Bench("typ", tmp_path / "work", SPEC)
+    (b.work / f"{circ.name}.inc").write_text(circ.text)
+    with pytest.raises(K.CompareError, match="does not divide"):
+        b.energy(circ, K.kit_compare_spec(SPEC))
+
+
+@pytest.mark.parametrize("garble", ["no_section", "no_energy_cycles", "odd_cycles",
+                                    "bad_feedback", "no_delay"])
+def test_garbled_kit_compare_spec_is_refused(garble):
+    sp = copy.deepcopy(SPEC)
+    kc = sp["kit_compare"]
+    if garble == "no_section":
+        del sp["kit_compare"]
+    elif garble == "no_energy_cycles":
+        del kc["energy"]["cycles"]
+    elif garble == "odd_cycles":
+        kc["energy"]["cycles"] = 7
+    elif garble == "bad_feedback":
+        kc["kit_dividers"]["kit_dfrbp_qn"]["feedback"] = "Q_D"
+    else:
+        del kc["delay"]
+    with pytest.raises(K.CompareError):
+        K.kit_compare_spec(sp)
+
+
+def test_a_kind_the_comparison_does_not_implement_stops_it():
+    sp = copy.deepcopy(SPEC)
+    sp["cells"]["stqa_div23_x"] = {"kind": "div23", "pins": ["Q", "CLK", "MODE", "VDD", "VSS"],
+                                   "directions": {"Q": "output", "CLK": "input",
+                                                  "MODE": "input", "VDD": "inout",
+                                                  "VSS": "inout"}}
+    with pytest.raises(spec.KindNotImplemented, match="div23"):
+        K.cells_by_kind(sp)
