@@ -6,6 +6,8 @@ top cell's shapes are all its shapes.
   cut_metal1_gap       cut a slot of a given width across the VSS Metal1 rail, away from contacts
   remove_only_contact  delete the one Cont that alone joins a GatPoly island to Metal1
   swap_labels          exchange the strings of two pin labels
+  cut_inner_node       cut a slot across the Metal1 of an unlabelled (inner) node, so that the
+                       node falls apart into two nets
   add_edge_metal2      add an isolated Metal2 bar at a given distance inside the right boundary
 
 Each raises ValueError when it finds no place to apply its damage, so that a damage is never a
@@ -14,7 +16,9 @@ silent no-op. The fault scripts of faults/list.yaml and the gate tests use them.
 import klayout.db as kdb
 
 # GDS layer numbers of the kit (sg13g2.map / sg13g2.lyp)
+ACTIV = (1, 0)
 GATPOLY = (5, 0)
+VIA1 = (19, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
@@ -156,3 +160,82 @@ def add_edge_metal2(src_gds, cell, out_gds, dist_um, width_um=0.2, height_um=1.0
     c.shapes(ly.layer(*METAL2)).insert(bar)
     ly.write(str(out_gds))
     return bar.to_dtype(dbu)
+
+
+def net_count(ly, c):
+    """The number of nets of a cell's conductors: diffusion (Activ minus GatPoly), GatPoly,
+    Metal1, Metal2 and the cuts Cont and Via1 joining them (KLayout's LayoutToNetlist; no
+    devices are extracted, so a transistor's channel joins nothing)."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, c, []))
+
+    def layer(lp, name):
+        li = ly.find_layer(*lp)
+        return l2n.make_layer(li, name) if li is not None else l2n.make_layer(name)
+    act, poly, cont = layer(ACTIV, "act"), layer(GATPOLY, "poly"), layer(CONT, "cont")
+    m1, v1, m2 = layer(METAL1, "m1"), layer(VIA1, "v1"), layer(METAL2, "m2")
+    diff = act - poly
+    l2n.register(diff, "diff")
+    for a in (diff, poly, cont, m1, v1, m2):
+        l2n.connect(a)
+    for a, b in ((diff, cont), (poly, cont), (cont, m1), (m1, v1), (v1, m2)):
+        l2n.connect(a, b)
+    l2n.extract_netlist()
+    top = l2n.netlist().circuit_by_name(c.name)
+    return sum(1 for _ in top.each_net())
+
+
+def cut_inner_node(src_gds, cell, out_gds, slot_um=0.18, layers=(METAL1_TEXT, METAL1_PIN)):
+    """Cut a slot `slot_um` wide across one Metal1 polygon that carries no label (an inner
+    node: no pin, no rail), between two of the contacts on it, so that the cell's conductors
+    fall into one net more than before (checked by net_count, not assumed). Candidates are
+    tried in a fixed order (polygons by their lower left corner, cuts left to right, then
+    bottom to top). Returns the slot (um) and the net counts before and after."""
+    _on_grid(slot_um, "slot")
+    ly, c = _load(src_gds, cell)
+    c.flatten(-1, True)
+    dbu = ly.dbu
+    w = round(slot_um / dbu)
+    m1 = _region(ly, c, METAL1).merged()
+    cuts = _region(ly, c, CONT) + _region(ly, c, VIA1)
+    labels = []
+    for lp in layers:
+        li = ly.find_layer(*lp)
+        if li is not None:
+            labels += [s.text.position() for s in c.shapes(li).each() if s.is_text()]
+    before = net_count(ly, c)
+    li_m1 = ly.find_layer(*METAL1)
+    polys = sorted(m1.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+    for poly in polys:
+        pr = kdb.Region(poly)
+        if any(poly.inside(pt) for pt in labels):
+            continue
+        on = [b.bbox() for b in (cuts & pr).each()]
+        if len(on) < 2:
+            continue
+        bb = poly.bbox()
+        xs = sorted({(a.right + b.left) // 2 for a in on for b in on if b.left - a.right > w})
+        ys = sorted({(a.top + b.bottom) // 2 for a in on for b in on if b.bottom - a.top > w})
+        slots = [kdb.Box(x - w // 2, bb.bottom - 10, x - w // 2 + w, bb.top + 10) for x in xs]
+        slots += [kdb.Box(bb.left - 10, y - w // 2, bb.right + 10, y - w // 2 + w) for y in ys]
+        for slot in slots:
+            cut = pr & kdb.Region(slot)
+            pieces = (pr - cut).merged()
+            if pieces.count() < 2 or any((cuts & kdb.Region(q)).is_empty()
+                                         for q in pieces.each()):
+                continue
+            trial = kdb.Layout()
+            trial.dbu = dbu
+            tc = trial.create_cell(cell)
+            tc.copy_tree(c)
+            tm1 = trial.layer(*METAL1)
+            new = (kdb.Region(tc.begin_shapes_rec(tm1)) - cut).merged()
+            tc.shapes(tm1).clear()
+            tc.shapes(tm1).insert(new)
+            if net_count(trial, tc) != before + 1:
+                continue
+            c.shapes(li_m1).clear()
+            c.shapes(li_m1).insert((m1 - cut).merged())
+            ly.write(str(out_gds))
+            return {"slot_um": str(slot.to_dtype(dbu)), "nets_before": before,
+                    "nets_after": before + 1}
+    raise ValueError(f"{cell}: no unlabelled Metal1 node with a cut that splits it")

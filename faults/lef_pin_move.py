@@ -1,18 +1,34 @@
 # DELIBERATE TEST BUG: this script damages a copy of a LEF view on purpose.
-# It moves every RECT of one signal pin (by default D) 0.96 um (two sites) to the right, off the
-# pin shape drawn in the layout. stqa's check of the LEF against the layout (the gate lef of
-# faults/list.yaml) must catch it.
+# It moves every RECT of one signal pin of one cell's MACRO (by default the cell's first input
+# in the declared pin order of spec/spec.yaml) 0.96 um (two sites) to the right, off the pin
+# shape drawn in the layout; the other macros of the file are left as they are. stqa's check of
+# the LEF against the layout (the gate lef of faults/list.yaml) must catch it.
 import re
 import sys
+
+from stqa import spec
 
 SHIFT_UM = 0.96
 
 
-def damage(src, dst, pin="D"):
+def first_input(cell):
+    c = spec.load()["cells"][cell]
+    ins = [p for p in c["pins"] if c["directions"][p] == "input"]
+    if not ins:
+        raise ValueError(f"{cell} has no input pin")
+    return ins[0]
+
+
+def damage(src, dst, cell, pin=None):
+    pin = pin or first_input(cell)
     text = open(src).read().splitlines(keepends=True)
-    out, inside, moved = [], False, 0
+    out, in_macro, inside, moved = [], False, False, 0
     for line in text:
-        if re.match(rf"\s*PIN\s+{re.escape(pin)}\s*$", line):
+        if re.match(rf"\s*MACRO\s+{re.escape(cell)}\s*$", line):
+            in_macro = True
+        elif in_macro and re.match(rf"\s*END\s+{re.escape(cell)}\s*$", line):
+            in_macro = False
+        if in_macro and re.match(rf"\s*PIN\s+{re.escape(pin)}\s*$", line):
             inside = True
         elif inside and re.match(rf"\s*END\s+{re.escape(pin)}\s*$", line):
             inside = False
@@ -23,9 +39,9 @@ def damage(src, dst, pin="D"):
             moved += 1
         out.append(line)
     if not moved:
-        raise SystemExit(f"lef_pin_move: no RECT of pin {pin} found")
+        raise ValueError(f"lef_pin_move: no RECT of pin {pin} in MACRO {cell}")
     open(dst, "w").writelines(out)
-    return {"pin": pin, "rects_moved": moved}
+    return {"cell": cell, "pin": pin, "rects_moved": moved}
 
 
 if __name__ == "__main__":

@@ -63,10 +63,7 @@ def damage(fault, cell, out_dir):
     head = (ROOT / fault["script"]).read_text().splitlines()[0]
     assert "DELIBERATE TEST BUG" in head, f"{fault['script']} must say first that it is a test bug"
     args = fault.get("args") or {}
-    if fault["damages"] in ("layout", "schematic"):
-        info = mod.damage(str(src), str(dst), cell, **args)
-    else:
-        info = mod.damage(str(src), str(dst), **args)
+    info = mod.damage(str(src), str(dst), cell, **args)
     assert dst.is_file()
     return dst, info
 
@@ -135,6 +132,41 @@ def test_every_cell_gets_its_applicable_faults():
                        if next(f for f in FAULTS if f["id"] == i)["damages"] == "schematic"], c
     for k in spec.KINDS:
         assert any(k in f["applies_to"] for f in FAULTS), f"no fault applies to kind {k}"
+
+
+# the fixed list's damages every cell gets, whatever its kind (an id here is a fault of
+# faults/list.yaml), and the one a cell gets by its number of inputs
+EVERY_CELL = ("m1_space_cut", "cont_remove", "inner_node_cut", "lef_pin_move",
+              "lib_delay_halve", "cdl_w_nudge_up", "cdl_w_nudge_down", "cdl_l_nudge_up",
+              "cdl_l_nudge_down", "cdl_port_swap_out_in", "cdl_port_swap_supplies")
+TWO_INPUTS = ("swap_inputs", "cdl_port_swap")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_fixed_list_runs_on_every_cell(cell):
+    """Every spec cell gets the fixed list: a spacing cut, a lone contact removed, an inner
+    node cut, a LEF pin moved, a Liberty delay halved, W and L nudged past the LVS tolerance
+    and ports swapped on the subcircuit line; a cell with two inputs besides gets them swapped
+    (in the layout and on the subcircuit line)."""
+    got = {f["id"] for f in fault_list.applicable(cell, FAULTS)}
+    assert set(EVERY_CELL) <= got, sorted(set(EVERY_CELL) - got)
+    c = spec.load()["cells"][cell]
+    n_in = sum(1 for p in c["pins"] if c["directions"][p] == "input")
+    assert (set(TWO_INPUTS) <= got) == (n_in >= 2), (cell, n_in, sorted(got))
+
+
+def test_two_input_faults_refuse_a_one_input_cell(tmp_path):
+    """swap_inputs and the inputs port swap on a cell with one input are an error, not a
+    no-op."""
+    from faults import cdl_port_swap, swap_labels
+    one = [c for c in CELLS
+           if sum(1 for p in spec.load()["cells"][c]["pins"]
+                  if spec.load()["cells"][c]["directions"][p] == "input") == 1]
+    assert one, "no one-input cell in the specification"
+    with pytest.raises(ValueError):
+        swap_labels.inputs_of(one[0])
+    with pytest.raises(ValueError):
+        cdl_port_swap.ports_of(one[0], "inputs")
 
 
 @pytest.mark.parametrize("garble", ["no_applies_to", "unknown_kind", "empty", "twice"])
@@ -285,6 +317,33 @@ def test_baseline_liberty_passes(fresh_liberty):
 
 # ------------------------------------------------ the fault modules themselves
 
+def test_liberty_halving_stays_in_its_cell():
+    """halve_delay with a cell changes that cell's group only."""
+    from faults.damage_liberty import cell_span, halve_delay
+    a = """library (x) {
+  cell (a) { pin (Q) { timing () { timing_type : rising_edge; cell_rise (t) { values ("1, 2"); } } } }
+  cell (b) { pin (Q) { timing () { timing_type : rising_edge; cell_rise (t) { values ("1, 2"); } } } }
+}
+"""
+    out = halve_delay(a, "b")
+    cs, ce = cell_span(a, "b")
+    assert out[:cs] == a[:cs] and '"0.5, 1"' in out[cs:] and '"1, 2"' in out[:cs]
+
+
+def test_lef_pin_move_stays_in_its_macro(tmp_path):
+    from faults import lef_pin_move
+    src, dst = tmp_path / "a.lef", tmp_path / "b.lef"
+    body = ("MACRO {m}\n  PIN CLK\n    PORT\n      LAYER Metal1 ;\n        RECT 0.1 0.2 0.3 0.4 ;"
+            "\n    END\n  END CLK\nEND {m}\n")
+    src.write_text(body.format(m="stqa_tspc_dff_1") + body.format(m="other"))
+    info = lef_pin_move.damage(src, dst, "stqa_tspc_dff_1")
+    assert info["pin"] == "CLK" and info["rects_moved"] == 1
+    out = dst.read_text()
+    assert "RECT 1.060 0.200 1.260 0.400 ;" in out and out.count("RECT 0.1 0.2 0.3 0.4 ;") == 1
+    with pytest.raises(ValueError):
+        lef_pin_move.damage(src, dst, "stqa_tspc_dff_1", pin="NOPE")
+
+
 def test_fault_modules_say_so_and_import_nothing_from_tests():
     """Every module of faults/ says in its first line that it is a deliberate test bug (the
     package's __init__ in its docstring), and none imports from tests/."""
@@ -366,6 +425,8 @@ def test_liberty_damage_refuses_a_missing_table():
     from faults.damage_liberty import DamageNotApplied, halve_delay, scale_table
     with pytest.raises(DamageNotApplied):
         halve_delay("library (x) { cell (c) { pin (D) { direction : input; } } }")
+    with pytest.raises(DamageNotApplied):
+        halve_delay(source("liberty", None).read_text(), "stqa_no_such_cell")
     text = source("liberty", None).read_text()
     with pytest.raises(DamageNotApplied):
         scale_table(text, "Q", "rising_edge", "no_such_table", 0.5)
