@@ -2,7 +2,9 @@
 #   make signoff        all three gates on every spec cell; runs each, fails if any failed
 #   make signoff-drc    kit DRC of each lone cell (extra rules on, no density)
 #   make signoff-lvs    kit LVS (deep) against cells/netlist/<cell>.cdl + port order vs spec.yaml
-#   make signoff-abut   kit DRC of a three-row abutment array a cell (the cell beside itself and kit cells)
+#   make signoff-abut   kit DRC of one three-row abutment array of every spec cell: each beside
+#                       itself, beside each other cell (both orders, every mirror pairing) and
+#                       beside kit cells (signoff/abut.py --with)
 #   make test-signoff   the gates' tests (tests/test_drc_gate.py, test_lvs_gate.py, test_abut.py)
 # Results: $(BUILD)/signoff/<gate>/<cell>/ (drc_summary.json / lvs_summary.json, kit reports).
 PY ?= $(PYTHON_EXE)
@@ -39,12 +41,12 @@ signoff-lvs: $(SIGNOFF_GDS) $(SIGNOFF_CDL)
 	  $(PY) -m signoff.lvs --gds $(BUILD)/cells/$$c.gds --cdl cells/netlist/$$c.cdl --cell $$c \
 	    --run-dir $(SIGNOFF_DIR)/lvs/$$c || rc=1; done; exit $$rc
 
+SIGNOFF_ABUT_FIRST := $(firstword $(SIGNOFF_CELLS))
+SIGNOFF_ABUT_WITH := $(foreach c,$(wordlist 2,$(words $(SIGNOFF_CELLS)),$(SIGNOFF_CELLS)),--with $(BUILD)/cells/$(c).gds:$(c))
 signoff-abut: $(SIGNOFF_GDS)
 	$(SIGNOFF_NEED)
-	@rc=0; for c in $(SIGNOFF_CELLS); do \
-	  echo "$(PY) -m signoff.abut --gds $(BUILD)/cells/$$c.gds --cell $$c --run-dir $(SIGNOFF_DIR)/abut/$$c"; \
-	  $(PY) -m signoff.abut --gds $(BUILD)/cells/$$c.gds --cell $$c \
-	    --run-dir $(SIGNOFF_DIR)/abut/$$c || rc=1; done; exit $$rc
+	$(PY) -m signoff.abut --gds $(BUILD)/cells/$(SIGNOFF_ABUT_FIRST).gds --cell $(SIGNOFF_ABUT_FIRST) \
+	  $(SIGNOFF_ABUT_WITH) --run-dir $(SIGNOFF_DIR)/abut/all
 
 test-signoff:
 	$(PY) -m pytest tests/test_drc_gate.py tests/test_lvs_gate.py tests/test_abut.py \

@@ -1,7 +1,10 @@
 """Abutment array gate (signoff/abut.py): the cell in three placed rows (R0, MX sharing a rail,
-R0) beside itself and kit cells passes the kit DRC; on copies, a Metal2 bar that is clean in
-the lone cell but sits just past M2.b from its mirrored neighbour fails with M2.b, the same bar
-just at M2.b passes; missing or malformed inputs fail. Kit runs go in parallel."""
+R0) beside itself and kit cells passes the kit DRC; every cell of the specification in one
+array (each beside itself, beside each other in both orders and every mirror pairing, and
+beside kit cells) passes it; on copies, a Metal2 bar that is clean in the lone cell but sits
+just past M2.b from its mirrored neighbour fails with M2.b, the same bar just at M2.b passes,
+and in a two-cell array where only the second cell carries the bar, M2.b is found there alone;
+missing or malformed inputs fail. Kit runs go in parallel (two at a time)."""
 import shutil
 import sys
 from collections import Counter
@@ -42,11 +45,55 @@ def runs():
         return lambda: harness.run_gate([gate, "--gds", str(gds), "--cell", sub.cell,
                                          "--run-dir", str(rd)], rd, drc.SUMMARY)
 
+    # a second cell of ours: a renamed copy of the cell carrying the bar (the first cell stays
+    # clean), placed with the first by --with
+    pair_past, pair_at = work / "pair_past.gds", work / "pair_at.gds"
+    renamed_copy(past, sub.cell, pair_past, PAIR)
+    renamed_copy(at, sub.cell, pair_at, PAIR)
+
+    def pair(name, gds):
+        rd = work / name
+        return lambda: harness.run_gate(["signoff.abut", "--gds", str(sub.gds), "--cell",
+                                         sub.cell, "--with", f"{gds}:{PAIR}",
+                                         "--run-dir", str(rd)], rd, drc.SUMMARY)
+
     jobs = {"clean": job("clean", sub.gds), "m2_past": job("m2_past", past),
-            "m2_at": job("m2_at", at), "m2_past_lone": job("m2_past_lone", past, "signoff.drc")}
+            "m2_at": job("m2_at", at), "m2_past_lone": job("m2_past_lone", past, "signoff.drc"),
+            "pair_past": pair("pair_past", pair_past), "pair_at": pair("pair_at", pair_at)}
     res = harness.run_parallel(jobs)
     res["_subject"], res["_work"] = sub, work
+    res["_pair"] = pair_at
     return res
+
+
+PAIR = "stqa_abut_pair"
+
+
+def renamed_copy(src, cell, dst, name):
+    """A copy of our cell under another name (a second cell of ours for the array tests)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(src))
+    ly.cell(cell).name = name
+    ly.write(str(dst))
+    return dst
+
+
+@pytest.fixture(scope="module")
+def spec_array():
+    """Every cell of the specification (built by `make cells`) in one array, kit DRC."""
+    subs = [harness.cell_subject(c) for c in harness.spec_cells()]
+    rd = harness.workdir("abut_spec")
+    args = ["signoff.abut", "--gds", str(subs[0].gds), "--cell", subs[0].cell]
+    for s in subs[1:]:
+        args += ["--with", f"{s.gds}:{s.cell}"]
+    return subs, harness.run_gate(args + ["--run-dir", str(rd)], rd, drc.SUMMARY)
+
+
+def test_every_spec_cell_in_one_array_passes(spec_array):
+    subs, (rc, s, out) = spec_array
+    assert rc == 0 and s["verdict"] == "PASS" and s["total"] == 0, out
+    assert s["array"]["ours"] == [x.cell for x in subs]
 
 
 def test_clean_array_passes(runs):
@@ -108,6 +155,55 @@ def test_array_structure(runs, tmp_path):
     for n in d["neighbours"]:
         assert any(x == (n, "R0") and y[0] == me for x, y in pairs)
         assert any(y == (n, "R0") and x[0] == me for x, y in pairs)
+
+
+def test_two_cells_one_failing_pairing(runs):
+    """Two cells of ours, only the second with the bar: M2.b is found (where the second meets
+    its own mirror), and with the bar at M2.b the array passes."""
+    rc, s, out = runs["pair_past"]
+    assert rc == 1 and s["verdict"] == "FAIL" and set(s["counts"]) == {"M2.b"}, out
+    rc, s, out = runs["pair_at"]
+    assert rc == 0 and s["verdict"] == "PASS", out
+
+
+def test_array_of_several_cells_has_every_pairing(runs, tmp_path):
+    """Each ordered pair of our cells (a cell with itself included) side by side in all four
+    edge pairings, and each kit neighbour with each of our cells on both sides, in row 0 (row 1
+    repeats it mirrored, row 2 is the same row shifted)."""
+    sub = runs["_subject"]
+    d = abut.build_array(sub.gds, sub.cell, tmp_path / "a.gds", others=[(runs["_pair"], PAIR)])
+    ours = [sub.cell, PAIR]
+    assert d["ours"] == ours
+    for r in (0,):
+        seq = [(p["cell"], p["orient"]) for p in d["placements"] if p["row"] == r]
+        pairs = set(zip(seq, seq[1:]))
+        for a in ours:
+            for b in ours:
+                for oa in ("R0", "MY"):
+                    for ob in ("R0", "MY"):
+                        assert ((a, oa), (b, ob)) in pairs, (r, a, oa, b, ob)
+        for n in d["neighbours"]:
+            for me in ours:
+                assert any(x == (n, "R0") and y[0] == me for x, y in pairs), (r, n, me)
+                assert any(y == (n, "R0") and x[0] == me for x, y in pairs), (r, n, me)
+
+
+def test_euler_walk_covers_each_pair_once():
+    nodes = ["a", "b", "c"]
+    w = abut.euler_walk(nodes)
+    pairs = list(zip(w, w[1:]))
+    assert len(pairs) == len(nodes) ** 2 and set(pairs) == {(x, y) for x in nodes for y in nodes}
+
+
+def test_a_cell_given_twice_fails(runs):
+    sub = runs["_subject"]
+    rc, s, out = _fast(runs, "twice", extra=("--with", f"{sub.gds}:{sub.cell}"))
+    assert rc == 2 and "twice" in " ".join(s["reasons"])
+
+
+def test_missing_second_cell_fails(runs):
+    rc, s, out = _fast(runs, "nosecond", extra=("--with", f"{runs['_pair']}:stqa_no_such_cell"))
+    assert rc == 2 and s["verdict"] == "FAIL"
 
 
 def _fast(runs, name, gds=None, extra=()):
