@@ -27,7 +27,8 @@ Netlists: our cells' from --netlist (a pattern with {cell}; `make char-report` g
 characterisation's: the extracted netlist when the cell's layout exists); the kit cells'
 extracted from the kit's GDS read in place by the project's extraction (signoff/pex.py, Magic),
 or, when that fails, the kit's schematic SPICE, and the report says which each one is.
-Usage: $PYTHON_EXE char/compare_kit.py [--netlist PATTERN] [--out FILE.md] [--corners ...]
+Usage: $PYTHON_EXE char/compare_kit.py [--netlist PATTERN] [--netlist-for CELL=FILE ...]
+       [--out FILE.md] [--corners ...] [--jobs 2]
 """
 import argparse
 import sys
@@ -337,16 +338,22 @@ quit
         return {"vdd_fj": e_vdd * 1e15, "clk_fj": e_clk * 1e15}
 
 
-def divider_rows(corners, netlist, work, sp, log=print, jobs=2):
+def divider_rows(corners, netlist, work, sp, log=print, jobs=2, netlist_for=None):
     """{corner: {circuit: figures}}, circuits (ours then the kit's) and how each netlist was
-    made."""
+    made. `netlist` is a pattern with {cell}; netlist_for {cell: file} overrides it for a
+    cell."""
+    netlist_for = netlist_for or {}
     kc = kit_compare_spec(sp)
     _, divs = cells_by_kind(sp)
     if not divs:
         return {}, [], {}
     kitcells = sorted({c for d in kc["kit_dividers"].values() for c in d["cells"]})
     kitnets = kit_netlists(kitcells, work, sp)
-    circs = [our_circuit(c, netlist.replace("{cell}", c), sp) for c in divs]
+    odd = set(netlist_for) - set(divs)
+    if odd:
+        raise CompareError(f"--netlist-for names cells that are not dividers of the "
+                           f"specification: {sorted(odd)}")
+    circs = [our_circuit(c, netlist_for.get(c, netlist.replace("{cell}", c)), sp) for c in divs]
     circs += [kit_circuit(n, d, kitnets, sp) for n, d in kc["kit_dividers"].items()]
     kit = stqa_spec.kit_root()
     lib = sp["kit"]["stdcell_lib"]
@@ -427,6 +434,8 @@ def main(argv=None):
     ap.add_argument("--out", default=None)
     ap.add_argument("--netlist", default=str(ROOT / "cells" / "netlist" / "{cell}.cdl"),
                     help="our cells' netlists, a pattern with {cell}")
+    ap.add_argument("--netlist-for", action="append", default=[], metavar="CELL=FILE",
+                    help="one cell's netlist in place of the pattern's (repeat for each)")
     ap.add_argument("--corners", nargs="*", default=None,
                     help="corners of the divider comparison (default: spec kit_compare.corners)")
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "kit_compare"))
@@ -440,7 +449,14 @@ def main(argv=None):
     if divs:
         kc = kit_compare_spec(sp)
         corners = a.corners or list(kc["corners"])
-        res, circs, kc = divider_rows(corners, a.netlist, a.work, sp, jobs=a.jobs)
+        over = {}
+        for x in a.netlist_for:
+            c, sep, f = x.partition("=")
+            if not sep or not c or not f:
+                ap.error(f"--netlist-for {x!r}: want CELL=FILE")
+            over[c] = f
+        res, circs, kc = divider_rows(corners, a.netlist, a.work, sp, jobs=a.jobs,
+                                      netlist_for=over)
         out.append(divider_table(res, circs, kc, sp))
     t = "\n".join(out)
     print(t)

@@ -111,3 +111,8 @@ def test_a_kind_the_comparison_does_not_implement_stops_it():
                                                   "VSS": "inout"}}
     with pytest.raises(spec.KindNotImplemented, match="div23"):
         K.cells_by_kind(sp)
+
+
+def test_netlist_for_a_cell_that_is_no_divider_is_refused(tmp_path):
+    with pytest.raises(K.CompareError, match="not dividers"):
+        K.divider_rows(["typ"], NETLIST, tmp_path, SPEC, netlist_for={"stqa_tspc_dff_1": "x"})
