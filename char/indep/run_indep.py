@@ -808,6 +808,7 @@ def check_divider(lib, bench, sp, rel, abs_ns, notes, parts):
                 pin Q function the state variable; with reset: clear = !RESET_B and the bench's
                 Q = 0 while RESET_B is low (without: no clear); the bench's Q changes at every
                 rising CLK edge and at no falling one, and swings to within 10 % of the rails
+                (without reset from rising edge 1 on: edge 0 settles the power-up state)
       delay     CLK->Q (timing_type rising_edge) cell_rise, cell_fall, rise_transition,
                 fall_transition at each table's four corners and centre and the figures
                 report's points; each Q edge must follow a rising CLK edge
@@ -867,11 +868,13 @@ def check_divider(lib, bench, sp, rel, abs_ns, notes, parts):
             s0, l0, _ = axes_point(lib, dtabs["cell_rise"], 0, 0, *first)
             m = bench.div_delay(s0, l0)
             vdd = bench.vdd
-            for k, qh, ql in m["samples"]:
+            # without a reset the state after power-up is unknown: rising edge 0 settles it
+            samples = m["samples"] if reset else m["samples"][1:]
+            for k, qh, ql in samples:
                 if not ((qh > 0.9 * vdd and ql > 0.9 * vdd) or (qh < 0.1 * vdd and ql < 0.1 * vdd)):
                     probs.append(f"bench: Q moves at falling CLK edge {k} or leaves the rails "
                                  f"({qh:.3f} V / {ql:.3f} V)")
-            levels = [qh > vdd / 2 for _, qh, _ in m["samples"]]
+            levels = [qh > vdd / 2 for _, qh, _ in samples]
             if any(a == b for a, b in zip(levels, levels[1:])):
                 probs.append(f"bench: Q does not toggle at every rising CLK edge ({levels})")
             if reset and (m["q_reset"] > 0.1 * vdd or not levels[0]):
