@@ -116,3 +116,36 @@ def test_a_kind_the_comparison_does_not_implement_stops_it():
 def test_netlist_for_a_cell_that_is_no_divider_is_refused(tmp_path):
     with pytest.raises(K.CompareError, match="not dividers"):
         K.divider_rows(["typ"], NETLIST, tmp_path, SPEC, netlist_for={"stqa_tspc_dff_1": "x"})
+
+
+def _report_build(tmp_path, kit_text):
+    """A build folder for tools/report.py with a stand-in GDS (a prBoundary only) for every
+    spec cell, a block report and the given kit comparison."""
+    import klayout.db as kdb
+    b = tmp_path / "build"
+    (b / "cells").mkdir(parents=True)
+    for c in SPEC["cells"]:
+        ly = kdb.Layout()
+        cell = ly.create_cell(c)
+        cell.shapes(ly.layer(189, 4)).insert(kdb.Box(0, 0, 4800, 3780))
+        ly.write(str(b / "cells" / f"{c}.gds"))
+    (b / "char").mkdir()
+    (b / "char" / "kit_compare.md").write_text(kit_text)
+    (b / "block").mkdir()
+    (b / "block" / "report.md").write_text("# block\n\n| step | status |\n|---|---|\n| drc | PASS |\n")
+    return b
+
+
+def test_figures_report_quotes_the_divider_comparison(tmp_path):
+    """tools/report.py quotes the kit comparison's sections; a comparison without the
+    dividers' section (while the specification has dividers) stops it."""
+    from tools import report
+    ff = "## Flip-flops against the kit's (from the Liberty files)\n\n| figure | x |\n|---|---|\n"
+    dv = "## Dividers against the kit's divide-by-two from kit cells (simulated)\n\n| a | b |\n"
+    b = _report_build(tmp_path, ff + "\n" + dv)
+    lines = report.build_lines(b, "make report", "0123456789ab",
+                               ROOT / "reports" / "lowfreq.md")
+    assert any(ln.startswith("## Dividers against the kit's") for ln in lines)
+    b2 = _report_build(tmp_path / "2", ff)
+    with pytest.raises(report.ReportError, match="Dividers"):
+        report.build_lines(b2, "make report", "0123456789ab", ROOT / "reports" / "lowfreq.md")
