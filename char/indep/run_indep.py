@@ -482,8 +482,9 @@ class Bench:
         return {"cell_fall": r["dly_clr"] * 1e9, "fall_transition": r["tf_clr"] * 1e9}
 
     def rb_trial(self, kind, rb_slew, clk_slew, offset_ns, load_pf, ref_ns=None):
-        """One recovery or removal trial of a div2_reset cell (div_recovery.sp). recovery:
-        RESET_B released offset_ns before the CLK edge, pass = Q rises with CLK->Q at most
+        """One recovery or removal trial of a div2_reset cell (div_recovery.sp; one CLK pulse
+        in reset before the tested edge). recovery: RESET_B released offset_ns before the CLK
+        edge, pass = Q rises with CLK->Q at most
         PUSHOUT x the reference (RESET_B released far before), stays above 50 % from then to
         the end and ends within 10 % of VDD. removal: released offset_ns after the edge, pass =
         Q stays below 50 % through the edge and ends within 10 % of 0. With offset_ns None:
@@ -498,7 +499,8 @@ class Bench:
         off = offset_ns * 1e-9 if offset_ns is not None else far
         if offset_ns is None and kind != "recovery":
             raise IndepError("the reference trial is a recovery trial")
-        tc = 0.5e-9 + trb + tck + abs(off)
+        tp, tpw = 0.1e-9, 0.3e-9                 # the CLK pulse in reset
+        tc = tp + 2 * tck + tpw + 0.4e-9 + trb + tck + abs(off)
         th = 1.2e-9 + 30e-9 * load_pf + tck
         tr = tc - off if kind == "recovery" else tc + off
         tend = max(tc + th + tck, tr + trb) + 1.0e-9
@@ -509,7 +511,7 @@ class Bench:
         r, _ = self._div_run("div_recovery.sp",
                           lambda extra: dict(vdd=self.vdd, tck=tck, trb=trb,
                                              cl=load_pf * 1e-12, tc=tc, th=th + extra, tr=tr,
-                                             tend=tend + extra, tglitch=tgl),
+                                             tp=tp, tpw=tpw, tend=tend + extra, tglitch=tgl),
                           ["q_before", "q_min_after", "q_max_after", "q_end"],
                           optional=["dly_to_hi"],
                           what=f"{self.cell} {kind} trial at offset {offset_ns} ns")

@@ -192,9 +192,9 @@ library (stqa_div_case_typ) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "-0.00195, -0.07129, -0.18262", \
-            "0.04199, -0.02637, -0.13477", \
-            "0.16699, 0.08105, -0.03809" \
+            "0.00195, -0.06641, -0.17676", \
+            "0.04492, -0.02246, -0.12891", \
+            "0.16797, 0.08301, -0.03613" \
           );
         }
       }
@@ -205,9 +205,9 @@ library (stqa_div_case_typ) {
           index_1 ("0.0186, 0.174, 0.6408");
           index_2 ("0.0186, 0.174, 0.6408");
           values ( \
-            "0.03613, 0.10059, 0.20410", \
-            "-0.00586, 0.05664, 0.15918", \
-            "-0.06836, -0.00781, 0.08789" \
+            "0.02930, 0.09375, 0.19922", \
+            "-0.01270, 0.04980, 0.15332", \
+            "-0.07422, -0.01465, 0.08301" \
           );
         }
       }

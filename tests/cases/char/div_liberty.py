@@ -12,7 +12,8 @@ No capacitance, power or limits: the bench does not check those for a divider.
 The figures come from the characterisation's simulation code (char/spice.py run_deck, waveforms
 read back and measured by char/measure.py), not from the independent bench's decks, so that
 the bench's agreement with this file is a comparison of two codes. Schematic netlist
-(cells/netlist/<cell>.cdl), corner typ. Recovery: bisection of RESET_B's release before the
+(cells/netlist/<cell>.cdl), corner typ. Recovery and removal: RESET_B low from the start, one
+CLK pulse in reset, then the tested edge. Recovery: bisection of RESET_B's release before the
 CLK edge, pass = Q rises with CLK->Q at most 1.10 x that of a release far before, stays above
 50 % and ends within 10 % of VDD. Removal: release after the edge, pass = Q stays below 50 %
 and ends within 10 % of 0. 10 bisection steps between -0.5 and +0.5 ns.
@@ -142,11 +143,14 @@ quit
 
     def rb_trial(self, kind, rb_slew, clk_slew, off, load, ref=None):
         cf, rf = clk_slew * self.kfull, rb_slew * self.kfull
-        tc = 1.0 + rf + cf + abs(off)
+        pre = 0.2 + cf / 2                       # a CLK pulse in reset first (0.4 ns high)
+        tc = pre + 0.4 + cf + 1.0 + rf + cf + abs(off)
         th = 1.4 + 30 * load + cf
         tr = tc - off if kind == "recovery" else tc + off
         tend = max(tc + th + cf, tr + rf) + 1.0
         clk = Pwl(False, self.vdd)
+        clk.toggle(pre, cf)
+        clk.toggle(pre + 0.4 + cf, cf)
         clk.toggle(tc, cf)
         clk.toggle(tc + th, cf)
         rb = Pwl(False, self.vdd)
