@@ -41,12 +41,14 @@ signoff-lvs: $(SIGNOFF_GDS) $(SIGNOFF_CDL)
 	  $(PY) -m signoff.lvs --gds $(BUILD)/cells/$$c.gds --cdl cells/netlist/$$c.cdl --cell $$c \
 	    --run-dir $(SIGNOFF_DIR)/lvs/$$c || rc=1; done; exit $$rc
 
-SIGNOFF_ABUT_FIRST := $(firstword $(SIGNOFF_CELLS))
-SIGNOFF_ABUT_WITH := $(foreach c,$(wordlist 2,$(words $(SIGNOFF_CELLS)),$(SIGNOFF_CELLS)),--with $(BUILD)/cells/$(c).gds:$(c))
+# one array: the first cell with --with each other cell
 signoff-abut: $(SIGNOFF_GDS)
 	$(SIGNOFF_NEED)
-	$(PY) -m signoff.abut --gds $(BUILD)/cells/$(SIGNOFF_ABUT_FIRST).gds --cell $(SIGNOFF_ABUT_FIRST) \
-	  $(SIGNOFF_ABUT_WITH) --run-dir $(SIGNOFF_DIR)/abut/all
+	@first=""; with=""; for c in $(SIGNOFF_CELLS); do \
+	  if [ -z "$$first" ]; then first=$$c; else with="$$with --with $(BUILD)/cells/$$c.gds:$$c"; fi; done; \
+	  echo "$(PY) -m signoff.abut --gds $(BUILD)/cells/$$first.gds --cell $$first$$with --run-dir $(SIGNOFF_DIR)/abut/all"; \
+	  $(PY) -m signoff.abut --gds $(BUILD)/cells/$$first.gds --cell $$first $$with \
+	    --run-dir $(SIGNOFF_DIR)/abut/all
 
 test-signoff:
 	$(PY) -m pytest tests/test_drc_gate.py tests/test_lvs_gate.py tests/test_abut.py \
