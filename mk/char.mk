@@ -10,12 +10,17 @@
 #   make char-fresh    the same as make char (what tests/test_liberty.py compares with)
 #   make verilog       build/views/verilog/stqa_cells.v from the committed typ Liberty
 #   make char-indep    independent ngspice benches (char/indep/) against the committed Liberty
-#                      of every corner: every table's corners and centre and the figures
-#                      report's CLK->Q points, the limits (max_transition, min/max_capacitance),
-#                      the pin capacitances and the settled leakage; CHAR_JOBS corners at a
-#                      time; exit 1 on any disagreement
-#   make char-report   build/char/kit_compare.md (CLK->Q, setup, hold next to the kit's
-#                      sg13g2_dfrbp_1 / sg13g2_dfrbpq_1)
+#                      of every corner, for every spec cell by its kind: the flip-flop's
+#                      tables (corners, centre, the figures report's CLK->Q points), limits,
+#                      pin capacitances and settled leakage; a divider's toggle function,
+#                      CLK->Q tables (corners, centre, report points) and, with reset, its
+#                      RESET_B->Q clear (corners, centre), one recovery and one removal point;
+#                      CHAR_JOBS (cell, corner) checks at a time; exit 1 on any disagreement
+#   make char-report   build/char/kit_compare.md: the flip-flop's CLK->Q, setup, hold next to
+#                      the kit's sg13g2_dfrbp_1 / sg13g2_dfrbpq_1 (Liberty); each divider's area,
+#                      CLK->Q and energy per input cycle next to the kit's divide-by-two from
+#                      kit cells (spec kit_compare; simulated, the kit cells extracted from
+#                      the kit GDS by signoff/pex.py)
 #   make lowfreq       build/reports/lowfreq.md, one part a spec cell (the searches by its
 #                      kind): how long each state holds with the clock stopped, and the lowest
 #                      clock frequency searched over every state and transition (a divider:
@@ -41,8 +46,8 @@
 # netlist made by `make pex`), else the hand schematic when it exists, else the scratch netlist
 # written by char/scratch_netlist.py. Override with `make char CHAR_NETLIST_SOURCE=schematic`.
 # CHAR_NETLIST is a pattern: {cell} stands for the cell's name (the scripts fill it in).
-# The kit comparison and the independent benches (char-report, char-indep, lowfreq-check) still
-# handle the flip-flop stqa_tspc_dff_1 alone: they fail when the spec holds another cell.
+# The lowest-frequency check (lowfreq-check) still handles the flip-flop stqa_tspc_dff_1 alone: it
+# fails when the spec holds another cell.
 # Area: from the GDS prBoundary when the GDS exists, else CHAR_AREA (a placeholder, marked so
 # in the Liberty header).
 
@@ -128,11 +133,13 @@ verilog:
 	$(PY) char/gen_verilog.py --liberty $(CHAR_TYP_LIB) --out $(CHAR_VERILOG)
 
 char-indep: $(CHAR_NETLIST_DEP)
-	$(PY) char/indep/run_indep.py --netlist $(call CHAR_NETLIST_OF,stqa_tspc_dff_1) --jobs $(CHAR_JOBS) --report
+	$(CHAR_NEED)
+	$(PY) char/indep/run_indep.py --netlist '$(CHAR_NETLIST)' --cells $(CHAR_CELLS) --jobs $(CHAR_JOBS) --report
 
 char-report: $(CHAR_NETLIST_DEP)
+	$(CHAR_NEED)
 	@mkdir -p $(BUILD)/char
-	$(PY) char/compare_kit.py --out $(BUILD)/char/kit_compare.md
+	$(PY) char/compare_kit.py --netlist '$(CHAR_NETLIST)' --jobs 2 --out $(BUILD)/char/kit_compare.md
 
 # one report, each cell's part in the spec's order (`make views` copies it)
 LOWFREQ_OUT := $(BUILD)/reports/lowfreq.md
