@@ -15,7 +15,8 @@ is an error): the table covers every cell. An entry with `static: true` is a cel
 have no lowest rate: a row of it with a lowest rate above the floor is an error of the table.
 
 Divides correctly (judge()): the input's rising 50 % points t_0, t_1, ... cut the run into input
-cycles [t_k, t_k+1). After settle_cycles cycles, each of the next judged_cycles cycles holds
+cycles [t_k, t_k+1). After settle_cycles cycles, each of the next judged_cycles cycles (high.
+judged_cycles in the highest-rate search and its check, low.judged_cycles in the lowest's) holds
 exactly one crossing of the output through 50 % of VDD, and after that crossing the output
 reaches high_fraction x VDD (rising) or low_fraction x VDD (falling) and stays beyond it up to
 t_k+1. A run lasts settle_cycles + judged_cycles input cycles (and a low phase before the first
@@ -57,7 +58,7 @@ from char import retention as R  # noqa: E402
 from char import spice  # noqa: E402
 
 KEYS = ("entries", "divider_inverter", "processes", "temps_c", "slew_ns", "duty", "load_pf",
-        "high_fraction", "low_fraction", "settle_cycles", "judged_cycles", "high", "low",
+        "high_fraction", "low_fraction", "settle_cycles", "high", "low",
         "search_steps", "check_margin")
 WIRINGS = ("dff_as_div2", "div2")
 ENTRY_KEYS = ("cell", "wiring", "ties", "static")
@@ -73,10 +74,10 @@ def settings(sp):
         raise ToggleError("spec/spec.yaml has no toggle section")
     tg = sp["toggle"]
     missing = [k for k in KEYS if k not in tg]
-    missing += [f"high.{k}" for k in ("lower_hz", "upper_hz", "steps_per_period", "method")
-                if k not in tg.get("high", {})]
-    missing += [f"low.{k}" for k in ("floor_hz", "ceiling_hz", "steps_per_period", "method")
-                if k not in tg.get("low", {})]
+    missing += [f"high.{k}" for k in ("lower_hz", "upper_hz", "steps_per_period", "method",
+                                      "judged_cycles") if k not in tg.get("high", {})]
+    missing += [f"low.{k}" for k in ("floor_hz", "ceiling_hz", "steps_per_period", "method",
+                                     "judged_cycles") if k not in tg.get("low", {})]
     if missing:
         raise ToggleError(f"spec toggle section lacks {missing}")
     seen = []
@@ -106,8 +107,11 @@ def settings(sp):
     if lack:
         raise ToggleError(f"spec toggle.entries has no entry of the cells {lack}: the table "
                           "covers every cell of the specification")
-    if int(tg["judged_cycles"]) % 2 or int(tg["judged_cycles"]) < 2:
-        raise ToggleError("spec toggle.judged_cycles must be even and at least 2")
+    for side in ("high", "low"):
+        j = tg[side]["judged_cycles"]
+        if not isinstance(j, int) or isinstance(j, bool) or j % 2 or j < 2:
+            raise ToggleError(f"spec toggle.{side}.judged_cycles must be an even whole number, "
+                              "at least 2")
     for side in ("high", "low"):
         if tg[side]["method"] not in ("trap", "gear"):
             raise ToggleError(f"spec toggle.{side}.method is neither trap nor gear")
@@ -205,11 +209,12 @@ def make_bench(entry, proc, temp, netlist, work, sp, tg, kit):
 
 
 # ------------------------------------------------------------------------ one run
-def stimulus(vdd, f_hz, tg, full_ns):
-    """(CLK Pwl, rising 50 % times in ns, stop time in ns) of one run at f_hz."""
+def stimulus(vdd, f_hz, tg, full_ns, side):
+    """(CLK Pwl, rising 50 % times in ns, stop time in ns) of one run at f_hz of the search
+    `side` ('high' or 'low': its judged_cycles)."""
     per = 1e9 / f_hz
     duty = float(tg["duty"])
-    n = int(tg["settle_cycles"]) + int(tg["judged_cycles"])
+    n = int(tg["settle_cycles"]) + int(tg[side]["judged_cycles"])
     t0 = (1 - duty) * per
     clk = C.Pwl(False, vdd)
     edges = [t0 + k * per for k in range(n + 1)]
@@ -220,13 +225,13 @@ def stimulus(vdd, f_hz, tg, full_ns):
     return clk, edges, edges[-1] + full_ns
 
 
-def judge(t, q, edges_s, vdd, tg):
+def judge(t, q, edges_s, vdd, tg, side):
     """[(cycle, problem)] of the judged cycles (empty: divides correctly). edges_s: the input's
-    rising 50 % times (s)."""
+    rising 50 % times (s); side: the search ('high' or 'low') whose judged_cycles count."""
     hi = float(tg["high_fraction"]) * vdd
     lo = float(tg["low_fraction"]) * vdd
     eps = 1e-6 * vdd
-    s, j = int(tg["settle_cycles"]), int(tg["judged_cycles"])
+    s, j = int(tg["settle_cycles"]), int(tg[side]["judged_cycles"])
     xs = M.crossings(t, q, vdd / 2)
     bad = []
     for k in range(s, s + j):
@@ -261,7 +266,7 @@ def divides(bench, f_hz, side, tg, stopped=None):
     it is an error: no verdict."""
     st = tg[side]
     vdd = bench.c.vdd
-    clk, edges, stop = stimulus(vdd, f_hz, tg, bench.full(float(tg["slew_ns"])))
+    clk, edges, stop = stimulus(vdd, f_hz, tg, bench.full(float(tg["slew_ns"])), side)
     d = C.Pwl(False, vdd)
     tmax_ps = 1e12 / f_hz / float(st["steps_per_period"])
     opts = ".option method=gear" if st["method"] == "gear" else ""
@@ -276,7 +281,7 @@ def divides(bench, f_hz, side, tg, stopped=None):
         return False
     if w["time"][-1] < es[-1]:
         raise ToggleError(f"{bench.c.name} at {f_hz:.6g} Hz: the run ends before the last cycle")
-    return not judge(w["time"], w["v(q)"], es, vdd, tg)
+    return not judge(w["time"], w["v(q)"], es, vdd, tg, side)
 
 
 def search_high(bench, tg):
@@ -374,7 +379,8 @@ def report(results, tg, netlists, command=None):
         "",
         f"Input: linear rail-to-rail ramps, slew {tg['slew_ns']} ns (20-80 %), duty "
         f"{float(tg['duty']) * 100:g} %; output load {tg['load_pf']} pF. Divides correctly: "
-        f"after {tg['settle_cycles']} input cycles, each of the next {tg['judged_cycles']} "
+        f"after {tg['settle_cycles']} input cycles, each of the next {h['judged_cycles']} "
+        f"(highest-rate runs) or {lw['judged_cycles']} (lowest-rate runs) input cycles "
         f"(from one rising input 50 % point to the next) holds exactly one output crossing of "
         f"50 % of VDD, after which the output reaches {float(tg['high_fraction']) * 100:g} % "
         f"(rising) or {float(tg['low_fraction']) * 100:g} % (falling) of VDD and stays beyond "

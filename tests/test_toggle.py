@@ -286,15 +286,21 @@ def test_missing_spec_section_fails():
     sp = {k: v for k, v in SPEC.items() if k != "toggle"}
     with pytest.raises(toggle.ToggleError):
         toggle.settings(sp)
-    for key in ("judged_cycles", "check_margin", "high"):
+    for key in ("settle_cycles", "check_margin", "high"):
         sp = copy.deepcopy(SPEC)
         del sp["toggle"][key]
         with pytest.raises(toggle.ToggleError):
             toggle.settings(sp)
-    sp = copy.deepcopy(SPEC)
-    sp["toggle"]["judged_cycles"] = 5
-    with pytest.raises(toggle.ToggleError):
-        toggle.settings(sp)
+    for side in ("high", "low"):
+        sp = copy.deepcopy(SPEC)
+        del sp["toggle"][side]["judged_cycles"]
+        with pytest.raises(toggle.ToggleError, match=f"{side}.judged_cycles"):
+            toggle.settings(sp)
+        for bad in (5, 0, 6.0, True):
+            sp = copy.deepcopy(SPEC)
+            sp["toggle"][side]["judged_cycles"] = bad
+            with pytest.raises(toggle.ToggleError, match=f"{side}.judged_cycles"):
+                toggle.settings(sp)
     sp = copy.deepcopy(SPEC)
     sp["toggle"]["entries"] = [{"cell": "stqa_tspc_dff_1", "wiring": "nokit_wiring"}]
     with pytest.raises(toggle.ToggleError):
@@ -303,13 +309,16 @@ def test_missing_spec_section_fails():
 
 # ---------------------------------------------------------------------------- (4)
 VDD = 1.2
-EDGES = [(k + 0.5) * 1e-9 for k in range(int(TG["settle_cycles"]) + int(TG["judged_cycles"]) + 1)]
+# the judge of the highest-rate runs (high.judged_cycles); test_judge_counts_its_sides_cycles
+# shows the low side's count is the one taken there
+EDGES = [(k + 0.5) * 1e-9
+         for k in range(int(TG["settle_cycles"]) + int(TG["high"]["judged_cycles"]) + 1)]
 NJ = len(EDGES) - 1
 
 
 def _judge(levels, tail=None):
     t, v = _wave(EDGES, levels, VDD, tail)
-    return toggle.judge(t, v, EDGES, VDD, TG)
+    return toggle.judge(t, v, EDGES, VDD, TG, "high")
 
 
 def _div2(hi=1.0, lo=0.0):
@@ -349,7 +358,7 @@ def test_judge_droop_fails():
     v = np.insert(v, i, VDD)
     t = np.insert(t, i + 1, EDGES[k + 1] - 0.05e-9)
     v = np.insert(v, i + 1, 0.85 * VDD)
-    assert [c for c, _ in toggle.judge(t, v, EDGES, VDD, TG)] == [k]
+    assert [c for c, _ in toggle.judge(t, v, EDGES, VDD, TG, "high")] == [k]
 
 
 def test_judge_missed_and_extra_transitions_fail():
@@ -358,7 +367,7 @@ def test_judge_missed_and_extra_transitions_fail():
     lv[s + 1] = lv[s]                          # no transition in one cycle
     assert [c for c, _ in _judge(lv)] == [s + 1, s + 2]
     # a static output fails every judged cycle
-    assert len(_judge([1.0] * len(EDGES))) == int(TG["judged_cycles"])
+    assert len(_judge([1.0] * len(EDGES))) == int(TG["high"]["judged_cycles"])
     # a settle-cycle fault alone is not judged
     lv = _div2()
     lv[0] = 0.6
@@ -562,3 +571,25 @@ def test_committed_table_covers_every_cell(committed):
         lim = toggle.liberty_clock_limits(t["rows"], SPEC)
         for name, v in lim.items():
             assert v["min_period_ns"] > 0 and v["min_pulse_width_high_ns"] > 0, (name, v)
+
+
+def test_judge_counts_its_sides_cycles():
+    """The high and low sides judge their own number of cycles: a toggle missed in the last
+    cycle of the high side's window fails there and is not judged by the (shorter) low side;
+    a run of the low side's length is judged in full by it."""
+    s = int(TG["settle_cycles"])
+    jh, jl = int(TG["high"]["judged_cycles"]), int(TG["low"]["judged_cycles"])
+    assert jh > jl
+    lv = _div2()
+    k = s + jh - 1
+    lv[k] = lv[k - 1]                      # no transition in the high side's last cycle
+    t, v = _wave(EDGES, lv, VDD)
+    assert [c for c, _ in toggle.judge(t, v, EDGES, VDD, TG, "high")] == [k]
+    assert toggle.judge(t, v, EDGES, VDD, TG, "low") == []
+    short = EDGES[: s + jl + 1]
+    t, v = _wave(short, [1.0] * len(short), VDD)
+    assert len(toggle.judge(t, v, short, VDD, TG, "low")) == jl
+    _, edges, _ = toggle.stimulus(VDD, 1e9, TG, 0.03, "high")
+    assert len(edges) == s + jh + 1
+    _, edges, _ = toggle.stimulus(VDD, 1e9, TG, 0.03, "low")
+    assert len(edges) == s + jl + 1
