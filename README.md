@@ -5,9 +5,14 @@ Row-ready standard-cell work for the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_RO
 1. **stqa**, klayout.db Python checks that say whether a cell drops into a 3.78 um
    `sg13g2_stdcell` row beside the kit's own cells. All values come from one rule table,
    `stqa/rules.yaml`, one row a rule, each citing the kit document's title and section.
-2. **A TSPC divider library** that proves it. Built so far: `stqa_tspc_dff_1`, a positive-edge
-   true-single-phase-clock D flip-flop, drawn by a klayout.db script, with a hand-written
-   schematic, LEF, Liberty (typ, slow and fast) and Verilog views.
+2. **A TSPC divider library** that proves it. Built so far, each drawn by a klayout.db script
+   with a hand-written schematic, LEF, Liberty (typ, slow and fast) and Verilog views:
+   - `stqa_tspc_dff_1`, a positive-edge true-single-phase-clock D flip-flop (10 sites);
+   - `stqa_tspc_div2_1`, a TSPC divide-by-two: the same flip-flop with its inverted output fed
+     back, no reset, an output inverter in two fingers (11 sites).
+   The static divide-by-two `stqa_div2_1` (with an active-low reset) has its hand-written
+   schematic in `cells/netlist/` but no routed layout yet, so it is not in the specification's
+   cell list (`UNMET.md`).
 3. **The demonstrator**: the parallel 2^7-1 PRBS generator of "A 60 mW per Lane, 4 x 23-Gb/s
    2^7-1 PRBS Generator" (E. Laskin, S. P. Voinigescu), section "PRBS Generator Design", placed
    and routed with OpenROAD-flow-scripts using our flip-flop.
@@ -51,6 +56,15 @@ tracked file has changed (`git status --porcelain --untracked-files=no`, the cha
 printed), and it prints its own wall time against the specification's limit
 (`ci.wall_limit_min`, 60 minutes) and fails when over it (`tools/ci_check.py`).
 
+### Power-up state of the dividers
+
+`stqa_tspc_div2_1` has no reset input. In silicon it starts at either phase, and it divides from
+its first clock edges whichever state it powers up in. Its Verilog model
+(`views/verilog/stqa_cells.v`) assumes Q = 0 at time 0 (an `initial` statement), so a gate-level
+simulation never stays at X; a design that needs a known phase must set it elsewhere (for
+example with a reset on the flip-flops the divided clock drives). The extracted-netlist check
+(`make simcheck`) therefore aligns the model on the cell's first sampled Q before it compares.
+
 ### How long it takes, and how many cores
 
 `make clean; taskset -c 2-7 make all` (default cores: `BLOCK_CORES=4`, `CHAR_JOBS=3`) took
@@ -70,6 +84,8 @@ The cores a run uses are set by make variables (on the command line or in the en
 The kit DRC of the routed block always runs 3 KLayout processes
 (`block/prbs7/scripts/drc_block.py`); the cell's DRC, LVS and extraction run one process each,
 and pytest runs one test at a time. On a 2-core machine: `make all BLOCK_CORES=2 CHAR_JOBS=2`.
+`.ci/run` sets `CHAR_JOBS` and `TOGGLE_JOBS` to the machine's number of cores (`nproc`) unless
+they are set already.
 
 ### Where the results land
 
@@ -153,6 +169,8 @@ pictures with fresh ones pixel for pixel.
 
 ![stqa_tspc_dff_1](reports/stqa_tspc_dff_1.png)
 
+![stqa_tspc_div2_1](reports/stqa_tspc_div2_1.png)
+
 ![prbs7_par, placed and routed](reports/prbs7_par.png)
 
 ### Committed views are judged, never rewritten
@@ -185,7 +203,9 @@ what characterisation measures, the Verilog model, the simulation check's bench,
 faults that apply (`faults/list.yaml` applies_to) and the lowest-frequency search; a step that
 does not implement a cell's kind stops, naming the kind (`tests/test_cell_kinds.py`;
 `tests/test_scratch_cell.py` adds a cell to a copy of the tree and follows it through the steps).
-Only dff is implemented so far. `make char-cells` shows what `make char` and `make lowfreq` would
+Kinds dff, div2 and div2_reset are implemented (div2_reset without a cell in the list yet:
+its tests use a copy of the specification with the static divider's schematic); div23 is not.
+`make char-cells` shows what `make char` and `make lowfreq` would
 run for each cell.
 
 | target | what it does |
