@@ -6,7 +6,9 @@ file is what the generator writes; copies of the generator with a wrong point or
 fail; and Icarus runs a bench of the model (Q starts X, D sampled at rising CLK edges, value
 held between edges, CLK->Q equal to the specify delays).
 
-The dividers (kinds div2 and div2_reset): every spec cell of these kinds has its module; Icarus
+The dividers (kinds div2 and div2_reset; div2_reset on a copy of the specification with
+stqa_div2_1's entry added back, its model generated from the committed Liberty): each has its
+module; Icarus
 runs tests/cases/char/tb_div2.v (Q = 0 at power-up, never X; a toggle at each rising CLK edge,
 none at a falling one) and tb_div2_reset.v (Q unknown before the first reset; RESET_B low
 clears Q at once with CLK low or high and holds it through rising edges; toggles after the
@@ -16,6 +18,7 @@ at X) fail them. The divider's specify delays come from the typ Liberty when it 
 a Liberty copy given divider cells (the flip-flop's tables, the reset arc a scaled copy) makes
 the generator write the values the test's own reader reads, and Icarus shows them.
 """
+import copy
 import importlib.util
 import re
 import shutil
@@ -273,8 +276,27 @@ def test_icarus_bench_catches_a_wrong_model(tmp_path):
 
 
 # ------------------------------------------------------------------ the dividers
-DIVIDERS = {c: SPEC["cells"][c]["kind"] for c in stqa_spec.cells(SPEC)
-            if SPEC["cells"][c]["kind"] in ("div2", "div2_reset")}
+# The divider kinds are tested on a copy of the specification that holds a cell of each: the
+# spec's own cells and, for a kind no spec cell has (div2_reset: stqa_div2_1 is out of the cell
+# list until its layout is routed), the entry below with its hand schematic's pins.
+SPARE = {"stqa_div2_1": {"function": "static divide-by-2 with active-low asynchronous reset",
+                         "kind": "div2_reset", "pins": ["Q", "CLK", "RESET_B", "VDD", "VSS"],
+                         "directions": {"Q": "output", "CLK": "input", "RESET_B": "input",
+                                        "VDD": "inout", "VSS": "inout"},
+                         "clock_pin": "CLK", "taps": "own"}}
+SPEC_DIV = copy.deepcopy(SPEC)
+for _c, _e in SPARE.items():
+    if not any(e["kind"] == _e["kind"] for e in SPEC["cells"].values()):
+        SPEC_DIV["cells"][_c] = copy.deepcopy(_e)
+DIVIDERS = {c: SPEC_DIV["cells"][c]["kind"] for c in stqa_spec.cells(SPEC_DIV)
+            if SPEC_DIV["cells"][c]["kind"] in ("div2", "div2_reset")}
+IN_SPEC = [c for c in DIVIDERS if c in SPEC["cells"]]
+
+
+def div_models():
+    """The model file the generator writes for SPEC_DIV from the committed typ Liberty: the
+    committed file's modules for the spec's cells, the added cell's module besides."""
+    return gen_verilog.verilog_text(LIB.read_text(), "x.lib", None, SPEC_DIV)
 DIV_TB = {"div2": ROOT / "tests" / "cases" / "char" / "tb_div2.v",
           "div2_reset": ROOT / "tests" / "cases" / "char" / "tb_div2_reset.v"}
 
@@ -299,13 +321,17 @@ def _result(out):
 
 
 def test_every_divider_has_its_model():
-    """Each spec cell of kind div2 / div2_reset has its module with the spec's ports, the
-    div2 model states its power-up assumption with an `initial` of 0."""
+    """Each divider (of the spec, in the committed file; of the copy, in the generated one) has
+    its module with the entry's ports, the div2 model states its power-up assumption with an
+    `initial` of 0; the generated file's modules of the spec's cells are the committed ones."""
     assert set(DIVIDERS.values()) == {"div2", "div2_reset"}, DIVIDERS
-    text = VFILE.read_text()
+    assert IN_SPEC, "no spec cell of a divider kind"
+    committed, text = VFILE.read_text(), div_models()
+    for cell in stqa_spec.cells(SPEC):
+        assert module_text(text, cell) == module_text(committed, cell)
     for cell, kind in DIVIDERS.items():
-        m = module_text(text, cell)
-        ports = [p for p in SPEC["cells"][cell]["pins"]
+        m = module_text(committed if cell in IN_SPEC else text, cell)
+        ports = [p for p in SPEC_DIV["cells"][cell]["pins"]
                  if p not in (SPEC["supply"]["power_net"], SPEC["supply"]["ground_net"])]
         assert m.startswith(f"module {cell} ({', '.join(ports)});"), m[:80]
         if kind == "div2":
@@ -316,7 +342,7 @@ def test_every_divider_has_its_model():
 
 @pytest.mark.parametrize("cell", sorted(DIVIDERS))
 def test_icarus_bench_of_the_divider_model(tmp_path, cell):
-    out = _icarus_div(tmp_path, VFILE.read_text(), cell)
+    out = _icarus_div(tmp_path, VFILE.read_text() if cell in IN_SPEC else div_models(), cell)
     assert _result(out) == ["RESULT PASS"], out
 
 
@@ -344,7 +370,7 @@ DIV_BUGS = {
 @pytest.mark.parametrize("cell,bug", [(c, b) for c in sorted(DIVIDERS)
                                       for b in sorted(DIV_BUGS[DIVIDERS[c]])])
 def test_icarus_bench_catches_a_wrong_divider_model(tmp_path, cell, bug):
-    text = VFILE.read_text()
+    text = VFILE.read_text() if cell in IN_SPEC else div_models()
     old, new = DIV_BUGS[DIVIDERS[cell]][bug]
     mod = module_text(text, cell)
     assert mod.count(old) == 1, (bug, old)
@@ -383,7 +409,7 @@ def test_divider_delays_from_a_liberty_that_holds_them(tmp_path):
     to the test's own reading of the table at POINT (CLK->Q rise/fall, RESET_B->Q fall), and
     the header lists no cell without delays; Icarus shows the CLK->Q delays on Q."""
     lib = _liberty_with_dividers(LIB.read_text())
-    text = gen_verilog.verilog_text(lib, "x.lib")
+    text = gen_verilog.verilog_text(lib, "x.lib", None, SPEC_DIV)
     assert "Without specify delays" not in text
     for cell, kind in DIVIDERS.items():
         sp = specparams(module_text(text, cell))
@@ -412,9 +438,13 @@ def test_divider_without_liberty_cell_says_so():
     """The committed typ Liberty holds no divider yet: each divider module has no specify
     block and says why, and the header names every such cell. A divider the Liberty holds with
     its reset arc missing stops the generator."""
-    text = VFILE.read_text()
+    text = div_models()
     lib = LIB.read_text()
     absent = [c for c in DIVIDERS if not re.search(rf"\bcell\s*\(\s*\"?{c}\"?\s*\)", lib)]
+    committed_absent = [c for c in absent if c in IN_SPEC]
+    if committed_absent:
+        assert (f"// Without specify delays (no cell of that name in the typ Liberty): "
+                f"{', '.join(committed_absent)}.") in VFILE.read_text()
     for c in DIVIDERS:
         m = module_text(text, c)
         assert ("endspecify" in m) == (c not in absent)
@@ -425,7 +455,7 @@ def test_divider_without_liberty_cell_says_so():
                 f"{', '.join(absent)}.") in text
     broken = _liberty_with_dividers(lib).replace("timing_type : clear;", "timing_type : nokit;")
     with pytest.raises(liberty.LibertyError):
-        gen_verilog.verilog_text(broken, "x.lib")
+        gen_verilog.verilog_text(broken, "x.lib", None, SPEC_DIV)
 
 
 # Planted bugs of the divider reader, each in a COPY of char/gen_verilog.py: the model it writes
@@ -456,11 +486,12 @@ def _divider_delays_problems(text, lib):
 @pytest.mark.parametrize("name", sorted(DIV_GEN_DAMAGES))
 def test_planted_divider_reader_bug_is_caught(tmp_path, name):
     lib = _liberty_with_dividers(LIB.read_text())
-    assert _divider_delays_problems(gen_verilog.verilog_text(lib, "x.lib"), lib) == []
+    assert _divider_delays_problems(gen_verilog.verilog_text(lib, "x.lib", None, SPEC_DIV),
+                                    lib) == []
     old, new = DIV_GEN_DAMAGES[name]
     GEN_DAMAGES[f"div_{name}"] = (old, new)
     try:
         mod = _damaged_generator(tmp_path, f"div_{name}")
     finally:
         del GEN_DAMAGES[f"div_{name}"]
-    assert _divider_delays_problems(mod.verilog_text(lib, "x.lib"), lib), name
+    assert _divider_delays_problems(mod.verilog_text(lib, "x.lib", None, SPEC_DIV), lib), name

@@ -2,7 +2,7 @@
 // do not edit by hand (`make views` rewrites it).
 // Specify delays: CLK->Q at CLK slew 0.0186 ns and load 0.001 pF; setup/hold at D slew
 // 0.0186 ns and CLK slew 0.0186 ns (the first index of each Liberty table), in ns.
-// Without specify delays (no cell of that name in the typ Liberty): stqa_tspc_div2_1, stqa_div2_1.
+// Without specify delays (no cell of that name in the typ Liberty): stqa_tspc_div2_1.
 `timescale 1ns/1ps
 
 `celldefine
@@ -47,26 +47,5 @@ module stqa_tspc_div2_1 (Q, CLK);
   buf (Q, IQ);
 
   // no specify block: the typ Liberty holds no cell stqa_tspc_div2_1, so no delay is modelled
-endmodule
-`endcelldefine
-
-`celldefine
-module stqa_div2_1 (Q, CLK, RESET_B);
-  output Q;
-  input CLK, RESET_B;
-  reg IQ;
-
-  // divide-by-2 with an active-low asynchronous reset: while RESET_B is low Q is 0 at once,
-  // whatever CLK does; while RESET_B is high Q toggles at every rising CLK edge.
-  // Q is unknown until the first reset (the cell's state at power-up is unknown). RESET_B
-  // falling from 1 to x, or x at a rising CLK edge, makes Q unknown.
-  initial IQ = 1'bx;
-  always @(posedge CLK or negedge RESET_B)
-    if (RESET_B === 1'b0) IQ <= 1'b0;
-    else if (RESET_B === 1'b1) IQ <= ~IQ;
-    else IQ <= 1'bx;
-  buf (Q, IQ);
-
-  // no specify block: the typ Liberty holds no cell stqa_div2_1, so no delay is modelled
 endmodule
 `endcelldefine
