@@ -19,6 +19,7 @@ cell) fail at typ by their simulated Q. The stimulus (the RESET_B sequence and w
 cover), the div2 bench's alignment on the first sample and the judging run on synthetic
 waveforms.
 """
+import copy
 import importlib.util
 import os
 import re
@@ -55,6 +56,7 @@ simcheck = _load("stqa_simcheck", SIMCHECK)
 cases = _load("stqa_simcheck_cases", ROOT / "tests" / "cases" / "simcheck" / "make_cases.py")
 sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
+from char import gen_verilog  # noqa: E402
 
 SPEC = stqa_spec.load()
 CORNERS = list(SPEC["corners"])
@@ -736,15 +738,48 @@ def test_one_corner_fails_the_other_passes(corner_runs, name):
 
 
 # ------------------------------------------------------------------ the dividers
-DIVIDERS = {c: SPEC["cells"][c]["kind"] for c in stqa_spec.cells(SPEC)
-            if SPEC["cells"][c]["kind"] in ("div2", "div2_reset")}
+# The divider kinds are tested on a copy of the specification that holds a cell of each: the
+# spec's own cells and, for a kind no spec cell has (div2_reset: stqa_div2_1 is out of the cell
+# list until its layout is routed), the entry below with its hand schematic's pins. Such a cell
+# has no extracted netlist: its bench runs on the hand schematic only.
+SPARE = {"stqa_div2_1": {"function": "static divide-by-2 with active-low asynchronous reset",
+                         "kind": "div2_reset", "pins": ["Q", "CLK", "RESET_B", "VDD", "VSS"],
+                         "directions": {"Q": "output", "CLK": "input", "RESET_B": "input",
+                                        "VDD": "inout", "VSS": "inout"},
+                         "clock_pin": "CLK", "taps": "own"}}
+SPEC_DIV = copy.deepcopy(SPEC)
+for _c, _e in SPARE.items():
+    if not any(e["kind"] == _e["kind"] for e in SPEC["cells"].values()):
+        SPEC_DIV["cells"][_c] = copy.deepcopy(_e)
+DIVIDERS = {c: SPEC_DIV["cells"][c]["kind"] for c in stqa_spec.cells(SPEC_DIV)
+            if SPEC_DIV["cells"][c]["kind"] in ("div2", "div2_reset")}
+IN_SPEC = [c for c in sorted(DIVIDERS) if c in SPEC["cells"]]
 KIT_SPICE = (stqa_spec.kit_root() / "libs.ref" / SPEC["kit"]["stdcell_lib"] / "spice"
              / f"{SPEC['kit']['stdcell_lib']}.spice")
 
 
+def _div_inputs(out):
+    """(spec file, model file) of SPEC_DIV: a copy of the specification with the added cell
+    and the model the generator writes for it from the committed typ Liberty."""
+    f, v = out / "spec_dividers.yaml", out / "models_dividers.v"
+    if not f.exists():
+        f.write_text(cases.spec_variant(SPEC, "divider cells added for the tests", changes={
+            ("cells", c): SPEC_DIV["cells"][c] for c in DIVIDERS if c not in IN_SPEC}))
+        lib = ROOT / SPEC["corners"]["typ"]["liberty"]
+        v.write_text(gen_verilog.verilog_text(lib.read_text(), "x.lib", None, SPEC_DIV))
+    return f, v
+
+
 def _div_cmd(cell, netlist, work, corners=("typ",), kind="cdl"):
+    """The check of a divider: a spec cell against the committed model and specification, an
+    added cell against SPEC_DIV and its generated model."""
+    if cell in IN_SPEC:
+        model, extra = VERILOG, []
+    else:
+        f, model = _div_inputs(Path(work).parent)
+        extra = ["--spec", f]
     cmd = [PY, SIMCHECK, "--cell", cell, "--netlist", netlist, "--netlist-kind", kind,
-           "--verilog", VERILOG, "--work", work]
+           "--verilog", model, "--work", work] + extra
     for c in corners:
         cmd += ["--corner", c]
     return cmd
@@ -752,7 +787,7 @@ def _div_cmd(cell, netlist, work, corners=("typ",), kind="cdl"):
 
 def _div_damages(cell):
     """{case: damaged netlist text} of a divider's hand schematic."""
-    pins = SPEC["cells"][cell]["pins"]
+    pins = SPEC_DIV["cells"][cell]["pins"]
     text = (ROOT / "cells" / "netlist" / f"{cell}.cdl").read_text()
     reset = "RESET_B" if DIVIDERS[cell] == "div2_reset" else None
     out = {"never_toggles": cases.divider_never_toggles(text, cell, pins),
@@ -788,7 +823,7 @@ def div_sims(out):
 
 
 def test_every_divider_kind_has_a_bench():
-    assert set(DIVIDERS.values()) == {"div2", "div2_reset"}
+    assert set(DIVIDERS.values()) == {"div2", "div2_reset"} and IN_SPEC
     for kind in DIVIDERS.values():
         assert kind in simcheck.BENCHES
 
@@ -823,7 +858,7 @@ def _cell_logs(log):
     return {c: "\n".join(v) for c, v in parts.items()}
 
 
-@pytest.mark.parametrize("cell", sorted(DIVIDERS))
+@pytest.mark.parametrize("cell", IN_SPEC)
 def test_extracted_divider_passes_every_corner(sims, cell):
     """`make simcheck` (the sims fixture) ran the divider's extracted netlist at every corner."""
     _, log = sims["real"]
