@@ -165,7 +165,8 @@ GARBLES = {
        for e in TG["entries"]},
     "wiring_line_missing": lambda t: "\n".join(ln for ln in t.splitlines()
                                                if not ln.startswith("Wiring: ")) + "\n",
-    "ties_not_spec": lambda t: t.replace("(RESET_B held high)", "(RESET_B held low)"),
+    "wiring_not_spec": lambda t: t.replace("stqa_tspc_div2_1 div2", "stqa_tspc_div2_1 div2 "
+                                           "(CLK held high)"),
     **{f"static_cell_shows_a_lowest_rate_{e['cell']}":
        (lambda c: lambda t: damage.static_with_a_lowest_rate(t, TG, c))(e["cell"])
        for e in TG["entries"] if e.get("static")},
@@ -500,50 +501,98 @@ def test_div2_wiring_refuses_other_inputs(netlists, tmp_path):
 
 
 # ---------------------------------------------------------------------------- every cell
+# A specification copy with a divider of kind div2_reset (stqa_div2_1, out of the cell list until
+# its layout is routed; its hand schematic's pins) entered as the toggle section describes: its
+# reset held inactive by ties, static.
+SPEC_DIV = copy.deepcopy(SPEC)
+SPEC_DIV["cells"].setdefault("stqa_div2_1", {
+    "function": "static divide-by-2 with active-low asynchronous reset", "kind": "div2_reset",
+    "pins": ["Q", "CLK", "RESET_B", "VDD", "VSS"],
+    "directions": {"Q": "output", "CLK": "input", "RESET_B": "input", "VDD": "inout",
+                   "VSS": "inout"}, "clock_pin": "CLK", "taps": "own"})
+if not any(e["cell"] == "stqa_div2_1" for e in SPEC_DIV["toggle"]["entries"]):
+    SPEC_DIV["toggle"]["entries"].append({"cell": "stqa_div2_1", "wiring": "div2",
+                                          "ties": {"RESET_B": 1}, "static": True})
+TG_DIV = toggle.settings(SPEC_DIV)
+
+
 def test_every_spec_cell_has_one_entry():
     """The table covers every cell of the specification: a cell without an entry, a second
     entry of a cell, an unknown entry key, a tie that is not 0 or 1, a tie on the dff_as_div2
-    wiring or a static flag that is not a boolean is an error."""
+    wiring or a static flag that is not a boolean is an error (on the specification and on the
+    copy with a divider with reset)."""
     assert [e["cell"] for e in TG["entries"]] == list(SPEC["cells"])
-    for e in TG["entries"]:
-        sp = copy.deepcopy(SPEC)
-        sp["toggle"]["entries"] = [x for x in sp["toggle"]["entries"] if x["cell"] != e["cell"]]
-        with pytest.raises(toggle.ToggleError, match=f"no entry of the cells \\['{e['cell']}'\\]"):
-            toggle.settings(sp)
-    bad = [
-        lambda es: es + [dict(es[0])],
-        lambda es: [dict(es[0], nokit=1)] + es[1:],
-        lambda es: [dict(x, ties={"RESET_B": 2}) if x.get("ties") else x for x in es],
-        lambda es: [dict(x, ties={"RESET_B": True}) if x.get("ties") else x for x in es],
-        lambda es: [dict(es[0], ties={"D": 1})] + es[1:],
-        lambda es: [dict(x, static="yes") if x.get("static") else x for x in es],
-    ]
-    for i, f in enumerate(bad):
-        sp = copy.deepcopy(SPEC)
+    assert [e["cell"] for e in TG_DIV["entries"]] == list(SPEC_DIV["cells"])
+    for sp0, tg0 in ((SPEC, TG), (SPEC_DIV, TG_DIV)):
+        for e in tg0["entries"]:
+            sp = copy.deepcopy(sp0)
+            sp["toggle"]["entries"] = [x for x in sp["toggle"]["entries"]
+                                       if x["cell"] != e["cell"]]
+            with pytest.raises(toggle.ToggleError,
+                               match=f"no entry of the cells \\['{e['cell']}'\\]"):
+                toggle.settings(sp)
+    bad = {
+        "second_entry": lambda es: es + [dict(es[0])],
+        "unknown_key": lambda es: [dict(es[0], nokit=1)] + es[1:],
+        "tie_2": lambda es: [dict(x, ties={"RESET_B": 2}) if x.get("ties") else x for x in es],
+        "tie_true": lambda es: [dict(x, ties={"RESET_B": True}) if x.get("ties") else x
+                                for x in es],
+        "tie_on_dff_as_div2": lambda es: [dict(es[0], ties={"D": 1})] + es[1:],
+        "static_yes": lambda es: [dict(x, static="yes") if x.get("static") else x for x in es],
+    }
+    for name, f in bad.items():
+        sp = copy.deepcopy(SPEC_DIV)
         sp["toggle"]["entries"] = f(copy.deepcopy(sp["toggle"]["entries"]))
+        assert repr(sp["toggle"]["entries"]) != repr(SPEC_DIV["toggle"]["entries"]), name
         with pytest.raises(toggle.ToggleError):
             toggle.settings(sp)
-        assert i is not None
 
 
 def test_div2_wiring_ties_the_reset_high(tmp_path):
-    """stqa_div2_1 on the div2 bench: RESET_B on VDD (the spec entry's ties), its clock on CLK;
-    without the tie its RESET_B would be an input with no role: an error before any run."""
-    e = next(x for x in TG["entries"] if x.get("ties"))
+    """stqa_div2_1 (specification copy) on the div2 bench: RESET_B on VDD (the entry's ties),
+    its clock on CLK; without the tie its RESET_B would be an input with no role: an error
+    before any run."""
+    e = next(x for x in TG_DIV["entries"] if x.get("ties"))
     cell = e["cell"]
     assert e["ties"] == {"RESET_B": 1} and e["wiring"] == "div2"
-    nets = toggle.div2_nets(SPEC, cell, e["ties"])
-    pins = SPEC["cells"][cell]["pins"]
+    nets = toggle.div2_nets(SPEC_DIV, cell, e["ties"])
+    pins = SPEC_DIV["cells"][cell]["pins"]
     assert dict(zip(pins, nets)) == {"Q": "Q", "CLK": "CLK", "RESET_B": "VDD", "VDD": "VDD",
                                      "VSS": "VSS"}
     with pytest.raises(toggle.ToggleError, match="inputs not tied \\['CLK', 'RESET_B'\\]"):
-        toggle.div2_nets(SPEC, cell)
+        toggle.div2_nets(SPEC_DIV, cell)
     with pytest.raises(toggle.ToggleError):
-        toggle.div2_nets(SPEC, cell, {"CLK": 1, "RESET_B": 1})
+        toggle.div2_nets(SPEC_DIV, cell, {"CLK": 1, "RESET_B": 1})
     nl = tmp_path / f"{cell}.spice"
     nl.write_text((ROOT / "cells" / "netlist" / f"{cell}.cdl").read_text())
-    b = toggle.make_bench(e, "tt", 27.0, nl, tmp_path / "w", SPEC, TG, stqa_spec.kit_root())
+    b = toggle.make_bench(e, "tt", 27.0, nl, tmp_path / "w", SPEC_DIV, TG_DIV,
+                          stqa_spec.kit_root())
     assert f"XDUT Q CLK VDD VDD VSS {cell}" in b.session_deck("x")
+    assert "Wiring: stqa_tspc_dff_1 dff_as_div2; stqa_tspc_div2_1 div2; stqa_div2_1 div2 " \
+           "(RESET_B held high); specified static (no lowest rate above the floor)." == \
+        toggle.wiring_line(TG_DIV)
+
+
+def test_report_of_a_static_cell():
+    """A table of the copy's three cells (synthetic figures): read back when the static cell
+    divides at the floor at every corner; a lowest rate of it at one corner, or a row of it
+    missing, is an error of the table."""
+    keys = [k for k, _, _ in toggle.corners(TG_DIV)]
+    res = {e["cell"]: {"wiring": e["wiring"], "rows": {
+        k: {"high": 1e9 * (1 + i / 10), "high_fail": 1e9 * (1 + i / 10) * 1.01,
+            "low": None if e.get("static") else 1e4 * (1 + i), "low_fail":
+            None if e.get("static") else 1e4 * (1 + i) * 0.99, "high_stopped": 0,
+            "low_stopped": 0} for i, k in enumerate(keys)}} for e in TG_DIV["entries"]}
+    text = toggle.report(res, TG_DIV, {c: "x" for c in res}, "make toggle")
+    t = toggle.read_report(text, TG_DIV)
+    assert t["stqa_div2_1"]["worst_low"] == (None, None)
+    bad = damage.static_with_a_lowest_rate(text, TG_DIV, "stqa_div2_1")
+    with pytest.raises(toggle.ToggleError, match="specified static shows a lowest rate"):
+        toggle.read_report(bad, TG_DIV)
+    with pytest.raises(toggle.ToggleError, match="stqa_div2_1 has no row"):
+        toggle.read_report(damage.drop_row(text, "ss 125", "stqa_div2_1"), TG_DIV)
+    with pytest.raises(toggle.ToggleError):
+        toggle.read_report(damage.drop_cell(text, "stqa_div2_1"), TG_DIV)
 
 
 def test_static_violations():
