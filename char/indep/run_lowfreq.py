@@ -92,8 +92,10 @@ def smallest(values):
     return out
 
 
-def section():
-    sp = stqa_spec.load()
+def section(sp=None):
+    """(specification, its lowfreq section); sp: a specification already loaded (default: the
+    project's)."""
+    sp = stqa_spec.load() if sp is None else sp
     if "lowfreq" not in sp:
         raise LowFreqError("spec/spec.yaml has no lowfreq section")
     lf = sp["lowfreq"]
@@ -144,8 +146,8 @@ def kit_inverter(kit, lib, cell):
 class Bench:
     """Kind dff: the flip-flop's cases, with D from an ideal source or the kit inverter."""
 
-    def __init__(self, netlist, corner, work, cell=CELL):
-        sp, lf = section()
+    def __init__(self, netlist, corner, work, cell=CELL, sp=None):
+        sp, lf = section(sp)
         self.cell = cell
         self.lf = lf
         if corner not in sp["corners"]:
@@ -310,9 +312,9 @@ class DivBench(Bench):
     """Kinds div2 and div2_reset: the cell dividing by itself (div_lowfreq.sp, div_hold.sp),
     every input besides CLK (tie_high) on VDD; static: the kind claims no lowest frequency."""
 
-    def __init__(self, netlist, corner, work, cell, static, tie_high):
-        super().__init__(netlist, corner, work, cell)
-        sp = stqa_spec.load()
+    def __init__(self, netlist, corner, work, cell, static, tie_high, sp=None):
+        super().__init__(netlist, corner, work, cell, sp)
+        sp, _ = section(sp)
         dv = self.lf.get("dividers")
         if not isinstance(dv, dict) or any(k not in dv for k in DIV_KEYS):
             raise LowFreqError(f"spec lowfreq.dividers lacks one of {list(DIV_KEYS)}")
@@ -430,10 +432,11 @@ CHECKS = {
 
 
 def bench_for(netlist, corner, work, cell, sp=None):
-    """The bench of the cell's kind."""
+    """The bench of the cell's kind; sp: the specification (default: the project's), which
+    names the cell and holds the lowfreq section."""
     kind = stqa_spec.require_kind(STEP, cell, CHECKS, sp)
     cls, args = CHECKS[kind]
-    return cls(netlist, corner, work, cell=cell, **args)
+    return cls(netlist, corner, work, cell=cell, sp=sp, **args)
 
 
 # --------------------------------------------------------------------------- report (own)
