@@ -155,6 +155,17 @@ def test_fixed_list_runs_on_every_cell(cell):
     assert (set(TWO_INPUTS) <= got) == (n_in >= 2), (cell, n_in, sorted(got))
 
 
+def test_fixed_list_of_a_reset_divider():
+    """stqa_div2_1 (kind div2_reset, two inputs CLK and RESET_B; entered in a copy of the
+    specification while its layout is not routed): the whole fixed list, the two-input faults
+    included. Only the list is judged here: its layout faults need the cell's layout."""
+    sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
+    import div_spec
+    sp = div_spec.with_reset_divider()
+    got = {f["id"] for f in fault_list.applicable(div_spec.RESET_CELL, FAULTS, sp)}
+    assert set(EVERY_CELL) | set(TWO_INPUTS) <= got, sorted(got)
+
+
 def test_two_input_faults_refuse_a_one_input_cell(tmp_path):
     """swap_inputs and the inputs port swap on a cell with one input are an error, not a
     no-op."""
@@ -162,7 +173,7 @@ def test_two_input_faults_refuse_a_one_input_cell(tmp_path):
     one = [c for c in CELLS
            if sum(1 for p in spec.load()["cells"][c]["pins"]
                   if spec.load()["cells"][c]["directions"][p] == "input") == 1]
-    assert one, "no one-input cell in the specification"
+    assert one, "no one-input cell in the specification"   # stqa_tspc_div2_1
     with pytest.raises(ValueError):
         swap_labels.inputs_of(one[0])
     with pytest.raises(ValueError):

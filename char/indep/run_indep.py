@@ -210,8 +210,10 @@ def divider_wrapper(cell, pins):
 
 
 class Bench:
-    def __init__(self, netlist, corner, work, cell=CELL):
-        sp = stqa_spec.load()
+    def __init__(self, netlist, corner, work, cell=CELL, sp=None):
+        """`sp`: the specification (a test may give a copy holding a cell of another kind);
+        the spec file by default."""
+        sp = stqa_spec.load() if sp is None else sp
         self.sp = sp
         self.cell = cell
         self.kind = stqa_spec.require_kind("independent Liberty check (char/indep/run_indep.py)",
@@ -618,7 +620,7 @@ def check(lib_text, bench, notes=None, parts=PARTS):
     if unknown:
         raise IndepError(f"unknown check parts {sorted(unknown)}")
     lib = read_liberty(lib_text)
-    sp = stqa_spec.load()
+    sp = bench.sp if bench is not None else stqa_spec.load()
     tol = sp["tolerances"]["independent_vs_table"]
     rel, abs_ns = float(tol["rel"]), float(tol["abs_ns"])
     if bench is not None and bench.kind in DIV_KINDS:
