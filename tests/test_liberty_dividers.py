@@ -18,7 +18,9 @@
     tolerances.independent_vs_table. Checked: the case Liberty tests/cases/char/
     dividers_schematic_typ.lib (made from the hand schematics at typ by char/characterise.py
     with the planted toggle table; its header says so) and, at every corner, the committed
-    views/lib files against the Makefile's netlists;
+    views/lib files' dividers against the Makefile's netlists. While the specification's cell
+    list lacks stqa_div2_1 (its layout is not routed yet), its tests (kind div2_reset) use a
+    copy of the specification with its entry added back (SPEC3) and its hand schematic;
 (4) each planted damage of a copy of the case Liberty (a factor of 2, swapped edges, a swapped
     sense or timing type, the lesser clear phase for the greater, recovery and removal
     exchanged, another corner's min_period, ...) fails (3), naming the damaged entry;
@@ -46,13 +48,20 @@ from char import characterise, liberty, spice, toggle  # noqa: E402
 import make_toggle_three  # noqa: E402
 
 SPEC = stqa_spec.load()
+# the specification with stqa_div2_1 (kind div2_reset) added back while its cell list lacks it
+# (the cell's layout is not routed yet): the writer's, the benches' and the case Liberty's
+# tests of that kind use it, with the cell's hand schematic
+SPEC3 = make_toggle_three.spec_cells_three(SPEC)
 CORNERS = list(SPEC["corners"])
 TOL = SPEC["tolerances"]["independent_vs_table"]
 CASES = ROOT / "tests" / "cases" / "char"
 TABLE3 = CASES / "toggle_three.md"
 CASE_LIB = CASES / "dividers_schematic_typ.lib"
+# the specification's dividers (the committed Liberty's), and those of the case Liberty
 DIVIDERS = [c for c in stqa_spec.cells(SPEC) if stqa_spec.cell_kind(c, SPEC) != "dff"]
-KIND = {c: stqa_spec.cell_kind(c, SPEC) for c in stqa_spec.cells(SPEC)}
+CASE_CELLS = ["stqa_tspc_div2_1", "stqa_div2_1"]
+KIND = {c: stqa_spec.cell_kind(c, SPEC3) for c in stqa_spec.cells(SPEC3)}
+ALL_CELLS = stqa_spec.cells(SPEC3)
 PY = os.environ.get("PYTHON_EXE", sys.executable)
 JOBS = characterise.default_jobs()
 # each Liberty corner's toggle row, written out here (not derived by char/toggle.py)
@@ -112,7 +121,7 @@ def test_case_table_is_up_to_date():
     assert strip(TABLE3.read_text()) == strip(make_toggle_three.text())
 
 
-@pytest.mark.parametrize("cell", stqa_spec.cells(SPEC))
+@pytest.mark.parametrize("cell", ALL_CELLS)
 def test_clock_limits_from_each_corners_row(cell, spec3):
     """characterise.clock_limits gives, at each Liberty corner, 1 / the highest rate of the
     row at that corner's process and temperature, the pulse widths duty x and (1 - duty) x that
@@ -206,7 +215,7 @@ CLOCK = {"min_period_ns": 0.3, "min_pulse_width_high_ns": 0.15, "min_pulse_width
 
 def written(cell, r=None, area=18.144, clock=CLOCK):
     r = r or fake_results(KIND[cell])
-    return r, liberty.parse(liberty.write_liberty(r, area, PROV, SPEC, cell, clock))
+    return r, liberty.parse(liberty.write_liberty(r, area, PROV, SPEC3, cell, clock))
 
 
 def _tables_equal(g, idx1, idx2, rows):
@@ -215,7 +224,7 @@ def _tables_equal(g, idx1, idx2, rows):
     assert np.allclose(vals, rows, rtol=2e-6), (g.name, vals, rows)
 
 
-@pytest.mark.parametrize("cell", DIVIDERS)
+@pytest.mark.parametrize("cell", CASE_CELLS)
 def test_writer_divider_groups_and_tables(cell):
     r, lib = written(cell)
     g = liberty.cell(lib, cell)
@@ -225,7 +234,7 @@ def test_writer_divider_groups_and_tables(cell):
     assert ff.attr("clear") == ("!RESET_B" if KIND[cell] == "div2_reset" else None)
     pins = sorted(p.args[0] for p in g.sub("pin"))
     sup = {SPEC["supply"]["power_net"], SPEC["supply"]["ground_net"]}
-    assert pins == sorted(p for p in SPEC["cells"][cell]["pins"] if p not in sup)
+    assert pins == sorted(p for p in SPEC3["cells"][cell]["pins"] if p not in sup)
     q = g.one("pin", "Q")
     assert q.attr("function") == "IQ" and q.attr("direction") == "output"
     arc = liberty.timing(q, "CLK", "rising_edge")
@@ -275,7 +284,7 @@ def test_merge_adds_each_kinds_template():
     """A kind with its own CLK slews (spec characterisation.slew_index_ns_by_kind) has its own
     table template: the merged library defines every template its cells use, once."""
     texts = []
-    for cell in stqa_spec.cells(SPEC):
+    for cell in ALL_CELLS:
         r = fake_results(KIND[cell])
         by_kind = SPEC["characterisation"].get("slew_index_ns_by_kind", {})
         if KIND[cell] in by_kind:
@@ -285,7 +294,7 @@ def test_merge_adds_each_kinds_template():
                       "clear_fall", "clear_fall_transition"):
                 if k in r:
                     r[k] = r[k][:n]
-        texts.append(liberty.write_liberty(r, 1.0, PROV, SPEC, cell, CLOCK))
+        texts.append(liberty.write_liberty(r, 1.0, PROV, SPEC3, cell, CLOCK))
     lib = liberty.parse(characterise.merge_liberty(texts))
     names = [g.args[0] for g in lib.sub("lu_table_template")]
     assert len(names) == len(set(names))
@@ -305,16 +314,16 @@ def test_merge_adds_each_kinds_template():
         characterise.merge_liberty(bad)
 
 
-@pytest.mark.parametrize("cell", stqa_spec.cells(SPEC))
+@pytest.mark.parametrize("cell", ALL_CELLS)
 def test_writer_refuses_without_clock_limits(cell):
     r = fake_results(KIND[cell])
     with pytest.raises(liberty.LibertyError, match="no clock limit"):
-        liberty.write_liberty(r, 1.0, PROV, SPEC, cell, None)
+        liberty.write_liberty(r, 1.0, PROV, SPEC3, cell, None)
     for k in ("min_period_ns", "min_pulse_width_high_ns", "min_pulse_width_low_ns"):
         bad = dict(CLOCK)
         del bad[k]
         with pytest.raises(liberty.LibertyError, match=k):
-            liberty.write_liberty(r, 1.0, PROV, SPEC, cell, bad)
+            liberty.write_liberty(r, 1.0, PROV, SPEC3, cell, bad)
 
 
 @pytest.mark.parametrize("area,text", [(18.144000000000002, "18.144"), (123.4567, "123.4567"),
@@ -333,7 +342,7 @@ def test_clear_table_is_the_greater_phase(order, tmp_path):
     cell = "stqa_div2_1"
     b = characterise.Div2ResetBench(
         characterise.Corner("typ", SPEC["corners"]["typ"], stqa_spec.kit_root()),
-        tmp_path / "dut.sp", tmp_path, SPEC, cell)
+        tmp_path / "dut.sp", tmp_path, SPEC3, cell)
     res = {}
     for i, s in enumerate(b.slews):
         for j, ld in enumerate(b.loads):
@@ -365,7 +374,7 @@ def test_clear_table_is_the_greater_phase(order, tmp_path):
 
 
 def test_divider_bench_refuses_wrong_pins(tmp_path):
-    sp = copy.deepcopy(SPEC)
+    sp = copy.deepcopy(SPEC3)
     sp["cells"]["stqa_div2_1"]["pins"] = ["Q", "RESET_B", "CLK", "VDD", "VSS"]
     corner = characterise.Corner("typ", SPEC["corners"]["typ"], stqa_spec.kit_root())
     with pytest.raises(characterise.CharError, match="not those of kind"):
@@ -388,7 +397,7 @@ class Check:
         self.work = Path(work).resolve() / cell / corner
         self.run_dir = spice.prepare_run_dir(self.work)
         self.dut = self.work / "dut.sp"
-        self.dut.write_text(spice.load_cell_netlist(netlist, cell, SPEC["cells"][cell]["pins"],
+        self.dut.write_text(spice.load_cell_netlist(netlist, cell, SPEC3["cells"][cell]["pins"],
                                                     [SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]]))
         self.k = float(SPEC["waveform"]["full_ramp_per_slew"])
         self.cache = {}
@@ -400,7 +409,7 @@ class Check:
     def sim(self, sources, load_pf, tstop_ns, step_ps, gear=False):
         self.n += 1
         name = f"chk{self.n}_{os.getpid()}"
-        pins = " ".join(self.nets()[p] for p in SPEC["cells"][self.cell]["pins"])
+        pins = " ".join(self.nets()[p] for p in SPEC3["cells"][self.cell]["pins"])
         src = "\n".join(sources)
         if not any(x.startswith("VRB ") for x in sources):
             src += "\nVRB rb 0 0"   # RESET_B held low, or (div2) a node no pin uses
@@ -785,25 +794,25 @@ def _pool(fns):
 
 
 # ------------------------------------------------------------------ the case Liberty and its damages
-CASE_NETLIST = {c: ROOT / "cells" / "netlist" / f"{c}.cdl" for c in DIVIDERS}
+CASE_NETLIST = {c: ROOT / "cells" / "netlist" / f"{c}.cdl" for c in CASE_CELLS}
 
 
 @pytest.fixture(scope="module")
 def case_checks(tmp_path_factory):
     w = tmp_path_factory.mktemp("divcheck")
-    return {c: Check(c, "typ", CASE_NETLIST[c], w) for c in DIVIDERS}
+    return {c: Check(c, "typ", CASE_NETLIST[c], w) for c in CASE_CELLS}
 
 
 @pytest.fixture(scope="module")
 def case_results(case_checks):
     text = CASE_LIB.read_text()
     rows = own_rows(TABLE3.read_text())
-    return {c: check(text, c, case_checks[c], rows) for c in DIVIDERS}
+    return {c: check(text, c, case_checks[c], rows) for c in CASE_CELLS}
 
 
 def test_case_liberty_is_of_the_schematics():
     text = CASE_LIB.read_text()
-    for c in DIVIDERS:
+    for c in CASE_CELLS:
         m = re.search(rf"cell {c}, characterised.*?Netlist: (\S+) \(content sha256 ([0-9a-f]{{16}})",
                       text, re.S)
         assert m and m.group(1) == f"cells/netlist/{c}.cdl", c
@@ -811,7 +820,7 @@ def test_case_liberty_is_of_the_schematics():
             f"{c}'s schematic changed since the case Liberty was made"
 
 
-@pytest.mark.parametrize("cell", DIVIDERS)
+@pytest.mark.parametrize("cell", CASE_CELLS)
 def test_case_liberty_agrees_with_the_schematic(cell, case_results):
     assert not case_results[cell], "\n".join(case_results[cell])
 
@@ -1007,8 +1016,8 @@ def test_damage_is_caught(name, case_checks, case_results):
     assert bad != text
     rows = own_rows(TABLE3.read_text())
     # the damaged cell: the one whose group changed
-    cell = next(c for c in DIVIDERS if _cell_text(bad, c) != _cell_text(text, c))
-    assert all(_cell_text(bad, c) == _cell_text(text, c) for c in DIVIDERS if c != cell)
+    cell = next(c for c in CASE_CELLS if _cell_text(bad, c) != _cell_text(text, c))
+    assert all(_cell_text(bad, c) == _cell_text(text, c) for c in CASE_CELLS if c != cell)
     probs = check(bad, cell, case_checks[cell], rows, parts=(part,))
     assert probs and any(words in p for p in probs), (name, probs)
     assert not case_results[cell], case_results[cell]
@@ -1066,7 +1075,7 @@ def test_opensta_reads_the_liberty(which, tmp_path):
     rc, out = sta_read(path, tmp_path)
     assert rc == 0 and not re.search(r"(?i)\b(error|warning)\b", out), out
     cells = [ln.split("/", 1)[1] for ln in out.splitlines() if ln.startswith("CELL ")]
-    want = DIVIDERS if which == "case" else stqa_spec.cells(SPEC)
+    want = CASE_CELLS if which == "case" else stqa_spec.cells(SPEC)
     assert sorted(cells) == sorted(want), out
 
 
@@ -1088,7 +1097,7 @@ def _sta_clock_checks(cell, per, tmp_path):
     a 50 % duty clock of period `per` on CLK (the case Liberty)."""
     assert shutil.which("sta"), "OpenSTA (sta) is not installed: the check cannot run"
     ports = {"Q": "q", "CLK": "clk", "RESET_B": "rb"}
-    pins = [p for p in SPEC["cells"][cell]["pins"] if p in ports]
+    pins = [p for p in SPEC3["cells"][cell]["pins"] if p in ports]
     (tmp_path / "top.v").write_text(
         "module top (" + ", ".join(ports[p] for p in pins) + ");\n"
         + "".join(f"  {'output' if p == 'Q' else 'input'} {ports[p]};\n" for p in pins)
@@ -1113,7 +1122,7 @@ def _case_clock(cell, attr):
     return float(g.one("pin", "CLK").attr(attr))
 
 
-@pytest.mark.parametrize("cell", DIVIDERS)
+@pytest.mark.parametrize("cell", CASE_CELLS)
 @pytest.mark.parametrize("factor,violated", [(0.95, True), (1.05, False)])
 def test_opensta_applies_min_period(cell, factor, violated, tmp_path):
     """OpenSTA reads the clock pin's min_period: a clock 5 % faster than it violates the

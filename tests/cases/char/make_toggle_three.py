@@ -18,11 +18,33 @@ OUT = Path(__file__).with_name("toggle_three.md")
 PLANTED = {"stqa_tspc_div2_1": (1.1, False), "stqa_div2_1": (0.35, True)}
 
 
-def spec_three(sp=None):
-    """A copy of the specification whose toggle entries hold the three cells (a divider the
-    specification's entries lack is added with the div2 wiring)."""
+# stqa_div2_1's specification entry, added back to a copy of the specification while the
+# specification's cell list lacks it (its layout is not routed yet); its netlist is its hand
+# schematic cells/netlist/stqa_div2_1.cdl
+DIV2_RESET_ENTRY = {
+    "function": "static master-slave divide-by-2 with active-low asynchronous reset (Q = 0)",
+    "kind": "div2_reset",
+    "pins": ["Q", "CLK", "RESET_B", "VDD", "VSS"],
+    "directions": {"Q": "output", "CLK": "input", "RESET_B": "input", "VDD": "inout",
+                   "VSS": "inout"},
+    "clock_pin": "CLK",
+    "taps": "own",
+}
+
+
+def spec_cells_three(sp=None):
+    """A copy of the specification holding stqa_div2_1 (its entry added back when absent)."""
     import copy
     sp = copy.deepcopy(sp or stqa_spec.load())
+    sp["cells"].setdefault("stqa_div2_1", copy.deepcopy(DIV2_RESET_ENTRY))
+    return sp
+
+
+def spec_three(sp=None):
+    """A copy of the specification holding the three cells (spec_cells_three) whose toggle
+    entries hold them (a divider the specification's entries lack is added with the div2
+    wiring)."""
+    sp = spec_cells_three(sp)
     have = {e["cell"] for e in sp["toggle"]["entries"]}
     sp["toggle"]["entries"] += [{"cell": c, "wiring": "div2"} for c in PLANTED if c not in have]
     return sp

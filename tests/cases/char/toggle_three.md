@@ -1,7 +1,7 @@
 <!-- A test input of the Liberty writer: the dividers' figures are planted (the flip-flop's x 1.1 and x 0.35), not measured. -->
 # Toggle rates: highest and lowest input frequency that divides correctly (char/toggle.py)
 
-Made by `tests/cases/char/make_toggle_three.py` (char/toggle.py) at commit f77404be2a23 with uncommitted changes.
+Made by `tests/cases/char/make_toggle_three.py` (char/toggle.py) at commit 7b9b7802e3d9 with uncommitted changes.
 
 Netlists: stqa_tspc_dff_1 build/pex/stqa_tspc_dff_1.spice, stqa_tspc_div2_1 build/pex/stqa_tspc_div2_1.spice, stqa_div2_1 build/pex/stqa_div2_1.spice. Every setting from spec/spec.yaml, section toggle.
 
