@@ -8,7 +8,7 @@ writes the committed views.
 
 | command | what |
 |---|---|
-| `make char` | every cell and corner (typ, slow, fast) into `build/views/lib/` (stqa_tspc_dff_1 270 tasks, stqa_tspc_div2_1 123, stqa_div2_1 345; about 7, 3.5 and 13 min with `CHAR_JOBS=2` on a shared machine); the clock limits from `reports/toggle.md` (`CHAR_TOGGLE`) |
+| `make char` | every cell and corner (typ, slow, fast) into `build/views/lib/` (stqa_tspc_dff_1 270 tasks, stqa_tspc_div2_1 123, a div2_reset cell such as stqa_div2_1 345; about 7, 3.5 and 13 min with `CHAR_JOBS=2` on a shared machine); the clock limits from `reports/toggle.md` (`CHAR_TOGGLE`) |
 | `make char-fresh` | the same as `make char` (what tests/test_liberty.py compares with the committed files) |
 | `make verilog` | `build/views/verilog/stqa_cells.v` from the committed typ Liberty |
 | `make views-lib`, `make views-verilog` | `make char` / `make verilog`, then copy the fresh files over the committed ones (part of `make views`) |
@@ -97,6 +97,12 @@ the independent bench checks that list. How long each state holds Q and the lowe
 frequency are the subject of 'Dynamic operation' below.
 
 ## Dividers (kinds div2 and div2_reset)
+
+stqa_div2_1 (kind div2_reset) is out of the specification's cell list until its layout is
+routed: `make char` does not make it; its benches and Liberty group are tested on a copy of the
+specification with its entry added back and its hand schematic
+(`tests/test_liberty_dividers.py`, the case Liberty `tests/cases/char/dividers_schematic_typ.lib`).
+The figures below that name it are of its schematic.
 
 The benches are chosen by the cell's kind (`BENCHES` in `char/characterise.py`: `Bench` for dff,
 `Div2Bench` for div2, `Div2ResetBench` for div2_reset); the Liberty cell group by the same kind
