@@ -44,6 +44,8 @@ sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
 from char import measure  # noqa: E402
 from char import retention  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
+import div_spec  # noqa: E402
 
 SPEC = stqa_spec.load()
 LF = SPEC["lowfreq"]
@@ -59,13 +61,8 @@ CELLS = stqa_spec.cells(SPEC)          # the spec cells: the committed report ho
 # its tests use a copy of the specification with that entry added back and its hand schematic as
 # the netlist, and judge a fresh study of it (char/retention.py, run here) instead of a
 # committed part.
-STATIC_CELL = "stqa_div2_1"
-DIV_SPEC = copy.deepcopy(SPEC)
-DIV_SPEC["cells"].setdefault(STATIC_CELL, {
-    "kind": "div2_reset", "pins": ["Q", "CLK", "RESET_B", "VDD", "VSS"],
-    "directions": {"Q": "output", "CLK": "input", "RESET_B": "input", "VDD": "inout",
-                   "VSS": "inout"},
-    "clock_pin": "CLK", "taps": "own"})
+STATIC_CELL = div_spec.RESET_CELL
+DIV_SPEC = div_spec.with_reset_divider(SPEC)
 ALL = stqa_spec.cells(DIV_SPEC)
 KIND = {c: stqa_spec.cell_kind(c, DIV_SPEC) for c in ALL}
 DYNAMIC_DIVS = [c for c in ALL if KIND[c] == "div2"]

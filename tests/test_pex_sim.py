@@ -57,6 +57,8 @@ cases = _load("stqa_simcheck_cases", ROOT / "tests" / "cases" / "simcheck" / "ma
 sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
 from char import gen_verilog  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
+import div_spec  # noqa: E402
 
 SPEC = stqa_spec.load()
 CORNERS = list(SPEC["corners"])
@@ -742,11 +744,7 @@ def test_one_corner_fails_the_other_passes(corner_runs, name):
 # spec's own cells and, for a kind no spec cell has (div2_reset: stqa_div2_1 is out of the cell
 # list until its layout is routed), the entry below with its hand schematic's pins. Such a cell
 # has no extracted netlist: its bench runs on the hand schematic only.
-SPARE = {"stqa_div2_1": {"function": "static divide-by-2 with active-low asynchronous reset",
-                         "kind": "div2_reset", "pins": ["Q", "CLK", "RESET_B", "VDD", "VSS"],
-                         "directions": {"Q": "output", "CLK": "input", "RESET_B": "input",
-                                        "VDD": "inout", "VSS": "inout"},
-                         "clock_pin": "CLK", "taps": "own"}}
+SPARE = {div_spec.RESET_CELL: div_spec.RESET_ENTRY}
 SPEC_DIV = copy.deepcopy(SPEC)
 for _c, _e in SPARE.items():
     if not any(e["kind"] == _e["kind"] for e in SPEC["cells"].values()):

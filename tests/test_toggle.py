@@ -31,6 +31,8 @@ from stqa import spec as stqa_spec  # noqa: E402
 from char import spice  # noqa: E402
 from char import toggle  # noqa: E402
 import views  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
+import div_spec  # noqa: E402
 
 SPEC = stqa_spec.load()
 TG = toggle.settings(SPEC)
@@ -504,12 +506,7 @@ def test_div2_wiring_refuses_other_inputs(netlists, tmp_path):
 # A specification copy with a divider of kind div2_reset (stqa_div2_1, out of the cell list until
 # its layout is routed; its hand schematic's pins) entered as the toggle section describes: its
 # reset held inactive by ties, static.
-SPEC_DIV = copy.deepcopy(SPEC)
-SPEC_DIV["cells"].setdefault("stqa_div2_1", {
-    "function": "static divide-by-2 with active-low asynchronous reset", "kind": "div2_reset",
-    "pins": ["Q", "CLK", "RESET_B", "VDD", "VSS"],
-    "directions": {"Q": "output", "CLK": "input", "RESET_B": "input", "VDD": "inout",
-                   "VSS": "inout"}, "clock_pin": "CLK", "taps": "own"})
+SPEC_DIV = div_spec.with_reset_divider(SPEC)
 if not any(e["cell"] == "stqa_div2_1" for e in SPEC_DIV["toggle"]["entries"]):
     SPEC_DIV["toggle"]["entries"].append({"cell": "stqa_div2_1", "wiring": "div2",
                                           "ties": {"RESET_B": 1}, "static": True})

@@ -33,6 +33,8 @@ sys.path.insert(0, str(ROOT))
 
 from stqa import spec as stqa_spec  # noqa: E402
 from char import gen_verilog, liberty  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
+import div_spec  # noqa: E402
 
 SPEC = stqa_spec.load()
 VFILE = ROOT / "views" / "verilog" / "stqa_cells.v"
@@ -279,11 +281,7 @@ def test_icarus_bench_catches_a_wrong_model(tmp_path):
 # The divider kinds are tested on a copy of the specification that holds a cell of each: the
 # spec's own cells and, for a kind no spec cell has (div2_reset: stqa_div2_1 is out of the cell
 # list until its layout is routed), the entry below with its hand schematic's pins.
-SPARE = {"stqa_div2_1": {"function": "static divide-by-2 with active-low asynchronous reset",
-                         "kind": "div2_reset", "pins": ["Q", "CLK", "RESET_B", "VDD", "VSS"],
-                         "directions": {"Q": "output", "CLK": "input", "RESET_B": "input",
-                                        "VDD": "inout", "VSS": "inout"},
-                         "clock_pin": "CLK", "taps": "own"}}
+SPARE = {div_spec.RESET_CELL: div_spec.RESET_ENTRY}
 SPEC_DIV = copy.deepcopy(SPEC)
 for _c, _e in SPARE.items():
     if not any(e["kind"] == _e["kind"] for e in SPEC["cells"].values()):

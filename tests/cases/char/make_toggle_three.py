@@ -13,31 +13,16 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
 from char import toggle  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import div_spec  # noqa: E402
 
 OUT = Path(__file__).with_name("toggle_three.md")
 PLANTED = {"stqa_tspc_div2_1": (1.1, False), "stqa_div2_1": (0.35, True)}
 
 
-# stqa_div2_1's specification entry, added back to a copy of the specification while the
-# specification's cell list lacks it (its layout is not routed yet); its netlist is its hand
-# schematic cells/netlist/stqa_div2_1.cdl
-DIV2_RESET_ENTRY = {
-    "function": "static master-slave divide-by-2 with active-low asynchronous reset (Q = 0)",
-    "kind": "div2_reset",
-    "pins": ["Q", "CLK", "RESET_B", "VDD", "VSS"],
-    "directions": {"Q": "output", "CLK": "input", "RESET_B": "input", "VDD": "inout",
-                   "VSS": "inout"},
-    "clock_pin": "CLK",
-    "taps": "own",
-}
-
-
 def spec_cells_three(sp=None):
     """A copy of the specification holding stqa_div2_1 (its entry added back when absent)."""
-    import copy
-    sp = copy.deepcopy(sp or stqa_spec.load())
-    sp["cells"].setdefault("stqa_div2_1", copy.deepcopy(DIV2_RESET_ENTRY))
-    return sp
+    return div_spec.with_reset_divider(sp)
 
 
 def spec_three(sp=None):
