@@ -46,8 +46,6 @@
 # netlist made by `make pex`), else the hand schematic when it exists, else the scratch netlist
 # written by char/scratch_netlist.py. Override with `make char CHAR_NETLIST_SOURCE=schematic`.
 # CHAR_NETLIST is a pattern: {cell} stands for the cell's name (the scripts fill it in).
-# The lowest-frequency check (lowfreq-check) still handles the flip-flop stqa_tspc_dff_1 alone: it
-# fails when the spec holds another cell.
 # Area: from the GDS prBoundary when the GDS exists, else CHAR_AREA (a placeholder, marked so
 # in the Liberty header).
 

@@ -106,20 +106,6 @@ def require_kind(step, cell, implemented, sp=None):
     return kind
 
 
-def require_single(step, cell, implemented, sp=None):
-    """For a step that still handles one named cell: that cell's kind, when it is the
-    specification's only cell and `step` implements its kind. Another cell in the
-    specification is an error (KindNotImplemented names it), never left unchecked."""
-    sp = load() if sp is None else sp
-    kind = require_kind(step, cell, implemented, sp)
-    others = [c for c in cells(sp) if c != cell]
-    for c in others:
-        require_kind(step, c, implemented, sp)
-    if others:
-        raise NotImplementedError(f"{step}: handles the one cell {cell}; the specification also "
-                                  f"has {', '.join(others)}, which it would leave unchecked")
-    return kind
-
 
 def main(argv=None):
     """`python -m stqa.spec cells`: the spec's cell names, one line, space-separated;

@@ -182,16 +182,6 @@ def test_faults_by_kind():
     assert all(ids.values())
 
 
-def test_single_cell_steps_refuse_another_cell():
-    """The steps that still handle the flip-flop alone (independent benches, kit comparison)
-    fail when the specification holds another cell, never leave it unchecked."""
-    sp = spec_with(nokit_dff_copy=copy.deepcopy(spec.load()["cells"][FLOP]))
-    assert spec.require_single("x", FLOP, {"dff"}) == "dff"
-    with pytest.raises(NotImplementedError, match="nokit_dff_copy"):
-        spec.require_single("x", FLOP, {"dff"}, sp)
-    with pytest.raises(spec.KindNotImplemented):
-        spec.require_single("x", FLOP, {"dff"}, spec_with(**DIVIDERS))
-
 
 def test_liberty_merge_keeps_one_cell_as_is():
     """One cell: the merged Liberty is the cell's text unchanged; two: one library, both cells."""
