@@ -169,10 +169,11 @@ against the table's rows at each corner, read by the test's own parser; every di
 a Liberty re-simulated by the test's own decks at every table's four corners and centre,
 recovery/removal by trials at the value +- the tolerance, the capacitances, the leakage, the
 limits; planted damages; OpenSTA's `read_liberty`, and its period and pulse-width checks at
-5 % either side of `min_period`). The independent bench of `char/indep/` handles the flip-flop
-alone.
+5 % either side of `min_period`). The independent bench of `char/indep/` re-simulates one arc
+of each kind besides (below).
 
-OpenSTA (this machine's `sta`) reads the three cells without a message and applies
+OpenSTA (this machine's `sta`) reads the three cells (the two of the cell list and the test's
+stqa_div2_1) without a message and applies
 `min_period` to each divider, and `min_pulse_width_high/low` to stqa_div2_1 and the
 flip-flop; for stqa_tspc_div2_1, whose only input is its clock, it builds the CLK width arcs
 but checks the pulse width against 0. With the 50 % duty clock of the figures the period check
@@ -213,6 +214,11 @@ CLK edge ended 3.1e-22 s short of it), the run is repeated with the clock period
 0.31, then 0.67 ps; an abort elsewhere, or at every nudge, is a failure.
 Every corner (typ, slow, fast): 235 ngspice runs (`make char-indep CHAR_JOBS=2`: about 5 min on a
 shared machine).
+
+The dividers (kinds div2 and div2_reset) have decks of their own (`div_delay.sp`, `div_clear.sp`,
+`div_recovery.sp`): the ff group's toggle function (and `clear` for div2_reset), CLK->Q at each
+table's four corners and centre, the RESET_B->Q clear, and one recovery and one removal point
+(`check_divider()` in `run_indep.py` lists them).
 
 ## Dynamic operation
 
