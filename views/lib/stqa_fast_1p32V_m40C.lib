@@ -4,26 +4,27 @@
  Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 10228145d6680e11..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git 58cd10d79cce; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 2 --work build/char/work --out-dir build/views/lib --json build/char/results.json
+ Source tree: git e72700223f89; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
    pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,
    no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.
  TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dynamic operation'.
- Limits: max_transition of CLK and of D = the largest slew their tables cover; Q's min_capacitance =
+ Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its dff_as_div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+ Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
    the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
    which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
  Leakage (leakage_power, cell_leakage_power = mean of the 8 states): static power of the
-   stopped cell once its floating nodes have settled: the state's inputs held for 3000 us after it is set,
-   power of the supply and both input sources averaged over the last 500 us (char/README.md, 'Leakage').
+   stopped cell once it has settled: the state's inputs held for 3000 us after it is set,
+   power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
    Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 130.9 us; !CLK&D&Q at 130.9 us; CLK&!D&Q at 51.99 us; CLK&D&!Q at 208.8 us.
    A state that loses Q keeps its name; its value is the settled power with its inputs held.
- Generated 2026-12-18 04:10 UTC. Do not edit by hand: `make views` rewrites it.
+ Generated 2026-12-18 10:44 UTC. Do not edit by hand: `make views` rewrites it.
 */
 library (stqa_fast_1p32V_m40C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-18 04:10 UTC";
+  date : "2026-12-18 10:44 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -66,6 +67,12 @@ library (stqa_fast_1p32V_m40C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+    index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+  }
+  lu_table_template (stqa_delay_5x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
     index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
   }
   cell (stqa_tspc_dff_1) {
@@ -176,6 +183,9 @@ library (stqa_fast_1p32V_m40C) {
       rise_capacitance_range (0.00633837, 0.00677539);
       fall_capacitance : 0.00688626;
       fall_capacitance_range (0.00571144, 0.00688626);
+      min_period : 0.12079;
+      min_pulse_width_high : 0.060395;
+      min_pulse_width_low : 0.060395;
     }
     pin (D) {
       direction : "input";
@@ -230,6 +240,123 @@ library (stqa_fast_1p32V_m40C) {
           );
         }
       }
+    }
+  }
+  /*
+   Library stqa_fast_1p32V_m40C: cell stqa_tspc_div2_1, characterised in ngspice by char/characterise.py.
+   Corner fast: models cornerMOSlv.lib section mos_ff, 1.32 V, -40.0 C.
+   Netlist: build/pex/stqa_tspc_div2_1.spice (content sha256 8fd0faf2361b27a7..., char/spice.py netlist_digest),
+     made by: make pex (build/pex/stqa_tspc_div2_1.spice)
+     its first line: * stqa_tspc_div2_1: Magic extraction (extract style ngspice(), capacitance and coupling,
+   Source tree: git 31d507e31690+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
+   Area: prBoundary of build/cells/stqa_tspc_div2_1.gds.
+   Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
+   CLK->Q: Q toggles at every rising CLK edge; the bench clocks the cell to a known state first, and
+     cell_rise/rise_transition are from the edge where Q goes 0 -> 1, cell_fall/fall_transition from the one where it goes 1 -> 0.
+   No reset: the power-up state is not known; the benches read Q's state from the waveform.
+   TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dividers'.
+   Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+   Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
+     the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
+     which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
+   Leakage (leakage_power, cell_leakage_power = mean of the 4 states): static power of the
+     stopped cell once it has settled: the state's inputs held for 3000 us after it is set,
+     power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
+     Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&Q at 146 us; CLK&!Q at 287.1 us.
+     A state that loses Q keeps its name; its value is the settled power with its inputs held.
+   Generated 2026-12-18 10:46 UTC. Do not edit by hand: `make views` rewrites it.
+  */
+  cell (stqa_tspc_div2_1) {
+    area : 19.9584;
+    cell_footprint : "tspc_div2";
+    cell_leakage_power : 4.77211e+07;
+    leakage_power () {
+      value : 5.4166e+07;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 5.41668e+07;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 4.12759e+07;
+      when : "CLK&!Q";
+    }
+    leakage_power () {
+      value : 4.12759e+07;
+      when : "CLK&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.108;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0592862, 0.0662244, 0.0791489, 0.0882474, 0.103597, 0.127336, 0.165791", \
+            "0.0714527, 0.0784142, 0.0913474, 0.10044, 0.115788, 0.139542, 0.178026", \
+            "0.0884383, 0.0953435, 0.108191, 0.117241, 0.132544, 0.156273, 0.194763", \
+            "0.108589, 0.116194, 0.129802, 0.139125, 0.154689, 0.178451, 0.216879", \
+            "0.131272, 0.140016, 0.15539, 0.165351, 0.181344, 0.205384, 0.244022" \
+          );
+        }
+        rise_transition (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.015899, 0.0213206, 0.0333905, 0.0433312, 0.062053, 0.0937879, 0.148098", \
+            "0.0159959, 0.0214377, 0.0335484, 0.0434959, 0.0622041, 0.0939071, 0.148183", \
+            "0.0166709, 0.0219184, 0.0338551, 0.043731, 0.0623522, 0.0939781, 0.148205", \
+            "0.0204012, 0.0255189, 0.0367221, 0.0460688, 0.0639523, 0.0948639, 0.148489", \
+            "0.0270298, 0.0323282, 0.0428882, 0.0513068, 0.0678934, 0.0976583, 0.150434" \
+          );
+        }
+        cell_fall (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0861112, 0.0916554, 0.101593, 0.108367, 0.119502, 0.136133, 0.162504", \
+            "0.097871, 0.103424, 0.113367, 0.120144, 0.131272, 0.147894, 0.174268", \
+            "0.110454, 0.116005, 0.125947, 0.132726, 0.143856, 0.160475, 0.186843", \
+            "0.123771, 0.129311, 0.139226, 0.145982, 0.157122, 0.173783, 0.200174", \
+            "0.14105, 0.14662, 0.156563, 0.163329, 0.174453, 0.191062, 0.217365" \
+          );
+        }
+        fall_transition (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0129661, 0.0165929, 0.0245842, 0.0310339, 0.0428573, 0.0627246, 0.0969523", \
+            "0.0130283, 0.0166694, 0.0246515, 0.0310816, 0.0428847, 0.0627428, 0.0969768", \
+            "0.0131139, 0.016731, 0.0247036, 0.0311226, 0.0429082, 0.0627575, 0.0969879", \
+            "0.0131218, 0.0167465, 0.0247043, 0.0311646, 0.0430028, 0.0629001, 0.097139", \
+            "0.0133817, 0.0170035, 0.0249004, 0.0312913, 0.0430163, 0.062792, 0.0969048" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.3294;
+      capacitance : 0.00694596;
+      rise_capacitance : 0.00628063;
+      rise_capacitance_range (0.00624356, 0.00628063);
+      fall_capacitance : 0.0076113;
+      fall_capacitance_range (0.00490162, 0.0076113);
+      min_period : 0.145248;
+      min_pulse_width_high : 0.0726239;
+      min_pulse_width_low : 0.0726239;
     }
   }
 }

@@ -4,26 +4,27 @@
  Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 10228145d6680e11..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git 58cd10d79cce; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 2 --work build/char/work --out-dir build/views/lib --json build/char/results.json
+ Source tree: git e72700223f89; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
    pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,
    no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.
  TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dynamic operation'.
- Limits: max_transition of CLK and of D = the largest slew their tables cover; Q's min_capacitance =
+ Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its dff_as_div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+ Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
    the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
    which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
  Leakage (leakage_power, cell_leakage_power = mean of the 8 states): static power of the
-   stopped cell once its floating nodes have settled: the state's inputs held for 3000 us after it is set,
-   power of the supply and both input sources averaged over the last 500 us (char/README.md, 'Leakage').
+   stopped cell once it has settled: the state's inputs held for 3000 us after it is set,
+   power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
    Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 14.67 us; !CLK&D&Q at 14.68 us; CLK&!D&Q at 3.303 us; CLK&D&!Q at 17.42 us.
    A state that loses Q keeps its name; its value is the settled power with its inputs held.
- Generated 2026-12-18 04:10 UTC. Do not edit by hand: `make views` rewrites it.
+ Generated 2026-12-18 10:44 UTC. Do not edit by hand: `make views` rewrites it.
 */
 library (stqa_slow_1p08V_125C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-18 04:10 UTC";
+  date : "2026-12-18 10:44 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -66,6 +67,12 @@ library (stqa_slow_1p08V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+    index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+  }
+  lu_table_template (stqa_delay_5x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
     index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
   }
   cell (stqa_tspc_dff_1) {
@@ -176,6 +183,9 @@ library (stqa_slow_1p08V_125C) {
       rise_capacitance_range (0.00594544, 0.00629251);
       fall_capacitance : 0.00625971;
       fall_capacitance_range (0.00521415, 0.00625971);
+      min_period : 0.283874;
+      min_pulse_width_high : 0.141937;
+      min_pulse_width_low : 0.141937;
     }
     pin (D) {
       direction : "input";
@@ -230,6 +240,123 @@ library (stqa_slow_1p08V_125C) {
           );
         }
       }
+    }
+  }
+  /*
+   Library stqa_slow_1p08V_125C: cell stqa_tspc_div2_1, characterised in ngspice by char/characterise.py.
+   Corner slow: models cornerMOSlv.lib section mos_ss, 1.08 V, 125.0 C.
+   Netlist: build/pex/stqa_tspc_div2_1.spice (content sha256 8fd0faf2361b27a7..., char/spice.py netlist_digest),
+     made by: make pex (build/pex/stqa_tspc_div2_1.spice)
+     its first line: * stqa_tspc_div2_1: Magic extraction (extract style ngspice(), capacitance and coupling,
+   Source tree: git 31d507e31690+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
+   Area: prBoundary of build/cells/stqa_tspc_div2_1.gds.
+   Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
+   CLK->Q: Q toggles at every rising CLK edge; the bench clocks the cell to a known state first, and
+     cell_rise/rise_transition are from the edge where Q goes 0 -> 1, cell_fall/fall_transition from the one where it goes 1 -> 0.
+   No reset: the power-up state is not known; the benches read Q's state from the waveform.
+   TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dividers'.
+   Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+   Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
+     the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
+     which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
+   Leakage (leakage_power, cell_leakage_power = mean of the 4 states): static power of the
+     stopped cell once it has settled: the state's inputs held for 3000 us after it is set,
+     power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
+     Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&Q at 20.85 us; CLK&!Q at 67.51 us.
+     A state that loses Q keeps its name; its value is the settled power with its inputs held.
+   Generated 2026-12-18 10:46 UTC. Do not edit by hand: `make views` rewrites it.
+  */
+  cell (stqa_tspc_div2_1) {
+    area : 19.9584;
+    cell_footprint : "tspc_div2";
+    cell_leakage_power : 3.49505e+06;
+    leakage_power () {
+      value : 6795.97;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 6796.02;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 6.9833e+06;
+      when : "CLK&!Q";
+    }
+    leakage_power () {
+      value : 6.9833e+06;
+      when : "CLK&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.0989312;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.131554, 0.148079, 0.178607, 0.200252, 0.237173, 0.294993, 0.389472", \
+            "0.145693, 0.162325, 0.192977, 0.214672, 0.251653, 0.309534, 0.404059", \
+            "0.165796, 0.1825, 0.213205, 0.234907, 0.271896, 0.329804, 0.424379", \
+            "0.198198, 0.214849, 0.245465, 0.267127, 0.30408, 0.361986, 0.456608", \
+            "0.256352, 0.273898, 0.305121, 0.326846, 0.363777, 0.421615, 0.516205" \
+          );
+        }
+        rise_transition (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0367528, 0.0492533, 0.0780272, 0.102062, 0.147563, 0.224739, 0.356447", \
+            "0.0370499, 0.0495962, 0.0784062, 0.102435, 0.147898, 0.225008, 0.356656", \
+            "0.0372775, 0.0498673, 0.0787254, 0.102755, 0.148182, 0.225233, 0.356824", \
+            "0.0374463, 0.0501029, 0.0789869, 0.102998, 0.148372, 0.225358, 0.356902", \
+            "0.0430289, 0.0544953, 0.0815264, 0.104678, 0.149225, 0.225687, 0.356957" \
+          );
+        }
+        cell_fall (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.19179, 0.205014, 0.22863, 0.244874, 0.271936, 0.312791, 0.3781", \
+            "0.210059, 0.223307, 0.246982, 0.263267, 0.290346, 0.331205, 0.39658", \
+            "0.232476, 0.245742, 0.269448, 0.285751, 0.312838, 0.353699, 0.419109", \
+            "0.263935, 0.2772, 0.300893, 0.3172, 0.344279, 0.385131, 0.450546", \
+            "0.31246, 0.325765, 0.349472, 0.365782, 0.392867, 0.433714, 0.499117" \
+          );
+        }
+        fall_transition (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0299623, 0.038348, 0.0573728, 0.0729666, 0.10155, 0.14963, 0.232354", \
+            "0.0301267, 0.0385114, 0.0575224, 0.0730581, 0.101583, 0.149647, 0.2324", \
+            "0.0302745, 0.0386593, 0.0576557, 0.0731542, 0.101636, 0.149688, 0.232457", \
+            "0.0304014, 0.0387865, 0.0577704, 0.073238, 0.10169, 0.149729, 0.232504", \
+            "0.0308166, 0.0391272, 0.058006, 0.0734199, 0.101812, 0.149806, 0.232555" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.3294;
+      capacitance : 0.00632271;
+      rise_capacitance : 0.00577452;
+      rise_capacitance_range (0.00576862, 0.00577452);
+      fall_capacitance : 0.0068709;
+      fall_capacitance_range (0.00462158, 0.0068709);
+      min_period : 0.338296;
+      min_pulse_width_high : 0.169148;
+      min_pulse_width_low : 0.169148;
     }
   }
 }

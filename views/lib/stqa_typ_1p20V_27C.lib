@@ -4,26 +4,27 @@
  Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 10228145d6680e11..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git 58cd10d79cce; command: char/characterise.py --netlist build/pex/stqa_tspc_dff_1.spice --netlist-made-by make pex (build/pex/stqa_tspc_dff_1.spice) --gds build/cells/stqa_tspc_dff_1.gds --jobs 2 --work build/char/work --out-dir build/views/lib --json build/char/results.json
+ Source tree: git e72700223f89; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
    pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,
    no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.
  TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dynamic operation'.
- Limits: max_transition of CLK and of D = the largest slew their tables cover; Q's min_capacitance =
+ Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its dff_as_div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+ Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
    the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
    which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
  Leakage (leakage_power, cell_leakage_power = mean of the 8 states): static power of the
-   stopped cell once its floating nodes have settled: the state's inputs held for 3000 us after it is set,
-   power of the supply and both input sources averaged over the last 500 us (char/README.md, 'Leakage').
+   stopped cell once it has settled: the state's inputs held for 3000 us after it is set,
+   power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
    Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 119.4 us; !CLK&D&Q at 119.4 us; CLK&!D&Q at 25.44 us; CLK&D&!Q at 158.1 us.
    A state that loses Q keeps its name; its value is the settled power with its inputs held.
- Generated 2026-12-18 04:10 UTC. Do not edit by hand: `make views` rewrites it.
+ Generated 2026-12-18 10:44 UTC. Do not edit by hand: `make views` rewrites it.
 */
 library (stqa_typ_1p20V_27C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-18 04:10 UTC";
+  date : "2026-12-18 10:44 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -68,12 +69,18 @@ library (stqa_typ_1p20V_27C) {
     index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
     index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
   }
+  lu_table_template (stqa_delay_5x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+    index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+  }
   cell (stqa_tspc_dff_1) {
     area : 18.144;
     cell_footprint : "tspc_dff";
     cell_leakage_power : 121062;
     leakage_power () {
-      value : 179425;
+      value : 179426;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
@@ -176,6 +183,9 @@ library (stqa_typ_1p20V_27C) {
       rise_capacitance_range (0.00611575, 0.00651268);
       fall_capacitance : 0.00656308;
       fall_capacitance_range (0.00544457, 0.00656308);
+      min_period : 0.177828;
+      min_pulse_width_high : 0.088914;
+      min_pulse_width_low : 0.088914;
     }
     pin (D) {
       direction : "input";
@@ -230,6 +240,123 @@ library (stqa_typ_1p20V_27C) {
           );
         }
       }
+    }
+  }
+  /*
+   Library stqa_typ_1p20V_27C: cell stqa_tspc_div2_1, characterised in ngspice by char/characterise.py.
+   Corner typ: models cornerMOSlv.lib section mos_tt, 1.2 V, 27.0 C.
+   Netlist: build/pex/stqa_tspc_div2_1.spice (content sha256 8fd0faf2361b27a7..., char/spice.py netlist_digest),
+     made by: make pex (build/pex/stqa_tspc_div2_1.spice)
+     its first line: * stqa_tspc_div2_1: Magic extraction (extract style ngspice(), capacitance and coupling,
+   Source tree: git 31d507e31690+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
+   Area: prBoundary of build/cells/stqa_tspc_div2_1.gds.
+   Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
+   CLK->Q: Q toggles at every rising CLK edge; the bench clocks the cell to a known state first, and
+     cell_rise/rise_transition are from the edge where Q goes 0 -> 1, cell_fall/fall_transition from the one where it goes 1 -> 0.
+   No reset: the power-up state is not known; the benches read Q's state from the waveform.
+   TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dividers'.
+   Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+   Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
+     the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
+     which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
+   Leakage (leakage_power, cell_leakage_power = mean of the 4 states): static power of the
+     stopped cell once it has settled: the state's inputs held for 3000 us after it is set,
+     power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
+     Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&Q at 161.2 us; CLK&!Q at 471 us.
+     A state that loses Q keeps its name; its value is the settled power with its inputs held.
+   Generated 2026-12-18 10:46 UTC. Do not edit by hand: `make views` rewrites it.
+  */
+  cell (stqa_tspc_div2_1) {
+    area : 19.9584;
+    cell_footprint : "tspc_div2";
+    cell_leakage_power : 9.5204e+06;
+    leakage_power () {
+      value : 1.8455e+06;
+      when : "!CLK&!Q";
+    }
+    leakage_power () {
+      value : 1.84561e+06;
+      when : "!CLK&Q";
+    }
+    leakage_power () {
+      value : 1.71952e+07;
+      when : "CLK&!Q";
+    }
+    leakage_power () {
+      value : 1.71952e+07;
+      when : "CLK&Q";
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.108;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0839203, 0.0943414, 0.113741, 0.127551, 0.151143, 0.18811, 0.248505", \
+            "0.097281, 0.107768, 0.127229, 0.141054, 0.164664, 0.201659, 0.262089", \
+            "0.116361, 0.126832, 0.146246, 0.160041, 0.183625, 0.220619, 0.281083", \
+            "0.145465, 0.156171, 0.175632, 0.18941, 0.212952, 0.249906, 0.310366", \
+            "0.185881, 0.198226, 0.219438, 0.23379, 0.257829, 0.295113, 0.355468" \
+          );
+        }
+        rise_transition (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0230787, 0.0311561, 0.0497779, 0.0653584, 0.0948588, 0.144885, 0.230235", \
+            "0.0232604, 0.0313734, 0.0500275, 0.0656034, 0.0950745, 0.145056, 0.230362", \
+            "0.0233507, 0.0315152, 0.0502073, 0.0657778, 0.0952188, 0.145157, 0.230428", \
+            "0.0255664, 0.0331289, 0.0510462, 0.066332, 0.0955154, 0.145274, 0.230449", \
+            "0.0329132, 0.04029, 0.0566979, 0.0709929, 0.0989016, 0.147281, 0.231345" \
+          );
+        }
+        cell_fall (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.124954, 0.133324, 0.148187, 0.158311, 0.174991, 0.199867, 0.239303", \
+            "0.140087, 0.14847, 0.16335, 0.173492, 0.190165, 0.215034, 0.254496", \
+            "0.158085, 0.166471, 0.181356, 0.191504, 0.208174, 0.233038, 0.272507", \
+            "0.181076, 0.189468, 0.204361, 0.214514, 0.231189, 0.256055, 0.295521", \
+            "0.211262, 0.219674, 0.234555, 0.244687, 0.261332, 0.286162, 0.325674" \
+          );
+        }
+        fall_transition (stqa_delay_5x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.019187, 0.0244766, 0.0362331, 0.0457321, 0.0630054, 0.0919371, 0.141757", \
+            "0.0192935, 0.0245842, 0.0363319, 0.0457914, 0.0630284, 0.0919512, 0.141793", \
+            "0.0193717, 0.0246659, 0.0364036, 0.0458403, 0.0630573, 0.0919731, 0.141822", \
+            "0.019515, 0.0247826, 0.0364912, 0.045901, 0.0630972, 0.0919992, 0.141843", \
+            "0.0196842, 0.0249574, 0.0366094, 0.0459821, 0.0631623, 0.0921435, 0.142059" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.3294;
+      capacitance : 0.00662484;
+      rise_capacitance : 0.00602161;
+      rise_capacitance_range (0.00598571, 0.00602161);
+      fall_capacitance : 0.00722808;
+      fall_capacitance_range (0.00475746, 0.00722808);
+      min_period : 0.217716;
+      min_pulse_width_high : 0.108858;
+      min_pulse_width_low : 0.108858;
     }
   }
 }

@@ -2,7 +2,6 @@
 // do not edit by hand (`make views` rewrites it).
 // Specify delays: CLK->Q at CLK slew 0.0186 ns and load 0.001 pF; setup/hold at D slew
 // 0.0186 ns and CLK slew 0.0186 ns (the first index of each Liberty table), in ns.
-// Without specify delays (no cell of that name in the typ Liberty): stqa_tspc_div2_1.
 `timescale 1ns/1ps
 
 `celldefine
@@ -46,6 +45,10 @@ module stqa_tspc_div2_1 (Q, CLK);
   always @(posedge CLK) IQ <= ~IQ;
   buf (Q, IQ);
 
-  // no specify block: the typ Liberty holds no cell stqa_tspc_div2_1, so no delay is modelled
+  specify
+    specparam tCLK_Q_rise = 0.0839203;
+    specparam tCLK_Q_fall = 0.124954;
+    (posedge CLK => (Q +: 1'b1)) = (tCLK_Q_rise, tCLK_Q_fall);
+  endspecify
 endmodule
 `endcelldefine

@@ -6,12 +6,11 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Cells not built
 | item | reason |
 |---|---|
-| TSPC /2 divider cell (stqa_tspc_div2_1) | not built yet: no layout script, schematic or spec entry is committed. The tree is ready for it (every step runs over spec cells:, keyed by the cell's kind), but the kind div2 is not implemented by characterisation, the Verilog model generator, simcheck's bench or the lowest-frequency search: each stops naming the kind (tests/test_cell_kinds.py) |
-| static /2 divider cell (stqa_div2_1) | its hand-written schematic is committed (cells/netlist/stqa_div2_1.cdl: 26 transistors, active-low reset); no layout script, spec entry, extraction, Liberty or Verilog model yet, and the kind div2_reset is not implemented by the steps. Its reset recovery/removal and minimum pulse widths are not measured; on the schematic it divides only with CLK ramps up to about 100 ns (fast) to 200 ns (typ) 20-80 %, past which both latches are half open while the clock crosses mid-rail |
-| /2-3 divider cell | not built yet |
+| static /2 divider cell (stqa_div2_1) | not in the specification's cell list, so no gate runs on it as a cell: its hand-written schematic is committed (cells/netlist/stqa_div2_1.cdl: 26 transistors, active-low reset to Q = 0) and every step implements its kind div2_reset (characterisation, Liberty group, Verilog model, simcheck bench, lowest-frequency search, independent bench, kit comparison, toggle entry, fault list; tested on a copy of the specification with its entry, tests/cases/char/div_spec.py, on the schematic), but its layout is not routed: the 13 gate columns (21 sites) are placed and clean in the kit DRC, and the internal nets could not be routed in Metal1 and GatPoly on that floor plan. So it has no LEF, no Liberty in views/lib, no toggle-table rows, no extraction and no LVS. On the schematic it divides only with CLK ramps up to about 100 ns (fast) to 200 ns (typ) 20-80 %, past which both latches are half open while the clock crosses mid-rail |
+| /2-3 divider cell (stqa_tspc_div23_1) | not built yet: no schematic, layout or kind div23 (every step stops naming the kind) |
 | drive variants (e.g. a _2 or _4 output of the flip-flop) | not built yet |
-| a library of 8 to 12 cells | 1 cell built (stqa_tspc_dff_1) |
-| steps that still handle the flip-flop alone | the independent bench (char/indep/run_indep.py, run_lowfreq.py), the kit comparison (char/compare_kit.py) and the Liberty writer (char/liberty.py: the ff group, five pins) handle kind dff only and stop when the specification holds another cell (stqa/spec.py require_single); the block instantiates stqa_tspc_dff_1 by name; the signoff gate tests plant their DRC and abutment cases on the flip-flop only, while `make signoff-abut` loops over every cell |
+| a library of 8 to 12 cells | 2 cells built (stqa_tspc_dff_1, stqa_tspc_div2_1) |
+| the block's cells | the block instantiates stqa_tspc_dff_1 by name (block/prbs7) and uses no divider; the signoff gate tests plant their DRC and abutment cases on the flip-flop only, while `make signoff-abut` puts every spec cell beside itself, each other and the kit's cells |
 | flip-flop 9 sites wide (4.32 um) | the drawn cell is 10 sites (4.80 um); no arrangement found that is 9 sites wide with one metal layer |
 
 ## stqa: what the rule families leave out
@@ -22,14 +21,15 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | kit cell beside kit cell | the template rules were measured on the kit's cells and checked in DRC only for template cells beside ten kit cells (tests/test_stqa_template.py); no array of kit cells beside each other was run |
 | routing tracks of the flow | ACCESS_POINTS judges the tracks of the kit's technology LEF (Metal1 horizontal, pitch 0.42; Metal2 vertical, pitch 0.48); the flow platform's track script gives Metal1 a 0.48 and Metal2 a 0.42 pitch, and the block is routed on those |
 | latch-up in the kit DRC | in one run of the kit DRC (extra rules, flat) on the planted distance cases, LU.a missed a P+Activ 20.0043 um from its tie on a diagonal and LU.b flagged no N+Activ at all, not even 20.005 um straight (the deck flags a shape only when no part of it is within reach); the stqa rules TAPS_NWELL_DIST and TAPS_SUBSTRATE_DIST catch all four. The lone-cell DRC is therefore not a latch-up sign-off of a wide cell |
-| Liberty area of a large cell | char/liberty.py writes area with 6 significant digits: a cell of 100 um2 or more with a 4-decimal area would be cut short and fail VIEWS_AREA (stqa_tspc_dff_1, 18.144 um2, is not affected) |
 | DigiBnd | the Layout Rules (section 8.1 DigiBnd Layer) ask that DigiBnd enclose the complete layout of digital components of IHP's standard digital libraries; the kit's cells hold none (reports/stqa_kit.md), nor do ours, and whether the routed block needs it was not checked |
 
 ## Corners, views and entries not built
 | item | reason |
 |---|---|
 | internal_power tables in Liberty | not characterised yet: the power of the cell with a running clock is not in the Liberty (its leakage_power is the stopped cell's, see below) |
-| CLK min_period / min_pulse_width in Liberty, and a maximum CLK slew for the dynamic cell | not written yet: char/toggle.py liberty_clock_limits gives min_period and the pulse widths per Liberty corner from reports/toggle.md (typ = tt 27 C, slow = ss 125 C, fast = ff -40 C), but char/liberty.py does not write them and no STA reads them; for the flip-flop the table's figure is that of the divide-by-two loop with the kit's inverter, not the flip-flop's own minimum period |
+| clock limits of the flip-flop | the flip-flop's CLK min_period and min_pulse_width in Liberty are those of its toggle-table row, the flip-flop wired as a divide-by-two with the kit's sg13g2_inv_1 from Q to D, not the flip-flop's own minimum period with another D path |
+| CLK pulse width of stqa_tspc_div2_1 in STA | OpenSTA applies the divider's min_period but checks its min_pulse_width_high/low against 0 (the cell's only input is its clock; char/README.md): a clock of a duty other than 50 % is not checked for that cell |
+| CLK slew of stqa_tspc_div2_1 | its Liberty tables and CLK max_transition stop at 0.3294 ns: at fast with a 0.6408 ns CLK slew the schematic glitched on the falling ramp (char/README.md); slower clock edges are outside its Liberty |
 | full 7 x 7 tables of the kit's index | CLK->Q tables are 6 x 7: the kit's index up to 0.6408 ns and 0.108 pF plus 0.05 ns, 0.005 pF and 0.015 pF of this library's own (the kit's 1.263 and 2.5074 ns, 0.18 and 0.3 pF are left out: the block's limits are 0.5 ns and 0.1 pF, spec block.limits); setup/hold tables are 3 x 3 of the kit's index (spec characterisation.constraint_index_ns): at the block's setup/hold points their interpolation was within tolerances.independent_vs_table in one measurement (typ hold 2.4 ps under a direct bisection, 2.7 ps allowed), and no gate checks those points |
 | setup/hold bisection at the 1 ps step | runs at a 5 ps maximum step (spec characterisation.constraint_max_step_ps); char/step_compare.py bisects 6 points (3 a corner) at 5 ps and at 1 ps, and reports/step_compare.md gives both: table values within 0.14 ps (one bisection step), reference CLK->Q within 0.11 ps |
 | leakage of a dynamic cell | leakage_power is the settled power of the stopped cell (inputs held 3000 us, the last 500 us averaged, settle rule in spec characterisation.leakage_*), checked by char/indep/dff_leak.sp; four states lose Q before they settle (the Liberty header and char/README.md name them, with their times); at fast (1.32 V, -40 C) the settled CLK-low states draw about 11.7 uW (a floating node settles part-way between the rails), against 179 nW at typ: a design weakness of the stopped cell, no limit of the specification; the power with a running clock is not characterised |
@@ -42,15 +42,15 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Figures not met or not reported yet
 | item | reason |
 |---|---|
-| highest toggle rate of each cell | stqa_tspc_dff_1 wired as a divide-by-two only (reports/toggle.md, `make toggle`, re-checked by `make toggle-check` in CI): worst 3491 MHz (ss, -40 C), on the extracted netlist at one load (0.005 pF), one slew (0.0186 ns), 50 % duty; the divider cells are not built |
-| lowest toggle rate of each cell | reports/toggle.md gives stqa_tspc_dff_1 as a divide-by-two at tt/ss/ff x -40/27/125 C: worst 5790 kHz (ff, 125 C); in its lowest-rate searches a run that ngspice stops ('Timestep too small', at the precharged node once it has leaked to its switching point) counts as not dividing, which can only push the figure up (the table counts them, 0 to 5 a search), and ss -40 C (118 Hz) lies just above the 100 Hz floor. Besides: stqa_tspc_dff_1 only (reports/lowfreq.md by `make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)): six clocked cases, the divide-by-two wiring with the kit's inverter among them, at 50 % duty, one load (0.001 pF) and one slew (0.174 ns), typ and slow (spec lowfreq.corners): not fast (-40 C), where leakage is least and the lowest rate is expected lowest, which was not measured; other loads, slews, duty cycles and any other cell are not searched; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run the search itself (about 8 minutes on two jobs) |
+| highest toggle rate of each cell | reports/toggle.md (`make toggle`, re-checked by `make toggle-check` in CI) gives stqa_tspc_dff_1 as a divide-by-two with the kit's inverter (worst 3491 MHz, ss -40 C) and stqa_tspc_div2_1 (worst 2726 MHz, ss -40 C), on the extracted netlists at one load (0.005 pF), one slew (0.0186 ns), 50 % duty; the static divider has no rows (not in the cell list). The TSPC divider's highest rate is below that of the flip-flop with the kit's inverter at every corner (tt 27 C: 4593 against 5623 MHz): a design weakness of the cell as drawn, not examined further |
+| lowest toggle rate of each cell | reports/toggle.md gives both cells at tt/ss/ff x -40/27/125 C: stqa_tspc_dff_1 as a divide-by-two worst 5790 kHz (ff, 125 C), stqa_tspc_div2_1 worst 1470 kHz (ff, 125 C); in the lowest-rate searches a run that ngspice stops ('Timestep too small', at the precharged node once it has leaked to its switching point) counts as not dividing, which can only push the figure up (the table counts them, 0 to 5 a search), and ss -40 C (118 Hz and 135 Hz) lies just above the 100 Hz floor. Besides, reports/lowfreq.md (`make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)) searches each cell at typ and slow only (spec lowfreq.corners), at one load (0.001 pF), one slew (0.174 ns) and 50 % duty; not fast (-40 C), where leakage is least; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run either search itself |
 | power against the kit's own cells | not tabulated yet (area, CLK->Q, setup and hold are, by `make char-report`) |
 | hold time of stqa_tspc_dff_1 | positive (0.034 ns typ, 0.054 ns slow, 0.024 ns fast at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
 
 ## Demonstrator
 | item | reason |
 |---|---|
-| PRBS clocked through our divider | no divider cell yet: the block is clocked directly by its clock port |
+| PRBS clocked through our divider | not built yet: the block is clocked directly by its clock port; stqa_tspc_div2_1 exists now, the block does not use it |
 | clock tree | the flow's CTS buffers are removed (block/prbs7/scripts/post_cts.tcl) so the eight flip-flops sit on the clock net directly |
 | min/max RC pair per corner | the platform ships one extraction rule set (OpenRCX, rcx_patterns.rules); typ, slow and fast all read the same 6_final.spef (spec block.corner_rc) |
 | multi-corner timing inside the flow | the flow's placement, resizing and repair time with the typ Liberty alone (the platform sets LIB_FILES = TYP_LIB_FILES and no CORNERS); slow and fast are judged by the sign-off STA only (block/prbs7/scripts/sta_block.py) |
