@@ -19,6 +19,22 @@ Row-ready standard-cell work for the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_RO
 
 What is not built or not met yet is listed in `UNMET.md`, which CI prints.
 
+### The TSPC divide-by-two against the kit
+
+From `reports/figures.md` (`make report` at commit db6ca91) and `reports/toggle.md` (`make toggle`
+at commit 12b3035), on the extracted netlists; the kit's divide-by-two is `sg13g2_dfrbp_1` with
+`sg13g2_inv_1` from Q to D, extracted from the kit's GDS the same way:
+
+| typ (mos_tt, 1.2 V, 27 C) | stqa_tspc_div2_1 | kit dfrbp_1 + inv_1 |
+|---|---|---|
+| area um2 | 19.958 | 58.061 |
+| CLK->Q rise / fall ns (0.0186 ns, 0.001 pF) | 0.0838 / 0.1256 | 0.2166 / 0.2071 |
+| energy per input cycle at 1 GHz fJ | 28.9 | 79.0 |
+
+Its highest input rate is 4593 MHz at tt 27 C and 2726 MHz at worst (ss -40 C); its lowest is
+4.4 kHz at tt 27 C and 1470 kHz at worst (ff 125 C): below that the dynamic nodes leak away
+and it stops dividing. Both tables hold all three corners.
+
 ## Two commands on a fresh machine
 
 ```
@@ -223,7 +239,7 @@ run for each cell.
 | `make block-ci` | the PRBS block: RTL and netlist simulation, OpenROAD flow, OpenSTA at typ, slow and fast (a verdict per corner and kind), the CLK->Q figures STA read for the worst paths' flip-flops against the independent bench (`block-indep`), kit DRC and LVS of the routed GDS, simulation of the routed netlist, `build/block/report.md` |
 | `make lowfreq` | `build/reports/lowfreq.md`: how long each state holds with the clock stopped, and the lowest clock frequency searched over every state and transition, the flip-flop wired as a divide-by-two with the kit's inverter among them, at typ and slow (spec lowfreq.corners; not fast, see char/README.md) (char/retention.py; about 5 minutes with 3 jobs, not run by `make all` or CI) |
 | `make lowfreq-check` | the committed `reports/lowfreq.md` against the independent bench (char/indep/run_lowfreq.py): every case passes at the figure x 1.03, the limiting case fails at x 0.97, each retention time within 5 % |
-| `make toggle` | `build/reports/toggle.md`: the highest and the lowest input frequency at which each entry of the specification's `toggle` section (today stqa_tspc_dff_1 wired as a divide-by-two with the kit's inverter) divides correctly with full swing, at tt/ss/ff x -40/27/125 C, on the extracted netlist (char/toggle.py; about 12 minutes with 2 jobs, not run by `make all` or CI); `make views-toggle` (part of `make views`) copies it to `reports/toggle.md` |
+| `make toggle` | `build/reports/toggle.md`: the highest and the lowest input frequency at which each entry of the specification's `toggle` section (stqa_tspc_dff_1 wired as a divide-by-two with the kit's inverter, stqa_tspc_div2_1 dividing by itself) divides correctly with full swing, at tt/ss/ff x -40/27/125 C, on the extracted netlists (char/toggle.py; about 10 minutes with `TOGGLE_JOBS=6` for the two cells on a shared 8-core machine, not run by `make all` or CI); `make views-toggle` (part of `make views`) copies it to `reports/toggle.md` |
 | `make toggle-check` | the committed `reports/toggle.md` re-simulated (tests/test_toggle.py): at each cell's worst highest rate x 0.97 divides and x 1.03 fails, at its worst lowest rate x 1.03 divides and x 0.97 fails |
 | `make report` | `build/reports/figures.md`: cell size, timing against the kit's flip-flops, the lowest clock frequency (quoted from `reports/lowfreq.md`), block figures (with the kit flip-flop comparison run, `make block-kitff`), stamped with command and commit |
 | `make check-views` | the committed LEF, Verilog model and figures report against the fresh ones in `build/` |
