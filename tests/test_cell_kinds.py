@@ -4,7 +4,9 @@ model, simulation check, planted faults, lowest-frequency search) refuses a kind
 implement, naming it (stqa.spec.KindNotImplemented), and never skips the cell.
 
 The specifications here are edited copies (dicts or files under tmp_path) of spec/spec.yaml;
-the dividers' entries are written here to show the refusal, not cells of the library.
+the entries named nokit_* are written here, not cells of the library: one of each divider kind
+the steps implement (div2, div2_reset), which they accept, and one of the kind not implemented
+yet (div23), which they refuse.
 """
 import copy
 import os
@@ -28,7 +30,7 @@ PY = os.environ.get("PYTHON_EXE") or sys.executable
 FLOP = "stqa_tspc_dff_1"
 LIB = ROOT / spec.load()["corners"]["typ"]["liberty"]
 
-# entries of the kinds not implemented yet, as the specification would hold them
+# entries of the divider kinds, as the specification would hold them
 DIVIDERS = {
     "nokit_div2": {"kind": "div2", "pins": ["Q", "CLK", "VDD", "VSS"],
                    "directions": {"Q": "output", "CLK": "input", "VDD": "inout",
@@ -42,6 +44,17 @@ DIVIDERS = {
                                    "VDD": "inout", "VSS": "inout"}, "clock_pin": "CLK",
                     "taps": "own"},
 }
+IMPLEMENTED = ["nokit_div2", "nokit_div2r"]
+UNIMPLEMENTED = ["nokit_div23"]
+
+
+def one_cell(text, cell):
+    """A Liberty library text cut down to the one cell group `cell` (header and templates kept)."""
+    first = text.index("\n  cell (") + 1
+    start = text.index(f"  cell ({cell})")
+    nxt = text.find("\n  cell (", start + 1)
+    end = nxt + 1 if nxt >= 0 else text.rstrip().rindex("}")
+    return text[:first] + text[start:end] + "}\n"
 
 
 def spec_with(**cells):
@@ -104,7 +117,7 @@ def test_cell_list_command(tmp_path):
     assert r.returncode == 0 and r.stdout.split() == spec.cells(), r.stderr
     sp = spec_with(**DIVIDERS)
     r = _cli(tmp_path, yaml.safe_dump(sp, sort_keys=False))
-    assert r.returncode == 0 and r.stdout.split() == [FLOP, *DIVIDERS], r.stderr
+    assert r.returncode == 0 and r.stdout.split() == [*spec.cells(), *DIVIDERS], r.stderr
     for bad in (text.replace("\ncells:", "\nnocells:"), text[: len(text) // 3] + "\n  : [",
                 text.replace("    kind: dff\n", "")):
         r = _cli(tmp_path, bad)
@@ -114,8 +127,14 @@ def test_cell_list_command(tmp_path):
     assert r.returncode == 2 and r.stdout == ""
 
 
-# ------------------------------------------------ each keyed step: dff runs, the others refused
-@pytest.mark.parametrize("cell", sorted(DIVIDERS))
+# ------------------------------- each keyed step: dff, div2 and div2_reset run, div23 refused
+def test_characterisation_accepts_the_divider_kinds():
+    sp = spec_with(**DIVIDERS)
+    for cell in [FLOP, *IMPLEMENTED]:
+        assert characterise.arcs(cell, sp)
+
+
+@pytest.mark.parametrize("cell", UNIMPLEMENTED)
 def test_characterisation_refuses_unimplemented_kind(cell):
     sp = spec_with(**DIVIDERS)
     assert characterise.arcs(FLOP, sp)
@@ -123,7 +142,7 @@ def test_characterisation_refuses_unimplemented_kind(cell):
         characterise.arcs(cell, sp)
 
 
-@pytest.mark.parametrize("cell", sorted(DIVIDERS))
+@pytest.mark.parametrize("cell", UNIMPLEMENTED)
 def test_verilog_model_refuses_unimplemented_kind(cell):
     sp = spec_with(**DIVIDERS)
     text = LIB.read_text()
@@ -135,10 +154,11 @@ def test_verilog_model_refuses_unimplemented_kind(cell):
 def test_verilog_model_has_a_module_for_every_cell():
     """Two cells of kind dff: one module each, in the specification's order, each from its own
     Liberty cell (here the flip-flop's cell group copied under the other name)."""
-    text = LIB.read_text()
+    text = one_cell(LIB.read_text(), FLOP)
     sp = spec_with(nokit_dff_copy=copy.deepcopy(spec.load()["cells"][FLOP]))
-    start = text.index(f"  cell ({FLOP})")
+    sp["cells"] = {c: sp["cells"][c] for c in (FLOP, "nokit_dff_copy")}
     end = text.rstrip().rindex("}")
+    start = text.index(f"  cell ({FLOP})")
     two = text[:end] + text[start:end].replace(f"cell ({FLOP})", "cell (nokit_dff_copy)") + "}\n"
     v = gen_verilog.verilog_text(two, "x", None, sp)
     assert v.index(f"module {FLOP} ") < v.index("module nokit_dff_copy ")
@@ -147,7 +167,7 @@ def test_verilog_model_has_a_module_for_every_cell():
         gen_verilog.verilog_text(text, "x", None, sp)
 
 
-@pytest.mark.parametrize("cell", sorted(DIVIDERS))
+@pytest.mark.parametrize("cell", UNIMPLEMENTED)
 def test_simcheck_refuses_unimplemented_kind(tmp_path, cell):
     p = tmp_path / "spec.yaml"
     p.write_text(yaml.safe_dump(spec_with(**DIVIDERS), sort_keys=False))
@@ -162,10 +182,11 @@ def test_simcheck_refuses_unimplemented_kind(tmp_path, cell):
                        spec=spec_with(**DIVIDERS))
 
 
-@pytest.mark.parametrize("cell", sorted(DIVIDERS))
+@pytest.mark.parametrize("cell", UNIMPLEMENTED)
 def test_lowfreq_search_refuses_unimplemented_kind(cell):
     sp = spec_with(**DIVIDERS)
-    assert retention.plan([FLOP], sp) == {FLOP: "dff"}
+    assert retention.plan([FLOP, *IMPLEMENTED], sp) == {FLOP: "dff", "nokit_div2": "div2",
+                                                       "nokit_div2r": "div2_reset"}
     with pytest.raises(spec.KindNotImplemented, match=f"kind '{DIVIDERS[cell]['kind']}'"):
         retention.plan([FLOP, cell], sp)
 
@@ -182,10 +203,9 @@ def test_faults_by_kind():
     assert all(ids.values())
 
 
-
 def test_liberty_merge_keeps_one_cell_as_is():
     """One cell: the merged Liberty is the cell's text unchanged; two: one library, both cells."""
-    text = LIB.read_text()
+    text = one_cell(LIB.read_text(), FLOP)
     assert characterise.merge_liberty([text]) == text
     other = text.replace(f"cell ({FLOP})", "cell (nokit_dff_copy)")
     two = characterise.merge_liberty([text, other])
