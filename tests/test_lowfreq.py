@@ -279,8 +279,10 @@ def _div_state(text, corner, cell, held):
     return found[0] if found else None
 
 
-# damages of a divider's part; a plant that needs a lost (held) state is skipped at a corner
-# where the report has none (pytest.skip names it)
+# damages of a divider's part. A plant that needs a lost (or a held) state is made only at the
+# corners where the cell's part has one: for a spec cell read from the committed report when the
+# cases are collected (PLANT_NEEDS), so no case is skipped; test_state_plants_reach_every_cell
+# shows each such plant still reaches every dynamic divider at some corner.
 DIV_PLANTS = {
     "doubled": (DYNAMIC_DIVS, lambda t, c, d: damage.div_scale_figure(t, c, d, 2.0)),
     "halved": (DYNAMIC_DIVS, lambda t, c, d: damage.div_scale_figure(t, c, d, 0.5)),
@@ -307,16 +309,36 @@ def _phase_damaged(text, corner, cell):
         return damage.div_phase_lost(text, corner, cell, "low",
                                      float(LF["retention"]["hold_us"]) / 2)
     return damage.div_scale_phase(text, corner, cell, "low", 2.0)
-DIV_PLANT_CASES = [(p, d) for p, (cells, _) in DIV_PLANTS.items() for d in cells]
+PLANT_NEEDS = {"held_as_lost": True, "state_over_tol": False, "state_under_tol": False}
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("plant,cell", DIV_PLANT_CASES)
+def _plant_applies(plant, cell, corner):
+    """False only where the committed report shows the spec cell has no state of the kind the
+    plant needs at that corner (a cell studied fresh by the tests gets every case; a missing or
+    garbled report fails the collection, never drops a case)."""
+    if plant not in PLANT_NEEDS or cell not in CELLS:
+        return True
+    return _div_state(COMMITTED.read_text(), corner, cell, PLANT_NEEDS[plant]) is not None
+
+
+DIV_PLANT_CASES = [(p, d, c) for p, (cells, _) in DIV_PLANTS.items() for d in cells
+                   for c in CORNERS if _plant_applies(p, d, c)]
+
+
+def test_state_plants_reach_every_cell():
+    """Each plant that needs a lost or held state damages every divider it applies to at one
+    corner at least."""
+    for plant in PLANT_NEEDS:
+        for cell in DIV_PLANTS[plant][0]:
+            assert any(p == plant and d == cell for p, d, _ in DIV_PLANT_CASES), (plant, cell)
+
+
+@pytest.mark.parametrize("plant,cell,corner", DIV_PLANT_CASES)
 def test_planted_divider_damage_fails_only_its_corner(plant, cell, corner, texts, div_benches):
     fresh = texts[cell]
-    needs = {"held_as_lost": True, "state_over_tol": False, "state_under_tol": False}
-    if plant in needs and _div_state(fresh, corner, cell, needs[plant]) is None:
-        pytest.skip(f"{cell} {corner}: no {'held' if needs[plant] else 'lost'} state reported")
+    if plant in PLANT_NEEDS:
+        assert _div_state(fresh, corner, cell, PLANT_NEEDS[plant]) is not None, \
+            f"{cell} {corner}: no {'held' if PLANT_NEEDS[plant] else 'lost'} state to damage"
     bad = DIV_PLANTS[plant][1](fresh, corner, cell)
     assert bad != fresh
     probs = indep.check(bad, div_benches[cell], jobs=JOBS, fail_fast=True)
