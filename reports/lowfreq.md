@@ -1,6 +1,6 @@
 # Retention and lowest clock frequency of stqa_tspc_dff_1 (char/retention.py)
 
-Made by `make lowfreq CHAR_CELLS='stqa_tspc_dff_1 stqa_tspc_div2_1' PEX_CELLS='stqa_tspc_dff_1 stqa_tspc_div2_1'` (char/retention.py) at commit 44f5d353f875.
+Made by `make lowfreq` (char/retention.py) at commit 6ad360631bd4.
 
 Netlist build/pex/stqa_tspc_dff_1.spice; every setting from spec/spec.yaml, section lowfreq. Load 0.001 pF on Q, input slew 0.174 ns, Q counts as lost or not reached 10 % of VDD from its rail, trap integration.
 
