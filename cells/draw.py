@@ -174,17 +174,33 @@ class Rows:
     centred: contacts, each between two gates of one row, placed after all other columns
     midway between their gates (and at least their at_least)."""
 
-    def __init__(self, n, p, n_w, p_w, at_least=None, centred=()):
+    def __init__(self, n, p, n_w, p_w, at_least=None, centred=(), n_y0=None, p_y1=None):
         self.items = {"N": self._parse("N", n), "P": self._parse("P", p)}
         widths = {"N": n_w, "P": p_w}
+        edges = {"N": N_Y0 if n_y0 is None else n_y0, "P": P_Y1 if p_y1 is None else p_y1}
         self.stripes = {}
+        self.gate_w = {}          # (row, gate col) -> device width, where given a gate
         for row, stripes in self.items.items():
             w = widths[row]
             w = list(w) if isinstance(w, (list, tuple)) else [w] * len(stripes)
             if len(w) != len(stripes):
                 raise ValueError(f"{row} row: {len(stripes)} stripes, {len(w)} widths")
-            self.stripes[row] = [(s, (N_Y0, N_Y0 + wi) if row == "N" else (P_Y1 - wi, P_Y1))
-                                 for s, wi in zip(stripes, w)]
+            e = edges[row]
+            e = list(e) if isinstance(e, (list, tuple)) else [e] * len(stripes)
+            if len(e) != len(stripes):
+                raise ValueError(f"{row} row: {len(stripes)} stripes, {len(e)} row edges")
+            out = []
+            for s, wi, ei in zip(stripes, w, e):
+                if isinstance(wi, (list, tuple)):
+                    # one width a gate of the stripe (stepped Activ, see Cell.rows)
+                    gates = [c for k, _, c in s if k == "g"]
+                    if len(wi) != len(gates):
+                        raise ValueError(f"{row} row: {len(gates)} gates, {len(wi)} widths")
+                    for c, wg in zip(gates, wi):
+                        self.gate_w[(row, c)] = wg
+                    wi = max(wi)
+                out.append((s, (ei, ei + wi) if row == "N" else (ei - wi, ei)))
+            self.stripes[row] = out
         self.centred = set(centred)
         self._place(at_least or {})
         self.n_y1 = max(y1 for _, (_, y1) in self.stripes["N"])   # top of the N row
@@ -285,6 +301,20 @@ class Rows:
                 self.warnings.append(f"Cnt.f (contact {c} to the gate on {g2})")
         self.x = x
 
+    def contact_span(self, row, col):
+        """(y0, y1) of the Activ under contact column col of row: the stripe's, or, where the
+        stripe's gates have their own widths, that of the wider gate beside the contact."""
+        for s, (y0, y1) in self.stripes[row]:
+            for i, (k, _, c) in enumerate(s):
+                if k == "c" and c == col:
+                    ws = [self.gate_w[(row, s[j][2])] for j in (i - 1, i + 1)
+                          if 0 <= j < len(s) and (row, s[j][2]) in self.gate_w]
+                    if not ws:
+                        return y0, y1
+                    w = max(ws)
+                    return (y0, y0 + w) if row == "N" else (y1 - w, y1)
+        raise KeyError(f"{row} row has no contact column {col}")
+
     def stripe_of(self, row, col):
         """(y0, y1) of the Activ stripe that holds contact column col in row."""
         for s, ys in self.stripes[row]:
@@ -370,21 +400,27 @@ class Cell:
         return width
 
     # ---- devices -----------------------------------------------------------------------
-    def rows(self, n, p, n_w, p_w, at_least=None, centred=()):
+    def rows(self, n, p, n_w, p_w, at_least=None, centred=(), n_y0=None, p_y1=None):
         """Place the N and P rows (Rows, same arguments) and draw their Activ stripes and
         gates (a gate's GatPoly spans the rows it crosses, Gat.c beyond); returns the Rows,
         whose x holds the columns."""
-        rows = Rows(n, p, n_w, p_w, at_least, centred)
+        rows = Rows(n, p, n_w, p_w, at_least, centred, n_y0, p_y1)
         self.rows_ = rows
         self.warnings += rows.warnings
         x = vars(rows.x)
         gate_rows = {}
         for row, stripes in rows.stripes.items():
             for s, (y0, y1) in stripes:
-                self.box(L_ACTIV, x[s[0][2]] - ACT_END, y0, x[s[-1][2]] + ACT_END, y1)
+                if not any((row, c) in rows.gate_w for k, _, c in s if k == "g"):
+                    self.box(L_ACTIV, x[s[0][2]] - ACT_END, y0, x[s[-1][2]] + ACT_END, y1)
+                else:
+                    self._stepped(rows, row, s, y0, y1)
                 for k, _, c in s:
                     if k == "g":
-                        gate_rows.setdefault(c, []).append((y0, y1))
+                        gw = rows.gate_w.get((row, c))
+                        gate_rows.setdefault(c, []).append(
+                            (y0, y1) if gw is None else
+                            ((y0, y0 + gw) if row == "N" else (y1 - gw, y1)))
                 if row == "N":
                     self.expect(NWELL_Y0 - y1 >= NW_SPACE_NACT - EPS, "NW.d")
                     self.expect(PSD_Y0 - y1 >= max(PSD_SPACE_NGATE, PSD_SPACE_NACT) - EPS, "pSD.j")
@@ -398,6 +434,28 @@ class Cell:
             y1 = max(b for _, b in spans) + GAT_ENDCAP
             self.box(L_GATPOLY, x[c] - HALF_GATE, y0, x[c] + HALF_GATE, y1)
         return rows
+
+    def _stepped(self, rows, row, s, y0, y1):
+        """Activ of a stripe whose gates have their own widths: each gate's device from the
+        middle of the node on its left to that on its right, and each contact column
+        ACT_END around its contacts as high as its wider neighbour (Rows.contact_span). A
+        narrower gate beside a wider contact needs its GatPoly Gat.d from the step (the script
+        places it: CH + GAT_ACT_SPACE - (CH - HALF_GATE - ACT_END) more than CH)."""
+        x = vars(rows.x)
+        xs = []
+        for i, (k, _, c) in enumerate(s):
+            if k == "u":
+                xs.append((x[s[i - 1][2]] + x[s[i + 1][2]]) / 2)
+            else:
+                xs.append(x[c])
+        for i, (k, _, c) in enumerate(s):
+            if k == "g":
+                w = rows.gate_w[(row, c)]
+                ya, yb = (y0, y0 + w) if row == "N" else (y1 - w, y1)
+                self.box(L_ACTIV, xs[i - 1], ya, xs[i + 1], yb)
+            elif k == "c":
+                ya, yb = rows.contact_span(row, c)
+                self.box(L_ACTIV, x[c] - ACT_END, ya, x[c] + ACT_END, yb)
 
     def gate_pad(self, x_gate, x_cnt, y):
         """A gate contact: Cont at (x_cnt, y) in a GatPoly pad PAD high (Cnt.d) that reaches
@@ -413,7 +471,7 @@ class Cell:
         Activ stripe, from its top (or bottom), at most max_n; returns (ylo, yhi), the outer
         edges of the contacts placed."""
         xc = getattr(self.rows_.x, col)
-        y0, y1 = self.rows_.stripe_of(row, col)
+        y0, y1 = self.rows_.contact_span(row, col)
         self.contacted.add((row, col))
         lo = y0 + CNT_ACT_ENC
         hi = y1 - CNT_ACT_ENC
