@@ -17,6 +17,11 @@ The two local clocks run in GatPoly, not in Metal1: CKB on a GatPoly rail under 
 joining the CKB gate columns k1, k2 and k5, CKP on a GatPoly rail over the P row joining the
 CKP gate columns k3 and k6. Over a rail the rows of the other gates keep Gat.b to it (N row
 raised, P row lowered there).
+
+State: devices, rails, ties, supply straps and a Metal1 cap over each signal contact are drawn
+(kit DRC clean); the signal nets between the rows (A, B, C, E, F, RESET_B, the clock sources
+and the pins CLK, RESET_B, Q) are not routed: the cell does not pass LVS yet. Routing them in
+Metal1 and GatPoly alone was not achieved for this floor plan (see the unmet list).
 """
 import os
 import sys
