@@ -28,8 +28,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 import draw  # noqa: E402
-from draw import (CNT_W, GAT_ACT_SPACE, GAT_SPACE, GAT_W, GRID, HALF_CNT, L_GATPOLY,  # noqa: E402
-                  M1_AREA, M1_ENDCAP, N_Y0, NTIE_Y0, P_Y1, TIE_Y1)
+from draw import (CNT_ACT_ENC, CNT_PITCH, CNT_W, GAT_ACT_SPACE, GAT_SPACE, GAT_W,  # noqa: E402
+                  GRID, L_GATPOLY, M1_AREA, M1_ENDCAP, N_Y0, NTIE_Y0, P_Y1, TIE_Y1)
 
 CELL = "stqa_div2_1"
 
@@ -62,20 +62,27 @@ N_Y0_RAIL = RAIL_B[1] + GAT_SPACE + draw.GAT_ENDCAP
 P_Y1_RAIL = RAIL_T[0] - GAT_SPACE - draw.GAT_ENDCAP
 N_EDGE = (N_Y0, N_Y0_RAIL, N_Y0, N_Y0)
 P_EDGE = (P_Y1, P_Y1, P_Y1_RAIL, P_Y1, P_Y1)
-# a gate narrower than the contact beside it keeps Gat.d from the Activ step there
-STEP = HALF_CNT + draw.CNT_ACT_ENC + GAT_ACT_SPACE + GAT_W / 2
+
+
+def fit(rows, row, col):
+    """Contacts that fit a contact column of a stepped stripe: in the narrower neighbouring
+    device's span (Cell._stepped), from the row's outer edge; None for a plain stripe."""
+    for i, (s, _) in enumerate(rows.stripes[row]):
+        if (row, i) not in rows.gate_w:
+            continue
+        gates = [t[2] for t in s if t[0] == "g"]
+        for j, t in enumerate(s):
+            if t[0] == "c" and t[2] == col:
+                near = [rows.gate_w[row, i][gates.index(s[k][2])]
+                        for k in (j - 1, j + 1) if 0 <= k < len(s)]
+                w = min(near)
+                return max(1, int((w - 2 * CNT_ACT_ENC - CNT_W) / CNT_PITCH + 1e-6) + 1)
+    return None
 
 
 def build():
     c = draw.Cell(CELL)
-    rows = c.rows(N_ROW, P_ROW, N_W, P_W, n_y0=N_EDGE, p_y1=P_EDGE, at_least={
-        "c1": lambda x: x.k5 + STEP,          # MN12 (0.42) beside MN8's contact (0.52)
-        "c2": lambda x: x.k6 + STEP,          # MN8 (0.52) beside MN4's contact (0.64)
-        "k9": lambda x: x.c4 + STEP,          # MN11 (0.42) beside MN5's contact (0.64)
-        "k3": lambda x: x.b1 + STEP,          # MP12 (0.42) beside MP8's contact (0.64)
-        "k8": lambda x: x.pd1 + STEP,         # MP5 (0.42) beside MP4's contact (0.64)
-        "d1": lambda x: x.k11 + STEP,         # MN9/MP9 (0.42) beside MN13/MP13's contact
-    })
+    rows = c.rows(N_ROW, P_ROW, N_W, P_W, n_y0=N_EDGE, p_y1=P_EDGE)
     x = rows.x
     c.template()
     hg = GAT_W / 2
@@ -88,15 +95,16 @@ def build():
         c.box(L_GATPOLY, k - hg, P_Y1_RAIL, k + hg, RAIL_T[1])
     # ---- supplies
     for col in ("a1", "b2", "c4", "d1"):
-        c.to_rail("N", col)
+        c.to_rail("N", col, max_n=fit(rows, "N", col))
     for col in ("a1", "pc0", "pd0", "c4", "c6", "d1"):
-        c.to_rail("P", col)
+        c.to_rail("P", col, max_n=fit(rows, "P", col))
     # ---- signal contacts, each under its own Metal1 (M1.c1 endcaps above and below)
     for row, cols in (("N", ("a0", "a2", "b0", "b1", "c0", "c1", "c2", "c6", "d0", "d2")),
                       ("P", ("a0", "a2", "b0", "b1", "pb2", "c1", "c2", "pd1", "pd3", "d0",
                              "d2"))):
         for col in cols:
-            lo, hi = c.contacts(row, col)
+            n = fit(rows, row, col)
+            lo, hi = c.contacts(row, col, from_top=(row == "P") if n else True, max_n=n)
             # M1.d: at least M1_AREA, grown towards the channel
             if row == "N":
                 c.vwire(getattr(x, col), lo - M1_ENDCAP, max(hi + M1_ENDCAP,
