@@ -18,10 +18,20 @@ joining the CKB gate columns k1, k2 and k5, CKP on a GatPoly rail over the P row
 CKP gate columns k3 and k6. Over a rail the rows of the other gates keep Gat.b to it (N row
 raised, P row lowered there).
 
-State: devices, rails, ties, supply straps and a Metal1 cap over each signal contact are drawn
-(kit DRC clean); the signal nets between the rows (A, B, C, E, F, RESET_B, the clock sources
-and the pins CLK, RESET_B, Q) are not routed: the cell does not pass LVS yet. Routing them in
-Metal1 and GatPoly alone was not achieved for this floor plan (see the unmet list).
+Routing. Metal1 and GatPoly carry every net but F and C; those two run on Metal2 (with Via1 on
+a Metal1 landing over each of their contacts), as the kit's own sg13g2_sdfbbp_1 routes an
+internal net on Metal2. F has seven source/drain terminals spread over both rows and no gate, and
+C joins the two latches across the master's nets: on this floor plan neither fits in the plane
+of Metal1 with the others. F runs on a Metal2 trunk along the top of the cell (inside the
+boundary by half of Mn.b), C on one along the bottom, each with a vertical branch to every one of
+its contacts (and C to a pad of its gate k11); the LEF carries this Metal2 as OBS LAYER Metal2
+(tools/gen_lef.py). In Metal1, on the channel between the rows:
+  CKB: the drains a0 joined, a wire to a pad on k1 (the CKB rail). CLK: pin on a pad of k0
+  (Via1 access point on (0.96, 2.10)). CKP: the drains a2 joined, a wire to a pad on k3 (the CKP
+  rail). A: N b1 and P c1 to a pad left of k7. B: P b0 to a pad on k4, and from a second pad on
+  k4 under A's wire to N c2 and P pd1. E: d0 joined, a wire to a pad on k10. RESET_B: k8 and k9
+  joined by GatPoly over the P row, pin on a pad of k9 (access point on (7.20, 2.10)). C: k11 and
+  k12 joined over the P row. Q: the pin over the d2 contacts.
 """
 import os
 import sys
