@@ -72,6 +72,7 @@ class Context:
         self.l_pin = tuple(lay["metal1_pin"]["layer"])
         self.l_text = tuple(lay["metal1_text"]["layer"])
         self.lef_m1 = self.table["lef_metal1"]
+        self.lef_m2 = self.table["lef_metal2"]
 
     def layer(self, key):
         """(layer, datatype) of a layers: entry of the rule table; an unknown key is an error."""
@@ -629,6 +630,23 @@ def _check_lef(layout, cell, bnd, m1, pins, labels, m, name, ctx, find):
     stray = obs - m1
     if stray.area() > allowed:
         find("LEF_OBS", "OBS off Metal1", f"{_area_um2(ctx, stray)} um2 at {ctx.um_box(stray.bbox())}",
+             ctx.value("LEF_OBS"), boxes=stray)
+    # Metal2: PORT (a kit cell's pin may reach Metal2) and OBS rectangles cover the drawing,
+    # and the OBS lies on it
+    m2 = _region(layout, cell, ctx.layer("metal2")).merged()
+    obs2, off = _lef_region(ctx, m.obs, m.obs_polygons, ctx.lef_m2)
+    if off:
+        find("LEF_OBS", "OBS Metal2", f"RECT off the database unit {off[0]}", "on the database unit", boxes=obs2)
+    cover2 = db.Region()
+    for p in m.pins.values():
+        cover2 += _lef_region(ctx, p.rects, p.polygons, ctx.lef_m2)[0]
+    bare = m2 - (cover2 + obs2).merged()
+    if bare.area() > allowed:
+        find("LEF_OBS", "Metal2 not in LEF", f"{_area_um2(ctx, bare)} um2 at {ctx.um_box(bare.bbox())}",
+             ctx.value("LEF_OBS"), boxes=bare)
+    stray = obs2 - m2
+    if stray.area() > allowed:
+        find("LEF_OBS", "OBS off Metal2", f"{_area_um2(ctx, stray)} um2 at {ctx.um_box(stray.bbox())}",
              ctx.value("LEF_OBS"), boxes=stray)
 
 

@@ -12,7 +12,8 @@ Per cell, in the style of the kit's sg13g2_stdcell.lef:
   SHAPE ABUTMENT for the spec's supply nets (USE SIGNAL for the rest). Signal pins get
   ANTENNADIFFAREA / ANTENNAGATEAREA (LAYER Metal1) from the diffusion and gate area connected to
   the pin's net (stqa.check.antenna_areas), as the kit's LEF has them.
-  OBS: the remaining Metal1 drawing (Metal1 drawing minus the pin shapes).
+  OBS: the remaining Metal1 drawing (Metal1 drawing minus the pin shapes), and the whole Metal2
+  drawing of a cell that routes an internal net on Metal2 (no pin is on Metal2).
 Layers come from stqa/rules.yaml (layers:), net names from spec/spec.yaml (supply:).
 Exit 2 (GenLefError) on anything it cannot map: a pin shape without a label or with two, a label
 not in the spec's directions, a spec pin without a layout pin, no prBoundary, a prBoundary not at
@@ -157,9 +158,15 @@ def macro_lines(layout, name, directions, ctx):
     for r in by_net.values():
         pins_all += r
     obs = m1 - pins_all.merged()
-    if not obs.is_empty():
-        L += ["  OBS", f"    LAYER {ctx.lef_m1} ;"]
-        L += _geom_lines(_pieces(obs), dbu, "      ")
+    m2 = check._region(layout, cell, ctx.layer("metal2")).merged()
+    if not obs.is_empty() or not m2.is_empty():
+        L.append("  OBS")
+        if not obs.is_empty():
+            L.append(f"    LAYER {ctx.lef_m1} ;")
+            L += _geom_lines(_pieces(obs), dbu, "      ")
+        if not m2.is_empty():
+            L.append(f"    LAYER {ctx.lef_m2} ;")
+            L += _geom_lines(_pieces(m2), dbu, "      ")
         L.append("  END")
     L.append(f"END {name}")
     return L
