@@ -10,7 +10,9 @@ or overlap form one shape), as the LEF generator and stqa read it, and every suc
 exactly one label.
 The hand schematic's .SUBCKT line follows the specification's declared pin order.
 The built stqa_tspc_div2_1 (cells/layout/stqa_tspc_div2_1.py, on the same drawing module) gets
-the same checks of its cell, script determinism and schematic header, and one planted fault.
+the same checks of its cell, script determinism and schematic header, and one planted fault;
+so does the built stqa_div2_1 (cells/layout/stqa_div2_1.py), whose nets F and C run on Metal2:
+its Metal2 lies inside the boundary and no layer above Via1 is drawn.
 
 Each check is also run on planted faults (copies edited here) that must fail, with cases just
 past each limit on both sides.
@@ -621,3 +623,93 @@ def test_div2_schematic_port_order():
     c = stqa_spec.load()["cells"][DIV2]
     cdl = ROOT / "cells" / "netlist" / f"{DIV2}.cdl"
     assert subckt_problems(cdl.read_text(), DIV2, list(c["pins"]), c["directions"]) == []
+
+
+# ----------------------------------------------------------------------------------------
+# stqa_div2_1 (cells/layout/stqa_div2_1.py): the same checks of its built cell, its script's
+# determinism and its schematic's header; its Metal2 (nets F and C) inside the boundary, Mn.b/2
+# from each edge, and nothing drawn above Via1
+# ----------------------------------------------------------------------------------------
+DIV2R = "stqa_div2_1"
+DIV2R_SCRIPT = ROOT / "cells" / "layout" / f"{DIV2R}.py"
+DIV2R_BUILT = ROOT / "build" / "cells" / f"{DIV2R}.gds"
+L_VIA1, L_M2 = (19, 0), (10, 0)
+M2_HALF_SPACE = 0.105          # half of Mn.b (0.21), SG13G2 Layout Rules, Rev. 0.4, section 5.17
+
+
+def div2r_check(gds, f):
+    pins = list(stqa_spec.load()["cells"][DIV2R]["pins"])
+    return check_layout(gds, DIV2R, pins, f["row_h"], f["site_w"])
+
+
+def metal2_problems(gds):
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    out = []
+    bnd = top.bbox_per_layer(ly.find_layer(*L_BOUNDARY))
+    li = ly.find_layer(*L_M2)
+    if li is None or top.shapes(li).is_empty():
+        return ["no Metal2 drawn"]
+    inner = bnd.enlarged(-round(M2_HALF_SPACE / ly.dbu), -round(M2_HALF_SPACE / ly.dbu))
+    m2 = db.Region(top.begin_shapes_rec(li))
+    if not (m2 - db.Region(inner)).is_empty():
+        out.append(f"Metal2 closer than {M2_HALF_SPACE} um to the boundary")
+    for i in ly.layer_indexes():
+        info = ly.get_info(i)
+        if (info.layer, info.datatype) in {(29, 0), (30, 0), (49, 0), (50, 0)} and not top.shapes(i).is_empty():
+            out.append(f"layer {info.layer}/{info.datatype} drawn above Via1")
+    return out
+
+
+def test_div2r_built_cell_passes(built, figures):
+    assert DIV2R_BUILT.is_file(), f"make cells did not write {DIV2R_BUILT}"
+    assert div2r_check(DIV2R_BUILT, figures) == []
+    assert metal2_problems(DIV2R_BUILT) == []
+
+
+def test_div2r_two_runs_same_geometry(built, tmp_path):
+    outs = []
+    for n in ("a", "b"):
+        res = subprocess.run([PY, str(DIV2R_SCRIPT), str(tmp_path / f"{n}.gds")],
+                             capture_output=True, text=True, timeout=300)
+        assert res.returncode == 0, res.stdout + res.stderr
+        assert "warning" not in res.stderr, res.stderr
+        outs.append(tmp_path / f"{n}.gds")
+    assert geometry(outs[0]), "empty geometry"
+    assert geometry_diff(outs[0], outs[1]) == []
+    assert geometry_diff(outs[0], DIV2R_BUILT) == []
+
+
+def test_div2r_label_removed_fails(built, tmp_path, figures):
+    ly = db.Layout()
+    ly.read(str(DIV2R_BUILT))
+    c = ly.cell(DIV2R)
+    li = ly.find_layer(*L_M1_TEXT)
+    for s in list(c.shapes(li).each()):
+        if s.is_text() and s.text_string == "RESET_B":
+            c.shapes(li).erase(s)
+    ly.write(str(tmp_path / "nolabel.gds"))
+    assert div2r_check(tmp_path / "nolabel.gds", figures)
+
+
+@pytest.mark.parametrize("dy", [0.005, 0.0])
+def test_div2r_metal2_at_the_edge(built, tmp_path, dy):
+    """Metal2 moved up to reach one grid step past Mn.b/2 from the top edge fails; the drawn
+    cell (dy 0) passes."""
+    ly = db.Layout()
+    ly.read(str(DIV2R_BUILT))
+    c = ly.cell(DIV2R)
+    li = ly.find_layer(*L_M2)
+    top = max(s.bbox().top for s in c.shapes(li).each())
+    limit = round((3.78 - M2_HALF_SPACE) / ly.dbu)
+    step = limit - top + round(dy / ly.dbu)
+    c.shapes(li).transform(db.Trans(0, step))
+    ly.write(str(tmp_path / "m2.gds"))
+    assert bool(metal2_problems(tmp_path / "m2.gds")) == (dy > 0)
+
+
+def test_div2r_schematic_port_order():
+    c = stqa_spec.load()["cells"][DIV2R]
+    cdl = ROOT / "cells" / "netlist" / f"{DIV2R}.cdl"
+    assert subckt_problems(cdl.read_text(), DIV2R, list(c["pins"]), c["directions"]) == []
