@@ -7,7 +7,7 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 | item | reason |
 |---|---|
 | TSPC /2 divider cell (stqa_tspc_div2_1) | not built yet: no layout script, schematic or spec entry is committed. The tree is ready for it (every step runs over spec cells:, keyed by the cell's kind), but the kind div2 is not implemented by characterisation, the Verilog model generator, simcheck's bench or the lowest-frequency search: each stops naming the kind (tests/test_cell_kinds.py) |
-| static /2 divider cell (stqa_div2_1) | its hand-written schematic is committed (cells/netlist/stqa_div2_1.cdl: 26 transistors, active-low reset); no layout script, spec entry, extraction, Liberty or Verilog model yet, and the kind div2_reset is not implemented by the steps. Its reset recovery/removal and minimum pulse widths are not measured; on the schematic it divides only with CLK ramps up to about 100 ns (fast) to 200 ns (typ) 20-80 %, past which both latches are half open while the clock crosses mid-rail |
+| static /2 divider cell (stqa_div2_1) | schematic (cells/netlist/stqa_div2_1.cdl: 26 transistors, active-low reset), layout (21 sites, 10.08 um; kit DRC, kit LVS with port order and abutment DRC pass), spec entry and LEF are committed; no extraction, Liberty or Verilog model yet, and the kind div2_reset is not implemented by the steps. Its nets F and C run on Metal2 (OBS LAYER Metal2 in the LEF, trunks along the top and bottom of the cell): a router's Metal2 cannot cross the cell over most of its width; no Metal1-only routing was found for its floor plan. Its reset recovery/removal and minimum pulse widths are not measured; on the schematic it divides only with CLK ramps up to about 100 ns (fast) to 200 ns (typ) 20-80 %, past which both latches are half open while the clock crosses mid-rail |
 | /2-3 divider cell | not built yet |
 | drive variants (e.g. a _2 or _4 output of the flip-flop) | not built yet |
 | a library of 8 to 12 cells | 1 cell built (stqa_tspc_dff_1) |
