@@ -180,9 +180,13 @@ class Rows:
     centred: contacts, each between two gates of one row, placed after all other columns
     midway between their gates (and at least their at_least)."""
 
-    def __init__(self, n, p, n_w, p_w, at_least=None, centred=()):
+    def __init__(self, n, p, n_w, p_w, at_least=None, centred=(), n_y0=None, p_y1=None):
         self.items = {"N": self._parse("N", n), "P": self._parse("P", p)}
         widths = {"N": n_w, "P": p_w}
+        # the N stripes' lower edge and the P stripes' upper edge: N_Y0 and P_Y1 unless given,
+        # for the row or one a stripe (a row moved off a GatPoly strap, see Cell.gate_strap)
+        edges = {"N": N_Y0 if n_y0 is None else n_y0, "P": P_Y1 if p_y1 is None else p_y1}
+        self.edge = {}            # (row, stripe index) -> that edge
         self.stripes = {}
         self.gate_w = {}          # (row, stripe index) -> one width a gate (stepped stripes)
         for row, stripes in self.items.items():
@@ -194,8 +198,13 @@ class Rows:
             self.gate_w.update({(row, i): tuple(wi) for i, wi in enumerate(w)
                                 if isinstance(wi, (list, tuple))})
             w = [max(wi) if isinstance(wi, (list, tuple)) else wi for wi in w]
-            self.stripes[row] = [(s, (N_Y0, N_Y0 + wi) if row == "N" else (P_Y1 - wi, P_Y1))
-                                 for s, wi in zip(stripes, w)]
+            e = edges[row]
+            e = list(e) if isinstance(e, (list, tuple)) else [e] * len(stripes)
+            if len(e) != len(stripes):
+                raise ValueError(f"{row} row: {len(stripes)} stripes, {len(e)} row edges")
+            self.edge.update({(row, i): ei for i, ei in enumerate(e)})
+            self.stripes[row] = [(s, (ei, ei + wi) if row == "N" else (ei - wi, ei))
+                                 for s, wi, ei in zip(stripes, w, e)]
         self.centred = set(centred)
         self._place(at_least or {})
         self.n_y1 = max(y1 for _, (_, y1) in self.stripes["N"])   # top of the N row
@@ -381,11 +390,11 @@ class Cell:
         return width
 
     # ---- devices -----------------------------------------------------------------------
-    def rows(self, n, p, n_w, p_w, at_least=None, centred=()):
+    def rows(self, n, p, n_w, p_w, at_least=None, centred=(), n_y0=None, p_y1=None):
         """Place the N and P rows (Rows, same arguments) and draw their Activ stripes and
         gates (a gate's GatPoly spans the rows it crosses, Gat.c beyond); returns the Rows,
         whose x holds the columns."""
-        rows = Rows(n, p, n_w, p_w, at_least, centred)
+        rows = Rows(n, p, n_w, p_w, at_least, centred, n_y0, p_y1)
         self.rows_ = rows
         self.warnings += rows.warnings
         x = vars(rows.x)
@@ -393,7 +402,7 @@ class Cell:
         for row, stripes in rows.stripes.items():
             for i, (s, (y0, y1)) in enumerate(stripes):
                 if (row, i) in rows.gate_w:
-                    self._stepped(row, s, rows.gate_w[row, i], x)
+                    self._stepped(row, s, rows.gate_w[row, i], x, rows.edge[row, i])
                 else:
                     self.box(L_ACTIV, x[s[0][2]] - ACT_END, y0, x[s[-1][2]] + ACT_END, y1)
                 for k, _, c in s:
@@ -413,7 +422,7 @@ class Cell:
             self.box(L_GATPOLY, x[c] - HALF_GATE, y0, x[c] + HALF_GATE, y1)
         return rows
 
-    def _stepped(self, row, s, widths, x):
+    def _stepped(self, row, s, widths, x, edge=None):
         """Activ of a stepped stripe: one rectangle a gate, as wide as its device, from the N
         row's bottom (P row's top). Between two gates of one width the rectangles meet; a
         narrower device's rectangle runs on under its wider neighbour's gate, and the wider
@@ -446,7 +455,8 @@ class Cell:
                 self.expect(d * (e - xg) - HALF_GATE >= ACT_EXT - EPS,
                             f"Act.c (step on {row} row by {t[1]})")
                 ends.append(e)
-            y0, y1 = (N_Y0, N_Y0 + wk) if row == "N" else (P_Y1 - wk, P_Y1)
+            e = (N_Y0 if row == "N" else P_Y1) if edge is None else edge
+            y0, y1 = (e, e + wk) if row == "N" else (e - wk, e)
             self.box(L_ACTIV, ends[0], y0, ends[1], y1)
 
     def gate_strap(self, cols, side):

@@ -6,10 +6,10 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Cells not built
 | item | reason |
 |---|---|
-| static /2 divider cell (stqa_div2_1) | not in the specification's cell list, so no gate runs on it as a cell: its hand-written schematic is committed (cells/netlist/stqa_div2_1.cdl: 26 transistors, active-low reset to Q = 0) and every step implements its kind div2_reset (characterisation, Liberty group, Verilog model, simcheck bench, lowest-frequency search, independent bench, kit comparison, toggle entry, fault list; tested on a copy of the specification with its entry, tests/cases/char/div_spec.py, on the schematic), but its layout is not routed: the 13 gate columns (21 sites) are placed and clean in the kit DRC, and the internal nets could not be routed in Metal1 and GatPoly on that floor plan. So it has no LEF, no Liberty in views/lib, no toggle-table rows, no extraction and no LVS. On the schematic it divides only with CLK ramps up to about 100 ns (fast) to 200 ns (typ) 20-80 %, past which both latches are half open while the clock crosses mid-rail |
+| static /2 divider cell (stqa_div2_1): Metal2 inside the cell | its nets F and C run on Metal2 (OBS LAYER Metal2 in the LEF, trunks along the top and bottom of the cell, about x 1.7 to 8.9 um of its 10.08 um): a router's Metal2 cannot cross the cell over most of its width, and RESET_B is reached from Via1 up only; no Metal1-only routing was found for its floor plan of 13 gate columns (21 sites), and no other floor plan was tried. On the schematic it divides only with CLK ramps up to about 100 ns (fast) to 200 ns (typ) 20-80 %, past which both latches are half open while the clock crosses mid-rail |
 | /2-3 divider cell (stqa_tspc_div23_1) | not built yet: no schematic, layout or kind div23 (every step stops naming the kind) |
 | drive variants (e.g. a _2 or _4 output of the flip-flop) | not built yet |
-| a library of 8 to 12 cells | 2 cells built (stqa_tspc_dff_1, stqa_tspc_div2_1) |
+| a library of 8 to 12 cells | 3 cells built (stqa_tspc_dff_1, stqa_tspc_div2_1, stqa_div2_1) |
 | the block's cells | the block instantiates stqa_tspc_dff_1 by name (block/prbs7) and uses no divider; the signoff gate tests plant their DRC and abutment cases on the flip-flop only, while `make signoff-abut` puts every spec cell beside itself, each other and the kit's cells |
 | flip-flop 9 sites wide (4.32 um) | the drawn cell is 10 sites (4.80 um); no arrangement found that is 9 sites wide with one metal layer |
 
