@@ -151,11 +151,11 @@ def stimulus(spec, source="spec/spec.yaml"):
     if not 0.0 < s["reset_low_probability"] < 1.0:
         raise SimCheckError(f"simcheck.reset_low_probability is {s['reset_low_probability']!r}: "
                             "a probability, 0 < value < 1, is required")
+    if s["min_cycles"] < 2:
+        raise SimCheckError(f"simcheck.min_cycles is {s['min_cycles']}: at least 2 is required")
     if not 1 <= s["reset_first_cycles"] < s["min_cycles"]:
         raise SimCheckError(f"simcheck.reset_first_cycles is {s['reset_first_cycles']}: "
                             "1 to simcheck.min_cycles - 1 is required")
-    if s["min_cycles"] < 2:
-        raise SimCheckError(f"simcheck.min_cycles is {s['min_cycles']}: at least 2 is required")
     if not full_ramp_per_slew >= 1.0 or threads < 1:
         raise SimCheckError(f"waveform.full_ramp_per_slew {full_ramp_per_slew} (>= 1) or "
                             f"characterisation.ngspice_threads {threads} (>= 1) out of range")

@@ -717,11 +717,15 @@ def test_sta_clkq_figures_match_the_independent_bench(indep, sta):
 def _scale_clkq_table(lib_text, figure, factor):
     """Deliberate test bug: the stqa_tspc_dff_1 CLK->Q `figure` table (cell_rise or cell_fall) of
     a Liberty text with every value multiplied by `factor`; the other tables are left alone."""
+    from faults.damage_liberty import cell_span
+    cs, ce = cell_span(lib_text, "stqa_tspc_dff_1")
+    group = lib_text[cs:ce]
     rx = re.compile(rf"({figure} \(\w+\) \{{\s*index_1 \(\"[^\"]*\"\);\s*index_2 \(\"[^\"]*\"\);\s*values \()"
                     r"(.*?)(\);)", re.S)
-    assert len(rx.findall(lib_text)) == 1
-    return rx.sub(lambda m: m.group(1) + re.sub(r"\d+\.\d+(?:e-?\d+)?", lambda n: f"{float(n.group(0)) * factor:.6g}",
-                                                  m.group(2)) + m.group(3), lib_text)
+    assert len(rx.findall(group)) == 1
+    return lib_text[:cs] + rx.sub(lambda m: m.group(1) + re.sub(
+        r"\d+\.\d+(?:e-?\d+)?", lambda n: f"{float(n.group(0)) * factor:.6g}", m.group(2))
+        + m.group(3), group) + lib_text[ce:]
 
 
 def test_halved_liberty_arc_fails_the_independent_check(flow, sta, bench, tmp_path):

@@ -15,8 +15,10 @@ views rules and the Verilog model need it.
 Checked by their command lines only (make -n, or the Makefile's lists printed): signoff-abut,
 pex, simcheck, pex-clkq, char, lowfreq, pictures, the block's GDS list (mk/block.mk and the
 flow's ADDITIONAL_GDS of block/prbs7/config.mk): each names the scratch cell.
-Then the copy's spec is changed: a divider entry (kind div2) makes the kind-keyed steps fail
-naming the kind, and a spec without cells makes make cells fail, never loop over nothing.
+The specification's own cells (the flip-flop and the dividers) go through the same steps beside
+it. Then the copy's spec is changed: an entry of a kind no step implements yet (div23) makes the
+kind-keyed steps fail naming the kind, and a spec without cells makes make cells fail, never loop
+over nothing.
 """
 import os
 import re
@@ -32,11 +34,15 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from char import characterise  # noqa: E402
+from faults.damage_liberty import cell_span  # noqa: E402
+from stqa import spec as stqa_spec  # noqa: E402
 
 PY = os.environ.get("PYTHON_EXE") or sys.executable
 FLOP = "stqa_tspc_dff_1"
 NEW = "stqa_scratch_dff_1"
-CELLS = [FLOP, NEW]
+SPEC_CELLS = stqa_spec.cells()
+CELLS = [*SPEC_CELLS, NEW]
+KIND = {**{c: stqa_spec.cell_kind(c) for c in SPEC_CELLS}, NEW: "dff"}
 FAULTS_MAIN = "import faults; faults.main()"
 
 
@@ -94,8 +100,9 @@ def tree(tmp_path_factory):
     for c in sp["corners"].values():
         lib = t / c["liberty"]
         text = lib.read_text()
-        cell_text = text[text.index(f"  cell ({FLOP})"):]
-        cell_text = cell_text[:cell_text.rstrip().rindex("}")].rstrip("\n") + "\n}\n"
+        cs, ce = cell_span(text, FLOP)
+        head = text[:text.index("\n  cell (") + 1]
+        cell_text = head + "  " + text[cs:ce].rstrip() + "\n}\n"
         lib.write_text(characterise.merge_liberty([text, cell_text.replace(
             f"cell ({FLOP})", f"cell ({NEW})")]))
     return t
@@ -164,14 +171,16 @@ def test_signoff_drc_lvs_run_on_each_cell(views):
 def test_fault_list_covers_the_cell(tree):
     out = run(tree, PY, "-c", FAULTS_MAIN)[1].splitlines()
     assert [ln.split()[0] for ln in out] == CELLS
-    assert out[1].split(":", 1)[1] == out[0].split(":", 1)[1]   # the flip-flop's whole list
+    lists = {ln.split()[0]: ln.split(":", 1)[1] for ln in out}
+    assert lists[NEW] == lists[FLOP]   # the flip-flop's whole list
 
 
 def test_char_cell_list(tree):
     out = make(tree, "char-cells")
     for c in CELLS:
-        assert re.search(rf"^{c}: kind dff; netlist \S*{c}\.spice; corners ", out, re.M), out
-        assert re.search(rf"^{c}: kind dff; netlist \S*{c}\.spice; report \S*lowfreq_{c}\.md;",
+        assert re.search(rf"^{c}: kind {KIND[c]}; netlist \S*{c}\.spice; corners ", out,
+                         re.M), out
+        assert re.search(rf"^{c}: kind {KIND[c]}; netlist \S*{c}\.spice; report \S*lowfreq_{c}\.md;",
                          out, re.M), out
 
 
@@ -189,27 +198,29 @@ def test_expensive_steps_name_the_cell(tree):
 
 
 def test_unimplemented_kind_and_no_cells_fail(tree):
-    """Last (it edits the copy's spec): a divider entry stops every kind-keyed step, naming its
-    kind; a spec without cells stops make cells. Both never run over fewer cells."""
+    """Last (it edits the copy's spec): an entry of kind div23 (no step implements it yet) stops
+    every kind-keyed step, naming its kind; a spec without cells stops make cells. Both never run
+    over fewer cells."""
     sp_file = tree / "spec" / "spec.yaml"
     orig = sp_file.read_text()
     try:
         sp = yaml.safe_load(orig)
-        sp["cells"]["stqa_scratch_div2_1"] = {
-            "kind": "div2", "pins": ["Q", "CLK", "VDD", "VSS"],
-            "directions": {"Q": "output", "CLK": "input", "VDD": "inout", "VSS": "inout"},
+        sp["cells"]["stqa_scratch_div23_1"] = {
+            "kind": "div23", "pins": ["Q", "CLK", "MODE", "VDD", "VSS"],
+            "directions": {"Q": "output", "CLK": "input", "MODE": "input", "VDD": "inout",
+                           "VSS": "inout"},
             "clock_pin": "CLK", "taps": "own"}
         sp_file.write_text(yaml.safe_dump(sp, sort_keys=False))
         out = make(tree, "char-cells", ok=False)
-        assert "stqa_scratch_div2_1 is of kind 'div2'" in out, out
+        assert "stqa_scratch_div23_1 is of kind 'div23'" in out, out
         out = make(tree, "verilog", ok=False)
-        assert "stqa_scratch_div2_1 is of kind 'div2'" in out, out
-        rc, out = run(tree, PY, "signoff/simcheck.py", "--cell", "stqa_scratch_div2_1",
+        assert "stqa_scratch_div23_1 is of kind 'div23'" in out, out
+        rc, out = run(tree, PY, "signoff/simcheck.py", "--cell", "stqa_scratch_div23_1",
                       "--netlist", "none.spice", "--verilog", "none.v", ok=False)
-        assert rc == 1 and "kind 'div2'" in out, out
+        assert rc == 1 and "kind 'div23'" in out, out
         # no layout script: make cells stops, it does not leave the cell out
         out = make(tree, "cells", ok=False)
-        assert "stqa_scratch_div2_1" in out, out
+        assert "stqa_scratch_div23_1" in out, out
         assert "no fault" not in run(tree, PY, "-c", FAULTS_MAIN)[1]
         sp_file.write_text(orig.replace("\ncells:", "\nnocells:"))
         out = make(tree, "cells", ok=False)

@@ -259,7 +259,7 @@ def test_icarus_bench_of_the_model(tmp_path):
     out = _icarus(tmp_path, VFILE.read_text())
     results = re.findall(r"^RESULT .*$", out, re.M)
     assert results == ["RESULT PASS"], out
-    sp = specparams(VFILE.read_text())
+    sp = specparams(module_text(VFILE.read_text(), "stqa_tspc_dff_1"))
     ch = _changes(out)
     assert [v for v, _ in ch] == ["1", "0", "1"], out
     # `timescale 1ns/1ps: delays are rounded to 1 ps
@@ -378,13 +378,16 @@ def test_icarus_bench_catches_a_wrong_divider_model(tmp_path, cell, bug):
 
 
 def _liberty_with_dividers(lib_text):
-    """A copy of the typ Liberty with a cell group of each divider: the flip-flop's group
-    renamed; for div2_reset its pin Q also gets a RESET_B clear arc whose cell_fall table is
-    the CLK->Q cell_fall table x 0.5 (values differ from every other table)."""
+    """A copy of the typ Liberty with a cell group of each divider: a divider the Liberty holds
+    keeps its own group; for one it lacks, the flip-flop's group renamed, and for div2_reset its
+    pin Q also gets a RESET_B clear arc whose cell_fall table is the CLK->Q cell_fall table x 0.5
+    (values differ from every other table)."""
     s, e = _block(lib_text, r"\bcell\s*\(\s*\"?stqa_tspc_dff_1\"?\s*\)\s*\{")[0]
     dff = lib_text[s:e]
     add = []
     for cell, kind in DIVIDERS.items():
+        if re.search(rf"\bcell\s*\(\s*\"?{cell}\"?\s*\)", lib_text):
+            continue
         g = re.sub(r"cell\s*\(\s*\"?stqa_tspc_dff_1\"?\s*\)", f"cell ({cell})", dff, count=1)
         if kind == "div2_reset":
             ps, pe = _block(g, r"\bpin\s*\(\s*Q\s*\)\s*\{")[0]
@@ -433,24 +436,26 @@ def test_divider_delays_from_a_liberty_that_holds_them(tmp_path):
 
 
 def test_divider_without_liberty_cell_says_so():
-    """The committed typ Liberty holds no divider yet: each divider module has no specify
-    block and says why, and the header names every such cell. A divider the Liberty holds with
-    its reset arc missing stops the generator."""
-    text = div_models()
+    """A divider the typ Liberty lacks (here the committed Liberty with every divider's cell
+    group cut out) gets a module without a specify block that says why, and the header names
+    every such cell; the committed model names none when the committed Liberty holds every
+    spec cell. A divider the Liberty holds with its reset arc missing stops the generator."""
+    from faults.damage_liberty import cell_span
     lib = LIB.read_text()
-    absent = [c for c in DIVIDERS if not re.search(rf"\bcell\s*\(\s*\"?{c}\"?\s*\)", lib)]
-    committed_absent = [c for c in absent if c in IN_SPEC]
-    if committed_absent:
-        assert (f"// Without specify delays (no cell of that name in the typ Liberty): "
-                f"{', '.join(committed_absent)}.") in VFILE.read_text()
+    held = [c for c in DIVIDERS if re.search(rf"\bcell\s*\(\s*\"?{c}\"?\s*\)", lib)]
+    if all(c in held for c in IN_SPEC):
+        assert "Without specify delays" not in VFILE.read_text()
+    cut = lib
+    for c in held:
+        cs, ce = cell_span(cut, c)
+        cut = cut[:cs] + cut[ce:]
+    text = gen_verilog.verilog_text(cut, "x.lib", None, SPEC_DIV)
     for c in DIVIDERS:
         m = module_text(text, c)
-        assert ("endspecify" in m) == (c not in absent)
-        if c in absent:
-            assert f"no specify block: the typ Liberty holds no cell {c}" in m
-    if absent:
-        assert (f"// Without specify delays (no cell of that name in the typ Liberty): "
-                f"{', '.join(absent)}.") in text
+        assert "endspecify" not in m
+        assert f"no specify block: the typ Liberty holds no cell {c}" in m
+    assert (f"// Without specify delays (no cell of that name in the typ Liberty): "
+            f"{', '.join(DIVIDERS)}.") in text
     broken = _liberty_with_dividers(lib).replace("timing_type : clear;", "timing_type : nokit;")
     with pytest.raises(liberty.LibertyError):
         gen_verilog.verilog_text(broken, "x.lib", None, SPEC_DIV)

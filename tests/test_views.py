@@ -145,9 +145,10 @@ def stale_lib(text, fresh_text):
 
 
 def stale_verilog(text):
-    """DELIBERATE TEST BUG: specparam tCLK_Q_rise made 1 ps longer."""
+    """DELIBERATE TEST BUG: the first specparam tCLK_Q_rise of the file (the first cell's) made
+    1 ps longer."""
     new, n = re.subn(r"(specparam tCLK_Q_rise = )([-+0-9.eE]+);",
-                     lambda m: f"{m.group(1)}{float(m.group(2)) + 0.001:.6g};", text)
+                     lambda m: f"{m.group(1)}{float(m.group(2)) + 0.001:.6g};", text, count=1)
     assert n == 1
     return new
 

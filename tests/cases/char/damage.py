@@ -159,14 +159,17 @@ def swap_strings(text, a, b):
     return text.replace(a, "@@S@@").replace(b, a).replace("@@S@@", b)
 
 
-def scale_leakage(text, factor):
+def scale_leakage(text, factor, cell="stqa_tspc_dff_1"):
+    """Every leakage entry of the flip-flop's cell group (its 8 states and the cell value)
+    scaled; the other cells of the library untouched."""
+    cs, ce = cell_span(text, cell)
     out, n = re.subn(r"(\n\s*value : )([-0-9.e+]+);",
-                     lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g};", text)
+                     lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g};", text[cs:ce])
     out, n2 = re.subn(r"(\n\s+cell_leakage_power : )([-0-9.e+]+);",
                       lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g};", out)
     if n != 8 or n2 != 1:
-        raise DamageNotApplied(f"leakage entries found: {n} states, {n2} cell values")
-    return out
+        raise DamageNotApplied(f"{cell}: leakage entries found: {n} states, {n2} cell values")
+    return text[:cs] + out + text[ce:]
 
 
 Q, EDGE = "Q", "rising_edge"
