@@ -9,13 +9,13 @@ Row-ready standard-cell work for the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_RO
    with a hand-written schematic, LEF, Liberty (typ, slow and fast) and Verilog views:
    - `stqa_tspc_dff_1`, a positive-edge true-single-phase-clock D flip-flop (10 sites);
    - `stqa_tspc_div2_1`, a TSPC divide-by-two: the same flip-flop with its inverted output fed
-     back, no reset, an output inverter in two fingers (11 sites).
-   The static divide-by-two `stqa_div2_1` (with an active-low reset) has its hand-written
-   schematic in `cells/netlist/` but no routed layout yet, so it is not in the specification's
-   cell list (`UNMET.md`).
+     back, no reset, an output inverter in two fingers (11 sites);
+   - `stqa_div2_1`, a static master-slave divide-by-two with an active-low asynchronous reset
+     (Q = 0), no lowest frequency (21 sites; its internal nets F and C run on Metal2, which its
+     LEF blocks as OBS).
 3. **The demonstrator**: the parallel 2^7-1 PRBS generator of "A 60 mW per Lane, 4 x 23-Gb/s
    2^7-1 PRBS Generator" (E. Laskin, S. P. Voinigescu), section "PRBS Generator Design", placed
-   and routed with OpenROAD-flow-scripts using our flip-flop.
+   and routed with OpenROAD-flow-scripts using our flip-flop (not yet clocked through our divider).
 
 What is not built or not met yet is listed in `UNMET.md`, which CI prints.
 
@@ -80,6 +80,10 @@ its first clock edges whichever state it powers up in. Its Verilog model
 simulation never stays at X; a design that needs a known phase must set it elsewhere (for
 example with a reset on the flip-flops the divided clock drives). The extracted-netlist check
 (`make simcheck`) therefore aligns the model on the cell's first sampled Q before it compares.
+
+`stqa_div2_1` has an active-low asynchronous reset: Q is 0 while RESET_B is low. Its Verilog model
+makes no power-up assumption: Q is X until the first reset, as a flip-flop's, and a design
+must reset it before it uses Q.
 
 ### How long it takes, and how many cores
 
@@ -219,8 +223,7 @@ what characterisation measures, the Verilog model, the simulation check's bench,
 faults that apply (`faults/list.yaml` applies_to) and the lowest-frequency search; a step that
 does not implement a cell's kind stops, naming the kind (`tests/test_cell_kinds.py`;
 `tests/test_scratch_cell.py` adds a cell to a copy of the tree and follows it through the steps).
-Kinds dff, div2 and div2_reset are implemented (div2_reset without a cell in the list yet:
-its tests use a copy of the specification with the static divider's schematic); div23 is not.
+Kinds dff, div2 and div2_reset are implemented; div23 is not.
 `make char-cells` shows what `make char` and `make lowfreq` would
 run for each cell.
 
