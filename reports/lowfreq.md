@@ -1,6 +1,6 @@
 # Retention and lowest clock frequency of stqa_tspc_dff_1 (char/retention.py)
 
-Made by `make lowfreq` (char/retention.py) at commit 6ad360631bd4.
+Made by `make lowfreq` (char/retention.py) at commit f8e5f36c5c3b.
 
 Netlist build/pex/stqa_tspc_dff_1.spice; every setting from spec/spec.yaml, section lowfreq. Load 0.001 pF on Q, input slew 0.174 ns, Q counts as lost or not reached 10 % of VDD from its rail, trap integration.
 
@@ -79,3 +79,34 @@ typ: stqa_tspc_div2_1: lowest clock frequency (50 % duty) 4.411 kHz, limited by 
 slow: stqa_tspc_div2_1: CLK low phase holds Q for at least 20.06 us over its two states
 slow: stqa_tspc_div2_1: CLK high phase holds Q for at least 66.22 us over its two states
 slow: stqa_tspc_div2_1: lowest clock frequency (50 % duty) 52.1 kHz, limited by self_divide (Q toggles at every edge, the cell alone: no D, no kit inverter)
+
+# Retention and lowest clock frequency of stqa_div2_1 (char/retention.py)
+
+Netlist build/pex/stqa_div2_1.spice; kind div2_reset, the cell dividing by itself (Q toggles at every edge, the cell alone: no D, no kit inverter, RESET_B held high); every setting from spec/spec.yaml, section lowfreq. Load 0.001 pF on Q, input slew 0.174 ns, Q counts as lost or not reached 10 % of VDD from its rail, trap integration. The start state is not set: each run begins with 1 rising edge(s) not judged.
+
+## Clock stopped: how long each state holds Q (hold 100 us after the last clock edge, maximum step 5 ns; each state reached by 2 or 3 rising edges 4 ns apart, whichever leaves Q at its value)
+
+| corner | CLK | Q | Q held for (us) |
+|---|---|---|---|
+| typ | 0 | 0 | 100 (held to the end of the run) |
+| typ | 0 | 1 | 100 (held to the end of the run) |
+| typ | 1 | 0 | 100 (held to the end of the run) |
+| typ | 1 | 1 | 100 (held to the end of the run) |
+| slow | 0 | 0 | 100 (held to the end of the run) |
+| slow | 0 | 1 | 100 (held to the end of the run) |
+| slow | 1 | 0 | 100 (held to the end of the run) |
+| slow | 1 | 1 | 100 (held to the end of the run) |
+
+## Clocked, 50 % duty: lowest passing frequency (1 + 3 rising edges, the last 3 judged: Q in its band from 2.0 ns to 0.99 x T after each, on the rail opposite to the judged edge before; maximum step T / 20000; the ceiling 1e+06 Hz, then the floor 1000 Hz (the kind is static: it must divide there))
+
+| corner | case | input | lowest passing (kHz) | highest failing (kHz) |
+|---|---|---|---|---|
+| typ | self_divide | Q toggles at every edge, the cell alone: no D, no kit inverter, RESET_B held high | 1 | none tried (passes down to the search floor) |
+| slow | self_divide | Q toggles at every edge, the cell alone: no D, no kit inverter, RESET_B held high | 1 | none tried (passes down to the search floor) |
+
+typ: stqa_div2_1: CLK low phase holds Q for at least 100 us over its two states (held to the end of the run)
+typ: stqa_div2_1: CLK high phase holds Q for at least 100 us over its two states (held to the end of the run)
+typ: stqa_div2_1: no lowest clock frequency above the search floor: divides at 1 kHz (50 % duty) and holds every clock-stopped state to the end of the run (100 us)
+slow: stqa_div2_1: CLK low phase holds Q for at least 100 us over its two states (held to the end of the run)
+slow: stqa_div2_1: CLK high phase holds Q for at least 100 us over its two states (held to the end of the run)
+slow: stqa_div2_1: no lowest clock frequency above the search floor: divides at 1 kHz (50 % duty) and holds every clock-stopped state to the end of the run (100 us)
