@@ -4,14 +4,14 @@
  Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 10228145d6680e11..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git e72700223f89; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
+ Source tree: git 800e6e3f63f8+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 stqa_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 7 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
    pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,
    no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.
  TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dynamic operation'.
- Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its dff_as_div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+ Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit f38db1bfb465), its dff_as_div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
  Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
    the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
    which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
@@ -20,11 +20,11 @@
    power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
    Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 130.9 us; !CLK&D&Q at 130.9 us; CLK&!D&Q at 51.99 us; CLK&D&!Q at 208.8 us.
    A state that loses Q keeps its name; its value is the settled power with its inputs held.
- Generated 2026-12-18 10:44 UTC. Do not edit by hand: `make views` rewrites it.
+ Generated 2026-12-18 12:05 UTC. Do not edit by hand: `make views` rewrites it.
 */
 library (stqa_fast_1p32V_m40C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-18 10:44 UTC";
+  date : "2026-12-18 12:05 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -248,14 +248,14 @@ library (stqa_fast_1p32V_m40C) {
    Netlist: build/pex/stqa_tspc_div2_1.spice (content sha256 8fd0faf2361b27a7..., char/spice.py netlist_digest),
      made by: make pex (build/pex/stqa_tspc_div2_1.spice)
      its first line: * stqa_tspc_div2_1: Magic extraction (extract style ngspice(), capacitance and coupling,
-   Source tree: git 31d507e31690+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
+   Source tree: git 800e6e3f63f8+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 stqa_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 7 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
    Area: prBoundary of build/cells/stqa_tspc_div2_1.gds.
    Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
    CLK->Q: Q toggles at every rising CLK edge; the bench clocks the cell to a known state first, and
      cell_rise/rise_transition are from the edge where Q goes 0 -> 1, cell_fall/fall_transition from the one where it goes 1 -> 0.
    No reset: the power-up state is not known; the benches read Q's state from the waveform.
    TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dividers'.
-   Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+   Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit f38db1bfb465), its div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
    Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
      the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
      which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
@@ -264,7 +264,7 @@ library (stqa_fast_1p32V_m40C) {
      power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
      Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&Q at 146 us; CLK&!Q at 287.1 us.
      A state that loses Q keeps its name; its value is the settled power with its inputs held.
-   Generated 2026-12-18 10:46 UTC. Do not edit by hand: `make views` rewrites it.
+   Generated 2026-12-18 12:07 UTC. Do not edit by hand: `make views` rewrites it.
   */
   cell (stqa_tspc_div2_1) {
     area : 19.9584;
@@ -357,6 +357,202 @@ library (stqa_fast_1p32V_m40C) {
       min_period : 0.145248;
       min_pulse_width_high : 0.0726239;
       min_pulse_width_low : 0.0726239;
+    }
+  }
+  /*
+   Library stqa_fast_1p32V_m40C: cell stqa_div2_1, characterised in ngspice by char/characterise.py.
+   Corner fast: models cornerMOSlv.lib section mos_ff, 1.32 V, -40.0 C.
+   Netlist: build/pex/stqa_div2_1.spice (content sha256 11bf23d9234d651d..., char/spice.py netlist_digest),
+     made by: make pex (build/pex/stqa_div2_1.spice)
+     its first line: * stqa_div2_1: Magic extraction (extract style ngspice(), capacitance and coupling,
+   Source tree: git 800e6e3f63f8+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 stqa_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 7 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
+   Area: prBoundary of build/cells/stqa_div2_1.gds.
+   Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
+   CLK->Q: Q toggles at every rising CLK edge; the bench clocks the cell to a known state first, and
+     cell_rise/rise_transition are from the edge where Q goes 0 -> 1, cell_fall/fall_transition from the one where it goes 1 -> 0.
+   RESET_B->Q (clear, Q falls): measured with CLK low and with CLK high; each table point is the greater of the two.
+   Recovery/removal of RESET_B's rising edge to CLK: bisection on the offset, 12 iterations after the bracket ends, load 0.001 pF;
+     recovery pass = the edge toggles Q (0 -> 1) with CLK->Q at most 1.10 x the reference delay, no later crossing;
+     removal pass = Q stays 0 through the edge (no 50 % crossing, final value within 10 % of 0); value = smallest passing offset.
+   Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit f38db1bfb465), its div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+   Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
+     the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
+     which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
+   Leakage (leakage_power, cell_leakage_power = mean of the 6 states): static power of the
+     stopped cell once it has settled: the state's inputs held for 3000 us after it is set,
+     power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
+     Q lost with the clock stopped (Q 10 % of VDD away from its value): none.
+     A state that loses Q keeps its name; its value is the settled power with its inputs held.
+   Generated 2026-12-18 12:08 UTC. Do not edit by hand: `make views` rewrites it.
+  */
+  cell (stqa_div2_1) {
+    area : 38.1024;
+    cell_footprint : "div2_reset";
+    cell_leakage_power : 683.883;
+    leakage_power () {
+      value : 758.756;
+      when : "!CLK&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 698.137;
+      when : "!CLK&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 748.155;
+      when : "CLK&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 749.722;
+      when : "CLK&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 517.298;
+      when : "!CLK&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 631.228;
+      when : "CLK&!RESET_B&!Q";
+    }
+    ff (IQ,IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.108;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.128189, 0.143389, 0.170624, 0.188581, 0.217348, 0.262541, 0.3383", \
+            "0.141102, 0.1563, 0.183535, 0.201491, 0.230257, 0.275449, 0.351207", \
+            "0.159725, 0.174926, 0.202163, 0.220117, 0.248879, 0.294068, 0.369825", \
+            "0.184684, 0.199887, 0.227124, 0.245075, 0.273833, 0.319018, 0.394775", \
+            "0.220583, 0.235776, 0.263003, 0.280948, 0.309692, 0.35487, 0.430624", \
+            "0.270273, 0.285413, 0.312601, 0.330529, 0.359269, 0.404461, 0.480224" \
+          );
+        }
+        rise_transition (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0238744, 0.0364013, 0.0607827, 0.0786963, 0.113656, 0.176084, 0.285754", \
+            "0.0238753, 0.0363998, 0.0607808, 0.0786962, 0.113656, 0.176084, 0.285755", \
+            "0.0238701, 0.0363988, 0.0607784, 0.0786939, 0.113655, 0.176085, 0.285754", \
+            "0.0238573, 0.0363838, 0.0607654, 0.0786846, 0.113652, 0.176084, 0.285755", \
+            "0.0237967, 0.0363481, 0.0607402, 0.0786625, 0.113634, 0.176071, 0.28575", \
+            "0.0236679, 0.0362371, 0.0606682, 0.0786189, 0.113628, 0.176095, 0.28577" \
+          );
+        }
+        cell_fall (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.123418, 0.139709, 0.166298, 0.182089, 0.207325, 0.246439, 0.310469", \
+            "0.136284, 0.152572, 0.179159, 0.194949, 0.220187, 0.259302, 0.323334", \
+            "0.154688, 0.17097, 0.197548, 0.21334, 0.238582, 0.277704, 0.34174", \
+            "0.179847, 0.196081, 0.222627, 0.23842, 0.263668, 0.3028, 0.366848", \
+            "0.21692, 0.23311, 0.259633, 0.275431, 0.300708, 0.339871, 0.403943", \
+            "0.269576, 0.285792, 0.312292, 0.328084, 0.353371, 0.392589, 0.456714" \
+          );
+        }
+        fall_transition (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0261447, 0.0377601, 0.0553537, 0.0685775, 0.0955661, 0.144766, 0.230989", \
+            "0.0261514, 0.0377645, 0.0553586, 0.0685802, 0.0955681, 0.144767, 0.230991", \
+            "0.0261491, 0.0377747, 0.055372, 0.0685924, 0.0955747, 0.144771, 0.230993", \
+            "0.0261335, 0.0377728, 0.0554011, 0.0686162, 0.0955843, 0.144773, 0.230992", \
+            "0.0263561, 0.0379529, 0.0555456, 0.0687396, 0.0956732, 0.144836, 0.231029", \
+            "0.0270827, 0.0384863, 0.0558519, 0.0689451, 0.0958248, 0.144962, 0.231136" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.163753, 0.185457, 0.219266, 0.238259, 0.267026, 0.308627, 0.373686", \
+            "0.176593, 0.198298, 0.232104, 0.251095, 0.279863, 0.321465, 0.386527", \
+            "0.195862, 0.217564, 0.25136, 0.270347, 0.299113, 0.340718, 0.405785", \
+            "0.227622, 0.249333, 0.283126, 0.30211, 0.330873, 0.372484, 0.437561", \
+            "0.287609, 0.309384, 0.343146, 0.362114, 0.390851, 0.43244, 0.497505", \
+            "0.379355, 0.403477, 0.438999, 0.458332, 0.48733, 0.529052, 0.594105" \
+          );
+        }
+        fall_transition (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0430704, 0.0562207, 0.0730272, 0.0846602, 0.108527, 0.153805, 0.235904", \
+            "0.0430867, 0.0562419, 0.0730434, 0.0846777, 0.108538, 0.15381, 0.235906", \
+            "0.0431179, 0.0562681, 0.0730842, 0.0847175, 0.108567, 0.153825, 0.235911", \
+            "0.0432577, 0.0564168, 0.0732451, 0.0848637, 0.108666, 0.153874, 0.23593", \
+            "0.0450165, 0.0577666, 0.0741454, 0.0855568, 0.109097, 0.154091, 0.236021", \
+            "0.0563968, 0.0671021, 0.0804143, 0.090088, 0.11192, 0.155722, 0.236814" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.6408;
+      capacitance : 0.00293526;
+      rise_capacitance : 0.00293673;
+      rise_capacitance_range (0.0029267, 0.00293673);
+      fall_capacitance : 0.00293378;
+      fall_capacitance_range (0.00293182, 0.00293378);
+      min_period : 0.278812;
+      min_pulse_width_high : 0.139406;
+      min_pulse_width_low : 0.139406;
+    }
+    pin (RESET_B) {
+      direction : "input";
+      max_transition : 0.6408;
+      capacitance : 0.00434752;
+      rise_capacitance : 0.00439076;
+      rise_capacitance_range (0.00371832, 0.00439076);
+      fall_capacitance : 0.00430429;
+      fall_capacitance_range (0.00370787, 0.00430429);
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (stqa_constraint_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.174, 0.6408");
+          values ( \
+            "-0.00120215, -0.0618645, -0.154497", \
+            "0.0347473, -0.0258691, -0.114003", \
+            "0.139069, 0.0629062, -0.0347002" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (stqa_constraint_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.174, 0.6408");
+          values ( \
+            "0.034001, 0.0913784, 0.17781", \
+            "-0.000102784, 0.055, 0.139435", \
+            "-0.046626, 0.0062876, 0.0846191" \
+          );
+        }
+      }
     }
   }
 }

@@ -4,14 +4,14 @@
  Netlist: build/pex/stqa_tspc_dff_1.spice (content sha256 10228145d6680e11..., char/spice.py netlist_digest),
    made by: make pex (build/pex/stqa_tspc_dff_1.spice)
    its first line: * stqa_tspc_dff_1: Magic extraction (extract style ngspice(), capacitance and coupling,
- Source tree: git e72700223f89; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
+ Source tree: git 800e6e3f63f8+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 stqa_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 7 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
  Area: prBoundary of build/cells/stqa_tspc_dff_1.gds.
  Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
  Setup/hold: bisection on the D-to-CLK offset, 12 iterations after the bracket ends, load 0.001 pF;
    pass = Q reaches the captured value with CLK->Q at most 1.10 x the reference delay,
    no later 50 % crossing, final value within 10 % of the rail; value = smallest passing offset.
  TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dynamic operation'.
- Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its dff_as_div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+ Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit f38db1bfb465), its dff_as_div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
  Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
    the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
    which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
@@ -20,11 +20,11 @@
    power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
    Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&!D&Q at 119.4 us; !CLK&D&Q at 119.4 us; CLK&!D&Q at 25.44 us; CLK&D&!Q at 158.1 us.
    A state that loses Q keeps its name; its value is the settled power with its inputs held.
- Generated 2026-12-18 10:44 UTC. Do not edit by hand: `make views` rewrites it.
+ Generated 2026-12-18 12:05 UTC. Do not edit by hand: `make views` rewrites it.
 */
 library (stqa_typ_1p20V_27C) {
   comment : "stqa characterisation (ngspice)";
-  date : "2026-12-18 10:44 UTC";
+  date : "2026-12-18 12:05 UTC";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -80,7 +80,7 @@ library (stqa_typ_1p20V_27C) {
     cell_footprint : "tspc_dff";
     cell_leakage_power : 121062;
     leakage_power () {
-      value : 179426;
+      value : 179425;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
@@ -248,14 +248,14 @@ library (stqa_typ_1p20V_27C) {
    Netlist: build/pex/stqa_tspc_div2_1.spice (content sha256 8fd0faf2361b27a7..., char/spice.py netlist_digest),
      made by: make pex (build/pex/stqa_tspc_div2_1.spice)
      its first line: * stqa_tspc_div2_1: Magic extraction (extract style ngspice(), capacitance and coupling,
-   Source tree: git 31d507e31690+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 5 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
+   Source tree: git 800e6e3f63f8+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 stqa_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 7 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
    Area: prBoundary of build/cells/stqa_tspc_div2_1.gds.
    Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
    CLK->Q: Q toggles at every rising CLK edge; the bench clocks the cell to a known state first, and
      cell_rise/rise_transition are from the edge where Q goes 0 -> 1, cell_fall/fall_transition from the one where it goes 1 -> 0.
    No reset: the power-up state is not known; the benches read Q's state from the waveform.
    TSPC is dynamic: the timing data are for a running clock; see char/README.md, 'Dividers'.
-   Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit 12b3035bb26a), its div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+   Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit f38db1bfb465), its div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
    Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
      the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
      which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
@@ -264,7 +264,7 @@ library (stqa_typ_1p20V_27C) {
      power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
      Q lost with the clock stopped (Q 10 % of VDD away from its value): !CLK&Q at 161.2 us; CLK&!Q at 471 us.
      A state that loses Q keeps its name; its value is the settled power with its inputs held.
-   Generated 2026-12-18 10:46 UTC. Do not edit by hand: `make views` rewrites it.
+   Generated 2026-12-18 12:07 UTC. Do not edit by hand: `make views` rewrites it.
   */
   cell (stqa_tspc_div2_1) {
     area : 19.9584;
@@ -357,6 +357,202 @@ library (stqa_typ_1p20V_27C) {
       min_period : 0.217716;
       min_pulse_width_high : 0.108858;
       min_pulse_width_low : 0.108858;
+    }
+  }
+  /*
+   Library stqa_typ_1p20V_27C: cell stqa_div2_1, characterised in ngspice by char/characterise.py.
+   Corner typ: models cornerMOSlv.lib section mos_tt, 1.2 V, 27.0 C.
+   Netlist: build/pex/stqa_div2_1.spice (content sha256 11bf23d9234d651d..., char/spice.py netlist_digest),
+     made by: make pex (build/pex/stqa_div2_1.spice)
+     its first line: * stqa_div2_1: Magic extraction (extract style ngspice(), capacitance and coupling,
+   Source tree: git 800e6e3f63f8+uncommitted-changes; command: char/characterise.py --cells stqa_tspc_dff_1 stqa_tspc_div2_1 stqa_div2_1 --netlist build/pex/{cell}.spice --netlist-made-by make pex (build/pex/{cell}.spice) --gds build/cells/{cell}.gds --jobs 7 --toggle-report reports/toggle.md --work build/char/work --out-dir build/views/lib --json build/char/results.json
+   Area: prBoundary of build/cells/stqa_div2_1.gds.
+   Waveforms (spec/spec.yaml): ideal-source linear ramps, full ramp = slew x 1.6666667; delays 50 %, slews 20-80 %.
+   CLK->Q: Q toggles at every rising CLK edge; the bench clocks the cell to a known state first, and
+     cell_rise/rise_transition are from the edge where Q goes 0 -> 1, cell_fall/fall_transition from the one where it goes 1 -> 0.
+   RESET_B->Q (clear, Q falls): measured with CLK low and with CLK high; each table point is the greater of the two.
+   Recovery/removal of RESET_B's rising edge to CLK: bisection on the offset, 12 iterations after the bracket ends, load 0.001 pF;
+     recovery pass = the edge toggles Q (0 -> 1) with CLK->Q at most 1.10 x the reference delay, no later crossing;
+     removal pass = Q stays 0 through the edge (no 50 % crossing, final value within 10 % of 0); value = smallest passing offset.
+   Clock limits (CLK min_period, min_pulse_width_high/low): reports/toggle.md (made at commit f38db1bfb465), its div2 row at this corner's process and temperature, min_period = 1 / the highest rate, pulse widths = the input's phases there.
+   Limits: max_transition of each input = the largest slew its tables cover; Q's min_capacitance =
+     the smallest table load; Q's max_capacitance = the largest load, at most the tables' last, at
+     which Q's worst 20-80 % transition stays within the inputs' max_transition (char/README.md).
+   Leakage (leakage_power, cell_leakage_power = mean of the 6 states): static power of the
+     stopped cell once it has settled: the state's inputs held for 3000 us after it is set,
+     power of the supply and the input sources averaged over the last 500 us (char/README.md, 'Leakage').
+     Q lost with the clock stopped (Q 10 % of VDD away from its value): none.
+     A state that loses Q keeps its name; its value is the settled power with its inputs held.
+   Generated 2026-12-18 12:08 UTC. Do not edit by hand: `make views` rewrites it.
+  */
+  cell (stqa_div2_1) {
+    area : 38.1024;
+    cell_footprint : "div2_reset";
+    cell_leakage_power : 351.19;
+    leakage_power () {
+      value : 404.272;
+      when : "!CLK&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 350.016;
+      when : "!CLK&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 366.595;
+      when : "CLK&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 388.527;
+      when : "CLK&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 270.08;
+      when : "!CLK&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 327.648;
+      when : "CLK&!RESET_B&!Q";
+    }
+    ff (IQ,IQN) {
+      clear : "!RESET_B";
+      clocked_on : "CLK";
+      next_state : "IQN";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.108;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.191988, 0.21466, 0.2553, 0.282378, 0.326294, 0.396642, 0.515923", \
+            "0.205675, 0.228313, 0.268924, 0.295996, 0.33991, 0.410256, 0.529538", \
+            "0.22647, 0.249088, 0.28968, 0.316748, 0.360658, 0.431001, 0.550281", \
+            "0.259263, 0.281875, 0.322466, 0.349529, 0.393433, 0.46377, 0.583047", \
+            "0.311368, 0.333988, 0.374586, 0.401643, 0.445539, 0.515872, 0.635144", \
+            "0.385652, 0.408275, 0.448882, 0.475931, 0.519814, 0.590135, 0.709399" \
+          );
+        }
+        rise_transition (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0347296, 0.0532313, 0.0904665, 0.118321, 0.173456, 0.272174, 0.444869", \
+            "0.0347273, 0.0532323, 0.0904662, 0.118318, 0.173456, 0.272173, 0.444869", \
+            "0.0347234, 0.0532289, 0.0904628, 0.118316, 0.173455, 0.272173, 0.444868", \
+            "0.0347225, 0.0532231, 0.0904559, 0.118311, 0.173454, 0.272173, 0.444868", \
+            "0.0346897, 0.053204, 0.0904427, 0.118305, 0.173453, 0.272176, 0.444869", \
+            "0.0346578, 0.0531789, 0.0904232, 0.118293, 0.173444, 0.272173, 0.444864" \
+          );
+        }
+        cell_fall (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.18699, 0.212464, 0.253236, 0.27694, 0.31445, 0.372537, 0.468293", \
+            "0.200728, 0.226168, 0.266914, 0.290616, 0.328126, 0.386213, 0.48197", \
+            "0.221393, 0.246812, 0.287541, 0.311242, 0.348754, 0.406845, 0.502604", \
+            "0.253741, 0.27914, 0.319852, 0.343555, 0.381074, 0.439173, 0.534939", \
+            "0.30621, 0.331492, 0.372137, 0.395843, 0.433375, 0.491493, 0.587279", \
+            "0.382617, 0.407844, 0.448462, 0.472174, 0.509741, 0.56792, 0.663766" \
+          );
+        }
+        fall_transition (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0402087, 0.0577701, 0.0830578, 0.101583, 0.139991, 0.211504, 0.337843", \
+            "0.0402143, 0.0577725, 0.0830582, 0.101584, 0.139991, 0.211504, 0.337844", \
+            "0.0402298, 0.0577893, 0.0830718, 0.101593, 0.139997, 0.211508, 0.337847", \
+            "0.0402334, 0.0578078, 0.0831014, 0.101616, 0.14001, 0.211515, 0.337851", \
+            "0.0402581, 0.0578373, 0.0831617, 0.101664, 0.14003, 0.211521, 0.337853", \
+            "0.0405929, 0.0581211, 0.0833833, 0.10184, 0.140171, 0.211639, 0.33794" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.258701, 0.293788, 0.346892, 0.375786, 0.419165, 0.481676, 0.579341", \
+            "0.272434, 0.307476, 0.360549, 0.389441, 0.432821, 0.495332, 0.592998", \
+            "0.293061, 0.328051, 0.381084, 0.40997, 0.453346, 0.515862, 0.613531", \
+            "0.327425, 0.362367, 0.415351, 0.444224, 0.4876, 0.550119, 0.647798", \
+            "0.395389, 0.430339, 0.48332, 0.512194, 0.555571, 0.618101, 0.715803", \
+            "0.52073, 0.556472, 0.609738, 0.638629, 0.681985, 0.744492, 0.842174" \
+          );
+        }
+        fall_transition (stqa_delay_6x7) {
+          index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408");
+          index_2 ("0.001, 0.005, 0.015, 0.0234, 0.039, 0.0648, 0.108");
+          values ( \
+            "0.0667697, 0.0872298, 0.111129, 0.127308, 0.161228, 0.226811, 0.346468", \
+            "0.0668021, 0.0872626, 0.111151, 0.127326, 0.161238, 0.226815, 0.34647", \
+            "0.0668265, 0.0872858, 0.111178, 0.127351, 0.161255, 0.226824, 0.346473", \
+            "0.0668742, 0.0873354, 0.111244, 0.12742, 0.161305, 0.226847, 0.346481", \
+            "0.0672089, 0.0876917, 0.111604, 0.127735, 0.161507, 0.226945, 0.346518", \
+            "0.0723571, 0.0917159, 0.113846, 0.129257, 0.162362, 0.227359, 0.346687" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.6408;
+      capacitance : 0.00282095;
+      rise_capacitance : 0.002827;
+      rise_capacitance_range (0.00280033, 0.002827);
+      fall_capacitance : 0.0028149;
+      fall_capacitance_range (0.00281125, 0.0028149);
+      min_period : 0.437145;
+      min_pulse_width_high : 0.218573;
+      min_pulse_width_low : 0.218573;
+    }
+    pin (RESET_B) {
+      direction : "input";
+      max_transition : 0.6408;
+      capacitance : 0.00410834;
+      rise_capacitance : 0.00416466;
+      rise_capacitance_range (0.00350665, 0.00416466);
+      fall_capacitance : 0.00405202;
+      fall_capacitance_range (0.00349532, 0.00405202);
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (stqa_constraint_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.174, 0.6408");
+          values ( \
+            "-0.0002417, -0.0730891, -0.20837", \
+            "0.0449697, -0.0279785, -0.159818", \
+            "0.165225, 0.0837725, -0.0540068" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (stqa_constraint_3x3) {
+          index_1 ("0.0186, 0.174, 0.6408");
+          index_2 ("0.0186, 0.174, 0.6408");
+          values ( \
+            "0.0566973, 0.124531, 0.252036", \
+            "0.0111143, 0.0778125, 0.203245", \
+            "-0.0672688, -0.00175147, 0.117161" \
+          );
+        }
+      }
     }
   }
 }

@@ -52,3 +52,30 @@ module stqa_tspc_div2_1 (Q, CLK);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module stqa_div2_1 (Q, CLK, RESET_B);
+  output Q;
+  input CLK, RESET_B;
+  reg IQ;
+
+  // divide-by-2 with an active-low asynchronous reset: while RESET_B is low Q is 0 at once,
+  // whatever CLK does; while RESET_B is high Q toggles at every rising CLK edge.
+  // Q is unknown until the first reset (the cell's state at power-up is unknown). RESET_B
+  // falling from 1 to x, or x at a rising CLK edge, makes Q unknown.
+  initial IQ = 1'bx;
+  always @(posedge CLK or negedge RESET_B)
+    if (RESET_B === 1'b0) IQ <= 1'b0;
+    else if (RESET_B === 1'b1) IQ <= ~IQ;
+    else IQ <= 1'bx;
+  buf (Q, IQ);
+
+  specify
+    specparam tCLK_Q_rise = 0.191988;
+    specparam tCLK_Q_fall = 0.18699;
+    specparam tRESET_B_Q_fall = 0.258701;
+    (posedge CLK => (Q +: 1'b1)) = (tCLK_Q_rise, tCLK_Q_fall);
+    (negedge RESET_B => (Q +: 1'b0)) = (tRESET_B_Q_fall, tRESET_B_Q_fall);
+  endspecify
+endmodule
+`endcelldefine

@@ -42,8 +42,8 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Figures not met or not reported yet
 | item | reason |
 |---|---|
-| highest toggle rate of each cell | reports/toggle.md (`make toggle`, re-checked by `make toggle-check` in CI) gives stqa_tspc_dff_1 as a divide-by-two with the kit's inverter (worst 3491 MHz, ss -40 C) and stqa_tspc_div2_1 (worst 2726 MHz, ss -40 C), on the extracted netlists at one load (0.005 pF), one slew (0.0186 ns), 50 % duty; the static divider has no rows (not in the cell list). The TSPC divider's highest rate is below that of the flip-flop with the kit's inverter at every corner (tt 27 C: 4593 against 5623 MHz): a design weakness of the cell as drawn, not examined further |
-| lowest toggle rate of each cell | reports/toggle.md gives both cells at tt/ss/ff x -40/27/125 C: stqa_tspc_dff_1 as a divide-by-two worst 5790 kHz (ff, 125 C), stqa_tspc_div2_1 worst 1470 kHz (ff, 125 C); in the lowest-rate searches a run that ngspice stops ('Timestep too small', at the precharged node once it has leaked to its switching point) counts as not dividing, which can only push the figure up (the table counts them, 0 to 5 a search), and ss -40 C (118 Hz and 135 Hz) lies just above the 100 Hz floor. Besides, reports/lowfreq.md (`make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)) searches each cell at typ and slow only (spec lowfreq.corners), at one load (0.001 pF), one slew (0.174 ns) and 50 % duty; not fast (-40 C), where leakage is least; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run either search itself |
+| highest toggle rate of each cell | reports/toggle.md (`make toggle`, re-checked by `make toggle-check` in CI) gives stqa_tspc_dff_1 as a divide-by-two with the kit's inverter (worst 3491 MHz, ss -40 C), stqa_tspc_div2_1 (worst 2726 MHz, ss -40 C) and stqa_div2_1 (worst 1310 MHz, ss -40 C), on the extracted netlists at one load (0.005 pF), one slew (0.0186 ns), 50 % duty; other loads, slews and duty cycles are not searched. The TSPC divider's highest rate is below that of the flip-flop with the kit's inverter at every corner (tt 27 C: 4593 against 5623 MHz): a design weakness of the cell as drawn, not examined further |
+| lowest toggle rate of each cell | reports/toggle.md gives every cell at tt/ss/ff x -40/27/125 C: stqa_tspc_dff_1 as a divide-by-two worst 5790 kHz (ff, 125 C), stqa_tspc_div2_1 worst 1470 kHz (ff, 125 C), stqa_div2_1 divides at the 100 Hz floor at every corner; in the lowest-rate searches a run that ngspice stops ('Timestep too small', at the precharged node once it has leaked to its switching point) counts as not dividing, which can only push the figure up (the table counts them, 0 to 5 a search), and ss -40 C (118 Hz and 135 Hz) lies just above the 100 Hz floor. Two runs of the whole table on netlists of the same content digest gave stqa_tspc_dff_1 at tt -40 C 0.845 and 0.805 kHz with 5 stopped runs each (the committed one is the second): the stopped runs make that figure depend on the run; the judged worst figures were equal. Besides, reports/lowfreq.md (`make lowfreq`, char/retention.py; re-checked in CI by char/indep/run_lowfreq.py at the figure x (1 +- 3 %)) searches each cell at typ and slow only (spec lowfreq.corners), at one load (0.001 pF), one slew (0.174 ns) and 50 % duty; not fast (-40 C), where leakage is least; clock-stopped holds are simulated for 100 us only, so states that hold longer are reported as held to the end of the run. CI does not re-run either search itself |
 | power of the flip-flop against the kit's own cells | not tabulated yet: reports/figures.md compares the flip-flop's area, CLK->Q, setup and hold with the kit's flip-flops, and each divider's area, CLK->Q and energy per input cycle with the kit's divide-by-two from kit cells (`make char-report`, char/compare_kit.py), but not the flip-flop's power |
 | hold time of stqa_tspc_dff_1 | positive (0.034 ns typ, 0.054 ns slow, 0.024 ns fast at the smallest slews) where the kit's flip-flops have negative hold; not a limit of the specification, listed as a design weakness |
 
