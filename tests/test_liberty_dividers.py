@@ -141,9 +141,15 @@ def test_clock_limits_from_each_corners_row(cell, spec3):
 
 def test_clock_limits_missing_cell_or_corner_fail(tmp_path, spec3):
     text = TABLE3.read_text()
-    # the specification's own toggle entries hold the flip-flop alone: a divider has no row
-    with pytest.raises(characterise.CharError, match="stqa_div2_1: no row"):
-        characterise.clock_limits(ROOT / "reports" / "toggle.md", ["stqa_div2_1"], CORNERS, SPEC)
+    # a cell the table has no rows of (one the specification does not hold)
+    with pytest.raises(characterise.CharError, match="nokit_div2: no row"):
+        characterise.clock_limits(ROOT / "reports" / "toggle.md", ["nokit_div2"], CORNERS, SPEC)
+    # every row of one cell cut out
+    allcut = tmp_path / "allcut.md"
+    allcut.write_text("\n".join(ln for ln in text.splitlines()
+                                if not ln.startswith("| stqa_div2_1 |")) + "\n")
+    with pytest.raises(toggle.ToggleError, match="stqa_div2_1 has no row"):
+        characterise.clock_limits(allcut, ["stqa_div2_1"], CORNERS, spec3)
     # one row missing (stqa_div2_1 at ss 125 C, the slow corner's)
     cut = tmp_path / "cut.md"
     cut.write_text("\n".join(ln for ln in text.splitlines()
