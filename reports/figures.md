@@ -1,6 +1,6 @@
 # stqa figures
 
-Made by `make report` (tools/report.py) at commit db6ca91f0f04.
+Made by `make report` (tools/report.py) at commit e003cf07fcf4.
 Every figure below comes from that run's build folder, but for the lowest clock frequency,
 which is quoted from reports/lowfreq.md (whose stamp names its own run); none is typed in
 by hand.
@@ -11,6 +11,7 @@ by hand.
 |---|---|---|---|
 | stqa_tspc_dff_1 | 4.80 | 3.78 | 18.144 |
 | stqa_tspc_div2_1 | 5.28 | 3.78 | 19.958 |
+| stqa_div2_1 | 10.08 | 3.78 | 38.102 |
 
 ## Flip-flops against the kit's (from the Liberty files)
 
@@ -63,6 +64,7 @@ by hand.
 
 Circuits and netlists:
 - stqa_tspc_div2_1: the cell; extracted by signoff/pex.py (build/pex/stqa_tspc_div2_1.spice)
+- stqa_div2_1: the cell; extracted by signoff/pex.py (build/pex/stqa_div2_1.spice)
 - kit_dfrbp_inv: sg13g2_dfrbp_1 with Q -> sg13g2_inv_1 -> D (the comparison the specification names); sg13g2_dfrbp_1: extracted from the kit GDS by signoff/pex.py (Magic); sg13g2_inv_1: extracted from the kit GDS by signoff/pex.py (Magic)
 - kit_dfrbp_qn: sg13g2_dfrbp_1 with Q_N -> D; sg13g2_dfrbp_1: extracted from the kit GDS by signoff/pex.py (Magic)
 
@@ -70,42 +72,42 @@ Stimulus: CLK an ideal linear ramp source, 50 % duty; RESET_B (where present) re
 
 ### typ (mos_tt, 1.2 V, 27 C)
 
-| figure | stqa_tspc_div2_1 | kit_dfrbp_inv | kit_dfrbp_qn |
-|---|---|---|---|
-| area um2 | 19.958 | 58.061 | 52.618 |
-| CLK->Q rise ns @(0.0186 ns, 0.001 pF) | 0.0838 | 0.2166 | 0.2027 |
-| CLK->Q fall ns @(0.0186 ns, 0.001 pF) | 0.1256 | 0.2071 | 0.1959 |
-| CLK->Q rise ns @(0.174 ns, 0.039 pF) | 0.2129 | 0.3871 | 0.3754 |
-| CLK->Q fall ns @(0.174 ns, 0.039 pF) | 0.2314 | 0.3585 | 0.3499 |
-| energy/input cycle from VDD fJ | 27.271 | 77.030 | 72.073 |
-| energy/input cycle from CLK fJ | 1.610 | 1.986 | 1.986 |
-| energy/input cycle total fJ | 28.881 | 79.016 | 74.059 |
+| figure | stqa_tspc_div2_1 | stqa_div2_1 | kit_dfrbp_inv | kit_dfrbp_qn |
+|---|---|---|---|---|
+| area um2 | 19.958 | 38.102 | 58.061 | 52.618 |
+| CLK->Q rise ns @(0.0186 ns, 0.001 pF) | 0.0838 | 0.1921 | 0.2166 | 0.2027 |
+| CLK->Q fall ns @(0.0186 ns, 0.001 pF) | 0.1256 | 0.1871 | 0.2071 | 0.1959 |
+| CLK->Q rise ns @(0.174 ns, 0.039 pF) | 0.2129 | 0.3934 | 0.3871 | 0.3754 |
+| CLK->Q fall ns @(0.174 ns, 0.039 pF) | 0.2314 | 0.3811 | 0.3585 | 0.3499 |
+| energy/input cycle from VDD fJ | 27.271 | 50.725 | 77.030 | 72.073 |
+| energy/input cycle from CLK fJ | 1.610 | 1.208 | 1.986 | 1.986 |
+| energy/input cycle total fJ | 28.881 | 51.933 | 79.016 | 74.059 |
 
 ### slow (mos_ss, 1.08 V, 125 C)
 
-| figure | stqa_tspc_div2_1 | kit_dfrbp_inv | kit_dfrbp_qn |
-|---|---|---|---|
-| area um2 | 19.958 | 58.061 | 52.618 |
-| CLK->Q rise ns @(0.0186 ns, 0.001 pF) | 0.1314 | 0.3378 | 0.3175 |
-| CLK->Q fall ns @(0.0186 ns, 0.001 pF) | 0.1931 | 0.3297 | 0.3125 |
-| CLK->Q rise ns @(0.174 ns, 0.039 pF) | 0.3040 | 0.5758 | 0.5585 |
-| CLK->Q fall ns @(0.174 ns, 0.039 pF) | 0.3448 | 0.5454 | 0.5318 |
-| energy/input cycle from VDD fJ | 21.835 | 60.834 | 57.337 |
-| energy/input cycle from CLK fJ | 1.353 | 1.599 | 1.599 |
-| energy/input cycle total fJ | 23.189 | 62.433 | 58.937 |
+| figure | stqa_tspc_div2_1 | stqa_div2_1 | kit_dfrbp_inv | kit_dfrbp_qn |
+|---|---|---|---|---|
+| area um2 | 19.958 | 38.102 | 58.061 | 52.618 |
+| CLK->Q rise ns @(0.0186 ns, 0.001 pF) | 0.1314 | 0.3104 | 0.3378 | 0.3175 |
+| CLK->Q fall ns @(0.0186 ns, 0.001 pF) | 0.1931 | 0.2962 | 0.3297 | 0.3125 |
+| CLK->Q rise ns @(0.174 ns, 0.039 pF) | 0.3040 | 0.5929 | 0.5758 | 0.5585 |
+| CLK->Q fall ns @(0.174 ns, 0.039 pF) | 0.3448 | 0.5719 | 0.5454 | 0.5318 |
+| energy/input cycle from VDD fJ | 21.835 | 40.241 | 60.834 | 57.337 |
+| energy/input cycle from CLK fJ | 1.353 | 0.968 | 1.599 | 1.599 |
+| energy/input cycle total fJ | 23.189 | 41.209 | 62.433 | 58.937 |
 
 ### fast (mos_ff, 1.32 V, -40 C)
 
-| figure | stqa_tspc_div2_1 | kit_dfrbp_inv | kit_dfrbp_qn |
-|---|---|---|---|
-| area um2 | 19.958 | 58.061 | 52.618 |
-| CLK->Q rise ns @(0.0186 ns, 0.001 pF) | 0.0592 | 0.1434 | 0.1339 |
-| CLK->Q fall ns @(0.0186 ns, 0.001 pF) | 0.0864 | 0.1399 | 0.1320 |
-| CLK->Q rise ns @(0.174 ns, 0.039 pF) | 0.1547 | 0.2639 | 0.2561 |
-| CLK->Q fall ns @(0.174 ns, 0.039 pF) | 0.1572 | 0.2505 | 0.2444 |
-| energy/input cycle from VDD fJ | 33.594 | 95.454 | 89.125 |
-| energy/input cycle from CLK fJ | 1.849 | 2.375 | 2.375 |
-| energy/input cycle total fJ | 35.442 | 97.829 | 91.500 |
+| figure | stqa_tspc_div2_1 | stqa_div2_1 | kit_dfrbp_inv | kit_dfrbp_qn |
+|---|---|---|---|---|
+| area um2 | 19.958 | 38.102 | 58.061 | 52.618 |
+| CLK->Q rise ns @(0.0186 ns, 0.001 pF) | 0.0592 | 0.1282 | 0.1434 | 0.1339 |
+| CLK->Q fall ns @(0.0186 ns, 0.001 pF) | 0.0864 | 0.1234 | 0.1399 | 0.1320 |
+| CLK->Q rise ns @(0.174 ns, 0.039 pF) | 0.1547 | 0.2738 | 0.2639 | 0.2561 |
+| CLK->Q fall ns @(0.174 ns, 0.039 pF) | 0.1572 | 0.2637 | 0.2505 | 0.2444 |
+| energy/input cycle from VDD fJ | 33.594 | 62.540 | 95.454 | 89.125 |
+| energy/input cycle from CLK fJ | 1.849 | 1.455 | 2.375 | 2.375 |
+| energy/input cycle total fJ | 35.442 | 63.995 | 97.829 | 91.500 |
 
 
 ## Hold with the clock stopped (lowest clock frequency)
@@ -122,6 +124,12 @@ typ: stqa_tspc_div2_1: lowest clock frequency (50 % duty) 4.411 kHz, limited by 
 slow: stqa_tspc_div2_1: CLK low phase holds Q for at least 20.06 us over its two states
 slow: stqa_tspc_div2_1: CLK high phase holds Q for at least 66.22 us over its two states
 slow: stqa_tspc_div2_1: lowest clock frequency (50 % duty) 52.1 kHz, limited by self_divide (Q toggles at every edge, the cell alone: no D, no kit inverter)
+typ: stqa_div2_1: CLK low phase holds Q for at least 100 us over its two states (held to the end of the run)
+typ: stqa_div2_1: CLK high phase holds Q for at least 100 us over its two states (held to the end of the run)
+typ: stqa_div2_1: no lowest clock frequency above the search floor: divides at 1 kHz (50 % duty) and holds every clock-stopped state to the end of the run (100 us)
+slow: stqa_div2_1: CLK low phase holds Q for at least 100 us over its two states (held to the end of the run)
+slow: stqa_div2_1: CLK high phase holds Q for at least 100 us over its two states (held to the end of the run)
+slow: stqa_div2_1: no lowest clock frequency above the search floor: divides at 1 kHz (50 % duty) and holds every clock-stopped state to the end of the run (100 us)
 
 ## Demonstrator block
 
