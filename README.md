@@ -19,21 +19,22 @@ Row-ready standard-cell work for the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_RO
 
 What is not built or not met yet is listed in `UNMET.md`, which CI prints.
 
-### The TSPC divide-by-two against the kit
+### The dividers against the kit
 
-From `reports/figures.md` (`make report` at commit db6ca91) and `reports/toggle.md` (`make toggle`
-at commit 12b3035), on the extracted netlists; the kit's divide-by-two is `sg13g2_dfrbp_1` with
+From `reports/figures.md` (`make report` at commit e003cf0) and `reports/toggle.md` (`make toggle`
+at commit f38db1b), on the extracted netlists; the kit's divide-by-two is `sg13g2_dfrbp_1` with
 `sg13g2_inv_1` from Q to D, extracted from the kit's GDS the same way:
 
-| typ (mos_tt, 1.2 V, 27 C) | stqa_tspc_div2_1 | kit dfrbp_1 + inv_1 |
-|---|---|---|
-| area um2 | 19.958 | 58.061 |
-| CLK->Q rise / fall ns (0.0186 ns, 0.001 pF) | 0.0838 / 0.1256 | 0.2166 / 0.2071 |
-| energy per input cycle at 1 GHz fJ | 28.9 | 79.0 |
+| typ (mos_tt, 1.2 V, 27 C) | stqa_tspc_div2_1 | stqa_div2_1 | kit dfrbp_1 + inv_1 |
+|---|---|---|---|
+| area um2 | 19.958 | 38.102 | 58.061 |
+| CLK->Q rise / fall ns (0.0186 ns, 0.001 pF) | 0.0838 / 0.1256 | 0.1921 / 0.1871 | 0.2166 / 0.2071 |
+| energy per input cycle at 1 GHz fJ | 28.9 | 51.9 | 79.0 |
+| highest input rate MHz, tt 27 C / worst corner | 4593 / 2726 | 2288 / 1310 | not searched |
+| lowest input rate kHz, tt 27 C / worst corner | 4.4 / 1470 | none above the 0.1 kHz floor | not searched |
 
-Its highest input rate is 4593 MHz at tt 27 C and 2726 MHz at worst (ss -40 C); its lowest is
-4.4 kHz at tt 27 C and 1470 kHz at worst (ff 125 C): below that the dynamic nodes leak away
-and it stops dividing. Both tables hold all three corners.
+The TSPC divider's dynamic nodes leak away below its lowest rate and it stops dividing; the
+static one divides at the floor at every corner. Both tables hold all three corners.
 
 ## Two commands on a fresh machine
 
