@@ -10,8 +10,9 @@ cell's report), make signoff-drc and make signoff-lvs (each cell's summary, PASS
 list (faults.main(): the scratch cell gets the flip-flop's whole list), make char-cells
 (characterisation's and the lowest-frequency search's dry run name the cell, kind and netlist).
 The Liberty views of the copy hold the scratch cell as the flip-flop's cell group under the new
-name (the same netlist, so the same figures; made here, not characterised), as stqa-check's
-views rules and the Verilog model need it.
+name, and the copy's toggle table its rows and toggle entry (the same netlist, so the same
+figures; made here, not characterised or searched), as stqa-check's views rules, the Verilog
+model and characterisation's clock limits need them.
 Checked by their command lines only (make -n, or the Makefile's lists printed): signoff-abut,
 pex, simcheck, pex-clkq, char, lowfreq, pictures, the block's GDS list (mk/block.mk and the
 flow's ADDITIONAL_GDS of block/prbs7/config.mk): each names the scratch cell.
@@ -33,7 +34,7 @@ import yaml
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from char import characterise  # noqa: E402
+from char import characterise, toggle  # noqa: E402
 from faults.damage_liberty import cell_span  # noqa: E402
 from stqa import spec as stqa_spec  # noqa: E402
 
@@ -94,8 +95,23 @@ def tree(tmp_path_factory):
         (t / rel.replace(FLOP, NEW)).write_text(text.replace(FLOP, NEW))
     sp_file = t / "spec" / "spec.yaml"
     sp = yaml.safe_load(sp_file.read_text())
+    before = toggle.wiring_line(toggle.settings(sp))
     sp["cells"][NEW] = dict(sp["cells"][FLOP])
+    flop_entry = next(e for e in sp["toggle"]["entries"] if e["cell"] == FLOP)
+    sp["toggle"]["entries"].append(dict(flop_entry, cell=NEW))
     sp_file.write_text(yaml.safe_dump(sp, sort_keys=False))
+    # the toggle table: the flip-flop's rows and worst line also under the scratch name (the
+    # same netlist, so the same figures; made here, not searched), read by characterisation for
+    # the clock limits
+    tg_file = t / "reports" / "toggle.md"
+    text = tg_file.read_text()
+    assert before in text
+    lines = text.replace(before, toggle.wiring_line(toggle.settings(sp))).rstrip("\n").split("\n")
+    last_row = max(k for k, ln in enumerate(lines) if ln.startswith("| "))
+    lines[last_row + 1:last_row + 1] = [ln.replace(FLOP, NEW, 1) for ln in lines
+                                        if ln.startswith(f"| {FLOP} |")]
+    lines += [ln.replace(FLOP, NEW, 1) for ln in lines if ln.startswith(f"{FLOP}: worst")]
+    tg_file.write_text("\n".join(lines) + "\n")
     # the Liberty views: the flip-flop's cell group also under the scratch name
     for c in sp["corners"].values():
         lib = t / c["liberty"]
@@ -180,7 +196,7 @@ def test_char_cell_list(tree):
     for c in CELLS:
         assert re.search(rf"^{c}: kind {KIND[c]}; netlist \S*{c}\.spice; corners ", out,
                          re.M), out
-        assert re.search(rf"^{c}: kind {KIND[c]}; netlist \S*{c}\.spice; report \S*lowfreq_{c}\.md;",
+        assert re.search(rf"^{c}: kind {KIND[c]}; netlist \S*{c}\.spice; report \S*lowfreq\.md;",
                          out, re.M), out
 
 
