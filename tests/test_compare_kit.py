@@ -1,8 +1,7 @@
 """The dividers' kit comparison (char/compare_kit.py, `make char-report`): each divider of the
 specification next to the kit's divide-by-two from kit cells, one stimulus for all.
 
-- a run at typ (the specification's dividers and stqa_div2_1, kind div2_reset, entered in a copy
-  of the specification) gives every circuit its area, CLK->Q at every report point and energy per input
+- a run at typ (the specification's dividers, kinds div2 and div2_reset) gives every circuit its area, CLK->Q at every report point and energy per input
   cycle; the kit cells' netlists are extracted (signoff/pex.py on the kit GDS read in place)
   and the report says for each of our cells whether its netlist is extracted or the schematic;
 - the kit's areas equal the kit LEF's SIZE (dfrbp_1 + inv_1, dfrbp_1);
@@ -21,20 +20,15 @@ from char import compare_kit as K
 from stqa import spec
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
-import div_spec  # noqa: E402
 
 SPEC = spec.load()
-# the typ run compares the specification's dividers and stqa_div2_1 (kind div2_reset, entered in
-# a copy of the specification by tests/cases/char/div_spec.py while it is not in the cell list)
-RUN_SPEC = div_spec.with_reset_divider(SPEC)
 WORK = ROOT / "build" / "test_compare_kit"
 NETLIST = str(ROOT / "cells" / "netlist" / "{cell}.cdl")
 
 
 @pytest.fixture(scope="module")
 def typ_run():
-    return K.divider_rows(["typ"], NETLIST, WORK, RUN_SPEC, jobs=2)
+    return K.divider_rows(["typ"], NETLIST, WORK, SPEC, jobs=2)
 
 
 def lef_area(cell):
@@ -47,8 +41,8 @@ def lef_area(cell):
 def test_typ_run_gives_every_figure(typ_run):
     res, circs, kc = typ_run
     names = [c.name for c in circs]
-    divs = K.cells_by_kind(RUN_SPEC)[1]
-    assert {spec.cell_kind(c, RUN_SPEC) for c in divs} == {"div2", "div2_reset"}
+    divs = K.cells_by_kind(SPEC)[1]
+    assert {spec.cell_kind(c, SPEC) for c in divs} == {"div2", "div2_reset"}
     assert names == divs + list(kc["kit_dividers"])
     for n in names:
         f = res["typ"][n]
@@ -63,7 +57,7 @@ def test_typ_run_gives_every_figure(typ_run):
             assert ("SCHEMATIC" in c.made) == ("Magic extraction" not in Path(
                 NETLIST.replace("{cell}", c.name)).read_text()), c.made
             assert (res["typ"][c.name]["area"] is None) == (not gds.is_file())
-    t = K.divider_table(res, circs, kc, RUN_SPEC)
+    t = K.divider_table(res, circs, kc, SPEC)
     assert "## Dividers against the kit's" in t and t.count("| energy/input cycle total fJ |") == 1
     assert str(ROOT) not in t
 

@@ -156,13 +156,11 @@ def test_fixed_list_runs_on_every_cell(cell):
 
 
 def test_fixed_list_of_a_reset_divider():
-    """stqa_div2_1 (kind div2_reset, two inputs CLK and RESET_B; entered in a copy of the
-    specification while its layout is not routed): the whole fixed list, the two-input faults
-    included. Only the list is judged here: its layout faults need the cell's layout."""
-    sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
-    import div_spec
-    sp = div_spec.with_reset_divider()
-    got = {f["id"] for f in fault_list.applicable(div_spec.RESET_CELL, FAULTS, sp)}
+    """stqa_div2_1 (kind div2_reset, two inputs CLK and RESET_B): the whole fixed list, the
+    two-input faults included. Only the list is judged here."""
+    sp = spec.load()
+    assert spec.cell_kind("stqa_div2_1", sp) == "div2_reset"
+    got = {f["id"] for f in fault_list.applicable("stqa_div2_1", FAULTS, sp)}
     assert set(EVERY_CELL) | set(TWO_INPUTS) <= got, sorted(got)
 
 

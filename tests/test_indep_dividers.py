@@ -3,9 +3,7 @@ div2_reset), every such cell of spec/spec.yaml:
 
 (1) against the stand-in Liberty tests/cases/char/div2_cells_typ.lib (written by
     tests/cases/char/div_liberty.py from the characterisation's simulation code, schematic
-    netlists, typ), for the specification's dividers and stqa_div2_1 (kind div2_reset, entered
-    in a copy of the specification by tests/cases/char/div_spec.py while it is not in the cell
-    list): the bench agrees, and every damage of tests/cases/char/damage.py
+    netlists, typ), for the specification's dividers: the bench agrees, and every damage of tests/cases/char/damage.py
     divider_damages (a factor of 2, a swapped edge or sense, min for max, on CLK->Q and, for a
     cell with reset, on the clear, recovery and removal) applied to a COPY is caught;
 (2) against the committed Liberty of every corner (spec corners.*.liberty) on the netlist the
@@ -26,14 +24,11 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "indep_dividers"
 CASE = ROOT / "tests" / "cases" / "char" / "div2_cells_typ.lib"
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
-import div_spec  # noqa: E402
+from div_cells import dividers  # noqa: E402
 
 SPEC = spec.load()
-# the specification's dividers (part 2), and with stqa_div2_1 (kind div2_reset) entered by
-# tests/cases/char/div_spec.py while it is not in the cell list (part 1)
-DIVIDERS = div_spec.dividers(SPEC)
-CASE_SPEC = div_spec.with_reset_divider(SPEC)
-CASE_DIVIDERS = div_spec.dividers(CASE_SPEC)
+# the specification's dividers (parts 1 and 2)
+DIVIDERS = list(dividers(SPEC))
 CORNERS = list(SPEC["corners"])
 JOBS = 2   # ngspice runs at a time
 
@@ -51,15 +46,15 @@ damage = _load("stqa_char_damage_div", ROOT / "tests" / "cases" / "char" / "dama
 
 def test_there_are_dividers_of_both_kinds():
     assert DIVIDERS, "spec/spec.yaml holds no divider cell"
-    assert {spec.cell_kind(c, CASE_SPEC) for c in CASE_DIVIDERS} == {"div2", "div2_reset"}
+    assert {spec.cell_kind(c, SPEC) for c in DIVIDERS} == {"div2", "div2_reset"}
 
 
 @pytest.fixture(scope="module")
 def case_benches():
     """One typ bench a divider on its hand schematic (the stand-in Liberty's netlist)."""
     return {c: indep.Bench(ROOT / "cells" / "netlist" / f"{c}.cdl", "typ", BUILD / "case", cell=c,
-                           sp=CASE_SPEC)
-            for c in CASE_DIVIDERS}
+                           sp=SPEC)
+            for c in DIVIDERS}
 
 
 @pytest.fixture(scope="module")
@@ -72,16 +67,16 @@ def case_results(case_benches):
         print("\n".join([f"{c}:"] + ["  " + n for n in notes] + ["  PROBLEM " + p for p in probs]))
         return c, probs
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
-        return dict(ex.map(one, CASE_DIVIDERS))
+        return dict(ex.map(one, DIVIDERS))
 
 
-@pytest.mark.parametrize("cell", CASE_DIVIDERS)
+@pytest.mark.parametrize("cell", DIVIDERS)
 def test_bench_agrees_with_case_liberty(cell, case_results):
     assert not case_results[cell], "\n".join(case_results[cell])
 
 
-DAMAGES = [(c, n) for c in CASE_DIVIDERS
-           for n in damage.divider_damages(c, spec.cell_kind(c, CASE_SPEC))]
+DAMAGES = [(c, n) for c in DIVIDERS
+           for n in damage.divider_damages(c, spec.cell_kind(c, SPEC))]
 
 
 @pytest.fixture(scope="module")
@@ -90,7 +85,7 @@ def damage_results(case_benches, case_results):
 
     def one(key):
         c, n = key
-        bad = damage.divider_damages(c, spec.cell_kind(c, CASE_SPEC))[n](text)
+        bad = damage.divider_damages(c, spec.cell_kind(c, SPEC))[n](text)
         assert bad != text, f"damage {n} changed nothing"
         return key, indep.check(bad, case_benches[c])
     with ThreadPoolExecutor(max_workers=JOBS) as ex:
@@ -106,10 +101,10 @@ def test_bench_catches_divider_damage(cell, name, damage_results):
 
 def test_every_divider_kind_has_its_damages():
     """Each divider gets the three sorts of damage on each arc it has."""
-    for c in CASE_DIVIDERS:
-        names = set(damage.divider_damages(c, spec.cell_kind(c, CASE_SPEC)))
+    for c in DIVIDERS:
+        names = set(damage.divider_damages(c, spec.cell_kind(c, SPEC)))
         assert {"cell_rise_x2", "swap_cell_rise_fall", "min_for_max_cell_rise"} <= names
-        if spec.cell_kind(c, CASE_SPEC) == "div2_reset":
+        if spec.cell_kind(c, SPEC) == "div2_reset":
             assert {"clear_cell_fall_x2", "clear_edge_swapped", "clear_min_for_max",
                     "recovery_x2", "recovery_removal_swapped"} <= names
 
@@ -118,8 +113,8 @@ def test_damage_is_made_in_its_cell_only():
     """A divider damage changes the text inside that cell's group and nowhere else."""
     from faults.damage_liberty import cell_span
     text = CASE.read_text()
-    for c in CASE_DIVIDERS:
-        bad = damage.divider_damages(c, spec.cell_kind(c, CASE_SPEC))["cell_rise_x2"](text)
+    for c in DIVIDERS:
+        bad = damage.divider_damages(c, spec.cell_kind(c, SPEC))["cell_rise_x2"](text)
         cs, ce = cell_span(text, c)
         assert bad[:cs] == text[:cs] and bad[len(bad) - (len(text) - ce):] == text[ce:]
 

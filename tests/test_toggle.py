@@ -31,8 +31,6 @@ from stqa import spec as stqa_spec  # noqa: E402
 from char import spice  # noqa: E402
 from char import toggle  # noqa: E402
 import views  # noqa: E402
-sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
-import div_spec  # noqa: E402
 
 SPEC = stqa_spec.load()
 TG = toggle.settings(SPEC)
@@ -503,31 +501,19 @@ def test_div2_wiring_refuses_other_inputs(netlists, tmp_path):
 
 
 # ---------------------------------------------------------------------------- every cell
-# A specification copy with a divider of kind div2_reset (stqa_div2_1, out of the cell list until
-# its layout is routed; its hand schematic's pins) entered as the toggle section describes: its
-# reset held inactive by ties, static.
-SPEC_DIV = div_spec.with_reset_divider(SPEC)
-if not any(e["cell"] == "stqa_div2_1" for e in SPEC_DIV["toggle"]["entries"]):
-    SPEC_DIV["toggle"]["entries"].append({"cell": "stqa_div2_1", "wiring": "div2",
-                                          "ties": {"RESET_B": 1}, "static": True})
-TG_DIV = toggle.settings(SPEC_DIV)
-
-
 def test_every_spec_cell_has_one_entry():
     """The table covers every cell of the specification: a cell without an entry, a second
     entry of a cell, an unknown entry key, a tie that is not 0 or 1, a tie on the dff_as_div2
-    wiring or a static flag that is not a boolean is an error (on the specification and on the
-    copy with a divider with reset)."""
+    wiring or a static flag that is not a boolean is an error. The specification holds a
+    divider with reset (kind div2_reset), whose entry has ties and is static."""
     assert [e["cell"] for e in TG["entries"]] == list(SPEC["cells"])
-    assert [e["cell"] for e in TG_DIV["entries"]] == list(SPEC_DIV["cells"])
-    for sp0, tg0 in ((SPEC, TG), (SPEC_DIV, TG_DIV)):
-        for e in tg0["entries"]:
-            sp = copy.deepcopy(sp0)
-            sp["toggle"]["entries"] = [x for x in sp["toggle"]["entries"]
-                                       if x["cell"] != e["cell"]]
-            with pytest.raises(toggle.ToggleError,
-                               match=f"no entry of the cells \\['{e['cell']}'\\]"):
-                toggle.settings(sp)
+    assert any(e.get("ties") and e.get("static") for e in TG["entries"]), TG["entries"]
+    for e in TG["entries"]:
+        sp = copy.deepcopy(SPEC)
+        sp["toggle"]["entries"] = [x for x in sp["toggle"]["entries"] if x["cell"] != e["cell"]]
+        with pytest.raises(toggle.ToggleError,
+                           match=f"no entry of the cells \\['{e['cell']}'\\]"):
+            toggle.settings(sp)
     bad = {
         "second_entry": lambda es: es + [dict(es[0])],
         "unknown_key": lambda es: [dict(es[0], nokit=1)] + es[1:],
@@ -538,58 +524,58 @@ def test_every_spec_cell_has_one_entry():
         "static_yes": lambda es: [dict(x, static="yes") if x.get("static") else x for x in es],
     }
     for name, f in bad.items():
-        sp = copy.deepcopy(SPEC_DIV)
+        sp = copy.deepcopy(SPEC)
         sp["toggle"]["entries"] = f(copy.deepcopy(sp["toggle"]["entries"]))
-        assert repr(sp["toggle"]["entries"]) != repr(SPEC_DIV["toggle"]["entries"]), name
+        assert repr(sp["toggle"]["entries"]) != repr(SPEC["toggle"]["entries"]), name
         with pytest.raises(toggle.ToggleError):
             toggle.settings(sp)
 
 
 def test_div2_wiring_ties_the_reset_high(tmp_path):
-    """stqa_div2_1 (specification copy) on the div2 bench: RESET_B on VDD (the entry's ties),
-    its clock on CLK; without the tie its RESET_B would be an input with no role: an error
-    before any run."""
-    e = next(x for x in TG_DIV["entries"] if x.get("ties"))
+    """stqa_div2_1 on the div2 bench (its deck written on the cell's hand schematic): RESET_B
+    on VDD (the entry's ties), its clock on CLK; without the tie its RESET_B would be an input
+    with no role: an error before any run."""
+    e = next(x for x in TG["entries"] if x.get("ties"))
     cell = e["cell"]
     assert e["ties"] == {"RESET_B": 1} and e["wiring"] == "div2"
-    nets = toggle.div2_nets(SPEC_DIV, cell, e["ties"])
-    pins = SPEC_DIV["cells"][cell]["pins"]
+    nets = toggle.div2_nets(SPEC, cell, e["ties"])
+    pins = SPEC["cells"][cell]["pins"]
     assert dict(zip(pins, nets)) == {"Q": "Q", "CLK": "CLK", "RESET_B": "VDD", "VDD": "VDD",
                                      "VSS": "VSS"}
     with pytest.raises(toggle.ToggleError, match="inputs not tied \\['CLK', 'RESET_B'\\]"):
-        toggle.div2_nets(SPEC_DIV, cell)
+        toggle.div2_nets(SPEC, cell)
     with pytest.raises(toggle.ToggleError):
-        toggle.div2_nets(SPEC_DIV, cell, {"CLK": 1, "RESET_B": 1})
+        toggle.div2_nets(SPEC, cell, {"CLK": 1, "RESET_B": 1})
     nl = tmp_path / f"{cell}.spice"
     nl.write_text((ROOT / "cells" / "netlist" / f"{cell}.cdl").read_text())
-    b = toggle.make_bench(e, "tt", 27.0, nl, tmp_path / "w", SPEC_DIV, TG_DIV,
+    b = toggle.make_bench(e, "tt", 27.0, nl, tmp_path / "w", SPEC, TG,
                           stqa_spec.kit_root())
     assert f"XDUT Q CLK VDD VDD VSS {cell}" in b.session_deck("x")
     assert "Wiring: stqa_tspc_dff_1 dff_as_div2; stqa_tspc_div2_1 div2; stqa_div2_1 div2 " \
            "(RESET_B held high); specified static (no lowest rate above the floor)." == \
-        toggle.wiring_line(TG_DIV)
+        toggle.wiring_line(TG)
 
 
 def test_report_of_a_static_cell():
-    """A table of the copy's three cells (synthetic figures): read back when the static cell
-    divides at the floor at every corner; a lowest rate of it at one corner, or a row of it
-    missing, is an error of the table."""
-    keys = [k for k, _, _ in toggle.corners(TG_DIV)]
+    """A table of the specification's three cells (synthetic figures): read back when the
+    static cell divides at the floor at every corner; a lowest rate of it at one corner, or a
+    row of it missing, is an error of the table."""
+    keys = [k for k, _, _ in toggle.corners(TG)]
     res = {e["cell"]: {"wiring": e["wiring"], "rows": {
         k: {"high": 1e9 * (1 + i / 10), "high_fail": 1e9 * (1 + i / 10) * 1.01,
             "low": None if e.get("static") else 1e4 * (1 + i), "low_fail":
             None if e.get("static") else 1e4 * (1 + i) * 0.99, "high_stopped": 0,
-            "low_stopped": 0} for i, k in enumerate(keys)}} for e in TG_DIV["entries"]}
-    text = toggle.report(res, TG_DIV, {c: "x" for c in res}, "make toggle")
-    t = toggle.read_report(text, TG_DIV)
+            "low_stopped": 0} for i, k in enumerate(keys)}} for e in TG["entries"]}
+    text = toggle.report(res, TG, {c: "x" for c in res}, "make toggle")
+    t = toggle.read_report(text, TG)
     assert t["stqa_div2_1"]["worst_low"] == (None, None)
-    bad = damage.static_with_a_lowest_rate(text, TG_DIV, "stqa_div2_1")
+    bad = damage.static_with_a_lowest_rate(text, TG, "stqa_div2_1")
     with pytest.raises(toggle.ToggleError, match="specified static shows a lowest rate"):
-        toggle.read_report(bad, TG_DIV)
+        toggle.read_report(bad, TG)
     with pytest.raises(toggle.ToggleError, match="stqa_div2_1 has no row"):
-        toggle.read_report(damage.drop_row(text, "ss 125", "stqa_div2_1"), TG_DIV)
+        toggle.read_report(damage.drop_row(text, "ss 125", "stqa_div2_1"), TG)
     with pytest.raises(toggle.ToggleError):
-        toggle.read_report(damage.drop_cell(text, "stqa_div2_1"), TG_DIV)
+        toggle.read_report(damage.drop_cell(text, "stqa_div2_1"), TG)
 
 
 def test_static_violations():

@@ -1,8 +1,7 @@
 """A stand-in Liberty of the divider cells (kinds div2 and div2_reset) for the independent
 bench's tests, written by the project from its own simulation: tests/cases/char/div2_cells_typ.lib.
 
-Its cells: the specification's dividers and stqa_div2_1 (kind div2_reset; entered by
-tests/cases/char/div_spec.py while it is not in the specification's cell list). It has the
+Its cells: the specification's dividers (kinds div2 and div2_reset). It has the
 groups and arcs the library's Liberty gives a divider: ff (IQ,IQN) with next_state
 IQN, clocked_on CLK (and clear !RESET_B); pin Q function IQ with the CLK->Q rising_edge tables
 cell_rise, cell_fall, rise_transition, fall_transition on the spec's characterisation indices;
@@ -36,7 +35,7 @@ from char import spice  # noqa: E402
 from char.characterise import Pwl  # noqa: E402
 from stqa import spec as stqa_spec  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from div_spec import dividers, with_reset_divider  # noqa: E402
+from div_cells import dividers  # noqa: E402
 
 OUT = Path(__file__).resolve().parent / "div2_cells_typ.lib"
 CORNER = "typ"
@@ -49,7 +48,7 @@ TMAX_PS = (None, 5, 2)
 
 class Sim:
     def __init__(self, cell, work, sp=None):
-        sp = with_reset_divider() if sp is None else sp
+        sp = stqa_spec.load() if sp is None else sp
         self.sp, self.cell = sp, cell
         self.kind = stqa_spec.cell_kind(cell, sp)
         cfg = sp["corners"][CORNER]
@@ -249,9 +248,9 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--work", default=str(ROOT / "build" / "char" / "div_liberty_case"))
     a = ap.parse_args(argv)
-    sp = with_reset_divider()      # stqa_div2_1 (div2_reset) with the spec's dividers
+    sp = stqa_spec.load()
     ch = sp["characterisation"]
-    cells = dividers(sp)
+    cells = list(dividers(sp))
     fmt = lambda v: ", ".join(f"{x:g}" for x in v)  # noqa: E731
     lines = ["/*",
              " Stand-in Liberty of the divider cells for the independent bench's tests, written by",
