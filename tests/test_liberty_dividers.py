@@ -18,9 +18,7 @@
     tolerances.independent_vs_table. Checked: the case Liberty tests/cases/char/
     dividers_schematic_typ.lib (made from the hand schematics at typ by char/characterise.py
     with the planted toggle table; its header says so) and, at every corner, the committed
-    views/lib files' dividers against the Makefile's netlists. While the specification's cell
-    list lacks stqa_div2_1 (its layout is not routed yet), its tests (kind div2_reset) use a
-    copy of the specification with its entry added back (SPEC3) and its hand schematic;
+    views/lib files' dividers against the Makefile's netlists;
 (4) each planted damage of a copy of the case Liberty (a factor of 2, swapped edges, a swapped
     sense or timing type, the lesser clear phase for the greater, recovery and removal
     exchanged, another corner's min_period, ...) fails (3), naming the damaged entry;
@@ -48,10 +46,6 @@ from char import characterise, liberty, spice, toggle  # noqa: E402
 import make_toggle_three  # noqa: E402
 
 SPEC = stqa_spec.load()
-# the specification with stqa_div2_1 (kind div2_reset) added back while its cell list lacks it
-# (the cell's layout is not routed yet): the writer's, the benches' and the case Liberty's
-# tests of that kind use it, with the cell's hand schematic
-SPEC3 = make_toggle_three.spec_cells_three(SPEC)
 CORNERS = list(SPEC["corners"])
 TOL = SPEC["tolerances"]["independent_vs_table"]
 CASES = ROOT / "tests" / "cases" / "char"
@@ -60,8 +54,8 @@ CASE_LIB = CASES / "dividers_schematic_typ.lib"
 # the specification's dividers (the committed Liberty's), and those of the case Liberty
 DIVIDERS = [c for c in stqa_spec.cells(SPEC) if stqa_spec.cell_kind(c, SPEC) != "dff"]
 CASE_CELLS = ["stqa_tspc_div2_1", "stqa_div2_1"]
-KIND = {c: stqa_spec.cell_kind(c, SPEC3) for c in stqa_spec.cells(SPEC3)}
-ALL_CELLS = stqa_spec.cells(SPEC3)
+KIND = {c: stqa_spec.cell_kind(c, SPEC) for c in stqa_spec.cells(SPEC)}
+ALL_CELLS = stqa_spec.cells(SPEC)
 PY = os.environ.get("PYTHON_EXE", sys.executable)
 JOBS = characterise.default_jobs()
 # each Liberty corner's toggle row, written out here (not derived by char/toggle.py)
@@ -110,11 +104,6 @@ def clock_problems(text, rows, cells=None):
     return probs
 
 
-@pytest.fixture(scope="module")
-def spec3():
-    return make_toggle_three.spec_three(SPEC)
-
-
 def test_case_table_is_up_to_date():
     """The committed test table is what its generator writes (but for its stamp line)."""
     strip = lambda t: [ln for ln in t.splitlines() if not ln.startswith("Made by")]  # noqa: E731
@@ -122,13 +111,13 @@ def test_case_table_is_up_to_date():
 
 
 @pytest.mark.parametrize("cell", ALL_CELLS)
-def test_clock_limits_from_each_corners_row(cell, spec3):
+def test_clock_limits_from_each_corners_row(cell):
     """characterise.clock_limits gives, at each Liberty corner, 1 / the highest rate of the
     row at that corner's process and temperature, the pulse widths duty x and (1 - duty) x that
     period; every row of the table differs, so another row, cell or corner is caught."""
     rows = own_rows(TABLE3.read_text())
     assert len(set(rows.values())) == len(rows), "the test table's rows must all differ"
-    got = characterise.clock_limits(TABLE3, [cell], CORNERS, spec3)[cell]
+    got = characterise.clock_limits(TABLE3, [cell], CORNERS, SPEC)[cell]
     for c in CORNERS:
         want = expected_clock(rows, cell, c)
         for k, v in want.items():
@@ -139,7 +128,7 @@ def test_clock_limits_from_each_corners_row(cell, spec3):
                    if o != want["min_period"])
 
 
-def test_clock_limits_missing_cell_or_corner_fail(tmp_path, spec3):
+def test_clock_limits_missing_cell_or_corner_fail(tmp_path):
     text = TABLE3.read_text()
     # a cell the table has no rows of (one the specification does not hold)
     with pytest.raises(characterise.CharError, match="nokit_div2: no row"):
@@ -149,18 +138,18 @@ def test_clock_limits_missing_cell_or_corner_fail(tmp_path, spec3):
     allcut.write_text("\n".join(ln for ln in text.splitlines()
                                 if not ln.startswith("| stqa_div2_1 |")) + "\n")
     with pytest.raises(toggle.ToggleError, match="stqa_div2_1 has no row"):
-        characterise.clock_limits(allcut, ["stqa_div2_1"], CORNERS, spec3)
+        characterise.clock_limits(allcut, ["stqa_div2_1"], CORNERS, SPEC)
     # one row missing (stqa_div2_1 at ss 125 C, the slow corner's)
     cut = tmp_path / "cut.md"
     cut.write_text("\n".join(ln for ln in text.splitlines()
                              if not ln.startswith("| stqa_div2_1 | div2 | ss | 125 |")) + "\n")
     assert cut.read_text() != text
     with pytest.raises(toggle.ToggleError, match="no row"):
-        characterise.clock_limits(cut, ["stqa_div2_1"], CORNERS, spec3)
+        characterise.clock_limits(cut, ["stqa_div2_1"], CORNERS, SPEC)
     with pytest.raises(characterise.CharError, match="does not exist"):
-        characterise.clock_limits(tmp_path / "none.md", ["stqa_div2_1"], CORNERS, spec3)
+        characterise.clock_limits(tmp_path / "none.md", ["stqa_div2_1"], CORNERS, SPEC)
     # a corner of the specification with no toggle process of its section and supply
-    sp = copy.deepcopy(spec3)
+    sp = copy.deepcopy(SPEC)
     sp["corners"]["slow"]["vdd_v"] = 0.99
     with pytest.raises(toggle.ToggleError, match="slow"):
         characterise.clock_limits(TABLE3, ["stqa_div2_1"], CORNERS, sp)
@@ -221,7 +210,7 @@ CLOCK = {"min_period_ns": 0.3, "min_pulse_width_high_ns": 0.15, "min_pulse_width
 
 def written(cell, r=None, area=18.144, clock=CLOCK):
     r = r or fake_results(KIND[cell])
-    return r, liberty.parse(liberty.write_liberty(r, area, PROV, SPEC3, cell, clock))
+    return r, liberty.parse(liberty.write_liberty(r, area, PROV, SPEC, cell, clock))
 
 
 def _tables_equal(g, idx1, idx2, rows):
@@ -240,7 +229,7 @@ def test_writer_divider_groups_and_tables(cell):
     assert ff.attr("clear") == ("!RESET_B" if KIND[cell] == "div2_reset" else None)
     pins = sorted(p.args[0] for p in g.sub("pin"))
     sup = {SPEC["supply"]["power_net"], SPEC["supply"]["ground_net"]}
-    assert pins == sorted(p for p in SPEC3["cells"][cell]["pins"] if p not in sup)
+    assert pins == sorted(p for p in SPEC["cells"][cell]["pins"] if p not in sup)
     q = g.one("pin", "Q")
     assert q.attr("function") == "IQ" and q.attr("direction") == "output"
     arc = liberty.timing(q, "CLK", "rising_edge")
@@ -300,7 +289,7 @@ def test_merge_adds_each_kinds_template():
                       "clear_fall", "clear_fall_transition"):
                 if k in r:
                     r[k] = r[k][:n]
-        texts.append(liberty.write_liberty(r, 1.0, PROV, SPEC3, cell, CLOCK))
+        texts.append(liberty.write_liberty(r, 1.0, PROV, SPEC, cell, CLOCK))
     lib = liberty.parse(characterise.merge_liberty(texts))
     names = [g.args[0] for g in lib.sub("lu_table_template")]
     assert len(names) == len(set(names))
@@ -324,12 +313,12 @@ def test_merge_adds_each_kinds_template():
 def test_writer_refuses_without_clock_limits(cell):
     r = fake_results(KIND[cell])
     with pytest.raises(liberty.LibertyError, match="no clock limit"):
-        liberty.write_liberty(r, 1.0, PROV, SPEC3, cell, None)
+        liberty.write_liberty(r, 1.0, PROV, SPEC, cell, None)
     for k in ("min_period_ns", "min_pulse_width_high_ns", "min_pulse_width_low_ns"):
         bad = dict(CLOCK)
         del bad[k]
         with pytest.raises(liberty.LibertyError, match=k):
-            liberty.write_liberty(r, 1.0, PROV, SPEC3, cell, bad)
+            liberty.write_liberty(r, 1.0, PROV, SPEC, cell, bad)
 
 
 @pytest.mark.parametrize("area,text", [(18.144000000000002, "18.144"), (123.4567, "123.4567"),
@@ -348,7 +337,7 @@ def test_clear_table_is_the_greater_phase(order, tmp_path):
     cell = "stqa_div2_1"
     b = characterise.Div2ResetBench(
         characterise.Corner("typ", SPEC["corners"]["typ"], stqa_spec.kit_root()),
-        tmp_path / "dut.sp", tmp_path, SPEC3, cell)
+        tmp_path / "dut.sp", tmp_path, SPEC, cell)
     res = {}
     for i, s in enumerate(b.slews):
         for j, ld in enumerate(b.loads):
@@ -380,7 +369,7 @@ def test_clear_table_is_the_greater_phase(order, tmp_path):
 
 
 def test_divider_bench_refuses_wrong_pins(tmp_path):
-    sp = copy.deepcopy(SPEC3)
+    sp = copy.deepcopy(SPEC)
     sp["cells"]["stqa_div2_1"]["pins"] = ["Q", "RESET_B", "CLK", "VDD", "VSS"]
     corner = characterise.Corner("typ", SPEC["corners"]["typ"], stqa_spec.kit_root())
     with pytest.raises(characterise.CharError, match="not those of kind"):
@@ -403,7 +392,7 @@ class Check:
         self.work = Path(work).resolve() / cell / corner
         self.run_dir = spice.prepare_run_dir(self.work)
         self.dut = self.work / "dut.sp"
-        self.dut.write_text(spice.load_cell_netlist(netlist, cell, SPEC3["cells"][cell]["pins"],
+        self.dut.write_text(spice.load_cell_netlist(netlist, cell, SPEC["cells"][cell]["pins"],
                                                     [SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]]))
         self.k = float(SPEC["waveform"]["full_ramp_per_slew"])
         self.cache = {}
@@ -415,7 +404,7 @@ class Check:
     def sim(self, sources, load_pf, tstop_ns, step_ps, gear=False):
         self.n += 1
         name = f"chk{self.n}_{os.getpid()}"
-        pins = " ".join(self.nets()[p] for p in SPEC3["cells"][self.cell]["pins"])
+        pins = " ".join(self.nets()[p] for p in SPEC["cells"][self.cell]["pins"])
         src = "\n".join(sources)
         if not any(x.startswith("VRB ") for x in sources):
             src += "\nVRB rb 0 0"   # RESET_B held low, or (div2) a node no pin uses
@@ -1103,7 +1092,7 @@ def _sta_clock_checks(cell, per, tmp_path):
     a 50 % duty clock of period `per` on CLK (the case Liberty)."""
     assert shutil.which("sta"), "OpenSTA (sta) is not installed: the check cannot run"
     ports = {"Q": "q", "CLK": "clk", "RESET_B": "rb"}
-    pins = [p for p in SPEC3["cells"][cell]["pins"] if p in ports]
+    pins = [p for p in SPEC["cells"][cell]["pins"] if p in ports]
     (tmp_path / "top.v").write_text(
         "module top (" + ", ".join(ports[p] for p in pins) + ");\n"
         + "".join(f"  {'output' if p == 'Q' else 'input'} {ports[p]};\n" for p in pins)

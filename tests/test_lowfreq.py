@@ -7,11 +7,9 @@ one part a cell in reports/lowfreq.md), judged by the independent bench
     minutes and is not re-run here) passes the independent bench at each corner, cell by cell:
     the flip-flop's every case passes at figure x (1 + margin) and the named limiting case fails
     at figure x (1 - margin); the TSPC divider (kind div2) divides at its figure x (1 + margin)
-    and not at x (1 - margin); each clock-stopped retention time within the tolerance. Kind
-    div2_reset (the static divider) has no spec cell this round: a copy of the specification
-    with stqa_div2_1 added back, its hand schematic as the netlist and a fresh study of it
-    (run here, every lowfreq corner) stand in for the committed part; it divides at the search
-    floor and holds every state;
+    and not at x (1 - margin); the static divider (kind div2_reset, stqa_div2_1) divides at the
+    search floor and holds every state; each clock-stopped retention time within the
+    tolerance;
 (2) copies of that report with one corner's figure doubled, halved, the best case in place of
     the worst, or just past the margin on each side fail, while the other corner still passes;
     copies just inside the margin on each side pass; a retention time just past the tolerance
@@ -44,8 +42,6 @@ sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
 from char import measure  # noqa: E402
 from char import retention  # noqa: E402
-sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
-import div_spec  # noqa: E402
 
 SPEC = stqa_spec.load()
 LF = SPEC["lowfreq"]
@@ -57,16 +53,9 @@ PY = os.environ.get("PYTHON_EXE", sys.executable)
 JOBS = int(os.environ.get("CHAR_JOBS", "2"))
 FLOP = "stqa_tspc_dff_1"
 CELLS = stqa_spec.cells(SPEC)          # the spec cells: the committed report holds their parts
-# Kind div2_reset (the static divider) has no spec cell while stqa_div2_1 has no routed layout:
-# its tests use a copy of the specification with that entry added back and its hand schematic as
-# the netlist, and judge a fresh study of it (char/retention.py, run here) instead of a
-# committed part.
-STATIC_CELL = div_spec.RESET_CELL
-DIV_SPEC = div_spec.with_reset_divider(SPEC)
-ALL = stqa_spec.cells(DIV_SPEC)
-KIND = {c: stqa_spec.cell_kind(c, DIV_SPEC) for c in ALL}
-DYNAMIC_DIVS = [c for c in ALL if KIND[c] == "div2"]
-STATIC_DIVS = [c for c in ALL if KIND[c] == "div2_reset"]
+KIND = {c: stqa_spec.cell_kind(c, SPEC) for c in CELLS}
+DYNAMIC_DIVS = [c for c in CELLS if KIND[c] == "div2"]
+STATIC_DIVS = [c for c in CELLS if KIND[c] == "div2_reset"]
 DIVS = DYNAMIC_DIVS + STATIC_DIVS
 
 
@@ -92,8 +81,6 @@ def netlists():
     out = dict(zip(CELLS, (ROOT / ln for ln in lines)))
     for c, path in out.items():
         assert c in path.name and path.is_file(), f"the Makefile's netlist {path} of {c}"
-    # a divider kind without a spec cell: its hand schematic
-    out.update({c: ROOT / "cells" / "netlist" / f"{c}.cdl" for c in ALL if c not in CELLS})
     return out
 
 
@@ -120,23 +107,8 @@ def benches(netlist):
 @pytest.fixture(scope="module")
 def div_benches(netlists):
     """{cell: {corner: the bench of the cell's kind}} of the dividers."""
-    return {d: {c: indep.bench_for(netlists[d], c, BUILD / "indep" / d, d, DIV_SPEC)
+    return {d: {c: indep.bench_for(netlists[d], c, BUILD / "indep" / d, d, SPEC)
                 for c in CORNERS} for d in DIVS}
-
-
-@pytest.fixture(scope="module")
-def texts(fresh, netlists):
-    """{divider: a report text holding its part}: the committed report for a spec cell, a
-    fresh study (char/retention.py, every lowfreq corner) for a kind without a spec cell."""
-    out = {}
-    for d in DIVS:
-        if d in CELLS:
-            out[d] = fresh
-        else:
-            out[d] = retention.SEARCHES[KIND[d]].study(d, KIND[d], netlists[d], None,
-                                                        BUILD / "study" / d, JOBS, DIV_SPEC,
-                                                        None)
-    return out
 
 
 # ---------------------------------------------------------------------------- (1)
@@ -169,11 +141,10 @@ def _stamps(text):
 
 
 @pytest.mark.parametrize("cell", DIVS)
-def test_committed_divider_part_shape(cell, texts):
+def test_committed_divider_part_shape(cell, fresh):
     """Each divider's part: one self_divide row and four (CLK, Q) rows a corner; the dynamic
     divider's figure is its case's lowest passing frequency, above the highest failing one; the
     static divider divides at the floor and holds every state to the end of the run."""
-    fresh = texts[cell]
     a, b = damage.part(fresh, cell)
     text = fresh[a:b]
     assert f"kind {KIND[cell]}" in text
@@ -203,8 +174,7 @@ def test_independent_check_passes_committed(corner, fresh, benches):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DIVS)
-def test_independent_check_passes_committed_divider(cell, corner, texts, div_benches):
-    fresh = texts[cell]
+def test_independent_check_passes_committed_divider(cell, corner, fresh, div_benches):
     notes = []
     probs = indep.check(fresh, {corner: div_benches[cell][corner]}, jobs=JOBS, notes=notes)
     print("\n".join(notes))
@@ -280,8 +250,8 @@ def _div_state(text, corner, cell, held):
 
 
 # damages of a divider's part. A plant that needs a lost (or a held) state is made only at the
-# corners where the cell's part has one: for a spec cell read from the committed report when the
-# cases are collected (PLANT_NEEDS), so no case is skipped; test_state_plants_reach_every_cell
+# corners where the cell's part has one: read from the committed report when the cases are
+# collected (PLANT_NEEDS), so no case is skipped; test_state_plants_reach_every_cell
 # shows each such plant still reaches every dynamic divider at some corner.
 DIV_PLANTS = {
     "doubled": (DYNAMIC_DIVS, lambda t, c, d: damage.div_scale_figure(t, c, d, 2.0)),
@@ -314,9 +284,9 @@ PLANT_NEEDS = {"held_as_lost": True, "state_over_tol": False, "state_under_tol":
 
 def _plant_applies(plant, cell, corner):
     """False only where the committed report shows the spec cell has no state of the kind the
-    plant needs at that corner (a cell studied fresh by the tests gets every case; a missing or
-    garbled report fails the collection, never drops a case)."""
-    if plant not in PLANT_NEEDS or cell not in CELLS:
+    plant needs at that corner (a missing or garbled report fails the collection, never drops a
+    case)."""
+    if plant not in PLANT_NEEDS:
         return True
     return _div_state(COMMITTED.read_text(), corner, cell, PLANT_NEEDS[plant]) is not None
 
@@ -334,8 +304,7 @@ def test_state_plants_reach_every_cell():
 
 
 @pytest.mark.parametrize("plant,cell,corner", DIV_PLANT_CASES)
-def test_planted_divider_damage_fails_only_its_corner(plant, cell, corner, texts, div_benches):
-    fresh = texts[cell]
+def test_planted_divider_damage_fails_only_its_corner(plant, cell, corner, fresh, div_benches):
     if plant in PLANT_NEEDS:
         assert _div_state(fresh, corner, cell, PLANT_NEEDS[plant]) is not None, \
             f"{cell} {corner}: no {'held' if PLANT_NEEDS[plant] else 'lost'} state to damage"
@@ -349,8 +318,7 @@ def test_planted_divider_damage_fails_only_its_corner(plant, cell, corner, texts
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("high", [True, False])
 @pytest.mark.parametrize("cell", DYNAMIC_DIVS)
-def test_divider_just_inside_the_margin_passes(cell, high, corner, texts, div_benches):
-    fresh = texts[cell]
+def test_divider_just_inside_the_margin_passes(cell, high, corner, fresh, div_benches):
     ok = damage.div_inside(fresh, corner, cell, MARGIN, high)
     assert ok != fresh
     probs = indep.check(ok, {corner: div_benches[cell][corner]}, jobs=JOBS)
@@ -359,9 +327,8 @@ def test_divider_just_inside_the_margin_passes(cell, high, corner, texts, div_be
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", STATIC_DIVS)
-def test_static_divider_reported_with_a_rate_fails(cell, corner, texts, div_benches):
+def test_static_divider_reported_with_a_rate_fails(cell, corner, fresh, div_benches):
     """A lowest frequency reported for the static divider (or its line missing) is an error."""
-    fresh = texts[cell]
     bad = damage.div_static_as_rate(fresh, corner, cell, 20.0)
     with pytest.raises(indep.LowFreqError, match="static"):
         indep.check(bad, {corner: div_benches[cell][corner]})
@@ -376,9 +343,9 @@ def test_missing_report_fails(netlist):
 
 
 @pytest.mark.parametrize("cell", DIVS)
-def test_report_without_a_cells_part_fails(cell, texts, div_benches):
+def test_report_without_a_cells_part_fails(cell, fresh, div_benches):
     """A report lacking one divider's part: an error naming it, before any run."""
-    bad = damage.drop_part(texts[cell], cell)
+    bad = damage.drop_part(fresh, cell)
     b = div_benches[cell][CORNERS[0]]
     runs = b.runs
     with pytest.raises(indep.LowFreqError, match=f"0 parts for {cell}"):
@@ -386,7 +353,7 @@ def test_report_without_a_cells_part_fails(cell, texts, div_benches):
     assert b.runs == runs
 
 
-@pytest.mark.parametrize("cell", [c for c in DIVS if c in CELLS])
+@pytest.mark.parametrize("cell", DIVS)
 def test_command_line_without_a_cells_part_fails(cell, netlists, fresh, tmp_path):
     """The command line on a report lacking one divider's part: exit 1, naming it, before any
     run; one file given for several cells is refused too."""
@@ -407,8 +374,7 @@ def test_command_line_without_a_cells_part_fails(cell, netlists, fresh, tmp_path
 @pytest.mark.parametrize("how", ["no_figure", "garbled", "no_phase_line", "no_table_row",
                                  "twice", "part_twice"])
 @pytest.mark.parametrize("cell", DIVS)
-def test_garbled_divider_part_fails(cell, how, texts):
-    fresh = texts[cell]
+def test_garbled_divider_part_fails(cell, how, fresh):
     static = cell in STATIC_DIVS
     cn = CORNERS[-1]
     if how == "no_figure":
@@ -435,10 +401,10 @@ def test_garbled_divider_part_fails(cell, how, texts):
 @pytest.mark.parametrize("cell", DIVS)
 def test_divider_missing_or_foreign_netlist_fails(cell, netlists, tmp_path):
     with pytest.raises(indep.LowFreqError, match="does not exist"):
-        indep.bench_for(tmp_path / "none.spice", CORNERS[0], tmp_path / "w", cell, DIV_SPEC)
-    other = next(c for c in ALL if c != cell)
+        indep.bench_for(tmp_path / "none.spice", CORNERS[0], tmp_path / "w", cell, SPEC)
+    other = next(c for c in CELLS if c != cell)
     with pytest.raises(indep.LowFreqError, match="no subcircuit"):
-        indep.bench_for(netlists[other], CORNERS[0], tmp_path / "w", cell, DIV_SPEC)
+        indep.bench_for(netlists[other], CORNERS[0], tmp_path / "w", cell, SPEC)
 
 
 @pytest.mark.parametrize("how", ["no_typ_figure", "no_slow_figure", "garbled_typ",
@@ -562,14 +528,13 @@ def _damaged(netlists, cell, tmp_path, fn):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", DIVS)
-def test_damaged_divider_fails_the_committed_figure(cell, corner, netlists, texts, tmp_path):
-    fresh = texts[cell]
+def test_damaged_divider_fails_the_committed_figure(cell, corner, netlists, fresh, tmp_path):
     def fn(text):
         if cell in STATIC_DIVS:
             text = damage.cut_keeper(text, cell)
         return damage.leak_output_gate(text, cell, LEAK_OHMS)
     b = indep.bench_for(_damaged(netlists, cell, tmp_path, fn), corner, tmp_path / "w", cell,
-                        DIV_SPEC)
+                        SPEC)
     notes = []
     probs = indep.check(fresh, {corner: b}, jobs=JOBS, fail_fast=True, notes=notes)
     print("\n".join(notes))
@@ -582,7 +547,7 @@ def test_damaged_divider_fails_the_committed_figure(cell, corner, netlists, text
 
 @pytest.mark.parametrize("cell", DIVS)
 def test_divider_failed_ngspice_run_fails(cell, netlists):
-    b = indep.bench_for(netlists[cell], CORNERS[0], BUILD / "broken" / cell, cell, DIV_SPEC)
+    b = indep.bench_for(netlists[cell], CORNERS[0], BUILD / "broken" / cell, cell, SPEC)
     b.dut = b.dut.replace("sg13_lv_nmos", "nokit_nmos")
     with pytest.raises(indep.LowFreqError):
         b.clocked("self_divide", 1e5)
@@ -595,7 +560,7 @@ def test_divider_undecided_run_is_an_error(cell, netlists, monkeypatch):
     """As for the flip-flop: a stopped run with Q in its band so far is an error, one whose
     windows so far show Q out of its band a failure, a complete run lacking a window an error."""
     b = indep.bench_for(netlists[cell], CORNERS[0], BUILD / "undecided" / cell, cell,
-                        DIV_SPEC)
+                        SPEC)
     stopped = ("doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 1e-20\n"
                "qwin 0 {lo} 1.2 1.2 0\nqwin 1 0.0 0.01 0.0 1\n")
     monkeypatch.setattr(b, "_run", lambda *a, **k: (stopped.format(lo=1.19), "fake"))
@@ -621,7 +586,7 @@ def test_missing_dividers_section_fails(netlists, monkeypatch):
     for d in DIVS:
         with pytest.raises(indep.LowFreqError, match="dividers"):
             indep.bench_for(netlists[d], CORNERS[0], BUILD / "nospec", d,
-                            dict(DIV_SPEC, lowfreq=lf))
+                            dict(SPEC, lowfreq=lf))
 
 
 # ---------------------------------------------------------------------------- (4) dividers
@@ -653,7 +618,7 @@ def test_alternating_rail_from_either_start():
 
 @pytest.mark.parametrize("cell", DIVS)
 def test_independent_alternation_from_either_start(cell, netlists, monkeypatch):
-    b = indep.bench_for(netlists[cell], CORNERS[0], BUILD / "alt" / cell, cell, DIV_SPEC)
+    b = indep.bench_for(netlists[cell], CORNERS[0], BUILD / "alt" / cell, cell, SPEC)
     v = b.vdd
     hi, lo = f"{v * 0.99:.4f} {v:.4f} {v:.4f}", "0.0 0.01 0.0"
     for first, second in ((hi, lo), (lo, hi)):
@@ -670,9 +635,9 @@ def test_searches_and_benches_by_kind():
     """Every spec cell has a search and an independent bench of its kind; the dividers' are the
     self-dividing ones, the static kind's marked static; a kind with neither (div23) stops both,
     naming the kind."""
-    assert retention.plan(ALL, DIV_SPEC) == KIND
+    assert retention.plan(CELLS, SPEC) == KIND
     assert {"div2", "div2_reset"} <= set(KIND.values())
-    for c in ALL:
+    for c in CELLS:
         assert KIND[c] in indep.CHECKS
     assert set(retention.SEARCHES) == set(indep.CHECKS)
     assert retention.SEARCHES["div2_reset"].static and not retention.SEARCHES["div2"].static

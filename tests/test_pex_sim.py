@@ -19,7 +19,6 @@ cell) fail at typ by their simulated Q. The stimulus (the RESET_B sequence and w
 cover), the div2 bench's alignment on the first sample and the judging run on synthetic
 waveforms.
 """
-import copy
 import importlib.util
 import os
 import re
@@ -56,9 +55,8 @@ simcheck = _load("stqa_simcheck", SIMCHECK)
 cases = _load("stqa_simcheck_cases", ROOT / "tests" / "cases" / "simcheck" / "make_cases.py")
 sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
-from char import gen_verilog  # noqa: E402
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
-import div_spec  # noqa: E402
+from div_cells import dividers  # noqa: E402
 
 SPEC = stqa_spec.load()
 CORNERS = list(SPEC["corners"])
@@ -740,44 +738,17 @@ def test_one_corner_fails_the_other_passes(corner_runs, name):
 
 
 # ------------------------------------------------------------------ the dividers
-# The divider kinds are tested on a copy of the specification that holds a cell of each: the
-# spec's own cells and, for a kind no spec cell has (div2_reset: stqa_div2_1 is out of the cell
-# list until its layout is routed), the entry below with its hand schematic's pins. Such a cell
-# has no extracted netlist: its bench runs on the hand schematic only.
-SPARE = {div_spec.RESET_CELL: div_spec.RESET_ENTRY}
-SPEC_DIV = copy.deepcopy(SPEC)
-for _c, _e in SPARE.items():
-    if not any(e["kind"] == _e["kind"] for e in SPEC["cells"].values()):
-        SPEC_DIV["cells"][_c] = copy.deepcopy(_e)
-DIVIDERS = {c: SPEC_DIV["cells"][c]["kind"] for c in stqa_spec.cells(SPEC_DIV)
-            if SPEC_DIV["cells"][c]["kind"] in ("div2", "div2_reset")}
-IN_SPEC = [c for c in sorted(DIVIDERS) if c in SPEC["cells"]]
+# The specification's divider cells, a cell of each kind: each is checked on its extracted
+# netlist by `make simcheck`, and on its hand schematic (and damaged copies of it) here.
+DIVIDERS = dividers(SPEC)
 KIT_SPICE = (stqa_spec.kit_root() / "libs.ref" / SPEC["kit"]["stdcell_lib"] / "spice"
              / f"{SPEC['kit']['stdcell_lib']}.spice")
 
 
-def _div_inputs(out):
-    """(spec file, model file) of SPEC_DIV: a copy of the specification with the added cell
-    and the model the generator writes for it from the committed typ Liberty."""
-    f, v = out / "spec_dividers.yaml", out / "models_dividers.v"
-    if not f.exists():
-        f.write_text(cases.spec_variant(SPEC, "divider cells added for the tests", changes={
-            ("cells", c): SPEC_DIV["cells"][c] for c in DIVIDERS if c not in IN_SPEC}))
-        lib = ROOT / SPEC["corners"]["typ"]["liberty"]
-        v.write_text(gen_verilog.verilog_text(lib.read_text(), "x.lib", None, SPEC_DIV))
-    return f, v
-
-
 def _div_cmd(cell, netlist, work, corners=("typ",), kind="cdl"):
-    """The check of a divider: a spec cell against the committed model and specification, an
-    added cell against SPEC_DIV and its generated model."""
-    if cell in IN_SPEC:
-        model, extra = VERILOG, []
-    else:
-        f, model = _div_inputs(Path(work).parent)
-        extra = ["--spec", f]
+    """The check of a divider against the committed model and specification."""
     cmd = [PY, SIMCHECK, "--cell", cell, "--netlist", netlist, "--netlist-kind", kind,
-           "--verilog", model, "--work", work] + extra
+           "--verilog", VERILOG, "--work", work]
     for c in corners:
         cmd += ["--corner", c]
     return cmd
@@ -785,7 +756,7 @@ def _div_cmd(cell, netlist, work, corners=("typ",), kind="cdl"):
 
 def _div_damages(cell):
     """{case: damaged netlist text} of a divider's hand schematic."""
-    pins = SPEC_DIV["cells"][cell]["pins"]
+    pins = SPEC["cells"][cell]["pins"]
     text = (ROOT / "cells" / "netlist" / f"{cell}.cdl").read_text()
     reset = "RESET_B" if DIVIDERS[cell] == "div2_reset" else None
     out = {"never_toggles": cases.divider_never_toggles(text, cell, pins),
@@ -821,7 +792,7 @@ def div_sims(out):
 
 
 def test_every_divider_kind_has_a_bench():
-    assert set(DIVIDERS.values()) == {"div2", "div2_reset"} and IN_SPEC
+    assert set(DIVIDERS.values()) == {"div2", "div2_reset"}
     for kind in DIVIDERS.values():
         assert kind in simcheck.BENCHES
 
@@ -856,7 +827,7 @@ def _cell_logs(log):
     return {c: "\n".join(v) for c, v in parts.items()}
 
 
-@pytest.mark.parametrize("cell", IN_SPEC)
+@pytest.mark.parametrize("cell", sorted(DIVIDERS))
 def test_extracted_divider_passes_every_corner(sims, cell):
     """`make simcheck` (the sims fixture) ran the divider's extracted netlist at every corner."""
     _, log = sims["real"]

@@ -6,19 +6,17 @@ file is what the generator writes; copies of the generator with a wrong point or
 fail; and Icarus runs a bench of the model (Q starts X, D sampled at rising CLK edges, value
 held between edges, CLK->Q equal to the specify delays).
 
-The dividers (kinds div2 and div2_reset; div2_reset on a copy of the specification with
-stqa_div2_1's entry added back, its model generated from the committed Liberty): each has its
-module; Icarus
-runs tests/cases/char/tb_div2.v (Q = 0 at power-up, never X; a toggle at each rising CLK edge,
-none at a falling one) and tb_div2_reset.v (Q unknown before the first reset; RESET_B low
-clears Q at once with CLK low or high and holds it through rising edges; toggles after the
+The dividers (kinds div2 and div2_reset, the specification's cells): each has its module;
+Icarus runs tests/cases/char/tb_div2.v (Q = 0 at power-up, never X; a toggle at each rising
+CLK edge, none at a falling one) and tb_div2_reset.v (Q unknown before the first reset; RESET_B
+low clears Q at once with CLK low or high and holds it through rising edges; toggles after the
 release) on the committed model, and copies of the model with a planted bug (dividing on the
 falling edge, on both edges, ignoring the reset, a reset that waits for a clock edge, starting
-at X) fail them. The divider's specify delays come from the typ Liberty when it holds the cell:
-a Liberty copy given divider cells (the flip-flop's tables, the reset arc a scaled copy) makes
-the generator write the values the test's own reader reads, and Icarus shows them.
+at X) fail them. The divider's specify delays come from the typ Liberty when it holds the cell
+(the committed one holds every divider; a copy of it lacking one is given the flip-flop's tables
+under its name, the reset arc a scaled copy): the generator writes the values the test's own
+reader reads, and Icarus shows them.
 """
-import copy
 import importlib.util
 import re
 import shutil
@@ -34,7 +32,7 @@ sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
 from char import gen_verilog, liberty  # noqa: E402
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
-import div_spec  # noqa: E402
+from div_cells import dividers  # noqa: E402
 
 SPEC = stqa_spec.load()
 VFILE = ROOT / "views" / "verilog" / "stqa_cells.v"
@@ -192,8 +190,9 @@ GEN_DAMAGES = {
 }
 
 
-def _damaged_generator(tmp_path, name):
-    old, new = GEN_DAMAGES[name]
+def _damaged_generator(tmp_path, name, damages=GEN_DAMAGES):
+    """A copy of char/gen_verilog.py with damage `name` of `damages` ({name: (old, new)})."""
+    old, new = damages[name]
     src = (ROOT / "char" / "gen_verilog.py").read_text()
     assert src.count(old) == 1, f"damage {name}: {old!r} not found once in the generator"
     p = tmp_path / f"gen_verilog_{name}.py"
@@ -278,23 +277,16 @@ def test_icarus_bench_catches_a_wrong_model(tmp_path):
 
 
 # ------------------------------------------------------------------ the dividers
-# The divider kinds are tested on a copy of the specification that holds a cell of each: the
-# spec's own cells and, for a kind no spec cell has (div2_reset: stqa_div2_1 is out of the cell
-# list until its layout is routed), the entry below with its hand schematic's pins.
-SPARE = {div_spec.RESET_CELL: div_spec.RESET_ENTRY}
-SPEC_DIV = copy.deepcopy(SPEC)
-for _c, _e in SPARE.items():
-    if not any(e["kind"] == _e["kind"] for e in SPEC["cells"].values()):
-        SPEC_DIV["cells"][_c] = copy.deepcopy(_e)
-DIVIDERS = {c: SPEC_DIV["cells"][c]["kind"] for c in stqa_spec.cells(SPEC_DIV)
-            if SPEC_DIV["cells"][c]["kind"] in ("div2", "div2_reset")}
-IN_SPEC = [c for c in DIVIDERS if c in SPEC["cells"]]
+# The specification's divider cells, a cell of each kind.
+DIVIDERS = dividers(SPEC)
 
 
 def div_models():
-    """The model file the generator writes for SPEC_DIV from the committed typ Liberty: the
-    committed file's modules for the spec's cells, the added cell's module besides."""
-    return gen_verilog.verilog_text(LIB.read_text(), "x.lib", None, SPEC_DIV)
+    """The model file the generator writes for the specification from the committed typ
+    Liberty."""
+    return gen_verilog.verilog_text(LIB.read_text(), "x.lib", None, SPEC)
+
+
 DIV_TB = {"div2": ROOT / "tests" / "cases" / "char" / "tb_div2.v",
           "div2_reset": ROOT / "tests" / "cases" / "char" / "tb_div2_reset.v"}
 
@@ -319,17 +311,16 @@ def _result(out):
 
 
 def test_every_divider_has_its_model():
-    """Each divider (of the spec, in the committed file; of the copy, in the generated one) has
-    its module with the entry's ports, the div2 model states its power-up assumption with an
-    `initial` of 0; the generated file's modules of the spec's cells are the committed ones."""
+    """Each divider has its module in the committed file with the entry's ports, the div2 model
+    states its power-up assumption with an `initial` of 0; the generated file's modules of the
+    spec's cells are the committed ones."""
     assert set(DIVIDERS.values()) == {"div2", "div2_reset"}, DIVIDERS
-    assert IN_SPEC, "no spec cell of a divider kind"
     committed, text = VFILE.read_text(), div_models()
     for cell in stqa_spec.cells(SPEC):
         assert module_text(text, cell) == module_text(committed, cell)
     for cell, kind in DIVIDERS.items():
-        m = module_text(committed if cell in IN_SPEC else text, cell)
-        ports = [p for p in SPEC_DIV["cells"][cell]["pins"]
+        m = module_text(committed, cell)
+        ports = [p for p in SPEC["cells"][cell]["pins"]
                  if p not in (SPEC["supply"]["power_net"], SPEC["supply"]["ground_net"])]
         assert m.startswith(f"module {cell} ({', '.join(ports)});"), m[:80]
         if kind == "div2":
@@ -340,7 +331,7 @@ def test_every_divider_has_its_model():
 
 @pytest.mark.parametrize("cell", sorted(DIVIDERS))
 def test_icarus_bench_of_the_divider_model(tmp_path, cell):
-    out = _icarus_div(tmp_path, VFILE.read_text() if cell in IN_SPEC else div_models(), cell)
+    out = _icarus_div(tmp_path, VFILE.read_text(), cell)
     assert _result(out) == ["RESULT PASS"], out
 
 
@@ -368,7 +359,7 @@ DIV_BUGS = {
 @pytest.mark.parametrize("cell,bug", [(c, b) for c in sorted(DIVIDERS)
                                       for b in sorted(DIV_BUGS[DIVIDERS[c]])])
 def test_icarus_bench_catches_a_wrong_divider_model(tmp_path, cell, bug):
-    text = VFILE.read_text() if cell in IN_SPEC else div_models()
+    text = VFILE.read_text()
     old, new = DIV_BUGS[DIVIDERS[cell]][bug]
     mod = module_text(text, cell)
     assert mod.count(old) == 1, (bug, old)
@@ -405,20 +396,28 @@ def _liberty_with_dividers(lib_text):
     return lib_text[:e] + "\n" + "\n".join(add) + lib_text[e:]
 
 
+def _divider_delays(lib, cell, kind):
+    """{specparam: value} of a divider read by the test's reader from the Liberty at POINT:
+    CLK->Q rise and fall, and for div2_reset RESET_B->Q fall (the clear arc)."""
+    want = {"tCLK_Q_rise": lib_point(lib, "Q", "rising_edge", "cell_rise", *POINT, cell)[0],
+            "tCLK_Q_fall": lib_point(lib, "Q", "rising_edge", "cell_fall", *POINT, cell)[0]}
+    if kind == "div2_reset":
+        want["tRESET_B_Q_fall"] = lib_point(lib, "Q", "clear", "cell_fall", *POINT, cell,
+                                            related="RESET_B")[0]
+    return want
+
+
 def test_divider_delays_from_a_liberty_that_holds_them(tmp_path):
     """With divider cells in the Liberty the generator writes their specify delays, each equal
     to the test's own reading of the table at POINT (CLK->Q rise/fall, RESET_B->Q fall), and
     the header lists no cell without delays; Icarus shows the CLK->Q delays on Q."""
     lib = _liberty_with_dividers(LIB.read_text())
-    text = gen_verilog.verilog_text(lib, "x.lib", None, SPEC_DIV)
+    text = gen_verilog.verilog_text(lib, "x.lib", None, SPEC)
     assert "Without specify delays" not in text
     for cell, kind in DIVIDERS.items():
         sp = specparams(module_text(text, cell))
-        want = {"tCLK_Q_rise": lib_point(lib, "Q", "rising_edge", "cell_rise", *POINT, cell)[0],
-                "tCLK_Q_fall": lib_point(lib, "Q", "rising_edge", "cell_fall", *POINT, cell)[0]}
+        want = _divider_delays(lib, cell, kind)
         if kind == "div2_reset":
-            want["tRESET_B_Q_fall"] = lib_point(lib, "Q", "clear", "cell_fall", *POINT, cell,
-                                                related="RESET_B")[0]
             assert want["tRESET_B_Q_fall"] != want["tCLK_Q_fall"]
         assert sp == {k: float(f"{v:.6g}") for k, v in want.items()}, (cell, sp, want)
         out = _icarus_div(tmp_path, text, cell)
@@ -443,13 +442,13 @@ def test_divider_without_liberty_cell_says_so():
     from faults.damage_liberty import cell_span
     lib = LIB.read_text()
     held = [c for c in DIVIDERS if re.search(rf"\bcell\s*\(\s*\"?{c}\"?\s*\)", lib)]
-    if all(c in held for c in IN_SPEC):
+    if all(c in held for c in DIVIDERS):
         assert "Without specify delays" not in VFILE.read_text()
     cut = lib
     for c in held:
         cs, ce = cell_span(cut, c)
         cut = cut[:cs] + cut[ce:]
-    text = gen_verilog.verilog_text(cut, "x.lib", None, SPEC_DIV)
+    text = gen_verilog.verilog_text(cut, "x.lib", None, SPEC)
     for c in DIVIDERS:
         m = module_text(text, c)
         assert "endspecify" not in m
@@ -458,7 +457,7 @@ def test_divider_without_liberty_cell_says_so():
             f"{', '.join(DIVIDERS)}.") in text
     broken = _liberty_with_dividers(lib).replace("timing_type : clear;", "timing_type : nokit;")
     with pytest.raises(liberty.LibertyError):
-        gen_verilog.verilog_text(broken, "x.lib", None, SPEC_DIV)
+        gen_verilog.verilog_text(broken, "x.lib", None, SPEC)
 
 
 # Planted bugs of the divider reader, each in a COPY of char/gen_verilog.py: the model it writes
@@ -476,11 +475,7 @@ def _divider_delays_problems(text, lib):
     probs = []
     for cell, kind in DIVIDERS.items():
         sp = specparams(module_text(text, cell))
-        want = {"tCLK_Q_rise": lib_point(lib, "Q", "rising_edge", "cell_rise", *POINT, cell)[0],
-                "tCLK_Q_fall": lib_point(lib, "Q", "rising_edge", "cell_fall", *POINT, cell)[0]}
-        if kind == "div2_reset":
-            want["tRESET_B_Q_fall"] = lib_point(lib, "Q", "clear", "cell_fall", *POINT, cell,
-                                                related="RESET_B")[0]
+        want = _divider_delays(lib, cell, kind)
         if sp != {k: float(f"{v:.6g}") for k, v in want.items()}:
             probs.append((cell, sp, want))
     return probs
@@ -489,12 +484,7 @@ def _divider_delays_problems(text, lib):
 @pytest.mark.parametrize("name", sorted(DIV_GEN_DAMAGES))
 def test_planted_divider_reader_bug_is_caught(tmp_path, name):
     lib = _liberty_with_dividers(LIB.read_text())
-    assert _divider_delays_problems(gen_verilog.verilog_text(lib, "x.lib", None, SPEC_DIV),
+    assert _divider_delays_problems(gen_verilog.verilog_text(lib, "x.lib", None, SPEC),
                                     lib) == []
-    old, new = DIV_GEN_DAMAGES[name]
-    GEN_DAMAGES[f"div_{name}"] = (old, new)
-    try:
-        mod = _damaged_generator(tmp_path, f"div_{name}")
-    finally:
-        del GEN_DAMAGES[f"div_{name}"]
-    assert _divider_delays_problems(mod.verilog_text(lib, "x.lib", None, SPEC_DIV), lib), name
+    mod = _damaged_generator(tmp_path, name, DIV_GEN_DAMAGES)
+    assert _divider_delays_problems(mod.verilog_text(lib, "x.lib", None, SPEC), lib), name

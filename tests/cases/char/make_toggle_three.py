@@ -13,33 +13,14 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 from stqa import spec as stqa_spec  # noqa: E402
 from char import toggle  # noqa: E402
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import div_spec  # noqa: E402
 
 OUT = Path(__file__).with_name("toggle_three.md")
 PLANTED = {"stqa_tspc_div2_1": (1.1, False), "stqa_div2_1": (0.35, True)}
 
 
-def spec_cells_three(sp=None):
-    """A copy of the specification holding stqa_div2_1 (its entry added back when absent)."""
-    return div_spec.with_reset_divider(sp)
-
-
-def spec_three(sp=None):
-    """A copy of the specification holding the three cells (spec_cells_three) whose toggle
-    entries hold them (a divider the specification's entries lack is added with the div2
-    wiring)."""
-    sp = spec_cells_three(sp)
-    have = {e["cell"] for e in sp["toggle"]["entries"]}
-    sp["toggle"]["entries"] += [{"cell": c, "wiring": "div2"} for c in PLANTED if c not in have]
-    return sp
-
-
 def text():
-    sp = spec_three()
-    tg = toggle.settings(sp)
-    base = toggle.read_report((ROOT / "reports" / "toggle.md").read_text(),
-                              toggle.settings(stqa_spec.load()))
+    tg = toggle.settings(stqa_spec.load())
+    base = toggle.read_report((ROOT / "reports" / "toggle.md").read_text(), tg)
     flop = "stqa_tspc_dff_1"
     results = {flop: {"wiring": base[flop]["wiring"], "rows": base[flop]["rows"]}}
     for cell, (k, static) in PLANTED.items():
