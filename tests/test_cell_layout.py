@@ -218,12 +218,22 @@ def built():
     return BUILT
 
 
-def run_script(out):
-    res = subprocess.run([PY, str(SCRIPT), str(out)], capture_output=True, text=True, timeout=300)
+def run_script(out, script=SCRIPT):
+    res = subprocess.run([PY, str(script), str(out)], capture_output=True, text=True, timeout=300)
     assert res.returncode == 0, res.stdout + res.stderr
     # the script warns when a relation its drawing relies on does not hold: none may
     assert "warning" not in res.stderr, res.stderr
     return out
+
+
+def assert_two_runs_same_geometry(script, built_gds, tmp_path):
+    """Two runs of a cell's drawing script give the same non-empty geometry, that of the built
+    cell."""
+    a = run_script(tmp_path / "a.gds", script)
+    b = run_script(tmp_path / "b.gds", script)
+    assert geometry(a), "empty geometry"
+    assert geometry_diff(a, b) == []
+    assert geometry_diff(a, built_gds) == []
 
 
 def edit_copy(src, dst, fn):
@@ -250,11 +260,7 @@ def test_built_cell_passes(built, figures):
 
 
 def test_two_runs_same_geometry(built, tmp_path):
-    a = run_script(tmp_path / "a.gds")
-    b = run_script(tmp_path / "b.gds")
-    assert geometry(a), "empty geometry"
-    assert geometry_diff(a, b) == []
-    assert geometry_diff(a, built) == []
+    assert_two_runs_same_geometry(SCRIPT, built, tmp_path)
 
 
 def test_schematic_port_order():
@@ -594,16 +600,7 @@ def test_div2_built_cell_passes(built, figures):
 
 
 def test_div2_two_runs_same_geometry(built, tmp_path):
-    outs = []
-    for n in ("a", "b"):
-        res = subprocess.run([PY, str(DIV2_SCRIPT), str(tmp_path / f"{n}.gds")],
-                             capture_output=True, text=True, timeout=300)
-        assert res.returncode == 0, res.stdout + res.stderr
-        assert "warning" not in res.stderr, res.stderr
-        outs.append(tmp_path / f"{n}.gds")
-    assert geometry(outs[0]), "empty geometry"
-    assert geometry_diff(outs[0], outs[1]) == []
-    assert geometry_diff(outs[0], DIV2_BUILT) == []
+    assert_two_runs_same_geometry(DIV2_SCRIPT, DIV2_BUILT, tmp_path)
 
 
 def test_div2_label_removed_fails(built, tmp_path, figures):
@@ -669,16 +666,7 @@ def test_div2r_built_cell_passes(built, figures):
 
 
 def test_div2r_two_runs_same_geometry(built, tmp_path):
-    outs = []
-    for n in ("a", "b"):
-        res = subprocess.run([PY, str(DIV2R_SCRIPT), str(tmp_path / f"{n}.gds")],
-                             capture_output=True, text=True, timeout=300)
-        assert res.returncode == 0, res.stdout + res.stderr
-        assert "warning" not in res.stderr, res.stderr
-        outs.append(tmp_path / f"{n}.gds")
-    assert geometry(outs[0]), "empty geometry"
-    assert geometry_diff(outs[0], outs[1]) == []
-    assert geometry_diff(outs[0], DIV2R_BUILT) == []
+    assert_two_runs_same_geometry(DIV2R_SCRIPT, DIV2R_BUILT, tmp_path)
 
 
 def test_div2r_label_removed_fails(built, tmp_path, figures):

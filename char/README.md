@@ -98,11 +98,11 @@ frequency are the subject of 'Dynamic operation' below.
 
 ## Dividers (kinds div2 and div2_reset)
 
-stqa_div2_1 (kind div2_reset) is out of the specification's cell list until its layout is
-routed: `make char` does not make it; its benches and Liberty group are tested on a copy of the
-specification with its entry added back and its hand schematic
-(`tests/test_liberty_dividers.py`, the case Liberty `tests/cases/char/dividers_schematic_typ.lib`).
-The figures below that name it are of its schematic.
+Both dividers are in the specification's cell list: `make char` characterises them on their
+extracted netlists as it does the flip-flop. Their benches and Liberty groups are tested besides
+on a test input made from the hand schematics of the two dividers, the case Liberty
+`tests/cases/char/dividers_schematic_typ.lib` (`tests/test_liberty_dividers.py`). A figure
+below said to be "on the schematic" is of the hand schematic.
 
 The benches are chosen by the cell's kind (`BENCHES` in `char/characterise.py`: `Bench` for dff,
 `Div2Bench` for div2, `Div2ResetBench` for div2_reset); the Liberty cell group by the same kind
@@ -172,8 +172,8 @@ limits; planted damages; OpenSTA's `read_liberty`, and its period and pulse-widt
 5 % either side of `min_period`). The independent bench of `char/indep/` re-simulates one arc
 of each kind besides (below).
 
-OpenSTA (this machine's `sta`) reads the three cells (the two of the cell list and the test's
-stqa_div2_1) without a message and applies
+OpenSTA (this machine's `sta`) reads the three cells of the cell list (in the committed Liberty
+files and, the two dividers, in the case Liberty) without a message and applies
 `min_period` to each divider, and `min_pulse_width_high/low` to stqa_div2_1 and the
 flip-flop; for stqa_tspc_div2_1, whose only input is its clock, it builds the CLK width arcs
 but checks the pulse width against 0. With the 50 % duty clock of the figures the period check
