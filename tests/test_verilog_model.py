@@ -235,14 +235,16 @@ def test_generator_refuses_garbled_liberty():
                                               "timing_type : nokit_rising;"), "stqa_tspc_dff_1")
 
 
-def _icarus(tmp_path, model_text):
+def _icarus(tmp_path, model_text, tb=TB, cell=None):
+    """Icarus's output of bench `tb` on the model text (DUT defined as `cell` when given)."""
     iv = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     assert iv and vvp, "iverilog/vvp not on PATH"
     m = tmp_path / "stqa_cells.v"
     m.write_text(model_text)
-    exe = tmp_path / "tb.vvp"
-    p = subprocess.run([iv, "-g2005", "-gspecify", "-o", str(exe), str(TB), str(m)],
+    exe = tmp_path / ("tb.vvp" if cell is None else f"tb_{cell}.vvp")
+    dut = [] if cell is None else [f"-DDUT={cell}"]
+    p = subprocess.run([iv, "-g2005", "-gspecify"] + dut + ["-o", str(exe), str(tb), str(m)],
                        capture_output=True, text=True, timeout=120)
     assert p.returncode == 0, p.stdout + p.stderr
     r = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, timeout=120)
@@ -292,18 +294,7 @@ DIV_TB = {"div2": ROOT / "tests" / "cases" / "char" / "tb_div2.v",
 
 
 def _icarus_div(tmp_path, model_text, cell):
-    iv, vvp = shutil.which("iverilog"), shutil.which("vvp")
-    assert iv and vvp, "iverilog/vvp not on PATH"
-    m = tmp_path / "stqa_cells.v"
-    m.write_text(model_text)
-    exe = tmp_path / f"tb_{cell}.vvp"
-    p = subprocess.run([iv, "-g2005", "-gspecify", f"-DDUT={cell}", "-o", str(exe),
-                        str(DIV_TB[DIVIDERS[cell]]), str(m)],
-                       capture_output=True, text=True, timeout=120)
-    assert p.returncode == 0, p.stdout + p.stderr
-    r = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, timeout=120)
-    assert r.returncode == 0, r.stdout + r.stderr
-    return r.stdout
+    return _icarus(tmp_path, model_text, DIV_TB[DIVIDERS[cell]], cell)
 
 
 def _result(out):
@@ -422,7 +413,7 @@ def test_divider_delays_from_a_liberty_that_holds_them(tmp_path):
         assert sp == {k: float(f"{v:.6g}") for k, v in want.items()}, (cell, sp, want)
         out = _icarus_div(tmp_path, text, cell)
         assert _result(out) == ["RESULT PASS"], out
-        ch = [(v, float(d)) for v, d in re.findall(r"^QCHANGE (\S) ([-0-9.]+)$", out, re.M)]
+        ch = _changes(out)
         assert ch, out
         for v, dl in ch:
             opts = [sp["tCLK_Q_rise"] if v == "1" else sp["tCLK_Q_fall"]]
