@@ -1,7 +1,8 @@
 """The dividers' kit comparison (char/compare_kit.py, `make char-report`): each divider of the
 specification next to the kit's divide-by-two from kit cells, one stimulus for all.
 
-- a run at typ (the specification's dividers, kinds div2 and div2_reset) gives every circuit its area, CLK->Q at every report point and energy per input
+- a run at typ (the specification's dividers, kinds div2 and div2_reset, on their hand
+  schematics) gives every circuit its area, CLK->Q at every report point and energy per input
   cycle; the kit cells' netlists are extracted (signoff/pex.py on the kit GDS read in place)
   and the report says for each of our cells whether its netlist is extracted or the schematic;
 - the kit's areas equal the kit LEF's SIZE (dfrbp_1 + inv_1, dfrbp_1);
@@ -11,7 +12,6 @@ specification next to the kit's divide-by-two from kit cells, one stimulus for a
 """
 import copy
 import re
-import sys
 from pathlib import Path
 
 import pytest
