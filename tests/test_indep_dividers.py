@@ -4,8 +4,9 @@ div2_reset), every such cell of spec/spec.yaml:
 (1) against the stand-in Liberty tests/cases/char/div2_cells_typ.lib (written by
     tests/cases/char/div_liberty.py from the characterisation's simulation code, schematic
     netlists, typ), for the specification's dividers: the bench agrees, and every damage of
-    tests/cases/char/damage.py divider_damages (a factor of 2, a swapped edge or sense, min for max, on CLK->Q and, for a
-    cell with reset, on the clear, recovery and removal) applied to a COPY is caught;
+    tests/cases/char/damage.py divider_damages (a factor of 2, a swapped edge or sense, min for
+    max, on CLK->Q and, for a cell with reset, on the clear, recovery and removal) applied to a
+    COPY is caught;
 (2) against the committed Liberty of every corner (spec corners.*.liberty) on the netlist the
     characterisation reads (`make char-netlist`): the bench agrees with each divider's groups.
 The bench stops on a kind it does not implement (tests/test_cell_kinds.py names the kinds).
