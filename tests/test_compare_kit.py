@@ -11,6 +11,7 @@ specification next to the kit's divide-by-two from kit cells, one stimulus for a
 - a missing or malformed kit_compare section of the specification stops it.
 """
 import copy
+import os
 import re
 from pathlib import Path
 
@@ -28,7 +29,7 @@ NETLIST = str(ROOT / "cells" / "netlist" / "{cell}.cdl")
 
 @pytest.fixture(scope="module")
 def typ_run():
-    return K.divider_rows(["typ"], NETLIST, WORK, SPEC, jobs=2)
+    return K.divider_rows(["typ"], NETLIST, WORK, SPEC, jobs=int(os.environ.get("CHAR_JOBS", "2")))
 
 
 def lef_area(cell):

@@ -12,6 +12,7 @@ div2_reset), every such cell of spec/spec.yaml:
 The bench stops on a kind it does not implement (tests/test_cell_kinds.py names the kinds).
 """
 import importlib.util
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -31,7 +32,7 @@ SPEC = spec.load()
 # the specification's dividers (parts 1 and 2)
 DIVIDERS = list(dividers(SPEC))
 CORNERS = list(SPEC["corners"])
-JOBS = 2   # ngspice runs at a time
+JOBS = int(os.environ.get("CHAR_JOBS", "2"))   # ngspice runs at a time
 
 
 def _load(name, path):

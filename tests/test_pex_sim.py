@@ -59,6 +59,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
 from div_cells import dividers  # noqa: E402
 
 SPEC = stqa_spec.load()
+JOBS = int(os.environ.get("CHAR_JOBS", "2"))   # simulation checks at a time
 CORNERS = list(SPEC["corners"])
 PINS = SPEC["cells"][CELL]["pins"]
 NMOS, PMOS = SPEC["kit"]["nmos"], SPEC["kit"]["pmos"]
@@ -111,7 +112,7 @@ def sims(netlist, out):
         "swap": simcheck_cmd(out / "swap.spice", out / "sim_swap"),
         "inverted": simcheck_cmd(netlist, out / "sim_inv", verilog=(out / "inverted.v",)),
     }
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         fut = {k: pool.submit(run, c) for k, c in jobs.items()}
         res.update({k: f.result() for k, f in fut.items()})
     res["cut_info"] = (dev, gate)
@@ -785,7 +786,7 @@ def div_sims(out):
         f = out / f"div_{cell}_{case}.cdl"
         f.write_text(_div_damages(cell)[case])
         jobs[(cell, case)] = _div_cmd(cell, f, out / f"div_{cell}_{case}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         fut = {k: pool.submit(run, c) for k, c in jobs.items()}
         res.update({k: f.result() for k, f in fut.items()})
     return res
