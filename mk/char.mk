@@ -137,7 +137,7 @@ char-indep: $(CHAR_NETLIST_DEP)
 char-report: $(CHAR_NETLIST_DEP)
 	$(CHAR_NEED)
 	@mkdir -p $(BUILD)/char
-	$(PY) char/compare_kit.py --netlist '$(CHAR_NETLIST)' --jobs 2 --out $(BUILD)/char/kit_compare.md
+	$(PY) char/compare_kit.py --netlist '$(CHAR_NETLIST)' --jobs $(CHAR_JOBS) --out $(BUILD)/char/kit_compare.md
 
 # one report, each cell's part in the spec's order (`make views` copies it)
 LOWFREQ_OUT := $(BUILD)/reports/lowfreq.md
