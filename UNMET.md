@@ -60,7 +60,7 @@ not built yet, each with its reason. CI prints this file. No release while it ho
 ## Checks not run, or planted at the judging function only
 | item | reason |
 |---|---|
-| CI wall time on a real 2-core machine | not measured on one. A stand-in: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh clone at commit 930224c, on an 8-core machine whose other six cores ran `make all` at the same time, took 17 min 28 s (740 tests); the same job on all eight cores at commit 563818d took 15 min 26 s. `.ci/run` prints its wall time against spec ci.wall_limit_min (60 min) and fails when over |
+| CI wall time on a real 2-core machine | not measured on one, and not expected to be met: the suite's ngspice work (fresh characterisation of three cells, the independent benches, the toggle and lowest-frequency checks, the simulation checks) runs one job a core, and on eight cores shared with other runs `HOME=$(mktemp -d) bash .ci/run` in a fresh clone of commit fba03d4 took 50 min 42 s (1427 tests; `--durations=60` lists the slowest: the fresh characterisation about 305 s, `make report` for the committed-views check about 338 s, the divider benches against the committed Liberty about 146 s); on two cores it would take several times longer than 60 min. `.ci/run` prints its wall time against spec ci.wall_limit_min (60 min) and fails when over |
 | simcheck: typ failing alone, and fast failing alone at the high edge | on the extracted netlist, slow fails alone at either edge (damaged output devices) and fast alone at the low edge (clock and D slew 1.28 ns); typ alone at the high edge was not found (channel lengths x4 to x25 on each device, slews up to 5.8 ns), and the slow-ramp stimulus that fails typ at the low edge (2.9 ns) fails fast too, so that case runs at typ and slow only; fast alone at the high edge was not searched. Each is planted at the judging function (tests/test_pex_sim.py) |
 | block STA: setup failing alone at typ or fast, and hold failing alone at typ or slow | not reachable on this design with one SDC (slow is the setup-critical corner, fast the hold-critical one, then typ, then slow); planted at the judging function (tests/test_block.py) |
 | block LVS on the schematic faults | the W/L nudges and port swaps of faults/list.yaml are run against every cell-level gate that reads the schematic, not against the block's LVS, which needs a routed block a damage |
