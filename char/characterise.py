@@ -474,20 +474,24 @@ CLOAD Q 0 1f
             dl, good = self.constraint_run(kind, d_rise, dslew, cslew, off, tl)
             return bool(good and dl is not None and dl <= limit)
 
+        return dict(self._bisect_bracket(kind, passes, tl, f"d_rise={d_rise}, {dslew}, {cslew}"),
+                    ref_delay=ref)
+
+    def _bisect_bracket(self, kind, passes, tl, where):
+        """Smallest passing offset of a constraint: the bracket's low end must fail and its high
+        end pass, then BISECT_ITER halvings; {'value', 'resolution'} (ns)."""
         lo, hi = tl["lo"], tl["hi"]
         if passes(lo):
-            raise CharError(f"{self.c.name} {kind} bracket low end {lo:.4f} ns passes "
-                            f"(d_rise={d_rise}, {dslew}, {cslew})")
+            raise CharError(f"{self.c.name} {kind} bracket low end {lo:.4f} ns passes ({where})")
         if not passes(hi):
-            raise CharError(f"{self.c.name} {kind} bracket high end {hi:.4f} ns fails "
-                            f"(d_rise={d_rise}, {dslew}, {cslew})")
+            raise CharError(f"{self.c.name} {kind} bracket high end {hi:.4f} ns fails ({where})")
         for _ in range(BISECT_ITER):
             mid = 0.5 * (lo + hi)
             if passes(mid):
                 hi = mid
             else:
                 lo = mid
-        return {"value": hi, "ref_delay": ref, "resolution": hi - lo}
+        return {"value": hi, "resolution": hi - lo}
 
     # ---------------------------------------------------------------- capacitance
     def cap(self, pin, other_high):
@@ -970,20 +974,7 @@ class Div2ResetBench(Div2Bench):
             dl, good = self.rr_run(kind, rslew, cslew, off, tl)
             return bool(good and (limit is None or (dl is not None and dl <= limit)))
 
-        lo, hi = tl["lo"], tl["hi"]
-        if passes(lo):
-            raise CharError(f"{self.c.name} {kind} bracket low end {lo:.4f} ns passes "
-                            f"({rslew}, {cslew})")
-        if not passes(hi):
-            raise CharError(f"{self.c.name} {kind} bracket high end {hi:.4f} ns fails "
-                            f"({rslew}, {cslew})")
-        for _ in range(BISECT_ITER):
-            mid = 0.5 * (lo + hi)
-            if passes(mid):
-                hi = mid
-            else:
-                lo = mid
-        return {"value": hi, "ref_delay": ref, "resolution": hi - lo}
+        return dict(self._bisect_bracket(kind, passes, tl, f"{rslew}, {cslew}"), ref_delay=ref)
 
     # ---------------------------------------------------------------- capacitance
     def cap_reset(self, clk_v, q_v):

@@ -325,19 +325,22 @@ STAMP_RE = re.compile(r"^Made by `[^`]+` \(char/retention\.py\) at commit "
                       r"(?:[0-9a-f]{12}|unknown)(?: with uncommitted changes)?\.$")
 
 
-def report(corners, holds, clocked_res, lf, netlist_rel, inv, command=None, cell=C.CELL):
-    n = int(lf["cycles"])
-    r = lf["retention"]
-    hold_us = float(r["hold_us"])
-    out = [
-        f"# Retention and lowest clock frequency of {cell} (char/retention.py)",
-        "",
-    ]
+def _part_head(cell, command):
+    """A cell's part's title, and the stamp line naming `command` and the commit when given."""
+    out = [f"# Retention and lowest clock frequency of {cell} (char/retention.py)", ""]
     if command:
         stamp = f"Made by `{command}` (char/retention.py) at commit {commit()}."
         if not STAMP_RE.match(stamp):
             raise RetentionError(f"stamp line not of the stamp form: {stamp!r}")
         out += [stamp, ""]
+    return out
+
+
+def report(corners, holds, clocked_res, lf, netlist_rel, inv, command=None, cell=C.CELL):
+    n = int(lf["cycles"])
+    r = lf["retention"]
+    hold_us = float(r["hold_us"])
+    out = _part_head(cell, command)
     out += [
         f"Netlist {netlist_rel}; every setting from spec/spec.yaml, section lowfreq. Load "
         f"{lf['load_pf']} pF on Q, input slew {lf['slew_ns']} ns, Q counts as lost or not "
@@ -590,15 +593,7 @@ def div_report(cell, kind, corners, holds, res, lf, netlist_rel, static, tie_hig
     hold_us = float(r["hold_us"])
     settle = int(dv["settle_edges"])
     what = div_describe(tie_high)
-    out = [
-        f"# Retention and lowest clock frequency of {cell} (char/retention.py)",
-        "",
-    ]
-    if command:
-        stamp = f"Made by `{command}` (char/retention.py) at commit {commit()}."
-        if not STAMP_RE.match(stamp):
-            raise RetentionError(f"stamp line not of the stamp form: {stamp!r}")
-        out += [stamp, ""]
+    out = _part_head(cell, command)
     out += [
         f"Netlist {netlist_rel}; kind {kind}, the cell dividing by itself ({what}); every "
         f"setting from spec/spec.yaml, section lowfreq. Load "

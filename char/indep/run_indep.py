@@ -550,6 +550,13 @@ def check_points(g):
     return pts
 
 
+def delay_points(g, sp):
+    """The points a CLK->Q table is checked at: its four corners and centre (check_points), then
+    the figures report's points (report_points) that are not among them."""
+    pts = check_points(g)
+    return pts + [p for p in index_points(g, report_points(sp)) if p not in pts]
+
+
 def report_points(sp):
     """The spec's characterisation.report_delay_points as [(slew_ns, load_pf)]."""
     pts = sp["characterisation"]["report_delay_points"]
@@ -673,8 +680,7 @@ def check(lib_text, bench, notes=None, parts=PARTS):
     if "delay" in parts:
         for k, g in dtabs.items():
             try:
-                pts = check_points(g)
-                pts += [p for p in index_points(g, report_points(sp)) if p not in pts]
+                pts = delay_points(g, sp)
                 for i, j in pts:
                     s, ld, v = table_point(g, i, j)
                     m = bench.delay(s, ld, edge)[k]
@@ -891,8 +897,7 @@ def check_divider(lib, bench, sp, rel, abs_ns, notes, parts):
     if "delay" in parts:
         for k, g in dtabs.items():
             try:
-                pts = check_points(g)
-                pts += [p for p in index_points(g, report_points(sp)) if p not in pts]
+                pts = delay_points(g, sp)
                 for i, j in pts:
                     s, ld, v = axes_point(lib, g, i, j, *first)
                     m = bench.div_delay(s, ld)

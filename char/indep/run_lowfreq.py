@@ -501,6 +501,32 @@ def read_report(text, corners, table=True):
 
 
 # --------------------------------------------------------------------------- check
+
+def _judge_holds(head, names, states, got, rep, hold_us, tol, notes, probs):
+    """Each clock-stopped state the report gives (rep['states'], keyed by the values of `names`,
+    CLK first) against the bench's hold `got` (us, None = held), and each CLK phase's least hold
+    (rep['phase']) against the least of the bench's states of that phase; a line a comparison
+    into notes, one a disagreement into probs, each starting with `head`."""
+    for s in states:
+        if s in rep["states"]:
+            ok, what = _hold_agrees(rep["states"][s], got[s], hold_us, tol)
+            st = " ".join(f"{n}={v}" for n, v in zip(names, s))
+            notes.append(f"{head} clock stopped {st}: report {rep['states'][s][0]:.4g} us"
+                         f"{' (held)' if rep['states'][s][1] else ''}, bench {what}")
+            if not ok:
+                probs.append(f"{head} clock stopped {st}: report {rep['states'][s][0]:.4g} us"
+                             f"{' (held to the end)' if rep['states'][s][1] else ''}, bench "
+                             f"{what} (tolerance {tol:g})")
+    for ph in (0, 1):
+        lost = [got[s] for s in states if s[0] == ph and got[s] is not None]
+        least = smallest(lost) if lost else None
+        ok, what = _hold_agrees(rep["phase"][ph], least, hold_us, tol)
+        notes.append(f"{head} CLK {'high' if ph else 'low'} phase least: report "
+                     f"{rep['phase'][ph][0]:.4g} us, bench {what}")
+        if not ok:
+            probs.append(f"{head} CLK {'high' if ph else 'low'} phase holds for at least "
+                         f"{rep['phase'][ph][0]:.4g} us in the report, bench {what}")
+
 def _hold_agrees(rep, bench_us, hold_us, tol):
     """rep = (us, held flag) from the report; bench_us None = held through the hold."""
     us, held = rep
@@ -574,27 +600,7 @@ def check_corner(rep, bench, jobs=1, fail_fast=False, notes=None):
         hold_us, tol = float(r["hold_us"]), float(r["tolerance_rel"])
         states = [(ck, dv, qv) for ck in (0, 1) for dv in (0, 1) for qv in (0, 1)]
         got = dict(zip(states, ex.map(lambda s: bench.hold(*s), states)))
-    for s in states:
-        if s in rep["states"]:
-            ok, what = _hold_agrees(rep["states"][s], got[s], hold_us, tol)
-            notes.append(f"{cn}: clock stopped CLK={s[0]} D={s[1]} Q={s[2]}: report "
-                         f"{rep['states'][s][0]:.4g} us"
-                         f"{' (held)' if rep['states'][s][1] else ''}, bench {what}")
-            if not ok:
-                probs.append(f"{cn}: clock stopped CLK={s[0]} D={s[1]} Q={s[2]}: report "
-                             f"{rep['states'][s][0]:.4g} us"
-                             f"{' (held to the end)' if rep['states'][s][1] else ''}, bench "
-                             f"{what} (tolerance {tol:g})")
-    for ph in (0, 1):
-        vals = [got[s] for s in states if s[0] == ph]
-        lost = [v for v in vals if v is not None]
-        least = smallest(lost) if lost else None
-        ok, what = _hold_agrees(rep["phase"][ph], least, hold_us, tol)
-        notes.append(f"{cn}: CLK {'high' if ph else 'low'} phase least: report "
-                     f"{rep['phase'][ph][0]:.4g} us, bench {what}")
-        if not ok:
-            probs.append(f"{cn}: CLK {'high' if ph else 'low'} phase holds for at least "
-                         f"{rep['phase'][ph][0]:.4g} us in the report, bench {what}")
+    _judge_holds(f"{cn}:", ("CLK", "D", "Q"), states, got, rep, hold_us, tol, notes, probs)
     return probs
 
 
@@ -689,26 +695,7 @@ def check_div_corner(rep, bench, jobs=1, fail_fast=False, notes=None):
         if bench.static and got[s] is not None:
             probs.append(f"{cn}: {cell} (static): clock stopped CLK={s[0]} Q={s[1]}: bench "
                          f"loses Q after {got[s]:.4g} us")
-        if s in rep["states"]:
-            ok, what = _hold_agrees(rep["states"][s], got[s], hold_us, tol)
-            notes.append(f"{cn}: {cell}: clock stopped CLK={s[0]} Q={s[1]}: report "
-                         f"{rep['states'][s][0]:.4g} us"
-                         f"{' (held)' if rep['states'][s][1] else ''}, bench {what}")
-            if not ok:
-                probs.append(f"{cn}: {cell}: clock stopped CLK={s[0]} Q={s[1]}: report "
-                             f"{rep['states'][s][0]:.4g} us"
-                             f"{' (held to the end)' if rep['states'][s][1] else ''}, bench "
-                             f"{what} (tolerance {tol:g})")
-    for ph in (0, 1):
-        vals = [got[s] for s in states if s[0] == ph]
-        lost = [v for v in vals if v is not None]
-        least = smallest(lost) if lost else None
-        ok, what = _hold_agrees(rep["phase"][ph], least, hold_us, tol)
-        notes.append(f"{cn}: {cell}: CLK {'high' if ph else 'low'} phase least: report "
-                     f"{rep['phase'][ph][0]:.4g} us, bench {what}")
-        if not ok:
-            probs.append(f"{cn}: {cell}: CLK {'high' if ph else 'low'} phase holds for at least "
-                         f"{rep['phase'][ph][0]:.4g} us in the report, bench {what}")
+    _judge_holds(f"{cn}: {cell}:", ("CLK", "Q"), states, got, rep, hold_us, tol, notes, probs)
     return probs
 
 
